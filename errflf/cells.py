@@ -1,0 +1,36 @@
+"""The cells errflf builds: for each, its schematic netlist and its layout script.
+
+A builder returns the netlist text (from a Jinja2 template) and a function that,
+given the layout folder, writes the Magic Tcl script of the cell there (a layout
+may first need the generated devices' geometry, so it gets the folder to work in).
+"""
+from __future__ import annotations
+
+from collections.abc import Callable
+from dataclasses import dataclass
+from importlib import import_module
+from pathlib import Path
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    netlist: str        # "module:function" returning the SPICE text
+    layout: str         # "module:function" taking the layout folder, returning the Tcl path
+
+    def _get(self, ref: str) -> Callable:
+        module, function = ref.split(":")
+        return getattr(import_module(module), function)
+
+    def spice(self) -> str:
+        return self._get(self.netlist)()
+
+    def tcl(self, folder: Path) -> Path:
+        return self._get(self.layout)(folder)
+
+
+CELLS = {
+    "ota_se": Cell("ota_se", "errflf.netlist.ota:ota_se", "errflf.layout.ota:ota_se"),
+    "ota_do": Cell("ota_do", "errflf.netlist.ota:ota_do", "errflf.layout.ota:ota_do"),
+    "mim_cc": Cell("mim_cc", "errflf.netlist.mim:mim_cc", "errflf.layout.mim_array:mim_cc"),
+}

@@ -1,0 +1,1 @@
+"""errflf.layout"""

@@ -1,0 +1,227 @@
+"""Magic Tcl writer: every layout of errflf is a Tcl script for Magic in batch mode.
+
+The script opens with one Tcl proc per primitive (PROCS) and then calls them with
+coordinates that Python computed, in microns on Magic's 5 nm internal grid. Every
+argument is checked here, so a garbled parameter (a NaN, an unknown layer, a name
+with a space or a bracket) stops the writer instead of reaching Magic, which would
+paint something else or nothing without an error.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+GRID_UM = 0.005
+
+# Magic sky130A layer and contact names that errflf paints.
+LAYERS = frozenset({
+    "nwell", "ndiff", "pdiff", "psubdiff", "nsubdiff", "poly",
+    "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont",
+    "locali", "viali", "metal1", "via1", "metal2", "via2", "metal3",
+    "via3", "metal4", "via4", "metal5", "mimcap", "mimcapcontact",
+})
+
+# Magic's sky130 device generators that errflf uses (no kit cell is copied).
+GENCELLS = frozenset({
+    "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1",
+})
+
+_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+_PORT = re.compile(r"[A-Za-z_][A-Za-z0-9_]*(\[[0-9]+\])?\Z")
+
+
+class LayoutError(ValueError):
+    """A primitive was called with an argument that Magic would misread."""
+
+
+def um(value: float) -> str:
+    """A coordinate in microns, snapped to the 5 nm grid; refuses NaN, inf and non-numbers."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise LayoutError(f"coordinate {value!r} is not a number")
+    if not math.isfinite(value):
+        raise LayoutError(f"coordinate {value!r} is not finite")
+    if abs(value) > 10_000:
+        raise LayoutError(f"coordinate {value!r} um lies outside any errflf cell")
+    steps = round(value / GRID_UM)
+    if abs(steps * GRID_UM - value) > 1e-6:
+        raise LayoutError(f"coordinate {value!r} um is off the {GRID_UM} um grid")
+    return f"{steps * GRID_UM:.3f}"
+
+
+def name(text: str, pattern: re.Pattern[str] = _NAME) -> str:
+    if not isinstance(text, str) or not pattern.match(text):
+        raise LayoutError(f"name {text!r} is not a plain identifier")
+    return text
+
+
+def layer(text: str) -> str:
+    if text not in LAYERS:
+        raise LayoutError(f"layer {text!r} is not one errflf paints")
+    return text
+
+
+def box(x1: float, y1: float, x2: float, y2: float) -> str:
+    if not (x2 > x1 and y2 > y1):
+        raise LayoutError(f"box ({x1}, {y1}) to ({x2}, {y2}) is empty or inverted")
+    return " ".join(um(v) for v in (x1, y1, x2, y2))
+
+
+def params(values: dict[str, float | int]) -> str:
+    """Generator parameters: plain names with finite numbers."""
+    parts = []
+    for key, value in values.items():
+        name(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise LayoutError(f"generator parameter {key} = {value!r} is not a finite non-negative number")
+        parts.append(f"{key} {value:g}")
+    return " ".join(parts)
+
+
+# One proc per primitive. Coordinates are microns; a device lands with the lower-left
+# corner of its bounding box at (x, y), as getcell places it.
+PROCS = r"""
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+proc devcell {gencell args} {
+    # Magic names a generated cell by a hash of its parameters; keep one per variant.
+    global errflf_cells
+    set key "$gencell $args"
+    if {![info exists errflf_cells($key)]} {
+        set errflf_cells($key) [magic::gencell_makecell sky130::$gencell {*}$args]
+    }
+    return $errflf_cells($key)
+}
+proc device {inst gencell x y args} {
+    set c [devcell $gencell {*}$args]
+    box values $x $y $x $y
+    getcell $c
+    identify $inst
+    puts "DEVICE $inst $gencell $c"
+}
+proc pair {prefix pattern x0 y0 pitch cells} {
+    # Interdigitated row: one device per letter of pattern (for example DABBAD),
+    # cells maps each letter to {gencell params}; instances are PREFIX_LETTER_index.
+    set x $x0
+    set i 0
+    foreach letter [split $pattern ""] {
+        set spec [dict get $cells $letter]
+        device ${prefix}_${letter}_$i [lindex $spec 0] $x $y0 {*}[lindex $spec 1]
+        set x [expr {$x + $pitch}]
+        incr i
+    }
+}
+proc guard_ring {kind x1 y1 x2 y2 w} {
+    # A closed ring of tap diffusion, contacted all round, with local interconnect
+    # and metal1 on top. kind p: p+ in the substrate (tie to VSS); kind n: n+ in an
+    # n-well that the caller draws (tie to VDD).
+    if {$kind == "p"} {set tap psubdiffcont} else {set tap nsubdiffcont}
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $w}] \
+                            $x1 [expr {$y2 - $w}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1 + $w}] $y2 \
+                            [expr {$x2 - $w}] $y1 $x2 $y2] {
+        rect $tap $a $b $c $d
+        rect viali $a $b $c $d
+    }
+}
+proc mim_unit {inst x y side} {
+    device $inst sky130_fd_pr__cap_mim_m3_1 $x $y w $side l $side
+}
+proc wire {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+}
+proc via {kind x1 y1 x2 y2} {
+    rect $kind $x1 $y1 $x2 $y2
+}
+proc port_label {name layer x1 y1 x2 y2 index use} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port $name make $index
+    if {$use != "signal"} {port $name use $use}
+}
+"""
+
+PROC_NAMES = ("rect", "devcell", "device", "pair", "guard_ring", "mim_unit", "wire", "via", "port_label")
+
+
+@dataclass
+class Script:
+    """A Magic Tcl script that builds one top cell in build/layout."""
+
+    cell: str
+    lines: list[str] = field(default_factory=list)
+    ports: list[str] = field(default_factory=list)
+
+    def __post_init__(self) -> None:
+        name(self.cell)
+
+    def comment(self, text: str) -> None:
+        self.lines.append("# " + text.replace("\n", " "))
+
+    def rect(self, lay: str, x1: float, y1: float, x2: float, y2: float) -> None:
+        self.lines.append(f"rect {layer(lay)} {box(x1, y1, x2, y2)}")
+
+    def wire(self, lay: str, x1: float, y1: float, x2: float, y2: float) -> None:
+        self.lines.append(f"wire {layer(lay)} {box(x1, y1, x2, y2)}")
+
+    def via(self, kind: str, x1: float, y1: float, x2: float, y2: float) -> None:
+        if kind not in ("viali", "via1", "via2", "via3", "via4", "polycont", "mimcapcontact"):
+            raise LayoutError(f"{kind!r} is not a via")
+        self.lines.append(f"via {kind} {box(x1, y1, x2, y2)}")
+
+    def device(self, inst: str, gencell: str, x: float, y: float, values: dict[str, float | int]) -> None:
+        if gencell not in GENCELLS:
+            raise LayoutError(f"{gencell!r} is not a generator errflf uses")
+        self.lines.append(f"device {name(inst)} {gencell} {um(x)} {um(y)} {params(values)}")
+
+    def pair(self, prefix: str, pattern: str, x0: float, y0: float, pitch: float,
+             cells: dict[str, tuple[str, dict[str, float | int]]]) -> None:
+        if not pattern or set(pattern) - set(cells):
+            raise LayoutError(f"pattern {pattern!r} uses letters without a device")
+        if pitch <= 0:
+            raise LayoutError(f"pitch {pitch!r} must be positive")
+        spec = " ".join(f"{name(k)} {{{g} {{{params(v)}}}}}" for k, (g, v) in cells.items() if g in GENCELLS)
+        if len(spec.split(" {")) - 1 != len(cells):
+            raise LayoutError("a pair uses a generator errflf does not use")
+        self.lines.append(f"pair {name(prefix)} {name(pattern)} {um(x0)} {um(y0)} {um(pitch)} {{{spec}}}")
+
+    def guard_ring(self, kind: str, x1: float, y1: float, x2: float, y2: float, width: float) -> None:
+        if kind not in ("p", "n"):
+            raise LayoutError(f"guard ring kind {kind!r} is neither p nor n")
+        if width <= 0 or 2 * width >= min(x2 - x1, y2 - y1):
+            raise LayoutError(f"guard ring width {width!r} does not fit its box")
+        self.lines.append(f"guard_ring {kind} {box(x1, y1, x2, y2)} {um(width)}")
+
+    def mim_unit(self, inst: str, x: float, y: float, side: float) -> None:
+        if not 2.0 <= side <= 30.0:
+            raise LayoutError(f"MiM side {side!r} um lies outside the generator's 2 to 30 um")
+        self.lines.append(f"mim_unit {name(inst)} {um(x)} {um(y)} {um(side)}")
+
+    def port(self, port: str, lay: str, x1: float, y1: float, x2: float, y2: float, use: str = "signal") -> None:
+        if use not in ("signal", "power", "ground"):
+            raise LayoutError(f"port use {use!r} is unknown")
+        name(port, _PORT)
+        if port in self.ports:
+            raise LayoutError(f"port {port} is labelled twice")
+        self.ports.append(port)
+        self.lines.append(f"port_label {port} {layer(lay)} {box(x1, y1, x2, y2)} {len(self.ports)} {use}")
+
+    def text(self, folder: str = "build/layout") -> str:
+        head = [
+            f"# Generated by errflf.layout for cell {self.cell}; do not edit, rerun `make layout`.",
+            "drc off",
+            "units microns",
+            "snap internal",
+            PROCS.strip(),
+            f"load {self.cell} -force",
+        ]
+        tail = ["select top cell", "expand", "writeall force", "quit -noprompt"]
+        return "\n".join(head + self.lines + tail) + "\n"
+
+    def write(self, path: Path) -> Path:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(self.text())
+        return path

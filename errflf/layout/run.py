@@ -1,0 +1,40 @@
+"""Runs a Magic Tcl script in batch mode with the kit's start-up file."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+
+class MagicError(RuntimeError):
+    pass
+
+
+def magicrc() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MagicError("PDK_ROOT is not set: Magic needs the sky130A start-up file")
+    path = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not path.is_file():
+        raise MagicError(f"{path} is missing")
+    return path
+
+
+def run(script: Path, folder: Path, limit_s: int = 600) -> str:
+    """Run `script` with `folder` as the working folder; returns Magic's output.
+
+    Magic exits 0 after most Tcl errors, so its output is searched for them too.
+    """
+    if shutil.which("magic") is None:
+        raise MagicError("magic is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(Path(script).resolve())],
+                          cwd=folder, capture_output=True, text=True, timeout=limit_s, stdin=subprocess.DEVNULL)
+    out = done.stdout + done.stderr
+    bad = [line for line in out.splitlines()
+           if re.search(r"^(Error|Tcl error)|invalid command name|can't read|wrong # args|couldn't find|not found", line, re.I)]
+    if done.returncode != 0 or bad:
+        raise MagicError(f"magic failed on {script} (exit {done.returncode}): {bad[:5]}\n{out[-2000:]}")
+    return out
