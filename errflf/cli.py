@@ -7,12 +7,13 @@ from pathlib import Path
 
 from errflf.cells import CELLS
 from errflf.layout import run as magic_run
+from errflf.netlist import benches
 from errflf.netlist.render import write
 
 
 def cells(root: Path, names: list[str]) -> list[Path]:
-    """Write cells/NAME.spice for each cell."""
-    return [write(root / "cells", n, CELLS[n].spice()) for n in names]
+    """Write cells/NAME.spice for each cell, and the benches generated from the sizes."""
+    return [write(root / "cells", n, CELLS[n].spice()) for n in names] + benches.write_all(root)
 
 
 def layout(root: Path, names: list[str]) -> list[Path]:
@@ -21,6 +22,8 @@ def layout(root: Path, names: list[str]) -> list[Path]:
     folder.mkdir(parents=True, exist_ok=True)
     made = []
     for n in names:
+        # Magic's `load` reads an existing .mag, and the script would draw over it
+        (folder / f"{n}.mag").unlink(missing_ok=True)
         script = CELLS[n].tcl(folder)
         magic_run.run(script, folder)
         mag = folder / f"{n}.mag"

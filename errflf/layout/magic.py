@@ -26,6 +26,7 @@ LAYERS = frozenset({
 # Magic's sky130 device generators that errflf uses (no kit cell is copied).
 GENCELLS = frozenset({
     "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1",
+    "sky130_fd_pr__res_xhigh_po_0p35",
 })
 
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
@@ -114,18 +115,27 @@ proc pair {prefix pattern x0 y0 pitch cells} {
         incr i
     }
 }
+proc ring_strips {layer x1 y1 x2 y2 w d} {
+    # the four sides of a ring of width w, each drawn d inside both of its edges
+    set a [expr {$x1 + $d}]; set b [expr {$y1 + $d}]
+    set c [expr {$x2 - $d}]; set e [expr {$y2 - $d}]
+    set t [expr {$w - 2 * $d}]
+    rect $layer $a $b $c [expr {$b + $t}]
+    rect $layer $a [expr {$e - $t}] $c $e
+    rect $layer $a $b [expr {$a + $t}] $e
+    rect $layer [expr {$c - $t}] $b $c $e
+}
 proc guard_ring {kind x1 y1 x2 y2 w} {
     # A closed ring of tap diffusion, contacted all round, with local interconnect
-    # and metal1 on top. kind p: p+ in the substrate (tie to VSS); kind n: n+ in an
-    # n-well that the caller draws (tie to VDD).
-    if {$kind == "p"} {set tap psubdiffcont} else {set tap nsubdiffcont}
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $w}] \
-                            $x1 [expr {$y2 - $w}] $x2 $y2 \
-                            $x1 $y1 [expr {$x1 + $w}] $y2 \
-                            [expr {$x2 - $w}] $y1 $x2 $y2] {
-        rect $tap $a $b $c $d
-        rect viali $a $b $c $d
-    }
+    # and metal1 all round. kind p: p+ in the substrate (tie to VSS); kind n: n+ in
+    # an n-well that the caller draws (tie to VDD). Enclosures of the sky130 rules:
+    # tap over licon 0.12, li over licon 0.08, metal1 over mcon 0.06.
+    if {$kind == "p"} {set diff psubdiff; set tap psubdiffcont} else {set diff nsubdiff; set tap nsubdiffcont}
+    ring_strips $diff $x1 $y1 $x2 $y2 $w 0
+    ring_strips locali $x1 $y1 $x2 $y2 $w 0.04
+    ring_strips metal1 $x1 $y1 $x2 $y2 $w 0.11
+    ring_strips $tap $x1 $y1 $x2 $y2 $w 0.12
+    ring_strips viali $x1 $y1 $x2 $y2 $w 0.17
 }
 proc mim_unit {inst x y side} {
     device $inst sky130_fd_pr__cap_mim_m3_1 $x $y w $side l $side
@@ -144,7 +154,7 @@ proc port_label {name layer x1 y1 x2 y2 index use} {
 }
 """
 
-PROC_NAMES = ("rect", "devcell", "device", "pair", "guard_ring", "mim_unit", "wire", "via", "port_label")
+PROC_NAMES = ("rect", "devcell", "device", "pair", "ring_strips", "guard_ring", "mim_unit", "wire", "via", "port_label")
 
 
 @dataclass

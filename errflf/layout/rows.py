@@ -1,0 +1,195 @@
+"""Rows of generated fingers, routed on two metals, tied together by metal3 spines.
+
+Each row is a line of single fingers (errflf.layout.devices) inside its own guard
+ring. Below the fingers lies a channel of horizontal metal2 tracks, one per net of
+the sources and drains; above them a channel of tracks for the gate nets. Every
+terminal reaches its track by a local-interconnect stub, an mcon landing outside the
+device and a vertical metal1 stub, with a via1 only on its own track: vertical
+metal1 and horizontal metal2 never meet another net. Tracks of a net in several rows
+or channels, and every port, run on to the right to a vertical metal3 spine of
+that net beside the rows, with a via2 only on its own spine.
+"""
+from __future__ import annotations
+
+from collections import OrderedDict
+from dataclasses import dataclass, field
+
+from errflf.layout.devices import Geometry, Variant
+from errflf.layout.magic import Script
+
+RING_W = 0.6        # guard ring width (tap diffusion)
+TRACK_H = 0.32      # metal2 track height
+TRACK_P = 0.7       # track pitch
+STUB_W = 0.26       # metal1 stub width (= via1)
+VIA1 = 0.26
+VIA2 = 0.28
+MCON = 0.17
+SPINE_W = 0.4
+SPINE_P = 1.0
+DEV_GAP = 0.6       # between fingers of a group
+GROUP_GAP = 1.6     # between groups
+EDGE = 1.0          # ring inner edge to the first finger or track
+LAND = 0.45         # device edge to the centre of its mcon landing
+ROW_GAP = 2.0       # between the outer edges of two rings
+
+
+@dataclass(frozen=True)
+class Finger:
+    """A finger and the nets of its terminals; a resistor has its ends in left (bottom)
+    and gate (top), and no right."""
+    inst: str
+    variant: Variant
+    left: str
+    gate: str
+    right: str | None
+
+
+@dataclass
+class Row:
+    name: str
+    kind: str                        # "n": nfets in a p+ ring to VSS; "p": pfets in n-well, n+ ring to VDD
+    groups: list[list[Finger]]
+    ring_net: str
+
+    def fingers(self) -> list[Finger]:
+        return [f for g in self.groups for f in g]
+
+
+@dataclass
+class Track:
+    net: str
+    y: float
+    x1: float
+    x2: float
+
+
+@dataclass
+class Plan:
+    """What was drawn, for the caller's ports and for tests."""
+    tracks: list[Track] = field(default_factory=list)
+    spines: dict[str, tuple[float, float, float]] = field(default_factory=dict)   # net -> x, y1, y2
+    rings: list[tuple[str, tuple[float, float, float, float]]] = field(default_factory=list)
+    placed: list[tuple[Finger, float, float]] = field(default_factory=list)
+    bbox: tuple[float, float, float, float] = (0.0, 0.0, 0.0, 0.0)
+
+
+def _snap(v: float) -> float:
+    return round(round(v / 0.005) * 0.005, 3)
+
+
+def _via1(s: Script, x: float, y: float) -> None:
+    h = VIA1 / 2
+    s.via("via1", _snap(x - h), _snap(y - h), _snap(x + h), _snap(y + h))
+
+
+def _via2(s: Script, x: float, y: float) -> None:
+    h = VIA2 / 2
+    s.via("via2", _snap(x - h), _snap(y - h), _snap(x + h), _snap(y + h))
+    # metal2 and metal3 pads: 0.06 round the via on every side
+    p = h + 0.06
+    s.wire("metal2", _snap(x - p), _snap(y - p), _snap(x + p), _snap(y + p))
+    s.wire("metal3", _snap(x - p), _snap(y - p), _snap(x + p), _snap(y + p))
+
+
+def _landing(s: Script, x: float, y: float) -> None:
+    h = MCON / 2
+    s.via("viali", _snap(x - h), _snap(y - h), _snap(x + h), _snap(y + h))
+
+
+def _terminal(s: Script, x: float, contact_y: float, land_y: float, track_y: float) -> None:
+    """Local interconnect from the contact to an mcon landing, then metal1 to the track."""
+    h = MCON / 2
+    lo, hi = sorted((contact_y, land_y))
+    s.wire("locali", _snap(x - h), _snap(lo - h), _snap(x + h), _snap(hi + h))
+    _landing(s, x, land_y)
+    # metal1 runs 0.06 past the mcon on the far side, and 0.03 past the via1
+    up = land_y > track_y
+    m_top = land_y + h + 0.06 if up else track_y + VIA1 / 2 + 0.03
+    m_bot = track_y - VIA1 / 2 - 0.03 if up else land_y - h - 0.06
+    w = STUB_W / 2
+    s.wire("metal1", _snap(x - w), _snap(m_bot), _snap(x + w), _snap(m_top))
+    _via1(s, x, track_y)
+
+
+def build(s: Script, rows: list[Row], geo: dict[Variant, Geometry], ports: list[str],
+          x0: float = 0.0, y0: float = 0.0) -> Plan:
+    """Draw the rows bottom to top from (x0, y0), then the spines; returns the plan."""
+    plan = Plan()
+    track_of: dict[str, list[Track]] = OrderedDict()
+    y = y0
+    right_edges = []
+    pending_vias: list[tuple[str, Track]] = []
+    for row in rows:
+        fingers = row.fingers()
+        sd_nets = list(OrderedDict.fromkeys(n for f in fingers for n in (f.left, f.right) if n is not None))
+        g_nets = list(OrderedDict.fromkeys(f.gate for f in fingers))
+        ring_y1 = y
+        sd_y = [_snap(ring_y1 + RING_W + EDGE + i * TRACK_P) for i in range(len(sd_nets))]
+        land_sd = _snap(sd_y[-1] + TRACK_P)
+        dev_y = _snap(land_sd + LAND)
+        height = max(geo[f.variant].height for f in fingers)
+        land_g = _snap(dev_y + height + LAND)
+        g_y = [_snap(land_g + TRACK_P + i * TRACK_P) for i in range(len(g_nets))]
+        ring_y2 = _snap(g_y[-1] + EDGE + RING_W)
+        # fingers, left to right
+        x = _snap(x0 + RING_W + EDGE)
+        ends: dict[str, list[float]] = {}
+        for gi, group in enumerate(row.groups):
+            if gi:
+                x = _snap(x + GROUP_GAP - DEV_GAP)
+            for f in group:
+                g = geo[f.variant]
+                s.device(f.inst, f.variant.gencell, x, dev_y, f.variant.params)
+                plan.placed.append((f, x, dev_y))
+                for net, c in ((f.left, g.left), (f.right, g.right)):
+                    if net is None or c is None:
+                        if (net is None) != (c is None):
+                            raise ValueError(f"{f.inst}: nets and terminals of its cell disagree")
+                        continue
+                    land, ys = land_sd, sd_y[sd_nets.index(net)]
+                    xc = _snap(x + c.xc)
+                    _terminal(s, xc, dev_y + c.y1, land, ys)
+                    ends.setdefault(f"sd:{net}", []).append(xc)
+                xc = _snap(x + g.gate.xc)
+                _terminal(s, xc, dev_y + g.gate.y2, land_g, g_y[g_nets.index(f.gate)])
+                ends.setdefault(f"g:{f.gate}", []).append(xc)
+                x = _snap(x + g.width + DEV_GAP)
+        ring_x2 = _snap(x - DEV_GAP + EDGE + RING_W)
+        right_edges.append(ring_x2)
+        # guard ring, n-well for the pfet row, and the ring's tie strap on metal2
+        s.guard_ring("p" if row.kind == "n" else "n", x0, ring_y1, ring_x2, ring_y2, RING_W)
+        if row.kind == "p":
+            s.rect("nwell", _snap(x0 - 0.3), _snap(ring_y1 - 0.3), _snap(ring_x2 + 0.3), _snap(ring_y2 + 0.3))
+        plan.rings.append((row.kind, (x0, ring_y1, ring_x2, ring_y2)))
+        tie = Track(row.ring_net, _snap(ring_y1 + RING_W / 2), _snap(ring_x2 - RING_W / 2 - VIA1 / 2 - 0.03), ring_x2)
+        _via1(s, _snap(ring_x2 - RING_W / 2), tie.y)
+        track_of.setdefault(row.ring_net, []).append(tie)
+        for key, ys, nets in (("sd", sd_y, sd_nets), ("g", g_y, g_nets)):
+            for net, yt in zip(nets, ys):
+                xs = ends[f"{key}:{net}"]
+                t = Track(net, yt, _snap(min(xs) - 0.3), _snap(max(xs) + 0.3))
+                track_of.setdefault(net, []).append(t)
+        y = _snap(ring_y2 + ROW_GAP + (0.3 if row.kind == "p" else 0))
+    # spines for nets with more than one track and for ports
+    spine_x = _snap(max(right_edges) + 1.0 + SPINE_W / 2)
+    spined = [n for n in track_of if len(track_of[n]) > 1 or n in ports]
+    missing = [p for p in ports if p not in track_of]
+    if missing:
+        raise ValueError(f"ports {missing} have no terminal in any row")
+    for k, net in enumerate(spined):
+        xs = _snap(spine_x + k * SPINE_P)
+        for t in track_of[net]:
+            t.x2 = _snap(xs + 0.3)
+            _via2(s, xs, t.y)
+        ys = [t.y for t in track_of[net]]
+        y1, y2 = _snap(min(ys) - 0.5), _snap(max(ys) + 0.5)
+        s.wire("metal3", _snap(xs - SPINE_W / 2), y1, _snap(xs + SPINE_W / 2), y2)
+        plan.spines[net] = (xs, y1, y2)
+    for tracks in track_of.values():
+        for t in tracks:
+            s.wire("metal2", t.x1, _snap(t.y - TRACK_H / 2), t.x2, _snap(t.y + TRACK_H / 2))
+            plan.tracks.append(t)
+    top = max(r[1][3] for r in plan.rings) + 0.3
+    right = max([x for x, _, _ in plan.spines.values()] + right_edges) + 0.5
+    plan.bbox = (x0 - 0.3, y0 - 0.3, right, top)
+    return plan
