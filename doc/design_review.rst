@@ -2,11 +2,11 @@ Design review, round 2
 ======================
 
 Four cases from a second review of the plan (the Errflf architecture, sections 4.3 to 6).
-Each was found by reading the plan and the specification. None has been simulated yet:
-where this page gives a number, it comes from the case itself or from a short numpy
-calculation, and a simulation is named as pending where one is planned. Each case stands
-in the pending list under ``errflf:review2-caseN`` until the part that carries it is built
-and its run is recorded here.
+Each was found by reading the plan and the specification. Case 1 was simulated on the one
+block that exists, the integrator OTA; cases 2 to 4 have not been simulated: where this
+page gives a number for them, it comes from the case itself or from a short numpy
+calculation. Each case stands in the pending list under ``errflf:review2-caseN`` until the
+part that carries it is built and its run is recorded here.
 
 .. contents::
    :local:
@@ -28,13 +28,28 @@ planned at mid-supply would not see it, and a trim searched at IN = 0.9 V would 
 it. How far gm really drops depends on the pair's linear range, which only a simulation of
 the built OTA shows.
 
-**Simulation.** (run: pending, see signoff/pending errflf:review2-case1)
+**Simulation.** The shortest run that shows it is the OTA alone: its gm into a held output
+with IN at VCM and at VCM +/- 100 mV (the op benches print ``gm_up_rel`` and
+``gm_down_rel``, gm at the offset over gm at VCM). On ota_do, which is the plain
+symmetrical OTA of the plan (gm/ID of the pair about 14), ``signoff sim
+signoff/cells.toml op_do --corner tt`` gives 0.705 and 0.674 at 27 C and 0.622 and 0.583 at
+-40 C: the case holds, and by the formula above the cut-off would fall to about 0.6 of
+nominal. The fix is in the circuit: ota_se, the single-output OTA that serves as OTA_in and
+OTA_0, now has a split tail with res_xhigh_po between the sources (errflf.sizing.ota gives
+the sizes and the arithmetic). On its extracted layout, ``signoff run signoff/cells.toml``
+holds its gm at 100 mV of offset at 0.95 or more of its value at VCM over tt,
+ss_rhigh_chigh and ff_rlow_clow at -40, 27 and 85 C (rows ``se_gm_up`` and
+``se_gm_down``, which stay in the cells configuration). The price is current: about
+12 uA per ota_se against 5 uA undegenerated. What is still open is the filter-level run:
+flf3's ac and startup benches at IN = 0.8, 0.9 and 1.0 V, which need flf3.
 
 **Rule for the flf3 issue (and the sizing it uses).** OTA_in and OTA_0 are linearised alike
-(more overdrive or source degeneration at the same gm), so that their gm holds at 100 mV of
-input offset; alike, because their large-signal curves cancel at DC only when they match,
-which is what keeps LP equal to IN. The other OTAs may stay as sized. The ac and startup
-benches run at IN = 0.8, 0.9 and 1.0 V and report the worst of the three.
+(both are ota_se), so that their gm holds at 100 mV of input offset; alike, because their
+large-signal curves cancel at DC only when they match, which is what keeps LP equal to IN.
+The other OTAs (ota_do) may stay as sized. The ac and startup benches run at IN = 0.8, 0.9
+and 1.0 V and report the worst of the three. The sizing issue may win back ota_se's current
+by scaling every current into the HP node by one factor (OTA_in, OTA_0, the integrators'
+second outputs and the HP load), which leaves the response unchanged.
 
 Case 2: no path brings a die's trim code into the channel
 ---------------------------------------------------------

@@ -13,6 +13,7 @@ from errflf.layout.magic import Script
 from errflf.layout.pairs import interdigitate
 from errflf.layout.rows import Finger, Row, build
 from errflf.netlist.ota import Device, devices, ports
+from errflf.sizing.ota import SIZES, OtaSizes
 
 # Fixed orders for groups whose devices are not a matched pair of two.
 _ORDERS = {
@@ -58,8 +59,8 @@ def fingers(group: str, devs: list[Device], dual: bool, rail: str) -> list[Finge
     return out
 
 
-def rows(dual: bool) -> list[Row]:
-    devs = devices(dual)
+def rows(dual: bool, sz: OtaSizes = SIZES) -> list[Row]:
+    devs = devices(dual, sz)
     by_group: dict[str, list[Device]] = {}
     for d in devs:
         by_group.setdefault(d.group, []).append(d)

@@ -28,19 +28,18 @@ print gm{{ sfx[o] }}_us
 * keep the value past this analysis's plot
 set gm{{ sfx[o] }} = "$&gm{{ sfx[o] }}_us"
 {% endfor %}
-{% if offset %}
-* gm with IN 100 mV above and below VCM, as OTA_in and OTA_0 of flf3 hold it at DC when
-* IN = 1.0 or 0.8 V (second review of the plan, case 1); relative to gm at VCM
+{% set o = outputs[0] %}
+* gm into {{ o }} with IN 100 mV above and below VCM, as OTA_in and OTA_0 of flf3 hold it
+* at DC when IN = 1.0 or 0.8 V (second review of the plan, case 1); relative to gm at VCM
 alter voff dc = 0.1
 ac lin 1 1k 1k
-let gm_up_rel = real(i(vout)) * 1e6 / $gm
-print gm_up_rel
+let gm{{ sfx[o] }}_up_rel = real(i(v{{ o }})) * 1e6 / $gm{{ sfx[o] }}
+print gm{{ sfx[o] }}_up_rel
 alter voff dc = -0.1
 ac lin 1 1k 1k
-let gm_down_rel = real(i(vout)) * 1e6 / $gm
-print gm_down_rel
+let gm{{ sfx[o] }}_down_rel = real(i(v{{ o }})) * 1e6 / $gm{{ sfx[o] }}
+print gm{{ sfx[o] }}_down_rel
 alter voff dc = 0
-{% endif %}
 alter vin acmag = 0
 {% for o in outputs %}
 * output conductance of {{ o }}: 1 V AC on it, everything else at AC ground
