@@ -12,8 +12,13 @@ from errflf.netlist.render import write
 
 
 def cells(root: Path, names: list[str]) -> list[Path]:
-    """Write cells/NAME.spice for each cell, and the benches generated from the sizes."""
-    return [write(root / "cells", n, CELLS[n].spice()) for n in names] + benches.write_all(root)
+    """Write cells/NAME.spice and build/layout/NAME.tcl for each cell, and the benches
+    generated from the sizes. A layout script may run Magic once to read back the
+    generated devices it routes to."""
+    folder = root / "build" / "layout"
+    netlists = [write(root / "cells", n, CELLS[n].spice()) for n in names]
+    scripts = [CELLS[n].tcl(folder) for n in names]
+    return netlists + benches.write_all(root) + scripts
 
 
 def layout(root: Path, names: list[str]) -> list[Path]:

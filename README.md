@@ -17,6 +17,19 @@ a Verilog sequencer, signed off together as `channel`.
 `make install` installs the package with its test extra (`pip install -e ".[test]"`);
 `bash .ci/run` does all of it from a clean clone, as CI does.
 
+## What is built
+
+| Part | Where | Signed off by |
+|---|---|---|
+| ota_se, ota_do: the FLF integrator OTAs (ota_se degenerated, for OTA_in and OTA_0) | errflf/sizing/ota.py (sizes), errflf/netlist/ota.py (devices), errflf/layout/ota.py, cells/ota_*.spice, benches/op_*.sp | `signoff run signoff/cells.toml` |
+| mim_cc: the C0 : C1 : C2 = 4 : 2 : 1 MiM array | errflf/sizing/caps.py, errflf/layout/mim_array.py, cells/mim_cc.spice, benches/cap.sp | `signoff run signoff/cells.toml` |
+| flf3, strongarm, channel | not built yet (signoff/pending) | `signoff run signoff/NAME.toml` (SIGNOFF OPEN) |
+
+`make cells` writes the netlists (cells/*.spice, generated from errflf/netlist/templates),
+the benches generated from the sizes and the Magic Tcl scripts (build/layout/*.tcl);
+`make layout` runs Magic on them and leaves build/layout/*.mag. Figures of the last
+cells sign-off stand in reports/cells.md.
+
 ## Sign-off
 
 `signoff` is a tool the project needs; it is on PATH on this kind of machine, beside
