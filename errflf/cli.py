@@ -22,14 +22,16 @@ def cells(root: Path, names: list[str]) -> list[Path]:
 
 
 def layout(root: Path, names: list[str]) -> list[Path]:
-    """Write each cell's Tcl and run Magic on it; the .mag files land in build/layout."""
+    """Run Magic on each cell's Tcl, which `cells` wrote; the .mag files land in build/layout."""
     folder = root / "build" / "layout"
     folder.mkdir(parents=True, exist_ok=True)
     made = []
     for n in names:
         # Magic's `load` reads an existing .mag, and the script would draw over it
         (folder / f"{n}.mag").unlink(missing_ok=True)
-        script = CELLS[n].tcl(folder)
+        script = folder / f"{n}.tcl"
+        if not script.is_file():
+            raise SystemExit(f"errflf: {script} is missing; `errflf cells {n}` writes it")
         magic_run.run(script, folder)
         mag = folder / f"{n}.mag"
         if not mag.is_file():

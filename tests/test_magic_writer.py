@@ -42,7 +42,13 @@ def test_garbled_primitives_refused() -> None:
     with pytest.raises(LayoutError):
         s.mim_unit("c1", 0, 0, 50.0)                        # beyond the generator's 30 um
     with pytest.raises(LayoutError):
-        s.pair("p", "DAXD", 0, 0, 2.0, {"A": (NFET, {"w": 1}), "D": (NFET, {"w": 1})})
+        s.pair(["d0", "a1", "x2", "d3"], "DAXD", 0, 0, 2.0, {"A": (NFET, {"w": 1}), "D": (NFET, {"w": 1})})
+    with pytest.raises(LayoutError):
+        s.pair(["d0", "a1"], "DAD", 0, 0, 2.0, {"A": (NFET, {"w": 1}), "D": (NFET, {"w": 1})})   # a name short
+    with pytest.raises(LayoutError):
+        s.pair(["d0", "a1", "d2"], "DAD", 0, 0, 2.0, {"A": ("nokit_nfet", {"w": 1}), "D": (NFET, {"w": 1})})
+    with pytest.raises(LayoutError):
+        s.mim_array([["c0", "c1"], ["c2"]], [0.0, 22.75], [0.0, 22.0], 19.2)   # a ragged grid
     s.port("in", "metal3", 0, 0, 1, 1)
     with pytest.raises(LayoutError):
         s.port("in", "metal3", 2, 0, 3, 1)                 # labelled twice

@@ -103,16 +103,15 @@ proc device {inst gencell x y args} {
     identify $inst
     puts "DEVICE $inst $gencell $c"
 }
-proc pair {prefix pattern x0 y0 pitch cells} {
-    # Interdigitated row: one device per letter of pattern (for example DABBAD),
-    # cells maps each letter to {gencell params}; instances are PREFIX_LETTER_index.
+proc pair {names pattern x0 y0 pitch cells} {
+    # Interdigitated row: one device per letter of pattern (for example DABBAD), named
+    # by the matching entry of names, left to right at one pitch; cells maps each
+    # letter to {gencell params}.
     set x $x0
-    set i 0
-    foreach letter [split $pattern ""] {
+    foreach inst $names letter [split $pattern ""] {
         set spec [dict get $cells $letter]
-        device ${prefix}_${letter}_$i [lindex $spec 0] $x $y0 {*}[lindex $spec 1]
+        device $inst [lindex $spec 0] $x $y0 {*}[lindex $spec 1]
         set x [expr {$x + $pitch}]
-        incr i
     }
 }
 proc ring_strips {layer x1 y1 x2 y2 w d} {
@@ -140,6 +139,15 @@ proc guard_ring {kind x1 y1 x2 y2 w} {
 proc mim_unit {inst x y side} {
     device $inst sky130_fd_pr__cap_mim_m3_1 $x $y w $side l $side
 }
+proc mim_array {names xs ys side} {
+    # One MiM unit per name, row by row from the top; xs are the columns' lower-left x,
+    # ys the rows' lower-left y (top row first).
+    foreach row $names y $ys {
+        foreach inst $row x $xs {
+            mim_unit $inst $x $y $side
+        }
+    }
+}
 proc wire {layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
 }
@@ -154,7 +162,8 @@ proc port_label {name layer x1 y1 x2 y2 index use} {
 }
 """
 
-PROC_NAMES = ("rect", "devcell", "device", "pair", "ring_strips", "guard_ring", "mim_unit", "wire", "via", "port_label")
+PROC_NAMES = ("rect", "devcell", "device", "pair", "ring_strips", "guard_ring", "mim_unit", "mim_array", "wire",
+              "via", "port_label")
 
 
 @dataclass
@@ -187,16 +196,20 @@ class Script:
             raise LayoutError(f"{gencell!r} is not a generator errflf uses")
         self.lines.append(f"device {name(inst)} {gencell} {um(x)} {um(y)} {params(values)}")
 
-    def pair(self, prefix: str, pattern: str, x0: float, y0: float, pitch: float,
+    def pair(self, names: list[str], pattern: str, x0: float, y0: float, pitch: float,
              cells: dict[str, tuple[str, dict[str, float | int]]]) -> None:
         if not pattern or set(pattern) - set(cells):
             raise LayoutError(f"pattern {pattern!r} uses letters without a device")
+        if len(names) != len(pattern) or len(set(names)) != len(names):
+            raise LayoutError(f"pattern {pattern!r} needs {len(pattern)} distinct instance names, got {names!r}")
         if pitch <= 0:
             raise LayoutError(f"pitch {pitch!r} must be positive")
-        spec = " ".join(f"{name(k)} {{{g} {{{params(v)}}}}}" for k, (g, v) in cells.items() if g in GENCELLS)
-        if len(spec.split(" {")) - 1 != len(cells):
-            raise LayoutError("a pair uses a generator errflf does not use")
-        self.lines.append(f"pair {name(prefix)} {name(pattern)} {um(x0)} {um(y0)} {um(pitch)} {{{spec}}}")
+        for g, _ in cells.values():
+            if g not in GENCELLS:
+                raise LayoutError(f"{g!r} is not a generator errflf uses")
+        spec = " ".join(f"{name(k)} {{{g} {{{params(v)}}}}}" for k, (g, v) in cells.items())
+        insts = " ".join(name(n) for n in names)
+        self.lines.append(f"pair {{{insts}}} {name(pattern)} {um(x0)} {um(y0)} {um(pitch)} {{{spec}}}")
 
     def guard_ring(self, kind: str, x1: float, y1: float, x2: float, y2: float, width: float) -> None:
         if kind not in ("p", "n"):
@@ -206,9 +219,22 @@ class Script:
         self.lines.append(f"guard_ring {kind} {box(x1, y1, x2, y2)} {um(width)}")
 
     def mim_unit(self, inst: str, x: float, y: float, side: float) -> None:
+        self._side(side)
+        self.lines.append(f"mim_unit {name(inst)} {um(x)} {um(y)} {um(side)}")
+
+    def mim_array(self, names: list[list[str]], xs: list[float], ys: list[float], side: float) -> None:
+        """Units on a grid: names row by row from the top, xs per column, ys per row."""
+        self._side(side)
+        if len(names) != len(ys) or any(len(row) != len(xs) for row in names):
+            raise LayoutError(f"a {len(ys)} x {len(xs)} grid needs as many names, row by row")
+        rows = " ".join("{" + " ".join(name(n) for n in row) + "}" for row in names)
+        self.lines.append(f"mim_array {{{rows}}} {{{' '.join(um(x) for x in xs)}}} "
+                          f"{{{' '.join(um(y) for y in ys)}}} {um(side)}")
+
+    @staticmethod
+    def _side(side: float) -> None:
         if not 2.0 <= side <= 30.0:
             raise LayoutError(f"MiM side {side!r} um lies outside the generator's 2 to 30 um")
-        self.lines.append(f"mim_unit {name(inst)} {um(x)} {um(y)} {um(side)}")
 
     def port(self, port: str, lay: str, x1: float, y1: float, x2: float, y2: float, use: str = "signal") -> None:
         if use not in ("signal", "power", "ground"):

@@ -358,10 +358,9 @@ def script(unit: Unit, sizes: CapSizes = SIZES) -> Script:
               f"pitch {sizes.pitch_x_um} x {sizes.pitch_y_um} um; C0 : C1 : C2 = "
               + " : ".join(str(sizes.units[n]) for n in NETS))
     ox, oy = unit.origin
-    for i in range(rows):
-        for j in range(cols):
-            name = f"{grid[i, j]}_r{i}c{j}".replace("d_", "dummy_")
-            s.mim_unit(name, snap(f.x(j) - ox), snap(f.y(i) - oy), sizes.side_um)
+    names = [[f"{grid[i, j]}_r{i}c{j}".replace("d_", "dummy_") for j in range(cols)] for i in range(rows)]
+    s.mim_array(names, [snap(f.x(j) - ox) for j in range(cols)], [snap(f.y(i) - oy) for i in range(rows)],
+                sizes.side_um)
 
     clip = (0.0, 0.0, W, H)
     wires = {net: [r for p in paths for r in segments(p, sizes.track_um, clip)] for net, paths in routes(f).items()}

@@ -118,7 +118,6 @@ def build(s: Script, rows: list[Row], geo: dict[Variant, Geometry], ports: list[
     track_of: dict[str, list[Track]] = OrderedDict()
     y = y0
     right_edges = []
-    pending_vias: list[tuple[str, Track]] = []
     for row in rows:
         fingers = row.fingers()
         sd_nets = list(OrderedDict.fromkeys(n for f in fingers for n in (f.left, f.right) if n is not None))
@@ -137,23 +136,28 @@ def build(s: Script, rows: list[Row], geo: dict[Variant, Geometry], ports: list[
         for gi, group in enumerate(row.groups):
             if gi:
                 x = _snap(x + GROUP_GAP - DEV_GAP)
+            # one interdigitated group: one generated cell at one pitch
+            variants = {f.variant for f in group}
+            if len(variants) != 1:
+                raise ValueError(f"group of {[f.inst for f in group]} mixes device sizes")
+            v = variants.pop()
+            g = geo[v]
+            pitch = _snap(g.width + DEV_GAP)
+            s.pair([f.inst for f in group], "F" * len(group), x, dev_y, pitch, {"F": (v.gencell, v.params)})
             for f in group:
-                g = geo[f.variant]
-                s.device(f.inst, f.variant.gencell, x, dev_y, f.variant.params)
                 plan.placed.append((f, x, dev_y))
                 for net, c in ((f.left, g.left), (f.right, g.right)):
                     if net is None or c is None:
                         if (net is None) != (c is None):
                             raise ValueError(f"{f.inst}: nets and terminals of its cell disagree")
                         continue
-                    land, ys = land_sd, sd_y[sd_nets.index(net)]
                     xc = _snap(x + c.xc)
-                    _terminal(s, xc, dev_y + c.y1, land, ys)
+                    _terminal(s, xc, dev_y + c.y1, land_sd, sd_y[sd_nets.index(net)])
                     ends.setdefault(f"sd:{net}", []).append(xc)
                 xc = _snap(x + g.gate.xc)
                 _terminal(s, xc, dev_y + g.gate.y2, land_g, g_y[g_nets.index(f.gate)])
                 ends.setdefault(f"g:{f.gate}", []).append(xc)
-                x = _snap(x + g.width + DEV_GAP)
+                x = _snap(x + pitch)
         ring_x2 = _snap(x - DEV_GAP + EDGE + RING_W)
         right_edges.append(ring_x2)
         # guard ring, n-well for the pfet row, and the ring's tie strap on metal2
