@@ -1,1 +1,3 @@
-"""Errflf: OTA-C follow-the-leader-feedback filters sized for SKY130 at 1.8 V."""
+# -----------------------------------------------------------------------------
+# __init__.py  Errflf, OTA-C FLF filters sized for SKY130
+# -----------------------------------------------------------------------------

@@ -1,9 +1,6 @@
-"""The cells errflf builds: for each, its schematic netlist and its layout script.
-
-A builder returns the netlist text (from a Jinja2 template) and a function that,
-given the layout folder, writes the Magic Tcl script of the cell there (a layout
-may first need the generated devices' geometry, so it gets the folder to work in).
-"""
+# -----------------------------------------------------------------------------
+# cells.py  Registry of the cells errflf builds
+# -----------------------------------------------------------------------------
 from __future__ import annotations
 
 from collections.abc import Callable
@@ -14,9 +11,9 @@ from pathlib import Path
 
 @dataclass(frozen=True)
 class Cell:
-    name: str
+    name:    str
     netlist: str        # "module:function" returning the SPICE text
-    layout: str         # "module:function" taking the layout folder, returning the Tcl path
+    layout:  str        # "module:function" writing the Tcl into a folder
 
     def _get(self, ref: str) -> Callable:
         module, function = ref.split(":")

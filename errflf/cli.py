@@ -1,4 +1,6 @@
-"""errflf command line: `errflf cells`, `errflf layout`, `errflf design SPEC`."""
+# -----------------------------------------------------------------------------
+# cli.py  The errflf command line
+# -----------------------------------------------------------------------------
 from __future__ import annotations
 
 import argparse
@@ -12,27 +14,26 @@ from errflf.netlist.render import write
 
 
 def cells(root: Path, names: list[str]) -> list[Path]:
-    """Write cells/NAME.spice and build/layout/NAME.tcl for each cell, and the benches
-    generated from the sizes. A layout script may run Magic once to read back the
-    generated devices it routes to."""
-    folder = root / "build" / "layout"
+    """Netlists, generated testbenches and layout scripts of the named cells."""
+    folder   = root / "build" / "layout"
     netlists = [write(root / "cells", n, CELLS[n].spice()) for n in names]
-    scripts = [CELLS[n].tcl(folder) for n in names]
+    scripts  = [CELLS[n].tcl(folder) for n in names]
     return netlists + benches.write_all(root) + scripts
 
 
 def layout(root: Path, names: list[str]) -> list[Path]:
-    """Run Magic on each cell's Tcl, which `cells` wrote; the .mag files land in build/layout."""
     folder = root / "build" / "layout"
     folder.mkdir(parents=True, exist_ok=True)
     made = []
     for n in names:
-        # Magic's `load` reads an existing .mag, and the script would draw over it
+        # Magic's load reads an existing .mag and the script would draw over it
         (folder / f"{n}.mag").unlink(missing_ok=True)
+
         script = folder / f"{n}.tcl"
         if not script.is_file():
             raise SystemExit(f"errflf: {script} is missing; `errflf cells {n}` writes it")
         magic_run.run(script, folder)
+
         mag = folder / f"{n}.mag"
         if not mag.is_file():
             raise SystemExit(f"errflf: magic wrote no {mag}")
@@ -50,6 +51,7 @@ def main(argv: list[str] | None = None) -> int:
     d.add_argument("spec", nargs="?", default="specs/flf3.toml")
     args = parser.parse_args(argv)
     root = Path.cwd()
+
     if args.command in ("cells", "layout"):
         names = args.names or list(CELLS)
         unknown = [n for n in names if n not in CELLS]
@@ -58,9 +60,10 @@ def main(argv: list[str] | None = None) -> int:
         for path in (cells if args.command == "cells" else layout)(root, names):
             print(path.relative_to(root))
         return 0
-    # design: for now the central cells (synthesis and sizing come with their issues).
+
+    # design: the central cells until synthesis and sizing exist
     spec = Path(args.spec)
-    if args.spec != "specs/flf3.toml" and not spec.is_file():
+    if not spec.is_file():
         parser.error(f"{spec} does not exist")
     print(f"errflf design {spec}: synthesis and sizing of the filter are not built yet "
           "(signoff/pending); building the central cells")

@@ -1,4 +1,6 @@
-"""Benches errflf generates from the sizes (so a bench's bias matches the cell's)."""
+# -----------------------------------------------------------------------------
+# benches.py  Testbenches generated from the cell sizes
+# -----------------------------------------------------------------------------
 from __future__ import annotations
 
 from pathlib import Path
@@ -6,19 +8,22 @@ from pathlib import Path
 from errflf.netlist.render import render
 from errflf.sizing.ota import SIZES
 
+OP_BENCHES = {"ota_se": "op_se", "ota_do": "op_do"}
+
 
 def op_bench(cell: str) -> str:
-    dual = cell == "ota_do"
+    dual    = cell == "ota_do"
     outputs = ["outp", "outn"] if dual else ["out"]
-    sfx = {"outp": "p", "outn": "n", "out": ""}
-    bench = "op_do" if dual else "op_se"
-    return render("op_bench.sp.j2", name=bench, deck=True, bench=bench, cell=cell, outputs=outputs, sfx=sfx,
+    suffix  = {"outp": "p", "outn": "n", "out": ""}
+    bench   = OP_BENCHES[cell]
+    return render("op_bench.sp.j2", f"{bench}.sp", f"Operating point, gm and gout of {cell}", deck=True,
+                  bench=bench, cell=cell, outputs=outputs, sfx=suffix,
                   ibias=SIZES.ibias_a if dual else SIZES.se_ibias_a)
 
 
 def write_all(root: Path) -> list[Path]:
     made = []
-    for cell, bench in (("ota_se", "op_se"), ("ota_do", "op_do")):
+    for cell, bench in OP_BENCHES.items():
         path = root / "benches" / f"{bench}.sp"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(op_bench(cell))

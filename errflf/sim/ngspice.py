@@ -1,9 +1,6 @@
-"""Batch ngspice runs for errflf's own checks: one run folder, one thread, figures read
-from the `name = value` lines that the benches print.
-
-An ngspice error, a figure that is missing, or a printed line that cannot be read is an
-error here, never a zero or a skip.
-"""
+# -----------------------------------------------------------------------------
+# ngspice.py  Batch ngspice runs and their printed figures
+# -----------------------------------------------------------------------------
 from __future__ import annotations
 
 import math
@@ -13,8 +10,8 @@ import subprocess
 from pathlib import Path
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-ERROR = re.compile(r"^(Error|error)\b|could not find a valid modelname|singular matrix|no such vector|"
-                   r"Unknown subckt|unknown subckt|timestep too small", re.M)
+ERROR  = re.compile(r"^(Error|error)\b|could not find a valid modelname|singular matrix|no such vector|"
+                    r"Unknown subckt|unknown subckt|timestep too small", re.M)
 
 
 class SimError(RuntimeError):
@@ -39,7 +36,7 @@ def figures(text: str) -> dict[str, float]:
 
 
 def run(deck: str, folder: Path, wanted: list[str]) -> dict[str, float]:
-    """Run `deck` in `folder` and return the wanted figures."""
+    """The wanted figures of one run in its own folder; a missing one is an error."""
     if shutil.which("ngspice") is None:
         raise SimError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
