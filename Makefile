@@ -1,9 +1,13 @@
-# Errflf: every target runs from the repository root with relative paths.
+# -----------------------------------------------------------------------------
+# Makefile  Build, sign-off and test targets of Errflf
+# -----------------------------------------------------------------------------
 
-PYTHON ?= python3
+PYTHON          ?= python3
 SIGNOFF_CONFIGS := cells flf3 strongarm channel
 
 .PHONY: install cells layout signoff test design
+
+# ---- Build ------------------------------------------------------------------
 
 install:
 	$(PYTHON) -m pip install -e ".[test]"
@@ -14,9 +18,14 @@ cells:
 layout: cells
 	$(PYTHON) -m errflf.cli layout
 
-# Every configuration runs, even after one has failed, so that CI shows them all. Each
-# output is kept in build/signoff-NAME.out; only its last line, the verdict, decides:
-# SIGNOFF PASS or SIGNOFF OPEN (all that fails stands in signoff/pending), else make fails.
+design:
+	$(PYTHON) -m errflf.cli design specs/flf3.toml
+
+# ---- Sign-off and tests -----------------------------------------------------
+
+# Every configuration runs even after one has failed, so that CI shows them all. Only
+# the last line decides, and SIGNOFF OPEN passes here because signoff/pending holds
+# all that fails.
 signoff:
 	@mkdir -p build
 	@status=0; \
@@ -31,12 +40,7 @@ signoff:
 	done; \
 	exit $$status
 
-# pytest first, as it is fast. Any non-zero exit fails, so exit 5 (no tests collected)
-# fails too.
-test:
+# The layout comes first because pytest simulates the extracted cells.
+test: layout
 	$(PYTHON) -m pytest
-	$(MAKE) layout
 	$(MAKE) signoff
-
-design:
-	$(PYTHON) -m errflf.cli design specs/flf3.toml
