@@ -1,30 +1,18 @@
-"""Pending test cases.
-
-A test case that fails stays in the suite and stands in signoff/pending as
-`errflf:TEST_ID`, where TEST_ID is the pytest node id with the leading `tests/` and the
-`.py` dropped: tests/test_spread.py::test_order[bessel4] stands as
-`errflf:test_spread::test_order[bessel4]`.
-Such a test still runs. Its failure is reported as an expected failure and does not fail
-the run; if it passes, the run fails (a strict xfail), because its pending row must go.
-
-signoff reads the same file but leaves every `errflf:` row to the project, so this hook
-also checks the file's form: a missing file, a garbled line, or a test row that names no
-test is an error, never an empty list.
-"""
+# -----------------------------------------------------------------------------
+# conftest.py  Tests listed in signoff/pending run as expected failures
+# -----------------------------------------------------------------------------
 from __future__ import annotations
 
 from pathlib import Path
 
 import pytest
 
-PENDING = Path("signoff") / "pending"
-PREFIX = "errflf:"
-# signoff asks the same of its own rows: a reason of three words or more on the key's line.
-MIN_REASON_WORDS = 3
+PENDING          = Path("signoff") / "pending"
+PREFIX           = "errflf:"
+MIN_REASON_WORDS = 3                    # same rule as signoff
 
 
 def read_pending(path: Path) -> dict[str, str]:
-    """Every row of the pending file as KEY -> reason; comments and blank lines skipped."""
     if not path.is_file():
         raise pytest.UsageError(
             f"{path} is missing: the pending list must exist (no open item is a file with no rows)")
@@ -49,7 +37,7 @@ def read_pending(path: Path) -> dict[str, str]:
 
 
 def listed_cases(rows: dict[str, str]) -> dict[str, str]:
-    """The rows that name a test case (TEST_ID holds '::'); errflf:PART rows name parts."""
+    # errflf:FILE::TEST rows only
     return {k.removeprefix(PREFIX): r for k, r in rows.items()
             if k.startswith(PREFIX) and "::" in k}
 
@@ -61,17 +49,19 @@ def case_id(nodeid: str) -> str:
 
 
 def narrowed_files(config: pytest.Config) -> set[str]:
-    """Files that the command line narrowed to some of their tests (path::name)."""
     base = config.invocation_params.dir
     return {str((base / a.split("::")[0]).resolve()) for a in config.args if "::" in a}
 
 
-@pytest.hookimpl(tryfirst=True)  # before -k and -m deselect, so every listed case is seen
+# Run before -k and -m deselect, so that every listed case is seen.
+@pytest.hookimpl(tryfirst=True)
 def pytest_collection_modifyitems(config: pytest.Config, items: list[pytest.Item]) -> None:
     rows = listed_cases(read_pending(config.rootpath / PENDING))
     seen: set[str] = set()
     whole_files: set[str] = set()
     narrowed = narrowed_files(config)
+
+    # mark listed cases
     for item in items:
         tid = case_id(item.nodeid)
         path = str(item.path.resolve())
@@ -82,8 +72,9 @@ def pytest_collection_modifyitems(config: pytest.Config, items: list[pytest.Item
             item.add_marker(pytest.mark.xfail(
                 strict=True,
                 reason=f"pending row {PREFIX}{tid}: {rows[tid]}; if it passes, the row must go"))
-    # A row whose test was renamed or removed would hold nothing open; judge it wherever
-    # its file was collected whole, and require the file itself everywhere.
+
+    # Fail a row whose test is gone, since it holds nothing open. Require its file
+    # everywhere, and its test only where the file was collected whole.
     bases = [config.rootpath / p for p in config.getini("testpaths")] or [config.rootpath]
     for tid in sorted(set(rows) - seen):
         stem = tid.split("::")[0]

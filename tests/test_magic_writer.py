@@ -1,4 +1,6 @@
-"""The Magic Tcl writer refuses what Magic would misread."""
+# -----------------------------------------------------------------------------
+# test_magic_writer.py  Magic Tcl writer refuses what Magic would misread
+# -----------------------------------------------------------------------------
 from __future__ import annotations
 
 import math
@@ -40,13 +42,16 @@ def test_garbled_primitives_refused() -> None:
     with pytest.raises(LayoutError):
         s.guard_ring("p", 0, 0, 1, 1, 0.6)                 # ring wider than its box
     with pytest.raises(LayoutError):
-        s.mim_unit("c1", 0, 0, 50.0)                        # beyond the generator's 30 um
+        s.mim_unit("c1", 0, 0, 50.0)                       # beyond the generator's 30 um
     with pytest.raises(LayoutError):
-        s.pair(["d0", "a1", "x2", "d3"], "DAXD", 0, 0, 2.0, {"A": (NFET, {"w": 1}), "D": (NFET, {"w": 1})})
+        s.pair(["d0", "a1", "x2", "d3"], "DAXD", 0, 0, 2.0,
+               {"A": (NFET, {"w": 1}), "D": (NFET, {"w": 1})})           # letter without a device
     with pytest.raises(LayoutError):
-        s.pair(["d0", "a1"], "DAD", 0, 0, 2.0, {"A": (NFET, {"w": 1}), "D": (NFET, {"w": 1})})   # a name short
+        s.pair(["d0", "a1"], "DAD", 0, 0, 2.0,
+               {"A": (NFET, {"w": 1}), "D": (NFET, {"w": 1})})           # a name short
     with pytest.raises(LayoutError):
-        s.pair(["d0", "a1", "d2"], "DAD", 0, 0, 2.0, {"A": ("nokit_nfet", {"w": 1}), "D": (NFET, {"w": 1})})
+        s.pair(["d0", "a1", "d2"], "DAD", 0, 0, 2.0,
+               {"A": ("nokit_nfet", {"w": 1}), "D": (NFET, {"w": 1})})   # not a generator errflf uses
     with pytest.raises(LayoutError):
         s.mim_array([["c0", "c1"], ["c2"]], [0.0, 22.75], [0.0, 22.0], 19.2)   # a ragged grid
     s.port("in", "metal3", 0, 0, 1, 1)

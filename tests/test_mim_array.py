@@ -1,5 +1,6 @@
-"""mim_cc: common-centroid placement, its routes and metal3 plane, the Tcl writer's
-guard, and the cap bench's arithmetic against ideal capacitors."""
+# -----------------------------------------------------------------------------
+# test_mim_array.py  mim_cc placement, routes, metal3 plane and cap bench
+# -----------------------------------------------------------------------------
 from __future__ import annotations
 
 import math
@@ -15,13 +16,15 @@ from errflf.layout import mim_array as ma
 from errflf.layout.magic import LayoutError, Script
 from errflf.sizing.caps import SIZES
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT     = Path(__file__).resolve().parents[1]
+CASES    = ROOT / "tests" / "cases"
+FIXTURES = ROOT / "tests" / "fixtures"
 
-# The generated unit at w = l = 19.2 um as Magic draws it (read back from its .mag),
-# so the geometry tests need no Magic.
-UNIT = ma.Unit("unit", (9.805, 9.8), (-9.805, -9.8, 11.255, 9.8),
-               (-9.41, -9.405, 9.4, 9.405), (10.755, -9.74, 11.235, 9.74))
+# Read the unit from a .mag that Magic drew, so the geometry tests need no Magic.
+UNIT = ma.read_unit(FIXTURES / "mim_unit_19p2.mag")
 
+
+# ---- Placement --------------------------------------------------------------
 
 def test_centroids_coincide_within_half_a_pitch():
     grid = ma.placement()
@@ -48,7 +51,7 @@ def test_dummy_ring_is_complete():
 
 def test_off_centre_placement_is_detected():
     grid = ma.placement()
-    grid[1, 3], grid[1, 5] = grid[1, 5], grid[1, 3]      # the upper C2 trades places with a C0
+    grid[1, 3], grid[1, 5] = grid[1, 5], grid[1, 3]      # C2 swaps with a C0
     with pytest.raises(ValueError, match="pitches apart"):
         ma.check_centroids(grid)
 
@@ -59,6 +62,8 @@ def test_zero_or_negative_unit_counts_are_refused(units):
         ma.placement(units)
 
 
+# ---- Tcl writer -------------------------------------------------------------
+
 @pytest.mark.parametrize("side", [float("nan"), 50.0])
 def test_garbled_tcl_parameter_is_refused(side):
     s = Script("mim_cc")
@@ -68,6 +73,18 @@ def test_garbled_tcl_parameter_is_refused(side):
         s.mim_unit("unit", float("nan"), 0.0, SIZES.side_um)
     assert s.lines == []
 
+
+# ---- Unit -------------------------------------------------------------------
+
+def test_unit_reads_back_as_magic_drew_it():
+    assert (UNIT.origin, UNIT.m3, UNIT.plate, UNIT.strip) == (
+        (9.805, 9.8),                        # origin
+        (-9.805, -9.8, 11.255, 9.8),         # m3
+        (-9.41, -9.405, 9.4, 9.405),         # plate
+        (10.755, -9.74, 11.235, 9.74))       # strip
+
+
+# ---- Routes and metal3 plane ------------------------------------------------
 
 def _frame() -> ma.Frame:
     rows, cols = ma.placement().shape
@@ -91,7 +108,8 @@ def test_nets_keep_apart_and_land_on_their_own_plates():
                 gap_x = np.maximum(ra[..., 0] - rb[..., 2], rb[..., 0] - ra[..., 2])
                 gap_y = np.maximum(ra[..., 1] - rb[..., 3], rb[..., 1] - ra[..., 3])
                 assert np.maximum(gap_x, gap_y).min() >= 0.3, f"{a} and {b} closer than met4.2"
-    # every wire that reaches into a top plate reaches one of its own net
+
+    # landings on own plates
     x1, y1, x2, y2 = UNIT.plate
     for net, rs in wires.items():
         for i, j in np.argwhere(grid != ""):
@@ -107,12 +125,15 @@ def test_metal3_plane_reaches_every_bottom_plate():
     filled, _, _ = ma.fill_cells(f, {n: list(map(tuple, r)) for n, r in _wires(f).items()})
     assert ma.connected(filled)[::2, ::2].all()
     assert not ma.corner_only(filled).any()
-    assert not filled.all()                  # the tracks do run off the plane
+    assert not filled.all()                  # tracks run off the plane
+
     lone = filled.copy()
-    lone[1:, :] = False                      # keep the top row of units and gaps only
-    lone[0, 1::2] = False
+    lone[1:, :] = False                      # top row only
+    lone[0, 1::2] = False                    # without the gaps
     assert not ma.connected(lone)[::2, ::2].all()
 
+
+# ---- Cap bench --------------------------------------------------------------
 
 def _ngspice_values(deck: str, folder: Path) -> dict[str, float]:
     if shutil.which("ngspice") is None:
@@ -126,16 +147,12 @@ def _ngspice_values(deck: str, folder: Path) -> dict[str, float]:
 
 
 def test_cap_bench_arithmetic_on_ideal_capacitors(tmp_path):
-    """benches/cap.sp on a stand-in mim_cc of ideal 6p, 3p and 1.5p to vss: by hand,
-    C = |Im I| / (2 pi f) gives 6 pF and 6 / 1.5 = 4; a factor 2 or 2 pi in the bench's
-    arithmetic misses by far more than 1 %."""
     bench = (ROOT / "benches" / "cap.sp").read_text().splitlines()
-    standin = [".param vdd=1.8",
-               ".subckt mim_cc c0 c1 c2 vss",
-               "C0 c0 vss 6p", "C1 c1 vss 3p", "C2 c2 vss 1.5p",
-               ".ends mim_cc"]
-    deck = "\n".join([bench[0], *standin, *bench[1:]]) + "\n"
+    standin = (CASES / "standin_mim_cc.spice").read_text()
+    deck = "\n".join([bench[0], ".param vdd=1.8", standin, *bench[1:]]) + "\n"
     v = _ngspice_values(deck, tmp_path)
+
+    # Allow 1 %, since a slip of 2 or 2 pi in C = |Im I| / (2 pi f) misses by far more.
     assert math.isclose(v["c0_pf"], 6.0, rel_tol=0.01)
     assert math.isclose(v["c1_pf"], 3.0, rel_tol=0.01)
     assert math.isclose(v["c2_pf"], 1.5, rel_tol=0.01)

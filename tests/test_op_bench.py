@@ -1,12 +1,9 @@
-"""The op benches' own arithmetic against elements whose answer is known by hand.
-
-A stand-in subcircuit with the OTA's ports replaces the cell: a resistor R from IN to
-the output is a transconductance +1/R into it, an ideal VCCS a negative one, and the
-output conductance is the sum of the conductances hung on the output. A factor of 2, a
-swapped sign or a swapped unit shows as a miss far beyond the 0.5 % allowed here.
-"""
+# -----------------------------------------------------------------------------
+# test_op_bench.py  Op bench arithmetic against stand-ins of known gm
+# -----------------------------------------------------------------------------
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import pytest
@@ -14,32 +11,28 @@ import pytest
 from errflf.netlist.benches import op_bench
 from errflf.sim import ngspice
 
-R_IN = 100e3       # gm = +10 uS
-R_OUT = 400e3      # with R_IN, gout = 12.5 uS
-R_SUPPLY = 1e6     # vdd to vss: 1.8 uA enabled and disabled
-R_EN = 2e6         # vdd to en: 0.9 uA more with EN low
+CASES = Path(__file__).parent / "cases"
 
-STAND_IN_SE = f"""
-.subckt ota_se in vcm out ibias en vdd vss
-R1 in out {R_IN}
-R2 out vss {R_OUT}
-R3 vdd vss {R_SUPPLY}
-R4 vdd en {R_EN}
-R5 ibias vss 1meg
-.ends
-"""
-STAND_IN_DO = f"""
-.subckt ota_do in vcm outp outn ibias en vdd vss
-R1 in outp {R_IN}
-R2 outp vss {R_OUT}
-* -10 uS into outn: the VCCS draws gm * v(in, vcm) out of outn
-G1 outn vss in vcm 10u
-R6 outn vss {R_OUT / 2}
-R3 vdd vss {R_SUPPLY}
-R4 vdd en {R_EN}
-R5 ibias vss 1meg
-.ends
-"""
+
+# ---- Stand-ins --------------------------------------------------------------
+
+R_IN     = 100e3       # gm 10 uS
+R_OUT    = 400e3       # gout 12.5 uS with R_IN
+R_SUPPLY = 1e6         # idd 1.8 uA on and off
+R_EN     = 2e6         # 0.9 uA more with EN low
+G_VCCS   = 10e-6       # gm -10 uS into outn
+
+SE_VALUES = {"r_in": R_IN, "r_out": R_OUT, "r_supply": R_SUPPLY, "r_en": R_EN}
+DO_VALUES = {**SE_VALUES, "g_vccs": G_VCCS}
+
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+
+def _stand_in(name: str, values: dict[str, float]) -> str:
+    text = (CASES / name).read_text()
+    held = {key: float(value) for key, value in PARAM.findall(text)}
+    assert held == values, f"{name} holds {held}, the test expects {values}"
+    return text
 
 
 def _run(cell: str, stand_in: str, tmp: Path, wanted: list[str]) -> dict[str, float]:
@@ -49,23 +42,31 @@ def _run(cell: str, stand_in: str, tmp: Path, wanted: list[str]) -> dict[str, fl
     return ngspice.run(deck, tmp, wanted)
 
 
+# ---- Benches ----------------------------------------------------------------
+
 def test_op_se_against_resistors(tmp_path: Path) -> None:
-    f = _run("ota_se", STAND_IN_SE, tmp_path, ["gm_us", "gout_ns", "gm_over_gout", "idd_ua", "idd_off_ua",
-                                                "gm_up_rel", "gm_down_rel"])
+    stand_in = _stand_in("standin_ota_se.spice", SE_VALUES)
+    f = _run("ota_se", stand_in, tmp_path, ["gm_us", "gout_ns", "gm_over_gout", "idd_ua", "idd_off_ua",
+                                            "gm_up_rel", "gm_down_rel"])
+
+    # Allow 0.5 %, since a factor of 2, a swapped sign or a swapped unit in the
+    # bench misses by far more.
     assert f["gm_us"] == pytest.approx(1e6 / R_IN, rel=5e-3)
     assert f["gout_ns"] == pytest.approx(1e9 * (1 / R_IN + 1 / R_OUT), rel=5e-3)
     assert f["gm_over_gout"] == pytest.approx((1 / R_IN) / (1 / R_IN + 1 / R_OUT), rel=5e-3)
     assert f["idd_ua"] == pytest.approx(1.8e6 / R_SUPPLY, rel=5e-3)
     assert f["idd_off_ua"] == pytest.approx(1.8e6 / R_SUPPLY + 1.8e6 / R_EN, rel=5e-3)
-    # a resistor is linear: the same gm 100 mV either side of VCM
+
+    # a resistor is linear
     assert f["gm_up_rel"] == pytest.approx(1.0, abs=1e-6)
     assert f["gm_down_rel"] == pytest.approx(1.0, abs=1e-6)
 
 
 def test_op_do_signs_and_match(tmp_path: Path) -> None:
-    f = _run("ota_do", STAND_IN_DO, tmp_path, ["gmp_us", "gmn_us", "goutp_ns", "goutn_ns", "gm_mismatch_pct"])
-    assert f["gmp_us"] == pytest.approx(10.0, rel=5e-3)
-    assert f["gmn_us"] == pytest.approx(-10.0, rel=5e-3)
+    stand_in = _stand_in("standin_ota_do.spice", DO_VALUES)
+    f = _run("ota_do", stand_in, tmp_path, ["gmp_us", "gmn_us", "goutp_ns", "goutn_ns", "gm_mismatch_pct"])
+    assert f["gmp_us"] == pytest.approx(1e6 / R_IN, rel=5e-3)
+    assert f["gmn_us"] == pytest.approx(-1e6 * G_VCCS, rel=5e-3)
     assert f["goutp_ns"] == pytest.approx(1e9 * (1 / R_IN + 1 / R_OUT), rel=5e-3)
     assert f["goutn_ns"] == pytest.approx(1e9 * 2 / R_OUT, rel=5e-3)
     assert f["gm_mismatch_pct"] == pytest.approx(0.0, abs=1e-3)

@@ -1,4 +1,6 @@
-"""ota_se and ota_do: netlist and layout come from one device list and one set of sizes."""
+# -----------------------------------------------------------------------------
+# test_ota_cells.py  Netlist and layout of ota_se and ota_do agree
+# -----------------------------------------------------------------------------
 from __future__ import annotations
 
 import dataclasses
@@ -13,6 +15,8 @@ from errflf.layout.rows import Finger, Row, build
 from errflf.netlist import ota as netlist
 from errflf.sizing.ota import GM_DESIGN_S, SIZES, OtaSizes
 
+
+# ---- Sizes and netlist ------------------------------------------------------
 
 def test_design_gm_is_two_pi_f0_c1() -> None:
     assert GM_DESIGN_S == pytest.approx(17.9e-6, rel=2e-3)
@@ -36,7 +40,6 @@ def test_layout_holds_every_device_of_the_netlist(dual: bool) -> None:
 
 @pytest.mark.parametrize("dual", [False, True])
 def test_tail_ratio_reaches_netlist_and_layout(dual: bool) -> None:
-    """A change of the tail mirror in errflf.sizing (fault 2 of the plan) reaches both views."""
     half = dataclasses.replace(SIZES, tail_ratio=1)
     count = lambda devs: sum(1 for d in devs if d.name.startswith("Mt"))
     assert count(netlist.devices(dual, half)) * 2 == count(netlist.devices(dual, SIZES))
@@ -56,9 +59,14 @@ def test_sizes_refuse_zero_fingers() -> None:
         OtaSizes(tail_ratio=0)
 
 
+# ---- Router -----------------------------------------------------------------
+
 def _fake_geometry() -> Geometry:
-    return Geometry("fake", 2.0, 2.0, Rect(0.06, 0.2, 0.23, 1.8), Rect(1.77, 0.2, 1.94, 1.8),
-                    Rect(0.5, 2.1, 1.5, 2.27), Rect(0.3, 0.13, 1.7, 1.87))
+    return Geometry("fake", 2.0, 2.0,
+                    Rect(0.06, 0.2,  0.23, 1.8),     # left contact
+                    Rect(1.77, 0.2,  1.94, 1.8),     # right contact
+                    Rect(0.5,  2.1,  1.5,  2.27),    # gate contact
+                    Rect(0.3,  0.13, 1.7,  1.87))    # channel
 
 
 def test_router_gives_each_net_its_own_track_and_spine() -> None:
@@ -73,7 +81,7 @@ def test_router_gives_each_net_its_own_track_and_spine() -> None:
         assert seen.setdefault(t.y, t.net) == t.net, f"two nets on the track at y = {t.y}"
     xs = [x for x, _, _ in plan.spines.values()]
     assert len(set(xs)) == len(xs)
-    assert {"g1", "g2", "vdd", "vss", "x", "y"} <= set(plan.spines)   # x, y span both rows
+    assert {"g1", "g2", "vdd", "vss", "x", "y"} <= set(plan.spines)   # x and y span both rows
 
 
 def test_router_refuses_a_port_without_terminal() -> None:

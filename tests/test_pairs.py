@@ -1,4 +1,6 @@
-"""Interdigitation patterns of matched devices."""
+# -----------------------------------------------------------------------------
+# test_pairs.py  Interdigitation patterns of matched devices
+# -----------------------------------------------------------------------------
 from __future__ import annotations
 
 import pytest
@@ -15,7 +17,7 @@ def test_unequal_counts_both_orders_share_a_centroid(counts: dict[str, int]) -> 
     p = interdigitate(counts)
     assert p[0] == p[-1] == "D"
     body = p[1:-1]
-    assert body == body[::-1]                          # palindrome: a linear gradient cancels
+    assert body == body[::-1]                          # palindrome cancels a linear gradient
     assert {k: body.count(k) for k in counts} == counts
     c = centroids(p)
     assert c["B"] == pytest.approx(c["T"])
@@ -28,7 +30,7 @@ def test_three_devices_even_counts() -> None:
 
 
 def test_two_odd_counts_cannot_be_symmetric() -> None:
-    # 1 : 3 has no palindrome; the pattern keeps the counts and reports the offset
+    # 1 : 3 has no palindrome
     for counts in ({"A": 1, "B": 3}, {"A": 3, "B": 1}):
         p = interdigitate(counts, dummies=False)
         assert sorted(p) == sorted("A" * counts["A"] + "B" * counts["B"])

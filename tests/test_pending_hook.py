@@ -1,4 +1,6 @@
-"""The pending hook of tests/conftest.py, run on a small project of its own both ways."""
+# -----------------------------------------------------------------------------
+# test_pending_hook.py  Pending hook of conftest.py on a sample project
+# -----------------------------------------------------------------------------
 from __future__ import annotations
 
 from pathlib import Path
@@ -7,29 +9,16 @@ import pytest
 
 pytest_plugins = ["pytester"]
 
-HOOK = Path(__file__).with_name("conftest.py")
-SAMPLE = """
-import pytest
-
-def test_fails():
-    assert 1 + 1 == 3
-
-def test_passes():
-    assert 1 + 1 == 2
-
-@pytest.mark.parametrize("n", [2, 3])
-def test_even(n):
-    assert n % 2 == 0
-"""
+HOOK     = Path(__file__).with_name("conftest.py")
+SAMPLE   = Path(__file__).parent / "cases" / "pending_sample.py"
 PART_ROW = "errflf:sympy-identity  not built yet (synthesis issue)"
 
 
 @pytest.fixture
 def project(pytester: pytest.Pytester) -> pytest.Pytester:
-    """A project with the hook, one sample test file and its own root."""
     pytester.makeconftest(HOOK.read_text())
-    pytester.makeini("[pytest]\n")
-    pytester.makepyfile(test_sample=SAMPLE)
+    pytester.makeini("[pytest]\n")                       # its own root
+    pytester.makepyfile(test_sample=SAMPLE.read_text())
     (pytester.path / "signoff").mkdir()
     return pytester
 
@@ -74,11 +63,11 @@ def test_deselected_listed_case_is_not_stale(project: pytest.Pytester) -> None:
 
 
 @pytest.mark.parametrize("line, says", [
-    ("errflf:test_sample::test_fails", "needs its reason"),
-    ("errflf:test_sample::test_fails  too short", "needs its reason"),
-    ("sympy-identity  not built yet", "is not a key"),
-    ("errflf:  not built yet", "is not a key"),
-    ("errflf:test_sample::test_gone  renamed since then", "names no test in test_sample.py"),
+    ("errflf:test_sample::test_fails",                      "needs its reason"),
+    ("errflf:test_sample::test_fails  too short",           "needs its reason"),
+    ("sympy-identity  not built yet",                       "is not a key"),
+    ("errflf:  not built yet",                              "is not a key"),
+    ("errflf:test_sample::test_gone  renamed since then",   "names no test in test_sample.py"),
     ("errflf:test_nowhere::test_fails  file never written", "names no test file"),
 ])
 def test_garbled_row_fails(project: pytest.Pytester, line: str, says: str) -> None:
