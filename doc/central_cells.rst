@@ -91,8 +91,8 @@ Choice                                Reason
 ====================================  ==============================================
 3.2 uA per side (1.6 uA into IBIAS)   100 mV across the OTA drives gm x 0.1 V = 1.8 uA
                                       out, about a quarter of the bias of each side
-M1, M2 two 4/1 um fingers per side    gm1 large against 2/Rs, so Rs sets Gm
-Rs 0.35 x 9 um res_xhigh_po           about 66 kOhm at tt
+Rs 0.35 x 9 um res_xhigh_po           66.1 kOhm at tt, so Rs/2 is 33 kOhm
+M1, M2 two 4/1 um fingers per side    1/gm1 about 23 kOhm, from Gm = 17.7 uS at tt
 PMOS loads and mirrors 4/2 um         gm at +100 mV falls less than with 2/2 um
 ====================================  ==============================================
 
@@ -100,7 +100,7 @@ With 2/2 um loads, gm at VCM + 100 mV falls to 0.968 of its value at VCM against
 with 4/2 um (op_se testbench, schematic, tt, 27 C). The price of the linear range is
 current, about 12 uA per ota_se against 5 uA for an undegenerated cell.
 
-Rs sets most of Gm, and the bias trim does not reach it. The tracking rule between
+Rs sets about 60 % of 1/Gm, and the bias trim does not reach it. The tracking rule between
 ota_se and ota_do over the trim range is therefore still open, and so is the supply
 current at the trimmed hot corner (doc/design_review.rst).
 

@@ -58,7 +58,6 @@ def test_garbled_primitives_refused() -> None:
     with pytest.raises(LayoutError):
         s.port("in", "metal3", 2, 0, 3, 1)                 # labelled twice
     with pytest.raises(LayoutError):
-        s.cell = "bad name"
         Script("bad name")
 
 

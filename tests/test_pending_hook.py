@@ -11,7 +11,7 @@ pytest_plugins = ["pytester"]
 
 HOOK     = Path(__file__).with_name("conftest.py")
 SAMPLE   = Path(__file__).parent / "cases" / "pending_sample.py"
-PART_ROW = "errflf:sympy-identity  not built yet (synthesis issue)"
+PART_ROW = "errflf:sympy-identity  not built yet, no graph"
 
 
 @pytest.fixture

@@ -1,0 +1,124 @@
+# -----------------------------------------------------------------------------
+# test_extraction.py  Schematic against extracted netlist of each cell
+# -----------------------------------------------------------------------------
+from __future__ import annotations
+
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from errflf.sim import agreement
+from errflf.sim.agreement import AgreementError
+
+ROOT      = Path(__file__).resolve().parents[1]
+FIXTURES  = Path(__file__).with_name("fixtures")
+CONFIG    = "signoff/cells.toml"
+TOLERANCE = 0.02
+
+MAIN_FIGURES = {
+    "op_se": ["gm_us"],
+    "op_do": ["gmp_us", "gmn_us"],
+    "cap":   ["c0_over_c2", "c1_over_c2"],
+}
+
+
+# ---- Cells ------------------------------------------------------------------
+
+@pytest.mark.parametrize("bench", list(MAIN_FIGURES))
+def test_schematic_and_extracted_agree(bench: str) -> None:
+    mode_s, schematic = agreement.parse(agreement.simulate(CONFIG, bench, True, ROOT), bench)
+    mode_e, extracted = agreement.parse(agreement.simulate(CONFIG, bench, False, ROOT), bench)
+    assert (mode_s, mode_e) == ("schematic", "extracted")
+    assert agreement.misses(schematic, extracted, MAIN_FIGURES[bench], TOLERANCE) == []
+
+
+def test_resistors_netlisted_as_extracted() -> None:
+    cells = ["ota_se", "ota_do", "mim_cc"]
+    extracted = agreement.extract(CONFIG, cells, ROOT)
+    for cell in cells:
+        drawn = agreement.resistors((ROOT / "cells" / f"{cell}.spice").read_text())
+        assert drawn == agreement.resistors(extracted[cell]), cell
+    assert sum(agreement.resistors(extracted["ota_se"]).values()) == 1
+
+
+# ---- Reading signoff sim ----------------------------------------------------
+
+def _text(kind: str) -> str:
+    return (FIXTURES / f"signoff_sim_op_se_{kind}.txt").read_text()
+
+
+def test_parse_reads_every_run() -> None:
+    mode, runs = agreement.parse(_text("extracted"), "op_se")
+    assert mode == "extracted"
+    assert len(runs) == 9
+    assert runs["tt temp=27"]["gm_us"] == pytest.approx(17.696)
+    assert runs["ff_rlow_clow temp=85"]["idd_off_ua"] == pytest.approx(7.9133e-05)
+    assert agreement.parse(_text("schematic"), "op_se")[0] == "schematic"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("gm_us=17.696", "gm_us=17.6.96"),                     # garbled value
+    ("gm_us=17.696", "gm_us"),                             # value missing
+    ("op_se tt temp=27:", "op_do tt temp=27:"),            # another testbench
+    ("Not a sign-off. Extracted netlists;", "Done."),      # netlist kind unknown
+    ("op_se tt temp=85:", "op_se tt temp=27:"),            # one run twice
+])
+def test_parse_refuses_garbled_output(old: str, new: str) -> None:
+    text = _text("extracted")
+    assert old in text
+    with pytest.raises(AgreementError):
+        agreement.parse(text.replace(old, new), "op_se")
+
+
+def test_parse_refuses_empty_output() -> None:
+    with pytest.raises(AgreementError):
+        agreement.parse("", "op_se")
+    with pytest.raises(AgreementError):
+        agreement.parse("Not a sign-off. Extracted netlists; runs in build\n", "op_se")
+
+
+# ---- Agreement within the tolerance -----------------------------------------
+
+def _runs(value: float) -> dict[str, dict[str, float]]:
+    return {"tt temp=27": {"gm_us": value}}
+
+
+@pytest.mark.parametrize("schematic, extracted", [(100.0, 101.99), (100.0, 98.01), (101.99, 100.0)])
+def test_within_tolerance_passes(schematic: float, extracted: float) -> None:
+    assert agreement.misses(_runs(schematic), _runs(extracted), ["gm_us"], TOLERANCE) == []
+
+
+@pytest.mark.parametrize("schematic, extracted", [(100.0, 102.01), (100.0, 97.99), (102.5, 100.0), (100.0, 102.5)])
+def test_just_past_tolerance_misses(schematic: float, extracted: float) -> None:
+    assert len(agreement.misses(_runs(schematic), _runs(extracted), ["gm_us"], TOLERANCE)) == 1
+
+
+def test_missing_run_or_figure_fails() -> None:
+    with pytest.raises(AgreementError):
+        agreement.misses(_runs(1.0), {"tt temp=85": {"gm_us": 1.0}}, ["gm_us"], TOLERANCE)
+    with pytest.raises(AgreementError):
+        agreement.misses(_runs(1.0), _runs(1.0), ["gmp_us"], TOLERANCE)
+
+
+# ---- Resistor lines ---------------------------------------------------------
+
+SIZED   = "XRs s1 s2 vss sky130_fd_pr__res_xhigh_po_0p35 l=9.0\n"
+GENERIC = "XRs s1 s2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=9\n"
+
+
+def test_resistor_model_and_size_are_compared() -> None:
+    assert agreement.resistors(SIZED) == Counter({("sky130_fd_pr__res_xhigh_po_0p35", (("l", 9.0),)): 1})
+    assert agreement.resistors(SIZED) == agreement.resistors("X11 s2 s1 vss sky130_fd_pr__res_xhigh_po_0p35 l=9\n")
+    assert agreement.resistors(SIZED) != agreement.resistors(GENERIC)
+    assert agreement.resistors(SIZED) != agreement.resistors(SIZED.replace("l=9.0", "l=9.5"))
+    assert agreement.resistors(SIZED) != agreement.resistors(SIZED + SIZED)
+    assert agreement.resistors("XRs s1 s2 vss sky130_fd_pr__res_xhigh_po\n+ w=0.35 l=9\n") == agreement.resistors(GENERIC)
+    assert agreement.resistors("XM1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1\n") == Counter()
+
+
+@pytest.mark.parametrize("line", ["XRs a b vss sky130_fd_pr__res_xhigh_po_0p35 l=nine\n",
+                                  "XRs a b vss sky130_fd_pr__res_xhigh_po_0p35 mult\n"])
+def test_garbled_resistor_line_fails(line: str) -> None:
+    with pytest.raises(AgreementError):
+        agreement.resistors(line)
