@@ -1,12 +1,6 @@
-"""Transistor fingers from Magic's sky130 generators, and their terminals read back.
-
-Every finger is one generated device (nf = 1) with its gate contact on the top only,
-so the gate is reached from above and source and drain from below: the row router
-(errflf.layout.rows) then never needs two nets on one metal in one place. The
-generator draws metal1 over its contacts only where they are long enough for an mcon,
-so errflf asks for none (via* = 0) and lands every terminal itself, from the local
-interconnect over the contact, outside the device.
-"""
+# -----------------------------------------------------------------------------
+# devices.py  Generated device variants and their terminals
+# -----------------------------------------------------------------------------
 from __future__ import annotations
 
 import re
@@ -15,16 +9,34 @@ from pathlib import Path
 
 from errflf.layout import magfile
 from errflf.layout import run as magic_run
-from errflf.layout.magic import PROCS, params
+from errflf.layout.magic import PROCS, banner, params
 
-# Generator settings shared by every finger errflf draws.
-FINGER = {"nf": 1, "m": 1, "guard": 0, "topc": 1, "botc": 0, "full_metal": 0,
-          "viasrc": 0, "viadrn": 0, "viagate": 0}
+# ---- Generator settings -----------------------------------------------------
+
+# Put the gate contact on top only, so gates route up and diffusions down.
+# Ask for no vias, as the generator covers only long contacts with metal1.
+FINGER = {
+    "nf":         1,
+    "m":          1,
+    "guard":      0,
+    "topc":       1,
+    "botc":       0,
+    "full_metal": 0,
+    "viasrc":     0,
+    "viadrn":     0,
+    "viagate":    0,
+}
+
+RESISTOR = {
+    "m":          1,
+    "nx":         1,
+    "guard":      0,
+    "full_metal": 0,
+    "vias":       0,
+}
 
 
-# Resistors: one straight body, contacts at both ends, no guard ring of the generator's own.
-RESISTOR = {"m": 1, "nx": 1, "guard": 0, "full_metal": 0, "vias": 0}
-
+# ---- Variants and terminals -------------------------------------------------
 
 @dataclass(frozen=True)
 class Variant:
@@ -62,14 +74,14 @@ class Rect:
 
 @dataclass(frozen=True)
 class Geometry:
-    """A finger's terminals, relative to the lower-left corner of its bounding box (um)."""
+    """Terminals relative to the lower-left corner of the bounding box (um)."""
     cell: str
     width: float
     height: float
-    left: Rect       # the left diffusion contact (local interconnect covers it); a resistor's bottom contact
-    right: Rect | None   # the right diffusion contact; none for a resistor
-    gate: Rect       # the top poly contact; a resistor's top contact
-    channel: Rect    # the channel, or the resistor body
+    left: Rect              # left diffusion contact, or a resistor's bottom contact
+    right: Rect | None      # right diffusion contact, none for a resistor
+    gate: Rect              # top poly contact, or a resistor's top contact
+    channel: Rect           # channel, or the resistor body
 
 
 def _resistor(cell: magfile.MagCell) -> Geometry:
@@ -89,10 +101,14 @@ def _terminals(cell: magfile.MagCell) -> Geometry:
     if "xpolyres" in cell.rects:
         return _resistor(cell)
     x0, y0, x1, y1 = cell.bbox
+
+    # channel
     chan_layers = [k for k in ("nmos", "pmos") if k in cell.rects]
     if len(chan_layers) != 1 or len(cell.rects[chan_layers[0]]) != 1:
         raise ValueError(f"{cell.name}: expected one channel, found {chan_layers}")
     c = cell.rects[chan_layers[0]][0]
+
+    # contacts either side and above
     diffc = cell.rects.get("ndiffc", cell.rects.get("pdiffc"))
     polyc = cell.rects.get("polycont")
     if diffc is None or polyc is None:
@@ -102,23 +118,28 @@ def _terminals(cell: magfile.MagCell) -> Geometry:
     gate = [r for r in polyc if r[1] >= c[3]]
     if len(left) != 1 or len(right) != 1 or len(gate) != 1:
         raise ValueError(f"{cell.name}: terminals not found (left {len(left)}, right {len(right)}, gate {len(gate)})")
-    def m1(r) -> Rect:
+
+    def rel(r) -> Rect:
         return Rect(r[0] - x0, r[1] - y0, r[2] - x0, r[3] - y0)
 
-    return Geometry(cell.name, round(x1 - x0, 4), round(y1 - y0, 4), m1(left[0]), m1(right[0]), m1(gate[0]),
+    return Geometry(cell.name, round(x1 - x0, 4), round(y1 - y0, 4), rel(left[0]), rel(right[0]), rel(gate[0]),
                     Rect(c[0] - x0, c[1] - y0, c[2] - x0, c[3] - y0))
 
+
+# ---- Generation -------------------------------------------------------------
 
 def generate(variants: list[Variant], folder: Path) -> dict[Variant, Geometry]:
     """Generate each variant once in Magic and read its terminals back."""
     unique = list(dict.fromkeys(variants))
-    lines = ["drc off", "units microns", "snap internal", PROCS.strip()]
+    lines = banner("devices.tcl", "Generated device variants")
+    lines += ["drc off", "units microns", "snap internal", PROCS.strip()]
     for v in unique:
         lines.append(f'puts "VARIANT {v.key} [devcell {v.gencell} {params(v.params)}]"')
     lines += ["writeall force", "quit -noprompt"]
     script = folder / "devices.tcl"
     folder.mkdir(parents=True, exist_ok=True)
-    script.write_text("# Generated by errflf.layout.devices; do not edit.\n" + "\n".join(lines) + "\n")
+    script.write_text("\n".join(lines) + "\n")
+
     out = magic_run.run(script, folder)
     names = dict(re.findall(r"^VARIANT (\S+) (\S+)$", out, re.M))
     found = {}

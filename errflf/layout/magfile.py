@@ -1,8 +1,6 @@
-"""Reads the geometry of a Magic .mag file: rectangles per layer, in microns.
-
-errflf places devices from Magic's generators and routes to their terminals, so it
-reads the generated cells back instead of assuming their drawing.
-"""
+# -----------------------------------------------------------------------------
+# magfile.py  Magic .mag reader, rectangles per layer
+# -----------------------------------------------------------------------------
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -10,23 +8,22 @@ from pathlib import Path
 
 import numpy as np
 
-# Sections that carry no geometry of the cell itself.
+# sections without drawn geometry
 _NOT_DRAWN = {"checkpaint", "properties", "labels", "end"}
 
 
 @dataclass(frozen=True)
 class MagCell:
     name: str
-    rects: dict[str, np.ndarray]   # layer -> (n, 4) array of x1 y1 x2 y2 in microns
+    rects: dict[str, np.ndarray]    # layer to (n, 4) array of x1 y1 x2 y2 in um
     bbox: tuple[float, float, float, float]
 
 
 def read(path: Path) -> MagCell:
-    """Parse a .mag file; a file without a header, a rect outside a section or a bad number fails."""
     text = Path(path).read_text().splitlines()
     if not text or text[0].strip() != "magic":
         raise ValueError(f"{path}: not a Magic cell (first line {text[:1]!r})")
-    scale = 0.01            # lambda = 10 nm unless the file says magscale
+    scale = 0.01            # 10 nm lambda unless the file sets magscale
     section: str | None = None
     rects: dict[str, list[list[float]]] = {}
     for number, line in enumerate(text[1:], start=2):
@@ -49,6 +46,7 @@ def read(path: Path) -> MagCell:
             if len(values) != 4:
                 raise ValueError(f"{path}:{number}: garbled rect {line!r}")
             rects.setdefault(section, []).append(values)
+
     arrays = {k: np.round(np.array(v, dtype=float), 4) for k, v in rects.items()}
     if not arrays:
         raise ValueError(f"{path}: no geometry")

@@ -1,11 +1,6 @@
-"""Magic Tcl writer: every layout of errflf is a Tcl script for Magic in batch mode.
-
-The script opens with one Tcl proc per primitive (PROCS) and then calls them with
-coordinates that Python computed, in microns on Magic's 5 nm internal grid. Every
-argument is checked here, so a garbled parameter (a NaN, an unknown layer, a name
-with a space or a bracket) stops the writer instead of reaching Magic, which would
-paint something else or nothing without an error.
-"""
+# -----------------------------------------------------------------------------
+# magic.py  Magic Tcl writer and its primitive procs
+# -----------------------------------------------------------------------------
 from __future__ import annotations
 
 import math
@@ -15,7 +10,7 @@ from pathlib import Path
 
 GRID_UM = 0.005
 
-# Magic sky130A layer and contact names that errflf paints.
+# layers and contacts errflf paints
 LAYERS = frozenset({
     "nwell", "ndiff", "pdiff", "psubdiff", "nsubdiff", "poly",
     "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "polycont",
@@ -23,9 +18,11 @@ LAYERS = frozenset({
     "via3", "metal4", "via4", "metal5", "mimcap", "mimcapcontact",
 })
 
-# Magic's sky130 device generators that errflf uses (no kit cell is copied).
+# device generators errflf calls
 GENCELLS = frozenset({
-    "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1",
+    "sky130_fd_pr__nfet_01v8",
+    "sky130_fd_pr__pfet_01v8",
+    "sky130_fd_pr__cap_mim_m3_1",
     "sky130_fd_pr__res_xhigh_po_0p35",
 })
 
@@ -33,12 +30,14 @@ _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 _PORT = re.compile(r"[A-Za-z_][A-Za-z0-9_]*(\[[0-9]+\])?\Z")
 
 
+# ---- Argument checks --------------------------------------------------------
+
 class LayoutError(ValueError):
     """A primitive was called with an argument that Magic would misread."""
 
 
 def um(value: float) -> str:
-    """A coordinate in microns, snapped to the 5 nm grid; refuses NaN, inf and non-numbers."""
+    """Coordinate text in microns, on the 5 nm grid."""
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise LayoutError(f"coordinate {value!r} is not a number")
     if not math.isfinite(value):
@@ -70,7 +69,6 @@ def box(x1: float, y1: float, x2: float, y2: float) -> str:
 
 
 def params(values: dict[str, float | int]) -> str:
-    """Generator parameters: plain names with finite numbers."""
     parts = []
     for key, value in values.items():
         name(key)
@@ -80,15 +78,16 @@ def params(values: dict[str, float | int]) -> str:
     return " ".join(parts)
 
 
-# One proc per primitive. Coordinates are microns; a device lands with the lower-left
-# corner of its bounding box at (x, y), as getcell places it.
+# ---- Tcl procs --------------------------------------------------------------
+
 PROCS = r"""
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     paint $layer
 }
 proc devcell {gencell args} {
-    # Magic names a generated cell by a hash of its parameters; keep one per variant.
+    # Generate each variant once and reuse its cell, as Magic names a
+    # generated cell by a hash of its parameters.
     global errflf_cells
     set key "$gencell $args"
     if {![info exists errflf_cells($key)]} {
@@ -104,9 +103,7 @@ proc device {inst gencell x y args} {
     puts "DEVICE $inst $gencell $c"
 }
 proc pair {names pattern x0 y0 pitch cells} {
-    # Interdigitated row: one device per letter of pattern (for example DABBAD), named
-    # by the matching entry of names, left to right at one pitch; cells maps each
-    # letter to {gencell params}.
+    # one device per letter, left to right
     set x $x0
     foreach inst $names letter [split $pattern ""] {
         set spec [dict get $cells $letter]
@@ -115,7 +112,7 @@ proc pair {names pattern x0 y0 pitch cells} {
     }
 }
 proc ring_strips {layer x1 y1 x2 y2 w d} {
-    # the four sides of a ring of width w, each drawn d inside both of its edges
+    # four sides, each inset by d
     set a [expr {$x1 + $d}]; set b [expr {$y1 + $d}]
     set c [expr {$x2 - $d}]; set e [expr {$y2 - $d}]
     set t [expr {$w - 2 * $d}]
@@ -125,10 +122,8 @@ proc ring_strips {layer x1 y1 x2 y2 w d} {
     rect $layer [expr {$c - $t}] $b $c $e
 }
 proc guard_ring {kind x1 y1 x2 y2 w} {
-    # A closed ring of tap diffusion, contacted all round, with local interconnect
-    # and metal1 all round. kind p: p+ in the substrate (tie to VSS); kind n: n+ in
-    # an n-well that the caller draws (tie to VDD). Enclosures of the sky130 rules:
-    # tap over licon 0.12, li over licon 0.08, metal1 over mcon 0.06.
+    # Inset each layer so that tap encloses licon by 0.12, li encloses licon
+    # by 0.08 and metal1 encloses mcon by 0.06, as the sky130 rules require.
     if {$kind == "p"} {set diff psubdiff; set tap psubdiffcont} else {set diff nsubdiff; set tap nsubdiffcont}
     ring_strips $diff $x1 $y1 $x2 $y2 $w 0
     ring_strips locali $x1 $y1 $x2 $y2 $w 0.04
@@ -140,8 +135,7 @@ proc mim_unit {inst x y side} {
     device $inst sky130_fd_pr__cap_mim_m3_1 $x $y w $side l $side
 }
 proc mim_array {names xs ys side} {
-    # One MiM unit per name, row by row from the top; xs are the columns' lower-left x,
-    # ys the rows' lower-left y (top row first).
+    # rows from the top
     foreach row $names y $ys {
         foreach inst $row x $xs {
             mim_unit $inst $x $y $side
@@ -166,9 +160,17 @@ PROC_NAMES = ("rect", "devcell", "device", "pair", "ring_strips", "guard_ring", 
               "via", "port_label")
 
 
+# ---- Script -----------------------------------------------------------------
+
+def banner(file: str, description: str) -> list[str]:
+    """Opening comment lines of a Tcl script that errflf writes."""
+    rule = "# " + "-" * 77
+    return [rule, f"# {file}  {description}", rule, "# Generated by errflf.layout (make cells writes it again)."]
+
+
 @dataclass
 class Script:
-    """A Magic Tcl script that builds one top cell in build/layout."""
+    """Magic Tcl script that builds one top cell."""
 
     cell: str
     lines: list[str] = field(default_factory=list)
@@ -223,7 +225,7 @@ class Script:
         self.lines.append(f"mim_unit {name(inst)} {um(x)} {um(y)} {um(side)}")
 
     def mim_array(self, names: list[list[str]], xs: list[float], ys: list[float], side: float) -> None:
-        """Units on a grid: names row by row from the top, xs per column, ys per row."""
+        """Names row by row from the top, with one x per column and one y per row."""
         self._side(side)
         if len(names) != len(ys) or any(len(row) != len(xs) for row in names):
             raise LayoutError(f"a {len(ys)} x {len(xs)} grid needs as many names, row by row")
@@ -247,7 +249,7 @@ class Script:
 
     def text(self, folder: str = "build/layout") -> str:
         head = [
-            f"# Generated by errflf.layout for cell {self.cell}; do not edit, rerun `make layout`.",
+            *banner(f"{self.cell}.tcl", f"Magic layout of {self.cell}"),
             "drc off",
             "units microns",
             "snap internal",

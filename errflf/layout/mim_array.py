@@ -1,31 +1,6 @@
-"""Layout of mim_cc: C0, C1, C2 as a common-centroid array of MiM units in a dummy ring.
-
-Placement (core 5 x 3 inside a 7 x 5 array with one ring of dummies; row 0 on top):
-
-    D  D  D  D  D  D  D
-    D  C0 C1 C2 C0 C0 D
-    D  C0 C1 D  C1 C0 D
-    D  C0 C0 C2 C1 C0 D
-    D  D  D  D  D  D  D
-
-The core is point-symmetric about its centre unit, so the three centroids coincide
-exactly. It was chosen over a 4 x 4 core because every net routes on metal4 alone,
-without a crossing, and with about the same wiring per unit (section 4.4's ratios
-are judged on the extracted netlist, where wiring counts):
-- c2: a spine from the top edge into the upper C2, on down beside the centre dummy
-  into the lower C2;
-- c1: from the top edge into the upper-left pair, round the left and lower side of
-  the lower C2 into the lower-right pair;
-- c0: two spines on the array's left and right columns, joined by a track under the
-  core's bottom row, out at the bottom edge.
-
-Each unit's generator draws a via3 column on its right (the bottom plate lifted to
-metal4, tied to VSS here), so a top plate is reached from its left, top or bottom
-only. Bottom plates join one metal3 plane (VSS) over the gaps of the array, cut from
-under the signal tracks (a track over the plane has about twice the capacitance), but
-kept where a cut would strand a bottom plate. A dummy's top plate is tied across to
-its own via3 column.
-"""
+# -----------------------------------------------------------------------------
+# mim_array.py  Common-centroid MiM array of mim_cc
+# -----------------------------------------------------------------------------
 from __future__ import annotations
 
 import re
@@ -41,18 +16,17 @@ from errflf.sizing.caps import MIM, NETS, SIZES, CapSizes, check
 
 GRID = 0.005
 
-# The core for 8 : 4 : 2 units ("d": inner dummy).
+# core of 8 : 4 : 2 units, "d" an inner dummy
 CORE = np.array([
     ["c0", "c1", "c2", "c0", "c0"],
     ["c0", "c1", "d",  "c1", "c0"],
     ["c0", "c0", "c2", "c1", "c0"],
 ])
 
-# Magic extraction coefficients for metal4 (sky130A tech file, extract section, nominal):
-# area and fringe to the substrate, and sidewall coupling C = 94 / (s + 0.57) aF per um.
-M4_SUB_AREA_AF_UM2 = 8.42
-M4_SUB_FRINGE_AF_UM = 36.68
-M4_SIDEWALL_AF = 94.0
+# Magic metal4 extraction coefficients, sky130A nominal
+M4_SUB_AREA_AF_UM2    = 8.42     # area to substrate
+M4_SUB_FRINGE_AF_UM   = 36.68    # fringe to substrate
+M4_SIDEWALL_AF        = 94.0     # sidewall, 94 / (s + 0.57) aF per um
 M4_SIDEWALL_OFFSET_UM = 0.57
 
 
@@ -60,10 +34,10 @@ def snap(v: float) -> float:
     return round(round(v / GRID) * GRID, 3)
 
 
-# ---------------------------------------------------------------- placement
+# ---- Placement --------------------------------------------------------------
 
 def placement(units: dict[str, int] | None = None, ring: int = 1) -> np.ndarray:
-    """The array as net names per position (row 0 on top), dummies 'd'."""
+    """Net name per position, row 0 on top, dummies 'd'."""
     sizes = check(CapSizes(units=dict(units or SIZES.units), ring=ring))
     counts = {n: int((CORE == n).sum()) for n in NETS}
     if sizes.units != counts:
@@ -83,7 +57,7 @@ def centroids(grid: np.ndarray) -> dict[str, np.ndarray]:
 
 
 def check_centroids(grid: np.ndarray, limit: float = 0.5) -> float:
-    """Largest distance (pitches) between two nets' centroids; fails beyond `limit`."""
+    """Largest distance between two nets' centroids in pitches, refused beyond `limit`."""
     c = np.array(list(centroids(grid).values()))
     spread = float(np.abs(c[:, None, :] - c[None, :, :]).max())
     if spread > limit:
@@ -97,16 +71,16 @@ def ring_complete(grid: np.ndarray, ring: int = 1) -> bool:
     return bool((grid[~inner] == "d").all())
 
 
-# ---------------------------------------------------------------- the unit, read back
+# ---- Unit read back ---------------------------------------------------------
 
 @dataclass(frozen=True)
 class Unit:
-    """A generated unit, relative to its centre (um): boxes as (x1, y1, x2, y2)."""
+    """Generated unit relative to its centre, boxes as (x1, y1, x2, y2) in um."""
     cell: str
-    origin: tuple[float, float]   # centre minus the lower-left corner Magic places at
-    m3: tuple[float, float, float, float]
-    plate: tuple[float, float, float, float]   # top plate (metal4 over the contact)
-    strip: tuple[float, float, float, float]   # metal4 over the bottom plate's via3 column
+    origin: tuple[float, float]                # centre minus the lower-left corner
+    m3: tuple[float, float, float, float]      # bottom plate metal3
+    plate: tuple[float, float, float, float]   # top plate metal4 over the contact
+    strip: tuple[float, float, float, float]   # metal4 over the via3 column
 
 
 def read_unit(mag: Path) -> Unit:
@@ -127,7 +101,7 @@ def read_unit(mag: Path) -> Unit:
 
 
 def generate_unit(folder: Path, side: float) -> Unit:
-    """Run the kit generator once for the unit and read its geometry back."""
+    """Generate the unit once in Magic and read it back."""
     s = Script("mim_cc_probe")
     s.mim_unit("unit", 0.0, 0.0, side)
     out = magic_run.run(s.write(folder / "mim_cc_probe.tcl"), folder)
@@ -137,11 +111,11 @@ def generate_unit(folder: Path, side: float) -> Unit:
     return read_unit(folder / f"{found[0]}.mag")
 
 
-# ---------------------------------------------------------------- geometry and routes
+# ---- Frame and routes -------------------------------------------------------
 
 @dataclass(frozen=True)
 class Frame:
-    """Unit centres and routing tracks of the array, in um (origin: lower-left corner)."""
+    """Unit centres and routing tracks in um, origin at the lower-left corner."""
     unit: Unit
     sizes: CapSizes
     rows: int
@@ -162,7 +136,7 @@ class Frame:
         return snap(self.y(0) + self.unit.m3[3])
 
     def xv(self, j: int) -> float:
-        """Track in the vertical channel left of column j (between via3 column and plate)."""
+        """Track of the vertical channel left of column j."""
         return snap((self.x(j - 1) + self.unit.strip[2] + self.x(j) + self.unit.plate[0]) / 2)
 
     def yh(self, i: int, k: int = 0) -> float:
@@ -170,7 +144,7 @@ class Frame:
         step = (self.sizes.track_um + self.sizes.track_gap_um) / 2
         return snap((self.y(i - 1) + self.y(i)) / 2 + k * step)
 
-    # Landing points 1 um inside a top plate's left, top or bottom edge.
+    # landings 1 um inside a top plate's edge
     def left(self, i: int, j: int, dy: float = 0.0) -> tuple[float, float]:
         return (snap(self.x(j) + self.unit.plate[0] + 1.0), snap(self.y(i) + dy))
 
@@ -181,12 +155,11 @@ class Frame:
         return (snap(self.x(j) + dx), snap(self.y(i) + self.unit.plate[1] + 1.0))
 
 
-Path_ = list[tuple[float, float]]
+Polyline = list[tuple[float, float]]
 
 
-def routes(f: Frame) -> dict[str, list[Path_]]:
-    """Metal4 polylines per net, for the placement in CORE with a ring of one (full
-    array coordinates: row i from the top, column j from the left)."""
+def routes(f: Frame) -> dict[str, list[Polyline]]:
+    """Metal4 polylines per net for CORE in a ring of one, row i from the top."""
     if f.rows != CORE.shape[0] + 2 or f.cols != CORE.shape[1] + 2:
         raise ValueError("the routes are drawn for CORE inside a ring of one")
     near = 8.0                       # landings near a plate's corner keep stubs short
@@ -218,7 +191,7 @@ def routes(f: Frame) -> dict[str, list[Path_]]:
     }
 
 
-def segments(path: Path_, w: float, clip: tuple[float, float, float, float]) -> list[tuple[float, float, float, float]]:
+def segments(path: Polyline, w: float, clip: tuple[float, float, float, float]) -> list[tuple[float, float, float, float]]:
     """Rectangles of a Manhattan polyline of width w, clipped to the cell."""
     p = np.array([(snap(x), snap(y)) for x, y in path])
     a, b = p[:-1], p[1:]
@@ -239,19 +212,18 @@ def route_length_um(f: Frame) -> dict[str, float]:
 
 
 def wiring_estimate_ff(f: Frame) -> dict[str, float]:
-    """Expected wiring capacitance of each net, from Magic's metal4 coefficients (sky130A
-    tech file, extract section): area and fringe to the substrate (the metal3 plane is cut
-    from under the tracks) and sidewall coupling to the plate or via3 column on either
-    side of a channel track. The 1 um landings on each plate add nothing."""
+    """Expected metal4 wiring capacitance of each net in fF."""
     w = f.sizes.track_um
     side = (f.sizes.pitch_x_um - (f.unit.strip[2] - f.unit.plate[0]) - w) / 2   # track to its neighbours
     per_um = (w * M4_SUB_AREA_AF_UM2 + 2 * M4_SUB_FRINGE_AF_UM + 2 * M4_SIDEWALL_AF / (side + M4_SIDEWALL_OFFSET_UM)) / 1000
     lengths = route_length_um(f)
+
+    # landings on a plate add nothing
     return {net: (lengths[net] - 1.0 * sum(_landings(f, p) for p in paths)) * per_um
             for net, paths in routes(f).items()}
 
 
-def _landings(f: Frame, path: Path_) -> int:
+def _landings(f: Frame, path: Polyline) -> int:
     """How many ends of a route lie on a top plate."""
     x1, y1, x2, y2 = f.unit.plate
     ends = np.array([path[0], path[-1]])
@@ -262,7 +234,7 @@ def _landings(f: Frame, path: Path_) -> int:
     return int((inx.any(axis=1) & iny.any(axis=1)).sum())
 
 
-# ---------------------------------------------------------------- the metal3 plane
+# ---- Metal3 plane -----------------------------------------------------------
 
 def _spans(lo: np.ndarray, hi: np.ndarray, order: int) -> np.ndarray:
     """Intervals of units and of the gaps between them along one axis, in array order."""
@@ -277,11 +249,7 @@ def _spans(lo: np.ndarray, hi: np.ndarray, order: int) -> np.ndarray:
 
 def fill_cells(f: Frame, wires: dict[str, list[tuple[float, float, float, float]]]
                ) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
-    """The metal3 plane on a super-grid of units (even, even) and gaps: True where metal3
-    lies. A gap is left open where a signal wire runs over it, which takes the tracks off
-    the plane, unless every bottom plate would then not reach vss: such gaps are filled
-    again, those under c0 alone first (c0's wiring weighs least per unit), until all do.
-    Returns (filled, x spans, y spans)."""
+    """Metal3 on the super-grid of units and gaps, with its x and y spans."""
     m3x1, m3y1, m3x2, m3y2 = f.unit.m3
     xc = np.array([f.x(j) for j in range(f.cols)])
     yc = np.array([f.y(i) for i in range(f.rows)])            # row 0 on top
@@ -293,12 +261,16 @@ def fill_cells(f: Frame, wires: dict[str, list[tuple[float, float, float, float]
         oy = (r[:, None, 1] < ys[None, :, 1]) & (r[:, None, 3] > ys[None, :, 0])
         return (oy[:, :, None] & ox[:, None, :]).any(axis=0)
 
+    # gaps under signal wires open
     by_net = {net: cover(np.array(rs, dtype=float)) for net, rs in wires.items()}
     covered = np.logical_or.reduce(list(by_net.values()))
     unit = np.zeros(covered.shape, dtype=bool)
     unit[::2, ::2] = True
     filled = unit | ~covered
     filled &= ~corner_only(filled)
+
+    # Refill gaps until every bottom plate reaches vss, those under c0 alone
+    # first, as c0's wiring weighs least per unit.
     others = np.logical_or.reduce([c for n, c in by_net.items() if n != "c0"])
     order = [tuple(c) for c in np.argwhere(covered & ~others)] + [tuple(c) for c in np.argwhere(covered & others)]
     reached = connected(filled)[::2, ::2].sum()
@@ -318,15 +290,15 @@ def fill_cells(f: Frame, wires: dict[str, list[tuple[float, float, float, float]
 
 
 def corner_only(filled: np.ndarray) -> np.ndarray:
-    """Filled crossings of two gaps that would touch a unit's corner alone (both gaps
-    between them open): a point contact that Magic and KLayout read as a width and
-    spacing error, and as unrelated metal3 next to the MiM cap (capm.11)."""
+    """Filled crossings of two gaps that touch a unit's corner alone."""
+    # Such a point contact reads as a width and spacing error in Magic and
+    # KLayout, and as unrelated metal3 next to the MiM cap (capm.11).
     up, down, left, right = (np.zeros(filled.shape, dtype=bool) for _ in range(4))
     up[1:, :], down[:-1, :] = filled[:-1, :], filled[1:, :]
     left[:, 1:], right[:, :-1] = filled[:, :-1], filled[:, 1:]
     crossing = np.zeros(filled.shape, dtype=bool)
     crossing[1::2, 1::2] = True
-    # a corner is bare where both gaps beside it are open: (up or down open) and (left or right open)
+    # bare corner, a gap open on each axis
     return filled & crossing & (~up | ~down) & (~left | ~right)
 
 
@@ -346,7 +318,7 @@ def connected(filled: np.ndarray) -> np.ndarray:
         seen = grow
 
 
-# ---------------------------------------------------------------- the script
+# ---- Script -----------------------------------------------------------------
 
 def script(unit: Unit, sizes: CapSizes = SIZES) -> Script:
     grid = placement(sizes.units, sizes.ring)
@@ -354,26 +326,28 @@ def script(unit: Unit, sizes: CapSizes = SIZES) -> Script:
     f = Frame(unit, sizes, rows, cols)
     W, H = f.width, f.height
     s = Script("mim_cc")
-    s.comment(f"mim_cc: {rows} x {cols} units of {MIM} w = l = {sizes.side_um} um, "
-              f"pitch {sizes.pitch_x_um} x {sizes.pitch_y_um} um; C0 : C1 : C2 = "
+
+    s.comment(f"{rows} x {cols} units of {MIM}, C0 : C1 : C2 = "
               + " : ".join(str(sizes.units[n]) for n in NETS))
     ox, oy = unit.origin
     names = [[f"{grid[i, j]}_r{i}c{j}".replace("d_", "dummy_") for j in range(cols)] for i in range(rows)]
     s.mim_array(names, [snap(f.x(j) - ox) for j in range(cols)], [snap(f.y(i) - oy) for i in range(rows)],
                 sizes.side_um)
 
+    s.comment("bottom plates, metal3 plane on vss")
     clip = (0.0, 0.0, W, H)
     wires = {net: [r for p in paths for r in segments(p, sizes.track_um, clip)] for net, paths in routes(f).items()}
     filled, xs, ys = fill_cells(f, wires)
-    s.comment("bottom plates: one metal3 plane (VSS) over the gaps that carry no track; a gap")
-    s.comment("reaches 0.05 um into the units beside it and abuts the other gaps, so no corner juts out")
     for a, b in np.argwhere(filled):
         if a % 2 == 0 and b % 2 == 0:
-            continue                                   # a unit: its own metal3
+            continue                                   # a unit has its own metal3
+
+        # Reach 0.05 um into the units beside a gap, so that no corner juts
+        # out. A crossing of two gaps only abuts the gaps round it.
         gx, gy = 0.05 * (a % 2 == 0), 0.05 * (b % 2 == 0)
         s.rect("metal3", snap(max(xs[b, 0] - gx, 0.0)), snap(ys[a, 0] - gy), snap(min(xs[b, 1] + gx, W)), snap(ys[a, 1] + gy))
 
-    s.comment("dummies: top plate tied across to the unit's own bottom-plate via3 column")
+    s.comment("dummy top plates to their own via3 column")
     px1, py1, px2, py2 = unit.plate
     sx1 = unit.strip[0]
     for i, j in np.argwhere(grid == "d"):
@@ -381,11 +355,11 @@ def script(unit: Unit, sizes: CapSizes = SIZES) -> Script:
                snap(f.x(j) + sx1 + 0.3), snap(f.y(i) + py2 - 0.5))
 
     for net, rs in wires.items():
-        s.comment(f"{net}: top plates on metal4")
+        s.comment(f"{net} routes on metal4")
         for r in rs:
             s.wire("metal4", *r)
 
-    s.comment("ports: c0 at the bottom edge, c1 and c2 at the top edge, vss on metal3 at the left edge")
+    s.comment("ports")
     h = sizes.track_um / 2
     s.port("c0", "metal4", f.xv(1) - h, 0.0, f.xv(1) + h, 1.0)
     s.port("c1", "metal4", f.xv(2) - h, snap(H - 1.0), f.xv(2) + h, H)
@@ -396,6 +370,5 @@ def script(unit: Unit, sizes: CapSizes = SIZES) -> Script:
 
 
 def mim_cc(folder: Path) -> Path:
-    """Write build/layout/mim_cc.tcl (the unit is generated and read back first)."""
     unit = generate_unit(folder, SIZES.side_um)
     return script(unit).write(folder / "mim_cc.tcl")

@@ -1,9 +1,6 @@
-"""Layouts of ota_se and ota_do: an nfet row and a pfet row, each in its guard ring.
-
-The device list comes from errflf.netlist.ota, the sizes from errflf.sizing.ota, so
-the layout and the schematic cannot drift apart. Matched groups are interdigitated
-with a dummy at both ends (errflf.layout.pairs); dummies are tied to their ring's rail.
-"""
+# -----------------------------------------------------------------------------
+# ota.py  Layouts of ota_se and ota_do
+# -----------------------------------------------------------------------------
 from __future__ import annotations
 
 from pathlib import Path
@@ -15,12 +12,16 @@ from errflf.layout.rows import Finger, Row, build
 from errflf.netlist.ota import Device, devices, ports
 from errflf.sizing.ota import SIZES, OtaSizes
 
-# Fixed orders for groups whose devices are not a matched pair of two.
+# fixed orders of the mirror groups
 _ORDERS = {
-    ("nmirror", False): "DMOD", ("nmirror", True): "DMOQPD",
-    ("pmirror", False): "DCABED", ("pmirror", True): "DFCABEGD",
+    ("nmirror", False): "DMOD",
+    ("nmirror", True):  "DMOQPD",
+    ("pmirror", False): "DCABED",
+    ("pmirror", True):  "DFCABEGD",
 }
 
+
+# ---- Rows -------------------------------------------------------------------
 
 def _variant(d: Device) -> devgen.Variant:
     return devgen.Variant(d.unit.model, d.unit.w, d.unit.l)
@@ -36,10 +37,11 @@ def pattern(group: str, devs: list[Device], dual: bool) -> str:
         return interdigitate(counts)
     if group == "rdeg":
         return "R"
-    return "".join(d.letter for d in devs)           # switches: no matching, no dummies
+    return "".join(d.letter for d in devs)           # switches, without dummies
 
 
 def fingers(group: str, devs: list[Device], dual: bool, rail: str) -> list[Finger]:
+    """Fingers in pattern order, every terminal of a dummy on the rail."""
     queue: dict[str, list[Device]] = {}
     for d in devs:
         queue.setdefault(d.letter, []).append(d)
@@ -51,7 +53,7 @@ def fingers(group: str, devs: list[Device], dual: bool, rail: str) -> list[Finge
             d = queue[letter].pop(0)
             if d.g:
                 out.append(Finger(f"{group}_{d.name}", _variant(d), d.s, d.g, d.d))
-            else:                                       # resistor: ends bottom and top
+            else:                                       # resistor, ends bottom and top
                 out.append(Finger(f"{group}_{d.name}", _variant(d), d.d, d.s, None))
     left = [k for k, v in queue.items() if v]
     if left:
@@ -70,12 +72,16 @@ def rows(dual: bool, sz: OtaSizes = SIZES) -> list[Row]:
     return [nrow, prow]
 
 
+# ---- Cells ------------------------------------------------------------------
+
 def _layout(cell: str, dual: bool, folder: Path) -> Path:
     rs = rows(dual)
     geo = devgen.generate([f.variant for r in rs for f in r.fingers()], folder)
     s = Script(cell)
-    s.comment(f"{cell}: nfet row (tail, pair, NMOS mirrors, pull-downs), pfet row (loads, mirrors, pull-ups)")
+    s.comment("nfet row, then pfet row")
     plan = build(s, rs, geo, ports(dual))
+
+    s.comment("ports at the top of their spines")
     for p in ports(dual):
         x, y1, y2 = plan.spines[p]
         use = {"vdd": "power", "vss": "ground"}.get(p, "signal")

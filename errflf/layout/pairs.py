@@ -1,22 +1,13 @@
-"""Interdigitation patterns for matched devices in one row.
-
-A pattern is a string of letters, one per finger, left to right, with a dummy 'D'
-at both ends. Where the counts allow it the pattern is a palindrome, so every
-device's centroid lies at the middle of the row and a linear gradient cancels
-(ABBA for two fingers each, TBTTBT for a 1 : 2 mirror).
-"""
+# -----------------------------------------------------------------------------
+# pairs.py  Interdigitation patterns for matched fingers
+# -----------------------------------------------------------------------------
 from __future__ import annotations
 
 import numpy as np
 
 
 def interdigitate(counts: dict[str, int], dummies: bool = True) -> str:
-    """Spread the fingers of each device evenly over the row, symmetric where possible.
-
-    counts maps a letter (not 'D') to its number of fingers. At most one device may
-    have an odd count for a palindrome; otherwise the pattern is as even as the counts
-    allow (the centroid offset is then reported by centroids()).
-    """
+    """Finger letters left to right, a palindrome where at most one count is odd."""
     if not counts:
         raise ValueError("no devices to interdigitate")
     for letter, n in counts.items():
@@ -24,6 +15,7 @@ def interdigitate(counts: dict[str, int], dummies: bool = True) -> str:
             raise ValueError(f"device letter {letter!r} must be one letter other than D")
         if not isinstance(n, (int, np.integer)) or n < 1:
             raise ValueError(f"device {letter} has {n!r} fingers; it needs at least one")
+
     odd = [k for k, n in counts.items() if n % 2]
     if len(odd) <= 1:
         half = _spread({k: n // 2 for k, n in counts.items()})
@@ -35,11 +27,11 @@ def interdigitate(counts: dict[str, int], dummies: bool = True) -> str:
 
 
 def _spread(counts: dict[str, int]) -> str:
-    """Interleave letters so each one's fingers are evenly spaced (largest count leads)."""
+    """Letters interleaved with each one's fingers evenly spaced."""
     total = sum(counts.values())
     if total == 0:
         return ""
-    # Each finger k of a device with n fingers wants position (k + 0.5) * total / n.
+    # ideal positions, ties to the larger count
     keys = sorted(counts, key=lambda k: (-counts[k], k))
     want = np.concatenate([(np.arange(counts[k]) + 0.5) * total / counts[k] for k in keys])
     letters = np.concatenate([[k] * counts[k] for k in keys])

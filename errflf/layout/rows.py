@@ -1,14 +1,6 @@
-"""Rows of generated fingers, routed on two metals, tied together by metal3 spines.
-
-Each row is a line of single fingers (errflf.layout.devices) inside its own guard
-ring. Below the fingers lies a channel of horizontal metal2 tracks, one per net of
-the sources and drains; above them a channel of tracks for the gate nets. Every
-terminal reaches its track by a local-interconnect stub, an mcon landing outside the
-device and a vertical metal1 stub, with a via1 only on its own track: vertical
-metal1 and horizontal metal2 never meet another net. Tracks of a net in several rows
-or channels, and every port, run on to the right to a vertical metal3 spine of
-that net beside the rows, with a via2 only on its own spine.
-"""
+# -----------------------------------------------------------------------------
+# rows.py  Finger rows routed on metal2 tracks and metal3 spines
+# -----------------------------------------------------------------------------
 from __future__ import annotations
 
 from collections import OrderedDict
@@ -17,26 +9,29 @@ from dataclasses import dataclass, field
 from errflf.layout.devices import Geometry, Variant
 from errflf.layout.magic import Script
 
-RING_W = 0.6        # guard ring width (tap diffusion)
-TRACK_H = 0.32      # metal2 track height
-TRACK_P = 0.7       # track pitch
-STUB_W = 0.26       # metal1 stub width (= via1)
-VIA1 = 0.26
-VIA2 = 0.28
-MCON = 0.17
-SPINE_W = 0.4
-SPINE_P = 1.0
-DEV_GAP = 0.6       # between fingers of a group
-GROUP_GAP = 1.6     # between groups
-EDGE = 1.0          # ring inner edge to the first finger or track
-LAND = 0.45         # device edge to the centre of its mcon landing
-ROW_GAP = 2.0       # between the outer edges of two rings
+# ---- Dimensions (um) --------------------------------------------------------
 
+RING_W    = 0.6     # guard ring width
+TRACK_H   = 0.32    # metal2 track height
+TRACK_P   = 0.7     # metal2 track pitch
+STUB_W    = 0.26    # metal1 stub width, as wide as via1
+VIA1      = 0.26
+VIA2      = 0.28
+MCON      = 0.17
+SPINE_W   = 0.4     # metal3 spine width
+SPINE_P   = 1.0     # metal3 spine pitch
+DEV_GAP   = 0.6     # between fingers of a group
+GROUP_GAP = 1.6     # between groups
+EDGE      = 1.0     # ring inner edge to the first finger or track
+LAND      = 0.45    # device edge to the centre of its mcon landing
+ROW_GAP   = 2.0     # between the outer edges of two rings
+
+
+# ---- Fingers and rows -------------------------------------------------------
 
 @dataclass(frozen=True)
 class Finger:
-    """A finger and the nets of its terminals; a resistor has its ends in left (bottom)
-    and gate (top), and no right."""
+    """A resistor has its bottom end in left, its top end in gate and no right."""
     inst: str
     variant: Variant
     left: str
@@ -47,7 +42,7 @@ class Finger:
 @dataclass
 class Row:
     name: str
-    kind: str                        # "n": nfets in a p+ ring to VSS; "p": pfets in n-well, n+ ring to VDD
+    kind: str                        # "n" for nfets, "p" for pfets in an n-well
     groups: list[list[Finger]]
     ring_net: str
 
@@ -65,13 +60,15 @@ class Track:
 
 @dataclass
 class Plan:
-    """What was drawn, for the caller's ports and for tests."""
+    """What was drawn, for the caller's ports."""
     tracks: list[Track] = field(default_factory=list)
-    spines: dict[str, tuple[float, float, float]] = field(default_factory=dict)   # net -> x, y1, y2
+    spines: dict[str, tuple[float, float, float]] = field(default_factory=dict)   # net to x, y1, y2
     rings: list[tuple[str, tuple[float, float, float, float]]] = field(default_factory=list)
     placed: list[tuple[Finger, float, float]] = field(default_factory=list)
     bbox: tuple[float, float, float, float] = (0.0, 0.0, 0.0, 0.0)
 
+
+# ---- Vias and terminal stubs ------------------------------------------------
 
 def _snap(v: float) -> float:
     return round(round(v / 0.005) * 0.005, 3)
@@ -85,7 +82,8 @@ def _via1(s: Script, x: float, y: float) -> None:
 def _via2(s: Script, x: float, y: float) -> None:
     h = VIA2 / 2
     s.via("via2", _snap(x - h), _snap(y - h), _snap(x + h), _snap(y + h))
-    # metal2 and metal3 pads: 0.06 round the via on every side
+
+    # metal2 and metal3 pads
     p = h + 0.06
     s.wire("metal2", _snap(x - p), _snap(y - p), _snap(x + p), _snap(y + p))
     s.wire("metal3", _snap(x - p), _snap(y - p), _snap(x + p), _snap(y + p))
@@ -102,7 +100,8 @@ def _terminal(s: Script, x: float, contact_y: float, land_y: float, track_y: flo
     lo, hi = sorted((contact_y, land_y))
     s.wire("locali", _snap(x - h), _snap(lo - h), _snap(x + h), _snap(hi + h))
     _landing(s, x, land_y)
-    # metal1 runs 0.06 past the mcon on the far side, and 0.03 past the via1
+
+    # metal1 stub, 0.06 past the mcon and 0.03 past the via1
     up = land_y > track_y
     m_top = land_y + h + 0.06 if up else track_y + VIA1 / 2 + 0.03
     m_bot = track_y - VIA1 / 2 - 0.03 if up else land_y - h - 0.06
@@ -111,14 +110,17 @@ def _terminal(s: Script, x: float, contact_y: float, land_y: float, track_y: flo
     _via1(s, x, track_y)
 
 
+# ---- Placement and routing --------------------------------------------------
+
 def build(s: Script, rows: list[Row], geo: dict[Variant, Geometry], ports: list[str],
           x0: float = 0.0, y0: float = 0.0) -> Plan:
-    """Draw the rows bottom to top from (x0, y0), then the spines; returns the plan."""
+    """Draw the rows bottom to top from (x0, y0), then the spines."""
     plan = Plan()
     track_of: dict[str, list[Track]] = OrderedDict()
     y = y0
     right_edges = []
     for row in rows:
+        # channels and row height
         fingers = row.fingers()
         sd_nets = list(OrderedDict.fromkeys(n for f in fingers for n in (f.left, f.right) if n is not None))
         g_nets = list(OrderedDict.fromkeys(f.gate for f in fingers))
@@ -130,13 +132,14 @@ def build(s: Script, rows: list[Row], geo: dict[Variant, Geometry], ports: list[
         land_g = _snap(dev_y + height + LAND)
         g_y = [_snap(land_g + TRACK_P + i * TRACK_P) for i in range(len(g_nets))]
         ring_y2 = _snap(g_y[-1] + EDGE + RING_W)
+
         # fingers, left to right
         x = _snap(x0 + RING_W + EDGE)
         ends: dict[str, list[float]] = {}
         for gi, group in enumerate(row.groups):
             if gi:
                 x = _snap(x + GROUP_GAP - DEV_GAP)
-            # one interdigitated group: one generated cell at one pitch
+            # one cell at one pitch per group
             variants = {f.variant for f in group}
             if len(variants) != 1:
                 raise ValueError(f"group of {[f.inst for f in group]} mixes device sizes")
@@ -146,6 +149,8 @@ def build(s: Script, rows: list[Row], geo: dict[Variant, Geometry], ports: list[
             s.pair([f.inst for f in group], "F" * len(group), x, dev_y, pitch, {"F": (v.gencell, v.params)})
             for f in group:
                 plan.placed.append((f, x, dev_y))
+
+                # source and drain down, gate up
                 for net, c in ((f.left, g.left), (f.right, g.right)):
                     if net is None or c is None:
                         if (net is None) != (c is None):
@@ -160,7 +165,8 @@ def build(s: Script, rows: list[Row], geo: dict[Variant, Geometry], ports: list[
                 x = _snap(x + pitch)
         ring_x2 = _snap(x - DEV_GAP + EDGE + RING_W)
         right_edges.append(ring_x2)
-        # guard ring, n-well for the pfet row, and the ring's tie strap on metal2
+
+        # guard ring, n-well and ring tie
         s.guard_ring("p" if row.kind == "n" else "n", x0, ring_y1, ring_x2, ring_y2, RING_W)
         if row.kind == "p":
             s.rect("nwell", _snap(x0 - 0.3), _snap(ring_y1 - 0.3), _snap(ring_x2 + 0.3), _snap(ring_y2 + 0.3))
@@ -168,13 +174,18 @@ def build(s: Script, rows: list[Row], geo: dict[Variant, Geometry], ports: list[
         tie = Track(row.ring_net, _snap(ring_y1 + RING_W / 2), _snap(ring_x2 - RING_W / 2 - VIA1 / 2 - 0.03), ring_x2)
         _via1(s, _snap(ring_x2 - RING_W / 2), tie.y)
         track_of.setdefault(row.ring_net, []).append(tie)
+
+        # track span of each net
         for key, ys, nets in (("sd", sd_y, sd_nets), ("g", g_y, g_nets)):
             for net, yt in zip(nets, ys):
                 xs = ends[f"{key}:{net}"]
                 t = Track(net, yt, _snap(min(xs) - 0.3), _snap(max(xs) + 0.3))
                 track_of.setdefault(net, []).append(t)
+
+        # next row, clear of the n-well
         y = _snap(ring_y2 + ROW_GAP + (0.3 if row.kind == "p" else 0))
-    # spines for nets with more than one track and for ports
+
+    # spines for shared nets and ports
     spine_x = _snap(max(right_edges) + 1.0 + SPINE_W / 2)
     spined = [n for n in track_of if len(track_of[n]) > 1 or n in ports]
     missing = [p for p in ports if p not in track_of]
@@ -189,10 +200,13 @@ def build(s: Script, rows: list[Row], geo: dict[Variant, Geometry], ports: list[
         y1, y2 = _snap(min(ys) - 0.5), _snap(max(ys) + 0.5)
         s.wire("metal3", _snap(xs - SPINE_W / 2), y1, _snap(xs + SPINE_W / 2), y2)
         plan.spines[net] = (xs, y1, y2)
+
+    # metal2 tracks, now that their ends are known
     for tracks in track_of.values():
         for t in tracks:
             s.wire("metal2", t.x1, _snap(t.y - TRACK_H / 2), t.x2, _snap(t.y + TRACK_H / 2))
             plan.tracks.append(t)
+
     top = max(r[1][3] for r in plan.rings) + 0.3
     right = max([x for x, _, _ in plan.spines.values()] + right_edges) + 0.5
     plan.bbox = (x0 - 0.3, y0 - 0.3, right, top)

@@ -1,4 +1,6 @@
-"""Runs a Magic Tcl script in batch mode with the kit's start-up file."""
+# -----------------------------------------------------------------------------
+# run.py  Magic batch runs with the PDK start-up file
+# -----------------------------------------------------------------------------
 from __future__ import annotations
 
 import os
@@ -23,16 +25,15 @@ def magicrc() -> Path:
 
 
 def run(script: Path, folder: Path, limit_s: int = 600) -> str:
-    """Run `script` with `folder` as the working folder; returns Magic's output.
-
-    Magic exits 0 after most Tcl errors, so its output is searched for them too.
-    """
+    """Run `script` in `folder` and return Magic's output."""
     if shutil.which("magic") is None:
         raise MagicError("magic is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(Path(script).resolve())],
                           cwd=folder, capture_output=True, text=True, timeout=limit_s, stdin=subprocess.DEVNULL)
     out = done.stdout + done.stderr
+
+    # Search the output for errors, as Magic exits 0 after most Tcl errors.
     bad = [line for line in out.splitlines()
            if re.search(r"^(Error|Tcl error)|invalid command name|can't read|wrong # args|couldn't find|not found", line, re.I)]
     if done.returncode != 0 or bad:

@@ -1,0 +1,521 @@
+Layout
+======
+
+errflf draws the layouts of ota_se, ota_do and mim_cc as Tcl scripts for Magic.
+Python in errflf.layout computes every coordinate, and Magic in batch mode draws
+the cell. Every device comes from one of Magic's sky130 device generators, and no
+cell of the PDK is copied.
+
+.. contents::
+   :local:
+
+1. Devices
+----------
+
+errflf uses four of Magic's sky130 generators, as the table below lists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Generator
+     - Draws
+   * - sky130_fd_pr__nfet_01v8
+     - nfet fingers
+   * - sky130_fd_pr__pfet_01v8
+     - pfet fingers
+   * - sky130_fd_pr__res_xhigh_po_0p35
+     - the degeneration resistor of ota_se
+   * - sky130_fd_pr__cap_mim_m3_1
+     - the MiM units of mim_cc
+
+1.1 Fingers
+~~~~~~~~~~~
+
+Every transistor finger is one generated device with one gate stripe. Its gate
+contact lies on the top only, so the gate is reached from above and the source
+and drain from below. The row router then never needs two nets on one metal in
+one place.
+
+The generator draws metal1 over a contact only where the contact is long enough
+for an mcon. errflf therefore asks the generator for no vias and lands every
+terminal itself, from the local interconnect over the contact, outside the device.
+
+The table below gives the generator parameters of a finger besides w and l.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Meaning
+   * - nf, m
+     - 1
+     - one stripe, one device
+   * - guard
+     - 0
+     - no guard ring of the generator's own
+   * - topc, botc
+     - 1, 0
+     - gate contact on the top only
+   * - full_metal
+     - 0
+     - no full-length metal over the contacts
+   * - viasrc, viadrn, viagate
+     - 0
+     - no vias on source, drain or gate
+
+A resistor is one straight body with a contact at each end. Its parameters
+besides w and l are m = 1, nx = 1, guard = 0, full_metal = 0 and vias = 0.
+
+1.2 Terminals read back
+~~~~~~~~~~~~~~~~~~~~~~~
+
+errflf reads the generated cells back instead of assuming their drawing. It
+writes build/layout/devices.tcl, which generates each variant (generator, w and l)
+once and prints the name that Magic gave its cell. It then reads the rectangles
+of each cell's .mag file and finds the terminals relative to the lower-left
+corner of the cell's bounding box. The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Terminal
+     - Transistor
+     - Resistor
+   * - left
+     - diffusion contact left of the channel
+     - contact of the bottom end
+   * - right
+     - diffusion contact right of the channel
+     - none
+   * - gate
+     - poly contact above the channel
+     - contact of the top end
+   * - channel
+     - the nmos or pmos area
+     - the xpolyres body
+
+A transistor cell is refused unless it holds one channel, one diffusion contact
+on either side of it and one poly contact above it. A resistor cell is refused
+unless it holds one body and two end contacts.
+
+The .mag reader takes every rectangle of every layer section in microns. A
+lambda is 10 nm unless the file sets magscale. The checkpaint, properties and
+labels sections are skipped. A file without the magic header line, a rectangle
+outside a section or a garbled number is refused.
+
+2. Transistor rows and their routing
+------------------------------------
+
+2.1 Rows
+~~~~~~~~
+
+The layout of ota_se or ota_do is two rows of fingers, each inside its own guard
+ring. The nfet row lies at the bottom in a p+ ring tied to VSS. The pfet row lies
+above it in an n-well, in an n+ ring tied to VDD.
+
+Within a row the fingers stand in groups. A group holds fingers of one variant
+at one pitch and is drawn by one call of the pair proc. A group that mixes device
+sizes is refused. The table below gives the groups of each row from left to
+right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Groups
+   * - nfet
+     - tail, pair, rdeg (ota_se only), nmirror, nswitch
+   * - pfet
+     - pmirror, pswitch
+
+Each row stacks from bottom to top as follows. Above the lower side of the guard
+ring lies a channel of horizontal metal2 tracks, one for each source and drain
+net of the row. Above the channel lie the mcon landings of the sources and
+drains, then the fingers, then the landings of the gates, and then a second
+channel with one track for each gate net. The upper side of the guard ring
+closes the row. The rows lie one above the other, and the row after a pfet row
+also clears its n-well.
+
+The table below gives the dimensions of a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dimension
+     - Value (um)
+   * - guard ring width
+     - 0.6
+   * - ring inner edge to the first finger or track
+     - 1.0
+   * - metal2 track height
+     - 0.32
+   * - metal2 track pitch, which also parts a channel from its landings
+     - 0.7
+   * - device edge to the centre of its mcon landing
+     - 0.45
+   * - gap between fingers of a group, added to the finger width for the pitch
+     - 0.6
+   * - gap between groups
+     - 1.6
+   * - gap between the outer edges of two rings
+     - 2.0
+   * - n-well beyond the n+ ring on every side
+     - 0.3
+   * - metal1 stub width, as wide as a via1
+     - 0.26
+   * - metal3 spine width
+     - 0.4
+   * - metal3 spine pitch
+     - 1.0
+   * - rightmost ring to the first spine
+     - 1.0
+
+2.2 Terminal routes
+~~~~~~~~~~~~~~~~~~~
+
+Every terminal reaches its track the same way. A local-interconnect stub runs
+from the contact to an mcon landing outside the device. A vertical metal1 stub
+runs from the landing to the track of its net, with a via1 on that track only.
+Sources and drains go down to the lower channel and gates up to the upper one.
+Vertical metal1 and horizontal metal2 therefore never meet another net.
+
+The metal1 stub reaches 0.06 um past the mcon and 0.03 um past the via1. A track
+reaches 0.3 um past the centre of its outermost via1.
+
+2.3 Spines
+~~~~~~~~~~
+
+A net with tracks in more than one row or channel gets a vertical metal3 spine to
+the right of the rows, and so does every port. Each of its tracks runs on to the
+right to the spine, and a via2 joins them. A via2 lies only on the spine of its
+own net, so a track crosses the spines of other nets without touching them. Each
+via2 carries metal2 and metal3 pads 0.06 um beyond the via on every side. A
+spine reaches 0.5 um beyond the centres of its outermost tracks. A net that is no
+port and has one track only keeps that track inside its row.
+
+Each ring is tied to its rail by a via1 in the ring's lower right corner and a
+metal2 track from there to the rail's spine.
+
+Each port of ota_se and ota_do is a metal3 pin over the top 0.8 um of its spine.
+The vdd port is marked as power and the vss port as ground.
+
+2.4 Guard rings
+~~~~~~~~~~~~~~~
+
+A guard ring is a closed ring of tap diffusion, contacted all round, with local
+interconnect and metal1 all round. Each layer is inset from both edges of the
+ring so that the sky130 enclosures hold. The table below gives the insets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Inset (um)
+     - Enclosure it gives
+   * - tap diffusion
+     - 0
+     -
+   * - local interconnect
+     - 0.04
+     - li over licon 0.08 um
+   * - metal1
+     - 0.11
+     - metal1 over mcon 0.06 um
+   * - tap contact
+     - 0.12
+     - tap over licon 0.12 um
+   * - mcon
+     - 0.17
+     -
+
+The guard ring proc does not draw the n-well. The row router draws it for the
+pfet row.
+
+2.5 Interdigitation
+~~~~~~~~~~~~~~~~~~~
+
+Matched fingers in a group are interdigitated. A pattern is a string of letters,
+one for each finger from left to right, with a dummy D at both ends. Where at most
+one device has an odd number of fingers, the pattern is a palindrome, so every
+device's centroid lies at the middle of the row and a linear gradient cancels.
+ABBA is the pattern of two fingers each, and TBTTBT the pattern of a 1 to 2
+mirror. With more odd counts the fingers of each device are spread as evenly as
+the counts allow, and the device with more fingers leads where two positions tie.
+
+The table below gives the pattern of each group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - ota_se
+     - ota_do
+   * - tail, pair
+     - interdigitated
+     - interdigitated
+   * - rdeg
+     - R
+     - none
+   * - nmirror
+     - DMOD
+     - DMOQPD
+   * - pmirror
+     - DCABED
+     - DFCABEGD
+   * - nswitch, pswitch
+     - netlist order without dummies
+     - netlist order without dummies
+
+A dummy has the size of the first device of its group, and all its terminals are
+tied to the rail of its ring. The resistor of ota_se is a finger as well. Its
+bottom end routes down like a source or drain, and its top end routes up like a
+gate.
+
+The device list and the sizes come from errflf.netlist.ota and errflf.sizing.ota,
+which the netlist reads too, so the layout and the schematic cannot drift apart.
+
+3. The MiM array
+----------------
+
+mim_cc holds C0, C1 and C2 as 8, 4 and 2 equal MiM units in a common-centroid
+array. A core of 5 by 3 units lies inside one ring of dummies, which makes an
+array of 7 by 5 units. The placement below has row 0 on top. ::
+
+    D  D  D  D  D  D  D
+    D  C0 C1 C2 C0 C0 D
+    D  C0 C1 D  C1 C0 D
+    D  C0 C0 C2 C1 C0 D
+    D  D  D  D  D  D  D
+
+The core is point-symmetric about its centre unit, so the three centroids
+coincide exactly. It was chosen over a 4 by 4 core because every net routes on
+metal4 alone, without a crossing, and with about the same wiring per unit. Equal
+wiring per unit matters because the extracted ratios include the wiring. The
+routes are drawn for this core only, so other unit counts are refused.
+
+3.1 Unit
+~~~~~~~~
+
+A unit is one sky130_fd_pr__cap_mim_m3_1 of w = l = 19.2 um. errflf generates it
+once in build/layout/mim_cc_probe.tcl and reads its metal3, its top plate and its
+via3 column back. The generator draws the via3 column on the unit's right, where
+it lifts the bottom plate to metal4, so a top plate is reached from its left, top
+or bottom only.
+
+The unit pitch is 22.75 um across and 22.0 um up. It leaves one vertical metal4
+track between a via3 column and the next top plate, and two horizontal tracks
+between rows. The tracks are 0.5 um wide with 0.5 um between the two of a
+channel.
+
+3.2 Routes
+~~~~~~~~~~
+
+Every signal route runs on metal4. A route lands 1 um inside the left, top or
+bottom edge of a top plate. A landing 8 um off the plate's centre, towards a
+corner, keeps a stub short. The table below gives the route of each net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Route
+   * - c2
+     - A spine from the top edge into the upper C2, on down beside the centre
+       dummy into the lower C2.
+   * - c1
+     - From the top edge into the upper left pair, round the left and lower side
+       of the lower C2 into the lower right pair.
+   * - c0
+     - Two spines in the channels left of the first and the last core column,
+       joined by a track under the core's bottom row, out at the bottom edge.
+
+A dummy's top plate is tied across to its own via3 column, so that both of its
+plates sit on VSS.
+
+3.3 Metal3 plane
+~~~~~~~~~~~~~~~~
+
+The bottom plates join one metal3 plane on VSS over the gaps of the array. The
+plane is cut from under the signal tracks, as a track over the plane has about
+twice the capacitance. Where a cut would strand a bottom plate, gaps are filled
+again until every bottom plate reaches VSS. Gaps under c0 alone are filled first,
+because c0's wiring weighs least per unit.
+
+The plane is drawn on a grid of units and gaps. A gap reaches 0.05 um into the
+units beside it, and a crossing of two gaps only abuts the gaps round it, so no
+corner juts out. A filled crossing that would touch a unit's corner alone is left
+open. Magic and KLayout read such a point contact as a width and spacing error,
+and as unrelated metal3 next to the MiM cap (capm.11).
+
+3.4 Ports
+~~~~~~~~~
+
+Each port of mim_cc is a pin 1 um long at an edge of the array, as the table
+below gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - c0
+     - metal4
+     - bottom edge, on the left c0 spine
+   * - c1
+     - metal4
+     - top edge, on the c1 spine
+   * - c2
+     - metal4
+     - top edge, on the c2 spine
+   * - vss
+     - metal3
+     - left edge, in the gap between the two lower core rows
+
+3.5 Wiring estimate
+~~~~~~~~~~~~~~~~~~~
+
+errflf.layout.mim_array estimates each net's metal4 wiring capacitance from
+Magic's nominal extraction coefficients in the sky130A tech file. A track counts
+its area and fringe to the substrate, since the plane is cut from under it, and
+its sidewall coupling to the plate or via3 column on either side of its channel.
+The landings on the plates add nothing. The table below gives the coefficients,
+with s the spacing in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coefficient
+     - Value
+   * - area to substrate
+     - 8.42 aF/um2
+   * - fringe to substrate, each edge
+     - 36.68 aF/um
+   * - sidewall coupling, each side
+     - 94 / (s + 0.57) aF/um
+
+4. The Magic Tcl writer
+-----------------------
+
+4.1 Scripts
+~~~~~~~~~~~
+
+Every layout is one Tcl script that Magic runs in batch mode. ``make cells``
+writes the scripts to build/layout, and ``make layout`` runs them. Coordinates
+are in microns on Magic's 5 nm internal grid. The table below gives the order of
+a script.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Lines
+   * - banner
+     - the script's name and a note that errflf generated it
+   * - set-up
+     - ``drc off``, ``units microns``, ``snap internal``
+   * - procs
+     - one proc for each primitive
+   * - cell
+     - ``load CELL -force``
+   * - drawing
+     - calls of the procs with the coordinates that Python computed
+   * - close
+     - ``select top cell``, ``expand``, ``writeall force``, ``quit -noprompt``
+
+The table below lists the procs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Proc
+     - Arguments
+     - Draws
+   * - rect
+     - layer x1 y1 x2 y2
+     - one box of paint
+   * - devcell
+     - gencell args
+     - nothing, returns the cell of a variant and generates it on first use
+   * - device
+     - inst gencell x y args
+     - one device with the lower-left corner of its bounding box at (x, y), and
+       prints ``DEVICE inst gencell cell``
+   * - pair
+     - names pattern x0 y0 pitch cells
+     - one device for each letter of pattern, left to right at one pitch, named
+       by names, where cells maps each letter to its generator and parameters
+   * - ring_strips
+     - layer x1 y1 x2 y2 w d
+     - the four sides of a ring of width w, each inset by d from both its edges
+   * - guard_ring
+     - kind x1 y1 x2 y2 w
+     - a p+ ring for kind p or an n+ ring for kind n
+   * - mim_unit
+     - inst x y side
+     - one MiM unit of w = l = side
+   * - mim_array
+     - names xs ys side
+     - one MiM unit for each name, rows from the top, with the lower-left x of
+       each column and the lower-left y of each row
+   * - wire
+     - layer x1 y1 x2 y2
+     - one box of a route
+   * - via
+     - kind x1 y1 x2 y2
+     - one contact box
+   * - port_label
+     - name layer x1 y1 x2 y2 index use
+     - one box with a label, made a port of that index and use
+
+Magic names a generated cell by a hash of its parameters, so a second call for
+the same variant would make a cell that already exists. devcell therefore
+generates each variant once and hands its cell to every instance.
+
+4.2 What the writer refuses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The writer checks every argument in Python and stops with LayoutError on a
+garbled one. Magic would paint something else or nothing, without an error, for a
+NaN, an unknown layer or a name with a space or a bracket. The table below lists
+what is refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Argument
+     - Refused when
+   * - coordinate
+     - not a number, not finite, beyond 10 000 um or off the 5 nm grid
+   * - name
+     - not a plain identifier, while a port name may end in an index [n]
+   * - layer
+     - not one that errflf paints
+   * - via
+     - not viali, via1 to via4, polycont or mimcapcontact
+   * - generator
+     - not one of the four in section 1
+   * - generator parameter
+     - not a finite number of zero or more
+   * - box
+     - empty or inverted
+   * - guard ring
+     - kind neither p nor n, or a width of zero or less or of half the box's
+       smaller side or more
+   * - MiM unit
+     - side outside 2 to 30 um
+   * - pair
+     - a letter without a device, instance names not distinct or not one for
+       each letter, or a pitch of zero or less
+   * - MiM grid
+     - a row without one name for each column, or not one row for each y
+   * - port
+     - a use other than signal, power or ground, or a port labelled twice
+
+4.3 Running Magic
+~~~~~~~~~~~~~~~~~
+
+errflf runs ``magic -dnull -noconsole`` with the sky130A.magicrc of the PDK under
+PDK_ROOT, in the layout folder, for at most 600 s. Magic exits 0 after most Tcl
+errors, so errflf also searches its output for error lines and fails on any.
