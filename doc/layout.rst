@@ -373,28 +373,6 @@ below gives.
      - metal3
      - left edge, in the gap between the two lower core rows
 
-3.5 Wiring estimate
-~~~~~~~~~~~~~~~~~~~
-
-errflf.layout.mim_array estimates each net's metal4 wiring capacitance from
-Magic's nominal extraction coefficients in the sky130A tech file. A track counts
-its area and fringe to the substrate, since the plane is cut from under it, and
-its sidewall coupling to the plate or via3 column on either side of its channel.
-The landings on the plates add nothing. The table below gives the coefficients,
-with s the spacing in um.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Coefficient
-     - Value
-   * - area to substrate
-     - 8.42 aF/um2
-   * - fringe to substrate, each edge
-     - 36.68 aF/um
-   * - sidewall coupling, each side
-     - 94 / (s + 0.57) aF/um
-
 4. The Magic Tcl writer
 -----------------------
 

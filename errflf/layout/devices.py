@@ -64,9 +64,6 @@ class Rect:
     x2: float
     y2: float
 
-    def shift(self, dx: float, dy: float) -> "Rect":
-        return Rect(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
-
     @property
     def xc(self) -> float:
         return (self.x1 + self.x2) / 2

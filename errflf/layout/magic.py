@@ -50,6 +50,11 @@ def um(value: float) -> str:
     return f"{steps * GRID_UM:.3f}"
 
 
+def snap(value: float) -> float:
+    """A value in microns rounded to the nearest grid point."""
+    return round(round(value / GRID_UM) * GRID_UM, 3)
+
+
 def name(text: str, pattern: re.Pattern[str] = _NAME) -> str:
     if not isinstance(text, str) or not pattern.match(text):
         raise LayoutError(f"name {text!r} is not a plain identifier")
@@ -247,7 +252,7 @@ class Script:
         self.ports.append(port)
         self.lines.append(f"port_label {port} {layer(lay)} {box(x1, y1, x2, y2)} {len(self.ports)} {use}")
 
-    def text(self, folder: str = "build/layout") -> str:
+    def text(self) -> str:
         head = [
             *banner(f"{self.cell}.tcl", f"Magic layout of {self.cell}"),
             "drc off",

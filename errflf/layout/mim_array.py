@@ -11,10 +11,8 @@ import numpy as np
 
 from errflf.layout import magfile
 from errflf.layout import run as magic_run
-from errflf.layout.magic import Script
+from errflf.layout.magic import Script, snap
 from errflf.sizing.caps import MIM, NETS, SIZES, CapSizes, check
-
-GRID = 0.005
 
 # core of 8 : 4 : 2 units, "d" an inner dummy
 CORE = np.array([
@@ -22,16 +20,6 @@ CORE = np.array([
     ["c0", "c1", "d",  "c1", "c0"],
     ["c0", "c0", "c2", "c1", "c0"],
 ])
-
-# Magic metal4 extraction coefficients, sky130A nominal
-M4_SUB_AREA_AF_UM2    = 8.42     # area to substrate
-M4_SUB_FRINGE_AF_UM   = 36.68    # fringe to substrate
-M4_SIDEWALL_AF        = 94.0     # sidewall, 94 / (s + 0.57) aF per um
-M4_SIDEWALL_OFFSET_UM = 0.57
-
-
-def snap(v: float) -> float:
-    return round(round(v / GRID) * GRID, 3)
 
 
 # ---- Placement --------------------------------------------------------------
@@ -203,24 +191,6 @@ def segments(path: Polyline, w: float, clip: tuple[float, float, float, float]) 
     r = np.column_stack([np.maximum(r[:, 0], clip[0]), np.maximum(r[:, 1], clip[1]),
                          np.minimum(r[:, 2], clip[2]), np.minimum(r[:, 3], clip[3])])
     return [tuple(snap(v) for v in row) for row in r]
-
-
-def route_length_um(f: Frame) -> dict[str, float]:
-    """Drawn length of each net's metal4, landings on the plates included."""
-    return {net: sum(float(np.abs(np.diff(np.array(p), axis=0)).sum()) for p in paths)
-            for net, paths in routes(f).items()}
-
-
-def wiring_estimate_ff(f: Frame) -> dict[str, float]:
-    """Expected metal4 wiring capacitance of each net in fF."""
-    w = f.sizes.track_um
-    side = (f.sizes.pitch_x_um - (f.unit.strip[2] - f.unit.plate[0]) - w) / 2   # track to its neighbours
-    per_um = (w * M4_SUB_AREA_AF_UM2 + 2 * M4_SUB_FRINGE_AF_UM + 2 * M4_SIDEWALL_AF / (side + M4_SIDEWALL_OFFSET_UM)) / 1000
-    lengths = route_length_um(f)
-
-    # landings on a plate add nothing
-    return {net: (lengths[net] - 1.0 * sum(_landings(f, p) for p in paths)) * per_um
-            for net, paths in routes(f).items()}
 
 
 def _landings(f: Frame, path: Polyline) -> int:

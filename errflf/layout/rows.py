@@ -7,7 +7,7 @@ from collections import OrderedDict
 from dataclasses import dataclass, field
 
 from errflf.layout.devices import Geometry, Variant
-from errflf.layout.magic import Script
+from errflf.layout.magic import Script, snap
 
 # ---- Dimensions (um) --------------------------------------------------------
 
@@ -70,35 +70,31 @@ class Plan:
 
 # ---- Vias and terminal stubs ------------------------------------------------
 
-def _snap(v: float) -> float:
-    return round(round(v / 0.005) * 0.005, 3)
-
-
 def _via1(s: Script, x: float, y: float) -> None:
     h = VIA1 / 2
-    s.via("via1", _snap(x - h), _snap(y - h), _snap(x + h), _snap(y + h))
+    s.via("via1", snap(x - h), snap(y - h), snap(x + h), snap(y + h))
 
 
 def _via2(s: Script, x: float, y: float) -> None:
     h = VIA2 / 2
-    s.via("via2", _snap(x - h), _snap(y - h), _snap(x + h), _snap(y + h))
+    s.via("via2", snap(x - h), snap(y - h), snap(x + h), snap(y + h))
 
     # metal2 and metal3 pads
     p = h + 0.06
-    s.wire("metal2", _snap(x - p), _snap(y - p), _snap(x + p), _snap(y + p))
-    s.wire("metal3", _snap(x - p), _snap(y - p), _snap(x + p), _snap(y + p))
+    s.wire("metal2", snap(x - p), snap(y - p), snap(x + p), snap(y + p))
+    s.wire("metal3", snap(x - p), snap(y - p), snap(x + p), snap(y + p))
 
 
 def _landing(s: Script, x: float, y: float) -> None:
     h = MCON / 2
-    s.via("viali", _snap(x - h), _snap(y - h), _snap(x + h), _snap(y + h))
+    s.via("viali", snap(x - h), snap(y - h), snap(x + h), snap(y + h))
 
 
 def _terminal(s: Script, x: float, contact_y: float, land_y: float, track_y: float) -> None:
     """Local interconnect from the contact to an mcon landing, then metal1 to the track."""
     h = MCON / 2
     lo, hi = sorted((contact_y, land_y))
-    s.wire("locali", _snap(x - h), _snap(lo - h), _snap(x + h), _snap(hi + h))
+    s.wire("locali", snap(x - h), snap(lo - h), snap(x + h), snap(hi + h))
     _landing(s, x, land_y)
 
     # metal1 stub, 0.06 past the mcon and 0.03 past the via1
@@ -106,7 +102,7 @@ def _terminal(s: Script, x: float, contact_y: float, land_y: float, track_y: flo
     m_top = land_y + h + 0.06 if up else track_y + VIA1 / 2 + 0.03
     m_bot = track_y - VIA1 / 2 - 0.03 if up else land_y - h - 0.06
     w = STUB_W / 2
-    s.wire("metal1", _snap(x - w), _snap(m_bot), _snap(x + w), _snap(m_top))
+    s.wire("metal1", snap(x - w), snap(m_bot), snap(x + w), snap(m_top))
     _via1(s, x, track_y)
 
 
@@ -125,27 +121,27 @@ def build(s: Script, rows: list[Row], geo: dict[Variant, Geometry], ports: list[
         sd_nets = list(OrderedDict.fromkeys(n for f in fingers for n in (f.left, f.right) if n is not None))
         g_nets = list(OrderedDict.fromkeys(f.gate for f in fingers))
         ring_y1 = y
-        sd_y = [_snap(ring_y1 + RING_W + EDGE + i * TRACK_P) for i in range(len(sd_nets))]
-        land_sd = _snap(sd_y[-1] + TRACK_P)
-        dev_y = _snap(land_sd + LAND)
+        sd_y = [snap(ring_y1 + RING_W + EDGE + i * TRACK_P) for i in range(len(sd_nets))]
+        land_sd = snap(sd_y[-1] + TRACK_P)
+        dev_y = snap(land_sd + LAND)
         height = max(geo[f.variant].height for f in fingers)
-        land_g = _snap(dev_y + height + LAND)
-        g_y = [_snap(land_g + TRACK_P + i * TRACK_P) for i in range(len(g_nets))]
-        ring_y2 = _snap(g_y[-1] + EDGE + RING_W)
+        land_g = snap(dev_y + height + LAND)
+        g_y = [snap(land_g + TRACK_P + i * TRACK_P) for i in range(len(g_nets))]
+        ring_y2 = snap(g_y[-1] + EDGE + RING_W)
 
         # fingers, left to right
-        x = _snap(x0 + RING_W + EDGE)
+        x = snap(x0 + RING_W + EDGE)
         ends: dict[str, list[float]] = {}
         for gi, group in enumerate(row.groups):
             if gi:
-                x = _snap(x + GROUP_GAP - DEV_GAP)
+                x = snap(x + GROUP_GAP - DEV_GAP)
             # one cell at one pitch per group
             variants = {f.variant for f in group}
             if len(variants) != 1:
                 raise ValueError(f"group of {[f.inst for f in group]} mixes device sizes")
             v = variants.pop()
             g = geo[v]
-            pitch = _snap(g.width + DEV_GAP)
+            pitch = snap(g.width + DEV_GAP)
             s.pair([f.inst for f in group], "F" * len(group), x, dev_y, pitch, {"F": (v.gencell, v.params)})
             for f in group:
                 plan.placed.append((f, x, dev_y))
@@ -156,55 +152,55 @@ def build(s: Script, rows: list[Row], geo: dict[Variant, Geometry], ports: list[
                         if (net is None) != (c is None):
                             raise ValueError(f"{f.inst}: nets and terminals of its cell disagree")
                         continue
-                    xc = _snap(x + c.xc)
+                    xc = snap(x + c.xc)
                     _terminal(s, xc, dev_y + c.y1, land_sd, sd_y[sd_nets.index(net)])
                     ends.setdefault(f"sd:{net}", []).append(xc)
-                xc = _snap(x + g.gate.xc)
+                xc = snap(x + g.gate.xc)
                 _terminal(s, xc, dev_y + g.gate.y2, land_g, g_y[g_nets.index(f.gate)])
                 ends.setdefault(f"g:{f.gate}", []).append(xc)
-                x = _snap(x + pitch)
-        ring_x2 = _snap(x - DEV_GAP + EDGE + RING_W)
+                x = snap(x + pitch)
+        ring_x2 = snap(x - DEV_GAP + EDGE + RING_W)
         right_edges.append(ring_x2)
 
         # guard ring, n-well and ring tie
         s.guard_ring("p" if row.kind == "n" else "n", x0, ring_y1, ring_x2, ring_y2, RING_W)
         if row.kind == "p":
-            s.rect("nwell", _snap(x0 - 0.3), _snap(ring_y1 - 0.3), _snap(ring_x2 + 0.3), _snap(ring_y2 + 0.3))
+            s.rect("nwell", snap(x0 - 0.3), snap(ring_y1 - 0.3), snap(ring_x2 + 0.3), snap(ring_y2 + 0.3))
         plan.rings.append((row.kind, (x0, ring_y1, ring_x2, ring_y2)))
-        tie = Track(row.ring_net, _snap(ring_y1 + RING_W / 2), _snap(ring_x2 - RING_W / 2 - VIA1 / 2 - 0.03), ring_x2)
-        _via1(s, _snap(ring_x2 - RING_W / 2), tie.y)
+        tie = Track(row.ring_net, snap(ring_y1 + RING_W / 2), snap(ring_x2 - RING_W / 2 - VIA1 / 2 - 0.03), ring_x2)
+        _via1(s, snap(ring_x2 - RING_W / 2), tie.y)
         track_of.setdefault(row.ring_net, []).append(tie)
 
         # track span of each net
         for key, ys, nets in (("sd", sd_y, sd_nets), ("g", g_y, g_nets)):
             for net, yt in zip(nets, ys):
                 xs = ends[f"{key}:{net}"]
-                t = Track(net, yt, _snap(min(xs) - 0.3), _snap(max(xs) + 0.3))
+                t = Track(net, yt, snap(min(xs) - 0.3), snap(max(xs) + 0.3))
                 track_of.setdefault(net, []).append(t)
 
         # next row, clear of the n-well
-        y = _snap(ring_y2 + ROW_GAP + (0.3 if row.kind == "p" else 0))
+        y = snap(ring_y2 + ROW_GAP + (0.3 if row.kind == "p" else 0))
 
     # spines for shared nets and ports
-    spine_x = _snap(max(right_edges) + 1.0 + SPINE_W / 2)
+    spine_x = snap(max(right_edges) + 1.0 + SPINE_W / 2)
     spined = [n for n in track_of if len(track_of[n]) > 1 or n in ports]
     missing = [p for p in ports if p not in track_of]
     if missing:
         raise ValueError(f"ports {missing} have no terminal in any row")
     for k, net in enumerate(spined):
-        xs = _snap(spine_x + k * SPINE_P)
+        xs = snap(spine_x + k * SPINE_P)
         for t in track_of[net]:
-            t.x2 = _snap(xs + 0.3)
+            t.x2 = snap(xs + 0.3)
             _via2(s, xs, t.y)
         ys = [t.y for t in track_of[net]]
-        y1, y2 = _snap(min(ys) - 0.5), _snap(max(ys) + 0.5)
-        s.wire("metal3", _snap(xs - SPINE_W / 2), y1, _snap(xs + SPINE_W / 2), y2)
+        y1, y2 = snap(min(ys) - 0.5), snap(max(ys) + 0.5)
+        s.wire("metal3", snap(xs - SPINE_W / 2), y1, snap(xs + SPINE_W / 2), y2)
         plan.spines[net] = (xs, y1, y2)
 
     # metal2 tracks, now that their ends are known
     for tracks in track_of.values():
         for t in tracks:
-            s.wire("metal2", t.x1, _snap(t.y - TRACK_H / 2), t.x2, _snap(t.y + TRACK_H / 2))
+            s.wire("metal2", t.x1, snap(t.y - TRACK_H / 2), t.x2, snap(t.y + TRACK_H / 2))
             plan.tracks.append(t)
 
     top = max(r[1][3] for r in plan.rings) + 0.3

@@ -18,7 +18,8 @@ def magicrc() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise MagicError("PDK_ROOT is not set: Magic needs the sky130A start-up file")
-    path = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "magic" / "sky130A.magicrc"
+    pdk  = os.environ.get("PDK", "sky130A")
+    path = Path(root) / pdk / "libs.tech" / "magic" / f"{pdk}.magicrc"
     if not path.is_file():
         raise MagicError(f"{path} is missing")
     return path
