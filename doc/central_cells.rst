@@ -82,8 +82,8 @@ VCM = 0.9 V. The 2/2 um tail mirror keeps its VDS,sat near 0.1 V.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 OTA_in and OTA_0 hold IN - VCM across their pairs at DC, up to 100 mV. An undegenerated
-pair at gm/ID 14 loses about a third of its gm there (ota_do gives 0.705 at +100 mV and
-0.674 at -100 mV, reports/cells.md), and the cut-off falls with it. ota_se is sized to
+pair at gm/ID 14 loses about a third of its gm there (ota_do in reports/cells.md,
+section 6), and the cut-off falls with it. ota_se is sized to
 keep 0.95 of its gm, as the table below gives.
 
 ====================================  ==============================================

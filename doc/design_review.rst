@@ -1,108 +1,185 @@
-Design review, round 2
-======================
+Design review
+=============
 
-Four cases from a second review of the plan (the Errflf architecture, sections 4.3 to 6).
-Each was found by reading the plan and the specification. Case 1 was simulated on the one
-block that exists, the integrator OTA; cases 2 to 4 have not been simulated: where this
-page gives a number for them, it comes from the case itself or from a short numpy
-calculation. Each case stands in the pending list under ``errflf:review2-caseN`` until the
-part that carries it is built and its run is recorded here.
+The table below holds every finding of the three design reviews of the Errflf
+architecture. DR-1 to DR-9 are the first review, R2-1 to R2-4 the four cases of the
+second and R3-0 to R3-6 the third. Severity is high where a binding row of the
+specification would fail, medium where a check would pass or fail wrongly or a stretch
+row would fail, and low where a figure would be misread. A finding that no test or run
+covers yet stands in signoff/pending under the key given. Run C1 is
+``signoff run signoff/cells.toml`` at commit 60904f2, whose figures stand in
+reports/cells.md.
 
-.. contents::
-   :local:
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 7 30 17
 
-Case 1: the cut-off falls when IN is away from mid-supply
----------------------------------------------------------
-
-**Case.** The architecture (section 4.3, Input) allows IN anywhere in 0.9 V +/- 0.1 V, with
-VCM at 0.9 V. At DC, LP follows IN, while V1 to V3 sit at VCM. So OTA_in (input IN) and
-OTA_0 (input V0 = LP) each hold the full 100 mV offset across their input pair, and the
-other OTAs hold none. A pair biased for gm/ID = 16 (section 4.4) steers most of its tail at
-100 mV, and its incremental gm drops; the case puts it at about 0.68 of nominal.
-
-**Does it hold for the plan?** By reasoning, yes. With OTA_in and OTA_0 both at k times the
-nominal gm, the third-order transfer function becomes k / (s^3 + 2s^2 + 2s + k). The DC gain
-stays at 0 dB, but the -3.01 dB point solves w^6 + 4(1 - k) w^2 - k^2 = 0, which gives
-w = 0.577 for k = 0.68 (numpy root): 0.55 MHz for the 0.95 MHz design centre. The benches
-planned at mid-supply would not see it, and a trim searched at IN = 0.9 V would not correct
-it. How far gm really drops depends on the pair's linear range, which only a simulation of
-the built OTA shows.
-
-**Simulation.** The shortest run that shows it is the OTA alone: its gm into a held output
-with IN at VCM and at VCM +/- 100 mV (the op benches print ``gm_up_rel`` and
-``gm_down_rel``, gm at the offset over gm at VCM). On ota_do, which is the plain
-symmetrical OTA of the plan (gm/ID of the pair about 14), ``signoff sim
-signoff/cells.toml op_do --corner tt`` gives 0.705 and 0.674 at 27 C and 0.622 and 0.583 at
--40 C: the case holds, and by the formula above the cut-off would fall to about 0.6 of
-nominal. The fix is in the circuit: ota_se, the single-output OTA that serves as OTA_in and
-OTA_0, now has a split tail with res_xhigh_po between the sources (errflf.sizing.ota gives
-the sizes and the arithmetic). On its extracted layout, ``signoff run signoff/cells.toml``
-holds its gm at 100 mV of offset at 0.95 or more of its value at VCM over tt,
-ss_rhigh_chigh and ff_rlow_clow at -40, 27 and 85 C (rows ``se_gm_up`` and
-``se_gm_down``, which stay in the cells configuration). The price is current: about
-12 uA per ota_se against 5 uA undegenerated. What is still open is the filter-level run:
-flf3's ac and startup benches at IN = 0.8, 0.9 and 1.0 V, which need flf3.
-
-**Rule for the flf3 issue (and the sizing it uses).** OTA_in and OTA_0 are linearised alike
-(both are ota_se), so that their gm holds at 100 mV of input offset; alike, because their
-large-signal curves cancel at DC only when they match, which is what keeps LP equal to IN.
-The other OTAs (ota_do) may stay as sized. The ac and startup benches run at IN = 0.8, 0.9
-and 1.0 V and report the worst of the three. The sizing issue may win back ota_se's current
-by scaling every current into the HP node by one factor (OTA_in, OTA_0, the integrators'
-second outputs and the HP load), which leaves the response unchanged.
-
-Case 2: no path brings a die's trim code into the channel
----------------------------------------------------------
-
-**Case.** Section 4.3 has the sequencer hold TRIM[4:0], but section 6 gives the sequencer
-only a clock and count parameters, so the natural RTL drives one constant code on every
-die. On a die with R and C high, f0 is then about 0.95 x 0.77 = 0.73 MHz at 27 C and lower
-at -40 C, below the 0.7 MHz minimum. The flf3 bench drives TRIM directly with a searched
-code, and the channel rows check only the strobe and the decision, so both would pass.
-Because the sequencer powers the filter down after each strobe, nobody could hold it on to
-find the code at 27 C either.
-
-**Does it hold for the plan?** Yes, by reading: nothing in sections 4.3, 4.5 or 6 carries a
-code from outside into the sequencer, and no mode keeps the filter on.
-
-**Rule for the sequencer and comparator issue.** The sequencer takes a loadable TRIM input,
-holds the loaded code on TRIM[4:0] while the channel runs, and has a calibration mode that
-keeps EN_BIAS and EN_FILT high with LP observable at the LP port. The channel bench loads
-each corner's searched code through that input, never by driving flf3's TRIM directly.
-
-Case 3: the start-up bench can pass without the filter settling
----------------------------------------------------------------
-
-**Case.** The plan sets no IN level for the startup bench. At IN = 0.9 V the precharge
-already leaves every cap node, LP included, at its final value, and 1 % of 0.9 V is a 9 mV
-band, so t_enable reads about the precharge window and the 2.2 us of filter settling in the
-budget is never exercised. The sequencer's counts come from this figure. At IN = 1.0 V with
-the threshold at 0.98 V, LP has to climb 100 mV from VCM and may still be under the
-threshold at the strobe. A channel bench with its threshold at 0.9 V and inputs 20 mV either
-side starts LP only 20 mV from its final value and hides this.
-
-**Does it hold for the plan?** Yes, by reasoning: with IN at VCM, every node's final DC
-value is its precharge value, so the bench measures only the enable transients.
-
-**Rule for the flf3 issue (startup bench) and the sequencer and comparator issue (channel
-bench).** Both benches run at IN = 0.8 and 1.0 V besides 0.9 V, the channel threshold 20 mV
-nearer VCM than the input, and report the worst. The settling band is 1 % of the step from
-VCM, which is narrower than 1 % of the final value and so no easier than the t_enable row.
-The sequencer's counts come from that worst figure.
-
-Case 4: with an inverter output stage the decision is lost when the burst ends
-------------------------------------------------------------------------------
-
-**Case.** Section 6 allows an SR or an inverter output stage on the StrongARM latch. With
-inverters, the decision lasts only while STROBE is high: when the burst ends and STROBE
-falls, the latch precharges and both outputs go to the same level. The sequencer has no
-input that captures the result, so a host reading the channel between bursts finds no
-decision. The decision row reads the outputs at the strobe, so both versions pass it.
-
-**Does it hold for the plan?** Yes, by reading: nothing in sections 4.3 or 6 stores the
-decision past the strobe.
-
-**Rule for the sequencer and comparator issue.** The comparator has the SR output stage,
-kept on VDD through power-down, so it holds its decision until the next strobe. The
-channel bench reads the outputs again after power-down, before the next burst, and
-requires the decision read at the strobe.
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - The cap nodes start at 0 V after a long off. A res_xhigh_po divider that brings
+       10.5 pF to VCM within 1 % in 1 us draws 30 uA at tt and 40 uA at rlow, 85 C, and
+       10 pF of VCM decoupling drops VCM to 0.44 V by charge sharing.
+     - high
+     - A precharge phase with EN_BIAS high and EN_FILT low drives the cap nodes through
+       strong switches from a source that is on only then. VCM comes from a 1 to 2 uA
+       divider with 2 pF at most, and idd_enabled is read in steady state.
+     - not built yet, errflf:DR-1
+   * - DR-2
+     - Fourth-order Butterworth coefficients are palindromic, so eq. 15 with its
+       indices swapped gives g_a from 2.613 to 0.383, the same minimum and maximum, and
+       a spread test on them passes.
+     - medium
+     - Element values are asserted in index order for both structures, with a
+       fourth-order Bessel case, and the graph builder refuses a negative gm.
+     - not built yet, errflf:DR-2 and errflf:fault1-eq15-swap
+   * - DR-3
+     - The spec rows run on the netlist extracted from build/layout, so a fault patched
+       into a template or the sizing without a build step never reaches what is judged.
+     - medium
+     - Each fault entry has a build with relative paths, and the sizes live in one place
+       that netlist and layout both read.
+     - partly, tests/test_ota_cells.py::test_tail_ratio_reaches_netlist_and_layout, and
+       errflf:DR-3
+   * - DR-4
+     - res_xhigh_po moves +/-15 % and the MiM +12.6/-11.9 %, so a 1.00 MHz design gives
+       1.335 MHz at rlow_clow, 27 C, and the R/C corners alone use 1.74 of the
+       1.86 : 1 window. A trim searched inside each temperature run would hide the
+       drift and a halved tail mirror.
+     - high
+     - TRIM[4:0] with an LSB of 4 % or less and a range of x0.75 to x1.30, the code
+       found at 27 C and held at the run temperature.
+     - not built yet, errflf:DR-4 and errflf:cutoff-study
+   * - DR-5
+     - 62.8 uS on 5 pF gives f0 = 1.99899 MHz, but a measure at -3.000 dB reads
+       1.99741 MHz and prints 1.997.
+     - low
+     - The check compares the pole frequency g/(2 pi C1) and reads the ideal AC at
+       -10 log10(2) dB on a fine sweep, within 0.5 kHz.
+     - not built yet, errflf:DR-5
+   * - DR-6
+     - At tt, -40 C the disabled current is picoamperes and prints as 1e-6 uA, which
+       reads as a missing unit prefix. At the default gmin and abstol it can come out
+       negative, which fails a row with a maximum only.
+     - medium
+     - idd_off_ua is listed under as_printed, and the testbench sets gmin and abstol to
+       1e-15 for that measure.
+     - partly, rows se_idd_off and do_idd_off in run C1, and errflf:DR-6 for the flf3
+       supply testbench
+   * - DR-7
+     - An EKV pair at gm/ID 18.8 in a time-domain model of flf3 gives a THD of -41 dB at
+       27 C but -37 dB at -40 C.
+     - medium
+     - The input pairs run at IC of 2 or more, gm/ID 16 or less at 27 C, and the current
+       budget carries it.
+     - not built yet, errflf:DR-7
+   * - DR-8
+     - nfet_01v8 scales its Vth mismatch by (0.064/L + 0.992)(0.245/W + 0.965)
+       (0.056/WL + 0.999), so a pair sized by bare Pelgrom for 4 mV (2.8/0.5 um) gives
+       4.9 mV. At W/L = 4/0.5 it gives 4.0 mV and about 8.4 mV of the 10 mV kickback.
+     - medium
+     - The comparator is sized from the kit's expression plus the latch share at 4 mV,
+       with kickback predicted from the same sizes, both beside the 40-sample figures.
+     - not built yet, errflf:DR-8
+   * - DR-9
+     - The BP tap peaks at 0.891 f0, so an absolute BP row of 0.7 to 1.3 MHz beside
+       lp_f3db leaves f0 only 0.786 to 1.3 MHz, narrower than the R/C spread.
+     - medium
+     - Shape rows replace it, HP over LP -3.01 dB in 0.9 to 1.1 and BP peak over LP
+       -3.01 dB in 0.85 to 0.93.
+     - not built yet, errflf:DR-9
+   * - R2-1
+     - At DC OTA_in and OTA_0 hold IN - VCM, up to 100 mV, where a plain pair at
+       gm/ID 16 keeps 0.68 of its gm. That puts the -3.01 dB point of
+       k / (s^3 + 2s^2 + 2s + k) at 0.577 f0.
+     - high
+     - OTA_in and OTA_0 are both ota_se, which keeps 0.95 of its gm at 100 mV. The ac,
+       startup and thd testbenches run at IN = 0.8, 0.9 and 1.0 V.
+     - partly, rows se_gm_up and se_gm_down in run C1, and errflf:R2-1
+   * - R2-2
+     - The trim code is searched per corner on flf3's TRIM pins, but nothing on a die
+       can find or load it, so a die with R and C high runs at about 0.73 MHz at 27 C.
+     - high
+     - The sequencer has a loadable TRIM and a calibration mode, and the channel
+       testbench loads each corner's code through it.
+     - not built yet, errflf:R2-2
+   * - R2-3
+     - At IN = 0.9 V the precharge leaves every node at its final value, so t_enable
+       reads only the enable transients and the 2.2 us of filter settling is never
+       exercised.
+     - high
+     - The startup and channel testbenches run at IN = 0.8 and 1.0 V with the threshold
+       20 mV nearer VCM, and the sequencer's counts come from the time to 1 % of the
+       step from VCM.
+     - not built yet, errflf:R2-3 and errflf:fault5-early-strobe
+   * - R2-4
+     - With an inverter output stage the StrongARM resets with its latch when the burst
+       ends, so the decision is gone before the host reads it.
+     - high
+     - An SR latch output stage holds the decision to the next strobe, and the channel
+       testbench reads it again after power-down.
+     - not built yet, errflf:R2-4
+   * - R3-0
+     - The code found at 27 C at ss_rhigh_chigh raises gm x1.30, and the resistor's tc
+       and the hot pairs raise the current again. The landed cells, about 59 uA at tt,
+       27 C with bias and VCM, reach about 109 uA at ss_rhigh_chigh, 85 C against the
+       80 uA row.
+     - high
+     - The tt, 27 C total is held at 38 uA or less, and the sizing refuses a predicted
+       worst current above 70 uA.
+     - not built yet, errflf:R3-0
+   * - R3-1
+     - Rs sets most of ota_se's Gm and the trim does not reach it. The top code raises
+       the integrators x1.30 but ota_se x1.10, so at ss_rhigh_chigh the cut-off stops at
+       0.788 MHz at 27 C and falls to 0.683 MHz at -40 C.
+     - high
+     - The tracking rule holds rho within 2 % at both end codes, by trimming Rs alike or
+       by an undegenerated pair in strong inversion.
+     - not built yet, errflf:R3-1
+   * - R3-2
+     - Scaled to k = 0.54 of its current, the degenerated ota_se falls only from 17.48 to
+       14.48 uS, so rho = 1.53. A temperature-flat bias leaves Rs with its tc, and rho
+       is 0.920 at -40 C and 1.061 at 85 C.
+     - high
+     - k scales widths and currents and Rs by 1/k, and the temperature-flat bias serves
+       only an undegenerated ota_se.
+     - not built yet, errflf:R3-2
+   * - R3-3
+     - The finding held that ota_se's schematic names res_xhigh_po_0p35 (52.0 kOhm at
+       tt for 0.35 x 9 um) while Magic extracts the generic res_xhigh_po (66.2 kOhm).
+       Here Magic 8.3.629 extracts res_xhigh_po_0p35 l=9, and signoff's model set
+       defines that name as the generic model at w = 0.35 um, 66.1 kOhm. The
+       52.0 kOhm belongs to the separate 0p35 model of libs.tech/ngspice.
+     - low
+     - None needed. Schematic and extraction name the same model and size, and the
+       gm of both OTAs agrees to print precision at every corner and temperature.
+     - tests/test_extraction.py::test_schematic_and_extracted_agree and
+       tests/test_extraction.py::test_resistors_netlisted_as_extracted
+   * - R3-4
+     - The current rule used tc1 = -2.47e-3, but the res_xhigh_po body has -1.47e-3 and
+       R at 85 C is 0.924 of R at 27 C. The trimmed cut-off then moves about x0.90 to
+       x1.09 over temperature, not x0.857 to x1.167.
+     - medium
+     - The rule is restated with the kit's tc and the simulated x1.83 current factor,
+       and the cut-off study sets the 27 C centre again.
+     - not built yet, errflf:R3-4
+   * - R3-5
+     - At IN = 0.9 V the step from VCM is under 1 mV, below ngspice's default
+       tolerance, so the step-relative settling figure has no value there and a worst
+       of three picks noise.
+     - medium
+     - That figure is read at IN = 0.8 and 1.0 V only, with reltol and vntol tightened
+       until 1 mV is resolved.
+     - not built yet, errflf:R3-5
+   * - R3-6
+     - An undegenerated pair at gm/ID near 5 needs VGS = 1.06 V at ss, -40 C, which puts
+       its sources below ground. The landed ota_se at IN = 0.8 V, ss, -40 C has its
+       sources at 0.118 V, the tail at the edge of saturation before the top code.
+     - high
+     - The strong-inversion pair is used only where the study shows headroom, and the
+       sizer keeps every tail 50 mV above VDSsat at IN = 0.8 V, ss, -40 C with the top
+       code and reports that margin.
+     - not built yet, errflf:R3-6

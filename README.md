@@ -1,58 +1,77 @@
 # Errflf
 
+## 1. Overview
+
 Errflf is a Python sizing tool for OTA-C follow-the-leader-feedback (FLF) filters in
-SKY130 at 1.8 V. From a target response it synthesises the filter in the FLF structures of
-*New High-Order Filter Structures Using Only Single-Ended-Input OTAs and Grounded
-Capacitors* (Chang, Al-Hashimi, Sun, Ross; IEEE TCAS-II), sizes it from gm/ID tables,
-writes its SPICE netlist, ngspice benches and Magic layout, and hands the block to
-`signoff`. The first product is a duty-cycled sensor channel: `flf3`, a third-order
-Butterworth low-pass filter with LP, BP and HP taps, a StrongARM comparator `strongarm` and
-a Verilog sequencer, signed off together as `channel`.
+SKY130 at 1.8 V. From a target response it synthesises the filter in the FLF structures
+of *New High-Order Filter Structures Using Only Single-Ended-Input OTAs and Grounded
+Capacitors* (Chang, Al-Hashimi, Sun, Ross; IEEE TCAS-II). It sizes the filter from gm/ID
+tables, writes its SPICE netlist, ngspice testbenches and Magic layout, and hands the
+block to `signoff`. The first product is a duty-cycled sensor channel. It holds `flf3`,
+a third-order Butterworth low-pass filter with LP, BP and HP taps, the StrongARM
+comparator `strongarm` and a Verilog sequencer, signed off together as `channel`.
 
-## Set-up
+## 2. What is built
 
-    make design    # the main job on the embedded default target, specs/flf3.toml
-    make test      # pytest, then the layout, then every sign-off
+The table below lists the parts that exist and where they live.
 
-`make install` installs the package with its test extra (`pip install -e ".[test]"`);
-`bash .ci/run` does all of it from a clean clone, as CI does.
+| Part | Sources | Generated | Signed off by |
+|---|---|---|---|
+| ota_se, the single-output OTA with a degenerated split tail | errflf/sizing/ota.py, errflf/netlist/ota.py, errflf/layout/ota.py | cells/ota_se.spice, benches/op_se.sp | `signoff run signoff/cells.toml` |
+| ota_do, the dual-output OTA of the integrators | the same | cells/ota_do.spice, benches/op_do.sp | `signoff run signoff/cells.toml` |
+| mim_cc, the 4 : 2 : 1 MiM array | errflf/sizing/caps.py, errflf/netlist/mim.py, errflf/layout/mim_array.py, benches/cap.sp | cells/mim_cc.spice | `signoff run signoff/cells.toml` |
 
-## What is built
+flf3, strongarm and channel are not built yet. Their configurations end SIGNOFF OPEN,
+and every part that is missing stands in signoff/pending. The cells are described in
+doc/central_cells.rst and doc/layout.rst, and their figures stand in reports/cells.md.
+doc/design_review.rst holds the findings of the design reviews and what covers each.
 
-| Part | Where | Signed off by |
+## 3. Use
+
+The make targets below run from the repository root.
+
+| Command | Does |
+|---|---|
+| `make install` | installs the package with its test extra, `pip install -e ".[test]"` |
+| `make cells` | writes cells/*.spice, the generated testbenches and build/layout/*.tcl |
+| `make layout` | runs Magic on the Tcl scripts and leaves build/layout/*.mag |
+| `make design` | the main job on the target response specs/flf3.toml |
+| `make signoff` | every sign-off, each output kept in build/signoff-NAME.out |
+| `make test` | the layout, then pytest, then every sign-off |
+
+The test command is `make test`. `bash .ci/run` runs it from a clean clone, as CI does.
+
+## 4. Sign-off
+
+`signoff` is a tool that the project needs. It lies on PATH on this kind of machine,
+beside magic, netgen, ngspice and klayout. `signoff run signoff/NAME.toml` judges one
+design (cells, flf3, strongarm or channel), and its last line is the verdict. Only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in
+signoff/pending. `make signoff` accepts PASS or OPEN and fails on any other last line.
+
+## 5. Open items
+
+signoff/pending holds one row per line, a key and then its reason of three words or
+more. A `#` starts a comment. CI prints the file at the end of every run, and no release
+is made while it holds a row. The table below gives the kinds of key.
+
+| Key | Owner | Meaning |
 |---|---|---|
-| ota_se, ota_do: the FLF integrator OTAs (ota_se degenerated, for OTA_in and OTA_0) | errflf/sizing/ota.py (sizes), errflf/netlist/ota.py (devices), errflf/layout/ota.py, cells/ota_*.spice, benches/op_*.sp | `signoff run signoff/cells.toml` |
-| mim_cc: the C0 : C1 : C2 = 4 : 2 : 1 MiM array | errflf/sizing/caps.py, errflf/layout/mim_array.py, cells/mim_cc.spice, benches/cap.sp | `signoff run signoff/cells.toml` |
-| flf3, strongarm, channel | not built yet (signoff/pending) | `signoff run signoff/NAME.toml` (SIGNOFF OPEN) |
+| `NAME:CHECK:ITEM` or `NAME:CHECK` | signoff | an item of `signoff run signoff/NAME.toml` that fails, such as `flf3:spec:lp_f3db` |
+| `errflf:PART` | the project | a part not built yet, a stretch row, or a design review finding not yet covered |
+| `errflf:FILE::TEST` | the project | a test case that fails and stays in |
 
-`make cells` writes the netlists (cells/*.spice, generated from errflf/netlist/templates),
-the benches generated from the sizes and the Magic Tcl scripts (build/layout/*.tcl);
-`make layout` runs Magic on them and leaves build/layout/*.mag. Figures of the last
-cells sign-off stand in reports/cells.md.
+signoff fails a row of its own under which nothing fails. A stretch row gates nothing, so
+signoff holds no item open for it, and it stands as an `errflf:` row instead.
 
-## Sign-off
+A test row's id is the pytest node id without the leading `tests/` and the `.py`, so
+tests/test_spread.py::test_order[bessel4] stands as
+`errflf:test_spread::test_order[bessel4]`. The hook in tests/conftest.py runs such a test
+as a strict expected failure. Its failure does not fail the run, and its pass does,
+because its row must then go. A missing pending file, a garbled line or a test row that
+names no test stops pytest with an error.
 
-`signoff` is a tool the project needs; it is on PATH on this kind of machine, beside
-magic, netgen, ngspice and klayout. `signoff run signoff/NAME.toml` judges one design
-(cells, flf3, strongarm, channel), and its last line decides: only `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that everything that fails stands in signoff/pending;
-`make signoff` accepts PASS or OPEN, fails on anything else, and keeps each run's output in
-build/signoff-NAME.out.
+## 6. Test inputs
 
-## signoff/pending
-
-One row per line, the key and then its reason (three words or more); `#` starts a
-comment. CI prints the file at the end of every run. No release is made while it holds a
-row.
-
-| Key | Whose | Meaning |
-|---|---|---|
-| `NAME:CHECK:ITEM` (or `NAME:CHECK`) | signoff's | an item of `signoff run signoff/NAME.toml` that fails, for example `flf3:spec:lp_f3db`; signoff fails a row under which nothing fails |
-| `errflf:PART` | the project's | a part not built yet, for example `errflf:sympy-identity`, or a stretch row, which gates nothing and so has no signoff item to hold |
-| `errflf:FILE::TEST` | the project's | a test case that fails and stays in |
-
-A test row's id is the pytest node id with the leading `tests/` and the `.py` dropped:
-tests/test_spread.py::test_order[bessel4] stands as `errflf:test_spread::test_order[bessel4]`.
-The hook in tests/conftest.py runs such a test as a strict expected failure: its failure
-does not fail the run, and its pass does, because its row must then go. A missing pending
-file, a garbled line, or a test row that names no test stops pytest with an error.
+Inputs that the project writes itself lie in tests/cases. Files written by other tools
+lie in tests/fixtures, and tests/fixtures/README.md gives the origin of each.
