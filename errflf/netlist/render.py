@@ -34,7 +34,6 @@ def columns(rows: list[list[str]]) -> list[str]:
 
 
 _ENV.filters["si"] = si
-_ENV.filters["columns"] = columns
 
 
 def banner(filename: str, about: str, template: str) -> str:
