@@ -119,6 +119,13 @@ def node(i: int) -> str:
     return f"v{i}"
 
 
+def feedback_gains(denominator: Polynomial) -> list[Fraction]:
+    """g_a0 to g_an of eq. 15."""
+    a = denominator.ascending
+    n = len(a) - 1
+    return [a[i] / a[i + 1] for i in range(n)] + [a[n]]
+
+
 def multi_output(target: Target, design: str = "equal-gm", taps: dict[str, int] | None = None,
                  summing_scale: object = 1) -> Realisation:
     """Fig. 1: n + 2 OTAs whose nodes V_i carry a_i s^i / D(s).
@@ -132,6 +139,7 @@ def multi_output(target: Target, design: str = "equal-gm", taps: dict[str, int] 
     if k <= 0:
         raise SynthesisError(f"summing_scale {float(k):.6g} must be above 0")
     a = target.denominator.ascending
+    ga = feedback_gains(target.denominator)
     n = target.order
     hp = node(n)
     graph = Graph("multi-output")
@@ -145,7 +153,7 @@ def multi_output(target: Target, design: str = "equal-gm", taps: dict[str, int] 
         if design == "equal-gm":
             gm, back = Fraction(1), k
         else:
-            gm = a[i - 1] / a[i]
+            gm = ga[i - 1]
             back = k / gm
         graph.ota(str(i), node(i), 1, gm, [Output(node(i - 1), 1), Output(hp, -1, back)])
 
@@ -167,13 +175,6 @@ def multi_output(target: Target, design: str = "equal-gm", taps: dict[str, int] 
 
 
 # ---- Universal structure (paper Section III) --------------------------------
-
-def feedback_gains(denominator: Polynomial) -> list[Fraction]:
-    """g_a0 to g_an of eq. 15."""
-    a = denominator.ascending
-    n = len(a) - 1
-    return [a[i] / a[i + 1] for i in range(n)] + [a[n]]
-
 
 def input_gains(target: Target, ga: list[Fraction]) -> list[Fraction]:
     """g_b0 to g_bn of eq. 17, solved from b_0 upwards."""
