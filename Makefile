@@ -5,12 +5,15 @@
 PYTHON          ?= python3
 SIGNOFF_CONFIGS := cells flf3 strongarm channel
 
-.PHONY: install cells layout signoff test design
+.PHONY: install synth cells layout signoff test design
 
 # ---- Build ------------------------------------------------------------------
 
 install:
 	$(PYTHON) -m pip install -e ".[test]"
+
+synth:
+	$(PYTHON) -m errflf.cli synth specs/flf3.toml
 
 cells:
 	$(PYTHON) -m errflf.cli cells

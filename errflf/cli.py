@@ -11,6 +11,8 @@ from errflf.cells import CELLS
 from errflf.layout import run as magic_run
 from errflf.netlist import benches
 from errflf.netlist.render import write
+from errflf.synthesis import flf, ideal, identity, spec
+from errflf.synthesis.prototypes import SynthesisError
 
 
 def cells(root: Path, names: list[str]) -> list[Path]:
@@ -41,14 +43,39 @@ def layout(root: Path, names: list[str]) -> list[Path]:
     return made
 
 
+def synth(root: Path, path: Path) -> list[Path]:
+    """Element table of the spec's target, proved by sympy and by ngspice."""
+    job = spec.read(path)
+    realisation = job.realise()
+    identity.prove(realisation)
+
+    folder = root / "build" / "synth" / job.name
+    found = ideal.check(realisation, job.scale, folder)
+    worst_db = max(abs(a.db) for a in found.values())
+    worst_deg = max(abs(a.deg) for a in found.values())
+
+    graph = realisation.graph
+    taps = ", ".join(f"{name} {node}" for name, node in graph.taps.items())
+    print(f"{job.target.name}, {graph.structure} structure, {job.design or 'unit capacitors'}, "
+          f"f0 {job.scale.f0_hz / 1e6:g} MHz, unit capacitor {job.scale.c_unit_f * 1e12:g} pF, taps {taps}")
+    print()
+    print(flf.markdown(flf.elements(graph, job.scale)))
+    print()
+    print(f"sympy: every node equals its target. ngspice: worst {worst_db:.2g} dB and {worst_deg:.2g} degrees "
+          f"over {len(found)} nodes")
+    return [folder / ideal.DECK]
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="errflf")
     sub = parser.add_subparsers(dest="command", required=True)
     for verb in ("cells", "layout"):
         p = sub.add_parser(verb)
         p.add_argument("names", nargs="*", help="cells (default: all)")
-    d = sub.add_parser("design", help="the main job on a target response")
-    d.add_argument("spec", nargs="?", default="specs/flf3.toml")
+    for verb, about in (("synth", "the element table of a target response"),
+                        ("design", "the main job on a target response")):
+        p = sub.add_parser(verb, help=about)
+        p.add_argument("spec", nargs="?", default="specs/flf3.toml")
     args = parser.parse_args(argv)
     root = Path.cwd()
 
@@ -61,13 +88,16 @@ def main(argv: list[str] | None = None) -> int:
             print(path.relative_to(root))
         return 0
 
-    # design: the central cells until synthesis and sizing exist
-    spec = Path(args.spec)
-    if not spec.is_file():
-        parser.error(f"{spec} does not exist")
-    print(f"errflf design {spec}: synthesis and sizing of the filter are not built yet "
-          "(signoff/pending); building the central cells")
-    for path in cells(root, list(CELLS)) + layout(root, list(CELLS)):
+    try:
+        made = synth(root, Path(args.spec))
+    except (SynthesisError, ideal.IdealError) as error:
+        print(f"errflf {args.command}: {error}", file=sys.stderr)
+        return 1
+    if args.command == "design":
+        # the central cells until sizing exists
+        print("errflf design: sizing of the filter is not built yet (signoff/pending); building the central cells")
+        made += cells(root, list(CELLS)) + layout(root, list(CELLS))
+    for path in made:
         print(path.relative_to(root))
     return 0
 

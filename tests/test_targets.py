@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from errflf.synthesis.flf import Graph, Output
+from errflf.synthesis.flf import Graph, Output, Scale
 from errflf.synthesis.prototypes import KINDS, MAX_ORDER, Polynomial, SynthesisError, Target, prototype
 from errflf.synthesis.spec import read
 
@@ -182,3 +182,27 @@ def test_custom_coefficients_need_their_order(tmp_path: Path) -> None:
 
     path.write_text(path.read_text().replace("denominator =", "denominator_descending ="))
     assert read(path).target.numerator.ascending == (1, -2, 0, 1)
+
+
+def test_graph_refuses_bad_ratios_names_and_scales() -> None:
+    graph = Graph("test")
+    with pytest.raises(SynthesisError, match="ratio of 0 into v0"):
+        graph.ota("1", "v1", 1, 1, [Output("v0", 1, 0)])
+    with pytest.raises(SynthesisError, match="not a finite number"):
+        graph.ota("1", "v1", 1, 1, [Output("v0", 1, math.nan)])
+
+    drawn = graph.ota("1", "v1", 1, 1, [Output("v0", 1, 0.5)])
+    assert drawn.outputs[0].ratio == Fraction(1, 2)
+
+    graph.capacitor("C0", "v0", 1)
+    with pytest.raises(SynthesisError, match="C0 is drawn twice"):
+        graph.capacitor("C0", "v1", 1)
+
+    graph.ota("2", "gnd", 1, 1, [Output("v1", 1)])
+    with pytest.raises(SynthesisError, match="name of ground"):
+        graph.check()
+
+    for bad in (True, 0.0, -1.0, math.inf, "1e6"):
+        with pytest.raises(SynthesisError, match="finite number above 0"):
+            Scale(bad, 1e-12)
+    assert Scale(np.float32(1e6), 3e-12).f0_hz == pytest.approx(1e6)

@@ -6,10 +6,12 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 from fractions import Fraction
+from numbers import Real
 
 from errflf.synthesis.prototypes import Polynomial, SynthesisError, Target, exact
 
 SOURCE  = "in"
+GROUNDS = ("0", "gnd")
 DESIGNS = ("equal-gm", "equal-c")
 
 
@@ -62,8 +64,11 @@ class Graph:
             raise SynthesisError(f"OTA_{name}: every sign is +1 or -1")
         if not 1 <= len(outputs) <= 2:
             raise SynthesisError(f"OTA_{name} has {len(outputs)} outputs; an OTA has one or two")
-        if any(o.ratio <= 0 for o in outputs):
-            raise SynthesisError(f"OTA_{name}: an output ratio is above 0")
+        outputs = [Output(o.node, o.sign, exact(o.ratio, f"output ratio of OTA_{name}")) for o in outputs]
+        for o in outputs:
+            if o.ratio <= 0:
+                raise SynthesisError(f"OTA_{name} has an output ratio of {float(o.ratio):.6g} into {o.node}; "
+                                     "a ratio is above 0")
         if any(o.node == SOURCE for o in outputs):
             raise SynthesisError(f"OTA_{name} drives the input node {SOURCE}")
         if any(o.name == name for o in self.otas):
@@ -78,6 +83,8 @@ class Graph:
             raise SynthesisError(f"{name} is {float(farads):.6g}; a capacitor is above 0")
         if node == SOURCE:
             raise SynthesisError(f"{name} loads the input node {SOURCE}")
+        if any(c.name == name for c in self.capacitors):
+            raise SynthesisError(f"{name} is drawn twice")
         drawn = Capacitor(name, node, farads)
         self.capacitors.append(drawn)
         return drawn
@@ -95,9 +102,11 @@ class Graph:
         return list(seen)
 
     def check(self) -> None:
-        """Every node is driven and every tap names a node."""
+        """Every node is driven, none is ground, and every tap names a node."""
         driven = {o.node for ota in self.otas for o in ota.outputs}
         for node in self.nodes:
+            if node.lower() in GROUNDS:
+                raise SynthesisError(f"node {node} is the name of ground")
             if node not in driven:
                 raise SynthesisError(f"node {node} is driven by no OTA output")
         for tap, node in self.taps.items():
@@ -237,8 +246,10 @@ class Scale:
     def __post_init__(self) -> None:
         for name in ("f0_hz", "c_unit_f"):
             value = getattr(self, name)
-            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            number = isinstance(value, Real) and not isinstance(value, bool)
+            if not (number and math.isfinite(value) and value > 0):
                 raise SynthesisError(f"{name} is {value!r}; it is a finite number above 0")
+            object.__setattr__(self, name, float(value))
 
     @property
     def g_unit_s(self) -> float:

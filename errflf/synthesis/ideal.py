@@ -14,7 +14,7 @@ from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from errflf.sim.ngspice import ERROR
-from errflf.synthesis.flf import SOURCE, Graph, Realisation, Scale
+from errflf.synthesis.flf import GROUNDS, SOURCE, Graph, Realisation, Scale
 from errflf.synthesis.prototypes import Target
 
 DECK          = "ideal.sp"
@@ -30,7 +30,6 @@ TOLERANCE_DEG = 1e-2
 RULE          = "-" * 77
 NODE_NAME     = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 WARNING       = re.compile(r"^Warning\b.*$", re.M)
-GROUNDS       = ("0", "gnd")
 
 
 class IdealError(RuntimeError):
