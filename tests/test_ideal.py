@@ -72,14 +72,18 @@ def test_published_f0_at_half_power(case: str, tmp_path: Path) -> None:
     realisation, scale, formula = paper_filter(case)
     frequencies, db = lp_curve(realisation, scale, tmp_path)
 
+    reading = ideal.crossing(frequencies, db, HALF_POWER_DB)
+    print(f"{case}: f0 {formula:.0f} Hz by formula, {reading:.0f} Hz at -10 log10(2) dB")
+
     # The Butterworth pole frequency lies at half power, -3.0103 dB
-    assert ideal.crossing(frequencies, db, HALF_POWER_DB) == pytest.approx(formula, abs=READING_HZ)
+    assert reading == pytest.approx(formula, abs=READING_HZ)
 
 
 def test_reading_at_3db_misses_f0(tmp_path: Path) -> None:
     realisation, scale, formula = paper_filter("62.8uS")
     frequencies, db = lp_curve(realisation, scale, tmp_path)
     reading = ideal.crossing(frequencies, db, -3.0)
+    print(f"62.8uS: {reading:.0f} Hz at -3.000 dB")
 
     # |H|^2 = 1 / (1 + w^6) sets the -3.000 dB point
     assert reading == pytest.approx(formula * (10 ** 0.3 - 1) ** (1 / 6), abs=1.0)
