@@ -35,7 +35,8 @@ reports/cells.md.
      - medium
      - Element values are asserted in index order for both structures, with a
        fourth-order Bessel case, and the graph builder refuses a negative gm.
-     - not built yet, errflf:DR-2 and errflf:fault1-eq15-swap
+     - tests/test_spread.py, and the fault eq15_swap of signoff/flf3.toml, which
+       ``signoff run signoff/flf3.toml`` reports caught
    * - DR-3
      - The spec rows run on the netlist extracted from build/layout, so a fault patched
        into a template or the sizing without a build step never reaches what is judged.
@@ -59,7 +60,8 @@ reports/cells.md.
      - low
      - The check compares the pole frequency g/(2 pi C1) and reads the ideal AC at
        -10 log10(2) dB on a fine sweep, within 0.5 kHz.
-     - not built yet, errflf:DR-5
+     - tests/test_ideal.py, run S1 of doc/synthesis.rst: 1 998 986 Hz read at
+       -10 log10(2) dB, 1 997 405 Hz at -3.000 dB
    * - DR-6
      - At tt, -40 C the disabled current is picoamperes and prints as 1e-6 uA, which
        reads as a missing unit prefix. At the default gmin and abstol it can come out

@@ -20,11 +20,13 @@ The table below lists the parts that exist and where they live.
 | ota_se, the single-output OTA with a degenerated split tail | errflf/sizing/ota.py, errflf/netlist/ota.py, errflf/layout/ota.py | cells/ota_se.spice, benches/op_se.sp | `signoff run signoff/cells.toml` |
 | ota_do, the dual-output OTA of the integrators | the same | cells/ota_do.spice, benches/op_do.sp | `signoff run signoff/cells.toml` |
 | mim_cc, the 4 : 2 : 1 MiM array | errflf/sizing/caps.py, errflf/netlist/mim.py, errflf/layout/mim_array.py, benches/cap.sp | cells/mim_cc.spice | `signoff run signoff/cells.toml` |
+| synthesis of the multi-output and universal structures | errflf/synthesis | build/synth/NAME/ideal.sp | pytest, and the faults of `signoff run signoff/flf3.toml` |
 
 flf3, strongarm and channel are not built yet. Their configurations end SIGNOFF OPEN,
-and every part that is missing stands in signoff/pending. The cells are described in
-doc/central_cells.rst and doc/layout.rst, and their figures stand in reports/cells.md.
-doc/design_review.rst holds the findings of the design reviews and what covers each.
+and every part that is missing stands in signoff/pending. The synthesis is described in
+doc/synthesis.rst. The cells are described in doc/central_cells.rst and doc/layout.rst,
+and their figures stand in reports/cells.md. doc/design_review.rst holds the findings of
+the design reviews and what covers each.
 
 ## 3. Use
 
@@ -33,6 +35,7 @@ The make targets below run from the repository root.
 | Command | Does |
 |---|---|
 | `make install` | installs the package with its test extra, `pip install -e ".[test]"` |
+| `make synth` | prints the element table of specs/flf3.toml, proved by sympy and by ngspice, and writes its ideal deck |
 | `make cells` | writes cells/*.spice, the generated testbenches and build/layout/*.tcl |
 | `make layout` | runs Magic on the Tcl scripts and leaves build/layout/*.mag |
 | `make design` | the main job on the target response specs/flf3.toml |
