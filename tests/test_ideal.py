@@ -15,7 +15,7 @@ import pytest
 from errflf.synthesis import ideal
 from errflf.synthesis.flf import (Graph, Ota, Output, Realisation, Scale, feedback_gains, input_gains,
                                   multi_output, universal)
-from errflf.synthesis.prototypes import Polynomial, Target, prototype
+from errflf.synthesis.prototypes import Polynomial, SynthesisError, Target, prototype
 
 SCALE         = Scale(1e6, 1e-12)
 HALF_POWER_DB = -10 * math.log10(2)
@@ -233,7 +233,7 @@ def test_deck_refuses_a_ground_node() -> None:
     graph = Graph("grounded")
     graph.ota("in", "in", 1, 1, [Output("0", 1)])
     graph.capacitor("C0", "0", 1)
-    with pytest.raises(ideal.IdealError, match="SPICE node"):
+    with pytest.raises(SynthesisError, match="node 0 is the name of ground"):
         ideal.netlist(graph, SCALE, ideal.standard_sweep(SCALE))
 
 
@@ -254,10 +254,12 @@ def test_standard_sweep_points() -> None:
 # ---- Simulation failures ----------------------------------------------------
 
 def floating() -> Graph:
-    """v1 holds only a capacitor, so the DC matrix is singular."""
+    """v1 holds a capacitor and two outputs that cancel, so the DC matrix is singular."""
     graph = Graph("floating")
     graph.ota("in", "in", 1, 1, [Output("v0", 1)])
     graph.ota("loss", "v0", 1, 1, [Output("v0", -1)])
+    graph.ota("up", "v1", 1, 1, [Output("v1", 1)])
+    graph.ota("down", "v1", 1, 1, [Output("v1", -1)])
     graph.capacitor("C0", "v0", 1)
     graph.capacitor("C1", "v1", 1)
     return graph

@@ -14,7 +14,7 @@ from spicelib import RawRead
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from errflf.sim.ngspice import ERROR
-from errflf.synthesis.flf import GROUNDS, SOURCE, Graph, Realisation, Scale
+from errflf.synthesis.flf import SOURCE, Graph, Realisation, Scale
 from errflf.synthesis.prototypes import Target
 
 DECK          = "ideal.sp"
@@ -92,8 +92,9 @@ def element(letter: str, name: str) -> str:
 
 def netlist(graph: Graph, scale: Scale, sweep: Sweep) -> str:
     """A batch deck of the graph, one G per OTA output and one C per capacitor."""
+    graph.check()
     for name in graph.nodes:
-        if not NODE_NAME.match(name) or name.lower() in GROUNDS:
+        if not NODE_NAME.match(name):
             raise IdealError(f"node {name!r} cannot stand as a SPICE node of the {graph.structure} graph")
 
     # Gx n+ n- nc+ nc- g draws g V(nc+, nc-) out of n+ and pushes it into n-

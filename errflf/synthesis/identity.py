@@ -36,9 +36,10 @@ def transfer(graph: Graph) -> dict[str, sp.Expr]:
             else:
                 matrix[row, index[ota.input]] += gain
 
-    if sp.cancel(matrix.det(method="berkowitz")) == 0:
-        raise SynthesisError(f"the {graph.structure} graph has no unique solution; a node floats")
-    solved = matrix.LUsolve(drive)
+    try:
+        solved = matrix.LUsolve(drive)
+    except ValueError as error:
+        raise SynthesisError(f"the {graph.structure} graph has no unique solution; a node floats") from error
     return {n: sp.cancel(solved[index[n]]) for n in nodes}
 
 
