@@ -9,6 +9,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 ERROR  = re.compile(r"^(Error|error)\b|could not find a valid modelname|singular matrix|no such vector|"
                     r"Unknown subckt|unknown subckt|timestep too small", re.M)
@@ -35,8 +37,8 @@ def figures(text: str) -> dict[str, float]:
     return out
 
 
-def run(deck: str, folder: Path, wanted: list[str]) -> dict[str, float]:
-    """The wanted figures of one run in its own folder; a missing one is an error."""
+def execute(deck: str, folder: Path) -> str:
+    """One batch run of a deck in its own folder; its printed text, or an error naming the folder."""
     if shutil.which("ngspice") is None:
         raise SimError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
@@ -49,8 +51,37 @@ def run(deck: str, folder: Path, wanted: list[str]) -> dict[str, float]:
     bad = ERROR.search(text)
     if done.returncode != 0 or bad:
         raise SimError(f"ngspice failed in {folder} (exit {done.returncode}): {bad[0] if bad else text[-500:]}")
-    found = figures(done.stdout)
+    return done.stdout
+
+
+def run(deck: str, folder: Path, wanted: list[str]) -> dict[str, float]:
+    """The wanted figures of one run in its own folder; a missing one is an error."""
+    found = figures(execute(deck, folder))
     missing = [w for w in wanted if w not in found]
     if missing:
         raise SimError(f"ngspice printed no {missing} in {folder}")
     return {w: found[w] for w in wanted}
+
+
+def columns(path: Path, names: list[str], rows: int) -> np.ndarray:
+    """The named vectors of a wrdata file written with wr_vecnames and wr_singlescale.
+
+    The result holds the scale in column 0 and the vectors in the order given. A missing
+    file, another header, a short file or a number that is not finite is an error.
+    """
+    if not path.is_file():
+        raise SimError(f"ngspice wrote no {path.name} in {path.parent}")
+    lines = path.read_text().splitlines()
+    head  = lines[0].split() if lines else []
+    if head[1:] != names:
+        raise SimError(f"{path} holds the vectors {head[1:4]}..., not {names[:3]}...")
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise SimError(f"{path} holds an unreadable or ragged line: {error}") from error
+    if data.shape != (rows, len(names) + 1):
+        raise SimError(f"{path} holds {data.shape[0]} rows of {data.shape[1] if data.ndim == 2 else 0} "
+                       f"columns, not {rows} of {len(names) + 1}")
+    if not np.isfinite(data).all():
+        raise SimError(f"{path} holds a number that is not finite")
+    return data
