@@ -66,6 +66,40 @@ def synth(root: Path, path: Path) -> list[Path]:
     return [folder / ideal.DECK]
 
 
+def size(root: Path, spec_path: Path, tables: Path, limits: Path) -> list[Path]:
+    """Sizes of the spec's filter from the gm/ID tables, into the sizes file; the cells re-rendered."""
+    import pickle
+
+    from errflf.gmid.table import TableError
+    from errflf.sizing import design, sizes
+    from errflf.sizing.models import SizingError
+
+    try:
+        rules = design.rules(spec_path, limits)
+        sized = design.size(rules, tables)
+    except (SizingError, TableError) as error:
+        raise SystemExit(f"errflf size: {error}") from error
+
+    command = f"errflf size {spec_path}"
+    written = sizes.write(design.tables(sized), command, root / "errflf" / "sizing" / "sizes.toml")
+    folder = root / "build" / "sizing"
+    folder.mkdir(parents=True, exist_ok=True)
+    kept = folder / f"{spec_path.stem}.pickle"
+    kept.write_bytes(pickle.dumps(sized))
+
+    d, typical = sized.design, sized.prediction.at[(rules.typical, 27.0)]
+    worst = sized.prediction.worst(lambda f: f.total_ua)
+    hot = sized.silicon.worst(lambda f: f.total_ua)
+    print(f"{spec_path.stem}: gm {sized.notes['gm_s'] * 1e6:.3f} uS on C1 {sized.notes['c1_f'] * 1e12:.4g} pF, "
+          f"k = {d.k:g}, way a, tt 27 C code {typical.code}")
+    print(f"supply current: {typical.total_ua:.2f} uA at {rules.typical}, 27 C; worst {worst.total_ua:.2f} uA at "
+          f"{worst.corner}, {worst.temp_c:g} C as simulated, {hot.total_ua:.2f} uA at {hot.corner}, "
+          f"{hot.temp_c:g} C with the kit's body tc")
+    for refusal in sized.notes["refused"]:
+        print(f"refused {refusal}")
+    return [written, kept, *cells(root, list(CELLS))]
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="errflf")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -76,8 +110,17 @@ def main(argv: list[str] | None = None) -> int:
                         ("design", "the main job on a target response")):
         p = sub.add_parser(verb, help=about)
         p.add_argument("spec", nargs="?", default="specs/flf3.toml")
+    p = sub.add_parser("size", help="sizes from the gm/ID tables into errflf/sizing/sizes.toml")
+    p.add_argument("spec", nargs="?", default="specs/flf3.toml")
+    p.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
+    p.add_argument("--limits", default="signoff/flf3.limits.toml")
     args = parser.parse_args(argv)
     root = Path.cwd()
+
+    if args.command == "size":
+        for path in size(root, Path(args.spec), Path(args.tables), Path(args.limits)):
+            print(path.relative_to(root))
+        return 0
 
     if args.command in ("cells", "layout"):
         names = args.names or list(CELLS)

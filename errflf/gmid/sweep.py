@@ -29,11 +29,14 @@ INDEX       = "index.json"
 
 # ---- Transistor grid --------------------------------------------------------
 
-DEVICES     = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+DEVICES     = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8",
+               "nfet_lvt": "sky130_fd_pr__nfet_01v8_lvt"}
 FET_PINS    = "d g s b"
-LENGTHS     = (0.15, 0.5, 1.0, 2.0, 4.0)                    # um
+# um; the low-Vt device is binned from 0.35 um
+LENGTHS     = {"nfet": (0.15, 0.5, 1.0, 2.0, 4.0), "pfet": (0.15, 0.5, 1.0, 2.0, 4.0),
+               "nfet_lvt": (0.35, 0.5, 1.0, 2.0, 4.0)}
 WIDTHS      = (1.0, 2.0, 4.0)                               # um, one finger
-VSB         = (0.0, 0.2, 0.4, 0.6)                          # V
+VSB         = (0.0, 0.2, 0.4, 0.6, 0.9)                          # V
 VDS         = (0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.8)     # V
 VGS_STEP    = 0.01                                          # V
 VGS_STOP    = 1.8                                           # V
@@ -121,9 +124,9 @@ def fet_deck(job: FetJob) -> str:
     value is the magnitude of VGS, VDS or VSB.
     """
     def nodes(high: str, low: str) -> str:
-        return f"{high} {low}" if job.device == "nfet" else f"{low} {high}"
+        return f"{high} {low}" if job.device.startswith("nfet") else f"{low} {high}"
 
-    supply = 0.0 if job.device == "nfet" else job.corner.vdd
+    supply = 0.0 if job.device.startswith("nfet") else job.corner.vdd
     lines  = [f"* {job.device} sweep at {job.corner.process}, {job.temp:g} C, L = {job.length:g} um",
               header(job.corner, job.temp).rstrip("\n"),
               ".option seed=1",
@@ -297,7 +300,7 @@ def sweep(limits: Path = LIMITS, out: Path = OUT, corners: list[str] | None = No
     for c in chosen:
         decks.setdefault(c.process, c)
     jobs: list = [FetJob(d, c, t, l, runs / f"{d}_{c.process}_{t:g}C_L{l:g}")
-                  for d in DEVICES for c in decks.values() for t in swept for l in LENGTHS]
+                  for d in DEVICES for c in decks.values() for t in swept for l in LENGTHS[d]]
     jobs += [PassiveJob(c, t, runs / f"passive_{c.name}_{t:g}C") for c in chosen for t in swept]
     results = _pool(jobs, workers)
 
@@ -308,9 +311,9 @@ def sweep(limits: Path = LIMITS, out: Path = OUT, corners: list[str] | None = No
             stacked.setdefault((job.device, job.corner.process, job.temp), {})[job.length] = arrays
     fet_files: dict = {}
     for (device, process, temp), by_length in stacked.items():
-        tables = {q: np.stack([by_length[l][q] for l in LENGTHS]) for q in QUANTITIES}
+        tables = {q: np.stack([by_length[l][q] for l in LENGTHS[device]]) for q in QUANTITIES}
         name   = fet_file(device, process, temp)
-        np.savez_compressed(out / name, l=np.array(LENGTHS), w=np.array(WIDTHS), vsb=np.array(VSB),
+        np.savez_compressed(out / name, l=np.array(LENGTHS[device]), w=np.array(WIDTHS), vsb=np.array(VSB),
                             vds=np.array(VDS), vgs=vgs_grid(), **tables)
         fet_files.setdefault(device, {}).setdefault(process, {})[f"{temp:g}"] = name
 
@@ -331,7 +334,7 @@ def sweep(limits: Path = LIMITS, out: Path = OUT, corners: list[str] | None = No
                               "fet_deck": decks[c.process].name} for c in chosen},
         "temps":    swept,
         "devices":  {d: {"model": m, "pins": FET_PINS} for d, m in DEVICES.items()},
-        "grid":     {"l_um": list(LENGTHS), "w_um": list(WIDTHS), "vsb": list(VSB), "vds": list(VDS),
+        "grid":     {"l_um": {d: list(v) for d, v in LENGTHS.items()}, "w_um": list(WIDTHS), "vsb": list(VSB), "vds": list(VDS),
                      "vgs": {"start": 0.0, "stop": VGS_STOP, "step": VGS_STEP}},
         "units":    QUANTITIES,
         "passives": {"resistor":  {"model": RESISTOR, "pins": RES_PINS, "w_um": list(RES_WIDTHS),
@@ -341,6 +344,9 @@ def sweep(limits: Path = LIMITS, out: Path = OUT, corners: list[str] | None = No
         "files":    {"fet": fet_files, "passive": passive_files},
     }
     (out / INDEX).write_text(dump(index))
+
+    # run folders hold 150 MB of raw sweeps, kept only when a run fails
+    shutil.rmtree(runs, ignore_errors=True)
     return Summary(runs=len(jobs), workers=workers, seconds=time.monotonic() - start, out=out)
 
 

@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 from __future__ import annotations
 
+import functools
 import json
 import math
 from dataclasses import dataclass
@@ -189,6 +190,7 @@ class Table:
     vds:    np.ndarray
     vgs:    np.ndarray
     values: dict[str, np.ndarray]
+    mixed:  dict[str, np.ndarray]       # values, in their logarithm where interpolated so
 
     def curve(self, l: float, w: float, vsb: float, vds: float) -> Curve:
         """The curve at a tabulated L and W, interpolated between the VSB and VDS grid points.
@@ -206,9 +208,7 @@ class Table:
                    (b1, d, tb * (1 - td)), (b1, d1, tb * td))
         out = {}
         for q in QUANTITIES:
-            grid = self.values[q][i, j]
-            if q in LOGARITHMIC:
-                grid = np.log(grid)
+            grid = self.mixed[q][i, j]
             mix = sum(weight * grid[bb, dd] for bb, dd, weight in weights)
             out[q] = np.exp(mix) if q in LOGARITHMIC else mix
         return Curve(name=f"{self.name} L={l:g} W={w:g} VSB={vsb:g} VDS={vds:g}", w=float(self.w[j]),
@@ -230,12 +230,19 @@ def load(folder: Path, device: str, corner: str, temp_c: float) -> Table:
     if not all(np.isfinite(arrays[q]).all() and (arrays[q] > 0).all() for q in LOGARITHMIC):
         raise TableError(f"{path}: id, gm or gds holds a value that is not positive and finite")
     return Table(name=f"{short} {corner} {key} C", l=arrays["l"], w=arrays["w"], vsb=arrays["vsb"],
-                 vds=arrays["vds"], vgs=arrays["vgs"], values={q: arrays[q] for q in QUANTITIES})
+                 vds=arrays["vds"], vgs=arrays["vgs"], values={q: arrays[q] for q in QUANTITIES},
+                 mixed={q: np.log(arrays[q]) if q in LOGARITHMIC else arrays[q] for q in QUANTITIES})
 
 
 # ---- Passive tables ---------------------------------------------------------
 
 def _passive(folder: Path, corner: str, temp_c: float) -> dict[str, np.ndarray]:
+    return _passive_file(str(folder), corner, float(temp_c))
+
+
+@functools.lru_cache(maxsize=64)
+def _passive_file(folder: str, corner: str, temp_c: float) -> dict[str, np.ndarray]:
+    folder = Path(folder)
     index = _index(folder)
     key   = _temp_key(index, folder, corner, temp_c)
     name  = index["files"].get("passive", {}).get(corner, {}).get(key)

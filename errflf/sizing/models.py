@@ -1,0 +1,251 @@
+# -----------------------------------------------------------------------------
+# models.py  Operating points of the flf3 circuits from gm/ID tables
+# -----------------------------------------------------------------------------
+from __future__ import annotations
+
+import functools
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from scipy.optimize import brentq
+
+from errflf.gmid import table
+
+VDD      = 1.8
+VDS_MIN  = 0.05                     # lowest drain voltage in the tables
+VSB_TOP  = 0.9                      # highest source voltage in the tables
+ITERATE  = 60                       # fixed-point steps of one node voltage
+SETTLED  = 1e-6                     # volts
+SPLIT_SHARES = (0.6, 0.45, 0.3, 0.2)  # of a side's tail, what Rs may carry
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Unit:
+    """One finger; a device is `fingers` of them in parallel."""
+    model: str
+    w:     float                    # um
+    l:     float                    # um
+
+
+@dataclass(frozen=True)
+class Bias:
+    """One device at its operating point, `current` in amperes through all its fingers."""
+    current: float
+    point:   table.Point
+    vds:     float
+    vsb:     float
+
+    @property
+    def gm(self) -> float:
+        return self.point.gm_id * self.current
+
+    @property
+    def gds(self) -> float:
+        return self.point.gds_id * self.current
+
+    @property
+    def vgs(self) -> float:
+        return self.point.vgs
+
+    @property
+    def vdsat(self) -> float:
+        # the usual 2/(gm/ID) of gm/ID design, 4 UT in weak inversion
+        return 2 / self.point.gm_id
+
+
+# ---- Tables at one corner and temperature -----------------------------------
+
+@functools.lru_cache(maxsize=64)
+def _load(folder: Path, model: str, corner: str, temp_c: float) -> table.Table:
+    return table.load(folder, model, corner, temp_c)
+
+
+class Devices:
+    """The tables of one corner and temperature, each loaded once a process."""
+
+    def __init__(self, folder: Path, corner: str, temp_c: float, body: "BodyTc | None" = None):
+        self.folder, self.corner, self.temp_c = Path(folder), corner, float(temp_c)
+        self.body = body                # the kit's body tc put back on res_xhigh_po, None as simulated
+
+    def _table(self, model: str) -> table.Table:
+        return _load(self.folder, model, self.corner, self.temp_c)
+
+    def curve(self, unit: Unit, vsb: float, vds: float) -> table.Curve:
+        return self._table(unit.model).curve(unit.l, unit.w, vsb, vds)
+
+    def at(self, unit: Unit, fingers: int, current: float, vds: float, vsb: float = 0.0) -> Bias:
+        """A device of `fingers` units carrying `current`, at the given magnitudes of VDS and VSB."""
+        if current <= 0 or fingers < 1:
+            raise SizingError(f"{unit.model}: {fingers} fingers at {current:.3g} A is no operating point")
+        curve = self.curve(unit, vsb, vds)
+        return Bias(current, curve.by_density(current / (fingers * unit.w)), vds, vsb)
+
+    def diode(self, unit: Unit, fingers: int, current: float, vsb: float = 0.0) -> Bias:
+        """A diode-connected device, VDS = VGS."""
+        vds = 0.6
+        for _ in range(ITERATE):
+            found = self.at(unit, fingers, current, vds, vsb)
+            if abs(found.vgs - vds) < SETTLED:
+                return found
+            vds = found.vgs
+        raise SizingError(f"{unit.model}: the diode at {current:.3g} A did not settle")
+
+    def resistance(self, w: float, l: float) -> float:
+        simulated = table.resistance(self.folder, self.corner, self.temp_c, w, l)
+        if self.body is None:
+            return simulated
+        per_um = table.resistance(self.folder, self.corner, self.temp_c, w, 2.0) - \
+            table.resistance(self.folder, self.corner, self.temp_c, w, 1.0)
+        return simulated + per_um * (l - self.body.length_cut) * (self.body.factor(self.temp_c) - 1)
+
+    def capacitance(self, w: float, l: float) -> float:
+        return table.capacitance(self.folder, self.corner, self.temp_c, w, l)
+
+
+# ---- Input pairs ------------------------------------------------------------
+
+def source(devices: Devices, unit: Unit, fingers: int, current: float, gate: float, drain: float) -> Bias:
+    """A pair device whose source settles where its VGS puts it, body at VSS."""
+    def excess(vs: float) -> float:
+        return gate - devices.at(unit, fingers, current, drain - vs, vs).vgs - vs
+
+    low, high = 0.0, min(gate, VSB_TOP, drain - VDS_MIN)
+    if excess(low) < 0:
+        raise SizingError(f"{unit.model}: the source at gate {gate:.3f} V falls below ground; the pair has "
+                          "no headroom")
+    if excess(high) > 0:
+        raise SizingError(f"{unit.model}: the source at gate {gate:.3f} V rises beyond {high:.3f} V")
+    vs = brentq(excess, low, high, xtol=SETTLED, maxiter=200)
+    return devices.at(unit, fingers, current, drain - vs, vs)
+
+
+@dataclass(frozen=True)
+class Split:
+    """A degenerated split-tail pair with `tail` amperes under each side."""
+    gm:        float                # output current per input volt, both sides mirrored
+    current:   float                # through Rs, side 1 to side 2
+    sources:   tuple[float, float]
+    sides:     tuple[Bias, Bias]
+
+
+def split(devices: Devices, unit: Unit, fingers: int, tail: float, rs: float,
+          vin: float, vcm: float, drains: tuple[float, float]) -> Split:
+    """Large-signal solution of the split tail at a DC input; gm by a 1 mV difference."""
+    def solve(v: float) -> tuple[float, Bias, Bias]:
+        def mismatch(i: float) -> float:
+            one = source(devices, unit, fingers, tail + i, v, drains[0])
+            two = source(devices, unit, fingers, tail - i, vcm, drains[1])
+            return (one.vsb - two.vsb) / rs - i
+
+        # narrow the bracket until both ends have an operating point
+        for share in SPLIT_SHARES:
+            try:
+                if mismatch(-share * tail) * mismatch(share * tail) < 0:
+                    break
+            except (SizingError, table.TableError):
+                continue
+        else:
+            raise SizingError(f"the split tail at {v:.3f} V has no solution within +/-{SPLIT_SHARES[-1]} of its tail")
+        i = brentq(mismatch, -share * tail, share * tail, xtol=1e-15, maxiter=200)
+        return (i,
+                source(devices, unit, fingers, tail + i, v, drains[0]),
+                source(devices, unit, fingers, tail - i, vcm, drains[1]))
+
+    step = 1e-3
+    low, high = solve(vin - step / 2)[0], solve(vin + step / 2)[0]
+    i, one, two = solve(vin)
+    # the mirrors add the two drain currents, so the output moves twice the Rs current
+    return Split(2 * (high - low) / step, i, (one.vsb, two.vsb), (one, two))
+
+
+# ---- Filter shape -----------------------------------------------------------
+
+def cutoff_ratio(rho: float) -> float:
+    """-3.01 dB frequency of rho / (s^3 + 2 s^2 + 2 s + rho) over its pole frequency."""
+    if rho <= 0:
+        raise SizingError(f"rho = {rho} is no filter")
+
+    def excess(x: float) -> float:
+        real = rho - 2 * x * x
+        imag = 2 * x - x ** 3
+        return (real * real + imag * imag) / (rho * rho) - 2.0
+
+    return brentq(excess, 1e-6, 10.0, xtol=1e-12)
+
+
+def settling(rho: float, band: float = 0.01) -> float:
+    """Time, in units of 1/(2 pi f0), until the step response stays within `band`."""
+    from scipy import signal
+
+    system = signal.lti([rho], [1.0, 2.0, 2.0, rho])
+    t = [i * 0.002 for i in range(20001)]
+    _, y = signal.step(system, T=t)
+    outside = [k for k, value in enumerate(y) if abs(value - 1.0) > band]
+    if not outside or outside[-1] == len(t) - 1:
+        raise SizingError(f"the step response of rho = {rho} does not settle within {band:g}")
+    return t[outside[-1] + 1]
+
+
+def butterworth_gm(f0_hz: float, c1_f: float) -> float:
+    return 2 * math.pi * f0_hz * c1_f
+
+
+# ---- The kit's body tc of res_xhigh_po --------------------------------------
+
+# ngspice 45 drops the .model tc of a resistor whose value is an expression of node
+# voltages, and the body of res_xhigh_po is one, so the tables keep the body at its tnom
+# value. These read the tc that the kit's model file gives, to predict silicon as well.
+KIT_SUBCKT = "sky130_fd_pr__res_xhigh_po"
+_NUMBER    = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+
+
+@dataclass(frozen=True)
+class BodyTc:
+    tc1:       float
+    tc2:       float
+    tnom:      float
+    length_cut: float               # leff = l - length_cut
+
+    def factor(self, temp_c: float) -> float:
+        dt = temp_c - self.tnom
+        return 1 + self.tc1 * dt + self.tc2 * dt * dt
+
+
+@functools.lru_cache(maxsize=8)
+def body_tc(res_level: str) -> BodyTc:
+    """tc1, tc2 and tnom of the body model at a res level, as the kit's files give them."""
+    import re
+
+    from errflf.sim import corners
+
+    base = corners.combined() / "continuous"
+    models = (base / "models_resistors.spice").read_text()
+    start = models.find(f".subckt  {KIT_SUBCKT} ")
+    if start < 0:
+        start = models.find(f".subckt {KIT_SUBCKT} ")
+    end = models.find(".ends", start)
+    if start < 0 or end < 0:
+        raise SizingError(f"the kit's models_resistors.spice holds no subcircuit {KIT_SUBCKT}")
+    body = models[start:end]
+    found = re.search(r"\.model resbody r tc1 = \{(" + _NUMBER + r")(" + _NUMBER + r")\*(\w+)\} tc2 = (" + _NUMBER
+                      + r") tnom = (" + _NUMBER + r")", body)
+    cut = re.search(r"leff = \{l-(" + _NUMBER + r")\}", body)
+    if not found or not cut:
+        raise SizingError(f"the body model of {KIT_SUBCKT} is not in the form this reader knows")
+    constant, slope, name, tc2, tnom = found.groups()
+
+    level = {"typical": "nom", "high": "high", "low": "low"}.get(res_level)
+    if level is None:
+        raise SizingError(f"res level {res_level!r} is none of typical, high or low")
+    parameters = (base / f"parameters_res_{level}.spice").read_text()
+    sheet = re.search(r"\.param " + name + r" = \{(" + _NUMBER + r")\+corner_factor\*(" + _NUMBER + r")\}",
+                      parameters)
+    if not sheet:
+        raise SizingError(f"parameters_res_{level}.spice gives no {name}")
+    rs = float(sheet[1]) + float(sheet[2])          # corner_factor = 1, as signoff sets it
+    return BodyTc(float(constant) + float(slope) * rs, float(tc2), float(tnom), float(cut[1]))
