@@ -100,6 +100,21 @@ def size(root: Path, spec_path: Path, tables: Path, limits: Path) -> list[Path]:
     return [written, kept, *cells(root, list(CELLS))]
 
 
+def report(root: Path, spec_path: Path, tables: Path, limits: Path) -> list[Path]:
+    """Predicted beside simulated and the cut-off study, from the last `errflf size`."""
+    import pickle
+
+    from errflf.report import sizing as sizing_report
+    from errflf.sizing import design
+
+    kept = root / "build" / "sizing" / f"{spec_path.stem}.pickle"
+    if not kept.is_file():
+        raise SystemExit(f"errflf report: {kept} is missing; `errflf size {spec_path}` writes it")
+    sized = pickle.loads(kept.read_bytes())
+    rules = design.rules(spec_path, limits)
+    return sizing_report.write(root, sized, rules, limits, tables)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="errflf")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -110,15 +125,18 @@ def main(argv: list[str] | None = None) -> int:
                         ("design", "the main job on a target response")):
         p = sub.add_parser(verb, help=about)
         p.add_argument("spec", nargs="?", default="specs/flf3.toml")
-    p = sub.add_parser("size", help="sizes from the gm/ID tables into errflf/sizing/sizes.toml")
-    p.add_argument("spec", nargs="?", default="specs/flf3.toml")
-    p.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
-    p.add_argument("--limits", default="signoff/flf3.limits.toml")
+    for verb, about in (("size", "sizes from the gm/ID tables into errflf/sizing/sizes.toml"),
+                        ("report", "the sized OTAs simulated beside their predictions, and the cut-off study")):
+        p = sub.add_parser(verb, help=about)
+        p.add_argument("spec", nargs="?", default="specs/flf3.toml")
+        p.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
+        p.add_argument("--limits", default="signoff/flf3.limits.toml")
     args = parser.parse_args(argv)
     root = Path.cwd()
 
-    if args.command == "size":
-        for path in size(root, Path(args.spec), Path(args.tables), Path(args.limits)):
+    if args.command in ("size", "report"):
+        verb = size if args.command == "size" else report
+        for path in verb(root, Path(args.spec), Path(args.tables), Path(args.limits)):
             print(path.relative_to(root))
         return 0
 
