@@ -35,7 +35,7 @@ LADDER_L_MIN_UM  = 2.0
 SCALES           = (1.0, 0.5, 0.25)                                      # k, largest first
 SCALE_STEP       = 4            # 1 / the smallest k, so that every count scales whole
 SINGLE_FINGERS   = range(4, 25, 4)                                       # per side, whole at k = 1/4
-GM_ID_MARGIN     = 0.5          # below the budget's gm/ID at the design point
+GM_ID_MARGINS    = (0.5, 1.0, 1.5, 2.0, 3.0)   # below the budget's gm/ID at the design point
 GOUT_MARGIN      = 1.2
 LINEAR_MIN       = 0.95         # gm at VCM +/- 100 mV over gm at VCM
 LINEAR_MARGIN    = 0.005
@@ -94,9 +94,10 @@ def _tail_for_gm(sz: ota.Integrator, devices: Devices, gm: float, vcm: float) ->
                           f"{error}") from error
 
 
-def integrator(rules: Rules, typical: Devices, gm: float, tail: Unit, mirror_l: float) -> ota.Integrator:
+def integrator(rules: Rules, typical: Devices, gm: float, tail: Unit, mirror_l: float,
+               margin: float) -> ota.Integrator:
     """The pair whose gm/ID comes nearest under the design point, and so draws the least current."""
-    limit = rules.gm_id_max - GM_ID_MARGIN
+    limit = rules.gm_id_max - margin
     pmirror = Unit(PFET, MIRROR_W_UM["pmos"], mirror_l)
     nmirror = Unit(NFET, MIRROR_W_UM["nmos"], mirror_l)
     best, best_gm_id = None, 0.0
@@ -164,11 +165,30 @@ def size(rules: Rules, folder: Path) -> Sized:
     c1 = array.units["c1"] * typical.capacitance(array.side_um, array.side_um)
     gm = 2 * math.pi * rules.f0_hz * c1
 
+    # a trimmed corner whose pair runs above the gm/ID budget lowers the design point
+    for margin in GM_ID_MARGINS:
+        try:
+            return _choices(rules, folder, typical, array, c1, gm, margin)
+        except _Inversion as why:
+            last = str(why)
+            if TRACE:
+                print(f"gm/ID margin {margin}: {why}")
+    raise SizingError(f"no design point keeps gm/ID within budget at every corner; the last try: {last}")
+
+
+class _Inversion(SizingError):
+    pass
+
+
+def _choices(rules: Rules, folder: Path, typical: Devices, array: caps.CapSizes, c1: float, gm: float,
+             margin: float) -> Sized:
     for tail_w, tail_l in TAIL_UNITS:
         tail = Unit(NFET, tail_w, tail_l)
         for mirror_l in MIRROR_L_UM:
             try:
-                return _size(rules, folder, typical, array, c1, gm, tail, mirror_l)
+                return _size(rules, folder, typical, array, c1, gm, tail, mirror_l, margin)
+            except _Inversion:
+                raise
             except _Retry as why:
                 last = str(why)
                 if TRACE:
@@ -181,11 +201,11 @@ class _Retry(SizingError):
 
 
 def _size(rules: Rules, folder: Path, typical: Devices, array: caps.CapSizes, c1: float, gm: float,
-          tail: Unit, mirror_l: float) -> Sized:
+          tail: Unit, mirror_l: float, margin: float) -> Sized:
     notes: dict[str, object] = {"gm_s": gm, "c1_f": c1, "tail": tail, "mirror_l": mirror_l}
 
     # integrator at the design point
-    sz = integrator(rules, typical, gm, tail, mirror_l)
+    sz = integrator(rules, typical, gm, tail, mirror_l, margin)
     tail_current = _tail_for_gm(sz, typical, gm, rules.vcm)
     finger = tail_current / sz.tail_fingers
     notes["finger_a"] = finger
@@ -306,7 +326,7 @@ def _rules_hold(rules: Rules, design: Design, prediction: Prediction, folder: Pa
     """gm/ID at 27 C, gm/gout, ota_se linear range and tail headroom; a miss tries the next choice."""
     for (corner, temp), f in prediction.at.items():
         if temp == SEARCH_TEMP_C and f.gm_id > rules.gm_id_max:
-            raise _Retry(f"gm/ID of the integrator pair is {f.gm_id:.2f} at {corner}, {temp:g} C")
+            raise _Inversion(f"gm/ID of the integrator pair is {f.gm_id:.2f} at {corner}, {temp:g} C")
         if f.integrator.gm_over_gout < 100 * GOUT_MARGIN:
             raise _Retry(f"gm/gout is {f.integrator.gm_over_gout:.0f} at {corner}, {temp:g} C")
         devices = Devices(folder, corner, temp)
