@@ -5,7 +5,7 @@
 PYTHON          ?= python3
 SIGNOFF_CONFIGS := cells flf3 strongarm channel
 
-.PHONY: install synth cells layout signoff test design
+.PHONY: install synth cells layout tables signoff test design
 
 # ---- Build ------------------------------------------------------------------
 
@@ -23,6 +23,9 @@ layout: cells
 
 design:
 	$(PYTHON) -m errflf.cli design specs/flf3.toml
+
+tables:
+	$(PYTHON) -m errflf.gmid.sweep
 
 # ---- Sign-off and tests -----------------------------------------------------
 
@@ -43,7 +46,8 @@ signoff:
 	done; \
 	exit $$status
 
-# The layout comes first because pytest simulates the extracted cells.
-test: layout
+# The layout comes first because pytest simulates the extracted cells, and the gm/ID
+# tables because the sizing tests read them.
+test: layout tables
 	$(PYTHON) -m pytest
 	$(MAKE) signoff

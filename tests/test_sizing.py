@@ -1,0 +1,407 @@
+# -----------------------------------------------------------------------------
+# test_sizing.py  Sizing figures against hand calculations and ngspice
+# -----------------------------------------------------------------------------
+from __future__ import annotations
+
+import difflib
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from errflf.gmid import sweep, table
+from errflf.gmid.table import TableError
+from errflf.sim import corners, ngspice
+from errflf.sizing import bias, caps, design, models, ota, sizes
+from errflf.sizing.bias import CoreState, Ladder
+from errflf.sizing.models import Devices, SizingError, Unit
+from errflf.sizing.predict import Budget, Figures, Prediction, check_current
+from errflf.sizing.sizes import SizesError
+from errflf.synthesis.flf import Graph, Output, Scale
+
+ROOT    = Path(__file__).resolve().parent.parent
+TABLES  = ROOT / "build" / "gmid"
+SPEC    = ROOT / "specs" / "flf3.toml"
+LIMITS  = ROOT / "signoff" / "flf3.limits.toml"
+COMMAND = "errflf size specs/flf3.toml"
+
+CORNER  = "tt"
+TEMP    = 27.0
+VCM     = 0.9
+LVT     = "sky130_fd_pr__nfet_01v8_lvt"
+PAIR    = Unit(LVT, 1.0, 4.0)
+PLOAD   = Unit(ota.PFET, 4.0, 2.0)
+NLOAD   = Unit(ota.NFET, 2.0, 2.0)
+TAIL    = Unit(ota.NFET, 2.0, 1.0)
+LADDER  = Unit(bias.RES, 1.41, 2.87)
+
+# integrator of 3 fingers a side on a 2.6 uA tail
+INT_FINGERS = 3
+INT_TAIL_A  = 2.6e-6
+# ota_se of 8 fingers a side, 3.4 uA under each, Rs near 2/gm1
+SE_FINGERS  = 8
+SE_SIDE_A   = 3.4e-6
+SE_RS_OHM   = 40e3
+
+STEP_V      = 5e-3                  # gate step either side of VCM in the ngspice run
+
+
+@pytest.fixture(scope="module")
+def tables() -> Path:
+    if not (TABLES / sweep.INDEX).is_file():
+        pytest.fail(f"{TABLES} holds no gm/ID tables; build them with `make tables`", pytrace=False)
+    return TABLES
+
+
+@pytest.fixture(scope="module")
+def typical(tables: Path) -> Devices:
+    return Devices(tables, CORNER, TEMP)
+
+
+@pytest.fixture(scope="module")
+def integrator(typical: Devices) -> ota.IntegratorState:
+    sz = ota.Integrator(PAIR, INT_FINGERS, TAIL, 2 * INT_FINGERS, PLOAD, NLOAD)
+    return ota.integrator(sz, typical, INT_TAIL_A, VCM)
+
+
+@pytest.fixture(scope="module")
+def single(typical: Devices) -> ota.SingleState:
+    sz = ota.Single(PAIR, SE_FINGERS, TAIL, SE_FINGERS, Ladder(LADDER, 37), PLOAD, 4, NLOAD, 4)
+    return ota.single_at(sz, typical, SE_SIDE_A, SE_RS_OHM, VCM)
+
+
+def figures_of(integrator: ota.IntegratorState, single: ota.SingleState, vcm_ua: float = 1.5) -> Figures:
+    core = CoreState(current=1.28e-6, resistance=53e3, m1_vgs=0.6, m2_vsb=0.07, density=0.43e-6)
+    return Figures(CORNER, TEMP, 18, core, integrator, single, 3e-12, vcm_ua, 0.5)
+
+
+# ---- gm and branch currents -------------------------------------------------
+
+def pair_finger(folder: Path, drain: float, source: float, current: float) -> dict[str, float]:
+    """One pair finger with its source fed by the tail current, and three at a held source."""
+    typical = corners.corner(LIMITS, CORNER)
+    lines = [f"* {LVT} pair finger at VCM",
+             corners.header(typical, TEMP).rstrip("\n"),
+             ".option seed=1",
+             f"Vdt dt 0 {drain:.6f}",
+             f"Vgt gt 0 {VCM:.6f}",
+             f"It  st 0 {current:.6e}",
+             f"Xt  dt gt st 0 {LVT} w={PAIR.w:g} l={PAIR.l:g}",
+             f"Vs  s 0 {source:.6f}"]
+    steps = {"below": -STEP_V, "centre": 0.0, "above": STEP_V}
+    for name, step in steps.items():
+        lines += [f"Vd{name} d{name} 0 {drain:.6f}",
+                  f"Vg{name} g{name} 0 {VCM + step:.6f}",
+                  f"X{name} d{name} g{name} s 0 {LVT} w={PAIR.w:g} l={PAIR.l:g}"]
+    lines += [".control", "set num_threads=1", "option numdgt=12", "op",
+              "let settled = v(st)", "print settled"]
+    for name in steps:
+        lines += [f"let {name} = abs(i(vd{name}))", f"print {name}"]
+    lines += [".endc", ".end", ""]
+    return ngspice.run("\n".join(lines), folder, ["settled", *steps])
+
+
+def test_integrator_gm_against_table_and_ngspice(tables: Path, integrator: ota.IntegratorState,
+                                                 tmp_path: Path) -> None:
+    side = INT_TAIL_A / 2
+    pair = integrator.pair
+    assert pair.current == pytest.approx(side, rel=1e-12)
+
+    # gm = (gm/ID at the side's density) x ID of one side
+    curve = table.load(tables, LVT, CORNER, TEMP).curve(PAIR.l, PAIR.w, pair.vsb, pair.vds)
+    looked_up = curve.by_density(side / (INT_FINGERS * PAIR.w)).gm_id * side
+    assert integrator.gm == pytest.approx(looked_up, rel=1e-9)
+
+    # gm = fingers x (ID(VCM + 5 mV) - ID(VCM - 5 mV)) / 10 mV of one finger in ngspice
+    drain = pair.vds + pair.vsb
+    run = pair_finger(tmp_path / "pair", drain, pair.vsb, side / INT_FINGERS)
+    gm_run = INT_FINGERS * (run["above"] - run["below"]) / (2 * STEP_V)
+    print(f"source {pair.vsb:.4f} V against {run['settled']:.4f} V in ngspice, "
+          f"gm {integrator.gm * 1e6:.3f} uS against {gm_run * 1e6:.3f} uS")
+    assert run["settled"] == pytest.approx(pair.vsb, abs=3e-3)
+    assert run["centre"] == pytest.approx(side / INT_FINGERS, rel=0.03)
+    assert integrator.gm == pytest.approx(gm_run, rel=0.03)
+
+
+def test_branch_currents(integrator: ota.IntegratorState, single: ota.SingleState) -> None:
+    # 2.6 tail + 2 x 1.3 output branches + 2 x 0.5 x 1.3 at k = 0.5
+    assert integrator.idd(0.5) == pytest.approx(6.5e-6, rel=1e-12)
+    # 2.6 + 2.6 + 2.6 at k = 1
+    assert integrator.idd(1.0) == pytest.approx(7.8e-6, rel=1e-12)
+    # 4 x 0.5 x 3.4 uA
+    assert single.idd(0.5) == pytest.approx(6.8e-6, rel=1e-12)
+    assert single.side == SE_SIDE_A
+
+
+# ---- Cut-off, rho and settling ----------------------------------------------
+
+def test_f0_and_cutoff(integrator: ota.IntegratorState, single: ota.SingleState) -> None:
+    found = figures_of(integrator, single)
+
+    # f0 = gm / (2 pi 3 pF)
+    assert found.f0_hz == pytest.approx(integrator.gm / (2 * math.pi * 3e-12), rel=1e-12)
+    assert found.rho == pytest.approx(single.gm / integrator.gm, rel=1e-12)
+    assert found.lp_f3db_hz == pytest.approx(found.f0_hz * models.cutoff_ratio(found.rho), rel=1e-12)
+
+    # Butterworth, |D(jx)|^2 = x^6 + 1 = 2 at x = 1
+    assert models.cutoff_ratio(1.0) == pytest.approx(1.0, abs=1e-9)
+
+    # |D(jx)|^2 = 2 rho^2 gives u^3 + (4 - 4 rho) u - rho^2 = 0 in u = x^2
+    rho = 0.5
+    roots = np.roots([1.0, 0.0, 4 - 4 * rho, -rho * rho])
+    u = [r.real for r in roots if abs(r.imag) < 1e-12 and r.real > 0]
+    assert len(u) == 1
+    print(f"cutoff_ratio(0.5) = {models.cutoff_ratio(rho):.6f} against {math.sqrt(u[0]):.6f}")
+    assert models.cutoff_ratio(rho) == pytest.approx(math.sqrt(u[0]), rel=1e-6)
+
+    with pytest.raises(SizingError):
+        models.cutoff_ratio(0.0)
+
+
+def test_split_gm_between_its_bounds(typical: Devices, single: ota.SingleState) -> None:
+    pair = single.pair
+    plain = 1 / (1 / single.gm1 + SE_RS_OHM / 2)
+
+    # n = 1 + gmb/gm, gmb from ID at VSB +/- 50 mV and the same VGS
+    step = 0.05
+    above = typical.curve(PAIR, pair.vsb + step, pair.vds).by_vgs(pair.vgs).id
+    below = typical.curve(PAIR, pair.vsb - step, pair.vds).by_vgs(pair.vgs).id
+    n = 1 + (math.log(below) - math.log(above)) / (2 * step) / pair.point.gm_id
+    body = 1 / (1 / single.gm1 + n * SE_RS_OHM / 2)
+    print(f"split gm {single.gm * 1e6:.3f} uS, 1/(1/gm1 + Rs/2) {plain * 1e6:.3f} uS, "
+          f"with n = {n:.3f} {body * 1e6:.3f} uS")
+
+    assert single.rs == SE_RS_OHM
+    assert 0.97 * body <= single.gm <= 1.001 * plain
+    assert single.gm == pytest.approx(plain, rel=0.15)
+    assert single.gm != pytest.approx(2 * plain, rel=0.3)
+
+
+def test_settling_of_butterworth() -> None:
+    # step of 1/((s + 1)(s^2 + s + 1)) is 1 - e^-t - (2/sqrt 3) e^(-t/2) sin(sqrt(3) t / 2)
+    t = np.linspace(0.0, 40.0, 400001)
+    y = 1 - np.exp(-t) - 2 / math.sqrt(3) * np.exp(-t / 2) * np.sin(math.sqrt(3) * t / 2)
+    closed = t[np.flatnonzero(np.abs(y - 1) > 0.01)[-1] + 1]
+
+    found = models.settling(1.0)
+    print(f"settling to 1 % at 1 MHz: {found / (2 * math.pi * 1e6) * 1e6:.4f} us, closed form {closed:.4f}")
+    assert found / (2 * math.pi * 1e6) == pytest.approx(1.50e-6, rel=0.02)
+    assert found == pytest.approx(closed, rel=1e-3)
+
+
+# ---- Noise ------------------------------------------------------------------
+
+def test_noise_of_one_integrator() -> None:
+    graph = Graph("one integrator")
+    graph.ota("a", "v0", 1, 1, [Output("v0", -1)])
+    graph.capacitor("C0", "v0", 1)
+    scale = Scale(1e6, 1e-12)
+    factor, temp, band = 3.0, 85.0, (1e3, 10e6)
+
+    # factor kT/C (2/pi)(atan(f2/fc) - atan(f1/fc)), fc = gm / (2 pi C) = 1 MHz
+    kt_c = caps.BOLTZMANN * (temp + 273.15) / scale.c_unit_f
+    share = 2 / math.pi * (math.atan(band[1] / 1e6) - math.atan(band[0] / 1e6))
+    power = caps.output_noise(graph, scale, "v0", factor, temp, band) ** 2
+    print(f"{math.sqrt(power) * 1e6:.3f} uV rms against {math.sqrt(factor * kt_c * share) * 1e6:.3f} uV")
+    assert power == pytest.approx(factor * kt_c * share, rel=0.01)
+
+
+# ---- Supply current ---------------------------------------------------------
+
+def test_total_is_the_sum_of_its_parts(integrator: ota.IntegratorState, single: ota.SingleState) -> None:
+    found = figures_of(integrator, single)
+
+    # 3 x 6.5 integrators, 2 x 6.8 ota_se, 3 x 1.28 bias, 1.5 VCM, in uA
+    parts = {"integrators": 19.5, "ota_se": 13.6, "bias": 3.84, "vcm": 1.5}
+    assert found.currents_ua.keys() == parts.keys()
+    for name, value in parts.items():
+        assert found.currents_ua[name] == pytest.approx(value, rel=1e-9), name
+    assert found.total_ua == pytest.approx(38.44, rel=1e-9)
+
+
+def spec_budget() -> Budget:
+    return design.rules(SPEC, LIMITS).budget
+
+
+def test_current_rule_on_the_worst_total() -> None:
+    budget = spec_budget()
+    typical = (CORNER, TEMP)
+    over = {typical: 0.5 * budget.typical_ua, ("ss_rhigh_chigh", 85.0): 1.01 * budget.worst_ua}
+    under = {typical: 0.5 * budget.typical_ua, ("ss_rhigh_chigh", 85.0): 0.99 * budget.worst_ua}
+
+    with pytest.raises(SizingError) as refused:
+        check_current(over, budget, typical)
+    assert f"worst-case budget of {budget.worst_ua:g} uA" in str(refused.value)
+    assert "ss_rhigh_chigh, 85 C" in str(refused.value)
+    check_current(under, budget, typical)
+
+
+def test_current_rule_on_the_typical_total() -> None:
+    budget = spec_budget()
+    typical = (CORNER, TEMP)
+    hot = ("ff_rhigh_chigh", 85.0)
+
+    with pytest.raises(SizingError) as refused:
+        check_current({typical: 1.01 * budget.typical_ua, hot: 0.9 * budget.worst_ua}, budget, typical)
+    assert f"budget of {budget.typical_ua:g} uA" in str(refused.value)
+    assert "tt, 27 C" in str(refused.value)
+    check_current({typical: 0.99 * budget.typical_ua, hot: 0.9 * budget.worst_ua}, budget, typical)
+
+    with pytest.raises(SizingError, match="no tt, 27 C figure"):
+        check_current({hot: 1.0}, budget, typical)
+
+
+def test_worst_is_found_in_either_order(integrator: ota.IntegratorState, single: ota.SingleState) -> None:
+    budget = Budget(38.0, 70.0)
+    totals = [(("tt", 27.0), 30.0), (("ff_rhigh_chigh", -40.0), 72.0), (("ss_rhigh_chigh", 85.0), 75.0)]
+    for order in (totals, totals[::-1]):
+        with pytest.raises(SizingError, match=r"at ss_rhigh_chigh, 85 C is predicted at 75\.00 uA"):
+            check_current(dict(order), budget, ("tt", 27.0))
+
+    base = figures_of(integrator, single)
+    at = {("tt", 27.0): 1.5, ("ss_rhigh_chigh", 85.0): 9.0, ("ff_rlow_clow", -40.0): 0.5}
+    rows = [(key, replace(base, corner=key[0], temp_c=key[1], vcm_ua=vcm)) for key, vcm in at.items()]
+    for order in (rows, rows[::-1]):
+        prediction = Prediction(at=dict(order))
+        high = prediction.worst(lambda f: f.total_ua)
+        low = prediction.worst(lambda f: f.total_ua, highest=False)
+        assert (high.corner, high.temp_c) == ("ss_rhigh_chigh", 85.0)
+        assert (low.corner, low.temp_c) == ("ff_rlow_clow", -40.0)
+
+    with pytest.raises(SizingError, match="no corner"):
+        Prediction().worst(lambda f: f.total_ua)
+
+
+# ---- Trim ladder ------------------------------------------------------------
+
+def test_ladder_segments() -> None:
+    for fixed in (1, 2, 3, 4, 5, 6, 7, 37):
+        ladder = Ladder(LADDER, fixed)
+        segments = ladder.segments()
+        bits = {s.bit: s for s in segments if s.bit is not None}
+        assert sorted(bits) == list(range(bias.BITS))
+        for bit, segment in bits.items():
+            assert segment.lsb == 2 ** bit, segment.name
+
+        for code in range(bias.CODES):
+            kept = sum(s.lsb for s in segments if s.bit is None or not code >> s.bit & 1)
+            assert kept == ladder.lsb_count(code), (fixed, code)
+        assert ladder.lsb_count(0) == fixed + 31
+        assert ladder.lsb_count(31) == fixed
+
+    ladder = Ladder(LADDER, 37)
+    for code in (-1, 32):
+        with pytest.raises(SizingError, match=f"trim code {code}"):
+            ladder.lsb_count(code)
+
+
+def test_ladder_resistance(typical: Devices) -> None:
+    # a unit is four LSB, so code 0 is (37 + 31) / 4 units
+    unit = typical.resistance(LADDER.w, LADDER.l)
+    ladder = Ladder(LADDER, 37)
+    assert ladder.resistance(typical, 0) == pytest.approx(17 * unit, rel=1e-12)
+    assert ladder.resistance(typical, 31) == pytest.approx(37 / 4 * unit, rel=1e-12)
+
+
+# ---- Body tc of res_xhigh_po ------------------------------------------------
+
+def test_body_tc_from_the_kit(tables: Path) -> None:
+    # tc1 = -1.47e-3 - 5e-7 x rs, rs = 2000 typical, 2300 high and 1700 low
+    typical, high = models.body_tc("typical"), models.body_tc("high")
+    assert typical.tc1 == pytest.approx(-2.47e-3, rel=1e-9)
+    assert high.tc1 == pytest.approx(-2.62e-3, rel=1e-9)
+    assert models.body_tc("low").tc1 == pytest.approx(-2.32e-3, rel=1e-9)
+    assert (typical.tc2, typical.tnom, typical.length_cut) == (2.7e-6, 25.0, 0.0592)
+    with pytest.raises(SizingError, match="res level"):
+        models.body_tc("nominal")
+
+    def factor(temp: float) -> float:
+        return 1 - 2.47e-3 * (temp - 25) + 2.7e-6 * (temp - 25) ** 2
+
+    simulated = {t: Devices(tables, CORNER, t) for t in (27.0, 85.0)}
+    silicon = {t: Devices(tables, CORNER, t, typical) for t in (27.0, 85.0)}
+    for w, l in ((0.35, 30.0), (LADDER.w, LADDER.l)):
+        cold, hot = simulated[27.0].resistance(w, l), simulated[85.0].resistance(w, l)
+        # R(85)/R(27) = Rsim(85)/Rsim(27) + share (f(85) - f(27)), share = b (l - 0.0592) / R
+        per_um = simulated[27.0].resistance(w, 2.0) - simulated[27.0].resistance(w, 1.0)
+        share = per_um * (l - 0.0592) / cold
+        hand = hot / cold + share * (factor(85.0) - factor(27.0))
+        ratio = silicon[85.0].resistance(w, l) / silicon[27.0].resistance(w, l)
+        print(f"res_xhigh_po {w:g} x {l:g} um: R(85)/R(27) {ratio:.4f}, hand {hand:.4f}, body share {share:.3f}")
+        assert ratio == pytest.approx(hand, rel=0.01)
+
+
+# ---- Refused inputs ---------------------------------------------------------
+
+def test_missing_tables_name_the_sweep(tmp_path: Path) -> None:
+    rules = design.rules(SPEC, LIMITS)
+    with pytest.raises((TableError, SizingError), match=r"python3 -m errflf\.gmid\.sweep"):
+        design.size(rules, tmp_path / "none")
+
+
+def test_unknown_corner_and_device(typical: Devices, tables: Path, tmp_path: Path) -> None:
+    with pytest.raises(TableError, match="no corner 'sf'"):
+        Devices(tables, "sf", TEMP).resistance(0.35, 4.0)
+    with pytest.raises(TableError, match="nokit"):
+        typical.at(Unit("nokit_fd_pr__nfet_01v8", 1.0, 2.0), 1, 1e-6, 0.9)
+
+    # limits whose tt corner is renamed sf
+    text = LIMITS.read_text()
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text.replace('name = "tt"\nprocess = "tt"', 'name = "sf"\nprocess = "sf"'))
+    assert limits.read_text() != text
+    with pytest.raises(SizingError, match="holds 0 typical corners"):
+        design.rules(SPEC, limits)
+
+
+# rules that no table, array or core serves
+UNSERVED = {
+    "f0 50 MHz":     {"f0_hz": 50e6},
+    "f0 1 kHz":      {"f0_hz": 1e3},
+    "C1 100 pF":     {"c1_f": 100e-12},
+    "trim x0.1-x10": {"trim_range": (0.1, 10.0)},
+}
+
+
+@pytest.mark.parametrize("change", UNSERVED.values(), ids=UNSERVED.keys())
+def test_rules_the_sizing_cannot_serve(tables: Path, change: dict) -> None:
+    rules = replace(design.rules(SPEC, LIMITS), **change)
+    with pytest.raises(SizingError):
+        design.size(rules, tables)
+
+
+def test_spec_missing_budget_or_key(tmp_path: Path) -> None:
+    text = SPEC.read_text()
+    start, end = text.index("[budget]"), text.index("[trim]")
+    cases = {"budget": (text[:start] + text[end:], r"\[budget\] section is missing"),
+             "key":    (text.replace("total_ua_worst", "total_ua_hot"), "'total_ua_worst' is missing")}
+    for name, (body, message) in cases.items():
+        spec = tmp_path / f"{name}.toml"
+        spec.write_text(body)
+        with pytest.raises(SizingError, match=message):
+            design.rules(spec, LIMITS)
+
+
+def test_sizes_file_missing_or_garbled(tmp_path: Path) -> None:
+    with pytest.raises(SizesError, match="is missing"):
+        sizes.read(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[design\nk = 0.5\n")
+    with pytest.raises(SizesError, match="is not TOML"):
+        sizes.read(garbled)
+
+
+# ---- The sizes file is current ----------------------------------------------
+
+@pytest.fixture(scope="module")
+def sized(tables: Path) -> design.Sized:
+    return design.size(design.rules(SPEC, LIMITS), tables)
+
+
+def test_sizes_file_is_current(sized: design.Sized) -> None:
+    fresh = sizes.text(design.tables(sized), COMMAND)
+    kept = sizes.PATH.read_text()
+    changes = "".join(difflib.unified_diff(kept.splitlines(True), fresh.splitlines(True), "sizes.toml", "now"))
+    assert fresh == kept, f"{sizes.PATH} is stale; run `{COMMAND}`\n{changes}"
