@@ -11,7 +11,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import PENDING, read_pending
 from errflf.gmid import sweep, table
+from errflf.report import compare
 from errflf.gmid.table import TableError
 from errflf.sim import corners, ngspice
 from errflf.sizing import bias, caps, design, models, ota, sizes
@@ -405,3 +407,41 @@ def test_sizes_file_is_current(sized: design.Sized) -> None:
     kept = sizes.PATH.read_text()
     changes = "".join(difflib.unified_diff(kept.splitlines(True), fresh.splitlines(True), "sizes.toml", "now"))
     assert fresh == kept, f"{sizes.PATH} is stale; run `{COMMAND}`\n{changes}"
+
+
+# ---- Predicted beside simulated ---------------------------------------------
+
+def test_goal_just_past_fifteen_percent() -> None:
+    inside = compare.Row("ota_do_gm_us", CORNER, TEMP, 18, 1.149, 1.0)
+    outside = compare.Row("ota_do_gm_us", CORNER, TEMP, 18, 1.151, 1.0)
+    under = compare.Row("ota_do_gm_us", CORNER, TEMP, 18, 0.849, 1.0)
+    assert inside.met and not outside.met and not under.met
+    assert outside.key == "errflf:sizing:ota_do_gm_us:tt:27C"
+
+
+def test_worst_row_in_either_order() -> None:
+    small = compare.Row("a", "tt", 27.0, 0, 1.02, 1.0)
+    large = compare.Row("a", "ss_rhigh_chigh", 85.0, 30, 0.9, 1.0)
+    assert compare.worst([small, large]) == large == compare.worst([large, small])
+    with pytest.raises(ValueError):
+        compare.worst([])
+    with pytest.raises(ValueError):
+        compare.Row("a", "tt", 27.0, 0, 1.0, 0.0).error
+
+
+@pytest.fixture(scope="module")
+def agreement(sized: design.Sized, tables: Path, tmp_path_factory: pytest.TempPathFactory) -> list[compare.Row]:
+    return compare.agreement(sized, LIMITS, tables, tmp_path_factory.mktemp("agreement"), workers=2)
+
+
+def test_predicted_beside_simulated(agreement: list[compare.Row]) -> None:
+    listed = {k: r for k, r in read_pending(PENDING).items() if k.startswith("errflf:sizing:")}
+    rows = {r.key: r for r in agreement}
+    for r in agreement:
+        print(f"{r.figure:22s} {r.corner:15s} {r.temp_c:5g} C  predicted {r.predicted:9.4g}  "
+              f"simulated {r.simulated:9.4g}  {100 * r.error:+6.1f} %")
+    unlisted = [f"{r.key} predicted {r.predicted:.4g} simulated {r.simulated:.4g}"
+                for r in agreement if not r.met and r.key not in listed]
+    stale = [k for k in listed if k not in rows or rows[k].met]
+    assert not unlisted, "misses of the 15 % goal not in signoff/pending: " + "; ".join(unlisted)
+    assert not stale, "rows in signoff/pending that meet the goal or name no figure: " + ", ".join(stale)

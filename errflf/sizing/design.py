@@ -129,8 +129,12 @@ def ladder_for(rules: Rules, typical: Devices, core: Core, nominal: float, narro
     reference = _core_gm(core, typical, nominal)
 
     def resistance_at(ratio: float) -> float:
-        return brentq(lambda r: _core_gm(core, typical, r) / reference - ratio,
-                      nominal / 3, nominal * 3, xtol=1e-3, maxiter=200)
+        try:
+            return brentq(lambda r: _core_gm(core, typical, r) / reference - ratio,
+                          nominal / 3, nominal * 3, xtol=1e-3, maxiter=200)
+        except ValueError as error:
+            raise SizingError(f"no core resistor within x3 of {nominal / 1e3:.4g} kOhm gives x{ratio:g} of its gm; "
+                              f"the trim range x{low:g} to x{high:g} lies beyond the core") from error
 
     shortest, longest = resistance_at(high), resistance_at(low)
     fixed = math.ceil((CODES - 1) * shortest / (longest - shortest)) + narrower
@@ -161,7 +165,10 @@ def trim_gm(core: Core, typical: Devices) -> list[float]:
 
 def size(rules: Rules, folder: Path) -> Sized:
     typical = Devices(folder, rules.typical, SEARCH_TEMP_C)
-    array = caps.size(rules.c1_f)
+    try:
+        array = caps.size(rules.c1_f)
+    except ValueError as error:
+        raise SizingError(str(error)) from error
     c1 = array.units["c1"] * typical.capacitance(array.side_um, array.side_um)
     gm = 2 * math.pi * rules.f0_hz * c1
 
