@@ -5,7 +5,7 @@
 PYTHON          ?= python3
 SIGNOFF_CONFIGS := cells flf3 strongarm channel
 
-.PHONY: install synth cells layout tables signoff test design
+.PHONY: install synth tables size report cells layout signoff test design
 
 # ---- Build ------------------------------------------------------------------
 
@@ -21,11 +21,17 @@ cells:
 layout: cells
 	$(PYTHON) -m errflf.cli layout
 
-design:
+design: tables
 	$(PYTHON) -m errflf.cli design specs/flf3.toml
 
 tables:
 	$(PYTHON) -m errflf.gmid.sweep
+
+size:
+	$(PYTHON) -m errflf.cli size specs/flf3.toml
+
+report:
+	$(PYTHON) -m errflf.cli report specs/flf3.toml
 
 # ---- Sign-off and tests -----------------------------------------------------
 

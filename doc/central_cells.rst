@@ -7,9 +7,10 @@ Central cells of flf3
 The third-order filter flf3 is built from three cells. The integrators are ota_do, a
 symmetrical OTA with two outputs. OTA_in and OTA_0, the two OTAs whose input sits away
 from VCM at DC, are ota_se, a single-output OTA with a degenerated split tail. The
-capacitors C0, C1 and C2 are one array, mim_cc. Sizes live in errflf.sizing.ota and
-errflf.sizing.caps, and netlist, testbench and layout all read them there. The figures
-of the last sign-off are in reports/cells.md. The layout is described in doc/layout.rst.
+capacitors C0, C1 and C2 are one array, mim_cc. Their sizes stand under [cells] and
+[caps] of errflf/sizing/sizes.toml, which ``errflf size`` writes, and netlist, testbench
+and layout all read them there. The figures of the last sign-off are in reports/cells.md.
+The layout is described in doc/layout.rst.
 
 2. ota_se and ota_do
 --------------------

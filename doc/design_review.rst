@@ -3,12 +3,14 @@ Design review
 
 The table below holds every finding of the three design reviews of the Errflf
 architecture. DR-1 to DR-9 are the first review, R2-1 to R2-4 the four cases of the
-second and R3-0 to R3-6 the third. Severity is high where a binding row of the
+second and R3-0 to R3-6 the third. S-1 to S-5 were found while sizing flf3 from the
+gm/ID tables. Severity is high where a binding row of the
 specification would fail, medium where a check would pass or fail wrongly or a stretch
 row would fail, and low where a figure would be misread. A finding that no test or run
 covers yet stands in signoff/pending under the key given. Run C1 is
 ``signoff run signoff/cells.toml`` at commit 60904f2, whose figures stand in
-reports/cells.md.
+reports/cells.md. Run Z1 is the sizing run whose figures stand in reports/sizing-flf3.md
+and reports/cutoff-study.md.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +55,8 @@ reports/cells.md.
      - high
      - TRIM[4:0] with an LSB of 4 % or less and a range of x0.75 to x1.30, the code
        found at 27 C and held at the run temperature.
-     - not built yet, errflf:DR-4 and errflf:cutoff-study
+     - partly, reports/cutoff-study.md of run Z1 (sections 2 to 5 and 7), and errflf:DR-4 for
+       the trimmed ac testbench of flf3
    * - DR-5
      - 62.8 uS on 5 pF gives f0 = 1.99899 MHz, but a measure at -3.000 dB reads
        1.99741 MHz and prints 1.997.
@@ -77,7 +80,8 @@ reports/cells.md.
      - medium
      - The input pairs run at IC of 2 or more, gm/ID 16 or less at 27 C, and the current
        budget carries it.
-     - not built yet, errflf:DR-7
+     - partly, tests/test_sizing.py and section 5 of reports/sizing-flf3.md (gm/ID at 27 C at
+       every trimmed corner), and errflf:DR-7 for the thd row at -40 C
    * - DR-8
      - nfet_01v8 scales its Vth mismatch by (0.064/L + 0.992)(0.245/W + 0.965)
        (0.056/WL + 0.999), so a pair sized by bare Pelgrom for 4 mV (2.8/0.5 um) gives
@@ -132,7 +136,8 @@ reports/cells.md.
      - high
      - The tt, 27 C total is held at 38 uA or less, and the sizing refuses a predicted
        worst current above 70 uA.
-     - not built yet, errflf:R3-0
+     - partly, tests/test_sizing.py (the current rule just past each budget) and section 3 of
+       reports/sizing-flf3.md, and errflf:R3-0 for the supply testbench of flf3
    * - R3-1
      - Rs sets most of ota_se's Gm and the trim does not reach it. The top code raises
        the integrators x1.30 but ota_se x1.10, so at ss_rhigh_chigh the cut-off stops at
@@ -140,7 +145,8 @@ reports/cells.md.
      - high
      - The tracking rule holds rho within 2 % at both end codes, by trimming Rs alike or
        by an undegenerated pair in strong inversion.
-     - not built yet, errflf:R3-1
+     - open, section 6 of reports/cutoff-study.md (rho simulated at both end codes), and
+       errflf:R3-1
    * - R3-2
      - Scaled to k = 0.54 of its current, the degenerated ota_se falls only from 17.48 to
        14.48 uS, so rho = 1.53. A temperature-flat bias leaves Rs with its tc, and rho
@@ -148,7 +154,8 @@ reports/cells.md.
      - high
      - k scales widths and currents and Rs by 1/k, and the temperature-flat bias serves
        only an undegenerated ota_se.
-     - not built yet, errflf:R3-2
+     - partly, doc/sizing.rst section 3.4 and section 6 of reports/cutoff-study.md, and
+       errflf:R3-2 for the rho row at -40 and 85 C
    * - R3-3
      - The finding held that ota_se's schematic names res_xhigh_po_0p35 (52.0 kOhm at
        tt for 0.35 x 9 um) while Magic extracts the generic res_xhigh_po (66.2 kOhm).
@@ -167,7 +174,7 @@ reports/cells.md.
      - medium
      - The rule is restated with the kit's tc and the simulated x1.83 current factor,
        and the cut-off study sets the 27 C centre again.
-     - not built yet, errflf:R3-4
+     - reports/cutoff-study.md of run Z1, and finding S-2 below, which corrects the tc
    * - R3-5
      - At IN = 0.9 V the step from VCM is under 1 mV, below ngspice's default
        tolerance, so the step-relative settling figure has no value there and a worst
@@ -184,4 +191,44 @@ reports/cells.md.
      - The strong-inversion pair is used only where the study shows headroom, and the
        sizer keeps every tail 50 mV above VDSsat at IN = 0.8 V, ss, -40 C with the top
        code and reports that margin.
-     - not built yet, errflf:R3-6
+     - partly, section 5 of reports/sizing-flf3.md (tail margin) and section 6 of
+       reports/cutoff-study.md (way b), and errflf:R3-6 for the rho rows
+   * - S-1
+     - An nfet_01v8 input pair near gm/ID 15 at ss, -40 C puts its sources about 0.1 V
+       above ground at IN = 0.8 V, too low for a tail in saturation with the top trim code.
+     - high
+     - The input pairs and the bias core's NMOS are nfet_01v8_lvt, which the tables now
+       hold.
+     - section 5 of reports/sizing-flf3.md, the tail margin of run Z1
+   * - S-2
+     - The kit's res_xhigh_po body has tc1 = -1.47e-3 - 5e-7 x its sheet resistance, so
+       -2.47e-3 at the typical level and not the -1.47e-3 of R3-4. ngspice 45 drops that
+       .model tc for the body, whose value is an expression of node voltages, so every
+       simulation sees the body flat over temperature.
+     - high
+     - The sizing predicts as simulated and with the kit's tc put back, and the current
+       rule holds for both. No signed-off figure can show the tc.
+     - tests/test_sizing.py::test_body_tc_from_the_kit, reports/cutoff-study.md, and
+       errflf:kit-body-tc
+   * - S-3
+     - Near gm/ID 14 the beta multiplier holds gm x R only roughly, so the integrators' gm
+       rises slower than 1/R over the trim. Rs in the bias ladder's own ratio therefore
+       moves rho by several percent between the end codes.
+     - high
+     - The Rs ladder keeps the switched segments and takes its own unit and fixed part,
+       fitted to the integrators' gm at tt, 27 C. rho is still outside 2 % at some corners.
+     - section 6 of reports/cutoff-study.md, and errflf:R3-1
+   * - S-4
+     - 1/(1/gm1 + Rs/2) leaves out the body effect of the degenerated pair and reads the
+       gm of ota_se about 9 % high, as tests/test_sizing.py shows.
+     - medium
+     - ota_se's gm comes from the large-signal solution of the split tail, with VGS taken
+       at each source's own VSB.
+     - tests/test_sizing.py::test_split_gm_between_its_bounds, and the ota_se rows of
+       section 4 of reports/sizing-flf3.md
+   * - S-5
+     - A second output mirror at k drawn as one device of k times the width misses k by
+       more than 10 %, since the kit's width bins differ.
+     - medium
+     - The loads and mirrors are 1/k equal fingers with one finger on each second output.
+     - the ota_do_gm_second_us rows of section 4 of reports/sizing-flf3.md

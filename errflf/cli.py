@@ -155,9 +155,9 @@ def main(argv: list[str] | None = None) -> int:
         print(f"errflf {args.command}: {error}", file=sys.stderr)
         return 1
     if args.command == "design":
-        # the central cells until sizing exists
-        print("errflf design: sizing of the filter is not built yet (signoff/pending); building the central cells")
-        made += cells(root, list(CELLS)) + layout(root, list(CELLS))
+        # size renders the cells again; flf3 itself is not built yet (signoff/pending)
+        made += size(root, Path(args.spec), Path("build/gmid"), Path("signoff/flf3.limits.toml"))
+        made += layout(root, list(CELLS))
     for path in made:
         print(path.relative_to(root))
     return 0

@@ -53,12 +53,8 @@ def worst(rows: list[Row]) -> Row:
 # ---- Runs -------------------------------------------------------------------
 
 def _offsets(design: Design, devices: Devices, found: Figures) -> tuple[float, float]:
-    side = design.finger_current(found.core.current) * design.single.tail_fingers
-    out = []
-    for offset in (simulate.OFFSET, -simulate.OFFSET):
-        held = ota.single_offset(design.single, devices, side, found.code, design.vcm, offset)
-        out.append(held.gm / found.single.gm)
-    return out[0], out[1]
+    return tuple(ota.linear(design.single, devices, found.single.side, found.code, design.vcm, offset)
+                 for offset in (simulate.OFFSET, -simulate.OFFSET))
 
 
 def agreement(sized: Sized, limits: Path, tables: Path, folder: Path, workers: int | None = None) -> list[Row]:

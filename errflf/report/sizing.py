@@ -117,6 +117,8 @@ def sizing_report(sized: Sized, rows: list[compare.Row], run: str, rules: sizing
              ["bias core", f"M1 {d.core.m1} fingers, M2 {d.core.m1 * d.core.ratio}, line diode {d.core.reference} "
                            f"tail fingers, R nominal {sized.notes['nominal_ohm'] / 1e3:.2f} kOhm"],
              ["trim ladder", f"{d.ladder.fixed} + 31 LSB of {d.ladder.unit.w:g}/{d.ladder.unit.l:g} um units of 4 LSB"],
+             ["Rs ladder of ota_se at k = 1", f"{d.single.rs.fixed} + 31 LSB of {d.single.rs.unit.w:g}/"
+                                              f"{d.single.rs.unit.l:g} um units, the same TRIM bits"],
              ["caps", f"{d.caps.units['c0']} : {d.caps.units['c1']} : {d.caps.units['c2']} units of "
                       f"{d.caps.side_um:g} um"],
              ["steady VCM", f"2 x {d.vcm_divider.units} units of {d.vcm_divider.unit.w:g}/{d.vcm_divider.unit.l:g} um"],
@@ -304,8 +306,12 @@ def study_report(sized: Sized, run: str, rules: sizing.Rules, tables: Path, trim
     worst_rho = compare.worst([replace(r, predicted=r.simulated, simulated=1.0) for r in rho])
     out += [f"The largest simulated departure from 1 is {worst_rho.predicted - 1:+.2%} at "
             f"{_at((worst_rho.corner, worst_rho.temp_c))}, code {worst_rho.code}, against the 2 % of the tracking rule. "
-            "Rs tracks the bias resistor, but the input pairs sit about 0.25 V above the bias core's M1, so their "
-            "gm/ID departs from M1's as the code moves the current density.", ""]
+            "The beta multiplier holds gm x R only where its M1 runs in weak or in strong inversion. Near gm/ID 14 "
+            "the integrators' gm rises slower than 1/R over the trim, so an Rs in the bias ladder's own ratio would "
+            "move rho between the end codes. The Rs ladder therefore keeps the switched segments "
+            "but has its own unit and fixed part, fitted at tt, 27 C to the nominal code and to the slope between "
+            "the end codes. What remains moves with corner and temperature, because the input pairs sit about "
+            "0.25 V above M1 and their gm/ID departs from its own.", ""]
     wb = way_b(tables, next(c for c in rules.corners if rules.processes[c] == "ss"), 0.8)
     out += [f"Way b needs an undegenerated pair near gm/ID {WAY_B_GM_ID:g}. The table below gives its VGS at "
             f"L = {WAY_B_L_UM:g} um, VSB = 0, ss, -40 C and the source voltage that leaves at IN = 0.8 V.", "",

@@ -255,6 +255,7 @@ def _size(rules: Rules, folder: Path, typical: Devices, array: caps.CapSizes, c1
     if single is None:
         raise _Retry(f"no ota_se of up to {SINGLE_FINGERS[-1]} fingers a side keeps {LINEAR_MIN} of its gm "
                      f"at {OFFSET_V} V: {kept}")
+    single = _tracking(typical, sz, core, single, code, rules.vcm)
 
     vcm_divider = switches.divider_for(typical, Unit(RES, RES_W_UM, VCM_UNIT_L_UM), VCM_UA * 1e-6)
     precharge = switches.divider_for(typical, Unit(RES, RES_W_UM, PRECHARGE_UNIT_L), PRECHARGE_UA * 1e-6)
@@ -313,6 +314,31 @@ def _single(typical: Devices, sz: ota.Integrator, ladder: Ladder, fingers: int, 
     return replace(probe, rs=ladder.scaled(unit))
 
 
+def _tracking(typical: Devices, sz: ota.Integrator, core: Core, single: ota.Single, code: int,
+              vcm: float) -> ota.Single:
+    """Rs segments whose ends follow the integrators' gm, not 1/R.
+
+    Away from weak inversion the core holds gm x R only roughly, so the integrators' gm
+    changes less over the trim than 1/R does. The Rs ladder keeps the bias ladder's
+    switched segments but takes its own unit and fixed part, fitted to the nominal code and
+    to the slope between the end codes.
+    """
+    def rs_for(at: int) -> float:
+        state = bias.solve(core, typical, core.ladder.resistance(typical, at))
+        gm = ota.fed_integrator(sz, typical, core.reference, state.current, vcm).gm
+        side = ota.fed_single(single, typical, core.reference, state.current, at, vcm).side
+        return brentq(lambda rs: ota.single_at(single, typical, side, rs, vcm).gm - gm,
+                      RS_RANGE[0], RS_RANGE[1], xtol=1.0, maxiter=200)
+
+    top, bottom, middle = rs_for(CODES - 1), rs_for(0), rs_for(code)
+    lsb = (bottom - top) / (CODES - 1)
+    fixed = max(1, round(middle / lsb - (CODES - 1 - code)))
+    lsb = middle / (fixed + CODES - 1 - code)
+    width = single.rs.unit.w
+    unit = Unit(RES, width, bias.length_for(typical, width, UNIT_LSB * lsb))
+    return replace(single, rs=Ladder(unit, fixed))
+
+
 def _linear(single: ota.Single, folder: Path, rules: Rules, finger: float, code: int) -> float:
     """The least gm at VCM +/- 100 mV over gm at VCM, at the typical corner and every temperature."""
     worst = math.inf
@@ -321,8 +347,7 @@ def _linear(single: ota.Single, folder: Path, rules: Rules, finger: float, code:
         side = finger * single.tail_fingers
         for offset in (-OFFSET_V, OFFSET_V):
             try:
-                centre = ota.single(single, devices, side, code, rules.vcm).gm
-                held = ota.single_offset(single, devices, side, code, rules.vcm, offset).gm / centre
+                held = ota.linear(single, devices, side, code, rules.vcm, offset)
             except SizingError:
                 return 0.0                  # no operating point, or the pair runs out of current
             worst = min(worst, held)
@@ -337,9 +362,8 @@ def _rules_hold(rules: Rules, design: Design, prediction: Prediction, folder: Pa
         if f.integrator.gm_over_gout < 100 * GOUT_MARGIN:
             raise _Retry(f"gm/gout is {f.integrator.gm_over_gout:.0f} at {corner}, {temp:g} C")
         devices = Devices(folder, corner, temp)
-        side = design.finger_current(f.core.current) * design.single.tail_fingers
         for offset in (-OFFSET_V, OFFSET_V):
-            ratio = ota.single_offset(design.single, devices, side, f.code, design.vcm, offset).gm / f.single.gm
+            ratio = ota.linear(design.single, devices, f.single.side, f.code, design.vcm, offset)
             if ratio < LINEAR_MIN + LINEAR_MARGIN:
                 raise _Retry(f"ota_se keeps {ratio:.3f} of its gm at {offset:+g} V, {corner}, {temp:g} C")
     for margin in headroom(design, folder, rules):
@@ -355,14 +379,14 @@ def headroom(design: Design, folder: Path, rules: Rules) -> list[tuple[str, floa
             continue
         devices = Devices(folder, corner, HEADROOM_TEMP_C)
         state = bias.solve(design.core, devices, design.ladder.resistance(devices, CODES - 1))
-        finger = design.finger_current(state.current)
-        side = finger * design.single.tail_fingers
+        reference = design.core.reference
+        side = ota.fed_single(design.single, devices, reference, state.current, CODES - 1, design.vcm).side
         solved = ota.single_offset(design.single, devices, side, CODES - 1, design.vcm, HEADROOM_IN_V - design.vcm)
         vds = min(solved.sources)
         out.append((f"ota_se at {corner}, {HEADROOM_TEMP_C:g} C",
                     ota.tail_margin(design.single.tail, design.single.tail_fingers, devices, side, vds)))
-        tail = finger * design.integrator.tail_fingers
-        held = ota.integrator(design.integrator, devices, tail, design.vcm)
+        held = ota.fed_integrator(design.integrator, devices, reference, state.current, design.vcm)
+        tail = held.tail
         out.append((f"ota_do at {corner}, {HEADROOM_TEMP_C:g} C",
                     ota.tail_margin(design.integrator.tail, design.integrator.tail_fingers, devices, tail,
                                     held.tail_vds)))

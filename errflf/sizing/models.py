@@ -65,6 +65,13 @@ def _load(folder: Path, model: str, corner: str, temp_c: float) -> table.Table:
     return table.load(folder, model, corner, temp_c)
 
 
+# Many lookups repeat at the same bias (a mirror at VDD - VCM, a body at VSS), so curves
+# are kept by their exact arguments.
+@functools.lru_cache(maxsize=20_000)
+def _curve(folder: Path, corner: str, temp_c: float, unit: Unit, vsb: float, vds: float) -> table.Curve:
+    return _load(folder, unit.model, corner, temp_c).curve(unit.l, unit.w, vsb, vds)
+
+
 class Devices:
     """The tables of one corner and temperature, each loaded once a process."""
 
@@ -76,7 +83,7 @@ class Devices:
         return _load(self.folder, model, self.corner, self.temp_c)
 
     def curve(self, unit: Unit, vsb: float, vds: float) -> table.Curve:
-        return self._table(unit.model).curve(unit.l, unit.w, vsb, vds)
+        return _curve(self.folder, self.corner, self.temp_c, unit, float(vsb), float(vds))
 
     def at(self, unit: Unit, fingers: int, current: float, vds: float, vsb: float = 0.0) -> Bias:
         """A device of `fingers` units carrying `current`, at the given magnitudes of VDS and VSB."""
@@ -105,6 +112,15 @@ class Devices:
 
     def capacitance(self, w: float, l: float) -> float:
         return table.capacitance(self.folder, self.corner, self.temp_c, w, l)
+
+
+# ---- Current mirrors --------------------------------------------------------
+
+def copy(devices: Devices, unit: Unit, reference: int, fingers: int, current: float, vds: float) -> float:
+    """Output current of a mirror: its diode of `reference` fingers carries `current`, the output
+    of `fingers` sits at `vds`; the difference of VDS is what moves it from the finger ratio."""
+    vgs = devices.diode(unit, reference, current).vgs
+    return fingers * devices.curve(unit, 0.0, vds).by_vgs(vgs).id
 
 
 # ---- Input pairs ------------------------------------------------------------

@@ -93,9 +93,9 @@ class Figures:
 def figures(design: Design, devices: Devices, code: int) -> Figures:
     resistance = design.ladder.resistance(devices, code)
     core = bias.solve(design.core, devices, resistance)
-    finger = design.finger_current(core.current)
-    integrator = ota.integrator(design.integrator, devices, finger * design.integrator.tail_fingers, design.vcm)
-    single = ota.single(design.single, devices, finger * design.single.tail_fingers, code, design.vcm)
+    reference = design.core.reference
+    integrator = ota.fed_integrator(design.integrator, devices, reference, core.current, design.vcm)
+    single = ota.fed_single(design.single, devices, reference, core.current, code, design.vcm)
     c1 = design.caps.units["c1"] * devices.capacitance(design.caps.side_um, design.caps.side_um)
     return Figures(devices.corner, devices.temp_c, code, core, integrator, single, c1,
                    design.vcm_divider.current(devices) * 1e6, design.k)

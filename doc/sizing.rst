@@ -1,0 +1,173 @@
+Sizing
+======
+
+1. Overview
+-----------
+
+errflf.sizing turns the element table of the synthesis into device sizes for SKY130 at
+1.8 V. It reads gm/ID tables that errflf.gmid builds from ngspice runs of the kit's
+models at every corner and temperature of signoff/flf3.limits.toml, sizes the OTAs,
+the constant-gm bias with its trim, the capacitor array, the steady VCM divider and the
+precharge path, and predicts every branch current, gm, f0, rho and t_enable at every
+corner and temperature with the trim code that corner takes at 27 C. A sizing whose
+current breaks the current rule is refused. ``errflf size`` writes the sizes to
+errflf/sizing/sizes.toml, the one file that netlists and layouts read, and ``errflf
+report`` simulates the sized OTAs beside their predictions. The figures of the last run
+stand in reports/sizing-flf3.md and reports/cutoff-study.md.
+
+2. gm/ID tables
+---------------
+
+2.1 Sweeps
+~~~~~~~~~~
+
+``make tables`` runs ``python3 -m errflf.gmid.sweep``. It reads the corners and the
+temperatures from the limits file and composes each corner's model set as signoff does,
+from libs.tech/combined of the PDK. Corners that share a process share a transistor
+sweep, since the transistor models read no resistor or capacitor parameter. Each run has
+its own folder and one ngspice thread, and a process pool runs them on every core. The
+run folders are removed once the tables are written and kept when a run fails. The grids
+are given in the table below.
+
+====================  ==========================================================
+Quantity              Grid
+====================  ==========================================================
+devices               nfet_01v8, pfet_01v8, nfet_01v8_lvt
+L                     0.15 (0.35 for the low-Vt device), 0.5, 1, 2 and 4 um
+W of one finger       1, 2 and 4 um
+VGS                   0 to 1.8 V in 10 mV steps
+VDS                   0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2 and 1.8 V
+VSB                   0, 0.2, 0.4, 0.6 and 0.9 V
+saved                 id, gm, gds, vth, cgg
+res_xhigh_po          w = 0.35, 0.69 and 1.41 um, l = 1 to 32 um, R = a + b l
+cap_mim_m3_1          units of 19.2 and 10 um
+====================  ==========================================================
+
+2.2 Lookups
+~~~~~~~~~~~
+
+errflf.gmid.table gives a curve at a tabulated L and W, interpolated in VSB and VDS,
+and a point on it by gm/ID, by ID/W or by VGS. id, gm and gds are interpolated in their
+logarithm. A lookup outside the table, a device or corner that the table lacks, and a
+missing table folder are errors. The last names the command that builds the tables.
+
+2.3 The body tc of res_xhigh_po
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit gives the body of res_xhigh_po a .model tc1 of -1.47e-3 - 5e-7 x the sheet
+resistance, which is -2.47e-3 at the typical level, -2.62e-3 high and -2.32e-3 low, with
+tc2 = 2.7e-6. The body's value is an expression of its own terminal voltages, and
+ngspice 45 drops the .model tc of such a resistor. Every simulation, signoff's among
+them, therefore sees the body flat over temperature, and so do the tables. The sizing
+predicts twice, as simulated and with the kit's body tc put back on each resistor, and
+both predictions must meet the current rule.
+
+3. Circuit choices
+------------------
+
+3.1 Input pairs
+~~~~~~~~~~~~~~~
+
+The input pairs and the bias core's NMOS are nfet_01v8_lvt. An nfet_01v8 pair near
+gm/ID 15 at ss, -40 C leaves its sources about 0.1 V above ground at IN = 0.8 V, too low
+for a tail in saturation. The integrator pair is the pair unit and finger count whose
+gm/ID at tt, 27 C comes nearest under the design point, which starts 0.5 below the
+budget's gm/ID of 16 and steps down until every corner, trimmed at 27 C, stays within
+16. The tail current is then set for the design gm.
+
+3.2 Bias core and trim
+~~~~~~~~~~~~~~~~~~~~~~
+
+The bias is a beta multiplier. M1 is a diode of the pair unit at the pairs' current
+density, M2 is four times as wide with a res_xhigh_po ladder under its source, and a
+PMOS mirror closes the loop. The tails copy the core current through a diode of tail
+fingers on a bias line shared by every OTA. The ladder is
+
+    R = LSB x (fixed + 31 - TRIM)
+
+in units of four LSB. Bits 0 and 1 are four and two units side by side, bit 2 one unit,
+bits 3 and 4 two and four units in a row, and TRIM[n] high shorts bit n. The ends of the
+ladder are set from the core's own gm at tt, 27 C so that the end codes stay within
+x0.75 and x1.30 of the nominal code, and the largest step is checked against 4 %.
+
+3.3 ota_se and the tracking rule
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ota_se keeps the degenerated split tail (way a). Its pair runs at the integrators'
+density. Its gm is found from the large-signal solution of the split tail, which holds
+the body effect that 1/(1/gm1 + Rs/2) leaves out. The pair's finger count is the least
+that keeps 0.955 of its gm at VCM +/- 100 mV at tt and every temperature, and every
+corner is then held to 0.955. Rs is a ladder with the bias ladder's switched segments and
+its own unit and fixed part, fitted so that rho is 1 at the nominal code and its slope
+follows the integrators' gm between the end codes. Way b is out of reach at 1.8 V, as
+reports/cutoff-study.md shows.
+
+3.4 Current rule and k
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every current into the HP node is scaled by k (OTA_in, OTA_0, the integrators' second
+outputs and the HP node's load). ota_se at k has its finger counts times k and each Rs
+unit as 1/k units in a row, and the integrators' loads and mirrors are 1/k fingers each
+with one finger on each second output. The sizing takes the largest k of 1, 1/2 and 1/4
+whose tt, 27 C total is within 38 uA and whose worst total, as simulated and with the
+kit's body tc, is within 70 uA. Otherwise it refuses with the budget, corner and
+temperature that failed. The totals hold three ota_do, two ota_se, the three legs of the
+bias and the steady VCM divider.
+
+3.5 Capacitors, VCM and precharge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The array is 4 : 2 : 1 in the fewest units whose side lies within 10 to 20 um. The steady
+VCM divider is two res_xhigh_po strings for about 1.5 uA. The precharge divider is sized
+for about 30 uA at tt, 27 C, and its cap node switches are low-Vt NMOS of 4/0.35 um, as
+many fingers as keep them under a tenth of the divider's Thevenin resistance at every
+corner.
+
+4. Predictions
+--------------
+
+4.1 Operating points
+~~~~~~~~~~~~~~~~~~~~
+
+Each OTA is solved with its pair's source where its VGS puts it, its tail copied from the
+bias line at the tail's own VDS, and its output mirrors at their own VDS. The output gm
+is the pair's gm times the mean gain of the two mirror paths. The trim code of each
+corner is the one whose lp_f3db lies nearest the 27 C centre, found by bisection, and it
+is held at every other temperature.
+
+4.2 Enable time
+~~~~~~~~~~~~~~~
+
+t_enable is predicted as the bias start, the precharge of every cap node from 0 V, and
+the filter's settling to 1 % of IN = 0.8 V. The bias start is the bias line's gate
+capacitance charged by the core current in three time constants until the bias cell is
+simulated.
+
+5. Commands and outputs
+-----------------------
+
+The commands below run from the repository root, after ``make tables``.
+
+===========================  ================================================================
+Command                      Does
+===========================  ================================================================
+``errflf size SPEC``         sizes the filter, writes errflf/sizing/sizes.toml and
+                             build/sizing/NAME.pickle, and renders the landed cells again
+``errflf report SPEC``       simulates the sized OTAs at every corner and temperature and writes
+                             reports/sizing-flf3.md and reports/cutoff-study.md
+===========================  ================================================================
+
+The landed cells ota_se, ota_do and mim_cc keep their first-cut sizes, which sizes.toml
+holds under [cells]. The sized OTAs need low-Vt pairs, loads in fingers and Rs in
+switched segments, so they take new templates and layouts.
+
+6. Tests
+--------
+
+tests/test_gmid.py holds the tables against second ngspice runs. tests/test_sizing.py
+holds each kind of predicted figure against a hand calculation, the current rule just
+past each budget, the worst corner found in either order, refused inputs, a check that
+sizes.toml is what ``errflf size`` gives now, and the predicted OTA figures against their
+ngspice runs at every corner and temperature. A row outside the 15 % goal must stand in
+signoff/pending as ``errflf:sizing:FIGURE:CORNER:TEMPERATURE`` with both figures, and a
+listed row that meets the goal fails.

@@ -21,10 +21,12 @@ The table below lists the parts that exist and where they live.
 | ota_do, the dual-output OTA of the integrators | the same | cells/ota_do.spice, benches/op_do.sp | `signoff run signoff/cells.toml` |
 | mim_cc, the 4 : 2 : 1 MiM array | errflf/sizing/caps.py, errflf/netlist/mim.py, errflf/layout/mim_array.py, benches/cap.sp | cells/mim_cc.spice | `signoff run signoff/cells.toml` |
 | synthesis of the multi-output and universal structures | errflf/synthesis | build/synth/NAME/ideal.sp | pytest, and the faults of `signoff run signoff/flf3.toml` |
+| gm/ID tables of the kit's transistors, res_xhigh_po and the MiM unit | errflf/gmid, errflf/sim/corners.py | build/gmid | pytest |
+| sizing of flf3 and its predictions at every corner | errflf/sizing | errflf/sizing/sizes.toml, reports/sizing-flf3.md, reports/cutoff-study.md | pytest |
 
 flf3, strongarm and channel are not built yet. Their configurations end SIGNOFF OPEN,
 and every part that is missing stands in signoff/pending. The synthesis is described in
-doc/synthesis.rst. The cells are described in doc/central_cells.rst and doc/layout.rst,
+doc/synthesis.rst and the tables and the sizing in doc/sizing.rst. The cells are described in doc/central_cells.rst and doc/layout.rst,
 and their figures stand in reports/cells.md. doc/design_review.rst holds the findings of
 the design reviews and what covers each.
 
@@ -36,11 +38,14 @@ The make targets below run from the repository root.
 |---|---|
 | `make install` | installs the package with its test extra, `pip install -e ".[test]"` |
 | `make synth` | prints the element table of specs/flf3.toml, proved by sympy and by ngspice, and writes its ideal deck |
+| `make tables` | builds the gm/ID tables in build/gmid, about a minute on two cores |
+| `make size` | sizes specs/flf3.toml into errflf/sizing/sizes.toml and renders the cells again |
+| `make report` | simulates the sized OTAs and writes reports/sizing-flf3.md and reports/cutoff-study.md |
 | `make cells` | writes cells/*.spice, the generated testbenches and build/layout/*.tcl |
 | `make layout` | runs Magic on the Tcl scripts and leaves build/layout/*.mag |
 | `make design` | the main job on the target response specs/flf3.toml |
 | `make signoff` | every sign-off, each output kept in build/signoff-NAME.out |
-| `make test` | the layout, then pytest, then every sign-off |
+| `make test` | the layout and the tables, then pytest, then every sign-off |
 
 The test command is `make test`. `bash .ci/run` runs it from a clean clone, as CI does.
 
