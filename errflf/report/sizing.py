@@ -107,7 +107,7 @@ def sizing_report(sized: Sized, rows: list[compare.Row], run: str, rules: sizing
            "The table below gives the choices that the sizing made.", ""]
     rowsd = [["gm of each integrator", f"{sized.notes['gm_s'] * 1e6:.3f} uS at C1 = {sized.notes['c1_f'] * 1e12:.4g} pF"],
              ["k, every current into the HP node", f"{d.k:g}"],
-             ["tracking rule", "way a, Rs in the bias ladder's segments"],
+             ["tracking rule", "way a, Rs in a ladder of its own on the same TRIM bits"],
              ["input pairs and bias core", f"{d.integrator.pair.model}, {d.integrator.pair.w:g}/{d.integrator.pair.l:g} um fingers"],
              ["ota_do pair", f"{d.integrator.pair_fingers} fingers a side, tail {d.integrator.tail_fingers} fingers of "
                              f"{d.integrator.tail.w:g}/{d.integrator.tail.l:g} um"],
@@ -173,14 +173,14 @@ def sizing_report(sized: Sized, rows: list[compare.Row], run: str, rules: sizing
 
     # rules
     out += ["## 5. Sizing rules at every corner", "",
-            "The table below gives the figures that the sizing holds, as simulated, each at its worst corner and "
-            "temperature.", ""]
+            "The table below gives the figures that the sizing holds, predicted from the tables, each at its worst "
+            "corner and temperature.", ""]
     g27 = p.worst(lambda f: f.gm_id if f.temp_c == 27.0 else -1)
     gout = p.worst(lambda f: -f.integrator.gm_over_gout)
     margins = sizing.headroom(d, tables, rules)
     worst_margin = min(margins, key=lambda m: m[1])
     rrow = [["gm/ID of the ota_do pair at 27 C", f"{rules.gm_id_max:g} or less", f"{g27.gm_id:.2f}", _at((g27.corner, g27.temp_c))],
-            ["gm/gout of ota_do", f"{100 * sizing.GOUT_MARGIN:g} or more", f"{gout.integrator.gm_over_gout:.0f}",
+            ["gm/gout of ota_do", f"100 or more, {100 * sizing.GOUT_MARGIN:g} kept", f"{gout.integrator.gm_over_gout:.0f}",
              _at((gout.corner, gout.temp_c))],
             ["tail VDS over VDSsat, IN = 0.8 V, top code", f"{sizing.TAIL_MARGIN_V * 1e3:g} mV or more",
              f"{worst_margin[1] * 1e3:.0f} mV", worst_margin[0]]]
