@@ -30,8 +30,8 @@ def test_flf3_element_table(tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
     assert main(["synth", "specs/flf3.toml"]) == 0
     out = capsys.readouterr().out
 
-    # 2 pi 0.95 MHz 3 pF = 17.907 uS on every OTA, and C = 6, 3, 1.5 pF
-    assert out.count("|     17.91 | uS   |") == 5
+    # 2 pi 1.03 MHz 3 pF = 19.415 uS on every OTA, and C = 6, 3, 1.5 pF
+    assert out.count("|     19.42 | uS   |") == 5
     for row in ("| C0 at v0 ", "| C1 at v1 ", "| C2 at v2 "):
         assert row in out
     assert "|         6 | pF   |" in out and "|         3 | pF   |" in out and "|       1.5 | pF   |" in out
@@ -40,7 +40,7 @@ def test_flf3_element_table(tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda s: s.replace('f0_mhz    = 0.95', 'f0_mhs    = 0.95'), "unknown key 'f0_mhs'"),
+    (lambda s: s.replace('f0_mhz    = 1.03', 'f0_mhs    = 1.03'), "unknown key 'f0_mhs'"),
     (lambda s: s.replace('taps      =', '# taps      ='), "the key 'taps' is missing"),
     (lambda s: s.replace('order     = 3', 'order     = 0'), "order 0"),
     (lambda s: s.replace('hp = 3', 'hp = 4'), "tap hp is node 4"),

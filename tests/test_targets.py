@@ -152,15 +152,15 @@ def test_flf3_spec_reads() -> None:
 
     assert (job.target.name, job.structure, job.design) == ("butterworth3", "multi-output", "equal-gm")
     assert job.taps == {"lp": 0, "bp": 1, "hp": 3}
-    assert job.scale.g_unit_s == pytest.approx(2 * math.pi * 0.95e6 * 3e-12)
+    assert job.scale.g_unit_s == pytest.approx(2 * math.pi * 1.03e6 * 3e-12)
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda s: s.replace('f0_mhz    = 0.95', 'f0_mhs    = 0.95'), "unknown key 'f0_mhs'"),
+    (lambda s: s.replace('f0_mhz    = 1.03', 'f0_mhs    = 1.03'), "unknown key 'f0_mhs'"),
     (lambda s: s.replace('c_unit_pf = 3.0', '# c_unit_pf'), "the key 'c_unit_pf' is missing"),
     (lambda s: s.replace('[target]', '[targte]'), "unknown section 'targte'"),
     (lambda s: s.replace('order     = 3', 'order     = 0'), "order 0"),
-    (lambda s: s.replace('f0_mhz    = 0.95', 'f0_mhz    = nan'), "f0_hz is nan"),
+    (lambda s: s.replace('f0_mhz    = 1.03', 'f0_mhz    = nan'), "f0_hz is nan"),
     (lambda s: s.replace('kind      = "butterworth"', 'kind      = "buterworth"'), "kind is 'buterworth'"),
     (lambda s: s + "[", "is not TOML"),
 ])
