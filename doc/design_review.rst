@@ -3,7 +3,7 @@ Design review
 
 The table below holds every finding of the three design reviews of the Errflf
 architecture. DR-1 to DR-9 are the first review, R2-1 to R2-4 the four cases of the
-second and R3-0 to R3-6 the third. S-1 to S-5 were found while sizing flf3 from the
+second and R3-0 to R3-6 the third. S-1 to S-6 were found while sizing flf3 from the
 gm/ID tables. Severity is high where a binding row of the
 specification would fail, medium where a check would pass or fail wrongly or a stretch
 row would fail, and low where a figure would be misread. A finding that no test or run
@@ -232,3 +232,12 @@ and reports/cutoff-study.md.
      - medium
      - The loads and mirrors are 1/k equal fingers with one finger on each second output.
      - the ota_do_gm_second_us rows of section 4 of reports/sizing-flf3.md
+   * - S-6
+     - With every tail halved the integrators' gm falls more than ota_se's, whose Rs sets
+       most of its gm. rho rises to about 1.27 and lifts the cut-off, so at ss_rhigh_chigh
+       with the trim at code 31 lp_f3db stays above 0.7 MHz and the spec row does not
+       catch fault 2.
+     - medium
+     - None yet. The design is not made weaker to catch a fault. The fault's form or the
+       row that catches it is settled with the flf3 block.
+     - section 7 of reports/cutoff-study.md, and errflf:fault2-tail-mirror-halved

@@ -123,7 +123,7 @@ def rho_ends(sized: Sized, limits: Path, tables: Path, folder: Path, workers: in
 def cutoff(sized: Sized, limits: Path, tables: Path, folder: Path, workers: int | None = None,
            tail_scale: float = 1.0, codes: dict[str, int] | None = None) -> list[Row]:
     """lp_f3db predicted, and from the simulated gm and rho over the table's C1, at each code held."""
-    design = _scaled_tails(sized.design, tail_scale)
+    design = scaled_tails(sized.design, tail_scale)
     jobs, predicted, c1 = [], {}, {}
     for (name, temp), held in sized.prediction.at.items():
         code = held.code if codes is None else codes[name]
@@ -144,7 +144,7 @@ def cutoff(sized: Sized, limits: Path, tables: Path, folder: Path, workers: int 
     return rows
 
 
-def _scaled_tails(design: Design, scale: float) -> Design:
+def scaled_tails(design: Design, scale: float) -> Design:
     if scale == 1.0:
         return design
     integrator = replace(design.integrator, tail_fingers=max(1, round(design.integrator.tail_fingers * scale)))

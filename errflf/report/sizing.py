@@ -323,11 +323,29 @@ def study_report(sized: Sized, run: str, rules: sizing.Rules, tables: Path, trim
     out += ["## 7. A halved tail mirror", "",
             "With every OTA's tail mirror halved and ss_rhigh_chigh held at code 31, the top of the trim, the "
             "table below gives lp_f3db in MHz.", "",
-            _table(["At", "Tables", "Simulated"], [[_at((r.corner, r.temp_c)), f"{r.predicted:.3f}", f"{r.simulated:.3f}"]
-                                                   for r in halved]), "",
-            f"The highest is {max(r.simulated for r in halved):.3f} MHz simulated, so lp_f3db fails its "
-            f"{LIMITS_MHZ[0]} MHz limit at every temperature and the trim cannot hide the fault.", ""]
+            _table(["At", "Tables", "Simulated", "rho, tables"],
+                   [[_at((r.corner, r.temp_c)), f"{r.predicted:.3f}", f"{r.simulated:.3f}",
+                     f"{_halved_rho(sized, tables, r):.3f}"] for r in halved]), "",
+            _halved_verdict(halved), ""]
     return "\n".join(out)
+
+
+def _halved_rho(sized: Sized, tables: Path, row: compare.Row) -> float:
+    from errflf.sizing.predict import figures
+
+    halved = compare.scaled_tails(sized.design, 0.5)
+    return figures(halved, Devices(tables, row.corner, row.temp_c), row.code).rho
+
+
+def _halved_verdict(halved: list[compare.Row]) -> str:
+    lowest = min(halved, key=lambda r: r.simulated)
+    if lowest.simulated < LIMITS_MHZ[0]:
+        return (f"At {lowest.temp_c:g} C it simulates {lowest.simulated:.3f} MHz, under the {LIMITS_MHZ[0]} MHz "
+                "limit, so lp_f3db catches the fault with the trim at full range.")
+    return (f"The lowest is {lowest.simulated:.3f} MHz simulated, at {lowest.temp_c:g} C, inside the "
+            f"{LIMITS_MHZ[0]} MHz limit, so lp_f3db does not catch the fault. Halving every tail lowers the "
+            "integrators' gm more than ota_se's, whose Rs sets most of its gm, so rho rises and the cut-off of "
+            "rho / (s^3 + 2 s^2 + 2 s + rho) rises with it.")
 
 
 # ---- Entry ------------------------------------------------------------------
