@@ -111,29 +111,40 @@ def test_integrator_gm_against_table_and_ngspice(tables: Path, integrator: ota.I
     pair = integrator.pair
     assert pair.current == pytest.approx(side, rel=1e-12)
 
-    # gm = (gm/ID at the side's density) x ID of one side
+    # gm = (gm/ID at the side's density) x ID of one side x the mean gain of the two mirror paths
     curve = table.load(tables, LVT, CORNER, TEMP).curve(PAIR.l, PAIR.w, pair.vsb, pair.vds)
     looked_up = curve.by_density(side / (INT_FINGERS * PAIR.w)).gm_id * side
-    assert integrator.gm == pytest.approx(looked_up, rel=1e-9)
+    po, no = integrator.outputs
+    gain = (po.current + no.current) / (2 * side)
+    assert pair.gm == pytest.approx(looked_up, rel=1e-9)
+    assert integrator.gm == pytest.approx(looked_up * gain, rel=1e-9)
+    assert gain == pytest.approx(1.0, abs=0.05)
 
     # gm = fingers x (ID(VCM + 5 mV) - ID(VCM - 5 mV)) / 10 mV of one finger in ngspice
     drain = pair.vds + pair.vsb
     run = pair_finger(tmp_path / "pair", drain, pair.vsb, side / INT_FINGERS)
     gm_run = INT_FINGERS * (run["above"] - run["below"]) / (2 * STEP_V)
     print(f"source {pair.vsb:.4f} V against {run['settled']:.4f} V in ngspice, "
-          f"gm {integrator.gm * 1e6:.3f} uS against {gm_run * 1e6:.3f} uS")
+          f"gm {pair.gm * 1e6:.3f} uS against {gm_run * 1e6:.3f} uS")
     assert run["settled"] == pytest.approx(pair.vsb, abs=3e-3)
     assert run["centre"] == pytest.approx(side / INT_FINGERS, rel=0.03)
-    assert integrator.gm == pytest.approx(gm_run, rel=0.03)
+    assert pair.gm == pytest.approx(gm_run, rel=0.03)
 
 
 def test_branch_currents(integrator: ota.IntegratorState, single: ota.SingleState) -> None:
-    # 2.6 tail + 2 x 1.3 output branches + 2 x 0.5 x 1.3 at k = 0.5
-    assert integrator.idd(0.5) == pytest.approx(6.5e-6, rel=1e-12)
-    # 2.6 + 2.6 + 2.6 at k = 1
-    assert integrator.idd(1.0) == pytest.approx(7.8e-6, rel=1e-12)
-    # 4 x 0.5 x 3.4 uA
-    assert single.idd(0.5) == pytest.approx(6.8e-6, rel=1e-12)
+    # each output branch copies a 1.3 uA side through its mirror, within a few percent
+    for branch in (integrator.sourced, integrator.sunk):
+        assert branch == pytest.approx(INT_TAIL_A / 2, rel=0.05)
+
+    # 2.6 tail + both branches + both again at k = 0.5, about 6.5 uA
+    assert integrator.idd(0.5) == pytest.approx(INT_TAIL_A + 1.5 * (integrator.sourced + integrator.sunk), rel=1e-12)
+    assert integrator.idd(0.5) == pytest.approx(6.5e-6, rel=0.03)
+    # 2.6 + 2.6 + 2.6 at k = 1, about 7.8 uA
+    assert integrator.idd(1.0) == pytest.approx(7.8e-6, rel=0.03)
+
+    # 0.5 x (2 x 3.4 tails + two branches of about 3.4), about 6.8 uA
+    assert single.idd(0.5) == pytest.approx(0.5 * (2 * SE_SIDE_A + single.sourced + single.sunk), rel=1e-12)
+    assert single.idd(0.5) == pytest.approx(6.8e-6, rel=0.05)
     assert single.side == SE_SIDE_A
 
 
@@ -215,12 +226,14 @@ def test_noise_of_one_integrator() -> None:
 def test_total_is_the_sum_of_its_parts(integrator: ota.IntegratorState, single: ota.SingleState) -> None:
     found = figures_of(integrator, single)
 
-    # 3 x 6.5 integrators, 2 x 6.8 ota_se, 3 x 1.28 bias, 1.5 VCM, in uA
-    parts = {"integrators": 19.5, "ota_se": 13.6, "bias": 3.84, "vcm": 1.5}
+    # 3 integrators, 2 ota_se, 3 x 1.28 bias, 1.5 VCM, in uA, about 38.4 in all
+    parts = {"integrators": 3 * integrator.idd(0.5) * 1e6, "ota_se": 2 * single.idd(0.5) * 1e6, "bias": 3.84,
+             "vcm": 1.5}
     assert found.currents_ua.keys() == parts.keys()
     for name, value in parts.items():
         assert found.currents_ua[name] == pytest.approx(value, rel=1e-9), name
-    assert found.total_ua == pytest.approx(38.44, rel=1e-9)
+    assert found.total_ua == pytest.approx(sum(parts.values()), rel=1e-9)
+    assert found.total_ua == pytest.approx(38.44, rel=0.03)
 
 
 def spec_budget() -> Budget:

@@ -342,7 +342,7 @@ def _halved_verdict(halved: list[compare.Row]) -> str:
     if lowest.simulated < LIMITS_MHZ[0]:
         return (f"At {lowest.temp_c:g} C it simulates {lowest.simulated:.3f} MHz, under the {LIMITS_MHZ[0]} MHz "
                 "limit, so lp_f3db catches the fault with the trim at full range.")
-    return (f"The lowest is {lowest.simulated:.3f} MHz simulated, at {lowest.temp_c:g} C, inside the "
+    return (f"The lowest is {lowest.simulated:.3f} MHz simulated, at {lowest.temp_c:g} C, above the "
             f"{LIMITS_MHZ[0]} MHz limit, so lp_f3db does not catch the fault. Halving every tail lowers the "
             "integrators' gm more than ota_se's, whose Rs sets most of its gm, so rho rises and the cut-off of "
             "rho / (s^3 + 2 s^2 + 2 s + rho) rises with it.")
