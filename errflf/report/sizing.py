@@ -21,6 +21,7 @@ WINDOW_GOAL_MHZ = (0.9, 1.1)
 LIMITS_MHZ      = (0.7, 1.3)
 WAY_B_GM_ID     = 5.0
 WAY_B_L_UM      = 0.5
+REPORTS         = ("sizing-flf3.md", "cutoff-study.md")
 SETTLE_BAND     = 0.08              # 1 % of IN = 0.8 V is 8 % of its 100 mV step from VCM
 
 
@@ -31,7 +32,9 @@ def commit(root: Path) -> str:
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
     if head.returncode != 0:
         raise SizingError(f"git rev-parse failed: {head.stderr.strip()}")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+    # the two reports that this run writes are left out
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            *(f":!reports/{name}" for name in REPORTS)], cwd=root,
                            capture_output=True, text=True).stdout.strip()
     return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
@@ -364,8 +367,8 @@ def write(root: Path, sized: Sized, rules: sizing.Rules, limits: Path, tables: P
     halved = [r for r in halved_all if r.corner == worst_corner]
 
     reports = root / "reports"
-    first = reports / "sizing-flf3.md"
+    first = reports / REPORTS[0]
     first.write_text(sizing_report(sized, rows, run, rules, tables))
-    second = reports / "cutoff-study.md"
+    second = reports / REPORTS[1]
     second.write_text(study_report(sized, run, rules, tables, trimmed, untrimmed, rho, halved))
     return [first, second]
