@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-Every figure here comes from run Z1 of reports/sizing-flf3.md at commit ab3cb5b. "Tables" are the gm/ID predictions as the simulator sees the kit, "kit tc" the same with the kit's body tc of res_xhigh_po put back, and "simulated" the ngspice runs of the sized OTAs, whose gm and rho give the cut-off over the MiM capacitance of the tables. The simulator cannot show the kit tc.
+Every figure here comes from run Z1 of reports/sizing-flf3.md at commit 32d339d. "Tables" are the gm/ID predictions as the simulator sees the kit, "kit tc" the same with the kit's body tc of res_xhigh_po put back, and "simulated" the ngspice runs of the sized OTAs, whose gm and rho give the cut-off over the MiM capacitance of the tables. The simulator cannot show the kit tc.
 
 ## 2. Trim
 
@@ -86,10 +86,10 @@ Both put the sources at or below ground, so way b has no headroom at 1.8 V, and 
 
 With every OTA's tail mirror halved and ss_rhigh_chigh held at code 31, the top of the trim, the table below gives lp_f3db in MHz.
 
-| At | Tables | Simulated |
-|---|---|---|
-| ss_rhigh_chigh, -40 C | 0.754 | 0.761 |
-| ss_rhigh_chigh, 27 C | 0.769 | 0.772 |
-| ss_rhigh_chigh, 85 C | 0.788 | 0.781 |
+| At | Tables | Simulated | rho, tables |
+|---|---|---|---|
+| ss_rhigh_chigh, -40 C | 0.754 | 0.761 | 1.273 |
+| ss_rhigh_chigh, 27 C | 0.769 | 0.772 | 1.262 |
+| ss_rhigh_chigh, 85 C | 0.788 | 0.781 | 1.276 |
 
-The highest is 0.781 MHz simulated, so lp_f3db fails its 0.7 MHz limit at every temperature and the trim cannot hide the fault.
+The lowest is 0.761 MHz simulated, at -40 C, above the 0.7 MHz limit, so lp_f3db does not catch the fault. Halving every tail lowers the integrators' gm more than ota_se's, whose Rs sets most of its gm, so rho rises and the cut-off of rho / (s^3 + 2 s^2 + 2 s + rho) rises with it.
