@@ -271,7 +271,7 @@ def sweep(limits: Path = LIMITS, out: Path = OUT, corners: list[str] | None = No
     file holds may be chosen.
     """
     start   = time.monotonic()
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0)) or 1
     known   = read(limits)
     allowed = temperatures(limits)
 

@@ -12,7 +12,7 @@ from errflf.sim import corners
 from errflf.sizing import ota
 from errflf.sizing.bias import CODES
 from errflf.sizing.design import Sized
-from errflf.sizing.models import Devices
+from errflf.sizing.models import Devices, cutoff_ratio
 from errflf.sizing.predict import Design, Figures, figures
 
 GOAL = 0.15                         # predicted within 15 % of simulated
@@ -135,7 +135,6 @@ def cutoff(sized: Sized, limits: Path, tables: Path, folder: Path, workers: int 
     for job, got in simulate.run_all(jobs, workers):
         simulated.setdefault((job.corner.name, job.temp_c), {}).update(got)
     rows = []
-    from errflf.sizing.models import cutoff_ratio
     for key, (code, f3db) in predicted.items():
         got = simulated[key]
         rho = got["gm_out_us"] / (design.k * got["gm_outp_us"])

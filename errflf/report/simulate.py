@@ -3,9 +3,9 @@
 # -----------------------------------------------------------------------------
 from __future__ import annotations
 
-import math
+import os
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 from errflf.sim import corners, ngspice
@@ -134,7 +134,7 @@ def job(design: Design, cell: str, corner: corners.Corner, temp_c: float, code: 
 
 def run_all(jobs: list[Job], workers: int | None = None) -> list[tuple[Job, dict[str, float]]]:
     """Every job in its own folder, one ngspice thread each."""
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    with ProcessPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         return list(pool.map(_run, jobs))
 
 

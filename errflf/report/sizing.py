@@ -9,11 +9,11 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from errflf.report import compare
-from errflf.sizing import design as sizing, ota
+from errflf.sizing import design as sizing, switches
 from errflf.sizing.bias import CODES
 from errflf.sizing.design import Sized
-from errflf.sizing.models import Devices, SizingError, Unit, cutoff_ratio
-from errflf.sizing.predict import Prediction, startup
+from errflf.sizing.models import Devices, SizingError, Unit
+from errflf.sizing.predict import Prediction, figures, startup
 
 ATTENUATION_DB  = 25.0              # LP at 3 MHz, the stretch row
 ATTENUATION_HZ  = 3e6
@@ -199,7 +199,6 @@ def sizing_report(sized: Sized, rows: list[compare.Row], run: str, rules: sizing
     srows = []
     for key, f in p.at.items():
         devices = Devices(tables, key[0], key[1])
-        from errflf.sizing import switches
         ron = switches.on_resistance(devices, d.precharge_switch, d.vcm)
         s = startup(d, devices, f, SETTLE_BAND, ron)
         srows.append((s.total_s, key, s, d.precharge.current(devices)))
@@ -334,8 +333,6 @@ def study_report(sized: Sized, run: str, rules: sizing.Rules, tables: Path, trim
 
 
 def _halved_rho(sized: Sized, tables: Path, row: compare.Row) -> float:
-    from errflf.sizing.predict import figures
-
     halved = compare.scaled_tails(sized.design, 0.5)
     return figures(halved, Devices(tables, row.corner, row.temp_c), row.code).rho
 

@@ -6,7 +6,10 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
+import numpy as np
+
 from errflf.sizing import sizes as sizes_file
+from errflf.synthesis.flf import SOURCE
 
 MIM   = "sky130_fd_pr__cap_mim_m3_1"
 NETS  = ("c0", "c1", "c2")                  # top plates; every bottom plate on vss
@@ -68,10 +71,6 @@ NOISE_POINTS = 4000
 def output_noise(graph, scale, tap: str, factor: float = NOISE_FACTOR, temp_c: float = 27.0,
                  band: tuple[float, float] = NOISE_BAND) -> float:
     """RMS noise at a node of a synthesised graph, each OTA's noise fully correlated at its outputs."""
-    import numpy as np
-
-    from errflf.synthesis.flf import SOURCE
-
     nodes = graph.nodes
     if tap not in nodes:
         raise ValueError(f"node {tap} is not in the graph")

@@ -4,16 +4,18 @@
 from __future__ import annotations
 
 import math
+import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from scipy.optimize import brentq
 
 from errflf.gmid import table
+from errflf.sim import corners as corner_file
 from errflf.sizing import bias, caps, ota, switches
 from errflf.sizing.bias import CODES, UNIT_LSB, Core, Ladder
-from errflf.sizing.models import VDD, Devices, SizingError, Unit
-from errflf.sizing.predict import SEARCH_TEMP_C, Budget, Design, Prediction, check_current, figures, predict
+from errflf.sizing.models import Devices, SizingError, Unit
+from errflf.sizing.predict import SEARCH_TEMP_C, Budget, Design, Prediction, check_current, predict
 
 NFET, PFET = ota.NFET, ota.PFET
 RES        = bias.RES
@@ -405,10 +407,6 @@ def _number(table: dict, key: str, where: str) -> float:
 
 
 def rules(spec: Path, limits: Path) -> Rules:
-    import tomllib
-
-    from errflf.sim import corners as corner_file
-
     try:
         data = tomllib.loads(spec.read_text())
     except FileNotFoundError as error:

@@ -5,12 +5,15 @@ from __future__ import annotations
 
 import functools
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from scipy import signal
 from scipy.optimize import brentq
 
 from errflf.gmid import table
+from errflf.sim import corners
 
 VDD      = 1.8
 VDS_MIN  = 0.05                     # lowest drain voltage in the tables
@@ -196,8 +199,6 @@ def cutoff_ratio(rho: float) -> float:
 
 def settling(rho: float, band: float = 0.01) -> float:
     """Time, in units of 1/(2 pi f0), until the step response stays within `band`."""
-    from scipy import signal
-
     system = signal.lti([rho], [1.0, 2.0, 2.0, rho])
     t = [i * 0.002 for i in range(20001)]
     _, y = signal.step(system, T=t)
@@ -235,10 +236,6 @@ class BodyTc:
 @functools.lru_cache(maxsize=8)
 def body_tc(res_level: str) -> BodyTc:
     """tc1, tc2 and tnom of the body model at a res level, as the kit's files give them."""
-    import re
-
-    from errflf.sim import corners
-
     base = corners.combined() / "continuous"
     models = (base / "models_resistors.spice").read_text()
     start = models.find(f".subckt  {KIT_SUBCKT} ")
