@@ -121,7 +121,8 @@ The array is 4 : 2 : 1 in the fewest units whose side lies within 10 to 20 um. T
 VCM divider is two res_xhigh_po strings for about 1.5 uA. The precharge divider is sized
 for about 30 uA at tt, 27 C, and its cap node switches are low-Vt NMOS of 4/0.35 um, as
 many fingers as keep them under a tenth of the divider's Thevenin resistance at every
-corner.
+corner. The sizing report gives the array's area and the LP output noise of the
+synthesised graph at the chosen k, each OTA taken as 3 x 4kT/gm at its input.
 
 4. Predictions
 --------------

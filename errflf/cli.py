@@ -112,7 +112,7 @@ def report(root: Path, spec_path: Path, tables: Path, limits: Path) -> list[Path
         raise SystemExit(f"errflf report: {kept} is missing; `errflf size {spec_path}` writes it")
     sized = pickle.loads(kept.read_bytes())
     rules = design.rules(spec_path, limits)
-    return sizing_report.write(root, sized, rules, limits, tables)
+    return sizing_report.write(root, spec_path, sized, rules, limits, tables)
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from errflf.sim import corners, ngspice
 from errflf.sizing import ota
-from errflf.sizing.bias import CODES, Ladder
+from errflf.sizing.bias import Ladder
 from errflf.sizing.models import Unit
 from errflf.sizing.predict import Design
 
@@ -136,7 +136,3 @@ def run_all(jobs: list[Job], workers: int | None = None) -> list[tuple[Job, dict
     """Every job in its own folder, one ngspice thread each."""
     with ProcessPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         return list(pool.map(_run, jobs))
-
-
-def codes() -> tuple[int, int]:
-    return 0, CODES - 1

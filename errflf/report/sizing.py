@@ -5,11 +5,13 @@ from __future__ import annotations
 
 import math
 import subprocess
+from fractions import Fraction
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from errflf.report import compare
-from errflf.sizing import design as sizing, switches
+from errflf.sizing import caps, design as sizing, switches
+from errflf.synthesis import flf, spec as spec_file
 from errflf.sizing.bias import CODES
 from errflf.sizing.design import Sized
 from errflf.sizing.models import Devices, SizingError, Unit
@@ -90,7 +92,15 @@ def _at(key: tuple[str, float]) -> str:
 
 # ---- Sizing report ----------------------------------------------------------
 
-def sizing_report(sized: Sized, rows: list[compare.Row], run: str, rules: sizing.Rules, tables: Path) -> str:
+def lp_noise(spec_path: Path, k: float) -> float:
+    """Output noise at the LP tap of the spec's graph with its HP-node currents at k, in volts rms."""
+    job = spec_file.read(spec_path)
+    graph = flf.multi_output(job.target, job.design, job.taps, Fraction(k).limit_denominator(64)).graph
+    return caps.output_noise(graph, job.scale, graph.taps["lp"])
+
+
+def sizing_report(sized: Sized, rows: list[compare.Row], run: str, rules: sizing.Rules, tables: Path,
+                  noise_v: float) -> str:
     d, p, si = sized.design, sized.prediction, sized.silicon
     typical = p.at[(rules.typical, 27.0)]
     worst, hot = p.worst(lambda f: f.total_ua), si.worst(lambda f: f.total_ua)
@@ -123,7 +133,9 @@ def sizing_report(sized: Sized, rows: list[compare.Row], run: str, rules: sizing
              ["Rs ladder of ota_se at k = 1", f"{d.single.rs.fixed} + 31 LSB of {d.single.rs.unit.w:g}/"
                                               f"{d.single.rs.unit.l:g} um units, the same TRIM bits"],
              ["caps", f"{d.caps.units['c0']} : {d.caps.units['c1']} : {d.caps.units['c2']} units of "
-                      f"{d.caps.side_um:g} um"],
+                      f"{d.caps.side_um:g} um, about {caps.area_um2(d.caps):.0f} um2 with the dummy ring"],
+             ["LP output noise, 1 kHz to 10 MHz", f"{noise_v * 1e6:.0f} uVrms at 27 C, each OTA "
+                                                  f"{caps.NOISE_FACTOR:g} x 4kT/gm at its input"],
              ["steady VCM", f"2 x {d.vcm_divider.units} units of {d.vcm_divider.unit.w:g}/{d.vcm_divider.unit.l:g} um"],
              ["precharge", f"2 x {d.precharge.units} units of {d.precharge.unit.w:g}/{d.precharge.unit.l:g} um, "
                            f"switches {d.precharge_switch.fingers} fingers of {d.precharge_switch.unit.w:g}/"
@@ -350,7 +362,8 @@ def _halved_verdict(halved: list[compare.Row]) -> str:
 
 # ---- Entry ------------------------------------------------------------------
 
-def write(root: Path, sized: Sized, rules: sizing.Rules, limits: Path, tables: Path, workers: int | None = None) -> list[Path]:
+def write(root: Path, spec_path: Path, sized: Sized, rules: sizing.Rules, limits: Path, tables: Path,
+          workers: int | None = None) -> list[Path]:
     run = commit(root)
     folder = root / "build" / "sizing" / "runs"
     rows = compare.agreement(sized, limits, tables, folder, workers)
@@ -365,7 +378,7 @@ def write(root: Path, sized: Sized, rules: sizing.Rules, limits: Path, tables: P
 
     reports = root / "reports"
     first = reports / REPORTS[0]
-    first.write_text(sizing_report(sized, rows, run, rules, tables))
+    first.write_text(sizing_report(sized, rows, run, rules, tables, lp_noise(spec_path, sized.design.k)))
     second = reports / REPORTS[1]
     second.write_text(study_report(sized, run, rules, tables, trimmed, untrimmed, rho, halved))
     return [first, second]

@@ -3,8 +3,8 @@
 # -----------------------------------------------------------------------------
 from __future__ import annotations
 
+import itertools
 import math
-import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -12,6 +12,8 @@ from scipy.optimize import brentq
 
 from errflf.gmid import table
 from errflf.sim import corners as corner_file
+from errflf.synthesis import spec as spec_file
+from errflf.synthesis.prototypes import SynthesisError
 from errflf.sizing import bias, caps, ota, switches
 from errflf.sizing.bias import CODES, UNIT_LSB, Core, Ladder
 from errflf.sizing.models import Devices, SizingError, Unit
@@ -50,9 +52,7 @@ VCM_UA           = 1.5
 PRECHARGE_UNIT_L = 4.0
 PRECHARGE_UA     = 30.0
 BIAS_START_TAUS  = 3.0          # line charged by the core current, settled in three of its times
-RHO_TOLERANCE    = 0.02
 RS_RANGE         = (1e3, 1e6)   # Ohm
-TRACE            = False        # print each refused choice
 TRIM_TRIES       = 10
 SWITCH_SHARE     = 0.1          # precharge switch on-resistance over the divider's
 
@@ -175,37 +175,24 @@ def size(rules: Rules, folder: Path) -> Sized:
     gm = 2 * math.pi * rules.f0_hz * c1
 
     # a trimmed corner whose pair runs above the gm/ID budget lowers the design point
+    last = ""
     for margin in GM_ID_MARGINS:
-        try:
-            return _choices(rules, folder, typical, array, c1, gm, margin)
-        except _Inversion as why:
-            last = str(why)
-            if TRACE:
-                print(f"gm/ID margin {margin}: {why}")
-    raise SizingError(f"no design point keeps gm/ID within budget at every corner; the last try: {last}")
-
-
-class _Inversion(SizingError):
-    pass
-
-
-def _choices(rules: Rules, folder: Path, typical: Devices, array: caps.CapSizes, c1: float, gm: float,
-             margin: float) -> Sized:
-    for tail_w, tail_l in TAIL_UNITS:
-        tail = Unit(NFET, tail_w, tail_l)
-        for mirror_l in MIRROR_L_UM:
+        for (tail_w, tail_l), mirror_l in itertools.product(TAIL_UNITS, MIRROR_L_UM):
             try:
-                return _size(rules, folder, typical, array, c1, gm, tail, mirror_l, margin)
-            except _Inversion:
-                raise
+                return _size(rules, folder, typical, array, c1, gm, Unit(NFET, tail_w, tail_l), mirror_l, margin)
+            except _Inversion as why:
+                last = str(why)
+                break
             except _Retry as why:
                 last = str(why)
-                if TRACE:
-                    print(f"tail {tail_w}/{tail_l}, mirrors L = {mirror_l}: {why}")
-    raise SizingError(f"no tail unit and mirror length meets every rule; the last try: {last}")
+    raise SizingError(f"no choice meets every rule; the last try: {last}")
 
 
 class _Retry(SizingError):
+    pass
+
+
+class _Inversion(_Retry):
     pass
 
 
@@ -408,15 +395,14 @@ def _number(table: dict, key: str, where: str) -> float:
 
 def rules(spec: Path, limits: Path) -> Rules:
     try:
-        data = tomllib.loads(spec.read_text())
-    except FileNotFoundError as error:
-        raise SizingError(f"{spec} does not exist") from error
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{spec} is not TOML: {error}") from error
-    for section in ("target", "bias_point", "budget", "trim"):
+        job = spec_file.read(spec)
+        data = spec_file.load(spec)
+    except SynthesisError as error:
+        raise SizingError(str(error)) from error
+    for section in ("bias_point", "budget", "trim"):
         if not isinstance(data.get(section), dict):
             raise SizingError(f"{spec}: the [{section}] section is missing")
-    target, point, budget, trim = data["target"], data["bias_point"], data["budget"], data["trim"]
+    point, budget, trim = data["bias_point"], data["budget"], data["trim"]
 
     try:
         found = corner_file.read(limits)
@@ -432,8 +418,8 @@ def rules(spec: Path, limits: Path) -> Rules:
         raise SizingError(f"{spec} [trim]: range is {span!r}, not [low, high] around 1")
 
     return Rules(
-        f0_hz      = _number(target, "f0_mhz", f"{spec} [target]") * 1e6,
-        c1_f       = _number(target, "c_unit_pf", f"{spec} [target]") * 1e-12,
+        f0_hz      = job.scale.f0_hz,
+        c1_f       = job.scale.c_unit_f,
         vcm        = _number(point, "vcm_v", f"{spec} [bias_point]"),
         gm_id_max  = _number(budget, "gm_over_id_max", f"{spec} [budget]"),
         budget     = Budget(_number(budget, "total_ua_tt", f"{spec} [budget]"),

@@ -208,10 +208,6 @@ def settling(rho: float, band: float = 0.01) -> float:
     return t[outside[-1] + 1]
 
 
-def butterworth_gm(f0_hz: float, c1_f: float) -> float:
-    return 2 * math.pi * f0_hz * c1_f
-
-
 # ---- The kit's body tc of res_xhigh_po --------------------------------------
 
 # ngspice 45 drops the .model tc of a resistor whose value is an expression of node

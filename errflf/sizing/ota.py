@@ -13,7 +13,6 @@ from errflf.sizing.models import ITERATE, VDD, Bias, Devices, SizingError, Unit,
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 RES  = "sky130_fd_pr__res_xhigh_po_0p35"
-RES_W_UM = 0.35                     # the width that RES stands for
 
 # design point of the landed cells
 F0_HZ       = 0.95e6

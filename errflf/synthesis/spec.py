@@ -51,15 +51,20 @@ def _polynomial(table: dict, part: str, where: str) -> Polynomial:
     return Polynomial(**{given[0]: table[f"{part}_{given[0]}"]})
 
 
+def load(path: Path) -> dict:
+    """The tables of one spec file."""
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError as error:
+        raise SynthesisError(f"{path} does not exist") from error
+    except tomllib.TOMLDecodeError as error:
+        raise SynthesisError(f"{path} is not TOML: {error}") from error
+
+
 def read(path: Path) -> Job:
     """The job of one spec file; a missing, unknown or misspelt key is refused."""
     where = str(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError as error:
-        raise SynthesisError(f"{where} does not exist") from error
-    except tomllib.TOMLDecodeError as error:
-        raise SynthesisError(f"{where} is not TOML: {error}") from error
+    data = load(path)
 
     unknown = sorted(set(data) - set(SECTIONS))
     if unknown:
