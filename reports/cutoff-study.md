@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-Every figure here comes from run Z1 of reports/sizing-flf3.md at commit 32d339d. "Tables" are the gm/ID predictions as the simulator sees the kit, "kit tc" the same with the kit's body tc of res_xhigh_po put back, and "simulated" the ngspice runs of the sized OTAs, whose gm and rho give the cut-off over the MiM capacitance of the tables. The simulator cannot show the kit tc.
+Every figure here comes from run Z1 of reports/sizing-flf3.md at commit 69f555c. "Tables" are the gm/ID predictions as the simulator sees the kit, "kit tc" the same with the kit's body tc of res_xhigh_po put back, and "simulated" the ngspice runs of the sized OTAs, whose gm and rho give the cut-off over the MiM capacitance of the tables. The simulator cannot show the kit tc.
 
 ## 2. Trim
 

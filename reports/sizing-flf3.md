@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-Every figure here comes from run Z1: `python3 -m errflf.gmid.sweep`, then `errflf size specs/flf3.toml` and `errflf report specs/flf3.toml`, at commit 32d339d. The predictions come from the gm/ID tables. The simulated figures are ngspice runs of the sized OTAs on the schematic, each at the corner, temperature and trim code of its row, its bias line fed with the bias current that the sizing predicts. The bias core itself is predicted only until its cell exists.
+Every figure here comes from run Z1: `python3 -m errflf.gmid.sweep`, then `errflf size specs/flf3.toml` and `errflf report specs/flf3.toml`, at commit 69f555c. The predictions come from the gm/ID tables. The simulated figures are ngspice runs of the sized OTAs on the schematic, each at the corner, temperature and trim code of its row, its bias line fed with the bias current that the sizing predicts. The bias core itself is predicted only until its cell exists.
 
 ngspice 45 drops the .model temperature coefficient of a resistor whose value depends on node voltages. The body of res_xhigh_po is such a resistor, so every simulation here and in signoff sees it flat over temperature. The sizing therefore predicts twice, as simulated and with the kit's body tc put back (tc1 = -1.47e-3 - 5e-7 x the sheet resistance, -2.47e-3 at the typical level), and the current rule holds for both.
 
@@ -22,7 +22,8 @@ The table below gives the choices that the sizing made.
 | bias core | M1 3 fingers, M2 12, line diode 3 tail fingers, R nominal 48.79 kOhm |
 | trim ladder | 37 + 31 LSB of 1.41/2.64 um units of 4 LSB |
 | Rs ladder of ota_se at k = 1 | 46 + 31 LSB of 1.41/2.65 um units, the same TRIM bits |
-| caps | 8 : 4 : 2 units of 19.2 um |
+| caps | 8 : 4 : 2 units of 19.2 um, about 18018 um2 with the dummy ring |
+| LP output noise, 1 kHz to 10 MHz | 156 uVrms at 27 C, each OTA 3 x 4kT/gm at its input |
 | steady VCM | 2 x 3 units of 0.35/30 um |
 | precharge | 2 x 1 units of 0.35/4 um, switches 2 fingers of 4/0.35 um sky130_fd_pr__nfet_01v8_lvt |
 
