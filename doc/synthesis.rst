@@ -129,8 +129,9 @@ c_unit_pf                             every target  the unit capacitance
 ====================================  ============  ===========================================
 
 specs/flf3.toml holds the first target, a third-order Butterworth low-pass filter in the
-multi-output structure with equal gm, f0 of 0.95 MHz and a unit capacitance of 3 pF. Its
-taps are LP at V_0, BP at V_1 and HP at V_3.
+multi-output structure with equal gm, f0 of 1.03 MHz and a unit capacitance of 3 pF. Its
+taps are LP at V_0, BP at V_1 and HP at V_3. A job takes the name of its spec file, so
+flf3.toml prints as flf3 and writes into build/synth/flf3/.
 
 6. Checks
 ---------
@@ -184,7 +185,8 @@ below the pole frequency by the factor (10^0.3 - 1)^(1/6), 0.99921, so it is not
 Run S1 is ``python3 -m pytest -q -s -k "published_f0 or 3db" tests/test_ideal.py`` at
 commit 4670ac5. Run S2 is ``errflf synth specs/flf3.toml`` at the same commit. The
 published examples and flf3 have the element values in the table below. Every OTA output
-of each has the gm given.
+of each has the gm given. Run S2 read flf3 at its first centre of 0.95 MHz. At the
+present centre of 1.03 MHz every OTA of the same table has 19.42 uS.
 
 ======================  ==========  ==========  ==========  ==========  ===========
 Filter                  gm (uS)     C0 (pF)     C1 (pF)     C2 (pF)     f0 (kHz)

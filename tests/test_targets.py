@@ -150,9 +150,21 @@ def test_graph_refuses_an_undriven_node() -> None:
 def test_flf3_spec_reads() -> None:
     job = read(SPEC)
 
-    assert (job.target.name, job.structure, job.design) == ("butterworth3", "multi-output", "equal-gm")
+    assert (job.target.name, job.structure, job.design) == ("flf3", "multi-output", "equal-gm")
     assert job.taps == {"lp": 0, "bp": 1, "hp": 3}
     assert job.scale.g_unit_s == pytest.approx(2 * math.pi * 1.03e6 * 3e-12)
+
+
+def test_prototype_job_takes_its_file_name(tmp_path: Path) -> None:
+    # chebyshev1 of order 5 once printed as chebyshev15
+    text = SPEC.read_text().replace('kind      = "butterworth"', 'kind      = "chebyshev1"\nripple_db = 0.5')
+    text = text.replace("order     = 3", "order     = 5")
+    spec = tmp_path / "ripple5.toml"
+    spec.write_text(text)
+
+    job = read(spec)
+    assert job.target.order == 5
+    assert (job.name, job.target.name) == ("ripple5", "ripple5")
 
 
 @pytest.mark.parametrize("edit, message", [

@@ -4,7 +4,7 @@
 from __future__ import annotations
 
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from errflf.synthesis import flf
@@ -94,7 +94,7 @@ def read(path: Path) -> Job:
         target = Target(_polynomial(table, "numerator", where), _polynomial(table, "denominator", where),
                         path.stem)
     else:
-        target = prototype(kind, table["order"], table.get("ripple_db"))
+        target = replace(prototype(kind, table["order"], table.get("ripple_db")), name=path.stem)
 
     taps = table.get("taps", {})
     if not isinstance(taps, dict):
