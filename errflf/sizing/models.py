@@ -152,32 +152,36 @@ class Split:
     sides:     tuple[Bias, Bias]
 
 
+def balance(devices: Devices, unit: Unit, fingers: int, tail: float, rs: float, vin: float, vcm: float,
+            drains: tuple[float, float]) -> tuple[float, Bias, Bias]:
+    """The current through Rs and both sides of the split tail at a DC input."""
+    def mismatch(i: float) -> float:
+        one = source(devices, unit, fingers, tail + i, vin, drains[0])
+        two = source(devices, unit, fingers, tail - i, vcm, drains[1])
+        return (one.vsb - two.vsb) / rs - i
+
+    # narrow the bracket until both ends have an operating point
+    for share in SPLIT_SHARES:
+        try:
+            if mismatch(-share * tail) * mismatch(share * tail) < 0:
+                break
+        except (SizingError, table.TableError):
+            continue
+    else:
+        raise SizingError(f"the split tail at {vin:.3f} V has no solution within +/-{SPLIT_SHARES[-1]} of its tail")
+    i = brentq(mismatch, -share * tail, share * tail, xtol=1e-15, maxiter=200)
+    return (i,
+            source(devices, unit, fingers, tail + i, vin, drains[0]),
+            source(devices, unit, fingers, tail - i, vcm, drains[1]))
+
+
 def split(devices: Devices, unit: Unit, fingers: int, tail: float, rs: float,
           vin: float, vcm: float, drains: tuple[float, float]) -> Split:
     """Large-signal solution of the split tail at a DC input; gm by a 1 mV difference."""
-    def solve(v: float) -> tuple[float, Bias, Bias]:
-        def mismatch(i: float) -> float:
-            one = source(devices, unit, fingers, tail + i, v, drains[0])
-            two = source(devices, unit, fingers, tail - i, vcm, drains[1])
-            return (one.vsb - two.vsb) / rs - i
-
-        # narrow the bracket until both ends have an operating point
-        for share in SPLIT_SHARES:
-            try:
-                if mismatch(-share * tail) * mismatch(share * tail) < 0:
-                    break
-            except (SizingError, table.TableError):
-                continue
-        else:
-            raise SizingError(f"the split tail at {v:.3f} V has no solution within +/-{SPLIT_SHARES[-1]} of its tail")
-        i = brentq(mismatch, -share * tail, share * tail, xtol=1e-15, maxiter=200)
-        return (i,
-                source(devices, unit, fingers, tail + i, v, drains[0]),
-                source(devices, unit, fingers, tail - i, vcm, drains[1]))
-
     step = 1e-3
-    low, high = solve(vin - step / 2)[0], solve(vin + step / 2)[0]
-    i, one, two = solve(vin)
+    low = balance(devices, unit, fingers, tail, rs, vin - step / 2, vcm, drains)[0]
+    high = balance(devices, unit, fingers, tail, rs, vin + step / 2, vcm, drains)[0]
+    i, one, two = balance(devices, unit, fingers, tail, rs, vin, vcm, drains)
     # the mirrors add the two drain currents, so the output moves twice the Rs current
     return Split(2 * (high - low) / step, i, (one.vsb, two.vsb), (one, two))
 

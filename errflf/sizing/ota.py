@@ -8,7 +8,7 @@ from dataclasses import dataclass, replace
 
 from errflf.sizing import sizes
 from errflf.sizing.bias import Ladder
-from errflf.sizing.models import ITERATE, VDD, Bias, Devices, SizingError, Unit, copy, source, split
+from errflf.sizing.models import ITERATE, VDD, Bias, Devices, SizingError, Unit, balance, copy, source, split
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -219,8 +219,9 @@ def fed_single(sz: Single, devices: Devices, reference: int, line: float, code: 
     rs = sz.rs.resistance(devices, code)
     side = line * sz.tail_fingers / reference
     for _ in range(TAIL_STEPS):
-        state = single_at(sz, devices, side, rs, vcm)
-        following = copy(devices, sz.tail, reference, sz.tail_fingers, line, state.pair.vsb)
+        drain = VDD - devices.diode(sz.pmirror, sz.pfingers, side).vgs
+        _, pair, _ = balance(devices, sz.pair, sz.pair_fingers, side, rs, vcm, vcm, (drain, drain))
+        following = copy(devices, sz.tail, reference, sz.tail_fingers, line, pair.vsb)
         if abs(following - side) < 1e-13:
             break
         side = following

@@ -110,14 +110,21 @@ def search(design: Design, devices: Devices) -> Figures:
     """
     if devices.temp_c != SEARCH_TEMP_C:
         raise SizingError(f"the trim is searched at {SEARCH_TEMP_C:g} C, not {devices.temp_c:g} C")
+    seen: dict[int, Figures] = {}
+
+    def at(code: int) -> Figures:
+        if code not in seen:
+            seen[code] = figures(design, devices, code)
+        return seen[code]
+
     low, high = 0, CODES - 1
     while high - low > 1:
         middle = (low + high) // 2
-        if figures(design, devices, middle).lp_f3db_hz < design.f0_hz:
+        if at(middle).lp_f3db_hz < design.f0_hz:
             low = middle
         else:
             high = middle
-    found = [figures(design, devices, code) for code in (low, high)]
+    found = [at(code) for code in (low, high)]
     return min(found, key=lambda f: (abs(math.log(f.lp_f3db_hz / design.f0_hz)), f.code))
 
 
