@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 from __future__ import annotations
 
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +26,13 @@ GM_MATCH = 0.02
 # device, |VGS| in moderate inversion at L = 1 um, W = 2 um, VSB = 0, VDS = 0.9 V
 POINTS   = [("nfet", 0.7), ("pfet", 1.1)]
 MODELS   = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+
+# device, |VGS|, |VSB| and |VDS| in saturation at L = 1 um, W = 2 um
+CAP_POINTS = [("nfet", 0.75, 0.2, 0.9), ("pfet", 1.1, 0.4, 0.6)]
+CAP_MATCH  = 0.02
+AC_HZ      = 1e6
+# ad, as in um^2 and pd, ps in um of one 2 um finger, as Magic extracts it
+DIFFUSION  = "ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
 
 @pytest.fixture(scope="session")
@@ -57,8 +65,34 @@ def drain_current(folder: Path, device: str, vgs: float) -> float:
     return ngspice.run(deck, folder / f"{device}_{vgs:.3f}", ["drain"])["drain"]
 
 
-def agrees(a: float, b: float) -> bool:
-    return abs(a - b) <= GM_MATCH * abs(b)
+def ac_capacitance(folder: Path, device: str, vgs: float, vsb: float, vds: float, driven: str) -> float:
+    """Farads of one finger from its own AC run, written apart from the sweep's deck.
+
+    With "drain" driven, the drain node's capacitance to the held gate, source and body.
+    With "source" driven, the gate-to-source capacitance read from the gate current.
+    """
+    typical = corners.corner(LIMITS, CORNER)
+    sign    = 1 if device == "nfet" else -1
+    body    = 0.0 if device == "nfet" else typical.vdd
+    volts   = {"b": body, "s": body + sign * vsb, "g": body + sign * (vsb + vgs), "d": body + sign * (vsb + vds)}
+    node    = {"drain": "d", "source": "s"}[driven]
+
+    # The signs differ, since i(v) is minus the current into the device and a rising source
+    # draws charge out of the gate.
+    reading = {"drain":  f"let farads = -imag(i(vd)) / (2 * pi * {AC_HZ:g})",
+               "source": f"let farads = imag(i(vg)) / (2 * pi * {AC_HZ:g})"}[driven]
+    deck = "\n".join([f"* {device} {driven} driven at |VGS| {vgs:g} V, |VSB| {vsb:g} V, |VDS| {vds:g} V",
+                      corners.header(typical, TEMP).rstrip("\n"),
+                      ".option seed=1",
+                      *[f"V{n}  {n} 0 dc {v:.6f}" + (" ac 1" if n == node else "") for n, v in volts.items()],
+                      f"X1  d g s b {MODELS[device]} w=2 l=1 {DIFFUSION}",
+                      ".control", "set num_threads=1", "option numdgt=12", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+                      reading, "print farads", ".endc", ".end", ""])
+    return ngspice.run(deck, folder / f"{device}_{driven}", ["farads"])["farads"]
+
+
+def agrees(a: float, b: float, match: float = GM_MATCH) -> bool:
+    return abs(a - b) <= match * abs(b)
 
 
 @pytest.mark.parametrize("device, vgs", POINTS)
@@ -72,6 +106,24 @@ def test_gm_against_two_operating_points(built: Path, tmp_path: Path, device: st
     assert agrees(gm_run, gm[device])
     assert not agrees(gm_run, 2 * gm[device])
     assert not agrees(gm_run, gm[other])
+
+
+@pytest.mark.parametrize("device, vgs, vsb, vds", CAP_POINTS)
+def test_capacitances_against_ac_runs(built: Path, tmp_path: Path, device: str, vgs: float, vsb: float,
+                                      vds: float) -> None:
+    point  = table.load(built, device, CORNER, TEMP).curve(1, 2, vsb, vds).by_vgs(vgs)
+    drain  = ac_capacitance(tmp_path, device, vgs, vsb, vds, "drain")
+    source = ac_capacitance(tmp_path, device, vgs, vsb, vds, "source")
+    print(f"{device} |VGS| {vgs:g} V, |VSB| {vsb:g} V, |VDS| {vds:g} V: "
+          f"table cdd {point.cdd * 1e15:.4f} fF, AC drain {drain * 1e15:.4f} fF; "
+          f"table cgs {point.cgs * 1e15:.4f} fF, AC source to gate {source * 1e15:.4f} fF")
+
+    assert agrees(drain, point.cdd, CAP_MATCH)
+    assert not agrees(drain, 2 * point.cdd, CAP_MATCH)
+    assert not agrees(drain, point.cgs, CAP_MATCH)
+    assert agrees(source, point.cgs, CAP_MATCH)
+    assert not agrees(source, 2 * point.cgs, CAP_MATCH)
+    assert not agrees(source, point.cdd, CAP_MATCH)
 
 
 def test_slice_matches_a_fresh_sweep(built: Path) -> None:
@@ -141,6 +193,29 @@ def test_missing_unknown_and_wrong_kit_tables(tmp_path: Path) -> None:
         table.load(SLICE, "nokit_fd_pr__nfet_01v8", CORNER, TEMP)
 
 
+def test_tables_without_capacitances_are_refused(tmp_path: Path) -> None:
+    name = sweep.fet_file("nfet", CORNER, TEMP)
+    with np.load(SLICE / name) as data:
+        arrays = {k: np.array(data[k]) for k in data.files}
+
+    # a table from before cdd and cgs
+    old = tmp_path / "old"
+    shutil.copytree(SLICE, old)
+    np.savez_compressed(old / name, **{k: v for k, v in arrays.items() if k not in ("cdd", "cgs")})
+    with pytest.raises(TableError, match=r"holds no cdd, cgs; rebuild the tables with `make tables`"):
+        table.load(old, "nfet", CORNER, TEMP)
+    with pytest.raises(sweep.SweepError, match=r"holds no cdd, cgs; rebuild the tables with `make tables`"):
+        sweep.write_slice(old, tmp_path / "slice")
+
+    # zero and misshapen capacitances
+    for label, cdd in (("zero", np.zeros_like(arrays["cdd"])), ("short", arrays["cdd"][..., :-1])):
+        garbled = tmp_path / label
+        shutil.copytree(SLICE, garbled)
+        np.savez_compressed(garbled / name, **{**arrays, "cdd": cdd})
+        with pytest.raises(TableError, match="not positive" if label == "zero" else "but cdd is"):
+            table.load(garbled, "nfet", CORNER, TEMP)
+
+
 # ---- Runner checks ----------------------------------------------------------
 
 def test_short_or_nan_output_names_its_folder(tmp_path: Path) -> None:
@@ -150,6 +225,14 @@ def test_short_or_nan_output_names_its_folder(tmp_path: Path) -> None:
     for name in ("short.txt", "nan.txt", "none.txt"):
         with pytest.raises(ngspice.SimError, match=str(tmp_path)):
             ngspice.columns(tmp_path / name, names, 2)
+
+
+def test_refused_save_fails_the_run(tmp_path: Path) -> None:
+    # ngspice keeps no vector of a save of more than 1000 and runs on
+    vectors = " ".join(["v(a)"] * 1001)
+    deck = f"* save of 1001 vectors\nV1 a 0 1\nR1 a 0 1k\n.control\nsave {vectors}\nop\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimError, match="too many args"):
+        ngspice.execute(deck, tmp_path / "save")
 
 
 # ---- Corners ----------------------------------------------------------------

@@ -40,7 +40,10 @@ VSB         = (0.0, 0.2, 0.4, 0.6, 0.9)                          # V
 VDS         = (0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2, 1.8)     # V
 VGS_STEP    = 0.01                                          # V
 VGS_STOP    = 1.8                                           # V
-QUANTITIES  = {"id": "A", "gm": "S", "gds": "S", "vth": "V", "cgg": "F"}
+# um; drain and source extent of one finger as Magic extracts the layout generator's cells
+DIFFUSION   = 0.29
+QUANTITIES  = {"id": "A", "gm": "S", "gds": "S", "vth": "V", "cgg": "F", "cdd": "F", "cgs": "F"}
+SAVED       = ("id", "gm", "gds", "vth", "cgg", "cdd", "capbd", "cgdo", "cgs", "cgso")
 
 # ---- Passive grid -----------------------------------------------------------
 
@@ -113,7 +116,13 @@ def _instance(k: int, i: int, j: int) -> str:
 def _vectors(device: str) -> list[str]:
     model = DEVICES[device]
     return [f"@m.{_instance(k, i, j)}.m{model}[{q}]"
-            for k in range(len(WIDTHS)) for i in range(len(VDS)) for j in range(len(VSB)) for q in QUANTITIES]
+            for k in range(len(WIDTHS)) for i in range(len(VDS)) for j in range(len(VSB)) for q in SAVED]
+
+
+def diffusion(w: float) -> str:
+    """Drain and source area and perimeter of one finger of width w."""
+    area, perimeter = DIFFUSION * w, 2 * (w + DIFFUSION)
+    return f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
 
 
 def fet_deck(job: FetJob) -> str:
@@ -136,19 +145,21 @@ def fet_deck(job: FetJob) -> str:
     lines += [f"Vds{i} {nodes(f'd{i}', 's')} {v:g}" for i, v in enumerate(VDS)]
     lines += [f"Vsb{j} {nodes('s', f'b{j}')} {v:g}" for j, v in enumerate(VSB)]
     lines += [""]
-    lines += [f"{_instance(k, i, j)} d{i} g s b{j} {DEVICES[job.device]} w={w:g} l={job.length:g}"
+    lines += [f"{_instance(k, i, j)} d{i} g s b{j} {DEVICES[job.device]} w={w:g} l={job.length:g} {diffusion(w)}"
               for k, w in enumerate(WIDTHS) for i in range(len(VDS)) for j in range(len(VSB))]
 
-    vectors = " ".join(_vectors(job.device))
+    # Give each instance its own save. ngspice refuses a save of more than 1000 vectors
+    # with a note and runs on with none kept.
+    vectors = _vectors(job.device)
     lines += ["",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
-              "option numdgt=12",
-              f"save {vectors}",
-              f"dc vgs 0 {VGS_STOP:g} {VGS_STEP:g}",
-              f"wrdata sweep.txt {vectors}",
+              "option numdgt=12"]
+    lines += ["save " + " ".join(vectors[n:n + len(SAVED)]) for n in range(0, len(vectors), len(SAVED))]
+    lines += [f"dc vgs 0 {VGS_STOP:g} {VGS_STEP:g}",
+              f"wrdata sweep.txt {' '.join(vectors)}",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -164,12 +175,19 @@ def fet_run(job: FetJob) -> tuple[FetJob, dict[str, np.ndarray]]:
     if np.abs(data[:, 0] - vgs).max() > 1e-9:
         raise SweepError(f"{job.folder}: the VGS steps differ from the grid")
 
-    # columns run width, VDS, VSB, quantity
-    shaped = data[:, 1:].reshape(len(vgs), len(WIDTHS), len(VDS), len(VSB), len(QUANTITIES))
+    # columns run width, VDS, VSB, saved value
+    shaped = data[:, 1:].reshape(len(vgs), len(WIDTHS), len(VDS), len(VSB), len(SAVED))
     shaped = shaped.transpose(4, 1, 3, 2, 0)
+    saved  = {q: shaped[n] for n, q in enumerate(SAVED)}
+
+    # Turn the intrinsic cgs before adding the overlap. BSIM4 gives it as the matrix element
+    # dQg/dVs, which is negative.
+    tables = {q: saved[q] for q in ("id", "gm", "gds", "vth", "cgg")}
+    tables["cdd"] = saved["cdd"] + saved["capbd"] + saved["cgdo"]
+    tables["cgs"] = saved["cgso"] - saved["cgs"]
     if job.device == "pfet":
-        shaped = np.abs(shaped)
-    return job, {q: shaped[n] for n, q in enumerate(QUANTITIES)}
+        tables = {q: np.abs(v) for q, v in tables.items()}
+    return job, {q: tables[q] for q in QUANTITIES}
 
 
 # ---- Passive runs -----------------------------------------------------------
@@ -335,7 +353,7 @@ def sweep(limits: Path = LIMITS, out: Path = OUT, corners: list[str] | None = No
         "temps":    swept,
         "devices":  {d: {"model": m, "pins": FET_PINS} for d, m in DEVICES.items()},
         "grid":     {"l_um": {d: list(v) for d, v in LENGTHS.items()}, "w_um": list(WIDTHS), "vsb": list(VSB), "vds": list(VDS),
-                     "vgs": {"start": 0.0, "stop": VGS_STOP, "step": VGS_STEP}},
+                     "vgs": {"start": 0.0, "stop": VGS_STOP, "step": VGS_STEP}, "diffusion_um": DIFFUSION},
         "units":    QUANTITIES,
         "passives": {"resistor":  {"model": RESISTOR, "pins": RES_PINS, "w_um": list(RES_WIDTHS),
                                    "l_um": list(RES_LENGTHS), "volts": RES_VOLTS},
@@ -369,6 +387,10 @@ def write_slice(tables: Path, out: Path) -> list[Path]:
     for device in DEVICES:
         name = index["files"]["fet"][device][corner["process"]][f"{SLICE['temp']:g}"]
         with np.load(tables / name) as full:
+            missing = [q for q in QUANTITIES if q not in full.files]
+            if missing:
+                raise SweepError(f"{tables / name} holds no {', '.join(missing)}; rebuild the tables with "
+                                 f"`make tables` or `python3 -m errflf.gmid.sweep --out {tables}`")
             picks = {}
             for axis in ("l", "w", "vsb", "vds"):
                 missing = [v for v in SLICE[axis] if not np.isclose(full[axis], v).any()]
@@ -391,7 +413,7 @@ def write_slice(tables: Path, out: Path) -> list[Path]:
         "temps":    [SLICE["temp"]],
         "devices":  index["devices"],
         "grid":     {"l_um": list(SLICE["l"]), "w_um": list(SLICE["w"]), "vsb": list(SLICE["vsb"]),
-                     "vds": list(SLICE["vds"]), "vgs": index["grid"]["vgs"]},
+                     "vds": list(SLICE["vds"]), "vgs": index["grid"]["vgs"], "diffusion_um": index["grid"]["diffusion_um"]},
         "units":    index["units"],
         "files":    {"fet": files, "passive": {}},
     }

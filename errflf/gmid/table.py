@@ -14,6 +14,7 @@ import numpy as np
 from errflf.gmid.sweep import INDEX, QUANTITIES
 
 LOGARITHMIC = ("id", "gm", "gds")        # interpolated in their logarithm, in VGS too
+CAPACITIVE  = ("cgg", "cdd", "cgs")
 GRID_MATCH  = 1e-9                       # um or V
 
 
@@ -25,7 +26,11 @@ class TableError(RuntimeError):
 
 @dataclass(frozen=True)
 class Point:
-    """One bias point of one finger. Currents in A, conductances in S, cgg in F, w in um."""
+    """One bias point of one finger. Currents in A, conductances in S, capacitances in F, w in um.
+
+    cdd is the drain node's capacitance with gate, source and body at AC ground, junction
+    and overlap included. cgs is the gate-to-source capacitance with the source overlap.
+    """
     vgs: float
     id:  float
     gm:  float
@@ -33,6 +38,8 @@ class Point:
     cgg: float
     vth: float
     w:   float
+    cdd: float
+    cgs: float
 
     @property
     def gm_id(self) -> float:
@@ -196,7 +203,8 @@ class Table:
         """The curve at a tabulated L and W, interpolated between the VSB and VDS grid points.
 
         id, gm and gds are interpolated in their logarithm, so that a grid point returns its
-        own value and weak inversion keeps its exponential shape. vth and cgg are linear.
+        own value and weak inversion keeps its exponential shape. vth, cgg, cdd and cgs are
+        linear.
         """
         i = _grid_index(self.l, l, "L", self.name)
         j = _grid_index(self.w, w, "W", self.name)
@@ -227,8 +235,23 @@ def load(folder: Path, device: str, corner: str, temp_c: float) -> Table:
 
     with np.load(path) as data:
         arrays = {k: np.array(data[k]) for k in data.files}
+
+    # quantities and shapes
+    missing = [q for q in ("l", "w", "vsb", "vds", "vgs", *QUANTITIES) if q not in arrays]
+    if missing:
+        raise TableError(f"{path} holds no {', '.join(missing)}; rebuild the tables with `make tables` "
+                         f"or `python3 -m errflf.gmid.sweep --out {folder}`")
+    shape = tuple(len(arrays[axis]) for axis in ("l", "w", "vsb", "vds", "vgs"))
+    wrong = [q for q in QUANTITIES if arrays[q].shape != shape]
+    if wrong:
+        found = ", ".join(f"{q} is {arrays[q].shape}" for q in wrong)
+        raise TableError(f"{path}: the grid is {shape} but {found}; rebuild the tables with `make tables` "
+                         f"or `python3 -m errflf.gmid.sweep --out {folder}`")
     if not all(np.isfinite(arrays[q]).all() and (arrays[q] > 0).all() for q in LOGARITHMIC):
         raise TableError(f"{path}: id, gm or gds holds a value that is not positive and finite")
+    if not all(np.isfinite(arrays[q]).all() and (arrays[q] > 0).all() for q in CAPACITIVE):
+        raise TableError(f"{path}: cgg, cdd or cgs holds a value that is not positive and finite")
+
     return Table(name=f"{short} {corner} {key} C", l=arrays["l"], w=arrays["w"], vsb=arrays["vsb"],
                  vds=arrays["vds"], vgs=arrays["vgs"], values={q: arrays[q] for q in QUANTITIES},
                  mixed={q: np.log(arrays[q]) if q in LOGARITHMIC else arrays[q] for q in QUANTITIES})
