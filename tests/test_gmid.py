@@ -170,6 +170,18 @@ def test_lookups_outside_the_table_raise(built: Path) -> None:
         nfet.curve(1, 2, nfet.vsb[-1] + 0.1, 0.9)
 
 
+def test_top_of_the_grid_within_its_match_is_taken() -> None:
+    nfet = table.load(SLICE, "nfet", CORNER, TEMP)
+    vsb, vds = float(nfet.vsb[-1]), float(nfet.vds[-1])
+    top = nfet.curve(2, 2, vsb, vds)
+
+    # exactly on the bound, the grid's own top point
+    edge = nfet.curve(2, 2, vsb + table.GRID_MATCH, vds + table.GRID_MATCH)
+    assert edge.values["id"] == pytest.approx(top.values["id"], rel=1e-12)
+    with pytest.raises(TableError, match="outside"):
+        nfet.curve(2, 2, vsb + 2 * table.GRID_MATCH, vds)
+
+
 def test_gm_id_reached_twice_is_refused() -> None:
     # The pfet model's gm/ID rises again for a short stretch near threshold.
     curve = table.load(SLICE, "pfet", CORNER, TEMP).curve(2, 2, 0, 0.9)

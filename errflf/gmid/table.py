@@ -3,10 +3,11 @@
 # -----------------------------------------------------------------------------
 from __future__ import annotations
 
+import bisect
 import functools
 import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,8 @@ from errflf.gmid.sweep import INDEX, QUANTITIES
 
 LOGARITHMIC = ("id", "gm", "gds")        # interpolated in their logarithm, in VGS too
 CAPACITIVE  = ("cgg", "cdd", "cgs")
+STACK       = LOGARITHMIC + tuple(q for q in QUANTITIES if q not in LOGARITHMIC)
+ROW         = {q: n for n, q in enumerate(STACK)}
 GRID_MATCH  = 1e-9                       # um or V
 
 
@@ -64,25 +67,43 @@ class Point:
 
 @dataclass(frozen=True)
 class Curve:
-    """Quantities of one finger against VGS at fixed L, W, VSB and VDS (magnitudes for a pfet)."""
+    """Quantities of one finger against VGS at fixed L, W, VSB and VDS (magnitudes for a pfet).
+
+    mixed holds the values row by row in STACK order, in their logarithm where interpolated
+    so. Table.curve hands it over, and it is worked out from values when not given.
+    """
     name:   str
     w:      float
     vgs:    np.ndarray
     values: dict[str, np.ndarray]
+    mixed:  np.ndarray | None = field(default=None, repr=False, compare=False)
+
+    def __post_init__(self) -> None:
+        if self.mixed is None:
+            rows = [np.log(self.values[q]) if q in LOGARITHMIC else self.values[q] for q in STACK]
+            object.__setattr__(self, "mixed", np.array(rows))
+
+    # A sizing looks up each curve about five times, so the checks are made once a curve.
+    @functools.cached_property
+    def _rising(self) -> bool:
+        current = self.mixed[ROW["id"]]
+        return not (current[1:] <= current[:-1]).any()
+
+    @functools.cached_property
+    def _log_gm_id(self) -> tuple[np.ndarray, int]:
+        ratio = self.mixed[ROW["gm"]] - self.mixed[ROW["id"]]
+        return ratio, int(np.argmax(ratio))
 
     def _at(self, k: int, t: float) -> Point:
         t   = float(t)
         out = {}
-        for q in QUANTITIES:
-            a, b = float(self.values[q][k]), float(self.values[q][k + 1])
-            if q in LOGARITHMIC:
-                out[q] = math.exp(math.log(a) + t * (math.log(b) - math.log(a)))
-            else:
-                out[q] = a + t * (b - a)
+        for q, (a, b) in zip(STACK, self.mixed[:, k:k + 2].tolist()):
+            out[q] = math.exp(a + t * (b - a)) if q in LOGARITHMIC else a + t * (b - a)
         return Point(vgs=self._vgs(k, t), w=self.w, **out)
 
     def _vgs(self, k: int, t: float) -> float:
-        return float(self.vgs[k] + t * (self.vgs[k + 1] - self.vgs[k]))
+        low, high = self.vgs[k:k + 2].tolist()
+        return low + t * (high - low)
 
     def by_vgs(self, v: float) -> Point:
         if not self.vgs[0] <= v <= self.vgs[-1]:
@@ -97,8 +118,7 @@ class Curve:
         A value that the branch reaches at more than one VGS, where the model's gm/ID
         rises again for a short stretch, is refused, since either answer would be a guess.
         """
-        ratio = np.log(self.values["gm"]) - np.log(self.values["id"])
-        top   = int(np.argmax(ratio))
+        ratio, top = self._log_gm_id
         level = math.log(x) if x > 0 else -math.inf
         if not ratio[top:].min() <= level <= ratio[top]:
             raise TableError(f"{self.name}: gm/ID {x:g} lies outside the table's branch, "
@@ -123,10 +143,10 @@ class Curve:
 
     def by_density(self, id_per_w: float) -> Point:
         """The point that carries id_per_w in A per um of finger width."""
-        current = np.log(self.values["id"])
-        if (np.diff(current) <= 0).any():
+        if not self._rising:
             raise TableError(f"{self.name}: ID does not rise with VGS throughout")
-        level = math.log(id_per_w * self.w) if id_per_w > 0 else -math.inf
+        current = self.mixed[ROW["id"]]
+        level   = math.log(id_per_w * self.w) if id_per_w > 0 else -math.inf
         if not current[0] <= level <= current[-1]:
             raise TableError(f"{self.name}: ID/W {id_per_w:g} A/um lies outside the table, "
                              f"{self.values['id'][0] / self.w:.4g} to {self.values['id'][-1] / self.w:.4g} A/um")
@@ -170,34 +190,38 @@ def _device(index: dict, device: str) -> str:
     raise TableError(f"no table of device {device!r}; known: {', '.join(known)}")
 
 
-def _grid_index(values: np.ndarray, x: float, what: str, name: str) -> int:
-    hits = np.flatnonzero(np.abs(values - x) < GRID_MATCH)
-    if not len(hits):
-        raise TableError(f"{name}: {what} {x:g} um is not tabulated; it is drawn at one of "
-                         f"{', '.join(f'{v:g}' for v in values)} um")
-    return int(hits[0])
+def _grid_index(values: tuple[float, ...], x: float, what: str, name: str) -> int:
+    for n, v in enumerate(values):
+        if abs(v - x) < GRID_MATCH:
+            return n
+    raise TableError(f"{name}: {what} {x:g} um is not tabulated; it is drawn at one of "
+                     f"{', '.join(f'{v:g}' for v in values)} um")
 
 
-def _bracket(values: np.ndarray, x: float, what: str, name: str) -> tuple[int, float]:
+def _bracket(values: tuple[float, ...], x: float, what: str, name: str) -> tuple[int, float]:
     if not values[0] - GRID_MATCH <= x <= values[-1] + GRID_MATCH:
         raise TableError(f"{name}: {what} {x:g} V lies outside the table, {values[0]:g} to {values[-1]:g} V")
     if len(values) == 1:
         return 0, 0.0
-    k = min(max(int(np.searchsorted(values, x, side="right")) - 1, 0), len(values) - 2)
+    k = min(max(bisect.bisect_right(values, x) - 1, 0), len(values) - 2)
     return k, min(max((x - values[k]) / (values[k + 1] - values[k]), 0.0), 1.0)
 
 
 @dataclass(frozen=True)
 class Table:
     """One device's quantities at one corner and temperature, shaped (L, W, VSB, VDS, VGS)."""
-    name:   str
-    l:      np.ndarray
-    w:      np.ndarray
-    vsb:    np.ndarray
-    vds:    np.ndarray
-    vgs:    np.ndarray
-    values: dict[str, np.ndarray]
-    mixed:  dict[str, np.ndarray]       # values, in their logarithm where interpolated so
+    name:    str
+    l:       np.ndarray
+    w:       np.ndarray
+    vsb:     np.ndarray
+    vds:     np.ndarray
+    vgs:     np.ndarray
+    values:  dict[str, np.ndarray]
+    mixed:   np.ndarray                 # (L, W, VSB, VDS, STACK, VGS), in the logarithm where interpolated so
+
+    @functools.cached_property
+    def _axes(self) -> dict[str, tuple[float, ...]]:
+        return {axis: tuple(getattr(self, axis).tolist()) for axis in ("l", "w", "vsb", "vds")}
 
     def curve(self, l: float, w: float, vsb: float, vds: float) -> Curve:
         """The curve at a tabulated L and W, interpolated between the VSB and VDS grid points.
@@ -206,21 +230,23 @@ class Table:
         own value and weak inversion keeps its exponential shape. vth, cgg, cdd and cgs are
         linear.
         """
-        i = _grid_index(self.l, l, "L", self.name)
-        j = _grid_index(self.w, w, "W", self.name)
-        b, tb = _bracket(self.vsb, vsb, "VSB", self.name)
-        d, td = _bracket(self.vds, vds, "VDS", self.name)
+        axes = self._axes
+        i = _grid_index(axes["l"], l, "L", self.name)
+        j = _grid_index(axes["w"], w, "W", self.name)
+        b, tb = _bracket(axes["vsb"], vsb, "VSB", self.name)
+        d, td = _bracket(axes["vds"], vds, "VDS", self.name)
 
-        b1, d1  = min(b + 1, len(self.vsb) - 1), min(d + 1, len(self.vds) - 1)
-        weights = ((b, d, (1 - tb) * (1 - td)), (b, d1, (1 - tb) * td),
-                   (b1, d, tb * (1 - td)), (b1, d1, tb * td))
-        out = {}
-        for q in QUANTITIES:
-            grid = self.mixed[q][i, j]
-            mix = sum(weight * grid[bb, dd] for bb, dd, weight in weights)
-            out[q] = np.exp(mix) if q in LOGARITHMIC else mix
-        return Curve(name=f"{self.name} L={l:g} W={w:g} VSB={vsb:g} VDS={vds:g}", w=float(self.w[j]),
-                     vgs=self.vgs, values=out)
+        # four grid corners mixed in one product
+        count   = len(axes["vds"])
+        b1, d1  = min(b + 1, len(axes["vsb"]) - 1), min(d + 1, count - 1)
+        weights = np.array([(1 - tb) * (1 - td), (1 - tb) * td, tb * (1 - td), tb * td])
+        plane   = self.mixed[i, j].reshape(len(axes["vsb"]) * count, -1)
+        corners = plane.take((b * count + d, b * count + d1, b1 * count + d, b1 * count + d1), axis=0)
+        mixed   = np.dot(weights, corners).reshape(len(STACK), -1)
+        values  = dict(zip(STACK, mixed))
+        values.update(zip(LOGARITHMIC, np.exp(mixed[:len(LOGARITHMIC)])))
+        return Curve(name=f"{self.name} L={l:g} W={w:g} VSB={vsb:g} VDS={vds:g}", w=axes["w"][j],
+                     vgs=self.vgs, values=values, mixed=mixed)
 
 
 def load(folder: Path, device: str, corner: str, temp_c: float) -> Table:
@@ -252,9 +278,10 @@ def load(folder: Path, device: str, corner: str, temp_c: float) -> Table:
     if not all(np.isfinite(arrays[q]).all() and (arrays[q] > 0).all() for q in CAPACITIVE):
         raise TableError(f"{path}: cgg, cdd or cgs holds a value that is not positive and finite")
 
+    mixed  = np.stack([np.log(arrays[q]) if q in LOGARITHMIC else arrays[q] for q in STACK], axis=-2)
+    values = {q: arrays[q] if q in LOGARITHMIC else mixed[..., n, :] for n, q in enumerate(STACK)}
     return Table(name=f"{short} {corner} {key} C", l=arrays["l"], w=arrays["w"], vsb=arrays["vsb"],
-                 vds=arrays["vds"], vgs=arrays["vgs"], values={q: arrays[q] for q in QUANTITIES},
-                 mixed={q: np.log(arrays[q]) if q in LOGARITHMIC else arrays[q] for q in QUANTITIES})
+                 vds=arrays["vds"], vgs=arrays["vgs"], values=values, mixed=mixed)
 
 
 # ---- Passive tables ---------------------------------------------------------
