@@ -67,29 +67,34 @@ def synth(root: Path, path: Path) -> list[Path]:
 
 
 def size(root: Path, spec_path: Path, tables: Path, limits: Path) -> list[Path]:
-    """Sizes of the spec's filter from the gm/ID tables, into the sizes file; the cells re-rendered."""
+    """Every tracking attempt sized from the gm/ID tables, the best into the sizes file; the cells re-rendered."""
     import pickle
 
     from errflf.gmid.table import TableError
     from errflf.sizing import design, sizes
     from errflf.sizing.models import SizingError
+    from errflf.sizing.predict import SEARCH_TEMP_C
 
     try:
         rules = design.rules(spec_path, limits)
-        sized = design.size(rules, tables)
+        taken, attempts = design.size_attempts(rules, tables)
     except (SizingError, TableError) as error:
         raise SystemExit(f"errflf size: {error}") from error
+    sized = attempts[taken]
 
     command = f"errflf size {spec_path}"
     written = sizes.write(design.tables(sized), command, root / "errflf" / "sizing" / "sizes.toml")
     folder = root / "build" / "sizing"
     folder.mkdir(parents=True, exist_ok=True)
     kept = folder / f"{spec_path.stem}.pickle"
-    kept.write_bytes(pickle.dumps(sized))
+    kept.write_bytes(pickle.dumps({"taken": taken, "attempts": attempts}))
 
-    d, typical = sized.design, sized.prediction.at[(rules.typical, 27.0)]
+    d = sized.design
+    typical = sized.prediction.at[(rules.typical, SEARCH_TEMP_C, d.vcm)]
     worst = sized.prediction.worst(lambda f: f.total_ua)
     hot = sized.silicon.worst(lambda f: f.total_ua)
+    for name, found in attempts.items():
+        print(f"tracking {name}: {'taken' if name == taken else 'sized' if not isinstance(found, str) else found}")
     print(f"{spec_path.stem}: gm {sized.notes['gm_s'] * 1e6:.3f} uS on C1 {sized.notes['c1_f'] * 1e12:.4g} pF, "
           f"k = {d.k:g}, way a, tt 27 C code {typical.code}")
     print(f"supply current: {typical.total_ua:.2f} uA at {rules.typical}, 27 C; worst {worst.total_ua:.2f} uA at "
@@ -110,9 +115,9 @@ def report(root: Path, spec_path: Path, tables: Path, limits: Path) -> list[Path
     kept = root / "build" / "sizing" / f"{spec_path.stem}.pickle"
     if not kept.is_file():
         raise SystemExit(f"errflf report: {kept} is missing; `errflf size {spec_path}` writes it")
-    sized = pickle.loads(kept.read_bytes())
+    held = pickle.loads(kept.read_bytes())
     rules = design.rules(spec_path, limits)
-    return sizing_report.write(root, spec_path, sized, rules, limits, tables)
+    return sizing_report.write(root, spec_path, held["taken"], held["attempts"], rules, limits, tables)
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -21,6 +21,7 @@ from errflf.sizing.bias import CoreState, Ladder
 from errflf.sizing.models import Devices, SizingError, Unit
 from errflf.sizing.predict import Budget, Figures, Prediction, check_current
 from errflf.sizing.sizes import SizesError
+from errflf.sizing.summing import Summing
 from errflf.synthesis.flf import Graph, Output, Scale
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -76,7 +77,9 @@ def single(typical: Devices) -> ota.SingleState:
 
 def figures_of(integrator: ota.IntegratorState, single: ota.SingleState, vcm_ua: float = 1.5) -> Figures:
     core = CoreState(current=1.28e-6, resistance=53e3, m1_vgs=0.6, m2_vsb=0.07, density=0.43e-6)
-    return Figures(CORNER, TEMP, 18, core, integrator, single, 3e-12, vcm_ua, 0.5)
+    nodes = {"c0": 6e-12, "c1": 3e-12, "c2": 1.5e-12}
+    return Figures(CORNER, TEMP, 18, core, integrator, single, nodes, Summing(0.0, 0.0, 0.0, 0.0), vcm_ua, 0.5,
+                   {VCM: 1.0}, VCM)
 
 
 # ---- gm and branch currents -------------------------------------------------
@@ -156,7 +159,7 @@ def test_f0_and_cutoff(integrator: ota.IntegratorState, single: ota.SingleState)
     # f0 = gm / (2 pi 3 pF)
     assert found.f0_hz == pytest.approx(integrator.gm / (2 * math.pi * 3e-12), rel=1e-12)
     assert found.rho == pytest.approx(single.gm / integrator.gm, rel=1e-12)
-    assert found.lp_f3db_hz == pytest.approx(found.f0_hz * models.cutoff_ratio(found.rho), rel=1e-12)
+    assert found.lp_f3db_hz == pytest.approx(found.f0_hz * models.cutoff_ratio(found.rho), rel=1e-9)
 
     # Butterworth, |D(jx)|^2 = x^6 + 1 = 2 at x = 1
     assert models.cutoff_ratio(1.0) == pytest.approx(1.0, abs=1e-9)
@@ -412,7 +415,9 @@ def test_sizes_file_missing_or_garbled(tmp_path: Path) -> None:
 
 @pytest.fixture(scope="module")
 def sized(tables: Path) -> design.Sized:
-    return design.size(design.rules(SPEC, LIMITS), tables)
+    # the sizes file names the tracking attempt that `errflf size` took as the best
+    tracking = sizes.read()["design"]["tracking"]
+    return design.size(design.rules(SPEC, LIMITS), tables, tracking)
 
 
 def test_sizes_file_is_current(sized: design.Sized) -> None:

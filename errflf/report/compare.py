@@ -12,7 +12,7 @@ from errflf.sim import corners
 from errflf.sizing import ota
 from errflf.sizing.bias import CODES
 from errflf.sizing.design import Sized
-from errflf.sizing.models import Devices, cutoff_ratio
+from errflf.sizing.models import Devices, lp_cutoff
 from errflf.sizing.predict import Design, Figures, figures
 
 GOAL = 0.15                         # predicted within 15 % of simulated
@@ -26,6 +26,7 @@ class Row:
     code:      int
     predicted: float
     simulated: float
+    vin:       float | None = None  # DC input, where the figure depends on it
 
     @property
     def error(self) -> float:
@@ -40,7 +41,8 @@ class Row:
 
     @property
     def key(self) -> str:
-        return f"errflf:sizing:{self.figure}:{self.corner}:{self.temp_c:g}C"
+        at = "" if self.vin is None else f":{self.vin:g}V"
+        return f"errflf:sizing:{self.figure}:{self.corner}:{self.temp_c:g}C{at}"
 
 
 def worst(rows: list[Row]) -> Row:
@@ -61,7 +63,7 @@ def agreement(sized: Sized, limits: Path, tables: Path, folder: Path, workers: i
     """gm, supply current and linear range of both OTAs at every corner and temperature, 27 C codes."""
     design, k = sized.design, sized.design.k
     jobs, predicted = [], {}
-    for (name, temp), found in sized.prediction.at.items():
+    for (name, temp), found in sized.prediction.by_input(design.vcm).items():
         corner = corners.corner(limits, name)
         for cell in ("integrator", "single"):
             jobs.append(simulate.job(design, cell, corner, temp, found.code, found.core.current, folder))
@@ -105,7 +107,7 @@ def _pair(design: Design, limits: Path, tables: Path, folder: Path, code: int, n
 def rho_ends(sized: Sized, limits: Path, tables: Path, folder: Path, workers: int | None = None) -> list[Row]:
     """rho, ota_se over k times ota_do, at both end codes at every corner and temperature."""
     design, jobs, predicted = sized.design, [], {}
-    for (name, temp) in sized.prediction.at:
+    for (name, temp) in sized.prediction.by_input(design.vcm):
         for code in (0, CODES - 1):
             found, made = _pair(design, limits, tables, folder, code, name, temp)
             predicted[(name, temp, code)] = found.rho
@@ -120,26 +122,44 @@ def rho_ends(sized: Sized, limits: Path, tables: Path, folder: Path, workers: in
     return rows
 
 
+def held_ratio(design: Design, got: dict[str, float], vin: float) -> float:
+    """Simulated gm of ota_se at the DC input `vin` over its gm at VCM."""
+    offset = round(vin - design.vcm, 6)
+    if offset == 0:
+        return 1.0
+    if offset == round(-simulate.OFFSET, 6):
+        return got["gm_down_us"] / got["gm_out_us"]
+    if offset == round(simulate.OFFSET, 6):
+        return got["gm_up_us"] / got["gm_out_us"]
+    raise ValueError(f"IN = {vin:g} V is not simulated; the runs hold VCM and VCM +/- {simulate.OFFSET:g} V")
+
+
 def cutoff(sized: Sized, limits: Path, tables: Path, folder: Path, workers: int | None = None,
-           tail_scale: float = 1.0, codes: dict[str, int] | None = None) -> list[Row]:
-    """lp_f3db predicted, and from the simulated gm and rho over the table's C1, at each code held."""
+           tail_scale: float = 1.0, codes: dict[tuple[str, float], int] | None = None) -> list[Row]:
+    """lp_f3db predicted, and from the simulated gm and rho on the predicted node capacitances,
+    at every input with the code of that corner and input, or with `codes` ((corner, input) -> code)."""
     design = scaled_tails(sized.design, tail_scale)
-    jobs, predicted, c1 = [], {}, {}
-    for (name, temp), held in sized.prediction.at.items():
-        code = held.code if codes is None else codes[name]
-        found, made = _pair(design, limits, tables, folder, code, name, temp)
-        predicted[(name, temp)] = (code, found.lp_f3db_hz)
-        c1[(name, temp)] = found.c1_f
-        jobs += made
-    simulated: dict[tuple[str, float], dict[str, float]] = {}
-    for job, got in simulate.run_all(jobs, workers):
-        simulated.setdefault((job.corner.name, job.temp_c), {}).update(got)
+    jobs, predicted, found_at = {}, {}, {}
+    for (name, temp, vin), held in sized.prediction.at.items():
+        code = held.code if codes is None else codes[(name, vin)]
+        if (name, temp, code) not in found_at:
+            found, made = _pair(design, limits, tables, folder, code, name, temp)
+            found_at[(name, temp, code)] = found
+            jobs.update({job.folder: job for job in made})
+        found = replace(found_at[(name, temp, code)], vin=vin, loads=held.loads)
+        predicted[(name, temp, vin)] = (code, found)
+    simulated: dict[tuple[str, float, int], dict[str, float]] = {}
+    for job, got in simulate.run_all(list(jobs.values()), workers):
+        simulated.setdefault((job.corner.name, job.temp_c, job.code), {}).update(got)
     rows = []
-    for key, (code, f3db) in predicted.items():
-        got = simulated[key]
-        rho = got["gm_out_us"] / (design.k * got["gm_outp_us"])
-        f0 = got["gm_outp_us"] * 1e-6 / (2 * math.pi * c1[key])
-        rows.append(Row("lp_f3db_mhz", key[0], key[1], code, f3db / 1e6, f0 * cutoff_ratio(rho) / 1e6))
+    for (name, temp, vin), (code, found) in predicted.items():
+        got = simulated[(name, temp, code)]
+        gm = got["gm_outp_us"] * 1e-6
+        rho = got["gm_out_us"] * held_ratio(design, got, vin) / (design.k * got["gm_outp_us"])
+        nodes = found.nodes
+        f3db = lp_cutoff(gm, rho, design.k, nodes["c0"] + found.load("lp"), nodes["c1"] + found.load("bp"),
+                         nodes["c2"], found.hp_f)
+        rows.append(Row("lp_f3db_mhz", name, temp, code, found.lp_f3db_hz / 1e6, f3db / 1e6, vin))
     return rows
 
 

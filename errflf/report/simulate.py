@@ -28,19 +28,26 @@ def _fingers(name: str, count: int, d: str, g: str, s: str, b: str, unit: Unit, 
     return [_fet(f"{name}_{i}", d, g, s, b, unit, w) for i in range(count)]
 
 
-def ladder(name: str, ladder: Ladder, code: int, a: str, b: str, series: int = 1) -> list[str]:
-    """The segments left in at `code`, each unit as `series` units in a row, from a to b."""
+def ladder(name: str, ladder: Ladder, code: int, a: str, b: str, series: int = 1, scale: float = 1.0) -> list[str]:
+    """Every segment from a to b, each unit as `series` units in a row, and across each bit
+    segment its switch, `scale` times its fingers, gate at vdd where the code sets the bit."""
     lines, node = [], a
-    kept = [s for s in ladder.segments() if s.bit is None or not (code >> s.bit) & 1]
-    for k, segment in enumerate(kept):
-        following = b if k == len(kept) - 1 else f"{name}_n{k}"
+    segments = ladder.segments()
+    for k, segment in enumerate(segments):
+        following = b if k == len(segments) - 1 else f"{name}_n{k}"
+        unit = ladder.unit_of(segment)
         for p in range(segment.parallel):
             chain = segment.series * series
             for u in range(chain):
                 start = node if u == 0 else f"{name}_n{k}_{p}_{u}"
                 end = following if u == chain - 1 else f"{name}_n{k}_{p}_{u + 1}"
-                lines.append(f"XR{name}_{k}_{p}_{u} {start} {end} vss {ladder.unit.model} "
-                             f"w={ladder.unit.w:g} l={ladder.unit.l:g}")
+                lines.append(f"XR{name}_{k}_{p}_{u} {start} {end} vss {unit.model} w={unit.w:g} l={unit.l:g}")
+        if segment.bit is not None:
+            if ladder.switch is None:
+                raise ValueError(f"ladder {name} has no switches to draw")
+            gate = "vdd" if code >> segment.bit & 1 else "vss"
+            fingers = round(ladder.switch.fingers * scale)
+            lines += _fingers(f"S{name}_{segment.bit}", fingers, node, gate, following, "vss", ladder.switch.unit)
         node = following
     return lines
 
@@ -74,7 +81,7 @@ def single_netlist(design: Design, code: int, tail_scale: float = 1.0) -> list[s
     lines += _fingers("Mt2", tails, "s2", "nbias", "vss", "vss", sz.tail)
     lines += _fingers("M1", sz.pair_fingers, "d1", "in", "s1", "vss", sz.pair)
     lines += _fingers("M2", sz.pair_fingers, "d2", "vcm", "s2", "vss", sz.pair)
-    lines += ladder("s", sz.rs, code, "s1", "s2", round(1 / design.k))
+    lines += ladder("s", sz.rs, code, "s1", "s2", round(1 / design.k), design.k)
     for name, d, g in (("P1", "d1", "d1"), ("P2", "d2", "d2"), ("Po", "out", "d1"), ("Pm", "nm", "d2")):
         lines += _fingers(name, sz.pfingers, d, g, "vdd", "vdd", sz.pmirror)
     for name, d, g in (("Nm", "nm", "nm"), ("No", "out", "nm")):

@@ -31,7 +31,7 @@ class Corner:
 
 # ---- Limits file ------------------------------------------------------------
 
-def _load(limits: Path) -> dict:
+def load(limits: Path) -> dict:
     try:
         return tomllib.loads(Path(limits).read_text())
     except FileNotFoundError as error:
@@ -49,7 +49,7 @@ def _level(table: dict, key: str, where: str) -> str:
 
 def read(limits: Path) -> list[Corner]:
     """Every [[corner]] in file order; an absent res or cap is typical."""
-    rows = _load(limits).get("corner")
+    rows = load(limits).get("corner")
     if not rows:
         raise CornerError(f"{limits} holds no [[corner]]")
     out = []
@@ -69,7 +69,7 @@ def read(limits: Path) -> list[Corner]:
 def temperatures(limits: Path) -> list[float]:
     """The sorted union of the temperatures at which any [[spec]] row holds."""
     found: set[float] = set()
-    for row in _load(limits).get("spec", []):
+    for row in load(limits).get("spec", []):
         found.update(float(t) for t in row.get("at", {}).get("temp", []))
     if not found:
         raise CornerError(f"{limits}: no [[spec]] row gives at = {{temp = [...]}}")

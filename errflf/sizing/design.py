@@ -5,6 +5,8 @@ from __future__ import annotations
 
 import itertools
 import math
+import os
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -14,10 +16,11 @@ from errflf.gmid import table
 from errflf.sim import corners as corner_file
 from errflf.synthesis import spec as spec_file
 from errflf.synthesis.prototypes import SynthesisError
-from errflf.sizing import bias, caps, ota, switches
+from errflf.sizing import bias, caps, extracted, ota, summing, switches
 from errflf.sizing.bias import CODES, UNIT_LSB, Core, Ladder
-from errflf.sizing.models import Devices, SizingError, Unit
-from errflf.sizing.predict import SEARCH_TEMP_C, Budget, Design, Prediction, check_current, predict
+from errflf.sizing.models import Devices, SizingError, Unit, body_tc, lp_cutoff
+from errflf.sizing.predict import (NODES, SEARCH_TEMP_C, SPARE_CODES, TAPS, Block, Budget, Design, Prediction,
+                                   check_codes, check_current, departure, rho_ends)
 
 NFET, PFET = ota.NFET, ota.PFET
 RES        = bias.RES
@@ -53,7 +56,16 @@ PRECHARGE_UNIT_L = 4.0
 PRECHARGE_UA     = 30.0
 BIAS_START_TAUS  = 3.0          # line charged by the core current, settled in three of its times
 RS_RANGE         = (1e3, 1e6)   # Ohm
+RS_SPAN          = 1.5          # a centred Rs is sought within this factor of the first
+# The tracking attempts: Rs fitted at both end codes (ends), the same with M1 lifted to the
+# input pairs' source (lifted), and Rs in the bias ladder's own ratio over the lifted core
+# (ratio), where geometry alone sets rho.
+ATTEMPTS         = ("ends", "lifted", "ratio")
+TRACKING         = "lifted"
 TRIM_TRIES       = 10
+SPAN_TRIES       = 4            # widenings of the trim span
+SPAN_MARGIN      = 1.04         # past what a corner at an end code falls short, about one step
+NODE_STEP_V      = 0.01         # switch source voltages are rounded up to this
 SWITCH_SHARE     = 0.1          # precharge switch on-resistance over the divider's
 
 
@@ -72,6 +84,11 @@ class Rules:
     temps:         list[float]
     processes:     dict[str, str]   # corner -> process
     levels:        dict[str, str]   # corner -> res level
+    cap_levels:    dict[str, str]   # corner -> cap level
+    inputs:        tuple[float, ...]
+    cutoff_hz:     tuple[float, float]  # the lp_f3db row
+    idd_max_ua:    float                # the idd_enabled row
+    extracted:     extracted.Extracted
 
 
 @dataclass
@@ -121,21 +138,25 @@ def integrator(rules: Rules, typical: Devices, gm: float, tail: Unit, mirror_l: 
 
 # ---- Bias core and ladder ---------------------------------------------------
 
-def ladder_for(rules: Rules, typical: Devices, core: Core, nominal: float, narrower: int = 0) -> Ladder:
-    """The narrowest ladder whose end codes give gm inside the trim range, an LSB of four units.
+def ladder_for(span: tuple[float, float], typical: Devices, core: Core, nominal: float,
+               narrower: int = 0) -> Ladder:
+    """The narrowest ladder whose end codes give gm inside the span, an LSB of four units.
 
     gm of the core falls slower than 1/R away from weak inversion, so the R span is found
     from the core's own gm at both ends of the range.
     """
-    low, high = rules.trim_range
+    low, high = span
     reference = _core_gm(core, typical, nominal)
 
     def resistance_at(ratio: float) -> float:
+        # the core has its state between a half and three times the nominal R
+        bracket = (nominal / 2, nominal) if ratio > 1 else (nominal, nominal * 3)
         try:
-            return brentq(lambda r: _core_gm(core, typical, r) / reference - ratio,
-                          nominal / 3, nominal * 3, xtol=1e-3, maxiter=200)
-        except ValueError as error:
-            raise SizingError(f"no core resistor within x3 of {nominal / 1e3:.4g} kOhm gives x{ratio:g} of its gm; "
+            return brentq(lambda r: _core_gm(core, typical, r) / reference - ratio, *bracket, xtol=1e-3,
+                          maxiter=200)
+        except (ValueError, SizingError) as error:
+            raise SizingError(f"no core resistor from {bracket[0] / 1e3:.4g} to {bracket[1] / 1e3:.4g} kOhm gives "
+                              f"x{ratio:g} of its gm; "
                               f"the trim range x{low:g} to x{high:g} lies beyond the core") from error
 
     shortest, longest = resistance_at(high), resistance_at(low)
@@ -165,26 +186,33 @@ def trim_gm(core: Core, typical: Devices) -> list[float]:
 
 # ---- Sizing -----------------------------------------------------------------
 
-def size(rules: Rules, folder: Path) -> Sized:
+def size(rules: Rules, folder: Path, tracking: str = TRACKING) -> Sized:
+    if tracking not in ATTEMPTS:
+        raise SizingError(f"tracking {tracking!r} is none of {', '.join(ATTEMPTS)}")
     typical = Devices(folder, rules.typical, SEARCH_TEMP_C)
     try:
         array = caps.size(rules.c1_f)
     except ValueError as error:
         raise SizingError(str(error)) from error
-    c1 = array.units["c1"] * typical.capacitance(array.side_um, array.side_um)
-    gm = 2 * math.pi * rules.f0_hz * c1
+    rules.extracted.matches(array.side_um, array.units)
+    ratios = {c: {n: rules.extracted.ratio(n, rules.cap_levels[c]) for n in NODES} for c in rules.corners}
+    c1 = array.units["c1"] * typical.capacitance(array.side_um, array.side_um) * ratios[rules.typical]["c1"]
 
     # a trimmed corner whose pair runs above the gm/ID budget lowers the design point
     last = ""
     for margin in GM_ID_MARGINS:
         for (tail_w, tail_l), mirror_l in itertools.product(TAIL_UNITS, MIRROR_L_UM):
             try:
-                return _size(rules, folder, typical, array, c1, gm, Unit(NFET, tail_w, tail_l), mirror_l, margin)
+                sized = _size(rules, folder, typical, array, ratios, c1, Unit(NFET, tail_w, tail_l), mirror_l,
+                              margin, tracking)
             except _Inversion as why:
                 last = str(why)
                 break
             except _Retry as why:
                 last = str(why)
+                continue
+            sized.notes["loads_f"] = largest_loads(sized.design, rules, folder)
+            return sized
     raise SizingError(f"no choice meets every rule; the last try: {last}")
 
 
@@ -196,9 +224,55 @@ class _Inversion(_Retry):
     pass
 
 
-def _size(rules: Rules, folder: Path, typical: Devices, array: caps.CapSizes, c1: float, gm: float,
-          tail: Unit, mirror_l: float, margin: float) -> Sized:
-    notes: dict[str, object] = {"gm_s": gm, "c1_f": c1, "tail": tail, "mirror_l": mirror_l}
+def _every(rules: Rules, folder: Path) -> list[Devices]:
+    """Each corner and temperature, as simulated and with the kit's body tc."""
+    return [Devices(folder, c, t, body) for c in rules.corners for t in rules.temps
+            for body in (None, body_tc(rules.levels[c]))]
+
+
+def _volts_up(v: float) -> float:
+    return math.ceil(v / NODE_STEP_V - 1e-9) * NODE_STEP_V
+
+
+def summing_ratio(k: float, c1: float, hp: float) -> float:
+    """lp_f3db with the HP node's capacitance over its value without, at rho = 1."""
+    gm = 2 * math.pi * c1
+    return lp_cutoff(gm, 1.0, k, 2 * c1, c1, c1 / 2, hp) / lp_cutoff(gm, 1.0, k, 2 * c1, c1, c1 / 2, 0.0)
+
+
+def _size(rules: Rules, folder: Path, typical: Devices, array: caps.CapSizes, ratios: dict[str, dict[str, float]],
+          c1: float, tail: Unit, mirror_l: float, margin: float, tracking: str) -> Sized:
+    wiring = tuple(rules.extracted.wiring_ff(*net) for net in (summing.INTEGRATOR_OUTPUT, summing.SINGLE_OUTPUT))
+    bare = 2 * math.pi * rules.f0_hz * c1
+    refusals = []
+
+    # lever 1: the largest k that meets the current rule
+    for k in SCALES:
+        first = integrator(rules, typical, bare, tail, mirror_l, margin)
+        state = ota.integrator(first, typical, _tail_for_gm(first, typical, bare, rules.vcm), rules.vcm)
+        guess = summing.capacitance(typical, k, rules.vcm, first, state, None, None, wiring)
+        shift = summing_ratio(k, c1, guess.total)
+        try:
+            sized = _size_at(rules, folder, typical, array, ratios, c1, bare / shift, k, tail, mirror_l, margin,
+                             wiring, tracking)
+        except _Scale as why:
+            refusals.append(f"k = {k:g}: {why}")
+            continue
+        sized.notes.update(refused=refusals, hp_guess_f=guess.total, hp_shift=shift, gm_bare_s=bare)
+        return sized
+    raise _Retry("; ".join(refusals))
+
+
+class _Scale(_Retry):
+    """k refused by the current rule or by whole finger counts."""
+
+
+def _size_at(rules: Rules, folder: Path, typical: Devices, array: caps.CapSizes,
+             ratios: dict[str, dict[str, float]], c1: float, gm: float, k: float, tail: Unit, mirror_l: float,
+             margin: float, wiring: tuple[float, float], tracking: str) -> Sized:
+    notes: dict[str, object] = {"gm_s": gm, "c1_f": c1, "tail": tail, "mirror_l": mirror_l, "tracking": tracking,
+                                "extracted_run": f"{rules.extracted.run} at {rules.extracted.commit}"}
+    every = _every(rules, folder)
 
     # integrator at the design point
     sz = integrator(rules, typical, gm, tail, mirror_l, margin)
@@ -206,79 +280,154 @@ def _size(rules: Rules, folder: Path, typical: Devices, array: caps.CapSizes, c1
     finger = tail_current / sz.tail_fingers
     notes["finger_a"] = finger
 
+    # gm/gout at the typical corner refuses a mirror length before anything else is sized
+    for temp in rules.temps:
+        state = ota.integrator(sz, Devices(folder, rules.typical, temp), tail_current, rules.vcm)
+        if state.gm_over_gout < 100 * GOUT_MARGIN:
+            raise _Retry(f"gm/gout is {state.gm_over_gout:.0f} at {rules.typical}, {temp:g} C")
+
     # bias core, M1 at the pairs' density
     m1 = max(1, round(rules.bias_ua * 1e-6 / 3 / finger))
-    probe = Core(sz.pair, m1, CORE_RATIO, sz.pmirror, 1, Ladder(Unit(RES, RES_W_UM, 10.0), 1), m1)
+    lifted = rules.vcm if tracking in ("lifted", "ratio") else 0.0
+    probe = Core(sz.pair, m1, CORE_RATIO, sz.pmirror, 1, Ladder(Unit(RES, RES_W_UM, 10.0), 1), m1, lifted)
     current = m1 * finger
     nominal = bias.resistance_for(probe, typical, current)
-    # the end codes against the nominal code, whose R lies within half an LSB of the nominal
+    core_node = _volts_up(bias.lift(probe, typical, current) + current * nominal)
+
+    vcm_divider = switches.divider_for(typical, Unit(RES, RES_W_UM, VCM_UNIT_L_UM), VCM_UA * 1e-6)
+    precharge = switches.divider_for(typical, Unit(RES, RES_W_UM, PRECHARGE_UNIT_L), PRECHARGE_UA * 1e-6)
+    plain = [d for d in every if d.body is None]
+    precharge_switch = switches.size_for(plain, SWITCH_SHARE * precharge.thevenin(typical), rules.vcm)
+
+    # trim span, widened until no corner takes an end code at 27 C
+    span, tries = rules.trim_range, []
+    for _ in range(SPAN_TRIES):
+        ladder = _trim_ladder(span, typical, probe, nominal, every, core_node)
+        core = replace(probe, ladder=ladder)
+        code, gms = nominal_code(ladder, typical, nominal), trim_gm(core, typical)
+        steps = [gms[c + 1] / gms[c] - 1 for c in range(CODES - 1)]
+        if max(steps) > rules.lsb_max:
+            raise SizingError(f"the trim span x{span[0]:.3f} to x{span[1]:.3f} needs a step of {max(steps):.2%}, "
+                              f"over {rules.lsb_max:.0%}")
+        if min(steps) <= 0:
+            raise SizingError("gm does not rise with every trim code")
+
+        single = _ota_se(rules, folder, typical, sz, core, finger, code, gm, k, every)
+        line = typical.at(tail, core.reference, current, 0.6).point.cgg * (core.reference + sz.tail_fingers * 3
+                                                                           + 2 * 2 * single.tail_fingers)
+        t_bias = BIAS_START_TAUS * line * typical.diode(tail, core.reference, current).vgs / current
+        design = Design(rules.f0_hz, rules.vcm, k, sz, single, core, array, vcm_divider, precharge,
+                        precharge_switch, t_bias, rules.inputs, ratios, wiring)
+
+        # the typical current alone refuses a k before the Rs ladder is fitted
+        tt = Block(design, folder).search(rules.typical, rules.vcm)
+        if tt.total_ua > rules.budget.typical_ua:
+            raise _Scale(f"the supply current at {rules.typical}, {SEARCH_TEMP_C:g} C is predicted at "
+                         f"{tt.total_ua:.2f} uA, over the budget of {rules.budget.typical_ua:g} uA")
+        if tracking != "ratio":
+            design = replace(design, single=_fitted(plain, typical, sz, core, single, every, k, rules.vcm))
+        simulated = Block(design, folder)
+
+        prediction = simulated.predict(rules.corners, rules.temps)
+        silicon = Block(design, folder, rules.levels).predict(rules.corners, rules.temps)
+        tries.append((span, prediction, silicon))
+        wider = _wider(span, design, prediction, silicon)
+        if wider == span:
+            break
+        span = wider
+    else:
+        raise SizingError(f"the trim span stops short after {SPAN_TRIES} widenings: {_ends(tries[-1][1:])}")
+    steps_pct = max(steps)
+    notes.update(nominal_ohm=nominal, nominal_code=code, trim_low=gms[0] / gms[code], trim_high=gms[-1] / gms[code],
+                 trim_step=steps_pct, span=span, spans=[(s, p.totals(), q.totals()) for s, p, q in tries],
+                 core_node_v=core_node)
+
+    for label, found in (("", prediction), ("with the kit's body tc", silicon)):
+        check_codes(found.codes, label)
+        try:
+            check_current(found.totals(), rules.budget, (rules.typical, SEARCH_TEMP_C), label)
+        except SizingError as why:
+            raise _Scale(str(why)) from why
+    _rules_hold(rules, design, prediction, folder)
+    return Sized(design, prediction, silicon, notes)
+
+
+def _trim_ladder(span: tuple[float, float], typical: Devices, probe: Core, nominal: float,
+                 every: list[Devices], node_v: float) -> Ladder:
+    """The bias ladder that spans `span` with its switches in; the narrowest that stays inside."""
     for narrower in range(TRIM_TRIES):
-        ladder = ladder_for(rules, typical, probe, nominal, narrower)
+        ladder = ladder_for(span, typical, probe, nominal, narrower)
+        switch = switches.trim_for(every, ladder.lsb, node_v)
+        ladder = replace(ladder, switch=switch, node_v=node_v)
         core = replace(probe, ladder=ladder)
         code = nominal_code(ladder, typical, nominal)
         gms = trim_gm(core, typical)
-        if rules.trim_range[0] <= gms[0] / gms[code] and gms[-1] / gms[code] <= rules.trim_range[1]:
-            break
-    else:
-        raise SizingError(f"no ladder keeps gm within x{rules.trim_range[0]} to x{rules.trim_range[1]} at its end codes")
-    steps = [gms[c + 1] / gms[c] - 1 for c in range(CODES - 1)]
-    notes.update(nominal_ohm=nominal, nominal_code=code, trim_low=gms[0] / gms[code],
-                 trim_high=gms[-1] / gms[code], trim_step=max(steps))
-    if max(steps) > rules.lsb_max:
-        raise SizingError(f"the largest trim step is {max(steps):.2%}, over {rules.lsb_max:.0%}")
-    if min(steps) <= 0:
-        raise SizingError("gm does not rise with every trim code")
+        if span[0] <= gms[0] / gms[code] and gms[-1] / gms[code] <= span[1]:
+            return ladder
+    raise SizingError(f"no ladder keeps gm within x{span[0]:.3f} to x{span[1]:.3f} at its end codes")
 
-    # ota_se, way a
+
+def _wider(span: tuple[float, float], design: Design, *predictions: Prediction) -> tuple[float, float]:
+    """The span that takes every corner off the end codes, from how far each falls short there."""
+    low, high = span
+    for prediction in predictions:
+        for (corner, vin), code in prediction.codes.items():
+            if SPARE_CODES <= code <= CODES - 1 - SPARE_CODES:
+                continue
+            short = design.f0_hz / prediction.at[(corner, SEARCH_TEMP_C, vin)].lp_f3db_hz
+            if code > CODES // 2:
+                high = max(high, span[1] * max(short, 1.0) * SPAN_MARGIN)
+            else:
+                low = min(low, span[0] * min(short, 1.0) / SPAN_MARGIN)
+    return (low, high)
+
+
+def _ends(predictions) -> str:
+    return "; ".join(f"{corner} at code {code}, IN = {vin:g} V" for p in predictions
+                     for (corner, vin), code in p.codes.items() if not SPARE_CODES <= code < CODES - SPARE_CODES)
+
+
+def _ota_se(rules: Rules, folder: Path, typical: Devices, sz: ota.Integrator, core: Core, finger: float,
+            code: int, gm: float, k: float, every: list[Devices]) -> ota.Single:
+    """ota_se, way a: the fewest fingers that hold the linear range, Rs in the bias ladder's ratio."""
     single, kept = None, []
     for fingers in SINGLE_FINGERS:
-        trial = _single(typical, sz, ladder, fingers, finger, code, gm, rules.vcm)
+        trial = _single(typical, sz, core.ladder, fingers, finger, code, gm, rules.vcm)
         if trial is None:
             continue
-        ratio = _linear(trial, folder, rules, finger, code)
+        ratio = _linear(trial, folder, rules, core)
         kept.append((fingers, ratio))
         if ratio >= LINEAR_MIN + LINEAR_MARGIN:
             single = trial
             break
-    notes["linear_tries"] = kept
     if single is None:
         raise _Retry(f"no ota_se of up to {SINGLE_FINGERS[-1]} fingers a side keeps {LINEAR_MIN} of its gm "
                      f"at {OFFSET_V} V: {kept}")
-    single = _tracking(typical, sz, core, single, code, rules.vcm)
+    try:
+        ota.scaled(single, k)
+    except SizingError as why:
+        raise _Scale(str(why)) from why
 
-    vcm_divider = switches.divider_for(typical, Unit(RES, RES_W_UM, VCM_UNIT_L_UM), VCM_UA * 1e-6)
-    precharge = switches.divider_for(typical, Unit(RES, RES_W_UM, PRECHARGE_UNIT_L), PRECHARGE_UA * 1e-6)
-    every = [Devices(folder, c, t) for c in rules.corners for t in rules.temps]
-    precharge_switch = switches.size_for(every, SWITCH_SHARE * precharge.thevenin(typical), rules.vcm)
-    line = typical.at(tail, core.reference, current, 0.6).point.cgg * (core.reference + sz.tail_fingers * 3
-                                                                       + 2 * 2 * single.tail_fingers)
-    t_bias = BIAS_START_TAUS * line * typical.diode(tail, core.reference, current).vgs / current
+    # switches at the highest source voltage the pair reaches, whole fingers at k
+    plain = [d for d in every if d.body is None]
+    node = _volts_up(max(_sources(single, d, core, code, max(rules.inputs) - rules.vcm, rules.vcm) for d in plain))
+    switch = switches.trim_for(every, single.rs.lsb, node, step=round(1 / k))
+    return replace(single, rs=replace(single.rs, switch=switch, node_v=node))
 
-    # lever 1: the largest k that meets the current rule
-    refusals = []
-    for k in SCALES:
-        try:
-            ota.scaled(single, k)
-        except SizingError as why:
-            refusals.append(str(why))
-            continue
-        design = Design(rules.f0_hz, rules.vcm, k, sz, single, core, array, vcm_divider, precharge,
-                        precharge_switch, t_bias)
-        prediction = predict(design, folder, rules.corners, rules.temps)
-        silicon = predict(design, folder, rules.corners, rules.temps, rules.levels)
-        notes[f"total_k{k:g}"] = {key: f.total_ua for key, f in prediction.at.items()}
-        notes[f"silicon_total_k{k:g}"] = {key: f.total_ua for key, f in silicon.at.items()}
-        try:
-            check_current(notes[f"total_k{k:g}"], rules.budget, (rules.typical, SEARCH_TEMP_C))
-            check_current(notes[f"silicon_total_k{k:g}"], rules.budget, (rules.typical, SEARCH_TEMP_C),
-                          "with the kit's body tc")
-        except SizingError as why:
-            refusals.append(f"k = {k:g}: {why}")
-            continue
-        _rules_hold(rules, design, prediction, folder)
-        notes["refused"] = refusals
-        return Sized(design, prediction, silicon, notes)
-    raise _Retry("; ".join(refusals))
+
+def _fitted(plain: list[Devices], typical: Devices, sz: ota.Integrator, core: Core, single: ota.Single,
+            every: list[Devices], k: float, vcm: float) -> ota.Single:
+    """ota_se with its Rs ladder fitted at both end codes, and switches sized for the new LSB."""
+    node = single.rs.node_v
+    fitted = _track_ends(plain, typical, sz, core, single, vcm)
+    switch = switches.trim_for(every, fitted.rs.lsb, node, step=round(1 / k))
+    return replace(fitted, rs=replace(fitted.rs, switch=switch, node_v=node))
+
+
+def _sources(single: ota.Single, devices: Devices, core: Core, code: int, offset: float, vcm: float) -> float:
+    state = bias.solve(core, devices, core.ladder.resistance(devices, code))
+    side = ota.fed_single(single, devices, core.reference, state.current, code, vcm).side
+    return max(ota.single_offset(single, devices, side, code, vcm, offset).sources)
 
 
 def _single(typical: Devices, sz: ota.Integrator, ladder: Ladder, fingers: int, finger: float, code: int,
@@ -300,61 +449,79 @@ def _single(typical: Devices, sz: ota.Integrator, ladder: Ladder, fingers: int, 
     # the bias ladder's width, so that heads and bodies share alike in both
     width = ladder.unit.w
     unit = Unit(RES, width, bias.length_for(typical, width, ratio * typical.resistance(width, ladder.unit.l)))
+    if unit.l < LADDER_L_MIN_UM:
+        return None
     return replace(probe, rs=ladder.scaled(unit))
 
 
-def _tracking(typical: Devices, sz: ota.Integrator, core: Core, single: ota.Single, code: int,
-              vcm: float) -> ota.Single:
-    """Rs segments whose ends follow the integrators' gm, not 1/R.
+def _rs_centred(cases: list[tuple[Devices, float, float]], single: ota.Single, guess: float, vcm: float) -> float:
+    """The Rs whose rho over every case (devices, integrator gm, side current) is centred on 1."""
+    def centre(rs: float) -> float:
+        rhos = [ota.single_at(single, d, side, rs, vcm).gm / gm for d, gm, side in cases]
+        return max(rhos) + min(rhos) - 2
 
-    Away from weak inversion the core holds gm x R only roughly, so the integrators' gm
-    changes less over the trim than 1/R does. The Rs ladder keeps the bias ladder's
-    switched segments but takes its own unit and fixed part, fitted to the nominal code and
-    to the slope between the end codes.
+    try:
+        return brentq(centre, guess / RS_SPAN, guess * RS_SPAN, xtol=1.0, maxiter=200)
+    except ValueError as error:
+        raise SizingError(f"no Rs within x{RS_SPAN:g} of {guess / 1e3:.4g} kOhm centres rho on 1") from error
+
+
+def _track_ends(plain: list[Devices], typical: Devices, sz: ota.Integrator, core: Core, single: ota.Single,
+                vcm: float) -> ota.Single:
+    """Rs segments fitted at both end codes, each end centred over every corner and temperature.
+
+    Rs sets most of ota_se's gm, while the integrators' gm follows gm x R of the core, which
+    moves with the inversion level of each corner, temperature and code. The ladder's
+    ends are therefore set where the highest and lowest rho at that code lie equally far
+    from 1, with the bias ladder's segments between them.
     """
-    def rs_for(at: int) -> float:
-        state = bias.solve(core, typical, core.ladder.resistance(typical, at))
-        gm = ota.fed_integrator(sz, typical, core.reference, state.current, vcm).gm
-        side = ota.fed_single(single, typical, core.reference, state.current, at, vcm).side
-        return brentq(lambda rs: ota.single_at(single, typical, side, rs, vcm).gm - gm,
-                      RS_RANGE[0], RS_RANGE[1], xtol=1.0, maxiter=200)
+    ends = {}
+    for code in (0, CODES - 1):
+        cases = []
+        for d in plain:
+            state = bias.solve(core, d, core.ladder.resistance(d, code))
+            gm = ota.fed_integrator(sz, d, core.reference, state.current, vcm).gm
+            side = ota.fed_single(single, d, core.reference, state.current, code, vcm).side
+            cases.append((d, gm, side))
+        ends[code] = _rs_centred(cases, single, single.rs.resistance(typical, code), vcm)
 
-    top, bottom, middle = rs_for(CODES - 1), rs_for(0), rs_for(code)
-    lsb = (bottom - top) / (CODES - 1)
-    fixed = max(1, round(middle / lsb - (CODES - 1 - code)))
-    lsb = middle / (fixed + CODES - 1 - code)
+    lsb = (ends[0] - ends[CODES - 1]) / (CODES - 1)
+    if lsb <= 0:
+        raise SizingError(f"the centred Rs falls from {ends[CODES - 1] / 1e3:.4g} to {ends[0] / 1e3:.4g} kOhm "
+                          "over the trim, so no ladder fits it")
+    fixed = max(1, round(ends[CODES - 1] / lsb))
+    lsb = (ends[0] + ends[CODES - 1]) / (2 * fixed + CODES - 1)
     width = single.rs.unit.w
     unit = Unit(RES, width, bias.length_for(typical, width, UNIT_LSB * lsb))
     return replace(single, rs=Ladder(unit, fixed))
 
 
-def _linear(single: ota.Single, folder: Path, rules: Rules, finger: float, code: int) -> float:
-    """The least gm at VCM +/- 100 mV over gm at VCM, at the typical corner and every temperature."""
+def _linear(single: ota.Single, folder: Path, rules: Rules, core: Core) -> float:
+    """The least gm at VCM +/- 100 mV over gm at VCM, at every corner and temperature and both end codes,
+    each side fed from the bias core at that code."""
     worst = math.inf
-    for temp in rules.temps:
-        devices = Devices(folder, rules.typical, temp)
-        side = finger * single.tail_fingers
-        for offset in (-OFFSET_V, OFFSET_V):
-            try:
-                held = ota.linear(single, devices, side, code, rules.vcm, offset)
-            except SizingError:
-                return 0.0                  # no operating point, or the pair runs out of current
-            worst = min(worst, held)
+    for corner, temp, code in itertools.product(rules.corners, rules.temps, (0, CODES - 1)):
+        devices = Devices(folder, corner, temp)
+        try:
+            state = bias.solve(core, devices, core.ladder.resistance(devices, code))
+            side = ota.fed_single(single, devices, core.reference, state.current, code, rules.vcm).side
+            for offset in (-OFFSET_V, OFFSET_V):
+                worst = min(worst, ota.linear(single, devices, side, code, rules.vcm, offset))
+        except SizingError:
+            return 0.0                      # no operating point, or the pair runs out of current
     return worst
 
 
 def _rules_hold(rules: Rules, design: Design, prediction: Prediction, folder: Path) -> None:
     """gm/ID at 27 C, gm/gout, ota_se linear range and tail headroom; a miss tries the next choice."""
-    for (corner, temp), f in prediction.at.items():
+    for (corner, temp, _), f in prediction.at.items():
         if temp == SEARCH_TEMP_C and f.gm_id > rules.gm_id_max:
             raise _Inversion(f"gm/ID of the integrator pair is {f.gm_id:.2f} at {corner}, {temp:g} C")
         if f.integrator.gm_over_gout < 100 * GOUT_MARGIN:
             raise _Retry(f"gm/gout is {f.integrator.gm_over_gout:.0f} at {corner}, {temp:g} C")
-        devices = Devices(folder, corner, temp)
-        for offset in (-OFFSET_V, OFFSET_V):
-            ratio = ota.linear(design.single, devices, f.single.side, f.code, design.vcm, offset)
+        for vin, ratio in f.held.items():
             if ratio < LINEAR_MIN + LINEAR_MARGIN:
-                raise _Retry(f"ota_se keeps {ratio:.3f} of its gm at {offset:+g} V, {corner}, {temp:g} C")
+                raise _Retry(f"ota_se keeps {ratio:.3f} of its gm at IN = {vin:g} V, {corner}, {temp:g} C")
     for margin in headroom(design, folder, rules):
         if margin[1] < TAIL_MARGIN_V:
             raise _Retry(f"the ota_se tail is {margin[1] * 1e3:.0f} mV over VDSsat at {margin[0]}")
@@ -382,6 +549,70 @@ def headroom(design: Design, folder: Path, rules: Rules) -> list[tuple[str, floa
     return out
 
 
+# ---- Tracking attempts and tap loads -----------------------------------------
+
+LOAD_TOP_F   = 20e-12               # the largest tap load sought
+LOAD_STEPS   = 16                   # halvings, to about 0.3 fF
+
+
+def best(attempts: dict[str, Sized], rules: Rules, folder: Path) -> str:
+    """The attempt whose rho at the end codes departs least from 1; a tie keeps the first."""
+    if not attempts:
+        raise SizingError("no tracking attempt was sized")
+    spread = {name: departure(rho_ends(s.design, folder, rules.corners, rules.temps))
+              for name, s in attempts.items()}
+    return min(spread, key=spread.get)
+
+
+def _attempt(rules: Rules, folder: Path, tracking: str) -> Sized | str:
+    try:
+        return size(rules, folder, tracking)
+    except SizingError as why:
+        return str(why)
+
+
+def size_attempts(rules: Rules, folder: Path) -> tuple[str, dict[str, Sized | str]]:
+    """Every tracking attempt, each sized or with the reason none was; the best one's name first."""
+    with ProcessPoolExecutor(max_workers=min(len(ATTEMPTS), len(os.sched_getaffinity(0)))) as pool:
+        found = dict(zip(ATTEMPTS, pool.map(_attempt, [rules] * len(ATTEMPTS), [folder] * len(ATTEMPTS), ATTEMPTS)))
+    sized = {n: s for n, s in found.items() if isinstance(s, Sized)}
+    if not sized:
+        raise SizingError("no tracking attempt sizes: " + "; ".join(f"{n}: {s}" for n, s in found.items()))
+    return best(sized, rules, folder), found
+
+
+def holds_with(blocks: list[Block], rules: Rules, loads: dict[str, float]) -> bool:
+    """A stable loop, and lp_f3db inside its row at every corner, temperature and input, each corner
+    trimmed with the load on."""
+    low, high = rules.cutoff_hz
+    for block in blocks:
+        try:
+            found = block.predict(rules.corners, rules.temps, loads)
+            if any(not low <= f.lp_f3db_hz <= high for f in found.at.values()):
+                return False
+        except SizingError:
+            return False                    # unstable with this load
+    return True
+
+
+def largest_loads(design: Design, rules: Rules, folder: Path) -> dict[str, float]:
+    """The largest capacitance on each tap alone for which lp_f3db holds, as simulated and with the kit's tc."""
+    blocks = [Block(design, folder), Block(design, folder, rules.levels)]
+    if not holds_with(blocks, rules, {}):
+        raise SizingError("lp_f3db misses its row with no load on any tap")
+    out = {}
+    for tap in TAPS:
+        low, high = 0.0, LOAD_TOP_F
+        if holds_with(blocks, rules, {tap: high}):
+            out[tap] = high
+            continue
+        for _ in range(LOAD_STEPS):
+            middle = (low + high) / 2
+            low, high = (middle, high) if holds_with(blocks, rules, {tap: middle}) else (low, middle)
+        out[tap] = low
+    return out
+
+
 # ---- Rules from the target file and the limits ------------------------------
 
 def _number(table: dict, key: str, where: str) -> float:
@@ -393,7 +624,18 @@ def _number(table: dict, key: str, where: str) -> float:
     return float(value)
 
 
-def rules(spec: Path, limits: Path) -> Rules:
+def _row(limits: Path, name: str, keys: tuple[str, ...]) -> dict[str, float]:
+    """The bounds of one [[spec]] row of the limits file."""
+    try:
+        rows = [r for r in corner_file.load(limits).get("spec", []) if r.get("name") == name]
+    except corner_file.CornerError as error:
+        raise SizingError(str(error)) from error
+    if len(rows) != 1:
+        raise SizingError(f"{limits} holds {len(rows)} [[spec]] rows named {name}, not one")
+    return {key: _number(rows[0], key, f"{limits} [[spec]] {name}") for key in keys}
+
+
+def rules(spec: Path, limits: Path, extracted_file: Path = extracted.PATH) -> Rules:
     try:
         job = spec_file.read(spec)
         data = spec_file.load(spec)
@@ -416,11 +658,18 @@ def rules(spec: Path, limits: Path) -> Rules:
     span = trim.get("range")
     if not (isinstance(span, list) and len(span) == 2 and 0 < span[0] < 1 < span[1]):
         raise SizingError(f"{spec} [trim]: range is {span!r}, not [low, high] around 1")
+    vcm = _number(point, "vcm_v", f"{spec} [bias_point]")
+    inputs = point.get("in_v")
+    if not (isinstance(inputs, list) and inputs and vcm in inputs
+            and all(isinstance(v, (int, float)) and not isinstance(v, bool) and 0 < v < 1.8 for v in inputs)):
+        raise SizingError(f"{spec} [bias_point]: in_v is {inputs!r}, not a list of DC inputs that holds VCM")
+    cutoff = _row(limits, "lp_f3db", ("min", "max"))
+    idd = _row(limits, "idd_enabled", ("max",))
 
     return Rules(
         f0_hz      = job.scale.f0_hz,
         c1_f       = job.scale.c_unit_f,
-        vcm        = _number(point, "vcm_v", f"{spec} [bias_point]"),
+        vcm        = vcm,
         gm_id_max  = _number(budget, "gm_over_id_max", f"{spec} [budget]"),
         budget     = Budget(_number(budget, "total_ua_tt", f"{spec} [budget]"),
                             _number(budget, "total_ua_worst", f"{spec} [budget]")),
@@ -432,6 +681,11 @@ def rules(spec: Path, limits: Path) -> Rules:
         temps      = temps,
         processes  = {c.name: c.process for c in found},
         levels     = {c.name: c.res for c in found},
+        cap_levels = {c.name: c.cap for c in found},
+        inputs     = tuple(float(v) for v in inputs),
+        cutoff_hz  = (cutoff["min"] * 1e6, cutoff["max"] * 1e6),
+        idd_max_ua = idd["max"],
+        extracted  = extracted.read(extracted_file),
     )
 
 
@@ -463,7 +717,13 @@ def tables(sized: Sized) -> dict[str, dict]:
             "way":            "a",
             "tail_finger_a":  finger,
             "nominal_code":   sized.notes["nominal_code"],
-            "codes":          dict(sized.prediction.codes),
+            "tracking":       sized.notes["tracking"],
+            "gm_bare_s":      sized.notes["gm_bare_s"],
+            "hp_estimate_f":  sized.notes["hp_guess_f"],
+            "hp_shift":       sized.notes["hp_shift"],
+            "inputs_v":       list(d.inputs),
+            "codes":          {c: [sized.prediction.codes[(c, v)] for v in d.inputs]
+                               for c in dict.fromkeys(c for c, _ in sized.prediction.codes)},
         },
         "integrator": {
             "pair":          _unit(integrator.pair),
@@ -493,6 +753,7 @@ def tables(sized: Sized) -> dict[str, dict]:
             "pmos":          _unit(core.punit),
             "pmos_fingers":  core.pfingers,
             "line_fingers":  core.reference,
+            "lift_gate_v":   core.gate_v,
             "nominal_ohm":   sized.notes["nominal_ohm"],
         },
         "trim": {
@@ -504,10 +765,20 @@ def tables(sized: Sized) -> dict[str, dict]:
             "gm_high":       sized.notes["trim_high"],
             "largest_step":  sized.notes["trim_step"],
         },
+        "switches": {
+            "trim":          _unit(ladder.switch.unit),
+            "trim_fingers":  ladder.switch.fingers,
+            "trim_node_v":   ladder.node_v,
+            "rs":            _unit(single.rs.switch.unit),
+            "rs_fingers":    single.rs.switch.fingers,
+            "rs_node_v":     single.rs.node_v,
+        },
         "caps": {
             "side_um":       d.caps.side_um,
             "units":         dict(d.caps.units),
+            "extracted_run": sized.notes["extracted_run"],
         },
+        "loads": {tap: sized.notes["loads_f"][tap] for tap in TAPS},
         "vcm": {
             "unit":          _unit(d.vcm_divider.unit),
             "units":         d.vcm_divider.units,

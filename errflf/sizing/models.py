@@ -9,6 +9,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 from scipy import signal
 from scipy.optimize import brentq
 
@@ -199,6 +200,38 @@ def cutoff_ratio(rho: float) -> float:
         return (real * real + imag * imag) / (rho * rho) - 2.0
 
     return brentq(excess, 1e-6, 10.0, xtol=1e-12)
+
+
+CUTOFF_GRID = 400                   # log steps from 1e-3 to 10 times gm/(2 pi C1)
+
+
+def lp_cutoff(gm: float, rho: float, k: float, c0: float, c1: float, c2: float, hp: float) -> float:
+    """-3.01 dB frequency of the LP tap in Hz, every cap node and the HP node with its own capacitance.
+
+    V0 / Vin = rho / D(s), D = (1 + s hp / (k gm)) s^3 c0 c1 c2 / gm^3 + s^2 c0 c1 / gm^2 + s c0 / gm + rho.
+    The lowest crossing is taken, since a large hp peaks the response.
+    """
+    if rho <= 0 or gm <= 0 or k <= 0 or min(c0, c1, c2) <= 0 or hp < 0:
+        raise SizingError(f"gm {gm:g}, rho {rho:g}, k {k:g} and C {c0:g}, {c1:g}, {c2:g}, {hp:g} F are no filter")
+    scale = gm / c1                                     # rad/s
+
+    # D in p = s C1 / gm; a root in the right half-plane leaves no cut-off to read
+    third = c0 * c2 / c1 ** 2
+    roots = np.roots([third * hp / (k * c1), third, c0 / c1, c0 / c1, rho])
+    if (roots.real >= 0).any():
+        raise SizingError(f"the loop is unstable with {hp * 1e15:.0f} fF on the HP node at k = {k:g}, "
+                          f"C1 = {c1 * 1e12:.3g} pF and rho = {rho:.3f}")
+
+    def excess(x: float) -> float:
+        s = 1j * x * scale
+        d = (1 + s * hp / (k * gm)) * s ** 3 * c0 * c1 * c2 / gm ** 3 + s * s * c0 * c1 / gm ** 2 + s * c0 / gm + rho
+        return abs(d) ** 2 / (rho * rho) - 2.0
+
+    grid = [10 ** (-3 + 4 * n / CUTOFF_GRID) for n in range(CUTOFF_GRID + 1)]
+    for low, high in zip(grid, grid[1:]):
+        if excess(high) > 0:
+            return brentq(excess, low, high, xtol=1e-12) * scale / (2 * math.pi)
+    raise SizingError(f"the LP tap stays within 3.01 dB up to {grid[-1] * scale / (2 * math.pi):.4g} Hz")
 
 
 def settling(rho: float, band: float = 0.01) -> float:

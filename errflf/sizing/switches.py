@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import math
+from collections.abc import Callable
 from dataclasses import dataclass
 
 from errflf.sizing.models import VDD, VDS_MIN, Devices, SizingError, Unit
@@ -13,6 +14,8 @@ NFET_LVT    = "sky130_fd_pr__nfet_01v8_lvt"
 # A cap node switch sits at VCM with its body at VSS, where an nfet_01v8 of 0.15 um
 # is 23 kOhm a finger at ss, -40 C; the low-Vt device of 0.35 um is about 2.3 kOhm.
 PRECHARGE   = Unit(NFET_LVT, 4.0, 0.35)
+TRIM        = Unit(NFET, 4.0, 0.15)
+TRIM_SHARE  = 0.05                  # on-resistance over one LSB of its ladder
 MAX_FINGERS = 64
 SETTLE_1PCT = math.log(100)         # time constants to 1 %
 
@@ -24,10 +27,16 @@ class Switch:
 
 
 def on_resistance(devices: Devices, switch: Switch, node_v: float, gate_v: float = VDD) -> float:
-    """NMOS at its smallest tabulated VDS with its source at node_v and body at VSS."""
-    curve = devices.curve(switch.unit, node_v, VDS_MIN)
-    point = curve.by_vgs(gate_v - node_v)
-    return 1 / (switch.fingers * point.gds)
+    """NMOS at VDS near 0 with its source at node_v and body at VSS.
+
+    ID / VDS falls with VDS in the linear region, so it is read at the two smallest VDS of
+    the tables and carried back to VDS = 0. gds carried back the same way reads about 15 %
+    low, since it bends more near VDS = 0.
+    """
+    vgs = gate_v - node_v
+    near = devices.curve(switch.unit, node_v, VDS_MIN).by_vgs(vgs).id / VDS_MIN
+    far = devices.curve(switch.unit, node_v, 2 * VDS_MIN).by_vgs(vgs).id / (2 * VDS_MIN)
+    return 1 / (switch.fingers * (2 * near - far))
 
 
 def size_for(devices_list: list[Devices], limit_ohm: float, node_v: float, unit: Unit = PRECHARGE) -> Switch:
@@ -37,6 +46,33 @@ def size_for(devices_list: list[Devices], limit_ohm: float, node_v: float, unit:
         if worst <= limit_ohm:
             return Switch(unit, fingers)
     raise SizingError(f"no NMOS switch of up to {MAX_FINGERS} fingers reaches {limit_ohm:.4g} Ohm at {node_v} V")
+
+
+# ---- Trim switches ----------------------------------------------------------
+
+def check_trim(devices_list: list[Devices], switch: Switch, lsb: Callable[[Devices], float], node_v: float,
+               share: float = TRIM_SHARE) -> None:
+    """Refuse a trim switch whose on-resistance passes `share` of one LSB at any corner and temperature."""
+    for devices in devices_list:
+        ron, step = on_resistance(devices, switch, node_v), lsb(devices)
+        if ron > share * step:
+            view = "" if devices.body is None else " with the kit's body tc"
+            raise SizingError(f"the trim switch of {switch.fingers} x {switch.unit.w:g}/{switch.unit.l:g} um is "
+                              f"{ron:.1f} Ohm at {devices.corner}, {devices.temp_c:g} C{view}, over "
+                              f"{share:.0%} of its LSB of {step:.0f} Ohm")
+
+
+def trim_for(devices_list: list[Devices], lsb: Callable[[Devices], float], node_v: float, unit: Unit = TRIM,
+             share: float = TRIM_SHARE, step: int = 1) -> Switch:
+    """The fewest fingers, a multiple of `step`, that keep every on-resistance under `share` of an LSB."""
+    last = ""
+    for fingers in range(step, MAX_FINGERS + 1, step):
+        try:
+            check_trim(devices_list, Switch(unit, fingers), lsb, node_v, share)
+            return Switch(unit, fingers)
+        except SizingError as why:
+            last = str(why)
+    raise SizingError(f"no trim switch of up to {MAX_FINGERS} fingers is under {share:.0%} of an LSB: {last}")
 
 
 # ---- Dividers ---------------------------------------------------------------
