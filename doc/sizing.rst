@@ -38,7 +38,7 @@ W of one finger       1, 2 and 4 um
 VGS                   0 to 1.8 V in 10 mV steps
 VDS                   0.05, 0.1, 0.2, 0.4, 0.6, 0.9, 1.2 and 1.8 V
 VSB                   0, 0.2, 0.4, 0.6 and 0.9 V
-saved                 id, gm, gds, vth, cgg
+saved                 id, gm, gds, vth, cgg, cdd, cgs
 res_xhigh_po          w = 0.35, 0.69 and 1.41 um, l = 1 to 32 um, R = a + b l
 cap_mim_m3_1          units of 19.2 and 10 um
 ====================  ==========================================================
@@ -86,9 +86,18 @@ fingers on a bias line shared by every OTA. The ladder is
     R = LSB x (fixed + 31 - TRIM)
 
 in units of four LSB. Bits 0 and 1 are four and two units side by side, bit 2 one unit,
-bits 3 and 4 two and four units in a row, and TRIM[n] high shorts bit n. The ends of the
-ladder are set from the core's own gm at tt, 27 C so that the end codes stay within
-x0.75 and x1.30 of the nominal code, and the largest step is checked against 4 %.
+bits 3 and 4 two and four units in a row, and TRIM[n] high closes an nfet_01v8 switch of
+4/0.15 um fingers across bit n, gate at VDD and body at VSS. Each switch is modelled at
+every corner and temperature as its on-resistance in parallel with the segment it
+shorts. The on-resistance is ID / VDS from the tables at their two smallest VDS, carried
+back to VDS = 0, at the highest source voltage that segment reaches. A switch has the
+fewest fingers that keep it under 5 % of one LSB everywhere, as simulated and with the
+kit's tc, and the error of a refused switch names the corner and temperature.
+
+The ends of the ladder start from the core's own gm at tt, 27 C, within x0.75 and x1.30 of
+the nominal code, and the largest step is checked against 4 %. The span then widens until
+no corner takes code 0 or 31 at 27 C at any DC input, with every loss in and in both
+views. The sizing report gives what the wider span costs in current.
 
 3.3 ota_se and the tracking rule
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -97,10 +106,24 @@ ota_se keeps the degenerated split tail (way a). Its pair runs at the integrator
 density. Its gm is found from the large-signal solution of the split tail, which holds
 the body effect that 1/(1/gm1 + Rs/2) leaves out. The pair's finger count is the least
 that keeps 0.955 of its gm at VCM +/- 100 mV at tt and every temperature, and every
-corner is then held to 0.955. Rs is a ladder with the bias ladder's switched segments and
-its own unit and fixed part, fitted so that rho is 1 at the nominal code and its slope
-follows the integrators' gm between the end codes. Way b is out of reach at 1.8 V, as
-reports/cutoff-study.md shows.
+corner is then held to 0.955. Rs is a ladder with the bias ladder's switched segments,
+drawn with switches of its own. Way b is out of reach at 1.8 V, as reports/cutoff-study.md
+shows.
+
+``errflf size`` sizes three attempts at the tracking rule in full and takes the one whose
+rho at the two end codes, over every corner and temperature, departs least from 1. The
+table below names them.
+
+=========  ==================================================================================
+Attempt    Rs and bias core
+=========  ==================================================================================
+ends       Rs has its own unit and fixed part, set at each end code so that the least and
+           greatest rho over every corner and temperature lie equally far from 1
+lifted     as ends, with the core's M1 and ladder lifted by a follower to the input pairs'
+           source, so that M1 runs at their VSB as well as their gm/ID
+ratio      M1 lifted as in lifted, and Rs in the bias ladder's own ratio, so that geometry
+           alone sets rho
+=========  ==================================================================================
 
 3.4 Current rule and k
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -112,7 +135,7 @@ with one finger on each second output. The sizing takes the largest k of 1, 1/2 
 whose tt, 27 C total is within 38 uA and whose worst total, as simulated and with the
 kit's body tc, is within 70 uA. Otherwise it refuses with the budget, corner and
 temperature that failed. The totals hold three ota_do, two ota_se, the three legs of the
-bias and the steady VCM divider.
+bias (four where the core is lifted) and the steady VCM divider.
 
 3.5 Capacitors, VCM and precharge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -132,11 +155,38 @@ synthesised graph at the chosen k, each OTA taken as 3 x 4kT/gm at its input.
 
 Each OTA is solved with its pair's source where its VGS puts it, its tail copied from the
 bias line at the tail's own VDS, and its output mirrors at their own VDS. The output gm
-is the pair's gm times the mean gain of the two mirror paths. The trim code of each
-corner is the one whose lp_f3db lies nearest the 27 C centre, found by bisection, and it
-is held at every other temperature.
+is the pair's gm times the mean gain of the two mirror paths. ota_se's gm at IN = 0.8
+and 1.0 V is its gm at VCM times its large-signal gm there over its gm at VCM, with its
+sides held. The trim code of each corner and input is the one whose lp_f3db lies
+nearest the 27 C centre, found by bisection, and it is held at every other temperature.
 
-4.2 Enable time
+4.2 Cut-off
+~~~~~~~~~~~
+
+lp_f3db is the lowest -3.01 dB crossing of the LP tap of the graph with its three cap
+nodes and the HP node's own capacitance, which with k times gm sets a pole that raises
+the cut-off. The cap nodes carry the bare MiM units of the tables times the extracted
+over bare ratio of the array at that corner's cap level. errflf/sizing/extracted.toml
+holds those ratios and the extracted output wiring of each landed cell, generated by
+``python3 -m errflf.sizing.extracted`` from a named ``signoff run signoff/cells.toml``
+with its run name and commit. A missing, garbled or out-of-range entry is an error.
+
+The HP node's capacitance is the drain capacitance of the five output branches at their
+bias (cdd of the tables, carried linearly in W to a finger narrower than the tables),
+OTA_3's input pair with half of its cgs bootstrapped by its tail, the extracted output
+wiring of each branch's cell and a planned metal2 trunk of 300 um. The integrators'
+gm is sized for the centre divided by the shift that the first estimate causes at
+rho = 1, so that the trim is left to absorb only the spread.
+
+4.3 Tap loads
+~~~~~~~~~~~~~
+
+The sizing states the largest capacitance on each tap alone for which lp_f3db stays
+inside its row at every corner, temperature and input, each corner trimmed at 27 C with
+the load on, in both views. It is found by bisection up to 20 pF and stands in
+sizes.toml under [loads], which the flf3 testbenches read.
+
+4.4 Enable time
 ~~~~~~~~~~~~~~~
 
 t_enable is predicted as the bias start, the precharge of every cap node from 0 V, and
@@ -165,7 +215,12 @@ switched segments, so they take new templates and layouts.
 6. Tests
 --------
 
-tests/test_gmid.py holds the tables against second ngspice runs. tests/test_sizing.py
+tests/test_gmid.py holds the tables against second ngspice runs. tests/test_losses.py
+holds a trim switch against its own ngspice operating point, the ladder at code 31
+against a hand sum, a switch just over and just under its share of an LSB, an end code
+refused with its corner named and found in either order, the HP node's shift against
+the ideal graph, a missing or garbled extracted entry, and the bias core's bracket
+exactly at its least M2 VDS. tests/test_sizing.py
 holds each kind of predicted figure against a hand calculation, the current rule just
 past each budget, the worst corner found in either order, refused inputs, a check that
 sizes.toml is what ``errflf size`` gives now, and the predicted OTA figures against their
