@@ -427,6 +427,16 @@ def test_sizes_file_is_current(sized: design.Sized) -> None:
     assert fresh == kept, f"{sizes.PATH} is stale; run `{COMMAND}`\n{changes}"
 
 
+def test_halved_tail_ratio(sized: design.Sized, typical: Devices) -> None:
+    line = sized.prediction.at[(CORNER, TEMP, VCM)].core.current
+    kept, halved = sized.design, compare.scaled_tails(sized.design, 0.5)
+    assert halved.core.reference == 2 * kept.core.reference
+    tails = [ota.fed_integrator(d.integrator, typical, d.core.reference, line, VCM).tail for d in (kept, halved)]
+    assert tails[1] / tails[0] == pytest.approx(0.5, rel=0.02)
+    with pytest.raises(SizingError, match=r"a tail ratio of x0\.4 needs 7\.5 line fingers"):
+        compare.scaled_tails(sized.design, 0.4)
+
+
 # ---- Predicted beside simulated ---------------------------------------------
 
 def test_goal_just_past_fifteen_percent() -> None:

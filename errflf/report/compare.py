@@ -12,7 +12,7 @@ from errflf.sim import corners
 from errflf.sizing import ota
 from errflf.sizing.bias import CODES
 from errflf.sizing.design import Sized
-from errflf.sizing.models import Devices, lp_cutoff
+from errflf.sizing.models import Devices, SizingError, lp_cutoff
 from errflf.sizing.predict import Design, Figures, figures
 
 GOAL = 0.15                         # predicted within 15 % of simulated
@@ -95,12 +95,12 @@ def agreement(sized: Sized, limits: Path, tables: Path, folder: Path, workers: i
     return rows
 
 
-def _pair(design: Design, limits: Path, tables: Path, folder: Path, code: int, name: str, temp: float,
-          tail_scale: float = 1.0) -> tuple[Figures, list[simulate.Job]]:
+def _pair(design: Design, limits: Path, tables: Path, folder: Path, code: int, name: str,
+          temp: float) -> tuple[Figures, list[simulate.Job]]:
     devices = Devices(tables, name, temp)
     found = figures(design, devices, code)
     corner = corners.corner(limits, name)
-    return found, [simulate.job(design, cell, corner, temp, code, found.core.current, folder, tail_scale)
+    return found, [simulate.job(design, cell, corner, temp, code, found.core.current, folder)
                    for cell in ("integrator", "single")]
 
 
@@ -164,8 +164,10 @@ def cutoff(sized: Sized, limits: Path, tables: Path, folder: Path, workers: int 
 
 
 def scaled_tails(design: Design, scale: float) -> Design:
+    """Every tail mirror's ratio times `scale`, drawn as the bias line's diode in 1/scale as many fingers."""
     if scale == 1.0:
         return design
-    integrator = replace(design.integrator, tail_fingers=max(1, round(design.integrator.tail_fingers * scale)))
-    single = replace(design.single, tail_fingers=max(1, round(design.single.tail_fingers * scale)))
-    return replace(design, integrator=integrator, single=single)
+    reference = design.core.reference / scale
+    if abs(reference - round(reference)) > 1e-9:
+        raise SizingError(f"a tail ratio of x{scale:g} needs {reference:g} line fingers, not a whole number")
+    return replace(design, core=replace(design.core, reference=round(reference)))

@@ -52,10 +52,10 @@ def ladder(name: str, ladder: Ladder, code: int, a: str, b: str, series: int = 1
     return lines
 
 
-def integrator_netlist(design: Design, tail_scale: float = 1.0) -> list[str]:
+def integrator_netlist(design: Design) -> list[str]:
     """ota_do of flf3 with its second output at k, its tail mirrored from the bias line's diode."""
     sz, k = design.integrator, design.k
-    tails = max(1, round(sz.tail_fingers * tail_scale))
+    tails = sz.tail_fingers
     lines  = _fingers("Mref", design.core.reference, "nbias", "nbias", "vss", "vss", sz.tail)
     lines += _fingers("Mt", tails, "tail", "nbias", "vss", "vss", sz.tail)
     lines += _fingers("M1", sz.pair_fingers, "d1", "in", "tail", "vss", sz.pair)
@@ -72,10 +72,10 @@ def integrator_netlist(design: Design, tail_scale: float = 1.0) -> list[str]:
     return lines
 
 
-def single_netlist(design: Design, code: int, tail_scale: float = 1.0) -> list[str]:
+def single_netlist(design: Design, code: int) -> list[str]:
     """ota_se of flf3 at k: fingers times k, Rs as the ladder at `code` with 1/k units in a row."""
     sz = ota.scaled(design.single, design.k)
-    tails = max(1, round(sz.tail_fingers * tail_scale))
+    tails = sz.tail_fingers
     lines  = _fingers("Mref", design.core.reference, "nbias", "nbias", "vss", "vss", sz.tail)
     lines += _fingers("Mt1", tails, "s1", "nbias", "vss", "vss", sz.tail)
     lines += _fingers("Mt2", tails, "s2", "nbias", "vss", "vss", sz.tail)
@@ -98,7 +98,9 @@ def deck(corner: corners.Corner, temp_c: float, body: list[str], line_a: float, 
             f"Vdd  vdd  0 {VDD}", "Vss  vss  0 0", f"Vb   vb   0 {VDD}", f"Ib   vb   nbias {line_a:.6e}",
             f"Vcm  vcm  0 {VDD / 2}", f"Vin  inx  0 {VDD / 2} ac 0", "Voff in   inx 0"]
     head += [f"V{o} {o} 0 {VDD / 2} ac 0" for o in outputs]
-    control = [".control", "set num_threads=1", "op", "let idd_ua = -i(vdd) * 1e6", "print idd_ua",
+    # Start the operating point at gmin stepping, since a plain first iteration can meet a
+    # singular matrix inside the long Rs ladders and ngspice's recovery prints it as one.
+    control = [".option noopiter", ".control", "set num_threads=1", "op", "let idd_ua = -i(vdd) * 1e6", "print idd_ua",
                "alter vin acmag = 1", "ac lin 1 1k 1k"]
     for o in outputs:
         control += [f"let gm_{o}_us = real(i(v{o})) * 1e6", f"print gm_{o}_us"]
@@ -129,12 +131,12 @@ def _run(job: Job) -> tuple[Job, dict[str, float]]:
 
 
 def job(design: Design, cell: str, corner: corners.Corner, temp_c: float, code: int, line_a: float,
-        folder: Path, tail_scale: float = 1.0) -> Job:
+        folder: Path) -> Job:
     if cell == "integrator":
-        body, outputs, offsets = integrator_netlist(design, tail_scale), ["outp", "outn"], False
+        body, outputs, offsets = integrator_netlist(design), ["outp", "outn"], False
     else:
-        body, outputs, offsets = single_netlist(design, code, tail_scale), ["out"], True
-    name = f"{cell}_{corner.name}_{temp_c:g}C_code{code}" + ("" if tail_scale == 1.0 else f"_tail{tail_scale:g}")
+        body, outputs, offsets = single_netlist(design, code), ["out"], True
+    name = f"{cell}_{corner.name}_{temp_c:g}C_code{code}"
     return Job(cell, corner, temp_c, code, line_a, deck(corner, temp_c, body, line_a, outputs, offsets),
                folder / name)
 

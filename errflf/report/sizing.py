@@ -432,7 +432,8 @@ def study_report(sized: Sized, run: str, rules: sizing.Rules, tables: Path, trim
     least_k = fault_kit.worst(lambda f: f.lp_f3db_hz, highest=False)
     sim_least = min(halved, key=lambda r: r.simulated)
     out += ["## 7. A halved tail mirror", "",
-            "With every OTA's tail mirror halved, each corner is trimmed at 27 C as the testbench would trim it, and "
+            "With every OTA's tail mirror ratio halved, drawn as the bias line's diode in twice as many fingers, "
+            "each corner is trimmed at 27 C as the testbench would trim it, and "
             "lp_f3db is read at every temperature and input with the extracted array, the HP node and the trim "
             "switches in. The table below gives the least figure of each view.", "",
             _table(["View", "Least lp_f3db (MHz)", "At", "Code", "rho", "Margin to the limit"],
