@@ -163,6 +163,28 @@ def test_hp_node_stability_against_routh() -> None:
         models.lp_cutoff(gm, 1.0, k, 2 * c1, c1, c1 / 2, 1.01 * edge)
 
 
+def test_tap_shapes_against_the_butterworth_and_numpy() -> None:
+    k, c1 = 0.25, 3e-12
+    gm = 2 * math.pi * 1e6 * c1
+    assert models.tap_shapes(gm, 1.0, k, 2 * c1, c1, c1 / 2, 0.0) == pytest.approx((1.000, 0.891), abs=1e-3)
+
+    # 0.15 pF on the HP node, read again on a fine numpy sweep in x = f / f0
+    tau = 0.15e-12 / (k * c1)
+    x = np.logspace(-2, math.log10(20.0), 400001)
+    s = 1j * x
+    d = (1 + s * tau) * s ** 3 + 2 * s ** 2 + 2 * s + 1
+    high, band, low = np.abs(s ** 3 / d), np.abs(2 * s / d), np.abs(1 / d)
+    lp = x[np.flatnonzero(low < 1 / math.sqrt(2))[0]]
+    hp = x[np.flatnonzero(high >= high[-1] / math.sqrt(2))[0]]
+    shapes = models.tap_shapes(gm, 1.0, k, 2 * c1, c1, c1 / 2, 0.15e-12)
+    print(f"tap shapes with 0.15 pF on the HP node: {shapes[0]:.4f}, {shapes[1]:.4f}")
+    assert shapes == pytest.approx((hp / lp, x[np.argmax(band)] / lp), rel=1e-3)
+    assert shapes[0] < 0.9
+
+    with pytest.raises(SizingError, match="are no filter"):
+        models.tap_shapes(gm, 1.0, k, 2 * c1, -c1, c1 / 2, 0.0)
+
+
 def test_trunk_against_a_hand_figure() -> None:
     # 300 um x (17.5 aF/um2 x 0.3 um + 2 x 37.76 aF/um) = 24.2 fF
     assert summing.trunk_f() == pytest.approx(24.231e-15, rel=1e-4)

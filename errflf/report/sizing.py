@@ -302,7 +302,8 @@ def _worst_switch(ladder: Ladder, rules: sizing.Rules, tables: Path) -> tuple[fl
 
 def study_report(sized: Sized, run: str, rules: sizing.Rules, tables: Path, trimmed: list[compare.Row],
                  untrimmed: list[compare.Row], attempts: dict[str, Sized | str], rho: dict[str, list[compare.Row]],
-                 fault: Prediction, fault_kit: Prediction, halved: list[compare.Row]) -> str:
+                 fault: Prediction, fault_kit: Prediction, halved: list[compare.Row],
+                 shape_rows: dict[str, dict[str, float]]) -> str:
     d, p, si = sized.design, sized.prediction, sized.silicon
     gms = sizing.trim_gm(d.core, Devices(tables, rules.typical, SEARCH_TEMP_C))
     nominal = sized.notes["nominal_code"]
@@ -446,6 +447,30 @@ def study_report(sized: Sized, run: str, rules: sizing.Rules, tables: Path, trim
                      f"{_at((least_k.corner, least_k.temp_c))}, IN = {least_k.vin:g} V", str(least_k.code),
                      f"{least_k.rho:.3f}", f"{least_k.lp_f3db_hz / low_hz - 1:+.1%}"]]), "",
             _fault_verdict(min(least.lp_f3db_hz / 1e6, sim_least.simulated), low_hz / 1e6), ""]
+
+    # tap shapes
+    out += ["## 8. Tap shapes", "",
+            "hp_shape is the HP tap's -3.01 dB frequency, relative to its gain at 20 MHz, over the LP one, and "
+            "bp_shape the BP tap's peak over the LP -3.01 dB frequency. Both are stretch rows, and the exact "
+            "Butterworth gives 1.000 and 0.891. The table below gives them from the graph with each cap node, the "
+            "HP node's capacitance and rho at every corner, temperature and input, each corner trimmed at 27 C. "
+            "No testbench reads them yet.", ""]
+    shape_table = []
+    for view, found in (("tables", p), ("kit tc", si)):
+        for index, name in enumerate(("hp_shape", "bp_shape")):
+            values = {key: f.shapes[index] for key, f in found.at.items()}
+            low_key, high_key = min(values, key=values.get), max(values, key=values.get)
+            bounds = shape_rows[name]
+            shape_table.append([name, view, f"{bounds['min']:g} to {bounds['max']:g}",
+                                f"{values[low_key]:.3f}", f"{_at(low_key[:2])}, IN = {low_key[2]:g} V",
+                                f"{values[high_key]:.3f}", f"{_at(high_key[:2])}, IN = {high_key[2]:g} V"])
+    typical = p.at[(rules.typical, SEARCH_TEMP_C, d.vcm)]
+    pole_hz = d.k * typical.integrator.gm / (2 * math.pi * typical.hp_f)
+    out += [_table(["Row", "View", "Limits", "Least", "At", "Greatest", "At"], shape_table), "",
+            f"At tt, 27 C the HP node's {typical.hp_f * 1e15:.0f} fF and k times gm set a pole at "
+            f"{pole_hz / 1e6:.2f} MHz. It lowers the HP tap's gain at 20 MHz, so the HP tap reaches -3.01 dB of that "
+            "gain well below the LP cut-off. With the same capacitance, k = 1 would put the pole at "
+            f"{pole_hz / d.k / 1e6:.1f} MHz, still below 20 MHz, at a current that the rule refuses.", ""]
     return "\n".join(out)
 
 
@@ -485,6 +510,7 @@ def write(root: Path, spec_path: Path, taken: str, attempts: dict[str, Sized | s
     first = reports / REPORTS[0]
     first.write_text(sizing_report(sized, rows, run, rules, tables, lp_noise(spec_path, d.k)))
     second = reports / REPORTS[1]
+    shape_rows = {name: sizing.spec_row(limits, name, ("min", "max")) for name in ("hp_shape", "bp_shape")}
     second.write_text(study_report(sized, run, rules, tables, trimmed, untrimmed, attempts, rho, fault, fault_kit,
-                                   halved_rows))
+                                   halved_rows, shape_rows))
     return [first, second]

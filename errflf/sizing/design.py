@@ -624,7 +624,7 @@ def _number(table: dict, key: str, where: str) -> float:
     return float(value)
 
 
-def _row(limits: Path, name: str, keys: tuple[str, ...]) -> dict[str, float]:
+def spec_row(limits: Path, name: str, keys: tuple[str, ...]) -> dict[str, float]:
     """The bounds of one [[spec]] row of the limits file."""
     try:
         rows = [r for r in corner_file.load(limits).get("spec", []) if r.get("name") == name]
@@ -663,8 +663,8 @@ def rules(spec: Path, limits: Path, extracted_file: Path = extracted.PATH) -> Ru
     if not (isinstance(inputs, list) and inputs and vcm in inputs
             and all(isinstance(v, (int, float)) and not isinstance(v, bool) and 0 < v < 1.8 for v in inputs)):
         raise SizingError(f"{spec} [bias_point]: in_v is {inputs!r}, not a list of DC inputs that holds VCM")
-    cutoff = _row(limits, "lp_f3db", ("min", "max"))
-    idd = _row(limits, "idd_enabled", ("max",))
+    cutoff = spec_row(limits, "lp_f3db", ("min", "max"))
+    idd = spec_row(limits, "idd_enabled", ("max",))
 
     return Rules(
         f0_hz      = job.scale.f0_hz,

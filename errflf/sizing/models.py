@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy import signal
-from scipy.optimize import brentq
+from scipy.optimize import brentq, minimize_scalar
 
 from errflf.gmid import table
 from errflf.sim import corners
@@ -232,6 +232,47 @@ def lp_cutoff(gm: float, rho: float, k: float, c0: float, c1: float, c2: float, 
         if excess(high) > 0:
             return brentq(excess, low, high, xtol=1e-12) * scale / (2 * math.pi)
     raise SizingError(f"the LP tap stays within 3.01 dB up to {grid[-1] * scale / (2 * math.pi):.4g} Hz")
+
+
+SHAPE_TOP_HZ = 20e6                 # the HP tap's gain is read relative to its gain here
+
+
+def tap_shapes(gm: float, rho: float, k: float, c0: float, c1: float, c2: float, hp: float) -> tuple[float, float]:
+    """HP over LP and BP peak over LP, each taken at its -3.01 dB or peak frequency.
+
+    The taps are V0 = rho / D, V1 = s c0 / gm x V0 and HP = s^3 c0 c1 c2 / gm^3 x V0, with D as in
+    lp_cutoff. The HP tap is read relative to its gain at 20 MHz, at its lowest crossing.
+    """
+    lp = lp_cutoff(gm, rho, k, c0, c1, c2, hp)
+
+    def d(f: float) -> complex:
+        s = 2j * math.pi * f
+        return (1 + s * hp / (k * gm)) * s ** 3 * c0 * c1 * c2 / gm ** 3 + s * s * c0 * c1 / gm ** 2 + s * c0 / gm + rho
+
+    def high(f: float) -> float:
+        s = 2j * math.pi * f
+        return abs(s ** 3 * c0 * c1 * c2 / gm ** 3 / d(f))
+
+    def band(f: float) -> float:
+        return abs(2j * math.pi * f * c0 / gm / d(f))
+
+    top = high(SHAPE_TOP_HZ)
+    grid = [lp * 10 ** (-2 + 3 * n / CUTOFF_GRID) for n in range(CUTOFF_GRID + 1)]
+    grid = [f for f in grid if f < SHAPE_TOP_HZ]
+
+    def below(f: float) -> float:
+        return 20 * math.log10(high(f) / top) + 10 * math.log10(2)
+
+    hp_f = next((brentq(below, a, b, xtol=1e-6) for a, b in zip(grid, grid[1:]) if below(a) < 0 <= below(b)), None)
+    if hp_f is None:
+        raise SizingError(f"the HP tap stays within 3.01 dB of its gain at {SHAPE_TOP_HZ:g} Hz")
+
+    peak = max(range(len(grid)), key=lambda n: band(grid[n]))
+    if peak in (0, len(grid) - 1):
+        raise SizingError("the BP tap has no peak inside the sweep")
+    found = minimize_scalar(lambda x: -band(10 ** x), bracket=(math.log10(grid[peak - 1]), math.log10(grid[peak]),
+                                                              math.log10(grid[peak + 1])), tol=1e-10)
+    return hp_f / lp, 10 ** found.x / lp
 
 
 def settling(rho: float, band: float = 0.01) -> float:

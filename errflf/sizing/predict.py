@@ -10,7 +10,7 @@ from pathlib import Path
 from errflf.sizing import bias, ota, summing, switches
 from errflf.sizing.bias import CODES, Core, Ladder
 from errflf.sizing.caps import CapSizes
-from errflf.sizing.models import Devices, SizingError, body_tc, cutoff_ratio, lp_cutoff, settling
+from errflf.sizing.models import Devices, SizingError, body_tc, cutoff_ratio, lp_cutoff, settling, tap_shapes
 from errflf.sizing.summing import Summing
 
 SEARCH_TEMP_C = 27.0
@@ -95,6 +95,12 @@ class Figures:
     def lp_f3db_hz(self) -> float:
         return lp_cutoff(self.integrator.gm, self.rho, self.k, self.nodes["c0"] + self.load("lp"),
                          self.nodes["c1"] + self.load("bp"), self.nodes["c2"], self.hp_f)
+
+    @property
+    def shapes(self) -> tuple[float, float]:
+        """hp_shape and bp_shape of the graph, each over the LP -3.01 dB frequency."""
+        return tap_shapes(self.integrator.gm, self.rho, self.k, self.nodes["c0"] + self.load("lp"),
+                          self.nodes["c1"] + self.load("bp"), self.nodes["c2"], self.hp_f)
 
     @property
     def gm_id(self) -> float:
