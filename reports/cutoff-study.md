@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-Every figure here comes from run Z2 of reports/sizing-flf3.md at commit 8922a87. "Tables" are the gm/ID predictions as the simulator sees the kit, "kit tc" the same with the kit's body tc of res_xhigh_po put back, and "simulated" the ngspice runs of the sized OTAs, whose gm and rho give the cut-off over the predicted capacitance of each cap node and of the HP node. The cap nodes carry the extracted MiM array of sign-off run C2 at 87e48a3. The trim switches are drawn in every run. Each corner is trimmed at 27 C for each DC input of 0.8, 0.9, 1 V. The simulator cannot show the kit tc.
+Every figure here comes from run Z2 of reports/sizing-flf3.md at commit 98f5721. "Tables" are the gm/ID predictions as the simulator sees the kit, "kit tc" the same with the kit's body tc of res_xhigh_po put back, and "simulated" the ngspice runs of the sized OTAs, whose gm and rho give the cut-off over the predicted capacitance of each cap node and of the HP node. The cap nodes carry the extracted MiM array of sign-off run C2 at 87e48a3. The trim switches are drawn in every run. Each corner is trimmed at 27 C for each DC input of 0.8, 0.9, 1 V. The simulator cannot show the kit tc.
 
 ## 2. Trim
 
@@ -97,3 +97,16 @@ With every OTA's tail mirror ratio halved, drawn as the bias line's diode in twi
 | kit tc | 0.748 | ss_rhigh_chigh, -40 C, IN = 0.8 V | 31 | 1.328 | +6.9% |
 
 The least figure of the tables and the simulation, 0.885 MHz, lies above the 0.7 MHz limit, so lp_f3db is not predicted to catch the fault. Halving every tail lowers the integrators' gm more than ota_se's, whose Rs sets most of its gm, so rho rises, and the trim at 27 C takes back much of the fall in gm.
+
+## 8. Tap shapes
+
+hp_shape is the HP tap's -3.01 dB frequency, relative to its gain at 20 MHz, over the LP one, and bp_shape the BP tap's peak over the LP -3.01 dB frequency. Both are stretch rows, and the exact Butterworth gives 1.000 and 0.891. The table below gives them from the graph with each cap node, the HP node's capacitance and rho at every corner, temperature and input, each corner trimmed at 27 C. No testbench reads them yet.
+
+| Row | View | Limits | Least | At | Greatest | At |
+|---|---|---|---|---|---|---|
+| hp_shape | tables | 0.9 to 1.1 | 0.416 | ss_rlow_clow, -40 C, IN = 1 V | 0.535 | ff_rhigh_chigh, -40 C, IN = 0.8 V |
+| bp_shape | tables | 0.85 to 0.93 | 0.909 | ss_rlow_clow, -40 C, IN = 0.9 V | 0.967 | ff_rhigh_chigh, -40 C, IN = 0.8 V |
+| hp_shape | kit tc | 0.9 to 1.1 | 0.403 | ss_rlow_clow, -40 C, IN = 1 V | 0.540 | ff_rhigh_chigh, 85 C, IN = 0.8 V |
+| bp_shape | kit tc | 0.85 to 0.93 | 0.906 | ss_rhigh_chigh, 85 C, IN = 0.9 V | 0.984 | ff_rhigh_chigh, -40 C, IN = 0.8 V |
+
+At tt, 27 C the HP node's 177 fF and k times gm set a pole at 4.06 MHz. It lowers the HP tap's gain at 20 MHz, so the HP tap reaches -3.01 dB of that gain well below the LP cut-off. With the same capacitance, k = 1 would put the pole at 16.3 MHz, still below 20 MHz, at a current that the rule refuses.

@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-Every figure here comes from run Z2: `python3 -m errflf.gmid.sweep`, then `errflf size specs/flf3.toml` and `errflf report specs/flf3.toml`, at commit 8922a87. The predictions come from the gm/ID tables and from the extracted MiM array and OTA output wiring of sign-off run C2 at 87e48a3. The simulated figures are ngspice runs of the sized OTAs on the schematic, each at the corner, temperature and trim code of its row, its bias line fed with the bias current that the sizing predicts. The bias core itself is predicted only until its cell exists.
+Every figure here comes from run Z2: `python3 -m errflf.gmid.sweep`, then `errflf size specs/flf3.toml` and `errflf report specs/flf3.toml`, at commit 98f5721. The predictions come from the gm/ID tables and from the extracted MiM array and OTA output wiring of sign-off run C2 at 87e48a3. The simulated figures are ngspice runs of the sized OTAs on the schematic, each at the corner, temperature and trim code of its row, its bias line fed with the bias current that the sizing predicts. The bias core itself is predicted only until its cell exists.
 
 ngspice 45 drops the .model temperature coefficient of a resistor whose value depends on node voltages. The body of res_xhigh_po is such a resistor, so every simulation here and in signoff sees it flat over temperature. The sizing therefore predicts twice, as simulated and with the kit's body tc put back (tc1 = -1.47e-3 - 5e-7 x the sheet resistance, -2.47e-3 at the typical level), and the current rule holds for both.
 
