@@ -1,16 +1,20 @@
 Design review
 =============
 
-The table below holds every finding of the three design reviews of the Errflf
+The table below holds every finding of the four design reviews of the Errflf
 architecture. DR-1 to DR-9 are the first review, R2-1 to R2-4 the four cases of the
-second and R3-0 to R3-6 the third. S-1 to S-6 were found while sizing flf3 from the
-gm/ID tables. Severity is high where a binding row of the
-specification would fail, medium where a check would pass or fail wrongly or a stretch
-row would fail, and low where a figure would be misread. A finding that no test or run
-covers yet stands in signoff/pending under the key given. Run C1 is
-``signoff run signoff/cells.toml`` at commit 60904f2, whose figures stand in
-reports/cells.md. Run Z1 is the sizing run whose figures stand in reports/sizing-flf3.md
-and reports/cutoff-study.md.
+second, R3-0 to R3-6 the third and R4-1 to R4-6 the fourth. S-1 to S-9 were found while
+sizing flf3 from the gm/ID tables, and T-1 to T-3 are the three attempts at the tracking
+rule of R3-1. Severity is high where a binding row of the specification would fail,
+medium where a check would pass or fail wrongly or a stretch row would fail, and low
+where a figure would be misread. A finding that no test or run covers yet stands in
+signoff/pending under the key given.
+
+Three runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit 60904f2,
+whose figures stand in reports/cells.md. Run C2 is the same command at commit 87e48a3,
+whose extracted capacitance errflf/sizing/extracted.toml holds. Run Z2 is the sizing run
+whose figures stand in reports/sizing-flf3.md and reports/cutoff-study.md. The sizing
+report's sections are cited as sizing, the study's as study.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +59,8 @@ and reports/cutoff-study.md.
      - high
      - TRIM[4:0] with an LSB of 4 % or less and a range of x0.75 to x1.30, the code
        found at 27 C and held at the run temperature.
-     - partly, reports/cutoff-study.md of run Z1 (sections 2 to 5 and 7), and errflf:DR-4 for
-       the trimmed ac testbench of flf3
+     - partly, study sections 2 to 5 and 7 of run Z2, and errflf:DR-4 for the trimmed ac
+       testbench of flf3
    * - DR-5
      - 62.8 uS on 5 pF gives f0 = 1.99899 MHz, but a measure at -3.000 dB reads
        1.99741 MHz and prints 1.997.
@@ -80,8 +84,8 @@ and reports/cutoff-study.md.
      - medium
      - The input pairs run at IC of 2 or more, gm/ID 16 or less at 27 C, and the current
        budget carries it.
-     - partly, tests/test_sizing.py and section 5 of reports/sizing-flf3.md (gm/ID at 27 C at
-       every trimmed corner), and errflf:DR-7 for the thd row at -40 C
+     - partly, tests/test_sizing.py and sizing section 8 of run Z2 (gm/ID at 27 C at every
+       trimmed corner), and errflf:DR-7 for the thd row at -40 C
    * - DR-8
      - nfet_01v8 scales its Vth mismatch by (0.064/L + 0.992)(0.245/W + 0.965)
        (0.056/WL + 0.999), so a pair sized by bare Pelgrom for 4 mV (2.8/0.5 um) gives
@@ -96,7 +100,7 @@ and reports/cutoff-study.md.
      - medium
      - Shape rows replace it, HP over LP -3.01 dB in 0.9 to 1.1 and BP peak over LP
        -3.01 dB in 0.85 to 0.93.
-     - not built yet, errflf:DR-9
+     - not built yet, errflf:DR-9, and S-8 for what the sizing predicts
    * - R2-1
      - At DC OTA_in and OTA_0 hold IN - VCM, up to 100 mV, where a plain pair at
        gm/ID 16 keeps 0.68 of its gm. That puts the -3.01 dB point of
@@ -136,8 +140,8 @@ and reports/cutoff-study.md.
      - high
      - The tt, 27 C total is held at 38 uA or less, and the sizing refuses a predicted
        worst current above 70 uA.
-     - partly, tests/test_sizing.py (the current rule just past each budget) and section 3 of
-       reports/sizing-flf3.md, and errflf:R3-0 for the supply testbench of flf3
+     - partly, tests/test_sizing.py (the current rule just past each budget) and sizing
+       section 6 of run Z2, and errflf:R3-0 for the supply testbench of flf3
    * - R3-1
      - Rs sets most of ota_se's Gm and the trim does not reach it. The top code raises
        the integrators x1.30 but ota_se x1.10, so at ss_rhigh_chigh the cut-off stops at
@@ -145,8 +149,8 @@ and reports/cutoff-study.md.
      - high
      - The tracking rule holds rho within 2 % at both end codes, by trimming Rs alike or
        by an undegenerated pair in strong inversion.
-     - open, section 6 of reports/cutoff-study.md (rho simulated at both end codes), and
-       errflf:R3-1
+     - out of reach after T-1 to T-3, study section 6 of run Z2 (rho simulated at both end
+       codes), and errflf:R3-1
    * - R3-2
      - Scaled to k = 0.54 of its current, the degenerated ota_se falls only from 17.48 to
        14.48 uS, so rho = 1.53. A temperature-flat bias leaves Rs with its tc, and rho
@@ -154,8 +158,8 @@ and reports/cutoff-study.md.
      - high
      - k scales widths and currents and Rs by 1/k, and the temperature-flat bias serves
        only an undegenerated ota_se.
-     - partly, doc/sizing.rst section 3.4 and section 6 of reports/cutoff-study.md, and
-       errflf:R3-2 for the rho row at -40 and 85 C
+     - partly, doc/sizing.rst section 3.4 and study section 6 of run Z2, and errflf:R3-2 for
+       the rho row at -40 and 85 C
    * - R3-3
      - The finding held that ota_se's schematic names res_xhigh_po_0p35 (52.0 kOhm at
        tt for 0.35 x 9 um) while Magic extracts the generic res_xhigh_po (66.2 kOhm).
@@ -174,7 +178,7 @@ and reports/cutoff-study.md.
      - medium
      - The rule is restated with the kit's tc and the simulated x1.83 current factor,
        and the cut-off study sets the 27 C centre again.
-     - reports/cutoff-study.md of run Z1, and finding S-2 below, which corrects the tc
+     - study section 5 of run Z2, and finding S-2 below, which corrects the tc
    * - R3-5
      - At IN = 0.9 V the step from VCM is under 1 mV, below ngspice's default
        tolerance, so the step-relative settling figure has no value there and a worst
@@ -191,15 +195,15 @@ and reports/cutoff-study.md.
      - The strong-inversion pair is used only where the study shows headroom, and the
        sizer keeps every tail 50 mV above VDSsat at IN = 0.8 V, ss, -40 C with the top
        code and reports that margin.
-     - partly, section 5 of reports/sizing-flf3.md (tail margin) and section 6 of
-       reports/cutoff-study.md (way b), and errflf:R3-6 for the rho rows
+     - partly, sizing section 8 (tail margin) and study section 6 (way b) of run Z2, and
+       errflf:R3-6 for the rho rows
    * - S-1
      - An nfet_01v8 input pair near gm/ID 15 at ss, -40 C puts its sources about 0.1 V
        above ground at IN = 0.8 V, too low for a tail in saturation with the top trim code.
      - high
      - The input pairs and the bias core's NMOS are nfet_01v8_lvt, which the tables now
        hold.
-     - section 5 of reports/sizing-flf3.md, the tail margin of run Z1
+     - sizing section 8 of run Z2, the tail margin
    * - S-2
      - The kit's res_xhigh_po body has tc1 = -1.47e-3 - 5e-7 x its sheet resistance, so
        -2.47e-3 at the typical level and not the -1.47e-3 of R3-4. ngspice 45 drops that
@@ -208,8 +212,8 @@ and reports/cutoff-study.md.
      - high
      - The sizing predicts as simulated and with the kit's tc put back, and the current
        rule holds for both. No signed-off figure can show the tc.
-     - tests/test_sizing.py::test_body_tc_from_the_kit, reports/cutoff-study.md, and
-       errflf:kit-body-tc
+     - tests/test_sizing.py::test_body_tc_from_the_kit, the kit tc columns of the study of
+       run Z2, and errflf:kit-body-tc
    * - S-3
      - Near gm/ID 14 the beta multiplier holds gm x R only roughly, so the integrators' gm
        rises slower than 1/R over the trim. Rs in the bias ladder's own ratio therefore
@@ -217,27 +221,122 @@ and reports/cutoff-study.md.
      - high
      - The Rs ladder keeps the switched segments and takes its own unit and fixed part,
        fitted to the integrators' gm at tt, 27 C. rho is still outside 2 % at some corners.
-     - section 6 of reports/cutoff-study.md, and errflf:R3-1
+     - study section 6 of run Z2 (T-3), and errflf:R3-1
    * - S-4
      - 1/(1/gm1 + Rs/2) leaves out the body effect of the degenerated pair and reads the
        gm of ota_se about 9 % high, as tests/test_sizing.py shows.
      - medium
      - ota_se's gm comes from the large-signal solution of the split tail, with VGS taken
        at each source's own VSB.
-     - tests/test_sizing.py::test_split_gm_between_its_bounds, and the ota_se rows of
-       section 4 of reports/sizing-flf3.md
+     - tests/test_sizing.py::test_split_gm_between_its_bounds, and the ota_se rows of sizing
+       section 7 of run Z2
    * - S-5
      - A second output mirror at k drawn as one device of k times the width misses k by
        more than 10 %, since the kit's width bins differ.
      - medium
      - The loads and mirrors are 1/k equal fingers with one finger on each second output.
-     - the ota_do_gm_second_us rows of section 4 of reports/sizing-flf3.md
+     - the ota_do_gm_second_us rows of sizing section 7 of run Z2
    * - S-6
-     - With every tail halved the integrators' gm falls more than ota_se's, whose Rs sets
-       most of its gm. rho rises to about 1.27 and lifts the cut-off, so at ss_rhigh_chigh
-       with the trim at code 31 lp_f3db stays above 0.7 MHz and the spec row does not
-       catch fault 2.
+     - With every tail mirror ratio halved the integrators' gm falls more than ota_se's,
+       whose Rs sets most of its gm. rho rises to 1.343 and lifts the cut-off, so at
+       ss_rhigh_chigh, -40 C, IN = 0.8 V with the trim at code 31 lp_f3db is 0.885 MHz,
+       26.5 % above 0.7 MHz, and the spec row does not catch fault 2.
      - medium
      - None yet. The design is not made weaker to catch a fault. The fault's form or the
        row that catches it is settled with the flf3 block.
-     - section 7 of reports/cutoff-study.md, and errflf:fault2-tail-mirror-halved
+     - study section 7 of run Z2, and errflf:fault2-tail-mirror-halved
+   * - S-7
+     - The on-resistance of a trim switch read as 1/gds at VDS = 0 from the tables comes
+       out about 15 % under ngspice's, 194 against 225 Ohm for one 4/0.15 um finger with
+       its source at 0.3 V at ss_rhigh_chigh, -40 C, so a switch sized on it can pass 5 % of an LSB and miss it.
+     - medium
+     - The on-resistance is ID / VDS at the two smallest VDS of the tables, carried back
+       to VDS = 0, which agrees with an ngspice operating point within 2 %.
+     - tests/test_losses.py::test_switch_against_an_operating_point
+   * - S-8
+     - The HP node's pole near 4 MHz lowers the HP tap's gain at 20 MHz, which hp_shape
+       reads as its reference. The graph predicts hp_shape of 0.403 to 0.540 against 0.9
+       to 1.1 and bp_shape of 0.906 to 0.984 against 0.85 to 0.93. k = 1 would move the
+       pole only to about 16 MHz at a current the rule refuses.
+     - medium
+     - None yet. Both rows are stretch rows, and the current rule is not eased for them.
+       A buffer on the HP tap or a smaller node is weighed with the flf3 block.
+     - study section 8 of run Z2,
+       tests/test_losses.py::test_tap_shapes_against_the_butterworth_and_numpy, and
+       errflf:flf3-stretch-hp_shape and errflf:flf3-stretch-bp_shape
+   * - S-9
+     - The tables predict ota_se's gm 1.4 to 3.6 % under ngspice at the middle codes and
+       further under at code 31, while ota_do agrees within 1 %. Rs fitted on the tables
+       therefore leaves the simulated rho above the predicted one, up to 1.111 against
+       1.040 at code 31.
+     - medium
+     - None yet. The gap lies within the 15 % goal of the predictions but not within the
+       2 % of the tracking rule, which T-1 to T-3 show out of reach in any case.
+     - sizing section 7 and study section 6 of run Z2, and errflf:R3-1
+   * - R4-1
+     - A stand-in that scales the resistor bodies in the deck in which the trim is
+       searched at 27 C trims the drift away, so tt prints about 1.03 MHz at both ends.
+     - high
+     - The scale is a deck parameter, 1 during the search and the tc factor after it.
+     - not built yet, errflf:R4-1
+   * - R4-2
+     - One row of cells beside the array boxes flf3 at 68,000 to 94,000 um2.
+     - high
+     - Two or three rows, folded ladders, and a floorplan that refuses a box above
+       70,000 um2 before DRC.
+     - not built yet, errflf:R4-2
+   * - R4-3
+     - At code 31 five closed switches sit in series with the ladder's fixed part, and a
+       2/0.15 um switch is 0.36 to 0.54 kOhm against an LSB of 1.13 kOhm, so
+       ss_rhigh_chigh at -40 C falls to about 0.72 MHz with the kit's tc.
+     - medium
+     - The sizing models every switch at every corner and temperature and keeps it under
+       5 % of an LSB (6 fingers of 4/0.15 um in the core, 4.29 % at most). It takes C
+       from run C2, reads the cut-off at the worst of three inputs and widens the span
+       until no corner takes an end code at 27 C. The least cut-off is then 0.852 MHz with
+       the kit's tc.
+     - tests/test_losses.py, sizing section 3 and study sections 2 to 4 of run Z2
+   * - R4-4
+     - At IN = 0.8 V the halved tails sit near 0.7 MHz, and the extracted array and the HP
+       node move that by several percent, so fault 2's verdict can change between
+       landings.
+     - medium
+     - The fault is judged at the worst of three inputs with the extracted array and the
+       HP node, with its margin recorded, and finally on the extracted block.
+     - partly, study section 7 of run Z2, and errflf:R4-4
+   * - R4-5
+     - The guard-ring check sees only declared rings, so an undrawn, undeclared ring
+       passes.
+     - medium
+     - The check finds every MOS gate in the GDS and its enclosing ring.
+     - not built yet, errflf:R4-5
+   * - R4-6
+     - The HP node has no capacitor and only k gm loads it, so 0.1 pF there raises
+       lp_f3db by 5.5 % at k = 1/4, and the rlow corners cannot trim further down.
+     - high
+     - The sizing estimates the node from its devices, wiring and trunk (177 fF at tt,
+       27 C) and sizes gm for the centre over the first estimate's shift (x1.091). It
+       carries the node into every cut-off, checks the loop's stability and states the
+       largest load on each tap (1.208, 2.646 and 0.077 pF on LP, BP and HP).
+     - partly, tests/test_losses.py, sizing sections 4 and 5 of run Z2, and errflf:R4-6
+       for the testbenches that load the taps
+   * - T-1
+     - ends. The Rs ladder has its own unit and fixed part, set so that the least and
+       greatest rho at each end code lie equally far from 1. rho departs up to 3.98 % in
+       the tables and simulates 0.994 to 1.111.
+     - high
+     - Taken as the best of the three, and the rule stays unmet.
+     - study section 6 of run Z2, and errflf:R3-1
+   * - T-2
+     - lifted. As T-1 with the core's M1 and ladder lifted by a follower to the input
+       pairs' source voltage. rho departs up to 4.23 % in the tables and simulates 0.9965
+       to 1.1045, and the follower adds a fourth core leg.
+     - high
+     - Not taken, since its tables depart further than T-1's.
+     - study section 6 of run Z2
+   * - T-3
+     - ratio. M1 lifted as in T-2 and Rs in the bias ladder's own ratio. rho departs up to
+       9.03 % in the tables and simulates 0.992 to 1.167.
+     - high
+     - Not taken, since its tables depart furthest.
+     - study section 6 of run Z2

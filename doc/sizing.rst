@@ -186,7 +186,16 @@ inside its row at every corner, temperature and input, each corner trimmed at 27
 the load on, in both views. It is found by bisection up to 20 pF and stands in
 sizes.toml under [loads], which the flf3 testbenches read.
 
-4.4 Enable time
+4.4 Tap shapes and fault 2
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+hp_shape and bp_shape are predicted from the same graph. The HP tap is read at its lowest
+-3.01 dB crossing relative to its gain at 20 MHz, and the BP tap at its peak, each over
+the LP cut-off. Fault 2 halves every tail mirror's ratio, which the prediction and the
+report's testbenches draw as the bias line's diode in twice as many fingers. Each corner
+is then trimmed again at 27 C, as the ac testbench would trim it.
+
+4.5 Enable time
 ~~~~~~~~~~~~~~~
 
 t_enable is predicted as the bias start, the precharge of every cap node from 0 V, and
