@@ -68,6 +68,24 @@ SPAN_MARGIN      = 1.04         # past what a corner at an end code falls short,
 NODE_STEP_V      = 0.01         # switch source voltages are rounded up to this
 SWITCH_SHARE     = 0.1          # precharge switch on-resistance over the divider's
 
+# Start-up and power-down devices, drawn alike in every cell. The pull-up is four long
+# fingers in series, so that its 0.2 uA or less loses to the sensing device at once.
+STARTUP = {
+    "inject":         Unit(NFET, 0.42, 1.0),
+    "sense":          Unit(NFET, 4.0, 0.5),
+    "pullup":         Unit(PFET, 0.42, 16.0),
+    "pullup_fingers": 4,
+}
+ENABLE = {
+    "nswitch":        Unit(NFET, 0.42, 0.15),
+    "pswitch":        Unit(PFET, 0.42, 0.15),
+}
+
+# The precharge divider's pull-up is four times its pull-down's width, so that the two
+# on-resistances match and the divider stays at half the supply.
+PRECHARGE_PULLUP  = Unit(PFET, 4.0, 0.35)
+PULLUP_WIDTH      = 4
+
 
 @dataclass(frozen=True)
 class Rules:
@@ -702,9 +720,11 @@ def _flat(value):
 
 
 def tables(sized: Sized) -> dict[str, dict]:
-    """Every size of the design as TOML tables, the landed cells last."""
+    """Every size of the design as TOML tables."""
     d = sized.design
     core, ladder, single, integrator = d.core, d.ladder, d.single, d.integrator
+    if ladder.bits or single.rs.bits:
+        raise SizingError("a ladder with a unit of its own for each bit has no table in the sizes file")
     finger = sized.notes["finger_a"]
     out = {
         "design": {
@@ -744,6 +764,8 @@ def tables(sized: Sized) -> dict[str, dict]:
             "nmirror":       _unit(single.nmirror),
             "nfingers":      single.nfingers,
             "rs_unit":       _unit(single.rs.unit),
+            "rs_fixed_lsb":  single.rs.fixed,
+            "rs_segments":   {s.name: [s.series, s.parallel] for s in single.rs.segments()},
             "scale":         d.k,
         },
         "bias": {
@@ -788,7 +810,10 @@ def tables(sized: Sized) -> dict[str, dict]:
             "units":         d.precharge.units,
             "switch":        _unit(d.precharge_switch.unit),
             "switch_fingers": d.precharge_switch.fingers,
+            "pullup":        _unit(PRECHARGE_PULLUP),
+            "pullup_fingers": PULLUP_WIDTH * d.precharge_switch.fingers,
         },
-        "cells": {k: _flat(v) for k, v in ota.LANDED.items()},
+        "startup": {k: _flat(v) for k, v in STARTUP.items()},
+        "enable": {k: _flat(v) for k, v in ENABLE.items()},
     }
     return out

@@ -3,83 +3,13 @@
 # -----------------------------------------------------------------------------
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass, replace
 
-from errflf.sizing import sizes
 from errflf.sizing.bias import Ladder
 from errflf.sizing.models import ITERATE, VDD, Bias, Devices, SizingError, Unit, balance, copy, source, split
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-RES  = "sky130_fd_pr__res_xhigh_po_0p35"
-
-# design point of the landed cells
-F0_HZ       = 0.95e6
-C1_F        = 3e-12
-GM_DESIGN_S = 2 * math.pi * F0_HZ * C1_F
-
-
-# ---- Landed cells -----------------------------------------------------------
-
-# The first-cut central cells, signed off by signoff/cells.toml. The sized OTAs of flf3
-# (low-Vt pairs, loads in fingers, Rs in trimmed segments) take new templates and layouts.
-LANDED = {
-    "ibias_a":         1.3e-6,
-    "se_ibias_a":      1.6e-6,
-    "pair":            Unit(NFET, 0.8, 2.0),
-    "pair_fingers":    2,
-    "se_pair":         Unit(NFET, 4.0, 1.0),
-    "se_pair_fingers": 2,
-    "se_rdeg":         Unit(RES, 0.35, 9.0),
-    "se_pmirror":      Unit(PFET, 4.0, 2.0),
-    "tail":            Unit(NFET, 2.0, 2.0),
-    "bias_fingers":    2,
-    "tail_ratio":      2,
-    "pmirror":         Unit(PFET, 2.0, 2.0),
-    "nmirror":         Unit(NFET, 1.0, 4.0),
-    "nswitch":         Unit(NFET, 0.42, 0.15),
-    "pswitch":         Unit(PFET, 0.42, 0.15),
-}
-
-
-@dataclass(frozen=True)
-class OtaSizes:
-    """The sizes that the netlists, testbenches and layouts of ota_se and ota_do read."""
-    ibias_a:          float = LANDED["ibias_a"]            # into IBIAS of ota_do
-    se_ibias_a:       float = LANDED["se_ibias_a"]         # into IBIAS of ota_se
-    pair:             Unit  = LANDED["pair"]               # ota_do
-    pair_fingers:     int   = LANDED["pair_fingers"]       # per side
-    se_pair:          Unit  = LANDED["se_pair"]
-    se_pair_fingers:  int   = LANDED["se_pair_fingers"]    # per side
-    se_rdeg:          Unit  = LANDED["se_rdeg"]            # source to source
-    se_pmirror:       Unit  = LANDED["se_pmirror"]         # ota_se loads and mirrors
-    tail:             Unit  = LANDED["tail"]
-    bias_fingers:     int   = LANDED["bias_fingers"]       # diode fed from IBIAS
-    tail_ratio:       int   = LANDED["tail_ratio"]         # tail fingers over bias fingers
-    pmirror:          Unit  = LANDED["pmirror"]
-    nmirror:          Unit  = LANDED["nmirror"]
-    nswitch:          Unit  = LANDED["nswitch"]
-    pswitch:          Unit  = LANDED["pswitch"]
-
-    @property
-    def tail_fingers(self) -> int:
-        return self.tail_ratio * self.bias_fingers
-
-    def __post_init__(self) -> None:
-        for name in ("pair_fingers", "se_pair_fingers", "bias_fingers", "tail_ratio"):
-            if getattr(self, name) < 1:
-                raise ValueError(f"{name} must be at least 1")
-
-
-def landed() -> OtaSizes:
-    data = sizes.read()["cells"]
-    units = {k: Unit(**v) for k, v in data.items() if isinstance(v, dict)}
-    scalars = {k: v for k, v in data.items() if not isinstance(v, dict)}
-    return OtaSizes(**units, **scalars)
-
-
-SIZES = landed()
 
 
 # ---- Integrator, ota_do -----------------------------------------------------
