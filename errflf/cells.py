@@ -27,7 +27,10 @@ class Cell:
 
 
 CELLS = {
-    "ota_se": Cell("ota_se", "errflf.netlist.ota:ota_se", "errflf.layout.ota:ota_se"),
-    "ota_do": Cell("ota_do", "errflf.netlist.ota:ota_do", "errflf.layout.ota:ota_do"),
-    "mim_cc": Cell("mim_cc", "errflf.netlist.mim:mim_cc", "errflf.layout.mim_array:mim_cc"),
+    "ota_se":    Cell("ota_se", "errflf.netlist.ota:ota_se", "errflf.layout.ota:ota_se"),
+    "ota_do":    Cell("ota_do", "errflf.netlist.ota:ota_do", "errflf.layout.ota:ota_do"),
+    "bias":      Cell("bias", "errflf.netlist.bias:bias", "errflf.layout.bias:bias"),
+    "vcm":       Cell("vcm", "errflf.netlist.vcm:vcm", "errflf.layout.vcm:vcm"),
+    "precharge": Cell("precharge", "errflf.netlist.precharge:precharge", "errflf.layout.precharge:precharge"),
+    "mim_cc":    Cell("mim_cc", "errflf.netlist.mim:mim_cc", "errflf.layout.mim_array:mim_cc"),
 }

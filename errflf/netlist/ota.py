@@ -1,109 +1,116 @@
 # -----------------------------------------------------------------------------
-# ota.py  Device list of ota_se and ota_do
+# ota.py  Device lists of the sized ota_se and ota_do
 # -----------------------------------------------------------------------------
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import replace
 
-from errflf.netlist.render import columns, render
-from errflf.sizing.ota import SIZES, OtaSizes, Unit
+from errflf.netlist.device import TRIM, Device, fingers, ladder, netlist, unit
+from errflf.sizing import sizes
 
-GROUPS = ("tail", "pair", "rdeg", "nmirror", "nswitch", "pmirror", "pswitch")
+GROUPS = ("tail", "pair", "ladder", "trim", "nmirror", "nswitch", "pmirror", "pswitch")
 
 ABOUT = {
-    "ota_se": "Single-output OTA with a degenerated split tail",
-    "ota_do": "Dual-output symmetrical OTA of the FLF integrators",
+    "ota_se": "Single-output OTA with a trimmed degeneration ladder",
+    "ota_do": "Dual-output OTA of the integrators, second output at k",
 }
 
 
-@dataclass(frozen=True)
-class Device:
-    name:   str
-    d:      str
-    g:      str         # empty for a resistor, whose ends are d and s
-    s:      str
-    b:      str
-    unit:   Unit
-    group:  str         # one interdigitated group in the layout
-    letter: str         # the device's letter in its group's pattern
+def _whole(value: float, what: str) -> int:
+    if value < 1 or abs(value - round(value)) > 1e-9:
+        raise ValueError(f"{what} is {value:g}, not a whole count of fingers")
+    return round(value)
 
 
-def devices(dual: bool, sz: OtaSizes = SIZES) -> list[Device]:
-    out = "outp" if dual else "out"
-    n, p = sz.nswitch, sz.pswitch
-    devs: list[Device] = []
+def enable(data: dict, pullups: list[str], pulldowns: list[str]) -> list[Device]:
+    """Power-down switches, the inverter of EN and the tail gate's pass switch.
 
-    # bias diode and tail
-    devs += [Device(f"Mb{i}", "ibias", "ibias", "vss", "vss", sz.tail, "tail", "B") for i in range(sz.bias_fingers)]
-    if dual:
-        devs += [Device(f"Mt{i}", "tail", "ibias", "vss", "vss", sz.tail, "tail", "T") for i in range(sz.tail_fingers)]
-        devs += [Device(f"M1_{i}", "d1", "in", "tail", "vss", sz.pair, "pair", "A") for i in range(sz.pair_fingers)]
-        devs += [Device(f"M2_{i}", "d2", "vcm", "tail", "vss", sz.pair, "pair", "B") for i in range(sz.pair_fingers)]
-    else:
-        # split tail and degeneration
-        devs += [Device(f"Mt1_{i}", "s1", "ibias", "vss", "vss", sz.tail, "tail", "T") for i in range(sz.tail_fingers)]
-        devs += [Device(f"Mt2_{i}", "s2", "ibias", "vss", "vss", sz.tail, "tail", "U") for i in range(sz.tail_fingers)]
-        devs += [Device(f"M1_{i}", "d1", "in", "s1", "vss", sz.se_pair, "pair", "A") for i in range(sz.se_pair_fingers)]
-        devs += [Device(f"M2_{i}", "d2", "vcm", "s2", "vss", sz.se_pair, "pair", "B") for i in range(sz.se_pair_fingers)]
-        devs.append(Device("Rs", "s1", "", "s2", "vss", sz.se_rdeg, "rdeg", "R"))
+    The tails take the shared bias line through a pass switch, so that EN low opens every
+    tail of this cell while the bias cell runs on."""
+    n, p = unit(data["enable"]["nswitch"]), unit(data["enable"]["pswitch"])
+    devs  = [Device(f"Sp_{net}", net, "en", "vdd", "vdd", p, "pswitch", "S") for net in pullups]
+    devs += [Device("Sinvp", "enb", "en", "vdd", "vdd", p, "pswitch", "I")]
+    devs += [Device(f"Sn_{net}", net, "enb", "vss", "vss", n, "nswitch", "S") for net in pulldowns + ["ng"]]
+    devs += [Device("Sinvn", "enb",   "en", "vss",  "vss", n, "nswitch", "I"),
+             Device("Spass", "nbias", "en", "ng",   "vss", n, "nswitch", "P")]
+    return devs
 
-    # loads and output mirrors
-    pm = sz.pmirror if dual else sz.se_pmirror
-    devs += [
-        Device("P1", "d1",  "d1", "vdd", "vdd", pm,         "pmirror", "A"),
-        Device("P2", "d2",  "d2", "vdd", "vdd", pm,         "pmirror", "B"),
-        Device("Po", out,   "d1", "vdd", "vdd", pm,         "pmirror", "C"),
-        Device("Pm", "nm",  "d2", "vdd", "vdd", pm,         "pmirror", "E"),
-        Device("Nm", "nm",  "nm", "vss", "vss", sz.nmirror, "nmirror", "M"),
-        Device("No", out,   "nm", "vss", "vss", sz.nmirror, "nmirror", "O"),
-    ]
-    if dual:
-        devs += [
-            Device("Po2", "outn", "d2",  "vdd", "vdd", sz.pmirror, "pmirror", "G"),
-            Device("Pm2", "nm2",  "d1",  "vdd", "vdd", sz.pmirror, "pmirror", "F"),
-            Device("Nm2", "nm2",  "nm2", "vss", "vss", sz.nmirror, "nmirror", "P"),
-            Device("No2", "outn", "nm2", "vss", "vss", sz.nmirror, "nmirror", "Q"),
-        ]
 
-    # power-down switches
-    devs += [
-        Device("S1",    "d1",    "en",  "vdd", "vdd", p, "pswitch", "S"),
-        Device("S2",    "d2",    "en",  "vdd", "vdd", p, "pswitch", "S"),
-        Device("Sinvp", "enb",   "en",  "vdd", "vdd", p, "pswitch", "I"),
-        Device("S3",    "nm",    "enb", "vss", "vss", n, "nswitch", "S"),
-        Device("S5",    "ibias", "enb", "vss", "vss", n, "nswitch", "S"),
-        Device("Sinvn", "enb",   "en",  "vss", "vss", n, "nswitch", "I"),
-    ]
-    if dual:
-        devs.append(Device("S4", "nm2", "enb", "vss", "vss", n, "nswitch", "S"))
+def ota_do_devices(data: dict | None = None) -> list[Device]:
+    data  = data or sizes.read()
+    sz, k = data["integrator"], float(data["integrator"]["second_ratio"])
+    main  = _whole(1 / k, "1 / k")
+    pair, tail = unit(sz["pair"]), unit(sz["tail"])
+    pm, nm = unit(sz["pmirror"]), unit(sz["nmirror"])
 
-    # stable sort keeps finger order within a group
+    # loads and mirrors in fingers of w times k, so that the second outputs take one finger
+    pm, nm = replace(pm, w=round(pm.w * k, 3)), replace(nm, w=round(nm.w * k, 3))
+
+    devs  = fingers("Mt", sz["tail_fingers"], "tail", "ng", "vss", "vss", tail, "tail", "T")
+    devs += fingers("M1", sz["pair_fingers"], "d1", "in", "tail", "vss", pair, "pair", "A")
+    devs += fingers("M2", sz["pair_fingers"], "d2", "vcm", "tail", "vss", pair, "pair", "B")
+    for name, d, g, count, letter in (("P1", "d1", "d1", main, "A"), ("P2", "d2", "d2", main, "B"),
+                                      ("Po", "outp", "d1", main, "C"), ("Pm", "nm", "d2", main, "E"),
+                                      ("Po2", "outn", "d2", 1, "G"), ("Pm2", "nm2", "d1", 1, "F")):
+        devs += fingers(name, count, d, g, "vdd", "vdd", pm, "pmirror", letter)
+    for name, d, g, count, letter in (("Nm", "nm", "nm", main, "M"), ("No", "outp", "nm", main, "O"),
+                                      ("Nm2", "nm2", "nm2", 1, "P"), ("No2", "outn", "nm2", 1, "Q")):
+        devs += fingers(name, count, d, g, "vss", "vss", nm, "nmirror", letter)
+    devs += enable(data, ["d1", "d2"], ["nm", "nm2"])
     return sorted(devs, key=lambda d: GROUPS.index(d.group))
 
 
-def ports(dual: bool) -> list[str]:
-    if dual:
-        return ["in", "vcm", "outp", "outn", "ibias", "en", "vdd", "vss"]
-    return ["in", "vcm", "out", "ibias", "en", "vdd", "vss"]
+def ota_se_devices(data: dict | None = None) -> list[Device]:
+    """ota_se at k: fingers times k, its Rs ladder with 1/k units in a row for each unit."""
+    data = data or sizes.read()
+    sz, k = data["single"], float(data["single"]["scale"])
+    series = _whole(1 / k, "1 / k")
+    pair, tail = unit(sz["pair"]), unit(sz["tail"])
+    count = {name: _whole(sz[name] * k, f"{name} times k") for name in
+             ("pair_fingers", "tail_fingers", "pfingers", "nfingers")}
+    switch_fingers = _whole(data["switches"]["rs_fingers"] * k, "rs_fingers times k")
+
+    devs  = fingers("Mt1", count["tail_fingers"], "s1", "ng", "vss", "vss", tail, "tail", "T")
+    devs += fingers("Mt2", count["tail_fingers"], "s2", "ng", "vss", "vss", tail, "tail", "U")
+    devs += fingers("M1", count["pair_fingers"], "d1", "in", "s1", "vss", pair, "pair", "A")
+    devs += fingers("M2", count["pair_fingers"], "d2", "vcm", "s2", "vss", pair, "pair", "B")
+    devs += ladder("s", sz["rs_segments"], unit(sz["rs_unit"]), unit(data["switches"]["rs"]),
+                   switch_fingers, "s1", "s2", series)
+    pm, nm = unit(sz["pmirror"]), unit(sz["nmirror"])
+    for name, d, g, letter in (("P1", "d1", "d1", "A"), ("P2", "d2", "d2", "B"),
+                               ("Po", "out", "d1", "C"), ("Pm", "nm", "d2", "E")):
+        devs += fingers(name, count["pfingers"], d, g, "vdd", "vdd", pm, "pmirror", letter)
+    for name, d, g, letter in (("Nm", "nm", "nm", "M"), ("No", "out", "nm", "O")):
+        devs += fingers(name, count["nfingers"], d, g, "vss", "vss", nm, "nmirror", letter)
+    devs += enable(data, ["d1", "d2"], ["nm"])
+    return sorted(devs, key=lambda d: GROUPS.index(d.group))
 
 
-def words(d: Device) -> list[str]:
-    """A device's instance line as words; a resistor takes its width from its model name."""
-    if d.g:
-        return [f"X{d.name}", d.d, d.g, d.s, d.b, d.unit.model, f"w={d.unit.w}", f"l={d.unit.l}"]
-    return [f"X{d.name}", d.d, d.s, d.b, "", d.unit.model, f"l={d.unit.l}"]
+def ports(cell: str) -> list[str]:
+    if cell == "ota_do":
+        return ["in", "vcm", "outp", "outn", "nbias", "en", "vdd", "vss"]
+    return ["in", "vcm", "out", "nbias", "en", *TRIM, "vdd", "vss"]
 
 
-def _render(cell: str, dual: bool) -> str:
-    devs  = devices(dual)
-    lines = columns([words(d) for d in devs])
-    return render("ota.spice.j2", f"{cell}.spice", ABOUT[cell], cell=cell, ports=ports(dual),
-                  rows=list(zip([d.group for d in devs], lines)))
+def devices(cell: str, data: dict | None = None) -> list[Device]:
+    return (ota_do_devices if cell == "ota_do" else ota_se_devices)(data)
+
+
+TITLES = {
+    "tail":    "tail mirrors from the bias line",
+    "pair":    "input pair",
+    "ladder":  "degeneration ladder",
+    "trim":    "trim switches",
+    "nmirror": "sinking mirrors",
+    "nswitch": "power-down pull-downs and tail gate switch",
+    "pmirror": "loads and mirrors",
+    "pswitch": "power-down pull-ups",
+}
 
 
 def ota_se() -> str:
-    return _render("ota_se", False)
+    return netlist("ota_se", ABOUT["ota_se"], devices("ota_se"), ports("ota_se"), TITLES)
 
 
 def ota_do() -> str:
-    return _render("ota_do", True)
+    return netlist("ota_do", ABOUT["ota_do"], devices("ota_do"), ports("ota_do"), TITLES)
