@@ -1,28 +1,31 @@
 {#
 # -----------------------------------------------------------------------------
-# op_bench.sp.j2  Template of the OTA operating-point testbenches
+# op_ota.sp.j2  Template of the OTA operating-point testbenches
 # -----------------------------------------------------------------------------
 #}
+{% import "bench.j2" as b %}
 {{ bench }} testbench of {{ cell }}
 
 * supplies and inputs
-* IBIAS comes from its own supply vb, so idd counts the cell's VDD current alone.
-Vdd    vdd    0      {vdd}
-Vss    vss    0      0
-Vb     vb     0      {vdd}
-Ib     vb     ibias  {{ ibias | si }}
-Ven    en     0      {vdd}
-Vcm    vcm    0      {vdd/2}
-Vin    inx    0      {vdd/2} ac 0
-Voff   in     inx    0
+Vdd     vdd    0   {vdd}
+Vss     vss    0   0
+Ven     en     0   {vdd}
+Vcm     vcm    0   {vdd/2}
+Vin     inx    0   {vdd/2} ac 0
+Voff    in     inx 0
+
+{{ b.trim(nominal) }}
+{{ b.bias(en="en") }}
 
 * outputs held at VCM
 * The AC current into a 0 V source on an output is the current the cell drives into it.
 {% for o in outputs %}
-{{ "%-6s %-6s %-6s {vdd/2} ac 0" | format("V" ~ o, o, "0") }}
+{{ "%-7s %-6s %-3s {vdd/2} ac 0" | format("V" ~ o, o, "0") }}
 {% endfor %}
 
-Xdut in vcm {{ outputs | join(" ") }} ibias en vdd vss {{ cell }}
+Xdut    in vcm {{ outputs | join(" ") }} nbias en {{ "trim0 trim1 trim2 trim3 trim4 " if not dual }}vdd vss {{ cell }}
+
+{{ b.solver() }}
 
 .control
 set num_threads=1
@@ -65,14 +68,14 @@ print gout{{ sfx[o] }}_ns
 print gm{{ sfx[o] }}_over_gout
 alter v{{ o }} acmag = 0
 {% endfor %}
-{% if outputs | length == 2 %}
+{% if dual %}
 
-* output match
-let gm_mismatch_pct = 100 * abs(abs($gmp) - abs($gmn)) / ((abs($gmp) + abs($gmn)) / 2)
-print gm_mismatch_pct
+* second output over k times the first
+let gm_second_rel = abs($gmn) / ({{ k }} * abs($gmp))
+print gm_second_rel
 {% endif %}
 
-* disabled supply current
+* disabled supply current, bias cell off too
 * Leakage is picoamperes at cold corners, so gmin and abstol go far below their defaults.
 option gmin=1e-15 abstol=1e-15
 alter ven dc = 0
