@@ -1,34 +1,44 @@
 # -----------------------------------------------------------------------------
-# test_ota_cells.py  Netlist and layout of ota_se and ota_do agree
+# test_cells.py  Netlists and layouts of the central cells agree
 # -----------------------------------------------------------------------------
 from __future__ import annotations
 
-import dataclasses
+import copy
 import re
 
 import pytest
 
-from errflf.layout import ota as layout
+from errflf.layout import bias as bias_layout
+from errflf.layout import ota as ota_layout
+from errflf.layout import precharge as precharge_layout
+from errflf.layout import vcm as vcm_layout
+from errflf.layout.cell import rows
 from errflf.layout.devices import Geometry, Rect, Variant
 from errflf.layout.magic import Script
-from errflf.layout.rows import Finger, Row, build
-from errflf.netlist import ota as netlist
-from errflf.sizing.ota import GM_DESIGN_S, SIZES, OtaSizes
+from errflf.layout.rows import Finger, Row, build, serpentine, straps
+from errflf.netlist import bias, ota, precharge, vcm
+from errflf.netlist.device import ladder, unit
+from errflf.sizing import sizes
+
+CELLS = {
+    "ota_se":    (lambda data: ota.devices("ota_se", data), ota_layout.BANDS),
+    "ota_do":    (lambda data: ota.devices("ota_do", data), ota_layout.BANDS),
+    "bias":      (bias.devices, bias_layout.BANDS),
+    "vcm":       (vcm.devices, vcm_layout.BANDS),
+    "precharge": (precharge.devices, precharge_layout.BANDS),
+}
 
 
-# ---- Sizes and netlist ------------------------------------------------------
+# ---- Netlists and layouts ---------------------------------------------------
 
-def test_design_gm_is_two_pi_f0_c1() -> None:
-    assert GM_DESIGN_S == pytest.approx(17.9e-6, rel=2e-3)
-
-
-@pytest.mark.parametrize("dual", [False, True])
-def test_layout_holds_every_device_of_the_netlist(dual: bool) -> None:
-    devs = netlist.devices(dual)
-    fingers = [f for r in layout.rows(dual) for f in r.fingers()]
-    real = [f for f in fingers if "dummy" not in f.inst]
-    assert sorted(f.inst.split("_", 1)[1] for f in real) == sorted(d.name for d in devs)
+@pytest.mark.parametrize("cell", list(CELLS))
+def test_layout_holds_every_device_of_the_netlist(cell: str) -> None:
+    devices, bands = CELLS[cell]
+    devs = devices(sizes.read())
+    fingers = [f for r in rows(devs, bands) for f in r.fingers()]
+    real = [f for f in fingers if "_dummy" not in f.inst]
     by_name = {d.name: d for d in devs}
+    assert sorted(f.inst.split("_", 1)[1] for f in real) == sorted(by_name)
     for f in real:
         d = by_name[f.inst.split("_", 1)[1]]
         assert (f.variant.w, f.variant.l, f.variant.gencell) == (d.unit.w, d.unit.l, d.unit.model)
@@ -38,25 +48,56 @@ def test_layout_holds_every_device_of_the_netlist(dual: bool) -> None:
             assert {f.left, f.gate} == {d.s, d.d}
 
 
-@pytest.mark.parametrize("dual", [False, True])
-def test_tail_ratio_reaches_netlist_and_layout(dual: bool) -> None:
-    half = dataclasses.replace(SIZES, tail_ratio=1)
-    count = lambda devs: sum(1 for d in devs if d.name.startswith("Mt"))
-    assert count(netlist.devices(dual, half)) * 2 == count(netlist.devices(dual, SIZES))
-    tails = lambda rs: sum(1 for r in rs for f in r.fingers() if "_Mt" in f.inst)
-    assert tails(layout.rows(dual, half)) * 2 == tails(layout.rows(dual, SIZES))
+def test_ota_se_ladder_is_k_times_longer() -> None:
+    data = sizes.read()
+    k = float(data["single"]["scale"])
+    units = sum(series * parallel for series, parallel in data["single"]["rs_segments"].values())
+    drawn = [d for d in ota.devices("ota_se", data) if d.group == "ladder"]
+    assert len(drawn) == units * round(1 / k)
 
 
-def test_netlist_ports_and_one_device_per_line() -> None:
-    text = netlist.ota_do()
-    assert re.search(r"^\.subckt ota_do in vcm outp outn ibias en vdd vss$", text, re.M)
-    lines = [l for l in text.splitlines() if l.startswith("X")]
-    assert len(lines) == len(netlist.devices(True))
+def test_line_fingers_reach_netlist_and_layout() -> None:
+    data = copy.deepcopy(sizes.read())
+    count = lambda devs: sum(1 for d in devs if d.name.startswith("Ml_"))
+    before = count(bias.devices(data))
+    data["bias"]["line_fingers"] *= 2
+    assert count(bias.devices(data)) == 2 * before
+    placed = [f for r in rows(bias.devices(data), bias_layout.BANDS) for f in r.fingers() if "_Ml_" in f.inst]
+    assert len(placed) == 2 * before
 
 
-def test_sizes_refuse_zero_fingers() -> None:
+@pytest.mark.parametrize("cell, ports", [
+    ("ota_do",    "in vcm outp outn nbias en vdd vss"),
+    ("ota_se",    "in vcm out nbias en trim0 trim1 trim2 trim3 trim4 vdd vss"),
+])
+def test_ota_ports_and_one_device_per_line(cell: str, ports: str) -> None:
+    text = ota.ota_do() if cell == "ota_do" else ota.ota_se()
+    assert re.search(rf"^\.subckt {cell} {ports}$", text, re.M)
+    lines = [line for line in text.splitlines() if line.startswith("X")]
+    assert len(lines) == len(ota.devices(cell))
+
+
+def test_ladder_nodes_stay_apart_from_its_ends() -> None:
+    """A segment node named like an end would short the ladder."""
+    size = unit({"model": "sky130_fd_pr__res_xhigh_po", "w": 1.41, "l": 4.0})
+    switch = unit({"model": "sky130_fd_pr__nfet_01v8", "w": 4.0, "l": 0.15})
+    devs = ladder("s", {"bit0": [1, 1], "bit1": [1, 1], "fixed": [1, 1]}, size, switch, 1, "s1", "s2")
+    resistors = [(d.d, d.s) for d in devs if not d.g]
+    assert resistors == [("s1", "s_n0"), ("s_n0", "s_n1"), ("s_n1", "s2")]
+
+
+def test_refuses_a_lifted_core() -> None:
+    data = copy.deepcopy(sizes.read())
+    data["bias"]["lift_gate_v"] = 0.9
     with pytest.raises(ValueError):
-        OtaSizes(tail_ratio=0)
+        bias.devices(data)
+
+
+def test_refuses_a_resistor_width_with_no_model() -> None:
+    with pytest.raises(ValueError):
+        unit({"model": "sky130_fd_pr__res_xhigh_po", "w": 1.0, "l": 4.0})
+    with pytest.raises(ValueError):
+        unit({"model": "sky130_fd_pr__nfet_01v8", "w": 1.0})
 
 
 # ---- Router -----------------------------------------------------------------
@@ -89,3 +130,36 @@ def test_router_refuses_a_port_without_terminal() -> None:
     row = Row("n", "n", [[Finger("a", v, "vss", "g1", "x")]], "vss")
     with pytest.raises(ValueError):
         build(Script("t"), [row], {v: _fake_geometry()}, ports=["out"])
+
+
+# ---- Resistor strings -------------------------------------------------------
+
+R = Variant("sky130_fd_pr__res_xhigh_po_1p41", 1.41, 4.0)
+
+
+def _fake_resistor() -> Geometry:
+    return Geometry("fake_r", 2.0, 5.0,
+                    Rect(0.3, 0.2, 1.7, 0.7),        # bottom contact
+                    None,
+                    Rect(0.3, 4.3, 1.7, 4.8),        # top contact
+                    Rect(0.3, 0.7, 1.7, 4.3))        # body
+
+
+def test_serpentine_turns_every_second_resistor() -> None:
+    chain = [Finger("r0", R, "a", "n1", None), Finger("r1", R, "n1", "n2", None), Finger("r2", R, "n2", "b", None)]
+    turned = serpentine(chain)
+    assert [(f.left, f.gate) for f in turned] == [("a", "n1"), ("n2", "n1"), ("n2", "b")]
+
+
+def test_straps_join_inner_nets_and_leave_shared_ones_on_tracks() -> None:
+    chain = serpentine([Finger("r0", R, "a", "n1", None), Finger("r1", R, "n1", "n2", None),
+                        Finger("r2", R, "n2", "b", None)])
+    switch = Finger("s", Variant("sky130_fd_pr__nfet_01v8", 4.0, 0.15), "n2", "t", "b")
+    joined = straps([Row("r", "n", [chain, [switch]], "vss")], ports=["a", "b"])
+    assert joined == {("r0", "g"), ("r1", "g")}                  # n2 also reaches the switch
+
+    s = Script("t")
+    geo = {R: _fake_resistor(), switch.variant: _fake_geometry()}
+    plan = build(s, [Row("r", "n", [chain, [switch]], "vss")], geo, ports=["a", "b", "t", "vss"])
+    assert "n1" not in {t.net for t in plan.tracks}
+    assert "n2" in {t.net for t in plan.tracks}

@@ -100,7 +100,7 @@ def _terminals(cell: magfile.MagCell) -> Geometry:
     x0, y0, x1, y1 = cell.bbox
 
     # channel
-    chan_layers = [k for k in ("nmos", "pmos") if k in cell.rects]
+    chan_layers = [k for k in ("nmos", "pmos", "nmoslvt", "pmoslvt") if k in cell.rects]
     if len(chan_layers) != 1 or len(cell.rects[chan_layers[0]]) != 1:
         raise ValueError(f"{cell.name}: expected one channel, found {chan_layers}")
     c = cell.rects[chan_layers[0]][0]

@@ -21,9 +21,11 @@ LAYERS = frozenset({
 # device generators errflf calls
 GENCELLS = frozenset({
     "sky130_fd_pr__nfet_01v8",
+    "sky130_fd_pr__nfet_01v8_lvt",
     "sky130_fd_pr__pfet_01v8",
     "sky130_fd_pr__cap_mim_m3_1",
     "sky130_fd_pr__res_xhigh_po_0p35",
+    "sky130_fd_pr__res_xhigh_po_1p41",
 })
 
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")

@@ -3,7 +3,7 @@
 # -----------------------------------------------------------------------------
 from __future__ import annotations
 
-from collections import OrderedDict
+from collections import Counter, OrderedDict
 from dataclasses import dataclass, field
 
 from errflf.layout.devices import Geometry, Variant
@@ -90,12 +90,17 @@ def _landing(s: Script, x: float, y: float) -> None:
     s.via("viali", snap(x - h), snap(y - h), snap(x + h), snap(y + h))
 
 
-def _terminal(s: Script, x: float, contact_y: float, land_y: float, track_y: float) -> None:
-    """Local interconnect from the contact to an mcon landing, then metal1 to the track."""
+def _rise(s: Script, x: float, contact_y: float, land_y: float) -> None:
     h = MCON / 2
     lo, hi = sorted((contact_y, land_y))
     s.wire("locali", snap(x - h), snap(lo - h), snap(x + h), snap(hi + h))
+
+
+def _terminal(s: Script, x: float, contact_y: float, land_y: float, track_y: float) -> None:
+    """Local interconnect from the contact to an mcon landing, then metal1 to the track."""
+    _rise(s, x, contact_y, land_y)
     _landing(s, x, land_y)
+    h = MCON / 2
 
     # metal1 stub, 0.06 past the mcon and 0.03 past the via1
     up = land_y > track_y
@@ -106,6 +111,41 @@ def _terminal(s: Script, x: float, contact_y: float, land_y: float, track_y: flo
     _via1(s, x, track_y)
 
 
+def _strap(s: Script, xa: float, xb: float, land_y: float) -> None:
+    """Local interconnect joining two landings at one height, with no mcon."""
+    h = MCON / 2
+    s.wire("locali", snap(xa - h), snap(land_y - h), snap(xb + h), snap(land_y + h))
+
+
+def serpentine(fingers: list[Finger]) -> list[Finger]:
+    """Resistor fingers turned so that each shares its common net with the one before on
+    the same end, so that a string runs up and down the row."""
+    out: list[Finger] = []
+    for f in fingers:
+        if f.right is None and out and out[-1].right is None:
+            before = out[-1]
+            if f.gate == before.left or f.left == before.gate:
+                f = Finger(f.inst, f.variant, f.gate, f.left, None)
+        out.append(f)
+    return out
+
+
+def straps(rows: list[Row], ports: list[str]) -> set[tuple[str, str]]:
+    """(instance, side) of each resistor end whose net is only that end and the same end of
+    its neighbour in the group; such a net is joined in place and takes no track."""
+    count = Counter(n for row in rows for f in row.fingers() for n in (f.left, f.gate, f.right) if n)
+    out: set[tuple[str, str]] = set()
+    for row in rows:
+        for group in row.groups:
+            for a, b in zip(group, group[1:]):
+                if a.right is not None or b.right is not None:
+                    continue
+                for side, na, nb in (("sd", a.left, b.left), ("g", a.gate, b.gate)):
+                    if na == nb and count[na] == 2 and na not in ports:
+                        out |= {(a.inst, side), (b.inst, side)}
+    return out
+
+
 # ---- Placement and routing --------------------------------------------------
 
 def build(s: Script, rows: list[Row], geo: dict[Variant, Geometry], ports: list[str],
@@ -113,25 +153,28 @@ def build(s: Script, rows: list[Row], geo: dict[Variant, Geometry], ports: list[
     """Draw the rows bottom to top from (x0, y0), then the spines."""
     plan = Plan()
     track_of: dict[str, list[Track]] = OrderedDict()
+    joined = straps(rows, ports)
     y = y0
     right_edges = []
     for row in rows:
         # channels and row height
         fingers = row.fingers()
-        sd_nets = list(OrderedDict.fromkeys(n for f in fingers for n in (f.left, f.right) if n is not None))
-        g_nets = list(OrderedDict.fromkeys(f.gate for f in fingers))
+        sd_nets = list(OrderedDict.fromkeys(n for f in fingers for n in (f.left, f.right)
+                                            if n is not None and (f.inst, "sd") not in joined))
+        g_nets = list(OrderedDict.fromkeys(f.gate for f in fingers if (f.inst, "g") not in joined))
         ring_y1 = y
         sd_y = [snap(ring_y1 + RING_W + EDGE + i * TRACK_P) for i in range(len(sd_nets))]
-        land_sd = snap(sd_y[-1] + TRACK_P)
+        land_sd = snap((sd_y[-1] if sd_y else ring_y1 + RING_W + EDGE - TRACK_P) + TRACK_P)
         dev_y = snap(land_sd + LAND)
         height = max(geo[f.variant].height for f in fingers)
         land_g = snap(dev_y + height + LAND)
         g_y = [snap(land_g + TRACK_P + i * TRACK_P) for i in range(len(g_nets))]
-        ring_y2 = snap(g_y[-1] + EDGE + RING_W)
+        ring_y2 = snap((g_y[-1] if g_y else land_g) + EDGE + RING_W)
 
         # fingers, left to right
         x = snap(x0 + RING_W + EDGE)
         ends: dict[str, list[float]] = {}
+        strap_x: dict[tuple[str, str], list[float]] = {}
         for gi, group in enumerate(row.groups):
             if gi:
                 x = snap(x + GROUP_GAP - DEV_GAP)
@@ -153,12 +196,22 @@ def build(s: Script, rows: list[Row], geo: dict[Variant, Geometry], ports: list[
                             raise ValueError(f"{f.inst}: nets and terminals of its cell disagree")
                         continue
                     xc = snap(x + c.xc)
+                    if (f.inst, "sd") in joined:
+                        _rise(s, xc, dev_y + c.y1, land_sd)
+                        strap_x.setdefault(("sd", net), []).append(xc)
+                        continue
                     _terminal(s, xc, dev_y + c.y1, land_sd, sd_y[sd_nets.index(net)])
                     ends.setdefault(f"sd:{net}", []).append(xc)
                 xc = snap(x + g.gate.xc)
-                _terminal(s, xc, dev_y + g.gate.y2, land_g, g_y[g_nets.index(f.gate)])
-                ends.setdefault(f"g:{f.gate}", []).append(xc)
+                if (f.inst, "g") in joined:
+                    _rise(s, xc, dev_y + g.gate.y2, land_g)
+                    strap_x.setdefault(("g", f.gate), []).append(xc)
+                else:
+                    _terminal(s, xc, dev_y + g.gate.y2, land_g, g_y[g_nets.index(f.gate)])
+                    ends.setdefault(f"g:{f.gate}", []).append(xc)
                 x = snap(x + pitch)
+        for (side, _), xs in strap_x.items():
+            _strap(s, min(xs), max(xs), land_sd if side == "sd" else land_g)
         ring_x2 = snap(x - DEV_GAP + EDGE + RING_W)
         right_edges.append(ring_x2)
 
