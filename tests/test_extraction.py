@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from errflf.netlist import ota
 from errflf.sim import agreement
 from errflf.sim.agreement import AgreementError
 
@@ -17,9 +18,14 @@ CONFIG    = "signoff/cells.toml"
 TOLERANCE = 0.02
 
 MAIN_FIGURES = {
-    "op_se": ["gm_us"],
-    "op_do": ["gmp_us", "gmn_us"],
-    "cap":   ["c0_over_c2", "c1_over_c2"],
+    "op_se":        ["gm_us"],
+    "op_do":        ["gmp_us", "gmn_us"],
+    "op_bias":      ["idd_ua"],
+    "op_vcm":       ["vcm_rel", "idd_ua"],
+    "op_precharge": ["level_rel", "idd_ua"],
+    "trim":         ["rho_low", "rho_high", "trim_range"],
+    "block":        ["idd_block_ua"],
+    "cap":          ["c0_over_c2", "c1_over_c2"],
 }
 
 
@@ -34,12 +40,13 @@ def test_schematic_and_extracted_agree(bench: str) -> None:
 
 
 def test_resistors_netlisted_as_extracted() -> None:
-    cells = ["ota_se", "ota_do", "mim_cc"]
+    cells = ["ota_se", "ota_do", "bias", "vcm", "precharge", "mim_cc"]
     extracted = agreement.extract(CONFIG, cells, ROOT)
     for cell in cells:
         drawn = agreement.resistors((ROOT / "cells" / f"{cell}.spice").read_text())
         assert drawn == agreement.resistors(extracted[cell]), cell
-    assert sum(agreement.resistors(extracted["ota_se"]).values()) == 1
+    assert sum(agreement.resistors(extracted["ota_se"]).values()) == len(ota.devices("ota_se")) - sum(
+        1 for d in ota.devices("ota_se") if d.g)
 
 
 # ---- Reading signoff sim ----------------------------------------------------
