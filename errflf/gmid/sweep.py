@@ -33,7 +33,7 @@ DEVICES     = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01
                "nfet_lvt": "sky130_fd_pr__nfet_01v8_lvt"}
 FET_PINS    = "d g s b"
 # um; the low-Vt device is binned from 0.35 um
-LENGTHS     = {"nfet": (0.15, 0.5, 1.0, 2.0, 4.0), "pfet": (0.15, 0.5, 1.0, 2.0, 4.0),
+LENGTHS     = {"nfet": (0.15, 0.5, 1.0, 2.0, 4.0, 8.0), "pfet": (0.15, 0.5, 1.0, 2.0, 4.0, 8.0),
                "nfet_lvt": (0.35, 0.5, 1.0, 2.0, 4.0)}
 WIDTHS      = (1.0, 2.0, 4.0)                               # um, one finger
 VSB         = (0.0, 0.2, 0.4, 0.6, 0.9)                          # V

@@ -27,18 +27,18 @@ def devices(data: dict | None = None) -> list[Device]:
     """M2 sits on the ladder and the PMOS diode, M1 is the NMOS diode, P3 feeds the line.
 
     While nbias is low the start-up node x is high and Mst pulls the PMOS gate down into
-    M1; once the line is up Mpd holds x low against the long pull-up."""
+    M1; once the line is up Mpd, drawn as the line's own diode, holds x low against the
+    long pull-up."""
     data = data or sizes.read()
     core, start, enable = data["bias"], data["startup"], data["enable"]
     n, p = unit(enable["nswitch"]), unit(enable["pswitch"])
-    cu, pu = unit(core["core_unit"]), unit(core["pmos"])
+    cu, pu, line = unit(core["core_unit"]), unit(core["pmos"]), unit(data["integrator"]["tail"])
     if core["lift_gate_v"]:
         raise ValueError("the bias cell draws no lifted core; the sizes ask for one")
 
     devs  = fingers("M1", core["m1_fingers"], "n1", "n1", "vss", "vss", cu, "core", "A")
     devs += fingers("M2", core["m2_fingers"], "pg", "n1", "r", "vss", cu, "core", "B")
-    devs += fingers("Ml", core["line_fingers"], "nbias", "nbias", "vss", "vss", unit(data["integrator"]["tail"]),
-                    "line", "L")
+    devs += fingers("Ml", core["line_fingers"], "nbias", "nbias", "vss", "vss", line, "line", "L")
     devs += ladder("t", data["trim"]["segments"], unit(data["trim"]["unit"]), unit(data["switches"]["trim"]),
                    data["switches"]["trim_fingers"], "r", "vss")
     devs += fingers("P1", core["pmos_fingers"], "n1", "pg", "vdd", "vdd", pu, "pmirror", "A")
@@ -46,8 +46,8 @@ def devices(data: dict | None = None) -> list[Device]:
     devs += fingers("P3", core["pmos_fingers"], "nbias", "pg", "vdd", "vdd", pu, "pmirror", "C")
 
     # start-up
-    devs += [Device("Mst", "pg", "x", "n1", "vss", unit(start["inject"]), "startup", "I"),
-             Device("Mpd", "x", "nbias", "vss", "vss", unit(start["sense"]), "startup", "S")]
+    devs += [Device("Mst", "pg", "x", "n1", "vss", unit(start["inject"]), "startup", "I")]
+    devs += fingers("Mpd", start["sense_fingers"], "x", "nbias", "vss", "vss", line, "startup", "S")
     devs += fingers("Mpu", start["pullup_fingers"], "x", "enb", "vdd", "vdd", unit(start["pullup"]), "pullup", "U")
     devs = _series(devs, "Mpu", "x", "vdd")
 

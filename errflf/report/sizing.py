@@ -20,7 +20,7 @@ from errflf.sizing.predict import SEARCH_TEMP_C, TAPS, Block, Prediction, depart
 ATTENUATION_DB  = 25.0              # LP at 3 MHz, the stretch row
 ATTENUATION_HZ  = 3e6
 WINDOW_GOAL_MHZ = (0.9, 1.1)
-RUN             = "Z2"
+RUN             = "Z3"
 WAY_B_GM_ID     = 5.0
 WAY_B_L_UM      = 0.5
 REPORTS         = ("sizing-flf3.md", "cutoff-study.md")
@@ -112,7 +112,7 @@ def sizing_report(sized: Sized, rows: list[compare.Row], run: str, rules: sizing
            f"from the extracted MiM array and OTA output wiring of sign-off run {sized.notes['extracted_run']}. The "
            "simulated figures are ngspice runs of the sized OTAs on the schematic, each at the corner, temperature "
            "and trim code of its row, its bias line fed with the bias current that the sizing predicts. The bias "
-           "core itself is predicted only until its cell exists.", "",
+           "core is predicted here, and reports/cells.md gives the figures of the bias cell.", "",
            "ngspice 45 drops the .model temperature coefficient of a resistor whose value depends on node "
            "voltages. The body of res_xhigh_po is such a resistor, so every simulation here and in signoff sees "
            "it flat over temperature. The sizing therefore predicts twice, as simulated and with the kit's body "

@@ -33,7 +33,17 @@ PAIR_MODEL       = "sky130_fd_pr__nfet_01v8_lvt"
 PAIR_UNITS       = tuple((w, l) for l in (2.0, 1.0, 4.0) for w in (1.0, 2.0, 4.0))   # (w, l) um
 PAIR_FINGERS_MAX = 8            # per side
 MIRROR_W_UM      = {"pmos": 4.0, "nmos": 2.0}
-MIRROR_L_UM      = (0.5, 1.0, 2.0, 4.0)
+# The PMOS mirror unit is the bias core's too. At 1 um its output conductance squeezed the
+# trim range of the extracted core to 1.37 at ff_rhigh_chigh, -40 C, so it starts at 2 um.
+MIRROR_L_UM      = (2.0, 4.0)                    # the PMOS mirrors, first that fits
+# The NMOS mirrors are long, and so is ota_se's PMOS mirror. With every mirror at 2 um the
+# tables passed the integrators' gm/gout, but ngspice gave 70 for ota_do and 33 for
+# ota_se at ss_rhigh_chigh, 85 C, the NMOS output's gds five times the PMOS's. ota_se
+# carries the integrators' branch currents at k times their gm, so its output must be
+# stiffer still: with its PMOS at 2 um it gave 79 to 97, at 4 um 111 to 127. Its PMOS
+# takes twice the fingers at 4 um, so that its VGS stays where the linear range holds.
+NMIRROR_L_UM     = 8.0
+SINGLE_PMIRROR_L = 4.0
 TAIL_UNITS       = ((2.0, 1.0), (4.0, 1.0), (2.0, 0.5), (4.0, 0.5))      # (w, l) um, first that fits
 CORE_RATIO       = 4
 RES_W_UM         = 0.35
@@ -52,8 +62,10 @@ HEADROOM_IN_V    = 0.8
 HEADROOM_TEMP_C  = -40.0
 VCM_UNIT_L_UM    = 30.0
 VCM_UA           = 1.5
-PRECHARGE_UNIT_L = 4.0
-PRECHARGE_UA     = 30.0
+# With the LP and BP loads on c0 and c1, 4 um units at 30 uA took 1.14 us at
+# ss_rhigh_chigh, 85 C.
+PRECHARGE_UNIT_L = 3.4
+PRECHARGE_UA     = 35.0
 BIAS_START_TAUS  = 3.0          # line charged by the core current, settled in three of its times
 RS_RANGE         = (1e3, 1e6)   # Ohm
 RS_SPAN          = 1.5          # a centred Rs is sought within this factor of the first
@@ -68,13 +80,15 @@ SPAN_MARGIN      = 1.04         # past what a corner at an end code falls short,
 NODE_STEP_V      = 0.01         # switch source voltages are rounded up to this
 SWITCH_SHARE     = 0.1          # precharge switch on-resistance over the divider's
 
-# Start-up and power-down devices, drawn alike in every cell. The pull-up is four long
-# fingers in series, so that its 0.2 uA or less loses to the sensing device at once.
+# Start-up and power-down devices, drawn alike in every cell. The pull-up's 0.2 uA or less
+# loses at once to the sensing device, two fingers of the line diode's unit. A longer
+# pull-up charged the wiring of the start-up node too slowly: four fingers in series held
+# the extracted line at 0 V for 0.8 us at ss_rhigh_chigh, -40 C.
 STARTUP = {
     "inject":         Unit(NFET, 0.42, 1.0),
-    "sense":          Unit(NFET, 4.0, 0.5),
+    "sense_fingers":  2,
     "pullup":         Unit(PFET, 0.42, 16.0),
-    "pullup_fingers": 4,
+    "pullup_fingers": 1,
 }
 ENABLE = {
     "nswitch":        Unit(NFET, 0.42, 0.15),
@@ -136,7 +150,7 @@ def integrator(rules: Rules, typical: Devices, gm: float, tail: Unit, mirror_l: 
     """The pair whose gm/ID comes nearest under the design point, and so draws the least current."""
     limit = rules.gm_id_max - margin
     pmirror = Unit(PFET, MIRROR_W_UM["pmos"], mirror_l)
-    nmirror = Unit(NFET, MIRROR_W_UM["nmos"], mirror_l)
+    nmirror = Unit(NFET, MIRROR_W_UM["nmos"], NMIRROR_L_UM)
     best, best_gm_id = None, 0.0
     for w, l in PAIR_UNITS:
         for fingers in range(1, PAIR_FINGERS_MAX + 1):
@@ -454,7 +468,9 @@ def _single(typical: Devices, sz: ota.Integrator, ladder: Ladder, fingers: int, 
     # loads and mirrors at the integrator's density, every count whole at the smallest k
     side = fingers * finger
     per = max(1, round(fingers / sz.pair_fingers / SCALE_STEP)) * SCALE_STEP
-    probe = ota.Single(sz.pair, fingers, sz.tail, fingers, ladder, sz.pmirror, per, sz.nmirror, per)
+    load = replace(sz.pmirror, l=SINGLE_PMIRROR_L)
+    stretch = round(SINGLE_PMIRROR_L / sz.pmirror.l)
+    probe = ota.Single(sz.pair, fingers, sz.tail, fingers, ladder, load, stretch * per, sz.nmirror, per)
 
     def excess(rs: float) -> float:
         return ota.single_at(probe, typical, side, rs, vcm).gm - gm

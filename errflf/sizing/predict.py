@@ -296,7 +296,8 @@ class Startup:
 
 def startup(design: Design, devices: Devices, found: Figures, band: float, switch_ohm: float) -> Startup:
     """t_enable as bias start, precharge of every cap node from 0 V and the filter's settling."""
-    pre = switches.precharge_time(devices, design.precharge, switch_ohm, sum(found.nodes.values()))
+    farads = sum(found.nodes.values()) + found.load("lp") + found.load("bp")
+    pre = switches.precharge_time(devices, design.precharge, switch_ohm, farads)
 
     # the HP node's pole moves the cut-off, so the settling scales with the cut-off read
     pole_hz = found.lp_f3db_hz / cutoff_ratio(found.rho)
