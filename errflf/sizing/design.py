@@ -81,15 +81,18 @@ NODE_STEP_V      = 0.01         # switch source voltages are rounded up to this
 SWITCH_SHARE     = 0.1          # precharge switch on-resistance over the divider's
 
 # Start-up and power-down devices, drawn alike in every cell. The pull-up's 0.2 uA or less
-# loses at once to the sensing device, two fingers of the line diode's unit. A longer
-# pull-up charged the wiring of the start-up node too slowly: four fingers in series held
-# the extracted line at 0 V for 0.8 us at ss_rhigh_chigh, -40 C.
+# loses at once to the sensing device, four fingers of the line diode's unit. Four pull-up
+# fingers in series charged the wiring of the start-up node too slowly and held the
+# extracted line at 0 V for 0.8 us at ss_rhigh_chigh, -40 C. Half the pull-up's length, or
+# only two sensing fingers, left x high enough at code 0 at ff_rhigh_chigh, -40 C to lift
+# the core's current and squeeze the trim range to 1.40.
 STARTUP = {
     "inject":         Unit(NFET, 0.42, 1.0),
-    "sense_fingers":  2,
+    "sense_fingers":  4,
     "pullup":         Unit(PFET, 0.42, 16.0),
     "pullup_fingers": 1,
 }
+
 ENABLE = {
     "nswitch":        Unit(NFET, 0.42, 0.15),
     "pswitch":        Unit(PFET, 0.42, 0.15),
