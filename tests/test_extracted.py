@@ -17,6 +17,7 @@ from errflf.sizing.extracted import Extracted, ExtractedError
 from errflf.sizing.models import SizingError
 
 RUN     = Path(__file__).with_name("fixtures") / "signoff_cells_c2"
+CONFIG  = RUN / "cells.toml"        # the configuration of run C2, three corners
 COMMIT  = "87e48a3"
 COMMAND = "python3 -m errflf.sizing.extracted RUN_FOLDER --run C2"
 DIGITS  = 1e-5                      # the file keeps six
@@ -55,7 +56,7 @@ def test_committed_file_reads_back(landed: Extracted) -> None:
 
 def test_committed_file_is_what_the_generator_gives(landed: Extracted) -> None:
     stored = tomllib.loads(extracted.PATH.read_text())
-    data = extracted.build(RUN, "C2", stored_units(landed), COMMIT)
+    data = extracted.build(RUN, "C2", stored_units(landed), COMMIT, CONFIG)
     again = tomllib.loads(extracted.text(data, COMMAND))
 
     # inputs written as read
@@ -155,7 +156,7 @@ def test_run_that_failed(landed: Extracted, tmp_path: Path) -> None:
     report = run / "report.json"
     report.write_text(json.dumps({**json.loads(report.read_text()), "verdict": "FAIL"}))
     with pytest.raises(ExtractedError, match=r"report\.json: verdict FAIL; only a run that passed is kept"):
-        extracted.build(run, "C2", stored_units(landed), COMMIT)
+        extracted.build(run, "C2", stored_units(landed), COMMIT, CONFIG)
 
 
 def test_changed_cells_refuse_the_commit(tmp_path: Path) -> None:
