@@ -39,6 +39,13 @@ def test_schematic_and_extracted_agree(bench: str) -> None:
     assert agreement.misses(schematic, extracted, MAIN_FIGURES[bench], TOLERANCE) == []
 
 
+def test_trim_monotonic_on_the_schematic() -> None:
+    """All 32 codes raise the gm of both OTAs, at every corner and temperature."""
+    mode, runs = agreement.parse(agreement.simulate(CONFIG, "trim", True, ROOT), "trim")
+    assert mode == "schematic" and len(runs) == 15
+    assert {name: run["trim_monotonic"] for name, run in runs.items() if run["trim_monotonic"] != 1} == {}
+
+
 def test_resistors_netlisted_as_extracted() -> None:
     cells = ["ota_se", "ota_do", "bias", "vcm", "precharge", "mim_cc"]
     extracted = agreement.extract(CONFIG, cells, ROOT)

@@ -1,0 +1,21 @@
+# Tracking attempt T-1: ends
+
+## 1. Attempt
+
+The Rs ladder of ota_se has a unit and a fixed part of its own. At each end code of the
+trim, the sizing solves the bias core and both OTAs over every corner and temperature and
+sets Rs where the least and the greatest rho lie equally far from 1. The bit segments
+between the ends are the bias ladder's.
+
+## 2. Result
+
+The table below gives rho at VCM from run Z2, section 6 of reports/cutoff-study.md at
+commit 98f5721.
+
+| Code | Least, tables | Greatest, tables | Least, simulated | Greatest, simulated |
+|---|---|---|---|---|
+| 0 | 0.9782 | 1.0385 | 0.9940 | 1.0578 |
+| 31 | 0.9759 | 1.0398 | 1.0052 | 1.1111 |
+
+rho departs up to 3.98 % in the tables, the least of the three attempts, so the sizing
+takes it. It misses the 2 % rule.
