@@ -4,13 +4,17 @@ Central cells of flf3
 1. Overview
 -----------
 
-The third-order filter flf3 is built from three cells. The integrators are ota_do, a
-symmetrical OTA with two outputs. OTA_in and OTA_0, the two OTAs whose input sits away
-from VCM at DC, are ota_se, a single-output OTA with a degenerated split tail. The
-capacitors C0, C1 and C2 are one array, mim_cc. Their sizes stand under [cells] and
-[caps] of errflf/sizing/sizes.toml, which ``errflf size`` writes, and netlist, testbench
-and layout all read them there. The figures of the last sign-off are in reports/cells.md.
-The layout is described in doc/layout.rst.
+The third-order filter flf3 is built from six cells. The integrators are ota_do, a
+symmetrical OTA with a second output at k = 1/4. OTA_in and OTA_0, the two OTAs whose
+input sits away from VCM at DC, are ota_se, a single-output OTA with a degenerated split
+tail, drawn at k. The bias cell is a constant-gm beta multiplier whose resistor TRIM[4:0]
+sets, and every OTA mirrors its tails from the one bias line it gives. vcm holds the
+filter's common mode, precharge brings the cap nodes to half the supply before the filter
+runs, and mim_cc is the capacitor array.
+
+Every size stands in errflf/sizing/sizes.toml, which ``errflf size`` writes, and netlist,
+testbench and layout all read it there. The figures of the last sign-off are in
+reports/cells.md, and the layout is described in doc/layout.rst.
 
 2. ota_se and ota_do
 --------------------
@@ -21,12 +25,16 @@ The layout is described in doc/layout.rst.
 Both OTAs take a single-ended input. An NMOS pair has IN on M1 and VCM on M2, with PMOS
 diode loads P1 and P2. Po mirrors P1 and sources the current of M1 into the output. Pm
 mirrors P2 into the NMOS mirror Nm and No, which sinks the current of M2. So the output
-current is +gm (IN - VCM). ota_do adds the opposite branches for OUTN. Po2 mirrors P2,
-Pm2 mirrors P1 into Nm2 and No2, and OUTN receives -gm (IN - VCM).
+current is +gm (IN - VCM). ota_do adds the opposite branches for OUTN at k. Po2 mirrors
+P2 and Pm2 mirrors P1 into Nm2 and No2, each one finger where the main branches have
+1/k, and OUTN receives -k gm (IN - VCM).
 
-ota_se splits the tail into two mirrors, one under each side of the pair, and puts a
-res_xhigh_po resistor Rs between the two sources. Its transconductance is
-Gm = 1 / (1/gm1 + Rs/2).
+The tails mirror NBIAS, the bias cell's line, through a pass switch inside each cell.
+ota_se splits its tail into two mirrors, one under each side of the pair, and puts a
+ladder of res_xhigh_po between the two sources. The ladder has the segments of the bias
+resistor, a switch across each bit segment with its gate at TRIM[n], so that the trim
+moves Rs with the bias current. At k every finger count is k times the sized cell's and
+each ladder unit is 1/k units in series.
 
 The ports are given in the table below, in subcircuit order.
 
@@ -37,78 +45,133 @@ IN          both       signal input
 VCM         both       reference input, the filter's common mode
 OUT         ota_se     output, +Gm (IN - VCM)
 OUTP        ota_do     output, +gm (IN - VCM)
-OUTN        ota_do     output, -gm (IN - VCM)
-IBIAS       both       bias current into a diode, mirrored 1 : 2 into the tail
+OUTN        ota_do     output, -k gm (IN - VCM)
+NBIAS       both       the bias line, a gate of 3 diode fingers in the bias cell
 EN          both       enable, active high
+TRIM[4:0]   ota_se     trim code, the same bits as the bias cell's
 VDD, VSS    both       1.8 V supply and ground
 ==========  =========  ==============================================================
 
 2.2 Power-down
 ~~~~~~~~~~~~~~
 
-With EN low, S1 and S2 pull d1 and d2 to VDD, which turns off every PMOS load and
-mirror. S3 and S4 pull the NMOS mirror gates to VSS, and S5 pulls the tail mirror gate
-to VSS, which opens the tail. An inverter inside the cell makes the inverted enable.
+With EN low, the PMOS switches pull d1 and d2 to VDD, which turns off every PMOS load and
+mirror. The NMOS switches pull the NMOS mirror gates and the tail gate to VSS, and the
+pass switch opens the tail gate from NBIAS, so one disabled cell leaves the line to the
+others. An inverter inside the cell makes the inverted enable.
 
-2.3 First-cut sizing
-~~~~~~~~~~~~~~~~~~~~
+2.3 Mirror lengths
+~~~~~~~~~~~~~~~~~~
 
-The first cut is a calculation in the EKV model. It stands until the gm/ID tables of
-errflf.gmid replace it. The design transconductance is gm = 2 pi f0 C1 with f0 = 0.95 MHz
-and C1 = 3 pF. The input pair of ota_do runs at an inversion coefficient of 2 so that the
-THD at -40 C stays below -40 dB. The steps are given in the table below, with
-n = 1.3, UT = 25.9 mV and mu Cox = 390 uA/V2.
+The output conductance sets gm/gout, which the finite integrator gain needs at 100 or
+more. The NMOS mirrors are 8 um long, and ota_se's PMOS mirror is 4 um long in twice the
+fingers. ota_se's gm is k times the integrators' on the same branch currents, so its
+output must be four times as stiff. With every mirror at 2 um, ngspice gave gm/gout of
+70 for ota_do and 33 for ota_se at ss_rhigh_chigh, 85 C, although the gm/ID tables had
+passed the integrators. The NMOS output device then drew five times the PMOS's gds.
 
-====================================  ==============================================  ==================
-Quantity                              Formula                                         Value
-====================================  ==============================================  ==================
-gm per OTA                            2 pi f0 C1                                      17.9 uS
-gm/ID of the ota_do pair at IC = 2    2 / (n UT (1 + sqrt(1 + 4 IC)))                 14.9 /V
-drain current per side                gm / (gm/ID)                                    1.20 uA
-specific current per square           2 n mu Cox UT^2                                 0.68 uA
-W/L per side                          ID / (IC x specific current)                    0.88
-drawn pair, per side                  two fingers, L = 2 um for matching              2 x 0.8/2 um
-output conductance allowed            gm / 100                                        0.18 uS
-output PMOS 2/2 um at 1.3 uA          gds                                             about 17 nS
-output NMOS 1/4 um at 1.3 uA          gds                                             about 42 nS
-====================================  ==============================================  ==================
+3. bias
+-------
 
-At the hand figure of 1.2 uA per side, the schematic of ota_do gives 16.73 uS. The first
-cut therefore feeds 1.3 uA into IBIAS, which gives 17.65 uS. Both runs are the op_do
-testbench on cells/ota_do.spice at tt and 27 C with signoff's model set. With a PMOS
-VGS magnitude of about 1.1 V at 1.3 uA, d1 and d2 sit near 0.65 V and the tail near 0.2 V at
-VCM = 0.9 V. The 2/2 um tail mirror keeps its VDS,sat near 0.1 V.
+3.1 Circuit
+~~~~~~~~~~~
 
-2.4 Linear range of ota_se
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+M1 is a diode of three nfet_01v8_lvt fingers, the input pairs' unit, and M2 is twelve of
+them with the trimmed resistor under its source, so K = 4. P1, P2 and P3 are equal PMOS
+devices. P2 is the diode, P1 feeds M1 and P3 feeds the line diode Ml. Ml is three fingers
+of the tail unit, so every tail finger carries the core current. In a beta multiplier
+gm of M1 is a multiple of 1/R that K and the inversion level set, so gm of every pair
+follows 1/R and the trim reaches every OTA.
 
-OTA_in and OTA_0 hold IN - VCM across their pairs at DC, up to 100 mV. An undegenerated
-pair at gm/ID 14 loses about a third of its gm there (ota_do in reports/cells.md,
-section 6), and the cut-off falls with it. ota_se is sized to
-keep 0.95 of its gm, as the table below gives.
+The ports are given in the table below, in subcircuit order.
 
-====================================  ==============================================
-Choice                                Reason
-====================================  ==============================================
-3.2 uA per side (1.6 uA into IBIAS)   100 mV across the OTA drives gm x 0.1 V = 1.8 uA
-                                      out, about a quarter of the bias of each side
-Rs 0.35 x 9 um res_xhigh_po           66.1 kOhm at tt, so Rs/2 is 33 kOhm
-M1, M2 two 4/1 um fingers per side    1/gm1 about 23 kOhm, from Gm = 17.7 uS at tt
-PMOS loads and mirrors 4/2 um         gm at +100 mV falls less than with 2/2 um
-====================================  ==============================================
+==========  ==============================================================
+Port        Function
+==========  ==============================================================
+EN          EN_BIAS of flf3, active high
+TRIM[4:0]   trim code, static while the cell runs
+NBIAS       the bias line to every OTA's tail mirrors
+VDD, VSS    1.8 V supply and ground
+==========  ==============================================================
 
-With 2/2 um loads, gm at VCM + 100 mV falls to 0.968 of its value at VCM against 0.981
-with 4/2 um (op_se testbench, schematic, tt, 27 C). The price of the linear range is
-current, about 12 uA per ota_se against 5 uA for an undegenerated cell.
+3.2 Trim
+~~~~~~~~
 
-Rs sets about 60 % of 1/Gm, and the bias trim does not reach it. The tracking rule between
-ota_se and ota_do over the trim range is therefore still open, and so is the supply
-current at the trimmed hot corner (doc/design_review.rst).
+The resistor is a ladder of 1.41 um res_xhigh_po units. Its resistance is
+R = LSB (fixed + 31 - code), so TRIM = 31 shorts every bit segment and gives the most
+current. Bit n shorts 2^n LSB through six 4/0.15 um fingers in parallel. A unit is four
+LSB, bits 0 and 1 are units in parallel, and the fixed part is whole units and a pair
+of units in parallel. The segments are given in the table below.
 
-3. mim_cc
+============  ===================  =====================
+Segment       Units in series      Strings in parallel
+============  ===================  =====================
+bit 0         1                    4
+bit 1         1                    2
+bit 2         1                    1
+bit 3         2                    1
+bit 4         4                    1
+fixed         6                    1
+fixed, half   1                    2
+============  ===================  =====================
+
+ota_se's ladder has the same bit segments and a fixed part of its own, 32 LSB in eight
+units, sized so that rho at both end codes lies centred on 1 over every corner.
+
+3.3 Start-up and power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The zero-current state has NBIAS at 0 V. A 0.42/16 um PMOS pull-up then holds node x
+high, and Mst pulls the PMOS gates down into M1 until the core runs. Mpd, four fingers of
+the line diode's unit, senses NBIAS and pulls x low against the pull-up, which then draws
+0.2 uA or less. With EN low, the switches pull M1's gate, NBIAS and x to VSS and the PMOS
+gates to VDD, and the pull-up is off. The first pull-up, four such fingers in series,
+charged the wiring of x so slowly that the extracted line stayed at 0 V for 0.8 us at
+ss_rhigh_chigh, -40 C. A pull-up of half the length, or two sensing fingers, left x high
+enough at code 0 at ff_rhigh_chigh, -40 C to lift the core's current.
+
+4. vcm
+------
+
+Two equal strings of three 0.35/30 um res_xhigh_po units divide the supply between a
+PMOS head switch and an NMOS foot switch, both on while EN is high. With EN low both
+open, and a third switch holds VCM at VSS so that no node floats. The cell has no
+capacitor. The OTAs load VCM only with their gates. The ports are EN, VCM, VDD and VSS,
+in that order.
+
+5. precharge
+------------
+
+5.1 Circuit
+~~~~~~~~~~~
+
+A divider of one 0.35/3.4 um res_xhigh_po unit above and one below holds its middle at
+half the supply. Three switches of two 4/0.35 um nfet_01v8_lvt fingers connect the middle
+to C0, C1 and C2. The divider's foot switch is two such fingers and its head switch is a
+PMOS of four times their width, so that both on-resistances match.
+
+5.2 Window
+~~~~~~~~~~
+
+The source and the switches are on only while EN_BIAS is high and EN_FILT low. The window
+``on`` is a NOR of the inverted EN_BIAS and EN_FILT, and ``off`` is its inverse. The
+states are given in the table below.
+
+==========  ==========  ==============================================================
+EN_BIAS     EN_FILT     State
+==========  ==========  ==============================================================
+0           0           off, cap nodes isolated
+1           0           precharge, cap nodes driven to half the supply
+1           1           filter running, cap nodes isolated
+0           1           off, cap nodes isolated
+==========  ==========  ==============================================================
+
+The ports are EN_BIAS, EN_FILT, C0, C1, C2, VDD and VSS, in that order.
+
+6. mim_cc
 ---------
 
-3.1 Array
+6.1 Array
 ~~~~~~~~~
 
 C0 : C1 : C2 = 4 : 2 : 1 are drawn as 8, 4 and 2 equal units of cap_mim_m3_1, so the
@@ -124,7 +187,7 @@ C2          top plates of the 2 units of C2, filter node V2
 VSS         bottom plates and dummy units
 ==========  ==============================================================
 
-3.2 Unit
+6.2 Unit
 ~~~~~~~~
 
 The kit model gives C = Ca (w + dw)(l + dw). For C = 0.75 pF at tt, (w + 0.15)^2 = 375 um2
@@ -143,7 +206,7 @@ C0, C1 and C2 are then 5.99, 3.00 and 1.50 pF at tt. Mismatch of 0.47 % um over 
 square root of the area gives 0.024 % per unit and 0.019 % on C0/C2, so the ratios rest
 on the wiring.
 
-3.3 Wiring and extraction
+6.3 Wiring and extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The extracted ratio error is about (w0/8 - w2/2) / Cu for C0/C2 and (w1/4 - w2/2) / Cu
@@ -152,26 +215,48 @@ therefore laid out for equal wiring per unit, not for the least wiring in all. M
 extraction also puts about 33 fF between the top and bottom plate of every unit, the
 same in each, which leaves the ratios alone and raises the extracted values by 4.4 %.
 
-4. Cell targets
+7. Cell targets
 ---------------
 
 No locked limits file covers the central cells, so signoff/cells.toml holds targets of
-the project's own. Their basis is given in the table below.
+the project's own. Each row holds at the five corners of flf3 and at -40, 27 and 85 C.
+Every corner carries the trim code that the sizing finds for it at 27 C, and every bench
+but trim holds it at each temperature. The design gm is 18.70 uS. The basis of each row
+is given in the table below.
 
-=============================  ====================  ==========================================
-Row                            Target                Basis
-=============================  ====================  ==========================================
-gm of each OTA                 14.33 to 21.49 uS     17.9 uS +/-20 %, the rest of the cut-off
-                                                     window is left to the trim and R/C corners
-gm/gout at each output         100 or more           finite integrator gain moves the poles by
-                                                     about gout/gm, under 1 %
-ota_do outputs apart           5 % or less           the FLF coefficients stay within 5 %
-ota_se gm at VCM +/- 100 mV    0.95 or more          OTA_in and OTA_0 hold IN - VCM at DC
-ota_se idd                     14 uA or less         4 branches of 3.2 uA with 10 % margin
-ota_do idd                     9.5 uA or less        5 branches, 7.8 uA, with 22 % margin
-idd with EN low, each OTA      0.05 uA or less       five OTAs use a tenth of the block's 0.5 uA
-C0/C2, C1/C2                   4 and 2 within 1 %    the FLF coefficients are these ratios
-C0, C1, C2                     6, 3, 1.5 pF +/-20 %  kit corners, plate parasitic and wiring
-                                                     stay inside, a lost net or a doubled
-                                                     array does not
-=============================  ====================  ==========================================
+=============================  ======================  ==========================================
+Row                            Target                  Basis
+=============================  ======================  ==========================================
+ota_do gm into OUTP            14.96 to 22.44 uS       18.70 uS +/-20 %, the rest of the cut-off
+                                                       window is left to the trim
+ota_do gm into OUTN            -5.61 to -3.74 uS       -k x 18.70 uS +/-20 %
+OUTN over k times OUTP         0.98 to 1.02            the HP node sums k currents, 2 % as rho
+ota_se gm                      3.74 to 5.61 uS         k x 18.70 uS +/-20 %
+gm/gout at each output         100 or more             finite integrator gain moves the poles by
+                                                       about gout/gm, under 1 %
+ota_se gm at VCM +/- 100 mV    0.95 or more            OTA_in and OTA_0 hold IN - VCM at DC
+rho at TRIM = 0 and 31         0.98 to 1.02            the tracking rule
+trim range                     1.87 to 2.06            the range of sizing run Z2, 1.965, +/-5 %
+largest trim step              4 % or less             the trim's LSB rule
+trim order                     1                       every code raises both gm
+bias line from 0 V, from off   1.0 us or less          the bias share of t_enable
+line after a slow EN_BIAS      0.99 to 1.01            no stuck state
+VCM, precharge level           0.49 to 0.51 of VDD     half the supply within 2 %
+VCM current                    1 to 2 uA               the steady divider of the architecture
+precharge time                 1.0 us or less          the precharge share of t_enable
+precharge current              45 uA or less           40 uA at rlow, 85 C with 12 % margin
+idd, ota_se, ota_do, bias      12, 13.5 and 10 uA      each cell's share of the 80 uA of
+                                                       idd_enabled in proportion to its current
+                                                       at tt, 27 C
+block current                  80 uA or less           idd_enabled of flf3
+idd with EN low, each cell     0.05 uA or less         a tenth of the block's 0.5 uA shared
+block current with EN low      0.5 uA or less          idd_disabled of flf3
+C0/C2, C1/C2                   4 and 2 within 1 %      the FLF coefficients are these ratios
+C0, C1, C2                     6, 3, 1.5 pF +/-20 %    kit corners, plate parasitic and wiring
+                                                       stay inside, a lost net or a doubled
+                                                       array does not
+=============================  ======================  ==========================================
+
+rho is ota_se's transconductance over k times ota_do's, both fed from one bias cell. Its
+two rows stand out of reach after three recorded attempts (doc/design_review.rst, T-1 to
+T-3), each record in reports/tracking.

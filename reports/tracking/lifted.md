@@ -8,12 +8,11 @@ a fourth leg to the core.
 
 ## 2. Result
 
-The table below gives rho at VCM from run Z2, section 6 of reports/cutoff-study.md at
-commit 98f5721.
+The table below gives rho at VCM from run Z3, section 6 of reports/cutoff-study.md.
 
 | Code | Least, tables | Greatest, tables | Least, simulated | Greatest, simulated |
 |---|---|---|---|---|
-| 0 | 0.9679 | 1.0423 | 0.9965 | 1.0606 |
-| 31 | 0.9724 | 1.0336 | 1.0079 | 1.1045 |
+| 0 | 0.9672 | 1.0448 | 1.0004 | 1.0699 |
+| 31 | 0.9743 | 1.0387 | 1.0128 | 1.1093 |
 
-rho departs up to 4.23 % in the tables, further than T-1, and misses the 2 % rule.
+rho departs up to 4.48 % in the tables, further than T-1, and misses the 2 % rule.

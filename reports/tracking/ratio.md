@@ -7,15 +7,14 @@ geometry alone sets rho.
 
 ## 2. Result
 
-The table below gives rho at VCM from run Z2, section 6 of reports/cutoff-study.md at
-commit 98f5721.
+The table below gives rho at VCM from run Z3, section 6 of reports/cutoff-study.md.
 
 | Code | Least, tables | Greatest, tables | Least, simulated | Greatest, simulated |
 |---|---|---|---|---|
-| 0 | 0.9738 | 1.0326 | 0.9915 | 1.0531 |
-| 31 | 1.0388 | 1.0903 | 1.0682 | 1.1669 |
+| 0 | 0.9601 | 1.0210 | 0.9815 | 1.0479 |
+| 31 | 1.0223 | 1.0810 | 1.0625 | 1.1692 |
 
-rho departs up to 9.03 % in the tables, the furthest of the three. gm x R of the beta
+rho departs up to 8.10 % in the tables, the furthest of the three. gm x R of the beta
 multiplier is constant only where M1 runs in weak or in strong inversion. Near gm/ID 14
 it moves with corner, temperature and code, and Rs, which sets most of ota_se's gm, does
 not follow it. Way b, an undegenerated pair near gm/ID 5, puts its sources below ground
