@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 from __future__ import annotations
 
+import subprocess
 from collections import Counter
 from pathlib import Path
 
@@ -69,6 +70,8 @@ def test_parse_reads_every_run() -> None:
     assert runs["tt temp=27"]["gm_us"] == pytest.approx(17.696)
     assert runs["ff_rlow_clow temp=85"]["idd_off_ua"] == pytest.approx(7.9133e-05)
     assert agreement.parse(_text("schematic"), "op_se")[0] == "schematic"
+    several = _text("schematic").replace("Schematic of ota_se;", "Schematic of bias, ota_se;")
+    assert agreement.parse(several, "op_se")[0] == "schematic"
 
 
 @pytest.mark.parametrize("old, new", [
@@ -83,6 +86,17 @@ def test_parse_refuses_garbled_output(old: str, new: str) -> None:
     assert old in text
     with pytest.raises(AgreementError):
         agreement.parse(text.replace(old, new), "op_se")
+
+
+@pytest.mark.parametrize("code, tail, read", [
+    (1, "row rho_low, missed on the schematic: 1.07\nNot a sign-off. Schematic of bias; runs in x", True),
+    (1, "row rho_low, met on the schematic: 1.0\nNot a sign-off. Schematic of bias; runs in x", False),
+    (1, "row rho_low, missed on the schematic: 1.07", False),
+    (2, "row rho_low, missed on the schematic: 1.07\nNot a sign-off. Schematic of bias; runs in x", False),
+])
+def test_a_missed_row_is_read_and_nothing_else(code: int, tail: str, read: bool) -> None:
+    done = subprocess.CompletedProcess(["signoff"], code, "trim tt: rho_low=1.07\n" + tail, "")
+    assert agreement.finished(done) is read
 
 
 def test_parse_refuses_empty_output() -> None:

@@ -10,8 +10,9 @@ from collections import Counter
 from pathlib import Path
 
 RUN_LINE  = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: \w+=\S+)*): (?P<figures>.+)$")
-MODE_LINE = re.compile(r"^Not a sign-off\. (?P<mode>Schematic of \w+|Extracted netlists);")
+MODE_LINE = re.compile(r"^Not a sign-off\. (?P<mode>Schematic of \w+(?:, \w+)*|Extracted netlists);")
 RESISTOR  = re.compile(r"^sky130_fd_pr__res_\w+$")
+MISSED    = re.compile(r"^row \w+, missed")
 
 
 class AgreementError(RuntimeError):
@@ -25,9 +26,16 @@ def signoff(arguments: list[str], root: Path) -> str:
         raise AgreementError("signoff is not on PATH")
     command = ["signoff", *arguments]
     done = subprocess.run(command, cwd=root, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    if done.returncode != 0:
+    if done.returncode != 0 and not (arguments[:1] == ["sim"] and finished(done)):
         raise AgreementError(f"{' '.join(command)} exited {done.returncode}: {(done.stdout + done.stderr)[-800:]}")
     return done.stdout
+
+
+def finished(done: subprocess.CompletedProcess) -> bool:
+    """A `signoff sim` that ran every simulation but missed a row exits 1 and is read."""
+    lines = done.stdout.strip().splitlines()
+    return (done.returncode == 1 and bool(lines) and MODE_LINE.match(lines[-1]) is not None
+            and any(MISSED.match(line) for line in lines))
 
 
 def simulate(config: str, bench: str, schematic: bool, root: Path) -> str:

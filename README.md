@@ -17,8 +17,11 @@ The table below lists the parts that exist and where they live.
 
 | Part | Sources | Generated | Signed off by |
 |---|---|---|---|
-| ota_se, the single-output OTA with a degenerated split tail | errflf/sizing/ota.py, errflf/netlist/ota.py, errflf/layout/ota.py | cells/ota_se.spice, benches/op_se.sp | `signoff run signoff/cells.toml` |
-| ota_do, the dual-output OTA of the integrators | the same | cells/ota_do.spice, benches/op_do.sp | `signoff run signoff/cells.toml` |
+| ota_se, the single-output OTA with a trimmed degeneration ladder, drawn at k | errflf/netlist/ota.py, errflf/layout/ota.py | cells/ota_se.spice, benches/op_se.sp | `signoff run signoff/cells.toml` |
+| ota_do, the dual-output OTA of the integrators, its second output at k | the same | cells/ota_do.spice, benches/op_do.sp | `signoff run signoff/cells.toml` |
+| bias, the constant-gm bias with TRIM[4:0], start-up and power-down | errflf/netlist/bias.py, errflf/layout/bias.py | cells/bias.spice, benches/op_bias.sp, trim.sp, startup.sp, slow_enable.sp, block.sp | `signoff run signoff/cells.toml` |
+| vcm, the steady common-mode divider | errflf/netlist/vcm.py, errflf/layout/vcm.py | cells/vcm.spice, benches/op_vcm.sp | `signoff run signoff/cells.toml` |
+| precharge, the cap node precharge of the EN_BIAS-only window | errflf/netlist/precharge.py, errflf/layout/precharge.py | cells/precharge.spice, benches/op_precharge.sp | `signoff run signoff/cells.toml` |
 | mim_cc, the 4 : 2 : 1 MiM array | errflf/sizing/caps.py, errflf/netlist/mim.py, errflf/layout/mim_array.py, benches/cap.sp | cells/mim_cc.spice | `signoff run signoff/cells.toml` |
 | synthesis of the multi-output and universal structures | errflf/synthesis | build/synth/NAME/ideal.sp | pytest, and the faults of `signoff run signoff/flf3.toml` |
 | gm/ID tables of the kit's transistors, res_xhigh_po and the MiM unit | errflf/gmid, errflf/sim/corners.py | build/gmid | pytest |

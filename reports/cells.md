@@ -2,52 +2,102 @@
 
 ## 1. Run
 
-Every figure in sections 2 to 4 comes from run C1, `signoff run signoff/cells.toml` at
-commit 60904f2, which ends SIGNOFF PASS with drc, lvs, pex and spec passed. The rows
-were simulated on the netlists that Magic extracted from the layouts, with capacitance
-only. The corners are tt, ss_rhigh_chigh and ff_rlow_clow at 1.8 V. The OTA rows run at
--40, 27 and 85 C at each corner, and the ratio rows of mim_cc also over 40 mismatch
-samples at tt. The targets and their basis are in doc/central_cells.rst, section 4.
+Every figure in sections 2 to 7 comes from run C4, `signoff run signoff/cells.toml` at
+commit a4d9c06, on the sizes of sizing run Z3. drc, lvs and pex passed for all six
+cells, and 37 of 41 spec rows passed. The run ended SIGNOFF FAIL, since the four rows that
+fail were listed in signoff/pending only after it, so the configuration is not signed
+off. The rows were simulated on the
+netlists that Magic extracted from the layouts, with capacitance only.
 
-The OTA testbenches feed IBIAS from an ideal current source, 1.6 uA for ota_se and
-1.3 uA for ota_do, so gm moves with process and temperature here. In flf3 a constant-gm
-bias will set it.
+The corners are the five of flf3 at 1.8 V, each at -40, 27 and 85 C. Every corner
+carries the trim code that the sizing finds for it at 27 C and IN = VCM (tt 19,
+ss_rhigh_chigh 29, ss_rlow_clow 4, ff_rlow_clow 3, ff_rhigh_chigh 29), and every
+testbench but trim holds it at each temperature. Every OTA is biased by the bias cell.
+The targets and their basis are in doc/central_cells.rst, section 7. A prediction is the
+sizing's figure of run Z3, and the goal is 15 %.
 
-## 2. ota_se
+## 2. ota_se and ota_do
 
-The table below gives the figures of ota_se, with the predicted figure where the first-cut
-calculation gives one.
-
-| Row | Target | Predicted | tt, 27 C | Range over corners and temperatures |
-|---|---|---|---|---|
-| gm | 14.33 to 21.49 uS | 17.9 uS | 17.70 uS | 15.52 to 20.57 uS |
-| gm at IN = VCM + 100 mV over gm at VCM | 0.95 or more | | 0.981 | 0.972 to 0.987 |
-| gm at IN = VCM - 100 mV over gm at VCM | 0.95 or more | | 0.977 | 0.963 to 1.008 |
-| gm/gout | 100 or more | | 129 | 115 to 142 |
-| idd, bias current aside | 14 uA or less | 12.8 uA | 12.18 uA | 11.87 to 12.37 uA |
-| idd with EN low | 0.05 uA or less | | 1.2e-6 uA | 1.6e-7 to 7.9e-5 uA |
-| area | | | 4562 um2 | |
-
-## 3. ota_do
-
-The table below gives the figures of ota_do in the same way.
+The table below gives the figures of both OTAs.
 
 | Row | Target | Predicted | tt, 27 C | Range over corners and temperatures |
 |---|---|---|---|---|
-| gm into OUTP | 14.33 to 21.49 uS | 17.9 uS | 17.65 uS | 15.76 to 20.39 uS |
-| gm into OUTN | -21.49 to -14.33 uS | -17.9 uS | -17.65 uS | -20.39 to -15.76 uS |
-| gm/gout at OUTP and at OUTN | 100 or more | | 304 | 289 to 317 |
-| outputs apart | 5 % or less | 0 | 0.000 % | 0.000 to 0.003 % |
-| idd, bias current aside | 9.5 uA or less | 7.8 uA | 7.33 uA | 7.09 to 7.48 uA |
-| idd with EN low | 0.05 uA or less | | 1.6e-6 uA | 1.1e-6 to 4.4e-5 uA |
-| area | | | 3700 um2 | |
+| ota_se gm | 3.74 to 5.61 uS | 4.674 uS | 4.715 uS | 4.040 to 5.423 uS |
+| ota_se gm at VCM + 100 mV over gm at VCM | 0.95 or more | | 0.997 | 0.993 to 0.999 |
+| ota_se gm at VCM - 100 mV over gm at VCM | 0.95 or more | | 0.994 | 0.981 to 1.011 |
+| ota_se gm/gout | 100 or more | | 124.2 | 113.9 to 126.8 |
+| ota_se idd, bias cell apart | 12 uA or less | | 5.26 uA | 3.27 to 8.02 uA |
+| ota_do gm into OUTP | 14.96 to 22.44 uS | 18.696 uS | 18.09 uS | 15.21 to 21.47 uS |
+| ota_do gm into OUTN | -5.61 to -3.74 uS | -4.674 uS | -4.523 uS | -5.369 to -3.802 uS |
+| OUTN over k times OUTP | 0.98 to 1.02 | 1 | 1.0000 | 0.99994 to 1.0000 |
+| ota_do gm/gout at OUTP and OUTN | 100 or more | | 513.9 | 414.7 to 599.4 |
+| ota_do idd, bias cell apart | 13.5 uA or less | | 5.92 uA | 3.68 to 9.02 uA |
+| idd with EN low, each OTA | 0.05 uA or less | | 3.3e-6 uA | 1.8e-7 to 1.3e-4 uA |
+| area, ota_se and ota_do | | | 15758 and 7566 um2 | |
 
-The predicted currents are the sums of the branch currents of doc/central_cells.rst. The
-simulated currents lie 4 to 6 % under them.
+Both gm figures lie within 3.2 % of their predictions at tt, 27 C.
 
-## 4. mim_cc
+## 3. bias and the trim
 
-The table below gives the figures of mim_cc.
+The table below gives the figures of the bias cell and of the trim testbench, in which
+one ota_se and one ota_do follow the bias cell over all 32 codes.
+
+| Row | Target | Predicted | tt, 27 C | Range over corners and temperatures |
+|---|---|---|---|---|
+| idd, core and line | 10 uA or less | | 4.84 uA | 3.38 to 6.90 uA |
+| idd with EN low | 0.05 uA or less | | 3.9e-6 uA | 5.4e-7 to 1.3e-4 uA |
+| rho at TRIM = 0 | 0.98 to 1.02 | 0.979 to 1.042 | 1.031 | 0.996 to 1.067, pending, out of reach |
+| rho at TRIM = 31 | 0.98 to 1.02 | 0.980 to 1.039 | 1.048 | 1.008 to 1.118, pending, out of reach |
+| trim range | 1.87 to 2.06 | 2.001 | 1.975 | 1.918 to 2.029 |
+| largest step | 4 % or less | 3.32 % | 3.24 % | 3.04 to 3.40 % |
+| every code raises both gm | 1 | | 1 | 1 at every corner and temperature |
+| line within 1 % from 0 V | 1.0 us or less | | 0.428 us | 0.288 to 1.0035 us, pending |
+| line within 1 % from off | 1.0 us or less | | 0.434 us | 0.290 to 1.0155 us, pending |
+| line after a slow EN_BIAS | 0.99 to 1.01 | | 1.0000 | 1.0000 |
+| area | | | 11402 um2 | |
+
+The predicted rho is the spread of the tables at each end code over every corner and
+temperature. Simulated rho lies up to 7.6 % above it at code 31, within the 15 % goal but
+not within the tracking rule's 2 %. The start-up misses its share by 0.4 and 1.6 % at
+ss_rlow_clow, -40 C. Design review finding B-4 gives the trade that sets it.
+
+## 4. vcm and precharge
+
+The table below gives the figures of vcm and of precharge. The precharge testbench loads
+C0, C1 and C2 with their units of the array, and C0 and C1 with the largest LP and BP
+loads of run Z3.
+
+| Row | Target | tt, 27 C | Range over corners and temperatures |
+|---|---|---|---|
+| VCM over VDD | 0.49 to 0.51 | 0.4976 | 0.4965 to 0.4983 |
+| VCM current | 1 to 2 uA | 1.35 uA | 1.17 to 1.59 uA |
+| VCM idd with EN low | 0.05 uA or less | 1.5e-5 uA | 1.2e-6 to 3.1e-3 uA |
+| cap nodes over VDD, window open | 0.49 to 0.51 | 0.4997 | 0.4993 to 0.5001 |
+| precharge time, every node from 0 V to 1 % | 1.0 us or less | 0.863 us | 0.731 to 0.995 us |
+| precharge current, window open | 45 uA or less | 35.97 uA | 31.30 to 42.33 uA |
+| idd with EN_FILT high | 0.05 uA or less | 3.0e-5 uA | 2.4e-6 to 6.3e-3 uA |
+| idd with both enables low | 0.05 uA or less | 1.1e-5 uA | 1.1e-7 to 2.4e-3 uA |
+| area, vcm and precharge | | 1011 and 1886 um2 | |
+
+## 5. The block's current
+
+The block testbench runs two ota_se, three ota_do, bias and vcm together, with the OTAs'
+inputs and outputs held at a fixed 0.9 V. The table below gives the current beside the
+sizing's prediction.
+
+| Row | Target | Predicted | Simulated |
+|---|---|---|---|
+| tt, 27 C | 80 uA or less | 33.52 uA | 34.44 uA |
+| worst as simulated | 80 uA or less | 51.20 uA at ff_rhigh_chigh, 85 C | 51.15 uA at ss_rhigh_chigh, 85 C |
+| worst with the kit's body tc | | 63.08 uA at ss_rhigh_chigh, 85 C | not simulated |
+| EN low | 0.5 uA or less | | 7.8e-6 to 3.8e-3 uA |
+
+The current at ss_rhigh_chigh, 85 C with that corner's 27 C code lies within 2.7 % of
+the prediction at every point shown.
+
+## 6. mim_cc
+
+The table below gives the figures of mim_cc, whose array is unchanged since run C1.
 
 | Row | Target | Predicted | tt | Range |
 |---|---|---|---|---|
@@ -58,41 +108,37 @@ The table below gives the figures of mim_cc.
 | C2 | 1.2 to 1.8 pF | 1.50 pF | 1.579 pF | 1.401 to 1.767 pF |
 | area | | | 16953 um2 | |
 
-The extracted capacitances lie about 5 % over the kit model's units, most of it the
-plate capacitance that Magic adds to every unit alike. The ratios therefore keep only the
-error of the metal4 wiring.
-
-## 5. Schematic against extracted
+## 7. Schematic against extracted
 
 The test tests/test_extraction.py runs each testbench with `signoff sim` on the
-schematic and on the extracted netlist at every corner and temperature, without
-mismatch samples. The table below gives the largest difference of each main figure,
-extracted over schematic, at commit 60904f2.
+schematic and on the extracted netlist at every corner and temperature. The table below
+gives the largest difference of each main figure, extracted over schematic, at commit
+a4d9c06.
 
 | Testbench | Figure | Largest difference |
 |---|---|---|
-| op_se | gm | 0.000 % |
-| op_do | gm into OUTP and OUTN | 0.000 % |
-| cap | C0/C2 | -0.145 % |
-| cap | C1/C2 | -0.180 % |
-| cap | C0 | +5.98 %, not held to 2 % |
+| op_se | gm | +0.002 % |
+| op_do | gm into OUTP, into OUTN | +0.006 %, +0.008 % |
+| op_bias | idd | +0.009 % |
+| op_vcm | VCM over VDD, idd | +0.004 %, +0.013 % |
+| op_precharge | level, idd | +0.024 %, +0.026 % |
+| trim | rho at TRIM = 0, at TRIM = 31, trim range | -0.010 %, -0.010 %, -0.005 % |
+| block | idd of the five OTAs, bias and vcm | +0.010 % |
 
-The same test finds the degeneration resistor of ota_se as `res_xhigh_po_0p35 l=9` in
-both netlists. Netlisting the resistor exactly as Magic extracts it therefore changed no
-netlist line, and every one of the 212 figures of run C1 equals the figure of the same
-run at commit 09420b8.
+The trim testbench on the schematic raises both gm at every one of the 32 codes at each
+corner and temperature. The same test finds every res_xhigh_po of the six cells in
+both netlists with the same model and length.
 
-## 6. gm of ota_do away from VCM
+## 8. Crossings at 1.62 V
 
-The op_do testbench also prints gm at IN = VCM +/- 100 mV, which has no row because
-ota_do never holds an offset in flf3. The table below gives it at tt from
-`signoff sim signoff/cells.toml op_do --corner tt --samples 0` at commit 60904f2.
+The op testbenches of ota_se, ota_do, bias, vcm and precharge ran once on the extracted
+netlists at 1.62 V at ss_rhigh_chigh and ff_rlow_clow, each at -40, 27 and 85 C, with the
+codes found at 1.8 V. Every cell works there. The misses are given in the table below
+and stand in signoff/pending.
 
-| Temperature | +100 mV | -100 mV |
-|---|---|---|
-| -40 C | 0.622 | 0.583 |
-| 27 C | 0.705 | 0.674 |
-| 85 C | 0.752 | 0.724 |
-
-An undegenerated pair loses a third of its gm at 100 mV, which is why OTA_in and OTA_0
-are ota_se.
+| Row | Target | Figure | At |
+|---|---|---|---|
+| ota_se gm at VCM + 100 mV | 0.95 or more | 0.915 and 0.938 | ss_rhigh_chigh and ff_rlow_clow, -40 C |
+| ota_do gm into OUTP | 14.96 uS or more | 14.77 uS | ff_rlow_clow, -40 C |
+| ota_do gm into OUTN | -3.74 uS or less | -3.69 uS | ff_rlow_clow, -40 C |
+| precharge time | 1.0 us or less | 1.002 to 1.006 us | ss_rhigh_chigh, each temperature |

@@ -2,19 +2,19 @@
 
 ## 1. Run
 
-Every figure here comes from run Z2 of reports/sizing-flf3.md at commit 98f5721. "Tables" are the gm/ID predictions as the simulator sees the kit, "kit tc" the same with the kit's body tc of res_xhigh_po put back, and "simulated" the ngspice runs of the sized OTAs, whose gm and rho give the cut-off over the predicted capacitance of each cap node and of the HP node. The cap nodes carry the extracted MiM array of sign-off run C2 at 87e48a3. The trim switches are drawn in every run. Each corner is trimmed at 27 C for each DC input of 0.8, 0.9, 1 V. The simulator cannot show the kit tc.
+Every figure here comes from run Z3 of reports/sizing-flf3.md at commit a4d9c06. "Tables" are the gm/ID predictions as the simulator sees the kit, "kit tc" the same with the kit's body tc of res_xhigh_po put back, and "simulated" the ngspice runs of the sized OTAs, whose gm and rho give the cut-off over the predicted capacitance of each cap node and of the HP node. The cap nodes carry the extracted MiM array of sign-off run C2 at 87e48a3. The trim switches are drawn in every run. Each corner is trimmed at 27 C for each DC input of 0.8, 0.9, 1 V. The simulator cannot show the kit tc.
 
 ## 2. Trim
 
-TRIM[4:0] closes switches across segments of the bias core's res_xhigh_po ladder, R = LSB x (26 + 31 - code) with each closed segment in parallel with its switch, so code 31 gives the most gm. At tt, 27 C the gm of the core's M1 runs from x0.704 (code 0) to x1.383 (code 31) of its value at code 19, and the largest step is 3.19%. The table below gives the code each corner takes at 27 C at each input.
+TRIM[4:0] closes switches across segments of the bias core's res_xhigh_po ladder, R = LSB x (25 + 31 - code) with each closed segment in parallel with its switch, so code 31 gives the most gm. At tt, 27 C the gm of the core's M1 runs from x0.698 (code 0) to x1.398 (code 31) of its value at code 19, and the largest step is 3.32%. The table below gives the code each corner takes at 27 C at each input.
 
 | Corner | IN = 0.8 V, tables | IN = 0.9 V, tables | IN = 1 V, tables | IN = 0.8 V, kit tc | IN = 0.9 V, kit tc | IN = 1 V, kit tc |
 |---|---|---|---|---|---|---|
-| tt | 20 | 19 | 19 | 19 | 19 | 19 |
-| ss_rhigh_chigh | 30 | 30 | 29 | 29 | 30 | 29 |
-| ss_rlow_clow | 5 | 4 | 3 | 4 | 4 | 3 |
+| tt | 19 | 19 | 19 | 19 | 19 | 18 |
+| ss_rhigh_chigh | 29 | 29 | 29 | 29 | 29 | 29 |
+| ss_rlow_clow | 4 | 4 | 3 | 4 | 3 | 3 |
 | ff_rlow_clow | 4 | 3 | 3 | 4 | 2 | 3 |
-| ff_rhigh_chigh | 30 | 29 | 29 | 30 | 29 | 29 |
+| ff_rhigh_chigh | 30 | 29 | 29 | 29 | 29 | 29 |
 
 ## 3. Cut-off over corners and temperatures
 
@@ -22,34 +22,34 @@ Untrimmed, every corner holds the code that tt takes at 27 C and VCM, 19. Trimme
 
 | At | IN (V) | Untrimmed, tables | Untrimmed, simulated | Trimmed, tables | Trimmed, simulated | Trimmed, kit tc |
 |---|---|---|---|---|---|---|
-| tt, -40 C | 1 | 1.035 | 1.056 | 1.035 | 1.056 | 0.889 |
-| tt, 27 C | 0.9 | 1.025 | 1.059 | 1.025 | 1.059 | 1.031 |
-| tt, 85 C | 0.9 | 1.029 | 1.061 | 1.029 | 1.061 | 1.196 |
-| ss_rhigh_chigh, -40 C | 1 | 0.787 | 0.806 | 1.017 | 1.045 | 0.871 |
-| ss_rhigh_chigh, 27 C | 1 | 0.781 | 0.807 | 1.019 | 1.046 | 1.021 |
-| ss_rhigh_chigh, 85 C | 1 | 0.791 | 0.809 | 0.998 | 1.048 | 1.150 |
-| ss_rlow_clow, -40 C | 1 | 1.403 | 1.427 | 1.024 | 1.045 | 0.889 |
-| ss_rlow_clow, 27 C | 1 | 1.393 | 1.427 | 1.030 | 1.047 | 1.035 |
-| ss_rlow_clow, 85 C | 1 | 1.364 | 1.429 | 1.026 | 1.050 | 1.166 |
-| ff_rlow_clow, -40 C | 0.8 | 1.364 | 1.419 | 1.019 | 1.048 | 0.879 |
-| ff_rlow_clow, 27 C | 0.8 | 1.384 | 1.427 | 1.027 | 1.056 | 1.032 |
-| ff_rlow_clow, 85 C | 1 | 1.386 | 1.434 | 1.010 | 1.054 | 1.171 |
-| ff_rhigh_chigh, -40 C | 0.8 | 0.773 | 0.796 | 1.028 | 1.073 | 0.872 |
-| ff_rhigh_chigh, 27 C | 1 | 0.794 | 0.811 | 1.016 | 1.050 | 1.023 |
-| ff_rhigh_chigh, 85 C | 1 | 0.785 | 0.813 | 1.014 | 1.051 | 1.168 |
+| tt, -40 C | 0.8 | 1.031 | 1.058 | 1.031 | 1.058 | 0.866 |
+| tt, 27 C | 0.8 | 1.025 | 1.065 | 1.025 | 1.065 | 1.031 |
+| tt, 85 C | 0.8 | 1.027 | 1.071 | 1.027 | 1.071 | 1.172 |
+| ss_rhigh_chigh, -40 C | 0.9 | 0.788 | 0.820 | 1.024 | 1.074 | 0.869 |
+| ss_rhigh_chigh, 27 C | 0.9 | 0.792 | 0.819 | 1.018 | 1.073 | 1.024 |
+| ss_rhigh_chigh, 85 C | 1 | 0.786 | 0.819 | 1.017 | 1.069 | 1.173 |
+| ss_rlow_clow, -40 C | 0.8 | 1.392 | 1.448 | 1.026 | 1.058 | 0.889 |
+| ss_rlow_clow, 27 C | 0.8 | 1.393 | 1.459 | 1.024 | 1.066 | 1.029 |
+| ss_rlow_clow, 85 C | 0.8 | 1.405 | 1.470 | 1.024 | 1.073 | 1.177 |
+| ff_rlow_clow, -40 C | 0.8 | 1.380 | 1.442 | 1.021 | 1.058 | 0.879 |
+| ff_rlow_clow, 27 C | 0.8 | 1.400 | 1.449 | 1.028 | 1.064 | 1.027 |
+| ff_rlow_clow, 85 C | 1 | 1.401 | 1.453 | 1.010 | 1.059 | 1.172 |
+| ff_rhigh_chigh, -40 C | 0.9 | 0.791 | 0.823 | 1.026 | 1.077 | 0.874 |
+| ff_rhigh_chigh, 27 C | 1 | 0.800 | 0.819 | 1.035 | 1.069 | 1.041 |
+| ff_rhigh_chigh, 85 C | 0.9 | 0.789 | 0.822 | 1.024 | 1.075 | 1.212 |
 
 The table below gives the spreads over every corner, temperature and input.
 
 | Case | Least (MHz) | Greatest (MHz) | Ratio |
 |---|---|---|---|
-| untrimmed, tables | 0.773 | 1.416 | 1.832 |
-| trimmed, tables | 0.998 | 1.050 | 1.052 |
-| trimmed, simulated | 1.045 | 1.098 | 1.051 |
-| trimmed, kit tc | 0.852 | 1.218 | 1.429 |
+| untrimmed, tables | 0.776 | 1.432 | 1.845 |
+| trimmed, tables | 1.010 | 1.054 | 1.044 |
+| trimmed, simulated | 1.053 | 1.110 | 1.054 |
+| trimmed, kit tc | 0.862 | 1.212 | 1.406 |
 
 ## 4. Margins to the limits
 
-The least trimmed cut-off, 0.852 MHz (kit tc), lies 21.8% above 0.7 MHz. The greatest, 1.218 MHz (kit tc), lies 6.3% below 1.3 MHz.
+The least trimmed cut-off, 0.862 MHz (kit tc), lies 23.1% above 0.7 MHz. The greatest, 1.212 MHz (kit tc), lies 6.8% below 1.3 MHz.
 
 ## 5. The 27 C centre
 
@@ -57,10 +57,10 @@ The least trimmed cut-off, 0.852 MHz (kit tc), lies 21.8% above 0.7 MHz. The gre
 
 | Case | Least | At | Greatest | At | Centre of equal shortfalls (MHz) |
 |---|---|---|---|---|---|
-| tables | 0.980 | ss_rhigh_chigh, 85 C | 1.017 | tt, -40 C | 1.019 |
-| kit tc | 0.840 | ff_rhigh_chigh, -40 C | 1.170 | ss_rhigh_chigh, 85 C | 1.027 |
+| tables | 0.979 | ff_rlow_clow, 85 C | 1.015 | tt, -40 C | 1.020 |
+| kit tc | 0.836 | ff_rhigh_chigh, -40 C | 1.170 | ss_rhigh_chigh, 85 C | 1.029 |
 
-The centre of this run is 1.030 MHz. With the kit tc the drift alone would take it from 0.865 to 1.205 MHz. The 0.9 to 1.1 MHz window (1.393 : 1 needed against 1.222 : 1) and the 25 dB bound cannot both hold with the kit tc, so the centre stays where the two shortfalls are equal.
+The centre of this run is 1.030 MHz. With the kit tc the drift alone would take it from 0.861 to 1.205 MHz. The 0.9 to 1.1 MHz window (1.400 : 1 needed against 1.222 : 1) and the 25 dB bound cannot both hold with the kit tc, so the centre stays where the two shortfalls are equal.
 
 ## 6. Tracking rule, three attempts
 
@@ -68,14 +68,14 @@ rho is ota_se's transconductance over k times ota_do's, 1 by design, and the rul
 
 | Attempt | Code | Least, tables | Greatest, tables | Least, simulated | Greatest, simulated | Largest departure, tables |
 |---|---|---|---|---|---|---|
-| ends | 0 | 0.9782 | 1.0385 | 0.9940 | 1.0578 | 3.98% |
-| ends | 31 | 0.9759 | 1.0398 | 1.0052 | 1.1111 |  |
-| lifted | 0 | 0.9679 | 1.0423 | 0.9965 | 1.0606 | 4.23% |
-| lifted | 31 | 0.9724 | 1.0336 | 1.0079 | 1.1045 |  |
-| ratio | 0 | 0.9738 | 1.0326 | 0.9915 | 1.0531 | 9.03% |
-| ratio | 31 | 1.0388 | 1.0903 | 1.0682 | 1.1669 |  |
+| ends | 0 | 0.9790 | 1.0420 | 0.9986 | 1.0680 | 4.20% |
+| ends | 31 | 0.9802 | 1.0390 | 1.0091 | 1.1187 |  |
+| lifted | 0 | 0.9672 | 1.0448 | 1.0004 | 1.0699 | 4.48% |
+| lifted | 31 | 0.9743 | 1.0387 | 1.0128 | 1.1093 |  |
+| ratio | 0 | 0.9601 | 1.0210 | 0.9815 | 1.0479 | 8.10% |
+| ratio | 31 | 1.0223 | 1.0810 | 1.0625 | 1.1692 |  |
 
-The sizing takes the attempt whose tables depart least from 1, ends. Simulated, its rho departs up to 11.11% from 1, so the rule stays unmet and errflf:R3-1 stays in signoff/pending with this figure. gm x R of the beta multiplier is constant only where M1 runs in weak or in strong inversion. Near gm/ID 14 it moves with corner, temperature and code, and Rs, which sets most of ota_se's gm, does not follow it.
+The sizing takes the attempt whose tables depart least from 1, ends. Simulated, its rho departs up to 11.87% from 1, so the rule stays unmet and errflf:R3-1 stays in signoff/pending with this figure. gm x R of the beta multiplier is constant only where M1 runs in weak or in strong inversion. Near gm/ID 14 it moves with corner, temperature and code, and Rs, which sets most of ota_se's gm, does not follow it.
 
 Way b needs an undegenerated pair near gm/ID 5. The table below gives its VGS at L = 0.5 um, VSB = 0, ss, -40 C and the source voltage that leaves at IN = 0.8 V.
 
@@ -92,11 +92,11 @@ With every OTA's tail mirror ratio halved, drawn as the bias line's diode in twi
 
 | View | Least lp_f3db (MHz) | At | Code | rho | Margin to the limit |
 |---|---|---|---|---|---|
-| tables | 0.885 | ss_rhigh_chigh, -40 C, IN = 0.8 V | 31 | 1.343 | +26.5% |
-| simulated | 0.886 | ss_rhigh_chigh, -40 C, IN = 0.8 V | 31 |  | +26.6% |
-| kit tc | 0.748 | ss_rhigh_chigh, -40 C, IN = 0.8 V | 31 | 1.328 | +6.9% |
+| tables | 0.904 | ss_rhigh_chigh, -40 C, IN = 0.8 V | 31 | 1.348 | +29.1% |
+| simulated | 0.905 | ss_rhigh_chigh, -40 C, IN = 0.8 V | 31 |  | +29.4% |
+| kit tc | 0.763 | ss_rhigh_chigh, -40 C, IN = 0.8 V | 31 | 1.331 | +9.0% |
 
-The least figure of the tables and the simulation, 0.885 MHz, lies above the 0.7 MHz limit, so lp_f3db is not predicted to catch the fault. Halving every tail lowers the integrators' gm more than ota_se's, whose Rs sets most of its gm, so rho rises, and the trim at 27 C takes back much of the fall in gm.
+The least figure of the tables and the simulation, 0.904 MHz, lies above the 0.7 MHz limit, so lp_f3db is not predicted to catch the fault. Halving every tail lowers the integrators' gm more than ota_se's, whose Rs sets most of its gm, so rho rises, and the trim at 27 C takes back much of the fall in gm.
 
 ## 8. Tap shapes
 
@@ -104,9 +104,9 @@ hp_shape is the HP tap's -3.01 dB frequency, relative to its gain at 20 MHz, ove
 
 | Row | View | Limits | Least | At | Greatest | At |
 |---|---|---|---|---|---|---|
-| hp_shape | tables | 0.9 to 1.1 | 0.416 | ss_rlow_clow, -40 C, IN = 1 V | 0.535 | ff_rhigh_chigh, -40 C, IN = 0.8 V |
-| bp_shape | tables | 0.85 to 0.93 | 0.909 | ss_rlow_clow, -40 C, IN = 0.9 V | 0.967 | ff_rhigh_chigh, -40 C, IN = 0.8 V |
-| hp_shape | kit tc | 0.9 to 1.1 | 0.403 | ss_rlow_clow, -40 C, IN = 1 V | 0.540 | ff_rhigh_chigh, 85 C, IN = 0.8 V |
-| bp_shape | kit tc | 0.85 to 0.93 | 0.906 | ss_rhigh_chigh, 85 C, IN = 0.9 V | 0.984 | ff_rhigh_chigh, -40 C, IN = 0.8 V |
+| hp_shape | tables | 0.9 to 1.1 | 0.408 | ss_rlow_clow, -40 C, IN = 1 V | 0.529 | ff_rhigh_chigh, -40 C, IN = 0.8 V |
+| bp_shape | tables | 0.85 to 0.93 | 0.911 | ss_rlow_clow, 27 C, IN = 1 V | 0.964 | ff_rhigh_chigh, -40 C, IN = 0.8 V |
+| hp_shape | kit tc | 0.9 to 1.1 | 0.396 | ss_rlow_clow, -40 C, IN = 1 V | 0.532 | ff_rhigh_chigh, 85 C, IN = 0.8 V |
+| bp_shape | kit tc | 0.85 to 0.93 | 0.907 | ss_rlow_clow, 85 C, IN = 1 V | 0.980 | ff_rhigh_chigh, -40 C, IN = 0.8 V |
 
-At tt, 27 C the HP node's 177 fF and k times gm set a pole at 4.06 MHz. It lowers the HP tap's gain at 20 MHz, so the HP tap reaches -3.01 dB of that gain well below the LP cut-off. With the same capacitance, k = 1 would put the pole at 16.3 MHz, still below 20 MHz, at a current that the rule refuses.
+At tt, 27 C the HP node's 181 fF and k times gm set a pole at 3.98 MHz. It lowers the HP tap's gain at 20 MHz, so the HP tap reaches -3.01 dB of that gain well below the LP cut-off. With the same capacitance, k = 1 would put the pole at 15.9 MHz, still below 20 MHz, at a current that the rule refuses.
