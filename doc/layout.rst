@@ -1,7 +1,8 @@
 Layout
 ======
 
-errflf draws the layouts of ota_se, ota_do and mim_cc as Tcl scripts for Magic.
+errflf draws the layouts of ota_se, ota_do, bias, vcm, precharge and mim_cc as Tcl
+scripts for Magic.
 Python in errflf.layout computes every coordinate, and Magic in batch mode draws
 the cell. Every device comes from one of Magic's sky130 device generators, and no
 cell of the PDK is copied.
@@ -21,10 +22,14 @@ errflf uses four of Magic's sky130 generators, as the table below lists.
      - Draws
    * - sky130_fd_pr__nfet_01v8
      - nfet fingers
+   * - sky130_fd_pr__nfet_01v8_lvt
+     - the input pairs, the bias core and the precharge switches
    * - sky130_fd_pr__pfet_01v8
      - pfet fingers
    * - sky130_fd_pr__res_xhigh_po_0p35
-     - the degeneration resistor of ota_se
+     - the VCM and precharge dividers
+   * - sky130_fd_pr__res_xhigh_po_1p41
+     - the trim ladders of bias and ota_se
    * - sky130_fd_pr__cap_mim_m3_1
      - the MiM units of mim_cc
 
@@ -110,9 +115,11 @@ outside a section or a garbled number is refused.
 2.1 Rows
 ~~~~~~~~
 
-The layout of ota_se or ota_do is two rows of fingers, each inside its own guard
-ring. The nfet row lies at the bottom in a p+ ring tied to VSS. The pfet row lies
-above it in an n-well, in an n+ ring tied to VDD.
+The layout of ota_se, ota_do, bias, vcm and precharge is up to three rows of
+fingers, each inside its own guard ring. The nfet row lies at the bottom in a p+
+ring tied to VSS. The resistor row lies above it in a second p+ ring. The pfet
+row lies on top in an n-well, in an n+ ring tied to VDD. One builder,
+errflf.layout.cell, draws all five from their device lists.
 
 Within a row the fingers stand in groups. A group holds fingers of one variant
 at one pitch and is drawn by one call of the pair proc. A group that mixes device
@@ -124,10 +131,16 @@ right.
 
    * - Row
      - Groups
-   * - nfet
-     - tail, pair, rdeg (ota_se only), nmirror, nswitch
-   * - pfet
+   * - nfet, OTAs
+     - tail, pair, trim (ota_se only), nmirror, nswitch
+   * - nfet, bias
+     - core, line, trim, startup, nswitch
+   * - ladder
+     - the res_xhigh_po units of the trim or divider ladder
+   * - pfet, OTAs
      - pmirror, pswitch
+   * - pfet, bias
+     - pmirror, pullup, pswitch
 
 Each row stacks from bottom to top as follows. Above the lower side of the guard
 ring lies a channel of horizontal metal2 tracks, one for each source and drain
@@ -197,7 +210,7 @@ port and has one track only keeps that track inside its row.
 Each ring is tied to its rail by a via1 in the ring's lower right corner and a
 metal2 track from there to the rail's spine.
 
-Each port of ota_se and ota_do is a metal3 pin over the top 0.8 um of its spine.
+Each port of a row-built cell is a metal3 pin over the top 0.8 um of its spine.
 The vdd port is marked as power and the vss port as ground.
 
 2.4 Guard rings
@@ -249,31 +262,23 @@ The table below gives the pattern of each group.
    :header-rows: 1
 
    * - Group
-     - ota_se
-     - ota_do
-   * - tail, pair
-     - interdigitated
-     - interdigitated
-   * - rdeg
-     - R
-     - none
-   * - nmirror
-     - DMOD
-     - DMOQPD
-   * - pmirror
-     - DCABED
-     - DFCABEGD
-   * - nswitch, pswitch
-     - netlist order without dummies
+     - Pattern
+   * - tail, pair, nmirror, pmirror, core, line
+     - interdigitated between two dummies
+   * - ladder
+     - netlist order, each string turned up and down the row
+   * - every other group
      - netlist order without dummies
 
 A dummy has the size of the first device of its group, and all its terminals are
-tied to the rail of its ring. The resistor of ota_se is a finger as well. Its
-bottom end routes down like a source or drain, and its top end routes up like a
-gate.
+tied to the rail of its ring. A resistor is a finger as well. Its bottom end
+routes down like a source or drain, and its top end routes up like a gate. Each
+resistor after the first of a string is turned so that it meets its neighbour at
+the same end, and a net that joins only those two ends is drawn in local
+interconnect at their landings and takes no track.
 
-The device list and the sizes come from errflf.netlist.ota and errflf.sizing.ota,
-which the netlist reads too, so the layout and the schematic cannot drift apart.
+The device lists come from errflf.netlist, which reads the sizes file as the
+netlist does, so the layout and the schematic cannot drift apart.
 
 3. The MiM array
 ----------------
