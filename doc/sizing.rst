@@ -141,10 +141,16 @@ bias (four where the core is lifted) and the steady VCM divider.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The array is 4 : 2 : 1 in the fewest units whose side lies within 10 to 20 um. The steady
-VCM divider is two res_xhigh_po strings for about 1.5 uA. The precharge divider is sized
-for about 30 uA at tt, 27 C, and its cap node switches are low-Vt NMOS of 4/0.35 um, as
-many fingers as keep them under a tenth of the divider's Thevenin resistance at every
-corner. The sizing report gives the array's area and the LP output noise of the
+VCM divider is two res_xhigh_po strings for about 1.5 uA. The precharge divider has units
+of 0.35/3.4 um for about 35 uA at tt, 27 C, and its cap node switches are low-Vt NMOS of
+4/0.35 um, as many fingers as keep them under a tenth of the divider's Thevenin
+resistance at every corner. Its predicted time counts the LP and BP tap loads on C0 and
+C1. With 4 um units at 30 uA the precharge cell took 1.14 us at ss_rhigh_chigh, 85 C.
+
+The mirrors follow the cells' simulated gm/gout, which the tables read too high. The
+NMOS mirrors are 8 um long, ota_se's PMOS mirror 4 um in twice the fingers, and the PMOS
+mirror unit, which the bias core shares, starts at 2 um (doc/central_cells.rst,
+section 2.3). The sizing report gives the array's area and the LP output noise of the
 synthesised graph at the chosen k, each OTA taken as 3 x 4kT/gm at its input.
 
 4. Predictions
