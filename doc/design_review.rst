@@ -5,9 +5,10 @@ The table below holds every finding of the four design reviews of the Errflf
 architecture. DR-1 to DR-9 are the first review, R2-1 to R2-4 the four cases of the
 second, R3-0 to R3-6 the third and R4-1 to R4-6 the fourth. S-1 to S-9 were found while
 sizing flf3 from the gm/ID tables, T-1 to T-3 are the three attempts at the tracking
-rule of R3-1, and B-1 to B-5 were found while building the second set of central cells. Severity is high where a binding row of the specification would fail,
-medium where a check would pass or fail wrongly or a stretch row would fail, and low
-where a figure would be misread. A finding that no test or run covers yet stands in
+rule of R3-1, and B-1 to B-5 were found while building the second set of central cells.
+Severity is high where a binding row of the specification would fail, medium where a
+check would pass or fail wrongly or a stretch row would fail, and low where a figure
+would be misread. A finding that no test or run covers yet stands in
 signoff/pending under the key given.
 
 Five runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit 60904f2.

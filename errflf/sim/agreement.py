@@ -21,12 +21,13 @@ class AgreementError(RuntimeError):
 
 # ---- signoff runs -----------------------------------------------------------
 
-def signoff(arguments: list[str], root: Path) -> str:
+def signoff(arguments: list[str], root: Path, missed_rows: bool = False) -> str:
+    """signoff's output; with missed_rows, a run that missed a row is read as well."""
     if shutil.which("signoff") is None:
         raise AgreementError("signoff is not on PATH")
     command = ["signoff", *arguments]
     done = subprocess.run(command, cwd=root, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    if done.returncode != 0 and not (arguments[:1] == ["sim"] and finished(done)):
+    if done.returncode != 0 and not (missed_rows and finished(done)):
         raise AgreementError(f"{' '.join(command)} exited {done.returncode}: {(done.stdout + done.stderr)[-800:]}")
     return done.stdout
 
@@ -40,7 +41,8 @@ def finished(done: subprocess.CompletedProcess) -> bool:
 
 def simulate(config: str, bench: str, schematic: bool, root: Path) -> str:
     """One `signoff sim` of a testbench at every corner, without mismatch samples."""
-    return signoff(["sim", config, bench, "--samples", "0"] + (["--schematic"] if schematic else []), root)
+    return signoff(["sim", config, bench, "--samples", "0"] + (["--schematic"] if schematic else []), root,
+                   missed_rows=True)
 
 
 def extract(config: str, cells: list[str], root: Path) -> dict[str, str]:
