@@ -43,7 +43,7 @@ def devices(data: dict | None = None) -> list[Device]:
                    data["switches"]["trim_fingers"], "r", "vss")
     devs += fingers("P1", core["pmos_fingers"], "n1", "pg", "vdd", "vdd", pu, "pmirror", "A")
     devs += fingers("P2", core["pmos_fingers"], "pg", "pg", "vdd", "vdd", pu, "pmirror", "B")
-    devs += fingers("P3", core["pmos_fingers"], "nbias", "pg", "vdd", "vdd", pu, "pmirror", "C")
+    devs += fingers("P3", core["line_pmos"], "nbias", "pg", "vdd", "vdd", pu, "pmirror", "C")
 
     # start-up
     devs += [Device("Mst", "pg", "x", "n1", "vss", unit(start["inject"]), "startup", "I")]

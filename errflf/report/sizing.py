@@ -20,7 +20,7 @@ from errflf.sizing.predict import SEARCH_TEMP_C, TAPS, Block, Prediction, depart
 ATTENUATION_DB  = 25.0              # LP at 3 MHz, the stretch row
 ATTENUATION_HZ  = 3e6
 WINDOW_GOAL_MHZ = (0.9, 1.1)
-RUN             = "Z3"
+RUN             = "Z4"
 WAY_B_GM_ID     = 5.0
 WAY_B_L_UM      = 0.5
 REPORTS         = ("sizing-flf3.md", "cutoff-study.md")
@@ -131,8 +131,8 @@ def sizing_report(sized: Sized, rows: list[compare.Row], run: str, rules: sizing
              ["ota_se pair at k = 1", f"{d.single.pair_fingers} fingers a side, {d.single.tail_fingers} tail fingers a side"],
              ["loads and mirrors", f"PMOS {d.integrator.pmirror.w:g}/{d.integrator.pmirror.l:g} um, NMOS "
                                    f"{d.integrator.nmirror.w:g}/{d.integrator.nmirror.l:g} um"],
-             ["bias core", f"M1 {d.core.m1} fingers, M2 {d.core.m1 * d.core.ratio}, line diode {d.core.reference} "
-                           f"tail fingers, R nominal {sized.notes['nominal_ohm'] / 1e3:.2f} kOhm" +
+             ["bias core", f"M1 {d.core.m1} fingers, M2 {d.core.m1 * d.core.ratio}, line diode {d.core.reference * d.core.line} "
+                           f"tail fingers at {d.core.line} times a branch's current, R nominal {sized.notes['nominal_ohm'] / 1e3:.2f} kOhm" +
                            (f", M1 lifted by a follower at {d.core.gate_v:g} V" if d.core.gate_v else "")],
              ["trim ladder", f"{d.ladder.fixed} + 31 LSB of {d.ladder.unit.w:g}/{d.ladder.unit.l:g} um units of 4 LSB"],
              ["trim switches", f"{trim.fingers} fingers of {trim.unit.w:g}/{trim.unit.l:g} um {trim.unit.model} each, "
@@ -216,7 +216,7 @@ def sizing_report(sized: Sized, rows: list[compare.Row], run: str, rules: sizing
     leg = typical.core.current * 1e6
     levers = [["1, currents into the HP node times k", "taken", f"k = {d.k:g}"],
               ["2, tails from shared bias lines", "taken",
-               f"{d.core.legs} core legs of about {leg:.2f} uA at tt, 27 C"],
+               f"{d.core.legs} branch currents of about {leg:.2f} uA at tt, 27 C with the line"],
               ["3, temperature-flat gm from pnp_05v5", "not taken", "serves way b only, which has no headroom (cut-off study)"],
               ["4, five-transistor integrators", "not taken", "the rule holds without it"]]
     out += ["The table below gives the levers of the current rule.", "",

@@ -123,13 +123,14 @@ class Core:
     punit:    Unit
     pfingers: int                   # each PMOS of the mirror
     ladder:   Ladder
-    reference: int                  # fingers of the tail unit in the bias line's diode
+    reference: int                  # fingers of the tail unit in the line's diode for each branch's current
     gate_v:   float = 0.0           # a follower of M1's unit at this gate lifts M1 and the ladder; 0 leaves them on VSS
+    line:     int = 1               # the bias line's current over a branch's, P3 and the line diode drawn as many times
 
     @property
     def legs(self) -> int:
-        """Branches from VDD: M1, M2, the bias line and, where lifted, the follower."""
-        return 4 if self.gate_v else 3
+        """Branch currents drawn from VDD: M1, M2, the bias line and, where lifted, the follower."""
+        return 2 + self.line + (1 if self.gate_v else 0)
 
 
 @dataclass(frozen=True)

@@ -66,7 +66,8 @@ VCM_UA           = 1.5
 # ss_rhigh_chigh, 85 C.
 PRECHARGE_UNIT_L = 3.4
 PRECHARGE_UA     = 35.0
-BIAS_START_TAUS  = 3.0          # line charged by the core current, settled in three of its times
+BIAS_START_TAUS  = 3.0          # line charged by its own current, settled in three of its times
+LINE_RATIO       = 2            # bias line current over a core branch's
 RS_RANGE         = (1e3, 1e6)   # Ohm
 RS_SPAN          = 1.5          # a centred Rs is sought within this factor of the first
 # The tracking attempts: Rs fitted at both end codes (ends), the same with M1 lifted to the
@@ -324,7 +325,7 @@ def _size_at(rules: Rules, folder: Path, typical: Devices, array: caps.CapSizes,
     # bias core, M1 at the pairs' density
     m1 = max(1, round(rules.bias_ua * 1e-6 / 3 / finger))
     lifted = rules.vcm if tracking in ("lifted", "ratio") else 0.0
-    probe = Core(sz.pair, m1, CORE_RATIO, sz.pmirror, 1, Ladder(Unit(RES, RES_W_UM, 10.0), 1), m1, lifted)
+    probe = Core(sz.pair, m1, CORE_RATIO, sz.pmirror, 1, Ladder(Unit(RES, RES_W_UM, 10.0), 1), m1, lifted, LINE_RATIO)
     current = m1 * finger
     nominal = bias.resistance_for(probe, typical, current)
     core_node = _volts_up(bias.lift(probe, typical, current) + current * nominal)
@@ -348,9 +349,10 @@ def _size_at(rules: Rules, folder: Path, typical: Devices, array: caps.CapSizes,
             raise SizingError("gm does not rise with every trim code")
 
         single = _ota_se(rules, folder, typical, sz, core, finger, code, gm, k, every)
-        line = typical.at(tail, core.reference, current, 0.6).point.cgg * (core.reference + sz.tail_fingers * 3
+        line = typical.at(tail, core.reference, current, 0.6).point.cgg * (core.reference * core.line
+                                                                           + sz.tail_fingers * 3
                                                                            + 2 * 2 * single.tail_fingers)
-        t_bias = BIAS_START_TAUS * line * typical.diode(tail, core.reference, current).vgs / current
+        t_bias = BIAS_START_TAUS * line * typical.diode(tail, core.reference, current).vgs / (current * core.line)
         design = Design(rules.f0_hz, rules.vcm, k, sz, single, core, array, vcm_divider, precharge,
                         precharge_switch, t_bias, rules.inputs, ratios, wiring)
 
@@ -793,7 +795,8 @@ def tables(sized: Sized) -> dict[str, dict]:
             "m2_fingers":    core.m1 * core.ratio,
             "pmos":          _unit(core.punit),
             "pmos_fingers":  core.pfingers,
-            "line_fingers":  core.reference,
+            "line_pmos":     core.pfingers * core.line,
+            "line_fingers":  core.reference * core.line,
             "lift_gate_v":   core.gate_v,
             "nominal_ohm":   sized.notes["nominal_ohm"],
         },
