@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-Every figure here comes from run Z3 of reports/sizing-flf3.md at commit a4d9c06. "Tables" are the gm/ID predictions as the simulator sees the kit, "kit tc" the same with the kit's body tc of res_xhigh_po put back, and "simulated" the ngspice runs of the sized OTAs, whose gm and rho give the cut-off over the predicted capacitance of each cap node and of the HP node. The cap nodes carry the extracted MiM array of sign-off run C2 at 87e48a3. The trim switches are drawn in every run. Each corner is trimmed at 27 C for each DC input of 0.8, 0.9, 1 V. The simulator cannot show the kit tc.
+Every figure here comes from run Z4 of reports/sizing-flf3.md at commit 802de45. "Tables" are the gm/ID predictions as the simulator sees the kit, "kit tc" the same with the kit's body tc of res_xhigh_po put back, and "simulated" the ngspice runs of the sized OTAs, whose gm and rho give the cut-off over the predicted capacitance of each cap node and of the HP node. The cap nodes carry the extracted MiM array of sign-off run C2 at 87e48a3. The trim switches are drawn in every run. Each corner is trimmed at 27 C for each DC input of 0.8, 0.9, 1 V. The simulator cannot show the kit tc.
 
 ## 2. Trim
 
@@ -70,8 +70,8 @@ rho is ota_se's transconductance over k times ota_do's, 1 by design, and the rul
 |---|---|---|---|---|---|---|
 | ends | 0 | 0.9790 | 1.0420 | 0.9986 | 1.0680 | 4.20% |
 | ends | 31 | 0.9802 | 1.0390 | 1.0091 | 1.1187 |  |
-| lifted | 0 | 0.9672 | 1.0448 | 1.0004 | 1.0699 | 4.48% |
-| lifted | 31 | 0.9743 | 1.0387 | 1.0128 | 1.1093 |  |
+| lifted | 0 | 0.9639 | 1.0438 | 1.0015 | 1.0717 | 4.38% |
+| lifted | 31 | 0.9753 | 1.0303 | 1.0186 | 1.1191 |  |
 | ratio | 0 | 0.9601 | 1.0210 | 0.9815 | 1.0479 | 8.10% |
 | ratio | 31 | 1.0223 | 1.0810 | 1.0625 | 1.1692 |  |
 

@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-Every figure here comes from run Z3: `python3 -m errflf.gmid.sweep`, then `errflf size specs/flf3.toml` and `errflf report specs/flf3.toml`, at commit a4d9c06. The predictions come from the gm/ID tables and from the extracted MiM array and OTA output wiring of sign-off run C2 at 87e48a3. The simulated figures are ngspice runs of the sized OTAs on the schematic, each at the corner, temperature and trim code of its row, its bias line fed with the bias current that the sizing predicts. The bias core is predicted here, and reports/cells.md gives the figures of the bias cell.
+Every figure here comes from run Z4: `python3 -m errflf.gmid.sweep`, then `errflf size specs/flf3.toml` and `errflf report specs/flf3.toml`, at commit 802de45. The predictions come from the gm/ID tables and from the extracted MiM array and OTA output wiring of sign-off run C2 at 87e48a3. The simulated figures are ngspice runs of the sized OTAs on the schematic, each at the corner, temperature and trim code of its row, its bias line fed with the bias current that the sizing predicts. The bias core is predicted here, and reports/cells.md gives the figures of the bias cell.
 
 ngspice 45 drops the .model temperature coefficient of a resistor whose value depends on node voltages. The body of res_xhigh_po is such a resistor, so every simulation here and in signoff sees it flat over temperature. The sizing therefore predicts twice, as simulated and with the kit's body tc put back (tc1 = -1.47e-3 - 5e-7 x the sheet resistance, -2.47e-3 at the typical level), and the current rule holds for both.
 
@@ -19,7 +19,7 @@ The table below gives the choices that the sizing made.
 | ota_do pair | 3 fingers a side, tail 6 fingers of 4/1 um |
 | ota_se pair at k = 1 | 12 fingers a side, 12 tail fingers a side |
 | loads and mirrors | PMOS 4/2 um, NMOS 2/8 um |
-| bias core | M1 3 fingers, M2 12, line diode 3 tail fingers, R nominal 50.35 kOhm |
+| bias core | M1 3 fingers, M2 12, line diode 6 tail fingers at 2 times a branch's current, R nominal 50.35 kOhm |
 | trim ladder | 25 + 31 LSB of 1.41/3.64 um units of 4 LSB |
 | trim switches | 6 fingers of 4/0.15 um sky130_fd_pr__nfet_01v8 each, sources up to 0.07 V |
 | Rs ladder of ota_se at k = 1 | 31 + 31 LSB of 1.41/4.3 um units, the same TRIM bits |
@@ -68,24 +68,24 @@ The current rule holds the tt, 27 C total at 38 uA or less and refuses a worst p
 
 | Where | integrators (uA) | ota_se (uA) | bias (uA) | vcm (uA) | total (uA) |
 |---|---|---|---|---|---|
-| tt, 27 C | 17.59 | 10.44 | 4.13 | 1.36 | 33.52 |
-| ff_rhigh_chigh, 85 C, as simulated | 27.42 | 16.26 | 6.34 | 1.18 | 51.20 |
-| ss_rhigh_chigh, 85 C, kit body tc | 33.72 | 20.01 | 7.97 | 1.38 | 63.08 |
+| tt, 27 C | 17.59 | 10.44 | 5.51 | 1.36 | 34.90 |
+| ff_rhigh_chigh, 85 C, as simulated | 27.42 | 16.26 | 8.46 | 1.18 | 53.32 |
+| ss_rhigh_chigh, 85 C, kit body tc | 33.72 | 20.01 | 10.62 | 1.38 | 65.73 |
 
-The trim span grew from x0.750 to x1.300 to x0.697 to x1.407 so that no corner takes an end code at 27 C. The wider span costs -0.34 uA at tt, 27 C and +2.57 uA on the worst total with the kit's tc.
+The trim span grew from x0.750 to x1.300 to x0.697 to x1.407 so that no corner takes an end code at 27 C. The wider span costs -0.35 uA at tt, 27 C and +2.68 uA on the worst total with the kit's tc.
 
 The table below gives the levers of the current rule.
 
 | Lever | Taken | Effect |
 |---|---|---|
 | 1, currents into the HP node times k | taken | k = 0.25 |
-| 2, tails from shared bias lines | taken | 3 core legs of about 1.38 uA at tt, 27 C |
+| 2, tails from shared bias lines | taken | 4 branch currents of about 1.38 uA at tt, 27 C with the line |
 | 3, temperature-flat gm from pnp_05v5 | not taken | serves way b only, which has no headroom (cut-off study) |
 | 4, five-transistor integrators | not taken | the rule holds without it |
 
-The sizing refused k = 1: the supply current at tt, 27 C is predicted at 67.30 uA, over the budget of 38 uA.
+The sizing refused k = 1: the supply current at tt, 27 C is predicted at 68.61 uA, over the budget of 38 uA.
 
-The sizing refused k = 0.5: the supply current at tt, 27 C is predicted at 38.45 uA, over the budget of 38 uA.
+The sizing refused k = 0.5: the supply current at tt, 27 C is predicted at 39.74 uA, over the budget of 38 uA.
 
 ## 7. Predicted beside simulated
 
@@ -120,9 +120,9 @@ t_enable is predicted as the bias start, the precharge of every cap node from 0 
 
 | At | Bias (us) | Precharge (us) | Filter (us) | Total (us) | Precharge current (uA) |
 |---|---|---|---|---|---|
-| ss_rhigh_chigh, 85 C | 1.44 | 0.87 | 0.81 | 3.12 | 31.5 |
-| tt, 85 C | 1.44 | 0.67 | 0.81 | 2.93 | 36.2 |
-| tt, 27 C | 1.44 | 0.67 | 0.82 | 2.92 | 36.2 |
+| ss_rhigh_chigh, 85 C | 0.75 | 0.87 | 0.81 | 2.43 | 31.5 |
+| tt, 85 C | 0.75 | 0.67 | 0.81 | 2.24 | 36.2 |
+| tt, 27 C | 0.75 | 0.67 | 0.82 | 2.24 | 36.2 |
 
 The precharge divider draws 31.5 to 42.6 uA over every corner and temperature.
 
