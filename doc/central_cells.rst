@@ -46,7 +46,7 @@ VCM         both       reference input, the filter's common mode
 OUT         ota_se     output, +Gm (IN - VCM)
 OUTP        ota_do     output, +gm (IN - VCM)
 OUTN        ota_do     output, -k gm (IN - VCM)
-NBIAS       both       the bias line, a gate of 3 diode fingers in the bias cell
+NBIAS       both       the bias line, a gate of 6 diode fingers in the bias cell
 EN          both       enable, active high
 TRIM[4:0]   ota_se     trim code, the same bits as the bias cell's
 VDD, VSS    both       1.8 V supply and ground
@@ -77,9 +77,10 @@ passed the integrators. The NMOS output device then drew five times the PMOS's g
 ~~~~~~~~~~~
 
 M1 is a diode of three nfet_01v8_lvt fingers, the input pairs' unit, and M2 is twelve of
-them with the trimmed resistor under its source, so K = 4. P1, P2 and P3 are equal PMOS
-devices. P2 is the diode, P1 feeds M1 and P3 feeds the line diode Ml. Ml is three fingers
-of the tail unit, so every tail finger carries the core current. In a beta multiplier
+them with the trimmed resistor under its source, so K = 4. P1 and P2 are equal PMOS
+devices and P3 is two of them. P2 is the diode, P1 feeds M1 and P3 feeds the line diode
+Ml. Ml is six fingers of the tail unit, so every tail finger carries the core current
+and the line twice a branch's. In a beta multiplier
 gm of M1 is a multiple of 1/R that K and the inversion level set, so gm of every pair
 follows 1/R and the trim reaches every OTA.
 
@@ -128,7 +129,10 @@ the line diode's unit, senses NBIAS and pulls x low against the pull-up, which t
 gates to VDD, and the pull-up is off. The first pull-up, four such fingers in series,
 charged the wiring of x so slowly that the extracted line stayed at 0 V for 0.8 us at
 ss_rhigh_chigh, -40 C. A pull-up of half the length, or two sensing fingers, left x high
-enough at code 0 at ff_rhigh_chigh, -40 C to lift the core's current.
+enough at code 0 at ff_rhigh_chigh, -40 C to lift the core's current. Once the core
+runs, the line charges the gates of the OTA tails at its own current. With P3 at one
+finger that took the start-up to 1.0035 us at ss_rlow_clow, -40 C, and with two it takes
+0.742 us.
 
 4. vcm
 ------

@@ -11,12 +11,13 @@ check would pass or fail wrongly or a stretch row would fail, and low where a fi
 would be misread. A finding that no test or run covers yet stands in
 signoff/pending under the key given.
 
-Five runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit 60904f2.
+Six runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit 60904f2.
 Run C2 is the same command at commit 87e48a3, whose extracted capacitance
 errflf/sizing/extracted.toml holds. Run C4 is the same command on the second set of
-cells, whose figures stand in reports/cells.md. Run Z2 is the sizing run at commit
-98f5721, and run Z3 the sizing run of the second set, whose figures stand in
-reports/sizing-flf3.md and reports/cutoff-study.md. The sizing report's sections are
+cells at commit a4d9c06, and run C5 the same at commit 802de45, whose figures stand in
+reports/cells.md. Run Z2 is the sizing run at commit 98f5721, and run Z4 the sizing run
+of the second set with the bias line at twice a branch's current, whose figures stand
+in reports/sizing-flf3.md and reports/cutoff-study.md. The sizing report's sections are
 cited as sizing, the study's as study.
 
 .. list-table::
@@ -36,7 +37,7 @@ cited as sizing, the study's as study.
      - A precharge phase with EN_BIAS high and EN_FILT low drives the cap nodes through
        strong switches from a source that is on only then. VCM comes from a 1 to 2 uA
        divider with 2 pF at most, and idd_enabled is read in steady state.
-     - partly, the precharge rows of signoff/cells.toml in run C4 (time, level and current
+     - partly, the precharge rows of signoff/cells.toml in run C5 (time, level and current
        with the array and tap loads), and errflf:DR-1 for t_enable of flf3 from 0 V
    * - DR-2
      - Fourth-order Butterworth coefficients are palindromic, so eq. 15 with its
@@ -63,7 +64,7 @@ cited as sizing, the study's as study.
      - high
      - TRIM[4:0] with an LSB of 4 % or less and a range of x0.75 to x1.30, the code
        found at 27 C and held at the run temperature.
-     - partly, study sections 2 to 5 and 7 of run Z3, and errflf:DR-4 for the trimmed ac
+     - partly, study sections 2 to 5 and 7 of run Z4, and errflf:DR-4 for the trimmed ac
        testbench of flf3
    * - DR-5
      - 62.8 uS on 5 pF gives f0 = 1.99899 MHz, but a measure at -3.000 dB reads
@@ -88,7 +89,7 @@ cited as sizing, the study's as study.
      - medium
      - The input pairs run at IC of 2 or more, gm/ID 16 or less at 27 C, and the current
        budget carries it.
-     - partly, tests/test_sizing.py and sizing section 8 of run Z3 (gm/ID at 27 C at every
+     - partly, tests/test_sizing.py and sizing section 8 of run Z4 (gm/ID at 27 C at every
        trimmed corner), and errflf:DR-7 for the thd row at -40 C
    * - DR-8
      - nfet_01v8 scales its Vth mismatch by (0.064/L + 0.992)(0.245/W + 0.965)
@@ -145,7 +146,7 @@ cited as sizing, the study's as study.
      - The tt, 27 C total is held at 38 uA or less, and the sizing refuses a predicted
        worst current above 70 uA.
      - partly, tests/test_sizing.py (the current rule just past each budget) and sizing
-       section 6 of run Z3, and errflf:R3-0 for the supply testbench of flf3
+       section 6 of run Z4, and errflf:R3-0 for the supply testbench of flf3
    * - R3-1
      - Rs sets most of ota_se's Gm and the trim does not reach it. The top code raises
        the integrators x1.30 but ota_se x1.10, so at ss_rhigh_chigh the cut-off stops at
@@ -154,7 +155,7 @@ cited as sizing, the study's as study.
      - The tracking rule holds rho within 2 % at both end codes, by trimming Rs alike or
        by an undegenerated pair in strong inversion.
      - out of reach after T-1 to T-3, the rows rho_low and rho_high of signoff/cells.toml
-       in run C4, study section 6 of run Z3, and errflf:R3-1
+       in run C5, study section 6 of run Z4, and errflf:R3-1
    * - R3-2
      - Scaled to k = 0.54 of its current, the degenerated ota_se falls only from 17.48 to
        14.48 uS, so rho = 1.53. A temperature-flat bias leaves Rs with its tc, and rho
@@ -163,7 +164,7 @@ cited as sizing, the study's as study.
      - k scales widths and currents and Rs by 1/k, and the temperature-flat bias serves
        only an undegenerated ota_se.
      - partly, doc/sizing.rst section 3.4 and the rows rho_low and rho_high at -40 and
-       85 C in run C4, which stand out of reach with R3-1, and errflf:R3-2
+       85 C in run C5, which stand out of reach with R3-1, and errflf:R3-2
    * - R3-3
      - The finding held that ota_se's schematic names res_xhigh_po_0p35 (52.0 kOhm at
        tt for 0.35 x 9 um) while Magic extracts the generic res_xhigh_po (66.2 kOhm).
@@ -182,7 +183,7 @@ cited as sizing, the study's as study.
      - medium
      - The rule is restated with the kit's tc and the simulated x1.83 current factor,
        and the cut-off study sets the 27 C centre again.
-     - study section 5 of run Z3, and finding S-2 below, which corrects the tc
+     - study section 5 of run Z4, and finding S-2 below, which corrects the tc
    * - R3-5
      - At IN = 0.9 V the step from VCM is under 1 mV, below ngspice's default
        tolerance, so the step-relative settling figure has no value there and a worst
@@ -199,15 +200,15 @@ cited as sizing, the study's as study.
      - The strong-inversion pair is used only where the study shows headroom, and the
        sizer keeps every tail 50 mV above VDSsat at IN = 0.8 V, ss, -40 C with the top
        code and reports that margin.
-     - sizing section 8 (tail margin) and study section 6 (way b) of run Z3, and the row
-       rho_high at -40 C in run C4
+     - sizing section 8 (tail margin) and study section 6 (way b) of run Z4, and the row
+       rho_high at -40 C in run C5
    * - S-1
      - An nfet_01v8 input pair near gm/ID 15 at ss, -40 C puts its sources about 0.1 V
        above ground at IN = 0.8 V, too low for a tail in saturation with the top trim code.
      - high
      - The input pairs and the bias core's NMOS are nfet_01v8_lvt, which the tables now
        hold.
-     - sizing section 8 of run Z3, the tail margin
+     - sizing section 8 of run Z4, the tail margin
    * - S-2
      - The kit's res_xhigh_po body has tc1 = -1.47e-3 - 5e-7 x its sheet resistance, so
        -2.47e-3 at the typical level and not the -1.47e-3 of R3-4. ngspice 45 drops that
@@ -217,7 +218,7 @@ cited as sizing, the study's as study.
      - The sizing predicts as simulated and with the kit's tc put back, and the current
        rule holds for both. No signed-off figure can show the tc.
      - tests/test_sizing.py::test_body_tc_from_the_kit, the kit tc columns of the study of
-       run Z3, and errflf:kit-body-tc
+       run Z4, and errflf:kit-body-tc
    * - S-3
      - Near gm/ID 14 the beta multiplier holds gm x R only roughly, so the integrators' gm
        rises slower than 1/R over the trim. Rs in the bias ladder's own ratio therefore
@@ -225,7 +226,7 @@ cited as sizing, the study's as study.
      - high
      - The Rs ladder keeps the switched segments and takes its own unit and fixed part,
        fitted to the integrators' gm at tt, 27 C. rho is still outside 2 % at some corners.
-     - study section 6 of run Z3 (T-3), and errflf:R3-1
+     - study section 6 of run Z4 (T-3), and errflf:R3-1
    * - S-4
      - 1/(1/gm1 + Rs/2) leaves out the body effect of the degenerated pair and reads the
        gm of ota_se about 9 % high, as tests/test_sizing.py shows.
@@ -233,13 +234,13 @@ cited as sizing, the study's as study.
      - ota_se's gm comes from the large-signal solution of the split tail, with VGS taken
        at each source's own VSB.
      - tests/test_sizing.py::test_split_gm_between_its_bounds, and the ota_se rows of sizing
-       section 7 of run Z3
+       section 7 of run Z4
    * - S-5
      - A second output mirror at k drawn as one device of k times the width misses k by
        more than 10 %, since the kit's width bins differ.
      - medium
      - The loads and mirrors are 1/k equal fingers with one finger on each second output.
-     - the ota_do_gm_second_us rows of sizing section 7 of run Z3
+     - the ota_do_gm_second_us rows of sizing section 7 of run Z4
    * - S-6
      - With every tail mirror ratio halved the integrators' gm falls more than ota_se's,
        whose Rs sets most of its gm. rho rises to 1.348 and lifts the cut-off, so at
@@ -248,7 +249,7 @@ cited as sizing, the study's as study.
      - medium
      - None yet. The design is not made weaker to catch a fault. The fault's form or the
        row that catches it is settled with the flf3 block.
-     - study section 7 of run Z3, and errflf:fault2-tail-mirror-halved
+     - study section 7 of run Z4, and errflf:fault2-tail-mirror-halved
    * - S-7
      - The on-resistance of a trim switch read as 1/gds at VDS = 0 from the tables comes
        out about 15 % under ngspice's, 194 against 225 Ohm for one 4/0.15 um finger with
@@ -265,7 +266,7 @@ cited as sizing, the study's as study.
      - medium
      - None yet. Both rows are stretch rows, and the current rule is not eased for them.
        A buffer on the HP tap or a smaller node is weighed with the flf3 block.
-     - study section 8 of run Z3,
+     - study section 8 of run Z4,
        tests/test_losses.py::test_tap_shapes_against_the_butterworth_and_numpy, and
        errflf:flf3-stretch-hp_shape and errflf:flf3-stretch-bp_shape
    * - S-9
@@ -276,7 +277,7 @@ cited as sizing, the study's as study.
      - medium
      - None yet. The gap lies within the 15 % goal of the predictions but not within the
        2 % of the tracking rule, which T-1 to T-3 show out of reach in any case.
-     - sizing section 7 and study section 6 of run Z3, and errflf:R3-1
+     - sizing section 7 and study section 6 of run Z4, and errflf:R3-1
    * - R4-1
      - A stand-in that scales the resistor bodies in the deck in which the trim is
        searched at 27 C trims the drift away, so tt prints about 1.03 MHz at both ends.
@@ -299,7 +300,7 @@ cited as sizing, the study's as study.
        from run C2, reads the cut-off at the worst of three inputs and widens the span
        until no corner takes an end code at 27 C. The least cut-off is then 0.862 MHz with
        the kit's tc.
-     - tests/test_losses.py, sizing section 3 and study sections 2 to 4 of run Z3
+     - tests/test_losses.py, sizing section 3 and study sections 2 to 4 of run Z4
    * - R4-4
      - At IN = 0.8 V the halved tails sit near 0.7 MHz, and the extracted array and the HP
        node move that by several percent, so fault 2's verdict can change between
@@ -307,7 +308,7 @@ cited as sizing, the study's as study.
      - medium
      - The fault is judged at the worst of three inputs with the extracted array and the
        HP node, with its margin recorded, and finally on the extracted block.
-     - partly, study section 7 of run Z3, and errflf:R4-4
+     - partly, study section 7 of run Z4, and errflf:R4-4
    * - R4-5
      - The guard-ring check sees only declared rings, so an undrawn, undeclared ring
        passes.
@@ -322,7 +323,7 @@ cited as sizing, the study's as study.
        27 C) and sizes gm for the centre over the first estimate's shift (x1.091). It
        carries the node into every cut-off, checks the loop's stability and states the
        largest load on each tap (1.297, 2.862 and 0.074 pF on LP, BP and HP).
-     - partly, tests/test_losses.py, sizing sections 4 and 5 of run Z3, and errflf:R4-6
+     - partly, tests/test_losses.py, sizing sections 4 and 5 of run Z4, and errflf:R4-6
        for the testbenches that load the taps
    * - T-1
      - ends. The Rs ladder has its own unit and fixed part, set so that the least and
@@ -330,20 +331,20 @@ cited as sizing, the study's as study.
        the tables and simulates 0.999 to 1.119.
      - high
      - Taken as the best of the three, and the rule stays unmet.
-     - reports/tracking/ends.md, study section 6 of run Z3, and errflf:R3-1
+     - reports/tracking/ends.md, study section 6 of run Z4, and errflf:R3-1
    * - T-2
      - lifted. As T-1 with the core's M1 and ladder lifted by a follower to the input
-       pairs' source voltage. rho departs up to 4.48 % in the tables and simulates 1.000
-       to 1.109, and the follower adds a fourth core leg.
+       pairs' source voltage. rho departs up to 4.38 % in the tables and simulates 1.002
+       to 1.119, and the follower adds a fourth core leg.
      - high
      - Not taken, since its tables depart further than T-1's.
-     - reports/tracking/lifted.md, study section 6 of run Z3
+     - reports/tracking/lifted.md, study section 6 of run Z4
    * - T-3
      - ratio. M1 lifted as in T-2 and Rs in the bias ladder's own ratio. rho departs up to
        8.10 % in the tables and simulates 0.982 to 1.169.
      - high
      - Not taken, since its tables depart furthest.
-     - reports/tracking/ratio.md, study section 6 of run Z3
+     - reports/tracking/ratio.md, study section 6 of run Z4
    * - B-1
      - ota_se's Rs ladder took the bias ladder's segments (26 fixed LSB) where the sizing had
        fitted 32, and its inner nodes s0 to s5 took the names of the pair's sources s1 and
@@ -358,7 +359,7 @@ cited as sizing, the study's as study.
        tt, 27 C, a false state with no current, while -40 and 85 C were right.
      - medium
      - Every cell testbench starts its operating points at gmin stepping (noopiter).
-     - the se_gm rows at tt, 27 C in run C4
+     - the se_gm rows at tt, 27 C in run C5
    * - B-3
      - With every mirror at 2 um the tables passed the integrators' gm/gout, but ngspice
        gave 70 for ota_do and 33 for ota_se at ss_rhigh_chigh, 85 C. ota_se's gm is k
@@ -367,7 +368,7 @@ cited as sizing, the study's as study.
      - NMOS mirrors at 8 um, ota_se's PMOS at 4 um in twice the fingers, and the PMOS
        mirrors from 2 um, since the bias core shares their unit and at 1 um its trim range
        fell to 1.37.
-     - the gm/gout rows of ota_se and ota_do in run C4
+     - the gm/gout rows of ota_se and ota_do in run C5
    * - B-4
      - Four 0.42/16 um pull-up fingers in series charged the extracted wiring of the
        start-up node so slowly that the line stayed at 0 V for 0.8 us, and start-up took
@@ -375,11 +376,13 @@ cited as sizing, the study's as study.
        fingers, held the core above its code-0 current at ff_rhigh_chigh, -40 C.
      - high
      - One 0.42/16 um pull-up finger against four fingers of the line diode's unit.
-     - the start_zero, start_off and trim rows in run C4
+       The line then took 1.0035 us at ss_rlow_clow, -40 C in run C4, since it charged
+       the OTA tails at a branch's current, so P3 and the line diode were doubled.
+     - the start_zero, start_off and trim rows in run C5
    * - B-5
      - The precharge divider was sized for the cap nodes alone. With the LP and BP tap
        loads it took 1.14 us at ss_rhigh_chigh, 85 C.
      - high
      - The sizing counts the tap loads in the precharge time, and the divider's units are
        3.4 um long.
-     - the precharge_time row in run C4
+     - the precharge_time row in run C5

@@ -2,19 +2,19 @@
 
 ## 1. Run
 
-Every figure in sections 2 to 7 comes from run C4, `signoff run signoff/cells.toml` at
-commit a4d9c06, on the sizes of sizing run Z3. drc, lvs and pex passed for all six
-cells, and 37 of 41 spec rows passed. The run ended SIGNOFF FAIL, since the four rows that
-fail were listed in signoff/pending only after it, so the configuration is not signed
-off. The rows were simulated on the
-netlists that Magic extracted from the layouts, with capacitance only.
+Every figure in sections 2 to 6 comes from run C5, `signoff run signoff/cells.toml` at
+commit 802de45, on the sizes of sizing run Z4. drc, lvs and pex passed for all six
+cells, and 39 of 41 spec rows passed. The two rho rows fail and stand in signoff/pending
+as out of reach. The run ended SIGNOFF FAIL, since the start-up rows, which it passed,
+were still listed there, so the configuration is not signed off. The rows were simulated
+on the netlists that Magic extracted from the layouts, with capacitance only.
 
 The corners are the five of flf3 at 1.8 V, each at -40, 27 and 85 C. Every corner
 carries the trim code that the sizing finds for it at 27 C and IN = VCM (tt 19,
 ss_rhigh_chigh 29, ss_rlow_clow 4, ff_rlow_clow 3, ff_rhigh_chigh 29), and every
 testbench but trim holds it at each temperature. Every OTA is biased by the bias cell.
 The targets and their basis are in doc/central_cells.rst, section 7. A prediction is the
-sizing's figure of run Z3, and the goal is 15 %.
+sizing's figure of run Z4, and the goal is 15 %.
 
 ## 2. ota_se and ota_do
 
@@ -44,28 +44,30 @@ one ota_se and one ota_do follow the bias cell over all 32 codes.
 
 | Row | Target | Predicted | tt, 27 C | Range over corners and temperatures |
 |---|---|---|---|---|
-| idd, core and line | 10 uA or less | | 4.84 uA | 3.38 to 6.90 uA |
+| idd, core and line | 10 uA or less | | 6.22 uA | 4.28 to 9.01 uA |
 | idd with EN low | 0.05 uA or less | | 3.9e-6 uA | 5.4e-7 to 1.3e-4 uA |
 | rho at TRIM = 0 | 0.98 to 1.02 | 0.979 to 1.042 | 1.031 | 0.996 to 1.067, pending, out of reach |
 | rho at TRIM = 31 | 0.98 to 1.02 | 0.980 to 1.039 | 1.048 | 1.008 to 1.118, pending, out of reach |
 | trim range | 1.87 to 2.06 | 2.001 | 1.975 | 1.918 to 2.029 |
 | largest step | 4 % or less | 3.32 % | 3.24 % | 3.04 to 3.40 % |
 | every code raises both gm | 1 | | 1 | 1 at every corner and temperature |
-| line within 1 % from 0 V | 1.0 us or less | | 0.428 us | 0.288 to 1.0035 us, pending |
-| line within 1 % from off | 1.0 us or less | | 0.434 us | 0.290 to 1.0155 us, pending |
+| line within 1 % from 0 V | 1.0 us or less | | 0.456 us | 0.346 to 0.742 us |
+| line within 1 % from off | 1.0 us or less | | 0.458 us | 0.348 to 0.746 us |
 | line after a slow EN_BIAS | 0.99 to 1.01 | | 1.0000 | 1.0000 |
-| area | | | 11402 um2 | |
+| area | | | 11811 um2 | |
 
 The predicted rho is the spread of the tables at each end code over every corner and
 temperature. Simulated rho lies up to 7.6 % above it at code 31, within the 15 % goal but
-not within the tracking rule's 2 %. The start-up misses its share by 0.4 and 1.6 % at
-ss_rlow_clow, -40 C. Design review finding B-4 gives the trade that sets it.
+not within the tracking rule's 2 %. The line carries twice a core branch's current, so
+that it charges the tails of the five OTAs within the start-up share. The slowest
+start-up, at ss_rlow_clow, -40 C, leaves 25 % of the share. Design review finding B-4
+gives the trade.
 
 ## 4. vcm and precharge
 
 The table below gives the figures of vcm and of precharge. The precharge testbench loads
 C0, C1 and C2 with their units of the array, and C0 and C1 with the largest LP and BP
-loads of run Z3.
+loads of run Z4.
 
 | Row | Target | tt, 27 C | Range over corners and temperatures |
 |---|---|---|---|
@@ -87,13 +89,12 @@ sizing's prediction.
 
 | Row | Target | Predicted | Simulated |
 |---|---|---|---|
-| tt, 27 C | 80 uA or less | 33.52 uA | 34.44 uA |
-| worst as simulated | 80 uA or less | 51.20 uA at ff_rhigh_chigh, 85 C | 51.15 uA at ss_rhigh_chigh, 85 C |
-| worst with the kit's body tc | | 63.08 uA at ss_rhigh_chigh, 85 C | not simulated |
+| tt, 27 C | 80 uA or less | 34.90 uA | 35.82 uA |
+| worst as simulated | 80 uA or less | 53.32 uA at ff_rhigh_chigh, 85 C | 53.27 uA at ss_rhigh_chigh, 85 C |
+| worst with the kit's body tc | | 65.73 uA at ss_rhigh_chigh, 85 C | not simulated |
 | EN low | 0.5 uA or less | | 7.8e-6 to 3.8e-3 uA |
 
-The current at ss_rhigh_chigh, 85 C with that corner's 27 C code lies within 2.7 % of
-the prediction at every point shown.
+The simulated current lies within 2.7 % of the prediction at each point shown.
 
 ## 6. mim_cc
 
@@ -113,7 +114,7 @@ The table below gives the figures of mim_cc, whose array is unchanged since run 
 The test tests/test_extraction.py runs each testbench with `signoff sim` on the
 schematic and on the extracted netlist at every corner and temperature. The table below
 gives the largest difference of each main figure, extracted over schematic, at commit
-a4d9c06.
+a4d9c06, on the sizes of run Z3, whose bias line carried a branch's current.
 
 | Testbench | Figure | Largest difference |
 |---|---|---|
@@ -131,8 +132,8 @@ both netlists with the same model and length.
 
 ## 8. Crossings at 1.62 V
 
-The op testbenches of ota_se, ota_do, bias, vcm and precharge ran once on the extracted
-netlists at 1.62 V at ss_rhigh_chigh and ff_rlow_clow, each at -40, 27 and 85 C, with the
+The op testbenches of ota_se, ota_do, bias, vcm and precharge ran once at commit a4d9c06
+on the extracted netlists at 1.62 V at ss_rhigh_chigh and ff_rlow_clow, each at -40, 27 and 85 C, with the
 codes found at 1.8 V. Every cell works there. The misses are given in the table below
 and stand in signoff/pending.
 

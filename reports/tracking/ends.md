@@ -9,7 +9,7 @@ between the ends are the bias ladder's.
 
 ## 2. Result
 
-The table below gives rho at VCM from run Z3, section 6 of reports/cutoff-study.md.
+The table below gives rho at VCM from run Z4, section 6 of reports/cutoff-study.md.
 
 | Code | Least, tables | Greatest, tables | Least, simulated | Greatest, simulated |
 |---|---|---|---|---|

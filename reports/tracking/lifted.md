@@ -8,11 +8,11 @@ a fourth leg to the core.
 
 ## 2. Result
 
-The table below gives rho at VCM from run Z3, section 6 of reports/cutoff-study.md.
+The table below gives rho at VCM from run Z4, section 6 of reports/cutoff-study.md.
 
 | Code | Least, tables | Greatest, tables | Least, simulated | Greatest, simulated |
 |---|---|---|---|---|
-| 0 | 0.9672 | 1.0448 | 1.0004 | 1.0699 |
-| 31 | 0.9743 | 1.0387 | 1.0128 | 1.1093 |
+| 0 | 0.9639 | 1.0438 | 1.0015 | 1.0717 |
+| 31 | 0.9753 | 1.0303 | 1.0186 | 1.1191 |
 
-rho departs up to 4.48 % in the tables, further than T-1, and misses the 2 % rule.
+rho departs up to 4.38 % in the tables, further than T-1, and misses the 2 % rule.

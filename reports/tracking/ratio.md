@@ -7,7 +7,7 @@ geometry alone sets rho.
 
 ## 2. Result
 
-The table below gives rho at VCM from run Z3, section 6 of reports/cutoff-study.md.
+The table below gives rho at VCM from run Z4, section 6 of reports/cutoff-study.md.
 
 | Code | Least, tables | Greatest, tables | Least, simulated | Greatest, simulated |
 |---|---|---|---|---|
