@@ -12,8 +12,8 @@ from pathlib import Path
 @dataclass(frozen=True)
 class Cell:
     name:    str
-    netlist: str        # "module:function" returning the SPICE text
-    layout:  str        # "module:function" writing the Tcl into a folder
+    netlist: str                   # "module:function" returning the SPICE text
+    layout:  str | None = None     # "module:function" writing the Tcl into a folder
 
     def _get(self, ref: str) -> Callable:
         module, function = ref.split(":")
@@ -22,8 +22,8 @@ class Cell:
     def spice(self) -> str:
         return self._get(self.netlist)()
 
-    def tcl(self, folder: Path) -> Path:
-        return self._get(self.layout)(folder)
+    def tcl(self, folder: Path) -> Path | None:
+        return self._get(self.layout)(folder) if self.layout else None
 
 
 CELLS = {
@@ -33,4 +33,5 @@ CELLS = {
     "vcm":       Cell("vcm", "errflf.netlist.vcm:vcm", "errflf.layout.vcm:vcm"),
     "precharge": Cell("precharge", "errflf.netlist.precharge:precharge", "errflf.layout.precharge:precharge"),
     "mim_cc":    Cell("mim_cc", "errflf.netlist.mim:mim_cc", "errflf.layout.mim_array:mim_cc"),
+    "flf3":      Cell("flf3", "errflf.netlist.flf3:flf3"),
 }

@@ -19,7 +19,7 @@ def cells(root: Path, names: list[str]) -> list[Path]:
     """Netlists, generated testbenches and layout scripts of the named cells."""
     folder   = root / "build" / "layout"
     netlists = [write(root / "cells", n, CELLS[n].spice()) for n in names]
-    scripts  = [CELLS[n].tcl(folder) for n in names]
+    scripts  = [s for s in (CELLS[n].tcl(folder) for n in names) if s]
     return netlists + benches.write_all(root) + scripts
 
 
@@ -27,7 +27,7 @@ def layout(root: Path, names: list[str]) -> list[Path]:
     folder = root / "build" / "layout"
     folder.mkdir(parents=True, exist_ok=True)
     made = []
-    for n in names:
+    for n in (n for n in names if CELLS[n].layout):
         # Magic's load reads an existing .mag and the script would draw over it
         (folder / f"{n}.mag").unlink(missing_ok=True)
 
@@ -160,7 +160,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"errflf {args.command}: {error}", file=sys.stderr)
         return 1
     if args.command == "design":
-        # size renders the cells again; flf3 itself is not built yet (signoff/pending)
+        # size renders the cells again; the layout of flf3 is not built yet (signoff/pending)
         made += size(root, Path(args.spec), Path("build/gmid"), Path("signoff/flf3.limits.toml"))
         made += layout(root, list(CELLS))
     for path in made:

@@ -1,0 +1,91 @@
+# -----------------------------------------------------------------------------
+# test_flf3_netlist.py  The block netlist read back against its graph
+# -----------------------------------------------------------------------------
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import pytest
+
+from errflf.netlist import flf3
+
+ROOT    = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "cells" / "flf3.spice"
+
+
+@pytest.fixture(scope="module")
+def realised():
+    return flf3.realisation()
+
+
+def _edit(text: str, instance: str, old: str, new: str) -> str:
+    """One instance line with its first `old` word replaced by `new`."""
+    line = re.search(rf"^{instance}\s.*$", text, re.M).group(0)
+    words = line.split()
+    at = words.index(old, 1)
+    changed = " ".join(words[:at] + [new] + words[at + 1:])
+    return text.replace(line, changed)
+
+
+# ---- The drawn block --------------------------------------------------------
+
+def test_committed_netlist_is_the_generated_one() -> None:
+    assert NETLIST.read_text() == flf3.flf3()
+
+
+def test_block_holds_the_graph(realised) -> None:
+    assert flf3.compare(NETLIST.read_text(), realised) == []
+
+
+def test_ports_and_no_ideal_element() -> None:
+    text = NETLIST.read_text()
+    assert re.search(r"^\.subckt flf3 vdd vss in lp bp hp en_bias en_filt trim4 trim3 trim2 trim1 trim0$", text, re.M)
+    body = [line for line in text.splitlines() if line and not line.startswith(("*", ".subckt", ".ends"))]
+    assert body and all(line.startswith("X") for line in body)
+    assert not any(" m=" in line.lower() for line in body)
+
+
+# ---- Faults the read-back must catch -----------------------------------------
+
+def test_wire_to_the_wrong_node_fails(realised) -> None:
+    text = _edit(NETLIST.read_text(), "XOTA_2", "bp", "lp")
+    assert any("not in the graph" in d for d in flf3.compare(text, realised))
+
+
+def test_swapped_sign_fails(realised) -> None:
+    text = _edit(NETLIST.read_text(), "XOTA_0", "vcm", "X")
+    text = _edit(text, "XOTA_0", "lp", "vcm")
+    text = _edit(text, "XOTA_0", "X", "lp")
+    assert any("not in the graph" in d for d in flf3.compare(text, realised))
+
+
+def test_swapped_second_output_fails(realised) -> None:
+    text = _edit(NETLIST.read_text(), "XOTA_1", "lp", "X")
+    text = _edit(text, "XOTA_1", "hp", "lp")
+    text = _edit(text, "XOTA_1", "X", "hp")
+    assert flf3.compare(text, realised)
+
+
+def test_swapped_capacitors_fail(realised) -> None:
+    text = _edit(NETLIST.read_text(), "Xcaps", "lp", "X")
+    text = _edit(text, "Xcaps", "bp", "lp")
+    text = _edit(text, "Xcaps", "X", "bp")
+    assert any("cap units" in d for d in flf3.compare(text, realised))
+
+
+def test_a_missing_ota_fails(realised) -> None:
+    text = re.sub(r"^XOTA_3 .*\n", "", NETLIST.read_text(), flags=re.M)
+    assert any("not drawn" in d for d in flf3.compare(text, realised))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    ".subckt flf3 vdd vss\nXOTA_in in vcm hp ota_se\n.ends flf3\n",
+    ".subckt flf3 vdd vss\nXOTA_in in vcm hp nbias en_filt trim0 trim1 trim2 trim3 trim4 vdd vss ota_se\n",
+    ".subckt flf3 vdd vss\nR1 in hp 1k\n.ends flf3\n",
+    ".subckt flf3 vdd vss\nXOTA_in bp lp hp nbias en_filt trim0 trim1 trim2 trim3 trim4 vdd vss ota_se\n.ends flf3\n",
+])
+def test_missing_or_garbled_netlist_fails(realised, text: str) -> None:
+    with pytest.raises(flf3.NetlistError):
+        flf3.compare(text, realised)
