@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 from __future__ import annotations
 
+import tomllib
 from pathlib import Path
 
 from errflf.netlist.device import BITS
@@ -27,6 +28,19 @@ FILL_STEP = 1e-9
 
 # the tap that each cap node drives in flf3
 TAP_OF    = {"c0": "lp", "c1": "bp", "c2": None}
+
+# ---- flf3 testbenches -------------------------------------------------------
+
+LIMITS    = Path(__file__).resolve().parents[2] / "signoff" / "flf3.limits.toml"
+SEARCH_C  = 27            # the trim code is found here and held at the run's temperature
+BIAS_AT   = 100e-9        # EN_BIAS rises here
+FILT_WAIT = 2e-6          # EN_FILT rises after the bias and precharge shares
+RISE      = 10e-9
+RUN_STOP  = 7e-6
+RUN_PRINT = 10e-9
+STEP_ABOUT = (0.8, 1.0)   # inputs whose step from VCM is far above its 1 % band
+RELTOL    = 1e-4
+VNTOL     = 1e-7
 
 
 def _deck(template: str, name: str, about: str, **context: object) -> str:
@@ -81,11 +95,38 @@ def _block() -> str:
     return _deck("block.sp.j2", "block", "Supply current of bias, vcm and five OTAs")
 
 
+def bounds(path: Path = LIMITS) -> dict[str, tuple[float | None, float | None]]:
+    """Each row's min and max as the limits file gives them, None where it gives none."""
+    rows = tomllib.loads(path.read_text())["spec"]
+    return {row["name"]: (row.get("min"), row.get("max")) for row in rows}
+
+
+def _flf3(template: str, name: str, about: str, **context: object) -> str:
+    data = sizes.read()
+    loads = [(tap, f"{float(data['loads'][tap]):.4g}") for tap in ("lp", "bp", "hp")]
+    inputs = [float(v) for v in data["design"]["inputs_v"]]
+    return _deck(template, name, about, loads=loads, inputs=inputs, bounds=bounds(),
+                 f0_hz=f"{float(data['design']['f0_hz']):g}", search_c=SEARCH_C, **context)
+
+
+def _flf3_startup() -> str:
+    inputs = [float(v) for v in sizes.read()["design"]["inputs_v"]]
+    step_inputs = [inputs.index(v) for v in STEP_ABOUT]
+    filt_at = BIAS_AT + FILT_WAIT
+    return _flf3("flf3_startup.sp.j2", "flf3_startup", "Start-up of flf3 from 0 V at three inputs",
+                 at=f"{BIAS_AT:g}", filt_at=f"{filt_at:g}", rise=f"{RISE:g}", edge=f"{BIAS_AT + RISE / 2:g}", stop=f"{RUN_STOP:g}",
+                 print_step=f"{RUN_PRINT:g}", max_step=f"{RUN_PRINT:g}", band=f"{BAND:g}",
+                 reltol=f"{RELTOL:g}", vntol=f"{VNTOL:g}", step_inputs=step_inputs)
+
+
 BENCHES = {"ota_se": "op_se", "ota_do": "op_do", "bias": "op_bias", "vcm": "op_vcm", "precharge": "op_precharge",
            "trim": "trim", "startup": "startup", "slow_enable": "slow_enable", "block": "block"}
 MAKERS  = {"op_se": lambda: _ota("ota_se"), "op_do": lambda: _ota("ota_do"), "op_bias": _bias, "op_vcm": _vcm,
            "op_precharge": _precharge, "trim": _trim, "startup": lambda: _startup(False),
-           "slow_enable": lambda: _startup(True), "block": _block}
+           "slow_enable": lambda: _startup(True), "block": _block,
+           "flf3_ac": lambda: _flf3("flf3_ac.sp.j2", "flf3_ac", "AC response of flf3 at three inputs"),
+           "flf3_supply": lambda: _flf3("flf3_supply.sp.j2", "flf3_supply", "Supply current of flf3 in each state"),
+           "flf3_startup": _flf3_startup}
 
 
 def bench(name: str) -> str:

@@ -1,0 +1,62 @@
+{#
+# -----------------------------------------------------------------------------
+# flf3_startup.sp.j2  Template of the flf3 start-up testbench
+# -----------------------------------------------------------------------------
+#}
+{% import "flf3.j2" as f %}
+startup testbench of flf3 from 0 V at three inputs
+
+{{ f.block(nominal, loads, "dc {vdd} pulse({enable_low} {vdd} " ~ at ~ " " ~ rise ~ " " ~ rise ~ " 1 2)",
+           "dc {vdd} pulse({enable_low} {vdd} " ~ filt_at ~ " " ~ rise ~ " " ~ rise ~ " 1 2)") }}
+
+* Both enables stay high while the search runs, and rise at their times once it is done.
+.param enable_low = {vdd}
+.csparam vcm_level = {vdd/2}
+
+.control
+set num_threads=1
+
+* every cap node and HP from 0 V, both enables low until their times
+{{ f.search(f0_hz, search_c, [("hold", 0), ("enable_low", 0)]) }}
+
+* Resolve a 1 mV band on the step from VCM, which the default reltol of 1e-3 would not.
+option reltol={{ reltol }} vntol={{ vntol }}
+
+* each input
+setplot const
+let settle = vector({{ inputs | length }}) * 0
+let step = vector({{ inputs | length }}) * 0
+let i = 0
+foreach level {{ inputs | join(" ") }}
+  alter vin dc = $level
+  tran {{ print_step }} {{ stop }} 0 {{ max_step }} uic
+  let final = v(lp)[length(v(lp)) - 1]
+  let miss = abs(v(lp) - final) gt {{ band }} * abs(final)
+  let settle[i] = (vecmax(time * miss) - {{ edge }}) * 1e6
+  let miss = abs(v(lp) - final) gt {{ band }} * abs(final - vcm_level)
+  let step[i] = (vecmax(time * miss) - {{ edge }}) * 1e6
+  let i[0] = i + 1
+end
+setplot const
+
+* every input's figures
+{% for level in inputs %}
+{% set tag = ("%.1f" | format(level)).replace(".", "v") %}
+let t_settle_us_{{ tag }} = settle[{{ loop.index0 }}]
+print t_settle_us_{{ tag }}
+{% if loop.index0 in step_inputs %}
+let t_step_us_{{ tag }} = step[{{ loop.index0 }}]
+print t_step_us_{{ tag }}
+{% endif %}
+{% endfor %}
+
+{{ f.worst("t_settle_us", "settle", *bounds.t_enable) }}
+
+* the step from VCM only where it is far above the band
+let step_ends = vector({{ step_inputs | length }})
+{% for index in step_inputs %}
+let step_ends[{{ loop.index0 }}] = step[{{ index }}]
+{% endfor %}
+{{ f.worst("t_step_us", "step_ends", *bounds.t_enable) }}
+.endc
+.end

@@ -1,0 +1,36 @@
+{#
+# -----------------------------------------------------------------------------
+# flf3_supply.sp.j2  Template of the flf3 supply-current testbench
+# -----------------------------------------------------------------------------
+#}
+{% import "flf3.j2" as f %}
+supply testbench of flf3 enabled, in precharge and disabled
+
+{{ f.block(nominal, loads, "{vdd}", "{vdd}") }}
+
+.control
+set num_threads=1
+
+{{ f.search(f0_hz, search_c) }}
+
+* enabled, IN at mid-supply
+{{ f.op_point() }}
+let idd_on_ua = -i(vdd) * 1e6
+print idd_on_ua
+
+* precharge window, EN_BIAS high and EN_FILT low
+alter ven_filt dc = 0
+optran 1 1 1 {{ 100 }}n {{ 10 }}u 0
+op
+let idd_precharge_ua = -i(vdd) * 1e6
+print idd_precharge_ua
+
+* disabled
+* The off current at cold corners is picoamps, so gmin and abstol drop to 1e-15 for it.
+alter ven_bias dc = 0
+option gmin=1e-15 abstol=1e-15
+op
+let idd_off_ua = -i(vdd) * 1e6
+print idd_off_ua
+.endc
+.end

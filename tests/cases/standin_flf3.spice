@@ -1,0 +1,40 @@
+* -----------------------------------------------------------------------------
+* standin_flf3.spice  First-order taps in place of flf3 with known figures
+* -----------------------------------------------------------------------------
+* LP is a conductance into c_lp, which the trim code and the DC input scale and EN_BIAS
+* turns on, and 1e15 Ohm holds it while EN_BIAS is low. HP is a series C and shunt R, BP a parallel LC behind r_bp. A step of
+* bump_v on LP from bump_at to bump_at + 100 ns stands for a late excursion.
+.subckt flf3 vdd vss in lp bp hp en_bias en_filt trim4 trim3 trim2 trim1 trim0
+.param g0        = 5e-6
+.param c_lp      = 1e-12
+.param per_code  = 0
+.param slope     = 0
+.param c_hp      = 1e-12
+.param r_hp      = 159.155e3
+.param r_bp      = 10e3
+.param l_bp      = 1e-3
+.param c_bp      = 25.330e-12
+.param r_supply  = 1e6
+.param bump_v    = 0
+.param bump_at   = 4e-6
+
+* LP through an inner node, so that the excursion adds to it
+Bcode  code  vss  v = (v(trim0) + 2 * v(trim1) + 4 * v(trim2) + 8 * v(trim3) + 16 * v(trim4)) / 1.8
+Rcode  code  vss  1e6
+Bg     in    x    i = g0 * (1 + per_code * v(code)) * (1 + slope * (v(in) - 0.9)) * v(en_bias) / 1.8 * (v(in) - v(x))
+Cx     x     vss  {c_lp}
+Rx     x     vss  1e15
+Vbump  bump  vss  pwl(0 0 {bump_at} 0 {bump_at + 1e-9} {bump_v} {bump_at + 1e-7} {bump_v} {bump_at + 1.01e-7} 0)
+Blp    lp    vss  v = v(x) + v(bump)
+
+* HP and BP
+Chp    in    hp   {c_hp}
+Rhp    hp    vss  {r_hp}
+Rbp    in    bp   {r_bp}
+Lbp    bp    vss  {l_bp}
+Cbp    bp    vss  {c_bp}
+
+* the inner node that the testbench sets, and the supply
+Rv2    v2    vss  1e3
+Rsup   vdd   vss  {r_supply}
+.ends
