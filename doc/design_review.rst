@@ -5,19 +5,22 @@ The table below holds every finding of the four design reviews of the Errflf
 architecture. DR-1 to DR-9 are the first review, R2-1 to R2-4 the four cases of the
 second, R3-0 to R3-6 the third and R4-1 to R4-6 the fourth. S-1 to S-9 were found while
 sizing flf3 from the gm/ID tables, T-1 to T-3 are the three attempts at the tracking
-rule of R3-1, and B-1 to B-5 were found while building the second set of central cells.
+rule of R3-1, B-1 to B-5 were found while building the second set of central cells,
+and B-6 to B-9 while simulating flf3 on its schematic.
 Severity is high where a binding row of the specification would fail, medium where a
 check would pass or fail wrongly or a stretch row would fail, and low where a figure
 would be misread. A finding that no test or run covers yet stands in
 signoff/pending under the key given.
 
-Six runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit 60904f2.
+Seven runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit 60904f2.
 Run C2 is the same command at commit 87e48a3, whose extracted capacitance
 errflf/sizing/extracted.toml holds. Run C4 is the same command on the second set of
 cells at commit a4d9c06, and run C5 the same at commit 802de45, whose figures stand in
 reports/cells.md. Run Z2 is the sizing run at commit 98f5721, and run Z4 the sizing run
 of the second set with the bias line at twice a branch's current, whose figures stand
-in reports/sizing-flf3.md and reports/cutoff-study.md. The sizing report's sections are
+in reports/sizing-flf3.md and reports/cutoff-study.md. Run S2 is
+``signoff run signoff/flf3.toml`` at commit c880384 on the schematic of flf3, whose
+figures stand in reports/flf3-schematic.md. The sizing report's sections are
 cited as sizing, the study's as study.
 
 .. list-table::
@@ -37,8 +40,9 @@ cited as sizing, the study's as study.
      - A precharge phase with EN_BIAS high and EN_FILT low drives the cap nodes through
        strong switches from a source that is on only then. VCM comes from a 1 to 2 uA
        divider with 2 pF at most, and idd_enabled is read in steady state.
-     - partly, the precharge rows of signoff/cells.toml in run C5 (time, level and current
-       with the array and tap loads), and errflf:DR-1 for t_enable of flf3 from 0 V
+     - the precharge rows of signoff/cells.toml in run C5 (time, level and current with
+       the array and tap loads), and t_enable of flf3 from 0 V in run S2 on the
+       schematic, 4.630 us at ss_rhigh_chigh, -40 C
    * - DR-2
      - Fourth-order Butterworth coefficients are palindromic, so eq. 15 with its
        indices swapped gives g_a from 2.613 to 0.383, the same minimum and maximum, and
@@ -64,8 +68,8 @@ cited as sizing, the study's as study.
      - high
      - TRIM[4:0] with an LSB of 4 % or less and a range of x0.75 to x1.30, the code
        found at 27 C and held at the run temperature.
-     - partly, study sections 2 to 5 and 7 of run Z4, and errflf:DR-4 for the trimmed ac
-       testbench of flf3
+     - partly, study sections 2 to 5 and 7 of run Z4, the trimmed ac testbench of flf3 in
+       run S2 on the schematic, and errflf:DR-4 for fault 2
    * - DR-5
      - 62.8 uS on 5 pF gives f0 = 1.99899 MHz, but a measure at -3.000 dB reads
        1.99741 MHz and prints 1.997.
@@ -81,8 +85,8 @@ cited as sizing, the study's as study.
      - medium
      - idd_off_ua is listed under as_printed, and the testbench sets gmin and abstol to
        1e-15 for that measure.
-     - partly, rows se_idd_off and do_idd_off in run C1, and errflf:DR-6 for the flf3
-       supply testbench
+     - rows se_idd_off and do_idd_off in run C1, idd_disabled of flf3 in run S2, and
+       tests/test_flf3_benches.py::test_supply_on_a_resistor at 1 MOhm and 10 GOhm
    * - DR-7
      - An EKV pair at gm/ID 18.8 in a time-domain model of flf3 gives a THD of -41 dB at
        27 C but -37 dB at -40 C.
@@ -105,7 +109,10 @@ cited as sizing, the study's as study.
      - medium
      - Shape rows replace it, HP over LP -3.01 dB in 0.9 to 1.1 and BP peak over LP
        -3.01 dB in 0.85 to 0.93.
-     - not built yet, errflf:DR-9, and S-8 for what the sizing predicts
+     - the ac testbench of flf3 prints both in run S2 (0.469 to 0.546 and 0.684 to 0.714
+       on the schematic, errflf:flf3-stretch-hp_shape and -bp_shape),
+       tests/test_flf3_benches.py::test_ac_reads_a_first_order_low_pass, and S-8 for
+       what the sizing predicts
    * - R2-1
      - At DC OTA_in and OTA_0 hold IN - VCM, up to 100 mV, where a plain pair at
        gm/ID 16 keeps 0.68 of its gm. That puts the -3.01 dB point of
@@ -113,7 +120,8 @@ cited as sizing, the study's as study.
      - high
      - OTA_in and OTA_0 are both ota_se, which keeps 0.95 of its gm at 100 mV. The ac,
        startup and thd testbenches run at IN = 0.8, 0.9 and 1.0 V.
-     - partly, rows se_gm_up and se_gm_down in run C1, and errflf:R2-1
+     - rows se_gm_up and se_gm_down in run C1, the ac and startup testbenches of flf3 at
+       three inputs in run S2, and tests/test_flf3_benches.py::test_ac_prints_the_input_nearest_a_bound
    * - R2-2
      - The trim code is searched per corner on flf3's TRIM pins, but nothing on a die
        can find or load it, so a die with R and C high runs at about 0.73 MHz at 27 C.
@@ -129,7 +137,8 @@ cited as sizing, the study's as study.
      - The startup and channel testbenches run at IN = 0.8 and 1.0 V with the threshold
        20 mV nearer VCM, and the sequencer's counts come from the time to 1 % of the
        step from VCM.
-     - not built yet, errflf:R2-3 and errflf:fault5-early-strobe
+     - partly, t_step_us of the startup testbench of flf3 in run S2, and errflf:R2-3 and
+       errflf:fault5-early-strobe for the channel testbench
    * - R2-4
      - With an inverter output stage the StrongARM resets with its latch when the burst
        ends, so the decision is gone before the host reads it.
@@ -145,8 +154,9 @@ cited as sizing, the study's as study.
      - high
      - The tt, 27 C total is held at 38 uA or less, and the sizing refuses a predicted
        worst current above 70 uA.
-     - partly, tests/test_sizing.py (the current rule just past each budget) and sizing
-       section 6 of run Z4, and errflf:R3-0 for the supply testbench of flf3
+     - tests/test_sizing.py (the current rule just past each budget), sizing section 6 of
+       run Z4, and idd_enabled of flf3 in run S2 on the schematic, 58.94 uA at
+       ss_rhigh_chigh, 85 C against 58.20 uA predicted
    * - R3-1
      - Rs sets most of ota_se's Gm and the trim does not reach it. The top code raises
        the integrators x1.30 but ota_se x1.10, so at ss_rhigh_chigh the cut-off stops at
@@ -155,7 +165,8 @@ cited as sizing, the study's as study.
      - The tracking rule holds rho within 2 % at both end codes, by trimming Rs alike or
        by an undegenerated pair in strong inversion.
      - out of reach after T-1 to T-3, the rows rho_low and rho_high of signoff/cells.toml
-       in run C5, study section 6 of run Z4, and errflf:R3-1
+       in run C5, study section 6 of run Z4, lp_f3db of flf3 at ss_rhigh_chigh, -40 C in
+       run S2 on the schematic (0.854 MHz), and errflf:R3-1
    * - R3-2
      - Scaled to k = 0.54 of its current, the degenerated ota_se falls only from 17.48 to
        14.48 uS, so rho = 1.53. A temperature-flat bias leaves Rs with its tc, and rho
@@ -191,7 +202,8 @@ cited as sizing, the study's as study.
      - medium
      - That figure is read at IN = 0.8 and 1.0 V only, with reltol and vntol tightened
        until 1 mV is resolved.
-     - not built yet, errflf:R3-5
+     - t_step_us of the startup testbench of flf3 in run S2, and
+       tests/test_flf3_benches.py::test_startup_is_rc_times_ln_100
    * - R3-6
      - An undegenerated pair at gm/ID near 5 needs VGS = 1.06 V at ss, -40 C, which puts
        its sources below ground. The landed ota_se at IN = 0.8 V, ss, -40 C has its
@@ -323,8 +335,8 @@ cited as sizing, the study's as study.
        27 C) and sizes gm for the centre over the first estimate's shift (x1.091). It
        carries the node into every cut-off, checks the loop's stability and states the
        largest load on each tap (1.297, 2.862 and 0.074 pF on LP, BP and HP).
-     - partly, tests/test_losses.py, sizing sections 4 and 5 of run Z4, and errflf:R4-6
-       for the testbenches that load the taps
+     - tests/test_losses.py, sizing sections 4 and 5 of run Z4, and the flf3 testbenches
+       of run S2, which load all three taps (B-8)
    * - T-1
      - ends. The Rs ladder has its own unit and fixed part, set so that the least and
        greatest rho at each end code lie equally far from 1. rho departs up to 4.20 % in
@@ -386,3 +398,38 @@ cited as sizing, the study's as study.
      - The sizing counts the tap loads in the precharge time, and the divider's units are
        3.4 um long.
      - the precharge_time row in run C5
+   * - B-6
+     - flf3 has more than one operating point. Gmin stepping settled it latched, with LP
+       at -0.73 V and HP at 1.75 V, at tt, 27 C, code 27, and a transient from the cap
+       nodes at VCM with the bias from 0 V left it in a 250 kHz limit cycle at
+       ss_rlow_clow, -40 C, IN = 0.9 V. The ac figures there read -20 dB at 1 kHz.
+     - medium
+     - Each ac analysis starts from the transient and runs again at gmin stepping where
+       LP's gain at 1 kHz lies 3 dB or more off 0 dB. The supply testbench checks LP and
+       HP at its operating point the same way.
+     - every ac and supply run of run S2 gives its figures, and
+       tests/test_flf3_benches.py::test_found_code_gives_the_searched_cutoff_in_a_fresh_run
+   * - B-7
+     - Under mismatch at tt, 9 of 40 samples leave LP outside its 1 % band at the end of
+       the 7 us start-up run, 6.875 us worst at sample 19, IN = 0.8 V, against the 5 us
+       of t_enable_mc.
+     - high
+     - None yet. Every corner settles by 4.63 us, and the cause in the samples is not
+       isolated.
+     - flf3:spec:t_enable_mc/schematic in run S2
+   * - B-8
+     - The sizing states each tap's largest load with the other taps bare, and the
+       testbenches load all three at once. The trim then takes code 30 at tt and the top
+       code at both rhigh corners, where lp_f3db is 0.851 MHz at ss_rhigh_chigh, 85 C.
+     - medium
+     - None yet. Every binding row holds on the schematic with all three loads.
+     - the lp_f3db and idd_enabled rows of run S2 on the schematic
+   * - B-9
+     - The simulated cut-off lies 16.5 to 19.3 % above the sizing's at tt and both rhigh
+       corners, and the filter settles 41 to 69 % slower than predicted. Without the tap
+       loads the LP tap peaks by 1.4 dB near 1 MHz at tt, 27 C, code 19. The prediction
+       takes each OTA as its gm with the HP node's capacitance, so a pole in the OTAs'
+       mirrors is left out of it.
+     - medium
+     - None yet.
+     - section 4 of reports/flf3-schematic.md, and the errflf:sizing rows

@@ -1,0 +1,97 @@
+flf3 on the schematic
+=====================
+
+1. Design
+---------
+
+flf3 is the third-order Butterworth low-pass filter of the channel in the multi-output
+follow-the-leader-feedback structure, with LP, BP and HP taps. errflf.netlist.flf3
+draws it from the graph that errflf.synthesis builds for specs/flf3.toml with every
+current into the HP node times k. OTA_in and OTA_0 are ota_se, OTA_1 to OTA_3 are
+ota_do, and mim_cc holds C0, C1 and C2 on LP, BP and the inner node v2. One bias cell
+feeds every OTA from NBIAS, vcm gives the OTAs' reference input, and precharge drives
+the three cap nodes to half the supply before the filter runs. The HP node has no
+capacitor. OTA_3's second output is its load.
+
+The netlist cells/flf3.spice is generated. A test reads it back into a graph, each
+OTA's input node, output nodes and signs and each capacitor's node and units, and
+compares it with the synthesis graph.
+
+2. Ports
+--------
+
+The ports are given in the table below, in subcircuit order.
+
+==========  ================================================================
+Port        Function
+==========  ================================================================
+VDD, VSS    1.8 V supply and ground
+IN          signal input, 0.9 V +/- 0.1 V at DC
+LP, BP, HP  the taps, V0, V1 and V3 of the graph
+EN_BIAS     enables bias and vcm, and with EN_FILT low opens the precharge
+EN_FILT     enables the five OTAs and ends the precharge
+TRIM[4:0]   trim code of the bias resistor and of ota_se's Rs ladder
+==========  ================================================================
+
+3. Testbenches
+--------------
+
+3.1 Common parts
+~~~~~~~~~~~~~~~~
+
+Each testbench loads LP, BP and HP with the largest load that the sizing states for
+each tap. Each finds its trim code first. It bisects the 32 codes at 27 C and
+IN = VCM, then takes the one of the two end codes whose cut-off lies nearer the design
+centre on a log scale, the lower one on a tie, and prints trim_code. It then holds that
+code at the run's own temperature. The search sets the trim sources with alter, since a
+reset reloads the models, and a single reset at its end restores the run's temperature.
+
+The filter has more than one operating point. Gmin stepping can settle it latched, with
+LP below ground and HP near VDD, and a transient from the cap nodes at VCM with the bias
+starting from 0 V can leave it in a limit cycle. Each ac analysis therefore starts from
+the transient and runs again at gmin stepping where the LP gain at 1 kHz lies 3 dB or
+more off 0 dB. The supply testbench takes the transient's operating point unless LP
+lies 50 mV or more off IN or HP 100 mV or more off VCM.
+
+3.2 Figures
+~~~~~~~~~~~
+
+The figures that each testbench prints are given in the table below.
+
+=========  ==========================================================================
+Bench      Figures
+=========  ==========================================================================
+ac         lp_f3db_mhz at -10 log10(2) dB below the LP gain at 1 kHz, lp_dc_gain_db,
+           lp_atten_3mhz_db, hp_over_lp_f3db and bp_peak_over_lp_f3db, each the worst
+           of IN = 0.8, 0.9 and 1.0 V and each input's lp_f3db and gain
+supply     idd_on_ua enabled at IN = VCM, idd_precharge_ua in the precharge window and
+           idd_off_ua with both enables low, at gmin and abstol of 1e-15
+startup    t_settle_us from the EN_BIAS edge until LP stays within 1 % of its final
+           value, every cap node and HP from 0 V, at each input, and t_step_us to 1 %
+           of the step from VCM at IN = 0.8 and 1.0 V, with reltol 1e-4 and vntol 1e-7
+=========  ==========================================================================
+
+The worst of three is the value nearest a bound of its row, the farther from the
+window's centre for a row with both bounds. In the startup testbench EN_BIAS rises at
+100 ns and EN_FILT 2 us later, after the bias and precharge shares. The transients end
+at 7 us, where LP gives the final value.
+
+3.3 Tests
+~~~~~~~~~
+
+tests/test_flf3_benches.py runs each testbench on a stand-in whose figures follow from
+a formula. LP is a conductance into a capacitor, which the DC input and the trim code
+scale, HP a series C and shunt R, and BP a parallel LC behind a resistor. The tests
+hold the cut-off, the attenuation, both shapes, the worst of three in both orders, the
+search's code, RC settling times and a 1.1 % and a 0.9 % excursion on either side of
+the band. The supply testbench reads 1.8 uA and 1.8e-4 uA on 1 MOhm and 10 GOhm. A
+stand-in with no -3.01 dB point in the sweep, and a run without the block, fail. A
+second simulation of the block at tt, 27 C with the found code fixed gives the searched
+lp_f3db within half an LSB.
+
+4. Figures
+----------
+
+reports/flf3-schematic.md gives each row's worst figure on the schematic with its
+corner, temperature and input, and the sizing's predictions beside them.
+errflf.report.flf3 writes it from a sign-off folder.

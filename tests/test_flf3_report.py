@@ -1,0 +1,80 @@
+# -----------------------------------------------------------------------------
+# test_flf3_report.py  Worst figures and margins of the flf3 report
+# -----------------------------------------------------------------------------
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from errflf.report import flf3
+from errflf.report.flf3 import ReportError, Run
+
+
+def _folder(tmp: Path, logs: dict[str, str], bench: str = "ac") -> Path:
+    for name, text in logs.items():
+        sub = tmp / "spec" / bench / name
+        sub.mkdir(parents=True)
+        (sub / "run.log").write_text(text)
+    return tmp
+
+
+# ---- Margin and worst ---------------------------------------------------------
+
+def test_margin_to_the_nearer_bound() -> None:
+    assert flf3.margin(1.2, 0.7, 1.3) == pytest.approx(0.1)
+    assert flf3.margin(0.75, 0.7, 1.3) == pytest.approx(0.05)
+    assert flf3.margin(1.31, 0.7, 1.3) == pytest.approx(-0.01)
+    assert flf3.margin(4.2, None, 5) == pytest.approx(0.8)
+    assert flf3.margin(5.01, None, 5) == pytest.approx(-0.01)
+    assert flf3.margin(24.9, 25, None) == pytest.approx(-0.1)
+    with pytest.raises(ReportError):
+        flf3.margin(1.0, None, None)
+
+
+@pytest.mark.parametrize("found", [[(0.86, "a"), (1.04, "b")], [(1.04, "b"), (0.86, "a")]])
+def test_worst_in_both_orders(found: list) -> None:
+    assert flf3.worst(found, 0.7, 1.3) == (0.86, "a")
+    assert flf3.worst(found, None, 1.0) == (1.04, "b")
+
+
+def test_worst_tie_goes_to_the_first_and_empty_fails() -> None:
+    assert flf3.worst([(1.0, "a"), (3.0, "b")], 0.0, 4.0) == (1.0, "a")
+    with pytest.raises(ReportError):
+        flf3.worst([], 0.7, 1.3)
+
+
+def test_worst_input_names_the_input_that_printed_it() -> None:
+    run = Run("ac", "tt", 27.0, None, {"lp_f3db_mhz": 1.04, "lp_f3db_mhz_0v8": 1.04,
+                                       "lp_f3db_mhz_0v9": 1.03, "lp_f3db_mhz_1v0": 1.02})
+    assert flf3.worst_input(run, "lp_f3db_mhz", 1.04) == 0.8
+    assert flf3.worst_input(run, "idd_on_ua", 50.0) is None
+    with pytest.raises(ReportError):
+        flf3.worst_input(run, "lp_f3db_mhz", 1.05)
+
+
+# ---- Reading runs -------------------------------------------------------------
+
+def test_runs_reads_corners_and_samples(tmp_path: Path) -> None:
+    folder = _folder(tmp_path, {"tt_temp_-40": "lp_f3db_mhz = 1.0\n", "tt_sample_3": "lp_f3db_mhz = 9.9e-01\n"})
+    got = {(r.corner, r.temp_c, r.sample): r.values["lp_f3db_mhz"] for r in flf3.runs(folder, "ac")}
+    assert got == {("tt", -40.0, None): 1.0, ("tt", None, 3): 0.99}
+
+
+@pytest.mark.parametrize("logs", [
+    {"tt_temp_27": ""},
+    {"tt_temp_27": "lp_f3db_mhz = fast\n"},
+    {"tt_temp_27": "lp_f3db_mhz = nan\n"},
+    {"somewhere": "lp_f3db_mhz = 1.0\n"},
+])
+def test_garbled_runs_fail(tmp_path: Path, logs: dict[str, str]) -> None:
+    with pytest.raises(ReportError):
+        flf3.runs(_folder(tmp_path, logs), "ac")
+
+
+def test_missing_runs_fail(tmp_path: Path) -> None:
+    with pytest.raises(ReportError):
+        flf3.runs(tmp_path, "ac")
+    (tmp_path / "spec" / "ac" / "tt_temp_27").mkdir(parents=True)
+    with pytest.raises(ReportError):
+        flf3.runs(tmp_path, "ac")

@@ -23,12 +23,15 @@ The table below lists the parts that exist and where they live.
 | vcm, the steady common-mode divider | errflf/netlist/vcm.py, errflf/layout/vcm.py | cells/vcm.spice, benches/op_vcm.sp | `signoff run signoff/cells.toml` |
 | precharge, the cap node precharge of the EN_BIAS-only window | errflf/netlist/precharge.py, errflf/layout/precharge.py | cells/precharge.spice, benches/op_precharge.sp | `signoff run signoff/cells.toml` |
 | mim_cc, the 4 : 2 : 1 MiM array | errflf/sizing/caps.py, errflf/netlist/mim.py, errflf/layout/mim_array.py, benches/cap.sp | cells/mim_cc.spice | `signoff run signoff/cells.toml` |
+| flf3, the whole block from the synthesis graph, on its schematic | errflf/netlist/flf3.py, errflf/netlist/templates/flf3*.j2 | cells/flf3.spice, benches/flf3_ac.sp, flf3_supply.sp, flf3_startup.sp | `signoff run signoff/flf3.toml`, rows on the schematic |
+| the schematic report of flf3 | errflf/report/flf3.py | reports/flf3-schematic.md | |
 | synthesis of the multi-output and universal structures | errflf/synthesis | build/synth/NAME/ideal.sp | pytest, and the faults of `signoff run signoff/flf3.toml` |
 | gm/ID tables of the kit's transistors, res_xhigh_po and the MiM unit | errflf/gmid, errflf/sim/corners.py | build/gmid | pytest |
 | sizing of flf3 and its predictions at every corner | errflf/sizing | errflf/sizing/sizes.toml, reports/sizing-flf3.md, reports/cutoff-study.md | pytest |
 
-flf3, strongarm and channel are not built yet. Their configurations end SIGNOFF OPEN,
-and every part that is missing stands in signoff/pending. The synthesis is described in
+flf3 has no layout yet, so its rows run on the schematic, and strongarm and channel are
+not built yet. Their configurations end SIGNOFF OPEN, and every part that is missing
+stands in signoff/pending. The synthesis is described in
 doc/synthesis.rst and the tables and the sizing in doc/sizing.rst. The cells are described in doc/central_cells.rst and doc/layout.rst,
 and their figures stand in reports/cells.md. doc/design_review.rst holds the findings of
 the design reviews and what covers each.
