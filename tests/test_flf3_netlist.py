@@ -28,6 +28,11 @@ def _edit(text: str, instance: str, old: str, new: str) -> str:
     return text.replace(line, changed)
 
 
+def _swap(text: str, instance: str, one: str, other: str) -> str:
+    """One instance line with two of its nets exchanged."""
+    return _edit(_edit(_edit(text, instance, one, "X"), instance, other, one), instance, "X", other)
+
+
 # ---- The drawn block --------------------------------------------------------
 
 def test_committed_netlist_is_the_generated_one() -> None:
@@ -54,23 +59,17 @@ def test_wire_to_the_wrong_node_fails(realised) -> None:
 
 
 def test_swapped_sign_fails(realised) -> None:
-    text = _edit(NETLIST.read_text(), "XOTA_0", "vcm", "X")
-    text = _edit(text, "XOTA_0", "lp", "vcm")
-    text = _edit(text, "XOTA_0", "X", "lp")
+    text = _swap(NETLIST.read_text(), "XOTA_0", "vcm", "lp")
     assert any("not in the graph" in d for d in flf3.compare(text, realised))
 
 
 def test_swapped_second_output_fails(realised) -> None:
-    text = _edit(NETLIST.read_text(), "XOTA_1", "lp", "X")
-    text = _edit(text, "XOTA_1", "hp", "lp")
-    text = _edit(text, "XOTA_1", "X", "hp")
+    text = _swap(NETLIST.read_text(), "XOTA_1", "lp", "hp")
     assert flf3.compare(text, realised)
 
 
 def test_swapped_capacitors_fail(realised) -> None:
-    text = _edit(NETLIST.read_text(), "Xcaps", "lp", "X")
-    text = _edit(text, "Xcaps", "bp", "lp")
-    text = _edit(text, "Xcaps", "X", "bp")
+    text = _swap(NETLIST.read_text(), "Xcaps", "lp", "bp")
     assert any("cap units" in d for d in flf3.compare(text, realised))
 
 

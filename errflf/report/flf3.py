@@ -4,7 +4,6 @@
 from __future__ import annotations
 
 import argparse
-import math
 import pickle
 import re
 import sys
@@ -12,12 +11,13 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from errflf.sim import ngspice
+
 ROOT    = Path(__file__).resolve().parents[2]
 LIMITS  = ROOT / "signoff" / "flf3.limits.toml"
 REPORT  = ROOT / "reports" / "flf3-schematic.md"
 PICKLE  = ROOT / "build" / "sizing" / "flf3.pickle"
 TABLES  = ROOT / "build" / "gmid"
-FIGURE  = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 FOLDER  = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>-?\d+)$|^(?P<mc>\w+?)_sample_(?P<sample>\d+)$")
 INPUTS  = {"0v8": 0.8, "0v9": 0.9, "1v0": 1.0}
 GOAL    = 0.15
@@ -34,19 +34,10 @@ class ReportError(RuntimeError):
 
 def figures(text: str) -> dict[str, float]:
     """Every `name = number` line of a log, the last of each name; a line that is no number fails."""
-    out: dict[str, float] = {}
-    for line in text.splitlines():
-        m = FIGURE.match(line.strip())
-        if not m:
-            continue
-        try:
-            value = float(m[2])
-        except ValueError as error:
-            raise ReportError(f"unreadable figure line {line!r}") from error
-        if not math.isfinite(value):
-            raise ReportError(f"figure {m[1]} is {m[2]}")
-        out[m[1]] = value
-    return out
+    try:
+        return ngspice.figures(text)
+    except ngspice.SimError as error:
+        raise ReportError(str(error)) from error
 
 
 @dataclass(frozen=True)
