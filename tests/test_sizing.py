@@ -463,7 +463,9 @@ def agreement(sized: design.Sized, tables: Path, tmp_path_factory: pytest.TempPa
 
 
 def test_predicted_beside_simulated(agreement: list[compare.Row]) -> None:
-    listed = {k: r for k, r in read_pending(PENDING).items() if k.startswith("errflf:sizing:")}
+    # errflf:sizing:FIGURE:CORNER:TEMP rows are the cells', errflf:sizing:FIGURE:CORNER the block's
+    listed = {k: r for k, r in read_pending(PENDING).items()
+              if k.startswith("errflf:sizing:") and k.count(":") == 4}
     rows = {r.key: r for r in agreement}
     for r in agreement:
         print(f"{r.figure:22s} {r.corner:15s} {r.temp_c:5g} C  predicted {r.predicted:9.4g}  "
