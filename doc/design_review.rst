@@ -412,10 +412,14 @@ cited as sizing, the study's as study.
    * - B-7
      - Under mismatch at tt, 9 of 40 samples leave LP outside its 1 % band at the end of
        the 7 us start-up run, 6.875 us worst at sample 19, IN = 0.8 V, against the 5 us
-       of t_enable_mc.
+       of t_enable_mc. Five lie within 0.16 us of it. In three, LP still moves by over
+       1 % within 40 ns of the end, so the filter is still swinging there, as in the
+       limit cycle of B-6. In
+       sample 13 at IN = 1.0 V, v2 and HP swing between the rails for 3 us after EN_FILT
+       rises. HP is not precharged and starts near 0.1 V.
      - high
-     - None yet. Every corner settles by 4.63 us, and the cause in the samples is not
-       isolated.
+     - None yet. Every corner settles by 4.63 us. A precharge switch on HP, tried on a
+       scratch copy, made 21 of 40 samples miss, so it was not kept.
      - flf3:spec:t_enable_mc/schematic in run S2
    * - B-8
      - The sizing states each tap's largest load with the other taps bare, and the
