@@ -134,8 +134,9 @@ unit as 1/k units in a row, and the integrators' loads and mirrors are 1/k finge
 with one finger on each second output. The sizing takes the largest k of 1, 1/2 and 1/4
 whose tt, 27 C total is within 38 uA and whose worst total, as simulated and with the
 kit's body tc, is within 70 uA. Otherwise it refuses with the budget, corner and
-temperature that failed. The totals hold three ota_do, two ota_se, the three legs of the
-bias (four where the core is lifted) and the steady VCM divider.
+temperature that failed. The totals hold three ota_do, two ota_se, the bias core's two
+branches with its line at twice a branch's current (a branch more where the core is
+lifted) and the steady VCM divider.
 
 3.5 Capacitors, VCM and precharge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
