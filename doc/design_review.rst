@@ -404,9 +404,10 @@ cited as sizing, the study's as study.
        nodes at VCM with the bias from 0 V left it in a 250 kHz limit cycle at
        ss_rlow_clow, -40 C, IN = 0.9 V. The ac figures there read -20 dB at 1 kHz.
      - medium
-     - Each ac analysis starts from the transient and runs again at gmin stepping where
-       LP's gain at 1 kHz lies 3 dB or more off 0 dB. The supply testbench checks LP and
-       HP at its operating point the same way.
+     - Each ac analysis starts from the transient and runs again by ngspice's own
+       sequence (plain iteration, gmin and source stepping) where LP's gain at 1 kHz lies
+       3 dB or more off 0 dB. The supply testbench checks LP and HP at its operating
+       point the same way.
      - every ac and supply run of run S2 gives its figures, and
        tests/test_flf3_benches.py::test_found_code_gives_the_searched_cutoff_in_a_fresh_run
    * - B-7

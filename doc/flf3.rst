@@ -46,12 +46,13 @@ centre on a log scale, the lower one on a tie, and prints trim_code. It then hol
 code at the run's own temperature. The search sets the trim sources with alter, since a
 reset reloads the models, and a single reset at its end restores the run's temperature.
 
-The filter has more than one operating point. Gmin stepping can settle it latched, with
-LP below ground and HP near VDD, and a transient from the cap nodes at VCM with the bias
-starting from 0 V can leave it in a limit cycle. Each ac analysis therefore starts from
-the transient and runs again at gmin stepping where the LP gain at 1 kHz lies 3 dB or
-more off 0 dB. The supply testbench takes the transient's operating point unless LP
-lies 50 mV or more off IN or HP 100 mV or more off VCM.
+The filter has more than one operating point. ngspice's own sequence, a plain iteration
+and then gmin and source stepping, can settle it latched, with LP below ground and HP
+near VDD. A transient from the cap nodes at VCM with the bias starting from 0 V can leave
+it in a limit cycle. Each ac analysis therefore starts from the transient and runs again
+by ngspice's sequence where the LP gain at 1 kHz lies 3 dB or more off 0 dB. The supply
+testbench takes the transient's operating point unless LP lies 50 mV or more off IN or
+HP 100 mV or more off VCM.
 
 3.2 Figures
 ~~~~~~~~~~~

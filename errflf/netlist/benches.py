@@ -114,9 +114,9 @@ def _flf3_startup() -> str:
     step_inputs = [inputs.index(v) for v in STEP_ABOUT]
     filt_at = BIAS_AT + FILT_WAIT
     return _flf3("flf3_startup.sp.j2", "flf3_startup", "Start-up of flf3 from 0 V at three inputs",
-                 at=f"{BIAS_AT:g}", filt_at=f"{filt_at:g}", rise=f"{RISE:g}", edge=f"{BIAS_AT + RISE / 2:g}", stop=f"{RUN_STOP:g}",
-                 print_step=f"{RUN_PRINT:g}", max_step=f"{RUN_PRINT:g}", band=f"{BAND:g}",
-                 reltol=f"{RELTOL:g}", vntol=f"{VNTOL:g}", step_inputs=step_inputs)
+                 at=f"{BIAS_AT:g}", filt_at=f"{filt_at:g}", rise=f"{RISE:g}", edge=f"{BIAS_AT + RISE / 2:g}",
+                 stop=f"{RUN_STOP:g}", print_step=f"{RUN_PRINT:g}", max_step=f"{RUN_PRINT:g}",
+                 band=f"{BAND:g}", reltol=f"{RELTOL:g}", vntol=f"{VNTOL:g}", step_inputs=step_inputs)
 
 
 BENCHES = {"ota_se": "op_se", "ota_do": "op_do", "bias": "op_bias", "vcm": "op_vcm", "precharge": "op_precharge",

@@ -25,14 +25,13 @@ Xdut     vdd vss in lp bp hp en_bias en_filt trim4 trim3 trim2 trim1 trim0 flf3
 {{ "%-8s %-8s %-3s %s" | format("Cload_" ~ tap, tap, "0", farads) }}
 {% endfor %}
 
-* Start each operating point at gmin stepping, since a plain first iteration can settle
-* the Rs ladders in a false state with their nodes above the supply. Gmin stepping can
-* still settle the filter latched, with LP below ground and HP near VDD, and a transient
-* from the cap nodes at VCM (the .ic lines) can leave it in a limit cycle, each at a few
-* corners and codes. So an ac analysis runs again at gmin stepping where the transient's
-* state puts the LP gain at 1 kHz 3 dB or more off 0 dB, and an operating point where it
-* leaves LP off IN or HP off VCM.
-.option noopiter
+* Find each operating point by a transient from the cap nodes and HP at VCM (the .ic
+* lines), set by optran. At a few corners and codes that transient leaves the filter in a
+* limit cycle, and ngspice's own sequence, a plain iteration and then gmin and source
+* stepping, can settle it latched with LP below ground and HP near VDD. So an ac analysis
+* runs again by ngspice's sequence where the transient's state puts the LP gain at 1 kHz
+* 3 dB or more off 0 dB, and an operating point where it leaves LP off IN or HP off VCM.
+* optran's first three entries override noopiter, so the decks set none.
 .csparam vsup = {vdd}
 .param hold = {vdd/2}
 .ic v(lp)={hold} v(bp)={hold} v(hp)={hold} v(xdut.v2)={hold}
