@@ -134,8 +134,10 @@ both netlists with the same model and length.
 
 The op testbenches of ota_se, ota_do, bias, vcm and precharge ran once at commit a4d9c06
 on the extracted netlists at 1.62 V at ss_rhigh_chigh and ff_rlow_clow, each at -40, 27 and 85 C, with the
-codes found at 1.8 V. Every cell works there. The misses are given in the table below
-and stand in signoff/pending.
+codes found at 1.8 V. Every cell works there. The op testbenches of ota_se, ota_do and
+precharge ran again at commit 1a5723a, with the doubled bias line, and gave the same
+misses. The misses are given in the table below and
+stand in signoff/pending.
 
 | Row | Target | Figure | At |
 |---|---|---|---|
