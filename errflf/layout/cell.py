@@ -3,13 +3,14 @@
 # -----------------------------------------------------------------------------
 from __future__ import annotations
 
+import json
 from dataclasses import dataclass
 from pathlib import Path
 
 from errflf.layout import devices as devgen
 from errflf.layout.magic import Script
 from errflf.layout.pairs import interdigitate
-from errflf.layout.rows import Finger, Row, build, serpentine
+from errflf.layout.rows import RING_W, Finger, Plan, Row, build, serpentine
 from errflf.netlist.device import Device
 
 
@@ -92,4 +93,14 @@ def layout(cell: str, devs: list[Device], ports: list[str], bands: tuple[Band, .
         x, _, y2 = plan.spines[p]
         use = {"vdd": "power", "vss": "ground"}.get(p, "signal")
         s.port(p, "metal3", round(x - 0.2, 3), round(y2 - 0.8, 3), round(x + 0.2, 3), y2, use)
+    declare(cell, plan, folder)
     return s.write(folder / f"{cell}.tcl")
+
+
+def declare(cell: str, plan: Plan, folder: Path) -> Path:
+    """The guard rings drawn, for the rule check: tap kind, box in um, rail."""
+    rings = [{"kind": "p" if kind == "n" else "n", "rail": rail, "box": list(box), "width": RING_W}
+             for kind, box, rail in plan.rings]
+    path = folder / f"{cell}.rings.json"
+    path.write_text(json.dumps({"cell": cell, "rings": rings}, indent=1) + "\n")
+    return path

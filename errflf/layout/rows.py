@@ -63,7 +63,7 @@ class Plan:
     """What was drawn, for the caller's ports."""
     tracks: list[Track] = field(default_factory=list)
     spines: dict[str, tuple[float, float, float]] = field(default_factory=dict)   # net to x, y1, y2
-    rings: list[tuple[str, tuple[float, float, float, float]]] = field(default_factory=list)
+    rings: list[tuple[str, tuple[float, float, float, float], str]] = field(default_factory=list)   # kind, box, rail
     placed: list[tuple[Finger, float, float]] = field(default_factory=list)
     bbox: tuple[float, float, float, float] = (0.0, 0.0, 0.0, 0.0)
 
@@ -219,7 +219,7 @@ def build(s: Script, rows: list[Row], geo: dict[Variant, Geometry], ports: list[
         s.guard_ring("p" if row.kind == "n" else "n", x0, ring_y1, ring_x2, ring_y2, RING_W)
         if row.kind == "p":
             s.rect("nwell", snap(x0 - 0.3), snap(ring_y1 - 0.3), snap(ring_x2 + 0.3), snap(ring_y2 + 0.3))
-        plan.rings.append((row.kind, (x0, ring_y1, ring_x2, ring_y2)))
+        plan.rings.append((row.kind, (x0, ring_y1, ring_x2, ring_y2), row.ring_net))
         tie = Track(row.ring_net, snap(ring_y1 + RING_W / 2), snap(ring_x2 - RING_W / 2 - VIA1 / 2 - 0.03), ring_x2)
         _via1(s, snap(ring_x2 - RING_W / 2), tie.y)
         track_of.setdefault(row.ring_net, []).append(tie)
