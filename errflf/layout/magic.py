@@ -155,6 +155,17 @@ proc wire {layer x1 y1 x2 y2} {
 proc via {kind x1 y1 x2 y2} {
     rect $kind $x1 $y1 $x2 $y2
 }
+proc place {inst cell x y mirrored} {
+    # lower-left of the cell's box at x y; upsidedown flips it within that box
+    box values $x $y $x $y
+    getcell $cell
+    identify $inst
+    if {$mirrored} {
+        select cell $inst
+        upsidedown
+    }
+    select clear
+}
 proc port_label {name layer x1 y1 x2 y2 index use} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
@@ -164,7 +175,7 @@ proc port_label {name layer x1 y1 x2 y2 index use} {
 """
 
 PROC_NAMES = ("rect", "devcell", "device", "pair", "ring_strips", "guard_ring", "mim_unit", "mim_array", "wire",
-              "via", "port_label")
+              "via", "place", "port_label")
 
 
 # ---- Script -----------------------------------------------------------------
@@ -226,6 +237,10 @@ class Script:
         if width <= 0 or 2 * width >= min(x2 - x1, y2 - y1):
             raise LayoutError(f"guard ring width {width!r} does not fit its box")
         self.lines.append(f"guard_ring {kind} {box(x1, y1, x2, y2)} {um(width)}")
+
+    def place(self, inst: str, cell: str, x: float, y: float, mirrored: bool = False) -> None:
+        """An instance of one of errflf's own cells, its box's lower-left at (x, y)."""
+        self.lines.append(f"place {name(inst)} {name(cell)} {um(x)} {um(y)} {int(bool(mirrored))}")
 
     def mim_unit(self, inst: str, x: float, y: float, side: float) -> None:
         self._side(side)
