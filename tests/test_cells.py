@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import copy
 import re
+from collections import Counter
 
 import pytest
 
@@ -12,10 +13,10 @@ from errflf.layout import bias as bias_layout
 from errflf.layout import ota as ota_layout
 from errflf.layout import precharge as precharge_layout
 from errflf.layout import vcm as vcm_layout
-from errflf.layout.cell import rows
+from errflf.layout.cell import fold, rows
 from errflf.layout.devices import Geometry, Rect, Variant
 from errflf.layout.magic import Script
-from errflf.layout.rows import Finger, Row, build, serpentine, straps
+from errflf.layout.rows import NET_GAP, SPINE_P, TOP_CLEAR, Finger, Row, build, serpentine, straps
 from errflf.netlist import bias, ota, precharge, vcm
 from errflf.netlist.device import ladder, unit
 from errflf.sizing import sizes
@@ -110,19 +111,54 @@ def _fake_geometry() -> Geometry:
                     Rect(0.3,  0.13, 1.7,  1.87))    # channel
 
 
-def test_router_gives_each_net_its_own_track_and_spine() -> None:
+def test_router_keeps_nets_on_one_track_apart_and_gives_each_its_spine() -> None:
     v = Variant("sky130_fd_pr__nfet_01v8", 1.0, 1.0)
     row = Row("n", "n", [[Finger("a", v, "vss", "g1", "x"), Finger("b", v, "x", "g2", "y")]], "vss")
     prow = Row("p", "p", [[Finger("c", Variant("sky130_fd_pr__pfet_01v8", 1.0, 1.0), "vdd", "y", "x")]], "vdd")
     geo = {f.variant: _fake_geometry() for r in (row, prow) for f in r.fingers()}
     s = Script("t")
     plan = build(s, [row, prow], geo, ports=["g1", "g2", "vdd", "vss"])
-    seen: dict[float, str] = {}
-    for t in plan.tracks:
-        assert seen.setdefault(t.y, t.net) == t.net, f"two nets on the track at y = {t.y}"
+    for a in plan.tracks:
+        for b in plan.tracks:
+            if a.net != b.net and a.y == b.y:
+                assert a.x2 + NET_GAP <= b.x1 or b.x2 + NET_GAP <= a.x1, f"{a.net} and {b.net} meet at y = {a.y}"
     xs = [x for x, _, _ in plan.spines.values()]
     assert len(set(xs)) == len(xs)
+    assert min(abs(p - q) for p in xs for q in xs if p != q) >= SPINE_P - 1e-9
     assert {"g1", "g2", "vdd", "vss", "x", "y"} <= set(plan.spines)   # x and y span both rows
+
+
+def test_router_runs_ports_to_the_top_edge_and_keeps_other_spines_below() -> None:
+    v = Variant("sky130_fd_pr__nfet_01v8", 1.0, 1.0)
+    row = Row("n", "n", [[Finger("a", v, "vss", "g1", "x"), Finger("b", v, "x", "g2", "y")]], "vss")
+    prow = Row("p", "p", [[Finger("c", Variant("sky130_fd_pr__pfet_01v8", 1.0, 1.0), "vdd", "y", "x")]], "vdd")
+    geo = {f.variant: _fake_geometry() for r in (row, prow) for f in r.fingers()}
+    ports = ["g1", "g2", "vdd", "vss"]
+    plan = build(Script("t"), [row, prow], geo, ports=ports)
+    top = plan.bbox[3]
+    assert all(plan.spines[p][2] == top for p in ports)
+    assert all(y2 <= top - TOP_CLEAR for net, (_, _, y2) in plan.spines.items() if net not in ports)
+    assert top >= max(box[3] for _, box, _ in plan.rings)
+
+
+def test_fold_balances_rows_and_keeps_matched_groups_whole() -> None:
+    v = Variant("sky130_fd_pr__nfet_01v8", 1.0, 1.0)
+    matched = [Finger(f"m{i}", v, "vss", "g", "d") for i in range(6)]
+    loose = [Finger(f"s{i}", v, "vss", "e", f"n{i}") for i in range(6)]
+    uses = Counter(n for f in matched + loose for n in (f.left, f.gate, f.right))
+    parts = fold([matched, loose], [True, False], 2, lambda f: 1.0, uses)
+    assert [[f.inst for g in part for f in g] for part in parts][0] == [f"m{i}" for i in range(6)]
+    assert [len(g) for g in parts[1]] == [6]
+    with pytest.raises(ValueError):
+        fold([matched], [True], 2, lambda f: 1.0, uses)
+
+
+def test_fold_cuts_a_string_where_its_net_has_a_track_anyway() -> None:
+    chain = serpentine([Finger(f"r{i}", R, f"n{i}", f"n{i + 1}", None) for i in range(7)])
+    switch = Finger("s", Variant("sky130_fd_pr__nfet_01v8", 4.0, 0.15), "n3", "t", "n7")
+    uses = Counter(n for f in chain + [switch] for n in (f.left, f.gate, f.right) if n)
+    parts = fold([chain], [False], 2, lambda f: 1.0, uses)
+    assert [len(part[0]) for part in parts] == [3, 4]             # at n3, not at the strapped n4
 
 
 def test_router_refuses_a_port_without_terminal() -> None:

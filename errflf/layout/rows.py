@@ -12,19 +12,26 @@ from errflf.layout.magic import Script, snap
 # ---- Dimensions (um) --------------------------------------------------------
 
 RING_W    = 0.6     # guard ring width
+NWELL     = 0.3     # n-well beyond the n+ ring
 TRACK_H   = 0.32    # metal2 track height
-TRACK_P   = 0.7     # metal2 track pitch
+TRACK_P   = 0.46    # metal2 track pitch
 STUB_W    = 0.26    # metal1 stub width, as wide as via1
 VIA1      = 0.26
 VIA2      = 0.28
 MCON      = 0.17
 SPINE_W   = 0.4     # metal3 spine width
-SPINE_P   = 1.0     # metal3 spine pitch
-DEV_GAP   = 0.6     # between fingers of a group
-GROUP_GAP = 1.6     # between groups
-EDGE      = 1.0     # ring inner edge to the first finger or track
+SPINE_P   = 0.7     # metal3 spine pitch
+SPINE_END = 0.2     # spine beyond the centre of its outermost via2
+TOP_CLEAR = 1.0     # top edge to any metal3 but a port's spine
+DEV_GAP   = 0.3     # between transistor fingers of a group
+RES_GAP   = 0.6     # between resistor fingers of a group
+GROUP_GAP = 0.8     # between groups
+EDGE_X    = 0.5     # ring inner edge to the first finger, 0.48 from a resistor
+EDGE_Y    = 0.3     # ring inner edge to the centre of the first track
 LAND      = 0.45    # device edge to the centre of its mcon landing
-ROW_GAP   = 2.0     # between the outer edges of two rings
+LAND_GAP  = 0.46    # nearest track to the landings, centre to centre
+NET_GAP   = 0.3     # between two nets on one track
+ROW_GAP   = 0.3     # between the outer edges of two rings, n-well apart
 
 
 # ---- Fingers and rows -------------------------------------------------------
@@ -76,13 +83,9 @@ def _via1(s: Script, x: float, y: float) -> None:
 
 
 def _via2(s: Script, x: float, y: float) -> None:
+    """The track and the spine enclose the via, so it needs no pads."""
     h = VIA2 / 2
     s.via("via2", snap(x - h), snap(y - h), snap(x + h), snap(y + h))
-
-    # metal2 and metal3 pads
-    p = h + 0.06
-    s.wire("metal2", snap(x - p), snap(y - p), snap(x + p), snap(y + p))
-    s.wire("metal3", snap(x - p), snap(y - p), snap(x + p), snap(y + p))
 
 
 def _landing(s: Script, x: float, y: float) -> None:
@@ -148,115 +151,201 @@ def straps(rows: list[Row], ports: list[str]) -> set[tuple[str, str]]:
 
 # ---- Placement and routing --------------------------------------------------
 
+@dataclass
+class _Placed:
+    """A row placed across, before its height is known."""
+    row:       Row
+    x2:        float                                        # ring's right edge
+    height:    float                                        # tallest finger
+    groups:    list[tuple[list[str], Variant, float, float]] = field(default_factory=list)   # names, cell, x, pitch
+    terminals: list[tuple[str, str, float, float]] = field(default_factory=list)   # net, side, x, contact y
+    rises:     list[tuple[str, str, float, float]] = field(default_factory=list)   # the same, joined in place
+
+    def nets(self, side: str) -> list[str]:
+        return list(OrderedDict.fromkeys(n for n, k, _, _ in self.terminals if k == side))
+
+    def span(self, net: str, side: str) -> tuple[float, float]:
+        xs = [x for n, k, x, _ in self.terminals if n == net and k == side]
+        return min(xs), max(xs)
+
+
+def pitch(v: Variant, g: Geometry) -> float:
+    return snap(g.width + (RES_GAP if v.is_resistor else DEV_GAP))
+
+
+def _across(row: Row, geo: dict[Variant, Geometry], joined: set[tuple[str, str]], x0: float) -> _Placed:
+    """Fingers left to right, each terminal with its side and its contact's height."""
+    x = snap(x0 + RING_W + EDGE_X)
+    x_end = x
+    out = _Placed(row, 0.0, max(geo[f.variant].height for f in row.fingers()))
+    for gi, group in enumerate(row.groups):
+        if gi:
+            x = snap(x_end + GROUP_GAP)
+
+        # one cell at one pitch per group
+        variants = {f.variant for f in group}
+        if len(variants) != 1:
+            raise ValueError(f"group of {[f.inst for f in group]} mixes device sizes")
+        v = variants.pop()
+        g = geo[v]
+        step = pitch(v, g)
+        out.groups.append(([f.inst for f in group], v, x, step))
+        for f in group:
+            # source and drain down, gate up
+            for net, c in ((f.left, g.left), (f.right, g.right)):
+                if net is None or c is None:
+                    if (net is None) != (c is None):
+                        raise ValueError(f"{f.inst}: nets and terminals of its cell disagree")
+                    continue
+                into = out.rises if (f.inst, "sd") in joined else out.terminals
+                into.append((net, "sd", snap(x + c.xc), c.y1))
+            into = out.rises if (f.inst, "g") in joined else out.terminals
+            into.append((f.gate, "g", snap(x + g.gate.xc), g.gate.y2))
+            x_end = snap(x + g.width)
+            x = snap(x + step)
+    out.x2 = snap(x_end + EDGE_X + RING_W)
+    return out
+
+
+def _median(spans: list[tuple[float, float]]) -> float:
+    """The x nearest to all spans together, the median of their ends."""
+    ends = sorted(v for span in spans for v in span)
+    return (ends[(len(ends) - 1) // 2] + ends[len(ends) // 2]) / 2
+
+
+def _spine_places(want: dict[str, float], lo: float, hi: float) -> dict[str, float]:
+    """Each spine on the free slot of the pitch grid nearest to where it is wanted."""
+    slots = [snap(lo + i * SPINE_P) for i in range(int((hi - lo) / SPINE_P + 1e-9) + 1)]
+    if len(want) > len(slots):
+        raise ValueError(f"{len(want)} spines do not fit in {hi - lo:.2f} um")
+    free = set(range(len(slots)))
+    out = {}
+    for net in sorted(want, key=lambda n: want[n]):
+        k = min(free, key=lambda i: (abs(slots[i] - want[net]), i))
+        free.remove(k)
+        out[net] = slots[k]
+    return out
+
+
+def _pack(spans: dict[str, tuple[float, float]]) -> dict[str, int]:
+    """Track of each net, nets whose spans lie apart sharing one (the left-edge rule)."""
+    ends: list[float] = []
+    out = {}
+    for net in sorted(spans, key=lambda n: (spans[n][0], n)):
+        x1, x2 = spans[net]
+        k = next((i for i, e in enumerate(ends) if e + NET_GAP <= x1), len(ends))
+        if k == len(ends):
+            ends.append(x2)
+        else:
+            ends[k] = x2
+        out[net] = k
+    return out
+
+
 def build(s: Script, rows: list[Row], geo: dict[Variant, Geometry], ports: list[str],
           x0: float = 0.0, y0: float = 0.0) -> Plan:
-    """Draw the rows bottom to top from (x0, y0), then the spines."""
+    """Draw the rows bottom to top from (x0, y0), with spines over them."""
     plan = Plan()
-    track_of: dict[str, list[Track]] = OrderedDict()
     joined = straps(rows, ports)
-    y = y0
-    right_edges = []
-    for row in rows:
-        # channels and row height
-        fingers = row.fingers()
-        sd_nets = list(OrderedDict.fromkeys(n for f in fingers for n in (f.left, f.right)
-                                            if n is not None and (f.inst, "sd") not in joined))
-        g_nets = list(OrderedDict.fromkeys(f.gate for f in fingers if (f.inst, "g") not in joined))
-        ring_y1 = y
-        sd_y = [snap(ring_y1 + RING_W + EDGE + i * TRACK_P) for i in range(len(sd_nets))]
-        land_sd = snap((sd_y[-1] if sd_y else ring_y1 + RING_W + EDGE - TRACK_P) + TRACK_P)
-        dev_y = snap(land_sd + LAND)
-        height = max(geo[f.variant].height for f in fingers)
-        land_g = snap(dev_y + height + LAND)
-        g_y = [snap(land_g + TRACK_P + i * TRACK_P) for i in range(len(g_nets))]
-        ring_y2 = snap((g_y[-1] if g_y else land_g) + EDGE + RING_W)
+    placed = [_across(row, geo, joined, x0) for row in rows]
+    right = max(p.x2 for p in placed)
 
-        # fingers, left to right
-        x = snap(x0 + RING_W + EDGE)
-        ends: dict[str, list[float]] = {}
-        strap_x: dict[tuple[str, str], list[float]] = {}
-        for gi, group in enumerate(row.groups):
-            if gi:
-                x = snap(x + GROUP_GAP - DEV_GAP)
-            # one cell at one pitch per group
-            variants = {f.variant for f in group}
-            if len(variants) != 1:
-                raise ValueError(f"group of {[f.inst for f in group]} mixes device sizes")
-            v = variants.pop()
-            g = geo[v]
-            pitch = snap(g.width + DEV_GAP)
-            s.pair([f.inst for f in group], "F" * len(group), x, dev_y, pitch, {"F": (v.gencell, v.params)})
-            for f in group:
-                plan.placed.append((f, x, dev_y))
-
-                # source and drain down, gate up
-                for net, c in ((f.left, g.left), (f.right, g.right)):
-                    if net is None or c is None:
-                        if (net is None) != (c is None):
-                            raise ValueError(f"{f.inst}: nets and terminals of its cell disagree")
-                        continue
-                    xc = snap(x + c.xc)
-                    if (f.inst, "sd") in joined:
-                        _rise(s, xc, dev_y + c.y1, land_sd)
-                        strap_x.setdefault(("sd", net), []).append(xc)
-                        continue
-                    _terminal(s, xc, dev_y + c.y1, land_sd, sd_y[sd_nets.index(net)])
-                    ends.setdefault(f"sd:{net}", []).append(xc)
-                xc = snap(x + g.gate.xc)
-                if (f.inst, "g") in joined:
-                    _rise(s, xc, dev_y + g.gate.y2, land_g)
-                    strap_x.setdefault(("g", f.gate), []).append(xc)
-                else:
-                    _terminal(s, xc, dev_y + g.gate.y2, land_g, g_y[g_nets.index(f.gate)])
-                    ends.setdefault(f"g:{f.gate}", []).append(xc)
-                x = snap(x + pitch)
-        for (side, _), xs in strap_x.items():
-            _strap(s, min(xs), max(xs), land_sd if side == "sd" else land_g)
-        ring_x2 = snap(x - DEV_GAP + EDGE + RING_W)
-        right_edges.append(ring_x2)
-
-        # guard ring, n-well and ring tie
-        s.guard_ring("p" if row.kind == "n" else "n", x0, ring_y1, ring_x2, ring_y2, RING_W)
-        if row.kind == "p":
-            s.rect("nwell", snap(x0 - 0.3), snap(ring_y1 - 0.3), snap(ring_x2 + 0.3), snap(ring_y2 + 0.3))
-        plan.rings.append((row.kind, (x0, ring_y1, ring_x2, ring_y2), row.ring_net))
-        tie = Track(row.ring_net, snap(ring_y1 + RING_W / 2), snap(ring_x2 - RING_W / 2 - VIA1 / 2 - 0.03), ring_x2)
-        _via1(s, snap(ring_x2 - RING_W / 2), tie.y)
-        track_of.setdefault(row.ring_net, []).append(tie)
-
-        # track span of each net
-        for key, ys, nets in (("sd", sd_y, sd_nets), ("g", g_y, g_nets)):
-            for net, yt in zip(nets, ys):
-                xs = ends[f"{key}:{net}"]
-                t = Track(net, yt, snap(min(xs) - 0.3), snap(max(xs) + 0.3))
-                track_of.setdefault(net, []).append(t)
-
-        # next row, clear of the n-well
-        y = snap(ring_y2 + ROW_GAP + (0.3 if row.kind == "p" else 0))
-
-    # spines for shared nets and ports
-    spine_x = snap(max(right_edges) + 1.0 + SPINE_W / 2)
-    spined = [n for n in track_of if len(track_of[n]) > 1 or n in ports]
-    missing = [p for p in ports if p not in track_of]
+    # spines for nets of several tracks and for ports
+    spans: dict[str, list[tuple[float, float]]] = OrderedDict()
+    for p in placed:
+        spans.setdefault(p.row.ring_net, []).append((snap(x0 + RING_W), snap(p.x2 - RING_W)))
+        for side in ("sd", "g"):
+            for net in p.nets(side):
+                spans.setdefault(net, []).append(p.span(net, side))
+    missing = [n for n in ports if n not in spans]
     if missing:
         raise ValueError(f"ports {missing} have no terminal in any row")
-    for k, net in enumerate(spined):
-        xs = snap(spine_x + k * SPINE_P)
+    spined = [n for n in spans if len(spans[n]) > 1 or n in ports]
+    places = _spine_places({n: _median(spans[n]) for n in spined}, snap(x0 + SPINE_W), snap(right - SPINE_W))
+
+    # rows bottom to top, each channel packed
+    y = y0
+    track_of: dict[str, list[Track]] = OrderedDict()
+    for k, p in enumerate(placed):
+        row = p.row
+        if k:
+            y = snap(y + ROW_GAP + (NWELL if row.kind != rows[k - 1].kind else 0))
+        channel: dict[str, dict[str, tuple[float, float]]] = {}
+        for side in ("sd", "g"):
+            channel[side] = {}
+            for net in p.nets(side):
+                a, b = p.span(net, side)
+                if net in places:
+                    a, b = min(a, places[net]), max(b, places[net])
+                channel[side][net] = (snap(a - 0.3), snap(b + 0.3))
+        sd_k, g_k = _pack(channel["sd"]), _pack(channel["g"])
+        n_sd, n_g = max(sd_k.values(), default=-1) + 1, max(g_k.values(), default=-1) + 1
+
+        # heights
+        ring_y1 = y
+        sd_y = [snap(ring_y1 + RING_W + EDGE_Y + i * TRACK_P) for i in range(n_sd)]
+        land_sd = snap(sd_y[-1] + LAND_GAP) if sd_y else snap(ring_y1 + RING_W + EDGE_Y)
+        dev_y = snap(land_sd + LAND)
+        land_g = snap(dev_y + p.height + LAND)
+        g_y = [snap(land_g + LAND_GAP + i * TRACK_P) for i in range(n_g)]
+        ring_y2 = snap((g_y[-1] if g_y else land_g) + EDGE_Y + RING_W)
+
+        # fingers and their terminals
+        by_name = {f.inst: f for f in row.fingers()}
+        for names, v, x, step in p.groups:
+            s.pair(names, "F" * len(names), x, dev_y, step, {"F": (v.gencell, v.params)})
+            plan.placed += [(by_name[inst], snap(x + i * step), dev_y) for i, inst in enumerate(names)]
+        land = {"sd": land_sd, "g": land_g}
+        for net, side, xc, cy in p.terminals:
+            yt = sd_y[sd_k[net]] if side == "sd" else g_y[g_k[net]]
+            _terminal(s, xc, dev_y + cy, land[side], yt)
+        joins: dict[tuple[str, str], list[float]] = OrderedDict()
+        for net, side, xc, cy in p.rises:
+            _rise(s, xc, dev_y + cy, land[side])
+            joins.setdefault((side, net), []).append(xc)
+        for (side, _), xs in joins.items():
+            _strap(s, min(xs), max(xs), land[side])
+
+        # guard ring, n-well and the tie to the rail's spine
+        s.guard_ring("p" if row.kind == "n" else "n", x0, ring_y1, p.x2, ring_y2, RING_W)
+        if row.kind == "p":
+            s.rect("nwell", snap(x0 - NWELL), snap(ring_y1 - NWELL), snap(p.x2 + NWELL), snap(ring_y2 + NWELL))
+        plan.rings.append((row.kind, (x0, ring_y1, p.x2, ring_y2), row.ring_net))
+        xt = places.get(row.ring_net, snap(p.x2 - RING_W))
+        xt = snap(min(max(xt, x0 + RING_W), p.x2 - RING_W))
+        tie = Track(row.ring_net, snap(ring_y1 + RING_W / 2), snap(xt - 0.3), snap(xt + 0.3))
+        _via1(s, xt, tie.y)
+        track_of.setdefault(row.ring_net, []).append(tie)
+
+        # tracks
+        for side, ys, index in (("sd", sd_y, sd_k), ("g", g_y, g_k)):
+            for net, (a, b) in channel[side].items():
+                track_of.setdefault(net, []).append(Track(net, ys[index[net]], a, b))
+        y = ring_y2
+
+    # Run every port's spine to the top edge, and keep other spines a clearance below it
+    # so that the level above can drop vias onto the ports there.
+    ring_top = max(r[1][3] + (NWELL if r[0] == "p" else 0) for r in plan.rings)
+    inner = [max(t.y for t in track_of[n]) + SPINE_END for n in spined if n not in ports]
+    top = snap(max([ring_top] + [v + TOP_CLEAR for v in inner]))
+    for net in spined:
+        xs = places[net]
         for t in track_of[net]:
-            t.x2 = snap(xs + 0.3)
+            t.x1, t.x2 = snap(min(t.x1, xs - 0.3)), snap(max(t.x2, xs + 0.3))
             _via2(s, xs, t.y)
         ys = [t.y for t in track_of[net]]
-        y1, y2 = snap(min(ys) - 0.5), snap(max(ys) + 0.5)
+        y1 = snap(min(ys) - SPINE_END)
+        y2 = top if net in ports else snap(max(ys) + SPINE_END)
         s.wire("metal3", snap(xs - SPINE_W / 2), y1, snap(xs + SPINE_W / 2), y2)
         plan.spines[net] = (xs, y1, y2)
 
-    # metal2 tracks, now that their ends are known
+    # metal2 tracks
     for tracks in track_of.values():
         for t in tracks:
             s.wire("metal2", t.x1, snap(t.y - TRACK_H / 2), t.x2, snap(t.y + TRACK_H / 2))
             plan.tracks.append(t)
 
-    top = max(r[1][3] for r in plan.rings) + 0.3
-    right = max([x for x, _, _ in plan.spines.values()] + right_edges) + 0.5
-    plan.bbox = (x0 - 0.3, y0 - 0.3, right, top)
+    wells = [k == "p" for k, _, _ in plan.rings]
+    edge = NWELL if any(wells) else 0.0
+    plan.bbox = (snap(x0 - edge), snap(y0 - (NWELL if wells[0] else 0.0)), snap(right + edge), top)
     return plan
