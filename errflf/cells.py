@@ -14,6 +14,7 @@ class Cell:
     name:    str
     netlist: str                   # "module:function" returning the SPICE text
     layout:  str | None = None     # "module:function" writing the Tcl into a folder
+    composed: bool = False         # placed from the other cells' built layouts
 
     def _get(self, ref: str) -> Callable:
         module, function = ref.split(":")
@@ -33,5 +34,5 @@ CELLS = {
     "vcm":       Cell("vcm", "errflf.netlist.vcm:vcm", "errflf.layout.vcm:vcm"),
     "precharge": Cell("precharge", "errflf.netlist.precharge:precharge", "errflf.layout.precharge:precharge"),
     "mim_cc":    Cell("mim_cc", "errflf.netlist.mim:mim_cc", "errflf.layout.mim_array:mim_cc"),
-    "flf3":      Cell("flf3", "errflf.netlist.flf3:flf3"),
+    "flf3":      Cell("flf3", "errflf.netlist.flf3:flf3", "errflf.layout.flf3:flf3", composed=True),
 }
