@@ -22,8 +22,8 @@ from errflf.netlist.device import ladder, unit
 from errflf.sizing import sizes
 
 CELLS = {
-    "ota_se":    (lambda data: ota.devices("ota_se", data), ota_layout.BANDS),
-    "ota_do":    (lambda data: ota.devices("ota_do", data), ota_layout.BANDS),
+    "ota_se":    (lambda data: ota.devices("ota_se", data), ota_layout.BANDS_SE),
+    "ota_do":    (lambda data: ota.devices("ota_do", data), ota_layout.BANDS_DO),
     "bias":      (bias.devices, bias_layout.BANDS),
     "vcm":       (vcm.devices, vcm_layout.BANDS),
     "precharge": (precharge.devices, precharge_layout.BANDS),
@@ -47,6 +47,17 @@ def test_layout_holds_every_device_of_the_netlist(cell: str) -> None:
             assert {f.left, f.right} == {d.s, d.d} and f.gate == d.g
         else:
             assert {f.left, f.gate} == {d.s, d.d}
+
+
+@pytest.mark.parametrize("cell", list(CELLS))
+def test_matched_groups_stay_whole_in_one_row_between_dummies(cell: str) -> None:
+    devices, bands = CELLS[cell]
+    placed = rows(devices(sizes.read()), bands)
+    for band in bands:
+        for group in band.matched:
+            found = [g for r in placed for g in r.groups if g[0].inst.split("_")[0] == group]
+            assert len(found) == 1, f"{group} is cut across {len(found)} rows"
+            assert "_dummy" in found[0][0].inst and "_dummy" in found[0][-1].inst
 
 
 def test_ota_se_ladder_is_k_times_longer() -> None:

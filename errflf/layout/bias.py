@@ -8,8 +8,10 @@ from pathlib import Path
 from errflf.layout.cell import Band, layout
 from errflf.netlist.bias import PORTS, devices
 
+# the core's matched row sets the width
 BANDS = (
-    Band("nfet",   "n", "vss", ("core", "line", "trim", "startup", "nswitch"), ("core", "line")),
+    Band("core",   "n", "vss", ("core",), ("core",)),
+    Band("nfet",   "n", "vss", ("line", "trim", "startup", "nswitch"), ("line",)),
     Band("ladder", "n", "vss", ("ladder",)),
     Band("pfet",   "p", "vdd", ("pmirror", "pullup", "pswitch"), ("pmirror",)),
 )

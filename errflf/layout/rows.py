@@ -24,12 +24,12 @@ SPINE_P   = 0.7     # metal3 spine pitch
 SPINE_END = 0.2     # spine beyond the centre of its outermost via2
 TOP_CLEAR = 1.0     # top edge to any metal3 but a port's spine
 DEV_GAP   = 0.3     # between transistor fingers of a group
-RES_GAP   = 0.6     # between resistor fingers of a group
+RES_GAP   = 0.3     # between resistor fingers of a group
 GROUP_GAP = 0.8     # between groups
 EDGE_X    = 0.5     # ring inner edge to the first finger, 0.48 from a resistor
 EDGE_Y    = 0.3     # ring inner edge to the centre of the first track
-LAND      = 0.45    # device edge to the centre of its mcon landing
-LAND_GAP  = 0.46    # nearest track to the landings, centre to centre
+LAND      = 0.3     # device edge to the centre of its mcon landing
+LAND_GAP  = 0.3     # nearest track to the landings, centre to centre
 NET_GAP   = 0.3     # between two nets on one track
 ROW_GAP   = 0.3     # between the outer edges of two rings, n-well apart
 
@@ -345,7 +345,7 @@ def build(s: Script, rows: list[Row], geo: dict[Variant, Geometry], ports: list[
             s.wire("metal2", t.x1, snap(t.y - TRACK_H / 2), t.x2, snap(t.y + TRACK_H / 2))
             plan.tracks.append(t)
 
-    wells = [k == "p" for k, _, _ in plan.rings]
-    edge = NWELL if any(wells) else 0.0
-    plan.bbox = (snap(x0 - edge), snap(y0 - (NWELL if wells[0] else 0.0)), snap(right + edge), top)
+    grown = [tuple(v + (NWELL if kind == "p" else 0) * d for v, d in zip(box, (-1, -1, 1, 1)))
+             for kind, box, _ in plan.rings]
+    plan.bbox = (snap(min(b[0] for b in grown)), snap(min(b[1] for b in grown)), snap(max(b[2] for b in grown)), top)
     return plan
