@@ -8,10 +8,11 @@ from pathlib import Path
 from errflf.layout.cell import Band, layout
 from errflf.netlist.precharge import PORTS, devices
 
+# folded to about the height of vcm, its neighbour in flf3
 BANDS = (
-    Band("nfet",   "n", "vss", ("switch", "pulldown", "nlogic")),
+    Band("nfet",   "n", "vss", ("switch", "pulldown", "nlogic"), fold=2),
     Band("ladder", "n", "vss", ("ladder",)),
-    Band("pfet",   "p", "vdd", ("pullup", "plogic")),
+    Band("pfet",   "p", "vdd", ("pullup", "plogic"), fold=2),
 )
 
 
