@@ -121,9 +121,10 @@ def _hwire(s: Script, layer: str, y: float, x1: float, x2: float, w: float) -> N
 
 
 def _stack(s: Script, x: float, y: float) -> None:
-    """metal1 up to metal4 at one point."""
+    """metal1 up to metal4 at one point, the metal3 pad large enough for its minimum area."""
     _square(s, "via1", x, y, VIA1)
     _via2(s, x, y)
+    s.wire("metal3", snap(x - 0.3), snap(y - 0.3), snap(x + 0.3), snap(y + 0.3))
     _square(s, "via3", x, y, VIA3)
 
 
@@ -182,17 +183,19 @@ def draw(fp: Floorplan, p: Plan, ports: list[str]) -> Script:
         top = array.port_y(port) > array.y + array.cell.height / 2
         if top:
             above += 1
-            y = snap(array.box[3] + 0.2 + 1.1 * above)
+            y = snap(array.box[3] + 0.9 + 1.1 * above)
             edge = array.box[3]
         else:
-            y = snap(array.y - 1.3)
+            y = snap(array.y - 2.0)
             edge = array.y
-        _vwire(s, "metal4", x, snap(edge - (0.5 if top else -0.5)), y, 0.5)
+        _vwire(s, "metal4", x, snap(edge - (0.5 if top else -0.5)), snap(y + (0.25 if top else -0.25)), 0.5)
         _stack(s, x, y)
         cx = fp.array_x[net]
-        _hwire(s, "metal1", y, cx, x, 0.32)
+        _hwire(s, "metal1", y, snap(cx - 0.16), snap(x + 0.16), 0.32)
         _square(s, "via1", cx, y, VIA1)
-        _vwire(s, "metal2", cx, y, fp.tracks[net], fl.DROP_W)
+        track = fp.tracks[net]
+        _vwire(s, "metal2", cx, snap(y + (0.16 if y > track else -0.16)), snap(track + (-0.16 if y > track else 0.16)),
+               fl.DROP_W)
         _square(s, "via1", cx, fp.tracks[net], VIA1)
         ends[net].append(cx)
 
