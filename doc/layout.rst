@@ -115,40 +115,62 @@ outside a section or a garbled number is refused.
 2.1 Rows
 ~~~~~~~~
 
-The layout of ota_se, ota_do, bias, vcm and precharge is up to three rows of
-fingers, each inside its own guard ring. The nfet row lies at the bottom in a p+
-ring tied to VSS. The resistor row lies above it in a second p+ ring. The pfet
-row lies on top in an n-well, in an n+ ring tied to VDD. One builder,
-errflf.layout.cell, draws all five from their device lists.
+The layout of ota_se, ota_do, bias, vcm and precharge is a stack of rows of
+fingers, each inside its own guard ring. An nfet or resistor row lies in a p+
+ring tied to VSS. A pfet row lies in an n-well, in an n+ ring tied to VDD. One
+builder, errflf.layout.cell, draws all five from their device lists.
+
+Each cell names its rows as bands. A band holds groups from left to right, and it
+may fold into several rows of near-equal width. A fold cuts only within a group
+that is not matched, so a matched group stays whole in one row with its dummies.
+Among the cuts that give the same widest row, the builder takes the fewest that
+part two resistors joined in place (section 2.5), since such a cut costs the net
+two tracks and a spine.
 
 Within a row the fingers stand in groups. A group holds fingers of one variant
 at one pitch and is drawn by one call of the pair proc. A group that mixes device
-sizes is refused. The table below gives the groups of each row from left to
-right.
+sizes is refused. The table below gives the rows of each cell from bottom to top,
+with their groups from left to right.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Groups
-   * - nfet, OTAs
-     - tail, pair, trim (ota_se only), nmirror, nswitch
-   * - nfet, bias
-     - core, line, trim, startup, nswitch
-   * - ladder
-     - the res_xhigh_po units of the trim or divider ladder
-   * - pfet, OTAs
-     - pmirror, pswitch
-   * - pfet, bias
-     - pmirror, pullup, pswitch
+   * - Cell
+     - Rows
+   * - ota_se
+     - nfet (tail, pair, trim, nmirror, nswitch), the ladder folded into two
+       rows, pfet (pmirror, pswitch)
+   * - ota_do
+     - nfet (tail, pair, nswitch), nmirror, pfet (pmirror, pswitch)
+   * - bias
+     - core, nfet (line, trim, startup, nswitch), ladder, pfet (pmirror, pullup,
+       pswitch)
+   * - vcm
+     - nfet (nswitch), ladder, pfet (pswitch)
+   * - precharge
+     - nfet (switch, pulldown, nlogic) folded into two rows, ladder, pfet
+       (pullup, plogic) folded into two rows
+
+The widest matched group sets the width of a cell. ota_do's nmirror row sets the
+width of both OTAs, and ota_se's ladder folds to it. The bias core takes a row of
+its own. precharge folds to about the height of vcm, which stands beside it in
+flf3.
 
 Each row stacks from bottom to top as follows. Above the lower side of the guard
-ring lies a channel of horizontal metal2 tracks, one for each source and drain
-net of the row. Above the channel lie the mcon landings of the sources and
-drains, then the fingers, then the landings of the gates, and then a second
-channel with one track for each gate net. The upper side of the guard ring
-closes the row. The rows lie one above the other, and the row after a pfet row
-also clears its n-well.
+ring lies a channel of horizontal metal2 tracks for the source and drain nets of
+the row. Above the channel lie the mcon landings of the sources and drains, then
+the fingers, then the landings of the gates, and then a second channel for the
+gate nets. The upper side of the guard ring closes the row.
+
+A net's span on a channel reaches from its outermost terminals to its spine.
+Nets whose spans lie apart share a track, which the left-edge rule of channel
+routing assigns. A channel therefore has as many tracks as the most spans that
+overlap at one place.
+
+The rows lie one above the other with their left edges aligned. Two rings of one
+kind stand one row gap apart. A pfet row and an nfet row stand a further n-well
+margin apart, which keeps the p+ ring clear of the n-well. The n-wells of two
+neighbouring pfet rows overlap and merge.
 
 The table below gives the dimensions of a row.
 
@@ -159,29 +181,40 @@ The table below gives the dimensions of a row.
      - Value (um)
    * - guard ring width
      - 0.6
-   * - ring inner edge to the first finger or track
-     - 1.0
+   * - ring inner edge to the first finger, past the 0.48 um that a poly
+       resistor keeps from diffusion
+     - 0.5
+   * - ring inner edge to the centre of the first track
+     - 0.3
    * - metal2 track height
      - 0.32
-   * - metal2 track pitch, which also parts a channel from its landings
-     - 0.7
+   * - metal2 track pitch
+     - 0.46
+   * - gap between two nets on one track
+     - 0.3
    * - device edge to the centre of its mcon landing
-     - 0.45
-   * - gap between fingers of a group, added to the finger width for the pitch
-     - 0.6
+     - 0.3
+   * - landings to the nearest track, centre to centre
+     - 0.3
+   * - gap between fingers of a group, added to the finger width for the pitch,
+       for transistors and resistors alike
+     - 0.3
    * - gap between groups
-     - 1.6
+     - 0.8
    * - gap between the outer edges of two rings
-     - 2.0
-   * - n-well beyond the n+ ring on every side
+     - 0.3
+   * - n-well beyond the n+ ring on every side, and the further gap between
+       rings of two kinds
      - 0.3
    * - metal1 stub width, as wide as a via1
      - 0.26
    * - metal3 spine width
      - 0.4
    * - metal3 spine pitch
-     - 1.0
-   * - rightmost ring to the first spine
+     - 0.7
+   * - spine beyond the centre of its outermost via2
+     - 0.2
+   * - top edge to any metal3 but a port's spine
      - 1.0
 
 2.2 Terminal routes
@@ -194,24 +227,29 @@ Sources and drains go down to the lower channel and gates up to the upper one.
 Vertical metal1 and horizontal metal2 therefore never meet another net.
 
 The metal1 stub reaches 0.06 um past the mcon and 0.03 um past the via1. A track
-reaches 0.3 um past the centre of its outermost via1.
+reaches 0.3 um past the centre of its outermost via.
 
 2.3 Spines
 ~~~~~~~~~~
 
-A net with tracks in more than one row or channel gets a vertical metal3 spine to
-the right of the rows, and so does every port. Each of its tracks runs on to the
-right to the spine, and a via2 joins them. A via2 lies only on the spine of its
-own net, so a track crosses the spines of other nets without touching them. Each
-via2 carries metal2 and metal3 pads 0.06 um beyond the via on every side. A
-spine reaches 0.5 um beyond the centres of its outermost tracks. A net that is no
-port and has one track only keeps that track inside its row.
+A net with tracks in more than one row or channel gets a vertical metal3 spine,
+and so does every port. The rows use no metal3, so the spines stand over them on
+a grid of the spine pitch. Each spine takes the free place of the grid nearest the
+median of its tracks' ends, which keeps its tracks short. Its tracks run on to it,
+and a via2 joins each of them to it. A via2 lies only on the spine of its own net,
+so a spine crosses the tracks of other nets without touching them. The track and
+the spine enclose the via2, so it carries no pads. A net that is no port and has
+one track only keeps that track inside its row.
 
-Each ring is tied to its rail by a via1 in the ring's lower right corner and a
-metal2 track from there to the rail's spine.
+Each ring is tied to its rail by a via1 on the ring's lower side under the rail's
+spine. Where the spine lies beyond the ring, the via1 sits at the ring's nearer
+end and a metal2 track runs from it to the spine.
 
-Each port of a row-built cell is a metal3 pin over the top 0.8 um of its spine.
-The vdd port is marked as power and the vss port as ground.
+Every port's spine runs up to the top edge of the cell, where the level above
+drops its vias onto it. Every other spine ends at its outermost via2, and the top
+edge stands at least the clearance of the table above it. Each port is a metal3
+pin 0.4 um wide over the top 0.8 um of its spine, in the order of the netlist's
+ports. The vdd port is marked as power and the vss port as ground.
 
 2.4 Guard rings
 ~~~~~~~~~~~~~~~
@@ -242,7 +280,7 @@ ring so that the sky130 enclosures hold. The table below gives the insets.
      - 0.17
      -
 
-The guard ring proc does not draw the n-well. The row router draws it for the
+The guard ring proc does not draw the n-well. The row router draws it for each
 pfet row.
 
 2.5 Interdigitation

@@ -78,8 +78,8 @@ def fold(groups: list[list[Finger]], whole: list[bool], count: int, width: Calla
         if ga != gb:
             continue
         allowed[i] = not whole[ga]
-        shared = {m for m in (a.left, a.gate) if m in (b.left, b.gate)} if a.right is None and b.right is None else set()
-        cost[i] = int(any(uses[m] == 2 for m in shared))
+        if a.right is None and b.right is None:
+            cost[i] = int(any(uses[m] == 2 for m in (a.left, a.gate) if m in (b.left, b.gate)))
 
     def span(i: int, j: int) -> float:
         breaks = sum(1 for k in range(i + 1, j) if flat[k][0] != flat[k - 1][0])
@@ -149,7 +149,7 @@ def rows(devs: list[Device], bands: tuple[Band, ...],
 
 def layout(cell: str, devs: list[Device], ports: list[str], bands: tuple[Band, ...], folder: Path) -> Path:
     geo = devgen.generate([variant(d) for d in devs], folder)
-    placed = rows(devs, bands, lambda f: pitch(f.variant, geo[f.variant]))
+    placed = rows(devs, bands, lambda f: pitch(geo[f.variant]))
     s = Script(cell)
     s.comment(", then ".join(f"{r.name} row" for r in placed))
     plan = build(s, placed, geo, ports)

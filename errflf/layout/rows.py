@@ -23,15 +23,14 @@ SPINE_W   = 0.4     # metal3 spine width
 SPINE_P   = 0.7     # metal3 spine pitch
 SPINE_END = 0.2     # spine beyond the centre of its outermost via2
 TOP_CLEAR = 1.0     # top edge to any metal3 but a port's spine
-DEV_GAP   = 0.3     # between transistor fingers of a group
-RES_GAP   = 0.3     # between resistor fingers of a group
+DEV_GAP   = 0.3     # between fingers of a group
 GROUP_GAP = 0.8     # between groups
 EDGE_X    = 0.5     # ring inner edge to the first finger, 0.48 from a resistor
 EDGE_Y    = 0.3     # ring inner edge to the centre of the first track
 LAND      = 0.3     # device edge to the centre of its mcon landing
 LAND_GAP  = 0.3     # nearest track to the landings, centre to centre
 NET_GAP   = 0.3     # between two nets on one track
-ROW_GAP   = 0.3     # between the outer edges of two rings, n-well apart
+ROW_GAP   = 0.3     # between the outer edges of two rings of one kind
 
 
 # ---- Fingers and rows -------------------------------------------------------
@@ -169,8 +168,8 @@ class _Placed:
         return min(xs), max(xs)
 
 
-def pitch(v: Variant, g: Geometry) -> float:
-    return snap(g.width + (RES_GAP if v.is_resistor else DEV_GAP))
+def pitch(g: Geometry) -> float:
+    return snap(g.width + DEV_GAP)
 
 
 def _across(row: Row, geo: dict[Variant, Geometry], joined: set[tuple[str, str]], x0: float) -> _Placed:
@@ -188,7 +187,7 @@ def _across(row: Row, geo: dict[Variant, Geometry], joined: set[tuple[str, str]]
             raise ValueError(f"group of {[f.inst for f in group]} mixes device sizes")
         v = variants.pop()
         g = geo[v]
-        step = pitch(v, g)
+        step = pitch(g)
         out.groups.append(([f.inst for f in group], v, x, step))
         for f in group:
             # source and drain down, gate up
