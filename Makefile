@@ -53,7 +53,9 @@ signoff:
 	exit $$status
 
 # The layout comes first because pytest simulates the extracted cells, and the gm/ID
-# tables because the sizing tests read them.
+# tables because the sizing tests read them. The guard-ring check runs on the GDS of
+# every built cell.
 test: layout tables
+	$(PYTHON) -m errflf.cli rules
 	$(PYTHON) -m pytest
 	$(MAKE) signoff

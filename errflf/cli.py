@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from errflf.cells import CELLS
+from errflf.layout import rules as layout_rules
 from errflf.layout import run as magic_run
 from errflf.netlist import benches
 from errflf.netlist.render import write
@@ -40,7 +41,26 @@ def layout(root: Path, names: list[str]) -> list[Path]:
         if not mag.is_file():
             raise SystemExit(f"errflf: magic wrote no {mag}")
         made.append(mag)
-    return made
+    return made + magic_run.gds(folder, [m.stem for m in made])
+
+
+def rules(root: Path, names: list[str]) -> int:
+    """The guard-ring rule check on each built cell's GDS, with its declaration where one exists."""
+    folder = root / "build" / "layout"
+    failed = []
+    for n in (n for n in names if CELLS[n].layout):
+        declared = folder / f"{n}.rings.json"
+        try:
+            code, out = layout_rules.run(folder / f"{n}.gds", declared if declared.is_file() else None)
+        except layout_rules.CheckError as error:
+            print(f"errflf rules: {error}", file=sys.stderr)
+            return layout_rules.EXIT_NO_CHECK
+        print(out, end="")
+        if code:
+            failed.append(n)
+    if failed:
+        print(f"errflf rules: {', '.join(failed)} failed", file=sys.stderr)
+    return layout_rules.EXIT_FAIL if failed else 0
 
 
 def synth(root: Path, path: Path) -> list[Path]:
@@ -126,6 +146,8 @@ def main(argv: list[str] | None = None) -> int:
     for verb in ("cells", "layout"):
         p = sub.add_parser(verb)
         p.add_argument("names", nargs="*", help="cells (default: all)")
+    p = sub.add_parser("rules", help="the guard-ring rule check on the built cells")
+    p.add_argument("names", nargs="*", help="cells (default: all)")
     for verb, about in (("synth", "the element table of a target response"),
                         ("design", "the main job on a target response")):
         p = sub.add_parser(verb, help=about)
@@ -145,11 +167,13 @@ def main(argv: list[str] | None = None) -> int:
             print(path.relative_to(root))
         return 0
 
-    if args.command in ("cells", "layout"):
+    if args.command in ("cells", "layout", "rules"):
         names = args.names or list(CELLS)
         unknown = [n for n in names if n not in CELLS]
         if unknown:
             parser.error(f"unknown cells {unknown}; known: {list(CELLS)}")
+        if args.command == "rules":
+            return rules(root, names)
         for path in (cells if args.command == "cells" else layout)(root, names):
             print(path.relative_to(root))
         return 0

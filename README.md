@@ -33,7 +33,8 @@ flf3 has no layout yet, so its rows run on the schematic, and strongarm and chan
 not built yet. Their configurations end SIGNOFF OPEN, and every part that is missing
 stands in signoff/pending. The synthesis is described in
 doc/synthesis.rst and the tables and the sizing in doc/sizing.rst. The cells are described in doc/central_cells.rst and doc/layout.rst,
-and their figures stand in reports/cells.md. doc/design_review.rst holds the findings of
+and their figures stand in reports/cells.md. doc/layout_rules.rst describes the
+guard-ring check. doc/design_review.rst holds the findings of
 the design reviews and what covers each.
 
 ## 3. Use
@@ -48,10 +49,10 @@ The make targets below run from the repository root.
 | `make size` | sizes specs/flf3.toml into errflf/sizing/sizes.toml and renders the cells again |
 | `make report` | simulates the sized OTAs and writes reports/sizing-flf3.md and reports/cutoff-study.md |
 | `make cells` | writes cells/*.spice, the generated testbenches and build/layout/*.tcl |
-| `make layout` | runs Magic on the Tcl scripts and leaves build/layout/*.mag |
+| `make layout` | runs Magic on the Tcl scripts and leaves build/layout/*.mag and *.gds |
 | `make design` | the main job on the target response specs/flf3.toml |
 | `make signoff` | every sign-off, each output kept in build/signoff-NAME.out |
-| `make test` | the layout and the tables, then pytest, then every sign-off |
+| `make test` | the layout and the tables, then the guard-ring check, pytest and every sign-off |
 
 The test command is `make test`. `bash .ci/run` runs it from a clean clone, as CI does.
 
