@@ -358,6 +358,15 @@ def test_missing_klayout_fails(tmp_path, monkeypatch):
     assert code == rules.EXIT_NO_CHECK and "the klayout module is missing" in out, out
 
 
+def test_check_past_its_time_limit_fails(tmp_path, monkeypatch):
+    python = tmp_path / "python3"
+    python.write_text("#!/bin/sh\nsleep 5\n")
+    python.chmod(0o755)
+    monkeypatch.setenv("PYTHON_EXE", str(python))
+    with pytest.raises(rules.CheckError, match="ran past 1 s"):
+        rules.run(*case("closed"), limit_s=1)
+
+
 # ---- Built cells ------------------------------------------------------------
 
 @pytest.mark.parametrize("name", [n for n, c in CELLS.items() if c.layout])

@@ -263,8 +263,7 @@ def rings(fp: Floorplan, folder: Path) -> list[dict]:
                 y1, y2 = placed.y + by2 - ry2, placed.y + by2 - ry1
             else:
                 y1, y2 = placed.y + ry1 - by1, placed.y + ry2 - by1
-            out.append({**ring, "box": [snap(x1), snap(y1), snap(x2), snap(y2)],
-                        "instance": placed.instance.name})
+            out.append({**ring, "box": [snap(x1), snap(y1), snap(x2), snap(y2)]})
     return out
 
 

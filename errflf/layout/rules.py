@@ -41,6 +41,7 @@ LAYERS = {
     "met5":  (72, 20),
     "nsdm":  (93, 44),
     "psdm":  (94, 20),
+    "capm":  (89, 44),
 }
 
 LABELS = {
@@ -58,7 +59,7 @@ STACK = (
     ("li1",  "mcon",  "met1"),
     ("met1", "via1",  "met2"),
     ("met2", "via2",  "met3"),
-    ("met3", "via3",  "met4"),
+    ("met3", "via3m3", "met4"),
     ("met4", "via4",  "met5"),
 )
 
@@ -176,6 +177,9 @@ def read_gds(path: Path, cell: str | None) -> Drawing:
         return top.begin_shapes_rec(layout.layer(*spec))
 
     regions = {name: db.Region(shapes(spec)).merged() for name, spec in LAYERS.items()}
+
+    # A via3 on a MiM top plate joins the plate to metal4, not the bottom plate's metal3.
+    regions["via3m3"] = regions["via3"] - regions["capm"]
     labels  = {name: db.Texts(shapes(spec)) for name, spec in LABELS.items()}
     return Drawing(top.name, layout.dbu, regions, labels, layout)
 
@@ -265,6 +269,7 @@ def _frame(polygon: db.Polygon) -> tuple[db.Region | None, int | None]:
 def find_rings(d: Drawing) -> list[Ring]:
     r = d.regions
     rings = []
+    nets: list[tuple[db.Region, set[str]]] = []
     for polygon in r["tap"].each():
         region = db.Region(polygon)
         if (region - r["psdm"]).is_empty():
@@ -299,18 +304,22 @@ def find_rings(d: Drawing) -> list[Ring]:
                 if gap > PITCH_UM[name] + 1e-9:
                     ring.faults.append(f"{name} gap {gap:.3f} over its {PITCH_UM[name]:.2f} pitch")
 
-        # rail
+        # rail, from the net of an earlier ring where they share metal1
         metal1 = r["met1"].interacting(mcon)
         if metal1.is_empty():
             ring.faults.append("no metal1 contacted to the ring")
         else:
-            ring.rails = sorted(net_labels(d, "met1", metal1))
+            known = next((names for net, names in nets if not net.interacting(metal1).is_empty()), None)
+            if known is None:
+                net, known = joined(d, "met1", metal1)
+                nets.append((net, known))
+            ring.rails = sorted(known)
         rings.append(ring)
     return rings
 
 
-def net_labels(d: Drawing, layer: str, start: db.Region) -> set[str]:
-    """Labels on the conductors joined to `start` through cuts and metals."""
+def joined(d: Drawing, layer: str, start: db.Region) -> tuple[db.Region, set[str]]:
+    """The metal1 of the net that `start` belongs to, and the labels on that net."""
     r = d.regions
     net = {name: db.Region() for name in {low for low, _, _ in STACK} | {up for _, _, up in STACK}}
     net[layer] = r[layer].interacting(start)
@@ -328,7 +337,7 @@ def net_labels(d: Drawing, layer: str, start: db.Region) -> set[str]:
     found = set()
     for name, texts in d.labels.items():
         found |= {t.string for t in texts.interacting(net[name]).each()}
-    return found
+    return net["met1"], found
 
 
 # ---- Gates ------------------------------------------------------------------
@@ -465,8 +474,11 @@ def run(gds: Path, rings_path: Path | None, limit_s: int = 600) -> tuple[int, st
         raise CheckError(f"PYTHON_EXE {exe} is not an executable")
     args = [exe, "-m", "errflf.layout.rules", str(gds)] + ([str(rings_path)] if rings_path is not None else [])
     path = os.pathsep.join(p for p in (str(ROOT), os.environ.get("PYTHONPATH", "")) if p)
-    done = subprocess.run(args, cwd=ROOT, env={**os.environ, "PYTHONPATH": path}, capture_output=True, text=True,
-                          timeout=limit_s, stdin=subprocess.DEVNULL)
+    try:
+        done = subprocess.run(args, cwd=ROOT, env={**os.environ, "PYTHONPATH": path}, capture_output=True, text=True,
+                              timeout=limit_s, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired as error:
+        raise CheckError(f"the check on {gds} ran past {limit_s} s") from error
     return done.returncode, done.stdout + done.stderr
 
 
