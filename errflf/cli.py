@@ -10,6 +10,7 @@ from pathlib import Path
 from errflf.cells import CELLS
 from errflf.layout import rules as layout_rules
 from errflf.layout import run as magic_run
+from errflf.layout.floorplan import FloorplanError
 from errflf.netlist import benches
 from errflf.netlist.render import write
 from errflf.synthesis import flf, ideal, identity, spec
@@ -20,7 +21,7 @@ def cells(root: Path, names: list[str]) -> list[Path]:
     """Netlists, generated testbenches and layout scripts of the named cells."""
     folder   = root / "build" / "layout"
     netlists = [write(root / "cells", n, CELLS[n].spice()) for n in names]
-    scripts  = [s for s in (CELLS[n].tcl(folder) for n in names) if s]
+    scripts  = [s for s in (CELLS[n].tcl(folder) for n in names if not CELLS[n].composed) if s]
     return netlists + benches.write_all(root) + scripts
 
 
@@ -32,6 +33,12 @@ def layout(root: Path, names: list[str]) -> list[Path]:
         # Magic's load reads an existing .mag and the script would draw over it
         (folder / f"{n}.mag").unlink(missing_ok=True)
 
+        if CELLS[n].composed:
+            (folder / f"{n}.tcl").unlink(missing_ok=True)
+            try:
+                CELLS[n].tcl(folder)
+            except FloorplanError as error:
+                raise SystemExit(f"errflf layout {n}: {error}") from error
         script = folder / f"{n}.tcl"
         if not script.is_file():
             raise SystemExit(f"errflf: {script} is missing; `errflf cells {n}` writes it")
@@ -184,7 +191,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"errflf {args.command}: {error}", file=sys.stderr)
         return 1
     if args.command == "design":
-        # size renders the cells again; the layout of flf3 is not built yet (signoff/pending)
+        # size renders the cells again
         made += size(root, Path(args.spec), Path("build/gmid"), Path("signoff/flf3.limits.toml"))
         made += layout(root, list(CELLS))
     for path in made:
