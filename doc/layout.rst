@@ -1,8 +1,8 @@
 Layout
 ======
 
-errflf draws the layouts of ota_se, ota_do, bias, vcm, precharge and mim_cc as Tcl
-scripts for Magic.
+errflf draws the layouts of ota_se, ota_do, bias, vcm, precharge and mim_cc, and of
+the block flf3 that places them, as Tcl scripts for Magic.
 Python in errflf.layout computes every coordinate, and Magic in batch mode draws
 the cell. Every device comes from one of Magic's sky130 device generators, and no
 cell of the PDK is copied.
@@ -540,3 +540,80 @@ what is refused.
 errflf runs ``magic -dnull -noconsole`` with the sky130A.magicrc of the PDK under
 PDK_ROOT, in the layout folder, for at most 600 s. Magic exits 0 after most Tcl
 errors, so errflf also searches its output for error lines and fails on any.
+
+5. The flf3 block
+-----------------
+
+5.1 Floorplan
+~~~~~~~~~~~~~
+
+errflf.layout.flf3 reads the instances of cells/flf3.spice and the built subcells'
+boxes and port labels from their .mag files before Magic runs. errflf.layout.floorplan
+then places them. The instances fall into two rows and an array column, which the
+table below names in signal order from left to right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Place
+     - Instances
+   * - lower row
+     - XOTA_in, XOTA_0, XOTA_1
+   * - upper row
+     - XOTA_2, XOTA_3, Xbias, Xvcm, Xprecharge
+   * - array column, at the right
+     - Xcaps
+
+Every port of a subcell lies on its top edge, and the floorplanner refuses a subcell
+with a port elsewhere. The lower row stands upright and the upper row is mirrored, so
+that both face one routing channel between them. An upper cell whose drops would cross
+a lower cell's drops of another net moves right in 0.1 um steps until they clear.
+
+The floorplanner prints the block's box and every instance's place, and refuses a box
+above 70,000 um2 with an error that names the box. errflf layout then stops before
+Magic runs.
+
+5.2 Routing
+~~~~~~~~~~~
+
+Each signal net has one metal1 track along the channel at a 0.7 um pitch. Each port
+drops to its track on metal2 through via1 and via2 from its metal3 label. A pin
+column at the left edge carries EN_BIAS, EN_FILT and TRIM[4:0] on metal2 verticals to
+the bottom edge. An array column beside the array carries the array's three ports on
+metal2 verticals, which reach the array around its top and bottom edges. The array's
+plates stay inside the array.
+
+5.3 Supply and pins
+~~~~~~~~~~~~~~~~~~~
+
+A 2 um ring of metal4 (VSS) under metal5 (VDD) encloses the block. A strap of each runs
+along the channel and beside the array, and each subcell's supply port reaches its
+strap on a metal3 stub. The table below gives the pins of the top cell, each labelled
+on its metal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - Edge
+     - Metal
+   * - IN, LP, BP, HP
+     - left
+     - metal1
+   * - EN_BIAS, EN_FILT, TRIM[4:0]
+     - bottom
+     - metal2
+   * - VDD
+     - ring
+     - metal5
+   * - VSS
+     - ring
+     - metal4
+
+5.4 Guard rings
+~~~~~~~~~~~~~~~
+
+The block draws no ring of its own. build/layout/flf3.rings.json declares each
+subcell's rings moved to its place, and the guard-ring rule check (Guard-ring rule
+check, section 1) checks them on the block's GDS.
+
