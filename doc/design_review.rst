@@ -12,15 +12,16 @@ check would pass or fail wrongly or a stretch row would fail, and low where a fi
 would be misread. A finding that no test or run covers yet stands in
 signoff/pending under the key given.
 
-Seven runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit 60904f2.
+Eight runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit 60904f2.
 Run C2 is the same command at commit 87e48a3, whose extracted capacitance
 errflf/sizing/extracted.toml holds. Run C4 is the same command on the second set of
 cells at commit a4d9c06, and run C5 the same at commit 802de45, whose figures stand in
 reports/cells.md. Run Z2 is the sizing run at commit 98f5721, and run Z4 the sizing run
-of the second set with the bias line at twice a branch's current, whose figures stand
-in reports/sizing-flf3.md and reports/cutoff-study.md. Run S2 is
-``signoff run signoff/flf3.toml`` at commit c880384 on the schematic of flf3, whose
-figures stand in reports/flf3-schematic.md. The sizing report's sections are
+of the second set with the bias line at twice a branch's current, whose figures stand in
+reports/sizing-flf3.md and reports/cutoff-study.md. Run S2 is ``signoff run
+signoff/flf3.toml`` at commit c880384 on the schematic of flf3, whose figures stand in
+reports/flf3-schematic.md. Run L1 is the same command at commit 19c334d on the layout of
+flf3, whose figures stand in reports/flf3-layout.md. The sizing report's sections are
 cited as sizing, the study's as study.
 
 .. list-table::
@@ -58,8 +59,8 @@ cited as sizing, the study's as study.
      - medium
      - Each fault entry has a build with relative paths, and the sizes live in one place
        that netlist and layout both read.
-     - partly, tests/test_cells.py::test_line_fingers_reach_netlist_and_layout, and
-       errflf:DR-3
+     - partly, tests/test_cells.py::test_line_fingers_reach_netlist_and_layout, the
+       fault ring_gap of signoff/flf3.toml in run L1, and errflf:DR-3
    * - DR-4
      - res_xhigh_po moves +/-15 % and the MiM +12.6/-11.9 %, so a 1.00 MHz design gives
        1.335 MHz at rlow_clow, 27 C, and the R/C corners alone use 1.74 of the
@@ -301,7 +302,9 @@ cited as sizing, the study's as study.
      - high
      - Two or three rows, folded ladders, and a floorplan that refuses a box above
        70,000 um2 before DRC.
-     - not built yet, errflf:R4-2
+     - tests/test_floorplan.py::test_box_is_the_hand_sum_of_the_subcells and
+       ::test_a_plan_one_percent_over_is_refused_and_named, and the floorplan of run L1,
+       526.02 x 123.60 um
    * - R4-3
      - At code 31 five closed switches sit in series with the ladder's fixed part, and a
        2/0.15 um switch is 0.36 to 0.54 kOhm against an LSB of 1.13 kOhm, so
@@ -326,7 +329,9 @@ cited as sizing, the study's as study.
        passes.
      - medium
      - The check finds every MOS gate in the GDS and its enclosing ring.
-     - not built yet, errflf:R4-5
+     - tests/test_rules.py::test_drawn_case,
+       ::test_ring_gone_from_drawing_and_declaration_leaves_its_gate_outside and
+       ::test_built_cell_passes, and the fault ring_gap of signoff/flf3.toml in run L1
    * - R4-6
      - The HP node has no capacitor and only k gm loads it, so 0.1 pF there raises
        lp_f3db by 5.5 % at k = 1/4, and the rlow corners cannot trim further down.
