@@ -6,7 +6,7 @@ architecture. DR-1 to DR-9 are the first review, R2-1 to R2-4 the four cases of 
 second, R3-0 to R3-6 the third and R4-1 to R4-6 the fourth. S-1 to S-9 were found while
 sizing flf3 from the gm/ID tables, T-1 to T-3 are the three attempts at the tracking
 rule of R3-1, B-1 to B-5 were found while building the second set of central cells,
-and B-6 to B-9 while simulating flf3 on its schematic.
+B-6 to B-9 while simulating flf3 on its schematic, and B-10 on its extracted block.
 Severity is high where a binding row of the specification would fail, medium where a
 check would pass or fail wrongly or a stretch row would fail, and low where a figure
 would be misread. A finding that no test or run covers yet stands in
@@ -443,3 +443,17 @@ cited as sizing, the study's as study.
      - medium
      - None yet.
      - section 4 of reports/flf3-schematic.md, and the errflf:sizing rows
+   * - B-10
+     - On the block extracted in run L1 the filter falls into a slew-limited limit
+       cycle near 220 kHz after the enable, with BP in triangles and v2 between the
+       rails. The startup testbench leaves LP swinging at the end of its 7 us run at 12
+       of 15 corner runs, and the trim search's start transients fall into the same
+       cycle, so 14 of 15 ac runs give no value. A transient of that netlist at tt,
+       27 C, code 28 settles from the enable at IN = 0.8 V but not at 1.0 V, while a
+       200 mV input step from the settled state settles within 2 us. The schematic with
+       the 887 extracted wiring capacitors that map onto its nets repeats the cycle, and
+       with either the OTAs' internal ones or the rest alone it settles.
+     - high
+     - None yet. A 2 pF decoupling capacitor on VCM, tried on a scratch copy, left the
+       cycle at IN = 1.0 V.
+     - the flf3 spec rows of run L1 in signoff/pending
