@@ -10,8 +10,9 @@ draws it from the graph that errflf.synthesis builds for specs/flf3.toml with ev
 current into the HP node times k. OTA_in and OTA_0 are ota_se, OTA_1 to OTA_3 are
 ota_do, and mim_cc holds C0, C1 and C2 on LP, BP and the inner node v2. One bias cell
 feeds every OTA from NBIAS, vcm gives the OTAs' reference input, and precharge drives
-the three cap nodes to half the supply before the filter runs. The HP node has no
-capacitor. OTA_3's second output is its load.
+the three cap nodes to half the supply before the filter runs. The OTAs are enabled
+with the bias, so that they settle while the precharge holds the cap nodes. The HP node
+has no capacitor. OTA_3's second output is its load.
 
 The netlist cells/flf3.spice is generated. A test reads it back into a graph, each
 OTA's input node, output nodes and signs and each capacitor's node and units, and
@@ -28,8 +29,8 @@ Port        Function
 VDD, VSS    1.8 V supply and ground
 IN          signal input, 0.9 V +/- 0.1 V at DC
 LP, BP, HP  the taps, V0, V1 and V3 of the graph
-EN_BIAS     enables bias and vcm, and with EN_FILT low opens the precharge
-EN_FILT     enables the five OTAs and ends the precharge
+EN_BIAS     enables bias, vcm and the five OTAs, and with EN_FILT low opens the precharge
+EN_FILT     ends the precharge and lets the filter run
 TRIM[4:0]   trim code of the bias resistor and of ota_se's Rs ladder
 ==========  ================================================================
 
@@ -48,11 +49,13 @@ reset reloads the models, and a single reset at its end restores the run's tempe
 
 The filter has more than one operating point. ngspice's own sequence, a plain iteration
 and then gmin and source stepping, can settle it latched, with LP below ground and HP
-near VDD. A transient from the cap nodes at VCM with the bias starting from 0 V can leave
-it in a limit cycle. Each ac analysis therefore starts from the transient and runs again
-by ngspice's sequence where the LP gain at 1 kHz lies 3 dB or more off 0 dB. The supply
-testbench takes the transient's operating point unless LP lies 50 mV or more off IN or
-HP 100 mV or more off VCM.
+near VDD. Each operating point is therefore found by a transient that follows the
+enable sequence. The cap nodes and HP start at VCM, and EN_FILT follows its source
+through an RC delay and a threshold, so that it rises 2 us into the transient, after the
+bias, the OTAs and the precharge have settled. Each ac analysis runs again by ngspice's
+sequence where the LP gain at 1 kHz lies 3 dB or more off 0 dB. The supply testbench
+takes the transient's operating point unless LP lies 50 mV or more off IN or HP 100 mV
+or more off VCM. The startup testbench cuts the delay to 29 ps for its own transient.
 
 3.2 Figures
 ~~~~~~~~~~~

@@ -178,10 +178,11 @@ def test_found_code_gives_the_searched_cutoff_in_a_fresh_run(tmp_path: Path) -> 
     searched = ngspice.run(_deck(bench("flf3_ac")), tmp_path / "search",
                            ["trim_code", "search_f3db_mhz", "search_lsb_mhz"])
     code = int(searched["trim_code"])
-    head = bench("flf3_ac").split(".control", 1)[0]
+    head, control = bench("flf3_ac").split(".control", 1)
+    optran = re.search(r"^\s*(optran 0 0 0 \S+ \S+ 0)$", control, re.M).group(1)
     head = re.sub(r"^\.param code = \d+$", f".param code = {code}", head, flags=re.M)
     fresh = head + "\n".join([
-        ".control", "set num_threads=1", "optran 0 0 0 100n 10u 0", "ac dec 400 1k 30meg",
+        ".control", "set num_threads=1", optran, "ac dec 400 1k 30meg",
         "meas ac gain_1k find vdb(lp) at=1k", "let level = gain_1k - 3.0103",
         "meas ac fresh_f3db when vdb(lp)=$&level fall=1", "let fresh_f3db_mhz = fresh_f3db / 1e6",
         "print fresh_f3db_mhz", ".endc", ".end", ""])

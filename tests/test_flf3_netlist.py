@@ -51,6 +51,19 @@ def test_ports_and_no_ideal_element() -> None:
     assert not any(" m=" in line.lower() for line in body)
 
 
+
+def test_otas_run_from_en_bias_and_en_filt_ends_the_precharge() -> None:
+    lines = [line.split() for line in NETLIST.read_text().splitlines() if line.startswith("X")]
+    otas = [words for words in lines if words[-1] in ("ota_se", "ota_do")]
+    assert len(otas) == 5
+    for words in otas:
+        pins = flf3.SE_PINS if words[-1] == "ota_se" else flf3.DO_PINS
+        assert dict(zip(pins, words[1:-1]))["en"] == "en_bias", words[0]
+    precharge = next(words for words in lines if words[-1] == "precharge")
+    assert precharge[1:3] == ["en_bias", "en_filt"]
+    assert sum("en_filt" in words for words in lines) == 1
+
+
 # ---- Faults the read-back must catch -----------------------------------------
 
 def test_wire_to_the_wrong_node_fails(realised) -> None:

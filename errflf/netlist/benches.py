@@ -42,6 +42,12 @@ STEP_ABOUT = (0.8, 1.0)   # inputs whose step from VCM is far above its 1 % band
 RELTOL    = 1e-4
 VNTOL     = 1e-7
 
+# EN_FILT's delay in each operating-point transient, about 2 us to half VDD
+DELAY_R   = 1e6
+DELAY_C   = 2.9e-12
+DELAY_CUT = 10            # the start-up transient's delay resistor, 29 ps
+EDGE_V    = 0.02          # the width of EN_FILT's threshold
+
 
 def _deck(template: str, name: str, about: str, **context: object) -> str:
     nominal = int(sizes.read()["design"]["nominal_code"])
@@ -106,7 +112,9 @@ def _flf3(template: str, name: str, about: str, **context: object) -> str:
     loads = [(tap, f"{float(data['loads'][tap]):.4g}") for tap in ("lp", "bp", "hp")]
     inputs = [float(v) for v in data["design"]["inputs_v"]]
     return _deck(template, name, about, loads=loads, inputs=inputs, bounds=bounds(),
-                 f0_hz=f"{float(data['design']['f0_hz']):g}", search_c=SEARCH_C, **context)
+                 f0_hz=f"{float(data['design']['f0_hz']):g}", search_c=SEARCH_C,
+                 filt_delay_r=f"{DELAY_R:g}", filt_delay_c=f"{DELAY_C:g}", filt_edge=f"{EDGE_V:g}",
+                 **context)
 
 
 def _flf3_startup() -> str:
@@ -116,7 +124,8 @@ def _flf3_startup() -> str:
     return _flf3("flf3_startup.sp.j2", "flf3_startup", "Start-up of flf3 from 0 V at three inputs",
                  at=f"{BIAS_AT:g}", filt_at=f"{filt_at:g}", rise=f"{RISE:g}", edge=f"{BIAS_AT + RISE / 2:g}",
                  stop=f"{RUN_STOP:g}", print_step=f"{RUN_PRINT:g}", max_step=f"{RUN_PRINT:g}",
-                 band=f"{BAND:g}", reltol=f"{RELTOL:g}", vntol=f"{VNTOL:g}", step_inputs=step_inputs)
+                 band=f"{BAND:g}", reltol=f"{RELTOL:g}", vntol=f"{VNTOL:g}", step_inputs=step_inputs,
+                 delay_cut=f"{DELAY_CUT:g}")
 
 
 BENCHES = {"ota_se": "op_se", "ota_do": "op_do", "bias": "op_bias", "vcm": "op_vcm", "precharge": "op_precharge",

@@ -19,6 +19,11 @@ ABOUT   = "Third-order Butterworth FLF filter with LP, BP and HP"
 PORTS   = ["vdd", "vss", "in", "lp", "bp", "hp", "en_bias", "en_filt", *reversed(TRIM)]
 CAPS    = ("c0", "c1", "c2")            # mim_cc's nets, the graph's C0 to C2
 
+# The OTAs run from EN_BIAS, so that they settle while the precharge holds the cap nodes
+# and EN_FILT only lets the filter go. Enabled by EN_FILT they started with the cap nodes
+# free and fell into a limit cycle on the extracted block.
+ENABLE  = "en_bias"
+
 # every ota_se and ota_do pin in subcircuit order
 SE_PINS = ("in", "vcm", "out", "nbias", "en", *TRIM, "vdd", "vss")
 DO_PINS = ("in", "vcm", "outp", "outn", "nbias", "en", "vdd", "vss")
@@ -57,7 +62,7 @@ def _se(ota: flf.Ota, k: Fraction, net: dict[str, str]) -> list[str]:
                            "ratio 1")
     # ota_se sources +Gm (IN - VCM), so a sinking OTA has its signal on the VCM pin
     signal, common = (net[ota.input], "vcm") if ota.gain(out) > 0 else ("vcm", net[ota.input])
-    return [signal, common, net[out.node], "nbias", "en_filt", *TRIM, "vdd", "vss", "ota_se"]
+    return [signal, common, net[out.node], "nbias", ENABLE, *TRIM, "vdd", "vss", "ota_se"]
 
 
 def _do(ota: flf.Ota, k: Fraction, net: dict[str, str]) -> list[str]:
@@ -69,7 +74,7 @@ def _do(ota: flf.Ota, k: Fraction, net: dict[str, str]) -> list[str]:
     if (ota.gain(main) > 0) == (ota.gain(second) > 0):
         raise NetlistError(f"OTA_{ota.name} drives both outputs with one sign; ota_do's are opposite")
     signal, common = (net[ota.input], "vcm") if ota.gain(main) > 0 else ("vcm", net[ota.input])
-    return [signal, common, net[main.node], net[second.node], "nbias", "en_filt", "vdd", "vss", "ota_do"]
+    return [signal, common, net[main.node], net[second.node], "nbias", ENABLE, "vdd", "vss", "ota_do"]
 
 
 def instances(realised: flf.Realisation, data: dict | None = None) -> list[tuple[str, list[str]]]:

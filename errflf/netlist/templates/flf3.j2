@@ -3,13 +3,24 @@
 # flf3.j2  Macros shared by the flf3 testbenches
 # -----------------------------------------------------------------------------
 #}
-{% macro block(nominal, loads, en_bias, en_filt) %}
+
+{% set optran_time = "100n 6u" %}
+
+{% macro block(nominal, loads, en_bias, en_filt, delay_r, delay_c, edge) %}
 * supplies, input and enables
-Vdd      vdd      0   {vdd}
-Vss      vss      0   0
-Vin      in       0   dc {vdd/2} ac 1
-Ven_bias en_bias  0   {{ en_bias }}
-Ven_filt en_filt  0   {{ en_filt }}
+Vdd          vdd         0           {vdd}
+Vss          vss         0           0
+Vin          in          0           dc {vdd/2} ac 1
+Ven_bias     en_bias     0           {{ en_bias }}
+Vfilt_source filt_source 0           {{ en_filt }}
+
+* EN_FILT follows its source through a delay, so that each operating-point transient
+* first runs the precharge with the OTAs on, as the sequencer does. The search and the
+* supply bench keep the delay. The start-up bench shortens it for its own transient.
+.param filt_delay_r = {{ delay_r }}
+Rfilt_delay  filt_source filt_delay  {filt_delay_r}
+Cfilt_delay  filt_delay  0           {{ delay_c }}
+Bfilt        en_filt     0           v = {vdd}/2 * (1 + tanh((v(filt_delay) - {vdd}/2) / {{ edge }}))
 
 * trim code, the typical corner's until the search sets it
 * Each bit of the code as a 0 or VDD level, so alterparam code reaches every bit.
@@ -25,35 +36,40 @@ Xdut     vdd vss in lp bp hp en_bias en_filt trim4 trim3 trim2 trim1 trim0 flf3
 {{ "%-8s %-8s %-3s %s" | format("Cload_" ~ tap, tap, "0", farads) }}
 {% endfor %}
 
-* Find each operating point by a transient from the cap nodes and HP at VCM (the .ic
-* lines), set by optran. At a few corners and codes that transient leaves the filter in a
-* limit cycle, and ngspice's own sequence, a plain iteration and then gmin and source
-* stepping, can settle it latched with LP below ground and HP near VDD. So an ac analysis
-* runs again by ngspice's sequence where the transient's state puts the LP gain at 1 kHz
-* 3 dB or more off 0 dB, and an operating point where it leaves LP off IN or HP off VCM.
-* optran's first three entries override noopiter, so the decks set none.
+* Find each operating point by a transient from the cap nodes and HP at VCM and EN_FILT
+* low (the .ic lines), set by optran. Where that transient still leaves the filter off
+* its line, ngspice's own sequence runs too. It is a plain iteration and then gmin and
+* source stepping, and can settle the filter latched with LP below ground and HP near VDD.
+* So an ac analysis runs again by that sequence where the transient puts the LP gain at
+* 1 kHz 3 dB or more off 0 dB, and an operating point where it leaves LP off IN or HP off
+* VCM. optran's first three entries override noopiter, so the decks set none.
 .csparam vsup = {vdd}
 .param hold = {vdd/2}
-.ic v(lp)={hold} v(bp)={hold} v(hp)={hold} v(xdut.v2)={hold}
+
+* Integrate by Gear's method. With the trapezoidal rule the 100 ns steps of the
+* operating-point transient left the filter ringing after EN_FILT rose, where a 10 ns
+* transient settles.
+.option method=gear
+.ic v(lp)={hold} v(bp)={hold} v(hp)={hold} v(xdut.v2)={hold} v(filt_delay)=0
 {%- endmacro %}
 
 {% macro op_point() %}
 * operating point with LP at IN and HP at VCM
-optran 0 0 0 {{ 100 }}n {{ 10 }}u 0
+optran 0 0 0 {{ optran_time }} 0
 op
 let op_miss = (abs(v(lp) - v(in)) gt {{ 0.05 }}) + (abs(v(hp) - vsup / 2) gt {{ 0.1 }})
 if op_miss > 0
-  optran 1 1 1 {{ 100 }}n {{ 10 }}u 0
+  optran 1 1 1 {{ optran_time }} 0
   op
 end
 {%- endmacro %}
 
 {% macro sweep() %}
-optran 0 0 0 {{ 100 }}n {{ 10 }}u 0
+optran 0 0 0 {{ optran_time }} 0
 ac dec {{ 100 }} 1k 30meg
 meas ac state_gain find vdb(lp) at=1k
 if abs(state_gain) > {{ 3 }}
-  optran 1 1 1 {{ 100 }}n {{ 10 }}u 0
+  optran 1 1 1 {{ optran_time }} 0
   ac dec {{ 100 }} 1k 30meg
 end
 {%- endmacro %}

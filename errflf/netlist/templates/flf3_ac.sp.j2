@@ -6,7 +6,7 @@
 {% import "flf3.j2" as f %}
 ac testbench of flf3 at three inputs with the trim search
 
-{{ f.block(nominal, loads, "{vdd}", "{vdd}") }}
+{{ f.block(nominal, loads, "{vdd}", "{vdd}", filt_delay_r, filt_delay_c, filt_edge) }}
 
 .control
 set num_threads=1

@@ -7,7 +7,8 @@
 startup testbench of flf3 from 0 V at three inputs
 
 {{ f.block(nominal, loads, "dc {vdd} pulse({enable_low} {vdd} " ~ at ~ " " ~ rise ~ " " ~ rise ~ " 1 2)",
-           "dc {vdd} pulse({enable_low} {vdd} " ~ filt_at ~ " " ~ rise ~ " " ~ rise ~ " 1 2)") }}
+           "dc {vdd} pulse({enable_low} {vdd} " ~ filt_at ~ " " ~ rise ~ " " ~ rise ~ " 1 2)",
+           filt_delay_r, filt_delay_c, filt_edge) }}
 
 * Both enables stay high while the search runs, and rise at their times once it is done.
 .param enable_low = {vdd}
@@ -16,11 +17,14 @@ startup testbench of flf3 from 0 V at three inputs
 .control
 set num_threads=1
 
-* every cap node and HP from 0 V, both enables low until their times
-{{ f.search(f0_hz, search_c, [("hold", 0), ("enable_low", 0)]) }}
+* every cap node and HP from 0 V, both enables low until their times, and EN_FILT
+* without its delay
+{{ f.search(f0_hz, search_c, [("hold", 0), ("enable_low", 0), ("filt_delay_r", delay_cut)]) }}
 
-* Resolve a 1 mV band on the step from VCM, which the default reltol of 1e-3 would not.
-option reltol={{ reltol }} vntol={{ vntol }}
+* Resolve a 1 mV band on the step from VCM, which the default reltol of 1e-3 would not,
+* and integrate by the trapezoidal rule. On the stand-in Gear's method put the settling
+* time one 10 ns step past its formula.
+option reltol={{ reltol }} vntol={{ vntol }} method=trap
 
 * each input
 setplot const

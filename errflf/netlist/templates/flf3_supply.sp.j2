@@ -6,7 +6,7 @@
 {% import "flf3.j2" as f %}
 supply testbench of flf3 enabled, in precharge and disabled
 
-{{ f.block(nominal, loads, "{vdd}", "{vdd}") }}
+{{ f.block(nominal, loads, "{vdd}", "{vdd}", filt_delay_r, filt_delay_c, filt_edge) }}
 
 .control
 set num_threads=1
@@ -19,8 +19,8 @@ let idd_on_ua = -i(vdd) * 1e6
 print idd_on_ua
 
 * precharge window, EN_BIAS high and EN_FILT low
-alter ven_filt dc = 0
-optran 1 1 1 {{ 100 }}n {{ 10 }}u 0
+alter vfilt_source dc = 0
+optran 1 1 1 {{ f.optran_time }} 0
 op
 let idd_precharge_ua = -i(vdd) * 1e6
 print idd_precharge_ua
