@@ -6,13 +6,14 @@ architecture. DR-1 to DR-9 are the first review, R2-1 to R2-4 the four cases of 
 second, R3-0 to R3-6 the third and R4-1 to R4-6 the fourth. S-1 to S-9 were found while
 sizing flf3 from the gm/ID tables, T-1 to T-3 are the three attempts at the tracking
 rule of R3-1, B-1 to B-5 were found while building the second set of central cells,
-B-6 to B-9 while simulating flf3 on its schematic, and B-10 on its extracted block.
+B-6 to B-9 while simulating flf3 on its schematic, and B-10 to B-12 on its extracted
+block.
 Severity is high where a binding row of the specification would fail, medium where a
 check would pass or fail wrongly or a stretch row would fail, and low where a figure
 would be misread. A finding that no test or run covers yet stands in
 signoff/pending under the key given.
 
-Eight runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit 60904f2.
+Nine runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit 60904f2.
 Run C2 is the same command at commit 87e48a3, whose extracted capacitance
 errflf/sizing/extracted.toml holds. Run C4 is the same command on the second set of
 cells at commit a4d9c06, and run C5 the same at commit 802de45, whose figures stand in
@@ -21,7 +22,8 @@ of the second set with the bias line at twice a branch's current, whose figures 
 reports/sizing-flf3.md and reports/cutoff-study.md. Run S2 is ``signoff run
 signoff/flf3.toml`` at commit c880384 on the schematic of flf3, whose figures stand in
 reports/flf3-schematic.md. Run L1 is the same command at commit 19c334d on the layout of
-flf3, whose figures stand in reports/flf3-layout.md. The sizing report's sections are
+flf3. Run L2 is the same command at commit 0a3b6a5, after the fix of B-10, whose figures
+stand in reports/flf3-layout.md. The sizing report's sections are
 cited as sizing, the study's as study.
 
 .. list-table::
@@ -454,6 +456,31 @@ cited as sizing, the study's as study.
        the 887 extracted wiring capacitors that map onto its nets repeats the cycle, and
        with either the OTAs' internal ones or the rest alone it settles.
      - high
-     - None yet. A 2 pF decoupling capacitor on VCM, tried on a scratch copy, left the
-       cycle at IN = 1.0 V.
-     - the flf3 spec rows of run L1 in signoff/pending
+     - The OTAs are enabled with EN_BIAS, so that they settle while the precharge holds
+       the cap nodes, and EN_FILT only ends the precharge. Each testbench finds its
+       operating points by a transient that follows the same sequence, integrated by
+       Gear's method, since the trapezoidal rule at its 100 ns steps left the filter
+       ringing. A 2 pF decoupling capacitor on VCM, tried first on a scratch copy, left
+       the cycle at IN = 1.0 V.
+     - every corner run of the flf3 spec rows in run L2, and
+       tests/test_flf3_netlist.py::test_otas_run_from_en_bias_and_en_filt_ends_the_precharge
+   * - B-11
+     - In run L2, mismatch sample 28 at tt, code 27, falls into a limit cycle at
+       IN = 0.8 V when the precharge ends, with LP between 0.24 and 1.38 V, while the
+       other 39 samples and every corner settle. A 3 us ramp of IN from 0.9 to 0.8 V
+       from the settled state leaves that sample settled at 0.806 V, so the cycle is
+       started by the 100 mV step from VCM at the release. HP, which the precharge does
+       not hold, sits at 0.26 V before the release.
+     - high
+     - None yet. A 2 kOhm switch from HP to 0.9 V during the precharge, tried on a
+       scratch copy, left the cycle.
+     - flf3:spec:lp_f3db_mc, lp_dc_gain_mc and t_enable_mc in signoff/pending
+   * - B-12
+     - In run L2 the supply testbench's operating point in the precharge window, found
+       by ngspice's own sequence, put the cap nodes at -1.08 V at ss_rhigh_chigh, 27 C,
+       and idd_precharge_ua read -195,225 uA there and -263,842 uA at ss_rlow_clow,
+       85 C. No row reads that figure.
+     - low
+     - The window's operating point comes from the transient too. A rerun of that deck
+       gave 81.6 uA.
+     - the supply runs of run L3

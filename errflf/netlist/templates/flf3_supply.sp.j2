@@ -19,8 +19,10 @@ let idd_on_ua = -i(vdd) * 1e6
 print idd_on_ua
 
 * precharge window, EN_BIAS high and EN_FILT low
+* Take this operating point from the transient too. ngspice's own sequence put the cap
+* nodes at -1.08 V here at ss_rhigh_chigh, 27 C, with the OTAs enabled.
 alter vfilt_source dc = 0
-optran 1 1 1 {{ f.optran_time }} 0
+optran 0 0 0 {{ f.optran_time }} 0
 op
 let idd_precharge_ua = -i(vdd) * 1e6
 print idd_precharge_ua

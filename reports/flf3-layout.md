@@ -1,6 +1,6 @@
 # flf3 layout
 
-This datasheet describes the layout of flf3 that `make layout` draws. Every figure below comes from run L1, `signoff run signoff/flf3.toml` at commit 19c334d, and from the floorplan and rule check of the same build. `python3 -m errflf.report.flf3_layout build/signoff/flf3 --run L1 --commit 19c334d` writes this file and its picture from that run.
+This datasheet describes the layout of flf3 that `make layout` draws. Every figure below comes from run L2, `signoff run signoff/flf3.toml` at commit 0a3b6a5, and from the floorplan and rule check of the same build. `python3 -m errflf.report.flf3_layout build/signoff/flf3 --run L2 --commit 0a3b6a5` writes this file and its picture from that run.
 
 ## 1. Design
 
@@ -18,7 +18,7 @@ The floorplanner computes the box from the built subcells' sizes before Magic ru
 | XOTA_0 | ota_se | 122.12 | 3.50 | no |
 | XOTA_1 | ota_do | 232.34 | 3.50 | no |
 | XOTA_2 | ota_do | 11.90 | 62.23 | yes |
-| XOTA_3 | ota_do | 122.86 | 62.23 | yes |
+| XOTA_3 | ota_do | 123.56 | 62.23 | yes |
 | Xbias | bias | 249.92 | 62.23 | yes |
 | Xvcm | vcm | 337.08 | 62.23 | yes |
 | Xprecharge | precharge | 345.18 | 62.23 | yes |
@@ -50,18 +50,18 @@ The table below sets the block's area against the plan and against the specifica
 
 ## 5. Sign-off items
 
-The table below gives the layout items of run L1.
+The table below gives the layout items of run L2.
 
 | Item | Verdict | Detail |
 |---|---|---|
 | drc | pass | no violation |
 | lvs | pass | 571 devices and 13 ports match |
-| pex | pass | 3665 fF and 0 resistors of wiring in build/signoff/flf3/netlists/flf3.spice |
+| pex | pass | 3664 fF and 0 resistors of wiring in build/signoff/flf3/netlists/flf3.spice |
 
-The extracted wiring capacitance of the block is 3,665 fF.
+The extracted wiring capacitance of the block is 3,664 fF.
 
 ## 6. Guard rings
 
 The guard-ring rule check ran on the GDS of the same build, as the document Guard-ring rule check describes in section 1. It found 29 rings enclosing 364 MOS gates, every ring one closed and contacted loop tied to its rail and declared by its cell's writer, and it passed.
 
-The fault ring_gap of signoff/flf3.toml opens a 1 um gap in the top side of the first guard ring of ota_do, so that each of the three ota_do of flf3 has an open ring, and rebuilds the layout. In run L1 the fault was caught, the command exited with 1 and printed 'FAIL not one closed loop'.
+The fault ring_gap of signoff/flf3.toml opens a 1 um gap in the top side of the first guard ring of ota_do, so that each of the three ota_do of flf3 has an open ring, and rebuilds the layout. In run L2 the fault was caught, the command exited with 1 and printed 'FAIL not one closed loop'.
