@@ -150,9 +150,11 @@ in that order.
 ~~~~~~~~~~~
 
 A divider of one 0.35/3.4 um res_xhigh_po unit above and one below holds its middle at
-half the supply. Three switches of two 4/0.35 um nfet_01v8_lvt fingers connect the middle
-to C0, C1 and C2. The divider's foot switch is two such fingers and its head switch is a
-PMOS of four times their width, so that both on-resistances match.
+half the supply. Two switches of two 4/0.35 um nfet_01v8_lvt fingers each connect the
+middle to C1 and C2, and a third connects C0 to IN. C0 carries LP, which follows IN at
+DC, so the filter starts from its DC state and the end of the window makes no step. The
+divider's foot switch is two such fingers and its head switch is a PMOS of four times
+their width, so that both on-resistances match.
 
 5.2 Window
 ~~~~~~~~~~
@@ -165,12 +167,12 @@ states are given in the table below.
 EN_BIAS     EN_FILT     State
 ==========  ==========  ==============================================================
 0           0           off, cap nodes isolated
-1           0           precharge, cap nodes driven to half the supply
+1           0           precharge, C0 driven to IN, C1 and C2 to half the supply
 1           1           filter running, cap nodes isolated
 0           1           off, cap nodes isolated
 ==========  ==========  ==============================================================
 
-The ports are EN_BIAS, EN_FILT, C0, C1, C2, VDD and VSS, in that order.
+The ports are EN_BIAS, EN_FILT, IN, C0, C1, C2, VDD and VSS, in that order.
 
 6. mim_cc
 ---------
@@ -246,6 +248,7 @@ trim order                     1                       every code raises both gm
 bias line from 0 V, from off   1.0 us or less          the bias share of t_enable
 line after a slow EN_BIAS      0.99 to 1.01            no stuck state
 VCM, precharge level           0.49 to 0.51 of VDD     half the supply within 2 %
+precharge C0 over IN           0.99 to 1.01            LP starts at its DC level within 1 %
 VCM current                    1 to 2 uA               the steady divider of the architecture
 precharge time                 1.0 us or less          the precharge share of t_enable
 precharge current              45 uA or less           40 uA at rlow, 85 C with 12 % margin

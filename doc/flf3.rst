@@ -10,7 +10,7 @@ draws it from the graph that errflf.synthesis builds for specs/flf3.toml with ev
 current into the HP node times k. OTA_in and OTA_0 are ota_se, OTA_1 to OTA_3 are
 ota_do, and mim_cc holds C0, C1 and C2 on LP, BP and the inner node v2. One bias cell
 feeds every OTA from NBIAS, vcm gives the OTAs' reference input, and precharge drives
-the three cap nodes to half the supply before the filter runs. The OTAs are enabled
+LP to IN and BP and v2 to half the supply before the filter runs. The OTAs are enabled
 with the bias, so that they settle while the precharge holds the cap nodes. The HP node
 has no capacitor. OTA_3's second output is its load.
 

@@ -149,12 +149,13 @@ with their groups from left to right.
      - nfet (nswitch), ladder, pfet (pswitch)
    * - precharge
      - nfet (switch, pulldown, nlogic) folded into two rows, ladder, pfet
-       (pullup, plogic) folded into two rows
+       (pullup, plogic)
 
 The widest matched group sets the width of a cell. ota_do's nmirror row sets the
 width of both OTAs, and ota_se's ladder folds to it. The bias core takes a row of
-its own. precharge folds to about the height of vcm, which stands beside it in
-flf3.
+its own. precharge folds its nfet row to stay near the height of vcm, which stands
+beside it in flf3. Its pfet row stays whole, since the spines of fourteen nets do
+not fit over a folded one.
 
 Each row stacks from bottom to top as follows. Above the lower side of the guard
 ring lies a channel of horizontal metal2 tracks for the source and drain nets of

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from errflf.netlist import flf3
+from errflf.netlist import flf3, precharge
 
 ROOT    = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "cells" / "flf3.spice"
@@ -62,6 +62,18 @@ def test_otas_run_from_en_bias_and_en_filt_ends_the_precharge() -> None:
     precharge = next(words for words in lines if words[-1] == "precharge")
     assert precharge[1:3] == ["en_bias", "en_filt"]
     assert sum("en_filt" in words for words in lines) == 1
+
+
+def test_precharge_holds_lp_at_in_and_the_other_nodes_at_half_the_supply() -> None:
+    lines = [line.split() for line in NETLIST.read_text().splitlines() if line.startswith("X")]
+    words = next(words for words in lines if words[-1] == "precharge")
+    ports = dict(zip(precharge.PORTS, words[1:-1]))
+    assert (ports["in"], ports["c0"], ports["c1"], ports["c2"]) == ("in", "lp", "bp", "v2")
+    switches = [d for d in precharge.devices() if d.group == "switch"]
+    sources = {}
+    for d in switches:
+        sources.setdefault(d.d, set()).add(d.s)
+    assert sources == {"c0": {"in"}, "c1": {"mid"}, "c2": {"mid"}}
 
 
 # ---- Faults the read-back must catch -----------------------------------------

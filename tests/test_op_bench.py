@@ -97,9 +97,10 @@ def test_precharge_time_is_rc_times_ln_100(tmp_path: Path) -> None:
     text = bench("op_precharge")
     farads = max(float(c) for c in re.findall(r"^Cc\d\s+c\d\s+0\s+(\S+)$", text, re.M))
     f = _run("op_precharge", [_stand_in("standin_precharge.spice")], tmp_path,
-             ["precharge_us", "level_rel", "idd_ua", "idd_filt_ua", "idd_off_ua"])
+             ["precharge_us", "level_rel", "input_rel", "idd_ua", "idd_filt_ua", "idd_off_ua"])
     assert f["precharge_us"] == pytest.approx(v["r_node"] * farads * math.log(100) * 1e6, rel=0.02)
     assert f["level_rel"] == pytest.approx(0.5, rel=REL)
+    assert f["input_rel"] == pytest.approx(1.0, rel=REL)
 
     # an enable draws through its resistor only while it is low
     assert f["idd_ua"] == pytest.approx(1.8e6 / v["r_supply"] + 1.8e6 / v["r_en"], rel=REL)

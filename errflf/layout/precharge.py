@@ -8,11 +8,12 @@ from pathlib import Path
 from errflf.layout.cell import Band, layout
 from errflf.netlist.precharge import PORTS, devices
 
-# folded to about the height of vcm, its neighbour in flf3
+# The nfet row folds toward the height of vcm, its neighbour in flf3. The pfet row
+# stays whole, since the spines of fourteen nets do not fit over a folded one.
 BANDS = (
     Band("nfet",   "n", "vss", ("switch", "pulldown", "nlogic"), fold=2),
     Band("ladder", "n", "vss", ("ladder",)),
-    Band("pfet",   "p", "vdd", ("pullup", "plogic"), fold=2),
+    Band("pfet",   "p", "vdd", ("pullup", "plogic")),
 )
 
 

@@ -93,8 +93,9 @@ def _precharge() -> str:
     unit = unit_ff(float(data["caps"]["side_um"])) * 1e-15
     taps = {node: float(data["loads"][tap]) if tap else 0.0 for node, tap in TAP_OF.items()}
     loads = [(node, f"{data['caps']['units'][node] * unit + taps[node]:.4g}") for node in NODES]
+    high = max(float(v) for v in data["design"]["inputs_v"])
     return _deck("op_precharge.sp.j2", "op_precharge", "Precharge level, time and current",
-                 loads=loads, step=f"{FILL_STEP:g}", stop=f"{FILL_STOP:g}", band=f"{BAND:g}")
+                 loads=loads, step=f"{FILL_STEP:g}", stop=f"{FILL_STOP:g}", band=f"{BAND:g}", input=f"{high:g}")
 
 
 def _block() -> str:

@@ -97,7 +97,7 @@ def instances(realised: flf.Realisation, data: dict | None = None) -> list[tuple
     _check_units(graph, data)
     nodes = [caps[c] for c in CAPS]
     rows.append(("capacitor array and precharge", ["Xcaps", *nodes, "vss", "mim_cc"]))
-    rows.append(("capacitor array and precharge", ["Xprecharge", "en_bias", "en_filt", *nodes, "vdd", "vss",
+    rows.append(("capacitor array and precharge", ["Xprecharge", "en_bias", "en_filt", "in", *nodes, "vdd", "vss",
                                                    "precharge"]))
     titles = list(dict.fromkeys(t for t, _ in rows))
     return [(t, line) for t in titles for line in columns([r for title, r in rows if title == t])]

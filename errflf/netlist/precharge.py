@@ -10,15 +10,19 @@ GROUPS = ("ladder", "switch", "pulldown", "nlogic", "pullup", "plogic")
 
 TITLES = {
     "ladder":   "divider at half the supply",
-    "switch":   "switches to the cap nodes",
+    "switch":   "switches to the cap nodes, C0's from IN",
     "pulldown": "divider foot switch",
     "nlogic":   "window logic, NMOS",
     "pullup":   "divider head switch",
     "plogic":   "window logic, PMOS",
 }
 
-PORTS = ["en_bias", "en_filt", "c0", "c1", "c2", "vdd", "vss"]
+PORTS = ["en_bias", "en_filt", "in", "c0", "c1", "c2", "vdd", "vss"]
 NODES = ("c0", "c1", "c2")
+
+# C0 is LP, which follows IN at DC, so that the filter starts at its DC state and the end
+# of the window makes no step that could start a limit cycle.
+SOURCE = {"c0": "in", "c1": "mid", "c2": "mid"}
 
 
 def devices(data: dict | None = None) -> list[Device]:
@@ -37,7 +41,7 @@ def devices(data: dict | None = None) -> list[Device]:
     devs += fingers("Shead", int(pre["pullup_fingers"]), "head", "off", "vdd", "vdd", unit(pre["pullup"]),
                     "pullup", "H")
     for node in NODES:
-        devs += fingers(f"S{node}", switch_fingers, node, "on", "mid", "vss", switch, "switch", "S")
+        devs += fingers(f"S{node}", switch_fingers, node, "on", SOURCE[node], "vss", switch, "switch", "S")
 
     # window logic
     devs += [Device("Ninv",  "bias_b", "en_bias", "vss", "vss", n, "nlogic", "I"),
@@ -52,4 +56,4 @@ def devices(data: dict | None = None) -> list[Device]:
 
 
 def precharge() -> str:
-    return netlist("precharge", "Precharge of the cap nodes to half the supply", devices(), PORTS, TITLES)
+    return netlist("precharge", "Cap node precharge to IN and half the supply", devices(), PORTS, TITLES)

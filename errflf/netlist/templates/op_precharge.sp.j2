@@ -6,35 +6,39 @@
 {% import "bench.j2" as b %}
 op_precharge testbench of precharge
 
-* supplies and window
-Vdd     vdd    0   {vdd}
-Vss     vss    0   0
-Vbias   en_bias 0  {vdd}
-Vfilt   en_filt 0  0
+* supplies, window and the highest input, where C0's switch is weakest
+Vdd     vdd     0   {vdd}
+Vss     vss     0   0
+Vbias   en_bias 0   {vdd}
+Vfilt   en_filt 0   0
+Vin     in      0   {{ input }}
 
 * the cap nodes with the sized array and tap loads
 {% for node, farads in loads %}
 {{ "%-7s %-6s %-3s %s" | format("C" ~ node, node, "0", farads) }}
 {% endfor %}
 
-Xdut    en_bias en_filt c0 c1 c2 vdd vss precharge
+Xdut    en_bias en_filt in c0 c1 c2 vdd vss precharge
 
 {{ b.solver() }}
 
 .control
 set num_threads=1
 
-* window open, steady level and current
+* window open, steady levels and current
 op
 let idd_ua = -i(vdd) * 1e6
-let level_rel = v(c0) / v(vdd)
-set level = "$&v(c0)"
+let level_rel = v(c1) / v(vdd)
+let input_rel = v(c0) / v(in)
+set level = "$&v(c1)"
+set input = "$&v(in)"
 print idd_ua
 print level_rel
+print input_rel
 
 * every cap node from 0 V
 tran {{ step }} {{ stop }} uic
-let miss = (abs(v(c0) / $level - 1) gt {{ band }}) + (abs(v(c1) / $level - 1) gt {{ band }}) + (abs(v(c2) / $level - 1) gt {{ band }})
+let miss = (abs(v(c0) / $input - 1) gt {{ band }}) + (abs(v(c1) / $level - 1) gt {{ band }}) + (abs(v(c2) / $level - 1) gt {{ band }})
 let precharge_us = vecmax(time * (miss gt 0)) * 1e6
 print precharge_us
 
