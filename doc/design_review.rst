@@ -13,7 +13,7 @@ check would pass or fail wrongly or a stretch row would fail, and low where a fi
 would be misread. A finding that no test or run covers yet stands in
 signoff/pending under the key given.
 
-Nine runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit 60904f2.
+Twelve runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit 60904f2.
 Run C2 is the same command at commit 87e48a3, whose extracted capacitance
 errflf/sizing/extracted.toml holds. Run C4 is the same command on the second set of
 cells at commit a4d9c06, and run C5 the same at commit 802de45, whose figures stand in
@@ -23,7 +23,9 @@ reports/sizing-flf3.md and reports/cutoff-study.md. Run S2 is ``signoff run
 signoff/flf3.toml`` at commit c880384 on the schematic of flf3, whose figures stand in
 reports/flf3-schematic.md. Run L1 is the same command at commit 19c334d on the layout of
 flf3. Run L2 is the same command at commit 0a3b6a5, after the fix of B-10, whose figures
-stand in reports/flf3-layout.md. The sizing report's sections are
+stand in reports/flf3-layout.md. Run L3 is the same command as ``.ci/run`` made it on a
+clean clone of commit 4ca9440. Run C6 is ``signoff run signoff/cells.toml`` at commit 95fe1be,
+after the fix of B-11, and run L4 the flf3 command at the commit that follows it. The sizing report's sections are
 cited as sizing, the study's as study.
 
 .. list-table::
@@ -472,9 +474,13 @@ cited as sizing, the study's as study.
        started by the 100 mV step from VCM at the release. HP, which the precharge does
        not hold, sits at 0.26 V before the release.
      - high
-     - None yet. A 2 kOhm switch from HP to 0.9 V during the precharge, tried on a
-       scratch copy, left the cycle.
-     - flf3:spec:lp_f3db_mc, lp_dc_gain_mc and t_enable_mc in signoff/pending
+     - The precharge drives C0, which carries LP, to IN instead of half the supply, so
+       that the filter starts from its DC state and the release makes no step. BP and
+       v2 stay at half the supply. On a copy of sample 28's extracted netlist with that
+       switch moved to IN, LP settles at 0.806 V. A 2 kOhm switch from HP to 0.9 V,
+       tried first on a scratch copy, left the cycle.
+     - the precharge_input row of signoff/cells.toml in run C6, the flf3 *_mc rows of run L4, and
+       tests/test_flf3_netlist.py::test_precharge_holds_lp_at_in_and_the_other_nodes_at_half_the_supply
    * - B-12
      - In run L2 the supply testbench's operating point in the precharge window, found
        by ngspice's own sequence, put the cap nodes at -1.08 V at ss_rhigh_chigh, 27 C,

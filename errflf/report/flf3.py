@@ -223,13 +223,20 @@ def text(folder: Path, label: str, commit: str) -> str:
     out.append("")
 
     # predicted beside simulated
-    out += ["## 4. Predicted beside simulated", "",
-            "The table below gives the three figures that the sizing predicts at each corner and temperature. "
-            "lp_f3db and t_enable are the worst of the three inputs, and idd is read at VCM. The predicted "
-            "t_enable is the 2 us after which the testbench raises EN_FILT and the filter's predicted settling "
-            "to 1 % of IN = 0.8 V.", "",
-            "| At | lp_f3db (MHz) | Predicted | idd (uA) | Predicted | t_enable (us) | Predicted |",
-            "|---|---|---|---|---|---|---|"]
+    out += (["## 4. Predicted beside simulated", ""] + beside(corner_runs, corners, temps, predicted)
+            + [""])
+    return "\n".join(out)
+
+
+def beside(corner_runs: dict[str, list[Run]], corners: list[str], temps: list[float],
+           predicted: dict[tuple[str, float], dict[str, float]]) -> list[str]:
+    """The sizing's three figures beside the runs' at each corner and temperature, and the misses."""
+    out = ["The table below gives the three figures that the sizing predicts at each corner and temperature. "
+           "lp_f3db and t_enable are the worst of the three inputs, and idd is read at VCM. The predicted "
+           "t_enable is the 2 us after which the testbench raises EN_FILT and the filter's predicted settling "
+           "to 1 % of IN = 0.8 V.", "",
+           "| At | lp_f3db (MHz) | Predicted | idd (uA) | Predicted | t_enable (us) | Predicted |",
+           "|---|---|---|---|---|---|---|"]
     misses = []
     for corner in corners:
         for temp in temps:
@@ -251,8 +258,7 @@ def text(folder: Path, label: str, commit: str) -> str:
         out += [f"| {f} | {c}, {t:g} C | {100 * e:+.1f} % |" for f, c, t, e in misses]
     else:
         out.append("Every prediction lies within the 15 % goal.")
-    out.append("")
-    return "\n".join(out)
+    return out
 
 
 def main(argv: list[str] | None = None) -> int:

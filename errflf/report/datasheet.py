@@ -1,0 +1,199 @@
+# -----------------------------------------------------------------------------
+# datasheet.py  The flf3 datasheet from its extracted runs
+# -----------------------------------------------------------------------------
+from __future__ import annotations
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+from errflf.report import flf3, kit_tc
+from errflf.report.flf3 import ReportError, Run
+
+ROOT      = Path(__file__).resolve().parents[2]
+REPORT    = ROOT / "reports" / "flf3.md"
+SCHEMATIC = ROOT / "reports" / "flf3-schematic.md"
+BENCH_OF  = {"ac": "flf3_ac", "supply": "flf3_supply", "startup": "flf3_startup"}
+
+PORTS = [
+    ("VDD, VSS",   "1.8 V supply and ground"),
+    ("IN",         "signal input, 0.9 V +/- 0.1 V at DC"),
+    ("LP, BP, HP", "low-pass, band-pass and high-pass taps"),
+    ("EN_BIAS",    "enables bias, vcm and the five OTAs, and with EN_FILT low opens the precharge"),
+    ("EN_FILT",    "ends the precharge and lets the filter run"),
+    ("TRIM[4:0]",  "trim code, found at 27 C and held"),
+]
+
+
+# ---- Schematic figures --------------------------------------------------------
+
+def schematic(text: str) -> dict[str, tuple[float, str]]:
+    """Each row's worst figure and where, from section 3 of the schematic report."""
+    section = re.search(r"^## 3\. Rows\n(.*?)(?=^## )", text, re.M | re.S)
+    if not section:
+        raise ReportError("the schematic report has no section 3, Rows")
+    out = {}
+    for line in section[1].splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) != 7 or cells[0] in ("Row", "") or set(cells[0]) <= {"-"}:
+            continue
+        try:
+            out[cells[0]] = (float(cells[2]), cells[3])
+        except ValueError as error:
+            raise ReportError(f"the schematic report's row {cells[0]} gives no number: {cells[2]!r}") from error
+    if not out:
+        raise ReportError("the schematic report's section 3 holds no row")
+    return out
+
+
+# ---- Kit-tc figures -----------------------------------------------------------
+
+def kit_runs(folder: Path) -> dict[str, list[Run]]:
+    """The kit-tc runs of each testbench, read as the sign-off's are."""
+    out = {}
+    for bench, name in BENCH_OF.items():
+        base = folder / name
+        if not base.is_dir():
+            raise ReportError(f"{base} holds no kit-tc runs")
+        found = []
+        for sub in sorted(p for p in base.iterdir() if p.is_dir()):
+            m = flf3.FOLDER.match(sub.name)
+            log = sub / "run.out"
+            if not m or not m["corner"] or not log.is_file():
+                raise ReportError(f"{sub} is no corner folder with a run.out")
+            found.append(Run(bench, m["corner"], float(m["temp"]), None, flf3.figures(log.read_text())))
+        if not found:
+            raise ReportError(f"{base} holds no runs")
+        out[bench] = found
+    return out
+
+
+# ---- Samples ------------------------------------------------------------------
+
+def spread(values: list[float]) -> tuple[float, float]:
+    """Mean and sample standard deviation; fewer than two values fail."""
+    if len(values) < 2 or any(not math.isfinite(v) for v in values):
+        raise ReportError(f"a spread needs two or more finite values, not {values}")
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+
+
+# ---- Rows ---------------------------------------------------------------------
+
+def worst_row(row: flf3.Row, pool: list[Run]) -> tuple[float, Run] | None:
+    """A row's worst figure over runs that all printed it, None where one did not."""
+    figure = row.figure.partition(".")[2]
+    found = [(r.values[figure], r) for r in pool if figure in r.values]
+    if not found or len(found) < len(pool):
+        return None
+    return flf3.worst(found, row.low, row.high)
+
+
+def row_lines(by_bench: dict[str, list[Run]], kit: dict[str, list[Run]] | None,
+              sch: dict[str, tuple[float, str]], stretch: bool) -> list[str]:
+    out = ["| Row | Limit | Worst | At | Input (V) | Margin | Schematic | Kit tc | Status |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for row in flf3.rows():
+        if row.stretch != stretch:
+            continue
+        bench = row.figure.partition(".")[0]
+        pool = [r for r in by_bench[bench] if (r.sample is not None) == bool(row.samples)]
+        got = worst_row(row, pool)
+        before = f"{sch[row.name][0]:.4g} ({sch[row.name][1]})" if row.name in sch else ""
+        tc = worst_row(row, kit[bench]) if kit and not row.samples else None
+        tc_text = f"{tc[0]:.4g} ({tc[1].where})" if tc else ""
+        if got is None:
+            missing = ", ".join(r.where for r in pool if row.figure.partition(".")[2] not in r.values)
+            out.append(f"| {row.name} | {flf3._bound(row)} | no value at {missing or 'any run'} | | | | "
+                       f"{before} | {tc_text} | not measured |")
+            continue
+        value, run = got
+        vin = flf3.worst_input(run, row.figure.partition(".")[2], value)
+        gap = flf3.margin(value, row.low, row.high)
+        out.append(f"| {row.name} | {flf3._bound(row)} | {value:.4g} | {run.where} | "
+                   f"{'' if vin is None else f'{vin:g}'} | {gap:+.4g} | {before} | {tc_text} | "
+                   f"{'met' if gap >= 0 else 'missed'} |")
+    return out
+
+
+def text(folder: Path, label: str, commit: str, kit_folder: Path | None, kit_label: str,
+         plot_label: str) -> str:
+    by_bench = {b: flf3.runs(folder, b) for b in BENCH_OF}
+    kit = kit_runs(kit_folder) if kit_folder else None
+    sch = schematic(SCHEMATIC.read_text()) if SCHEMATIC.is_file() else {}
+    samples = [r.values["lp_f3db_mhz"] for r in by_bench["ac"] if r.sample is not None and "lp_f3db_mhz" in r.values]
+    codes = [r.values["trim_code"] for r in by_bench["ac"] if r.sample is not None]
+
+    out = ["# flf3", "", "## 1. Design", "",
+           "flf3 is the third-order Butterworth low-pass filter of the sensor channel, with LP, BP and HP taps, "
+           "built as a multi-output follow-the-leader-feedback structure of two single-ended OTAs, three "
+           "dual-output OTAs and three grounded MiM capacitors. A constant-gm bias with a 5-bit trim sets every "
+           "OTA's transconductance, and a precharge window starts LP at IN and the inner nodes at half the "
+           "supply. Its design is described in doc/flf3.rst and its layout in reports/flf3-layout.md.", "",
+           "## 2. Ports", "", "The ports are given in the table below, in subcircuit order.", "",
+           "| Port | Function |", "|---|---|"]
+    out += [f"| {p} | {f} |" for p, f in PORTS]
+    out += ["", "## 3. Runs", "",
+            f"Every extracted figure comes from run {label}, `signoff run signoff/flf3.toml` at commit {commit}, "
+            "on the netlist that Magic extracts from the layout. Each testbench finds its trim code at 27 C and "
+            "IN = VCM with the taps loaded, holds it at the run's temperature, and prints the worst of "
+            "IN = 0.8, 0.9 and 1.0 V. The schematic figures come from run S2 (reports/flf3-schematic.md), made "
+            "before the enable and precharge changes of design review B-10 and B-11."]
+    if kit:
+        out += ["", f"The kit-tc figures come from run {kit_label}, `python3 -m errflf.report.kit_tc` on the "
+                "same extracted netlist, where every res_xhigh_po body follows the kit's tc, which ngspice drops. "
+                "The body scale is 1 during the trim search at 27 C and the kit's factor at the run's "
+                "temperature over its factor at 27 C after it, at -40 and 85 C."]
+    out += ["", "## 4. Binding rows", "",
+            "The table below gives each binding row's worst figure over the corners and temperatures, or over "
+            "the 40 mismatch samples for a row that names them, with the margin to its nearer bound and the "
+            "schematic and kit-tc figures beside it.", ""]
+    out += row_lines(by_bench, kit, sch, stretch=False)
+    out += ["", "## 5. Stretch rows", "", "The table below gives the stretch rows that the ac testbench measures "
+            "in the same way. They gate nothing.", ""]
+    out += row_lines(by_bench, kit, sch, stretch=True)
+
+    corner_runs = {b: [r for r in rs if r.sample is None] for b, rs in by_bench.items()}
+    corners = list(dict.fromkeys(r.corner for r in corner_runs["ac"]))
+    temps = sorted({r.temp_c for r in corner_runs["ac"]})
+    out += ["", "## 6. Predicted beside simulated", ""]
+    out += flf3.beside(corner_runs, corners, temps, flf3.predictions(corners, temps))
+    out += [""]
+    if len(samples) >= 2:
+        mean, sigma = spread(samples)
+        out += ["## 7. Mismatch", "",
+                f"Over the {len(samples)} samples that gave a cut-off, lp_f3db has a mean of {mean:.4f} MHz and "
+                f"a standard deviation of {sigma * 1e3:.1f} kHz, and the trim code runs from {min(codes):.0f} to "
+                f"{max(codes):.0f}. The histogram below shows the worst of the three inputs of each sample.", "",
+                "![lp_f3db over the mismatch samples](flf3-histogram.png)", ""]
+    out += ["## 8. Plots", "",
+            f"The plots below come from run {plot_label}, `python3 -m errflf.report.plots`, which reruns the ac "
+            "and startup testbenches of the same extracted netlist at tt, ss_rhigh_chigh and ff_rlow_clow at "
+            "27 C and IN = 0.9 V with each corner's found code, and writes their responses.", "",
+            "![Bode plots of LP, BP and HP](flf3-bode.png)", "",
+            "![LP, BP, HP and EN_FILT after EN_BIAS rises](flf3-step.png)", ""]
+    return "\n".join(out)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m errflf.report.datasheet")
+    parser.add_argument("folder", type=Path, help="the sign-off folder, build/signoff/flf3")
+    parser.add_argument("--run", required=True)
+    parser.add_argument("--commit", required=True)
+    parser.add_argument("--kit-folder", type=Path, default=kit_tc.FOLDER)
+    parser.add_argument("--kit-run", required=True)
+    parser.add_argument("--plot-run", required=True)
+    args = parser.parse_args(argv)
+    try:
+        REPORT.write_text(text(args.folder, args.run, args.commit, args.kit_folder, args.kit_run, args.plot_run))
+    except ReportError as error:
+        print(f"errflf.report.datasheet: {error}", file=sys.stderr)
+        return 1
+    print(REPORT.relative_to(ROOT))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

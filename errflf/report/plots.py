@@ -1,0 +1,154 @@
+# -----------------------------------------------------------------------------
+# plots.py  Bode, enable and mismatch plots of flf3
+# -----------------------------------------------------------------------------
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from errflf.netlist.benches import bench
+from errflf.report import flf3
+from errflf.report.flf3 import ReportError
+from errflf.sim import corners, ngspice
+
+ROOT     = Path(__file__).resolve().parents[2]
+LIMITS   = ROOT / "signoff" / "flf3.limits.toml"
+NETLIST  = ROOT / "build" / "signoff" / "flf3" / "netlists" / "flf3.spice"
+FOLDER   = ROOT / "build" / "plots"
+REPORTS  = ROOT / "reports"
+CORNERS  = ("tt", "ss_rhigh_chigh", "ff_rlow_clow")
+TEMP_C   = 27.0
+TAPS     = ("lp", "bp", "hp")
+INPUTS   = ("0.8", "0.9", "1.0")
+
+# a line of each testbench after which its response is written, once for each input
+AFTER = {
+    "flf3_ac":      ("  meas ac gain_1k find vdb(lp) at=1k\n", "  wrdata response_$level vdb(lp) vdb(bp) vdb(hp)\n"),
+    "flf3_startup": ("  let final = v(lp)[length(v(lp)) - 1]\n",
+                     "  wrdata response_$level v(lp) v(bp) v(hp) v(en_filt)\n"),
+}
+
+
+# ---- Runs -------------------------------------------------------------------
+
+def deck(name: str, netlist: str, corner: corners.Corner) -> str:
+    """The testbench with its response written for each input."""
+    line, write = AFTER[name]
+    title, rest = bench(name).split("\n", 1)
+    if rest.count(line) != 1:
+        raise ReportError(f"{name} has not one line {line.strip()!r} to write its response after")
+    rest = rest.replace(line, line + write)
+    return f"{title}\n{corners.header(corner, TEMP_C)}\n.param vdd={corner.vdd:g}\n{netlist}\n{rest}"
+
+
+def run(name: str, corner_name: str, netlist: str, folder: Path) -> Path:
+    where = folder / name / corner_name
+    ngspice.run(deck(name, netlist, corners.corner(LIMITS, corner_name)), where, ["trim_code"])
+    return where
+
+
+def response(path: Path, columns: int) -> np.ndarray:
+    """x and each written vector as columns; a missing, empty or ragged file fails."""
+    if not path.is_file() or not path.read_text().strip():
+        raise ReportError(f"{path} is missing or empty")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ReportError(f"{path} is garbled: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise ReportError(f"{path} holds {data.shape} where {columns} written vectors were asked for")
+    return np.column_stack([data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns)])
+
+
+# ---- Plots --------------------------------------------------------------------
+
+def _pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def bode(folder: Path, out: Path) -> None:
+    plt = _pyplot()
+    fig, axes = plt.subplots(1, 3, figsize=(9, 3), sharey=True)
+    for corner in CORNERS:
+        data = response(folder / "flf3_ac" / corner / "response_0.9", 3)
+        for k, (ax, tap) in enumerate(zip(axes, TAPS)):
+            ax.semilogx(data[:, 0], data[:, k + 1], label=corner)
+            ax.set_title(tap.upper())
+    for ax in axes:
+        ax.set_xlabel("frequency (Hz)")
+        ax.set_ylim(-60, 10)
+        ax.grid(True, which="both", linewidth=0.3)
+    axes[0].set_ylabel("gain (dB)")
+    axes[0].legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+    plt.close(fig)
+
+
+def step(folder: Path, out: Path) -> None:
+    plt = _pyplot()
+    fig, axes = plt.subplots(1, 3, figsize=(9, 3), sharey=True)
+    for ax, level in zip(axes, INPUTS):
+        data = response(folder / "flf3_startup" / "tt" / f"response_{level}", 4)
+        for k, name in enumerate(("LP", "BP", "HP", "EN_FILT")):
+            ax.plot(data[:, 0] * 1e6, data[:, k + 1], label=name, linewidth=0.8)
+        ax.set_title(f"tt, IN = {level} V")
+        ax.set_xlabel("time (us)")
+        ax.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("voltage (V)")
+    axes[0].legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+    plt.close(fig)
+
+
+def histogram(signoff: Path, out: Path) -> int:
+    values = [r.values["lp_f3db_mhz"] for r in flf3.runs(signoff, "ac")
+              if r.sample is not None and "lp_f3db_mhz" in r.values]
+    if not values:
+        raise ReportError(f"{signoff} holds no mismatch sample with lp_f3db_mhz")
+    plt = _pyplot()
+    fig, ax = plt.subplots(figsize=(5, 3))
+    ax.hist(values, bins=12)
+    ax.set_xlabel("lp_f3db (MHz)")
+    ax.set_ylabel("samples")
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+    plt.close(fig)
+    return len(values)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m errflf.report.plots")
+    parser.add_argument("signoff", type=Path, help="the sign-off folder, build/signoff/flf3")
+    parser.add_argument("--netlist", type=Path, default=NETLIST)
+    parser.add_argument("--folder", type=Path, default=FOLDER)
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+    try:
+        if not args.netlist.is_file():
+            raise ReportError(f"{args.netlist} is missing; `signoff run signoff/flf3.toml` extracts it")
+        text = args.netlist.read_text()
+        jobs = [(name, corner) for name in AFTER for corner in CORNERS]
+        with ProcessPoolExecutor(max_workers=args.workers) as pool:
+            list(pool.map(run, [j[0] for j in jobs], [j[1] for j in jobs], [text] * len(jobs),
+                          [args.folder] * len(jobs)))
+        bode(args.folder, REPORTS / "flf3-bode.png")
+        step(args.folder, REPORTS / "flf3-step.png")
+        histogram(args.signoff, REPORTS / "flf3-histogram.png")
+    except (ReportError, ngspice.SimError, corners.CornerError) as error:
+        print(f"errflf.report.plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

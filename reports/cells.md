@@ -3,7 +3,8 @@
 ## 1. Run
 
 Every figure in sections 2 to 6 comes from run C5, `signoff run signoff/cells.toml` at
-commit 802de45, on the sizes of sizing run Z4. drc, lvs and pex passed for all six
+commit 802de45, except those that section 4 gives from run C6, the same command at commit
+95fe1be, on the sizes of sizing run Z4. drc, lvs and pex passed for all six
 cells, and 39 of 41 spec rows passed. The two rho rows fail and stand in signoff/pending
 as out of reach. The run ended SIGNOFF FAIL, since the start-up rows, which it passed,
 were still listed there, so the configuration is not signed off. The rows were simulated
@@ -67,19 +68,21 @@ gives the trade.
 
 The table below gives the figures of vcm and of precharge. The precharge testbench loads
 C0, C1 and C2 with their units of the array, and C0 and C1 with the largest LP and BP
-loads of run Z4.
+loads of run Z4, and holds IN at 1.0 V. The precharge rows and both areas come from run
+C6, after C0's switch moved from the divider to IN (design review B-11).
 
 | Row | Target | tt, 27 C | Range over corners and temperatures |
 |---|---|---|---|
 | VCM over VDD | 0.49 to 0.51 | 0.4976 | 0.4965 to 0.4983 |
 | VCM current | 1 to 2 uA | 1.35 uA | 1.17 to 1.59 uA |
 | VCM idd with EN low | 0.05 uA or less | 1.5e-5 uA | 1.2e-6 to 3.1e-3 uA |
-| cap nodes over VDD, window open | 0.49 to 0.51 | 0.4997 | 0.4993 to 0.5001 |
-| precharge time, every node from 0 V to 1 % | 1.0 us or less | 0.863 us | 0.731 to 0.995 us |
+| C1 over VDD, window open | 0.49 to 0.51 | 0.4997 | 0.4993 to 0.5001 |
+| C0 over IN, window open | 0.99 to 1.01 | 1.0000 | 1.0000 to 1.0000 |
+| precharge time, every node from 0 V to 1 % | 1.0 us or less | 0.440 us | 0.372 to 0.509 us |
 | precharge current, window open | 45 uA or less | 35.97 uA | 31.30 to 42.33 uA |
 | idd with EN_FILT high | 0.05 uA or less | 3.0e-5 uA | 2.4e-6 to 6.3e-3 uA |
 | idd with both enables low | 0.05 uA or less | 1.1e-5 uA | 1.1e-7 to 2.4e-3 uA |
-| area, vcm and precharge | | 1011 and 1886 um2 | |
+| area, vcm and precharge | | 307 and 725 um2 | |
 
 ## 5. The block's current
 
