@@ -6,7 +6,7 @@ architecture. DR-1 to DR-9 are the first review, R2-1 to R2-4 the four cases of 
 second, R3-0 to R3-6 the third and R4-1 to R4-6 the fourth. S-1 to S-9 were found while
 sizing flf3 from the gm/ID tables, T-1 to T-3 are the three attempts at the tracking
 rule of R3-1, B-1 to B-5 were found while building the second set of central cells,
-B-6 to B-9 while simulating flf3 on its schematic, and B-10 to B-12 on its extracted
+B-6 to B-9 while simulating flf3 on its schematic, and B-10 to B-13 on its extracted
 block.
 Severity is high where a binding row of the specification would fail, medium where a
 check would pass or fail wrongly or a stretch row would fail, and low where a figure
@@ -24,9 +24,9 @@ signoff/flf3.toml`` at commit c880384 on the schematic of flf3, whose figures st
 reports/flf3-schematic.md. Run L1 is the same command at commit 19c334d on the layout of
 flf3. Run L2 is the same command at commit 0a3b6a5, after the fix of B-10, whose figures
 stand in reports/flf3-layout.md. Run L3 is the same command as ``.ci/run`` made it on a
-clean clone of commit 4ca9440. Run C6 is ``signoff run signoff/cells.toml`` at commit 95fe1be,
-after the fix of B-11, and run L4 the flf3 command at the commit that follows it. The sizing report's sections are
-cited as sizing, the study's as study.
+clean clone of commit 4ca9440. Run C6 is ``signoff run signoff/cells.toml`` at commit
+95fe1be, after the fix of B-11, and run L4 ``signoff run signoff/flf3.toml`` at commit
+56177f3. The sizing report's sections are cited as sizing, the study's as study.
 
 .. list-table::
    :header-rows: 1
@@ -490,3 +490,13 @@ cited as sizing, the study's as study.
      - The window's operating point comes from the transient too. A rerun of that deck
        gave 81.6 uA.
      - the supply runs of run L3
+   * - B-13
+     - In run L4 the operating-point transient of mismatch sample 33 at code 15 and
+       IN = VCM ended latched, with BP and v2 at -1.12 V and LP at 0.01 V, and ngspice's
+       own sequence kept it there, so the trim search printed an error. A 5 ns transient
+       of the same sample and code settles at 0.901 V, and so do optran transients of
+       50 and 200 ns steps, and of 100 ns steps to 10 us.
+     - medium
+     - Where the first transient leaves the filter off its line, a second one at 50 ns
+       steps to 8 us runs before ngspice's own sequence.
+     - sample 33 of run L5

@@ -5,6 +5,7 @@
 #}
 
 {% set optran_time = "100n 6u" %}
+{% set optran_again = "50n 8u" %}
 
 {% macro block(nominal, loads, en_bias, en_filt, delay_r, delay_c, edge) %}
 * supplies, input and enables
@@ -37,12 +38,12 @@ Xdut     vdd vss in lp bp hp en_bias en_filt trim4 trim3 trim2 trim1 trim0 flf3
 {% endfor %}
 
 * Find each operating point by a transient from the cap nodes and HP at VCM and EN_FILT
-* low (the .ic lines), set by optran. Where that transient still leaves the filter off
-* its line, ngspice's own sequence runs too. It is a plain iteration and then gmin and
-* source stepping, and can settle the filter latched with LP below ground and HP near VDD.
-* So an ac analysis runs again by that sequence where the transient puts the LP gain at
-* 1 kHz 3 dB or more off 0 dB, and an operating point where it leaves LP off IN or HP off
-* VCM. optran's first three entries override noopiter, so the decks set none.
+* low (the .ic lines), set by optran. Where the transient leaves LP's gain at 1 kHz 3 dB
+* or more off 0 dB, or LP off IN or HP off VCM, a second one at half the step runs, since
+* at one mismatch sample the first alone latched at one code. Where that fails too,
+* ngspice's own sequence runs, a plain iteration and then gmin and source stepping,
+* which can settle the filter latched with LP below ground and HP near VDD. optran's
+* first three entries override noopiter, so the decks set none.
 .csparam vsup = {vdd}
 .param hold = {vdd/2}
 
@@ -57,7 +58,12 @@ Xdut     vdd vss in lp bp hp en_bias en_filt trim4 trim3 trim2 trim1 trim0 flf3
 * operating point with LP at IN and HP at VCM
 optran 0 0 0 {{ optran_time }} 0
 op
-let op_miss = (abs(v(lp) - v(in)) gt {{ 0.05 }}) + (abs(v(hp) - vsup / 2) gt {{ 0.1 }})
+let op_miss = (abs(v(lp) - v(in)) gt 0.05) + (abs(v(hp) - vsup / 2) gt 0.1)
+if op_miss > 0
+  optran 0 0 0 {{ optran_again }} 0
+  op
+  let op_miss = (abs(v(lp) - v(in)) gt 0.05) + (abs(v(hp) - vsup / 2) gt 0.1)
+end
 if op_miss > 0
   optran 1 1 1 {{ optran_time }} 0
   op
@@ -66,11 +72,16 @@ end
 
 {% macro sweep() %}
 optran 0 0 0 {{ optran_time }} 0
-ac dec {{ 100 }} 1k 30meg
+ac dec 100 1k 30meg
 meas ac state_gain find vdb(lp) at=1k
-if abs(state_gain) > {{ 3 }}
+if abs(state_gain) > 3
+  optran 0 0 0 {{ optran_again }} 0
+  ac dec 100 1k 30meg
+  meas ac state_gain find vdb(lp) at=1k
+end
+if abs(state_gain) > 3
   optran 1 1 1 {{ optran_time }} 0
-  ac dec {{ 100 }} 1k 30meg
+  ac dec 100 1k 30meg
 end
 {%- endmacro %}
 
