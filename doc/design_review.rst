@@ -13,7 +13,7 @@ check would pass or fail wrongly or a stretch row would fail, and low where a fi
 would be misread. A finding that no test or run covers yet stands in
 signoff/pending under the key given.
 
-Twelve runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit 60904f2.
+Fifteen runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit 60904f2.
 Run C2 is the same command at commit 87e48a3, whose extracted capacitance
 errflf/sizing/extracted.toml holds. Run C4 is the same command on the second set of
 cells at commit a4d9c06, and run C5 the same at commit 802de45, whose figures stand in
@@ -22,11 +22,14 @@ of the second set with the bias line at twice a branch's current, whose figures 
 reports/sizing-flf3.md and reports/cutoff-study.md. Run S2 is ``signoff run
 signoff/flf3.toml`` at commit c880384 on the schematic of flf3, whose figures stand in
 reports/flf3-schematic.md. Run L1 is the same command at commit 19c334d on the layout of
-flf3. Run L2 is the same command at commit 0a3b6a5, after the fix of B-10, whose figures
-stand in reports/flf3-layout.md. Run L3 is the same command as ``.ci/run`` made it on a
-clean clone of commit 4ca9440. Run C6 is ``signoff run signoff/cells.toml`` at commit
-95fe1be, after the fix of B-11, and run L4 ``signoff run signoff/flf3.toml`` at commit
-56177f3. The sizing report's sections are cited as sizing, the study's as study.
+flf3. Run L2 is the same command at commit 0a3b6a5, after the fix of B-10. Run L3 is the
+same command as ``.ci/run`` made it on a clean clone of commit 4ca9440. Run C6 is
+``signoff run signoff/cells.toml`` at commit 95fe1be, after the fix of B-11, and run L4
+``signoff run signoff/flf3.toml`` at commit 56177f3. Run L5 is the same command at
+commit b028f5d, after the fix of B-13, whose figures stand in reports/flf3-layout.md and
+reports/flf3.md. Run K1 is ``python3 -m errflf.report.kit_tc`` and run P1 ``python3 -m
+errflf.report.plots``, both on the netlist that run L5 extracted. The sizing report's
+sections are cited as sizing, the study's as study.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +67,8 @@ clean clone of commit 4ca9440. Run C6 is ``signoff run signoff/cells.toml`` at c
      - Each fault entry has a build with relative paths, and the sizes live in one place
        that netlist and layout both read.
      - partly, tests/test_cells.py::test_line_fingers_reach_netlist_and_layout, the
-       fault ring_gap of signoff/flf3.toml in run L1, and errflf:DR-3
+       faults ring_gap and tail_mirror_halved of signoff/flf3.toml in run L5, and
+       errflf:DR-3 for fault 5
    * - DR-4
      - res_xhigh_po moves +/-15 % and the MiM +12.6/-11.9 %, so a 1.00 MHz design gives
        1.335 MHz at rlow_clow, 27 C, and the R/C corners alone use 1.74 of the
@@ -73,8 +77,8 @@ clean clone of commit 4ca9440. Run C6 is ``signoff run signoff/cells.toml`` at c
      - high
      - TRIM[4:0] with an LSB of 4 % or less and a range of x0.75 to x1.30, the code
        found at 27 C and held at the run temperature.
-     - partly, study sections 2 to 5 and 7 of run Z4, the trimmed ac testbench of flf3 in
-       run S2 on the schematic, and errflf:DR-4 for fault 2
+     - study sections 2 to 5 and 7 of run Z4, the trimmed ac testbench of flf3 in run L5
+       on the extracted block, and its fault tail_mirror_halved
    * - DR-5
      - 62.8 uS on 5 pF gives f0 = 1.99899 MHz, but a measure at -3.000 dB reads
        1.99741 MHz and prints 1.997.
@@ -300,15 +304,15 @@ clean clone of commit 4ca9440. Run C6 is ``signoff run signoff/cells.toml`` at c
        searched at 27 C trims the drift away, so tt prints about 1.03 MHz at both ends.
      - high
      - The scale is a deck parameter, 1 during the search and the tc factor after it.
-     - not built yet, errflf:R4-1
+     - tests/test_kit_tc.py, and the kit-tc run K1 in reports/flf3.md
    * - R4-2
      - One row of cells beside the array boxes flf3 at 68,000 to 94,000 um2.
      - high
      - Two or three rows, folded ladders, and a floorplan that refuses a box above
        70,000 um2 before DRC.
      - tests/test_floorplan.py::test_box_is_the_hand_sum_of_the_subcells and
-       ::test_a_plan_one_percent_over_is_refused_and_named, and the floorplan of run L1,
-       526.02 x 123.60 um
+       ::test_a_plan_one_percent_over_is_refused_and_named, and the floorplan of run L5,
+       533.10 x 123.60 um
    * - R4-3
      - At code 31 five closed switches sit in series with the ladder's fixed part, and a
        2/0.15 um switch is 0.36 to 0.54 kOhm against an LSB of 1.13 kOhm, so
@@ -327,7 +331,9 @@ clean clone of commit 4ca9440. Run C6 is ``signoff run signoff/cells.toml`` at c
      - medium
      - The fault is judged at the worst of three inputs with the extracted array and the
        HP node, with its margin recorded, and finally on the extracted block.
-     - partly, study section 7 of run Z4, and errflf:R4-4
+     - study section 7 of run Z4, and the fault tail_mirror_halved of signoff/flf3.toml
+       in run L5, caught by lp_f3db at 0.69992 MHz at ss_rhigh_chigh, -40 C,
+       IN = 0.8 V, code 31, 0.01 % under its bound
    * - R4-5
      - The guard-ring check sees only declared rings, so an undrawn, undeclared ring
        passes.
@@ -479,7 +485,7 @@ clean clone of commit 4ca9440. Run C6 is ``signoff run signoff/cells.toml`` at c
        v2 stay at half the supply. On a copy of sample 28's extracted netlist with that
        switch moved to IN, LP settles at 0.806 V. A 2 kOhm switch from HP to 0.9 V,
        tried first on a scratch copy, left the cycle.
-     - the precharge_input row of signoff/cells.toml in run C6, the flf3 *_mc rows of run L4, and
+     - the precharge_input row of signoff/cells.toml in run C6, the flf3 *_mc rows of run L5, and
        tests/test_flf3_netlist.py::test_precharge_holds_lp_at_in_and_the_other_nodes_at_half_the_supply
    * - B-12
      - In run L2 the supply testbench's operating point in the precharge window, found

@@ -78,7 +78,9 @@ startup    t_settle_us from the EN_BIAS edge until LP stays within 1 % of its fi
 The worst of three is the value nearest a bound of its row, the farther from the
 window's centre for a row with both bounds. In the startup testbench EN_BIAS rises at
 100 ns and EN_FILT 2 us later, after the bias and precharge shares. The transients end
-at 7 us, where LP gives the final value.
+at 7 us, where LP gives the final value. Since the precharge drives LP to IN, t_settle_us
+is the time that LP takes to reach IN through its switch, unless the end of the window
+moves LP by more than 1 %, as the OTAs' offsets can under mismatch.
 
 3.3 Tests
 ~~~~~~~~~

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from conftest import PENDING, read_pending
-from errflf.report import flf3
+from errflf.report import datasheet, flf3
 from errflf.report.flf3 import ReportError, Run
 
 
@@ -84,13 +84,13 @@ def test_missing_runs_fail(tmp_path: Path) -> None:
 
 # ---- The committed report against signoff/pending -----------------------------
 
-def test_every_miss_of_the_report_is_a_pending_row() -> None:
-    """Each figure and corner that misses the goal in the report's section 4 has its row, and no
-    block row stands without a miss."""
-    text = flf3.REPORT.read_text()
+def test_every_miss_of_the_datasheet_is_a_pending_row() -> None:
+    """Each figure and corner that misses the goal in the extracted block's datasheet has its
+    row, and no block row stands without a miss."""
+    text = datasheet.REPORT.read_text()
     misses = {(figure, corner) for figure, corner in
               re.findall(r"^\| (\w+) \| (\w+), -?\d+ C \| [+-][\d.]+ % \|$", text, re.M)}
-    assert misses, "the report lists no miss; section 4 has changed its form"
+    assert misses, "the datasheet lists no miss; its section 6 has changed its form"
     rows = {tuple(k.split(":")[2:]) for k in read_pending(PENDING) if k.startswith("errflf:sizing:")
             and k.count(":") == 3}
     assert rows == misses

@@ -84,7 +84,7 @@ def bode(folder: Path, out: Path) -> None:
             ax.set_title(tap.upper())
     for ax in axes:
         ax.set_xlabel("frequency (Hz)")
-        ax.set_ylim(-60, 10)
+        ax.set_ylim(-60, 20)
         ax.grid(True, which="both", linewidth=0.3)
     axes[0].set_ylabel("gain (dB)")
     axes[0].legend(fontsize=7)

@@ -23,13 +23,15 @@ The table below lists the parts that exist and where they live.
 | vcm, the steady common-mode divider | errflf/netlist/vcm.py, errflf/layout/vcm.py | cells/vcm.spice, benches/op_vcm.sp | `signoff run signoff/cells.toml` |
 | precharge, the cap node precharge of the EN_BIAS-only window | errflf/netlist/precharge.py, errflf/layout/precharge.py | cells/precharge.spice, benches/op_precharge.sp | `signoff run signoff/cells.toml` |
 | mim_cc, the 4 : 2 : 1 MiM array | errflf/sizing/caps.py, errflf/netlist/mim.py, errflf/layout/mim_array.py, benches/cap.sp | cells/mim_cc.spice | `signoff run signoff/cells.toml` |
-| flf3, the whole block from the synthesis graph, on its schematic | errflf/netlist/flf3.py, errflf/netlist/templates/flf3*.j2 | cells/flf3.spice, benches/flf3_ac.sp, flf3_supply.sp, flf3_startup.sp | `signoff run signoff/flf3.toml`, rows on the schematic |
+| flf3, the whole block from the synthesis graph, laid out from its own subcells | errflf/netlist/flf3.py, errflf/netlist/templates/flf3*.j2, errflf/layout/flf3.py, errflf/layout/floorplan.py | cells/flf3.spice, benches/flf3_ac.sp, flf3_supply.sp, flf3_startup.sp, build/layout/flf3.gds | `signoff run signoff/flf3.toml`, rows on the extracted block |
 | the schematic report of flf3 | errflf/report/flf3.py | reports/flf3-schematic.md | |
+| the layout datasheet of flf3 | errflf/report/flf3_layout.py | reports/flf3-layout.md, reports/flf3-layout.png | |
+| the datasheet of flf3, with its kit-tc run and plots | errflf/report/datasheet.py, errflf/report/kit_tc.py, errflf/report/plots.py | reports/flf3.md, reports/flf3-bode.png, flf3-step.png, flf3-histogram.png | pytest |
 | synthesis of the multi-output and universal structures | errflf/synthesis | build/synth/NAME/ideal.sp | pytest, and the faults of `signoff run signoff/flf3.toml` |
 | gm/ID tables of the kit's transistors, res_xhigh_po and the MiM unit | errflf/gmid, errflf/sim/corners.py | build/gmid | pytest |
 | sizing of flf3 and its predictions at every corner | errflf/sizing | errflf/sizing/sizes.toml, reports/sizing-flf3.md, reports/cutoff-study.md | pytest |
 
-flf3 has no layout yet, so its rows run on the schematic, and strongarm and channel are
+flf3's rows run on the netlist extracted from its layout, and strongarm and channel are
 not built yet. Their configurations end SIGNOFF OPEN, and every part that is missing
 stands in signoff/pending. The synthesis is described in
 doc/synthesis.rst and the tables and the sizing in doc/sizing.rst. The cells are described in doc/central_cells.rst and doc/layout.rst,
@@ -53,6 +55,9 @@ The make targets below run from the repository root.
 | `make design` | the main job on the target response specs/flf3.toml |
 | `make signoff` | every sign-off, each output kept in build/signoff-NAME.out |
 | `make test` | the layout and the tables, then the guard-ring check, pytest and every sign-off |
+| `python3 -m errflf.report.kit_tc` | after a flf3 sign-off, its testbenches at -40 and 85 C on the extracted netlist with the kit's resistor tc |
+| `python3 -m errflf.report.plots build/signoff/flf3` | the Bode, enable and mismatch plots of reports/flf3.md, with matplotlib from `pip install -e ".[report]"` |
+| `python3 -m errflf.report.datasheet build/signoff/flf3 --run R --commit C --kit-run K --plot-run P` | reports/flf3.md from the sign-off, kit-tc and plot runs, with the predictions of `make size` |
 
 The test command is `make test`. `bash .ci/run` runs it from a clean clone, as CI does.
 

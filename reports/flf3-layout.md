@@ -1,6 +1,6 @@
 # flf3 layout
 
-This datasheet describes the layout of flf3 that `make layout` draws. Every figure below comes from run L2, `signoff run signoff/flf3.toml` at commit 0a3b6a5, and from the floorplan and rule check of the same build. `python3 -m errflf.report.flf3_layout build/signoff/flf3 --run L2 --commit 0a3b6a5` writes this file and its picture from that run.
+This datasheet describes the layout of flf3 that `make layout` draws. Every figure below comes from run L5, `signoff run signoff/flf3.toml` at commit b028f5d, and from the floorplan and rule check of the same build. `python3 -m errflf.report.flf3_layout build/signoff/flf3 --run L5 --commit b028f5d` writes this file and its picture from that run.
 
 ## 1. Design
 
@@ -22,7 +22,7 @@ The floorplanner computes the box from the built subcells' sizes before Magic ru
 | Xbias | bias | 249.92 | 62.23 | yes |
 | Xvcm | vcm | 337.08 | 62.23 | yes |
 | Xprecharge | precharge | 345.18 | 62.23 | yes |
-| Xcaps | mim_cc | 364.96 | 8.00 | no |
+| Xcaps | mim_cc | 372.04 | 8.00 | no |
 
 ## 3. Subcells
 
@@ -34,10 +34,10 @@ The table below gives each subcell's box as built, and how many the block holds.
 | ota_do | 108.76 | 27.11 | 2,949 | 3 |
 | bias | 85.16 | 40.34 | 3,435 | 1 |
 | vcm | 6.10 | 49.15 | 300 | 1 |
-| precharge | 9.88 | 49.63 | 490 | 1 |
+| precharge | 16.96 | 42.63 | 723 | 1 |
 | mim_cc | 157.56 | 107.60 | 16,953 | 1 |
 
-The subcells' boxes sum to 40,160 um2, 62% of the block's box.
+The subcells' boxes sum to 40,393 um2, 61% of the block's box.
 
 ## 4. Area
 
@@ -45,23 +45,23 @@ The table below sets the block's area against the plan and against the specifica
 
 | Figure | Value (um2) | Bound (um2) | Margin |
 |---|---:|---:|---:|
-| box of the floorplan, 526.02 x 123.60 um | 65,016 | 70,000 | 7.1% |
-| flf3.area_um2 of the run | 65,016 | 80,000 | 18.7% |
+| box of the floorplan, 533.10 x 123.60 um | 65,891 | 70,000 | 5.9% |
+| flf3.area_um2 of the run | 65,891 | 80,000 | 17.6% |
 
 ## 5. Sign-off items
 
-The table below gives the layout items of run L2.
+The table below gives the layout items of run L5.
 
 | Item | Verdict | Detail |
 |---|---|---|
 | drc | pass | no violation |
 | lvs | pass | 571 devices and 13 ports match |
-| pex | pass | 3664 fF and 0 resistors of wiring in build/signoff/flf3/netlists/flf3.spice |
+| pex | pass | 3703 fF and 0 resistors of wiring in build/signoff/flf3/netlists/flf3.spice |
 
-The extracted wiring capacitance of the block is 3,664 fF.
+The extracted wiring capacitance of the block is 3,703 fF.
 
 ## 6. Guard rings
 
-The guard-ring rule check ran on the GDS of the same build, as the document Guard-ring rule check describes in section 1. It found 29 rings enclosing 364 MOS gates, every ring one closed and contacted loop tied to its rail and declared by its cell's writer, and it passed.
+The guard-ring rule check ran on the GDS of the same build, as the document Guard-ring rule check describes in section 1. It found 28 rings enclosing 364 MOS gates, every ring one closed and contacted loop tied to its rail and declared by its cell's writer, and it passed.
 
-The fault ring_gap of signoff/flf3.toml opens a 1 um gap in the top side of the first guard ring of ota_do, so that each of the three ota_do of flf3 has an open ring, and rebuilds the layout. In run L2 the fault was caught, the command exited with 1 and printed 'FAIL not one closed loop'.
+The fault ring_gap of signoff/flf3.toml opens a 1 um gap in the top side of the first guard ring of ota_do, so that each of the three ota_do of flf3 has an open ring, and rebuilds the layout. In run L5 the fault was caught, the command exited with 1 and printed 'FAIL not one closed loop'.
