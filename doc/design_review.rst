@@ -118,8 +118,8 @@ sections are cited as sizing, the study's as study.
      - medium
      - Shape rows replace it, HP over LP -3.01 dB in 0.9 to 1.1 and BP peak over LP
        -3.01 dB in 0.85 to 0.93.
-     - the ac testbench of flf3 prints both in run S2 (0.469 to 0.546 and 0.684 to 0.714
-       on the schematic, errflf:flf3-stretch-hp_shape and -bp_shape),
+     - the ac testbench of flf3 prints both in run L5 on the extracted block (0.270 to
+       0.352 and 0.620 to 0.652, errflf:flf3-stretch-hp_shape and -bp_shape),
        tests/test_flf3_benches.py::test_ac_reads_a_first_order_low_pass, and S-8 for
        what the sizing predicts
    * - R2-1

@@ -73,6 +73,10 @@ supply     idd_on_ua enabled at IN = VCM, idd_precharge_ua in the precharge wind
 startup    t_settle_us from the EN_BIAS edge until LP stays within 1 % of its final
            value, every cap node and HP from 0 V, at each input, and t_step_us to 1 %
            of the step from VCM at IN = 0.8 and 1.0 V, with reltol 1e-4 and vntol 1e-7
+noise      lp_noise_uvrms, the LP output noise from 1 kHz to 10 MHz that ngspice's noise
+           analysis integrates, at each input and the most of the three
+thd        thd_db from the 2nd to the 5th harmonic of LP with a 100 mVpp sine at
+           100 kHz around each input, at each input and the worst of the three
 =========  ==========================================================================
 
 The worst of three is the value nearest a bound of its row, the farther from the
@@ -81,6 +85,12 @@ window's centre for a row with both bounds. In the startup testbench EN_BIAS ris
 at 7 us, where LP gives the final value. Since the precharge drives LP to IN, t_settle_us
 is the time that LP takes to reach IN through its switch, unless the end of the window
 moves LP by more than 1 %, as the OTAs' offsets can under mismatch.
+
+The thd testbench runs from the precharge as the startup testbench does, with the sine
+on IN from the start. Its record starts at 10 us and holds two whole periods at 20 ns
+steps, and each harmonic's amplitude is the mean of LP times its cosine and sine over
+the record, a rectangular window. A record of no whole number of periods stops the
+run without a figure.
 
 3.3 Tests
 ~~~~~~~~~

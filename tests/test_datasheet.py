@@ -88,3 +88,38 @@ def test_a_missing_short_or_garbled_response_fails(tmp_path: Path, text: str | N
         path.write_text(text)
     with pytest.raises(ReportError):
         plots.response(path, 2)
+
+
+# ---- Harmonics and noise ------------------------------------------------------
+
+def _record(h2: float, h3: float, periods: int = 2, points: int = 1000) -> np.ndarray:
+    t = np.linspace(0, periods / 100e3, points + 1)
+    w = 2 * np.pi * 100e3 * t
+    return np.column_stack([t, 0.9 + 0.05 * (np.sin(w) + h2 * np.sin(2 * w) + h3 * np.sin(3 * w + 0.3))])
+
+
+def test_harmonics_of_a_known_record() -> None:
+    levels = plots.harmonics(_record(0.005, 0.01), 2)
+    assert levels[0] == pytest.approx(0.0)
+    assert levels[1] == pytest.approx(-46.02, abs=0.01)
+    assert levels[2] == pytest.approx(-40.0, abs=0.01)
+    assert levels[3] < -200 and levels[4] < -200
+
+
+def test_harmonics_of_a_short_record_fail() -> None:
+    with pytest.raises(ReportError):
+        plots.harmonics(_record(0.0, 0.01, points=20), 2)
+
+
+def test_predicted_noise_is_read_from_the_sizing_report() -> None:
+    text = "| Figure | Value |\n|---|---|\n| LP output noise, 1 kHz to 10 MHz | 156 uVrms at 27 C |\n"
+    assert datasheet.predicted_noise(text) == 156.0
+    with pytest.raises(ReportError):
+        datasheet.predicted_noise(text.replace("156", "n/a"))
+
+
+def test_noise_lines_mark_a_miss_past_15_percent_either_way() -> None:
+    runs = [Run("noise", "tt", 27.0, None, {"lp_noise_uvrms": value}) for value in (114.0, 180.0, 179.0, 133.0)]
+    lines = datasheet.noise_lines(runs, 156.0)[2:]
+    assert [line.endswith("missed |") for line in lines] == [True, True, False, False]
+    assert "-26.9 %" in lines[0] and "+15.4 %" in lines[1]

@@ -188,3 +188,71 @@ def test_found_code_gives_the_searched_cutoff_in_a_fresh_run(tmp_path: Path) -> 
         "print fresh_f3db_mhz", ".endc", ".end", ""])
     again = ngspice.run(_deck(fresh), tmp_path / "fresh", ["fresh_f3db_mhz"])
     assert abs(again["fresh_f3db_mhz"] - searched["search_f3db_mhz"]) < searched["search_lsb_mhz"] / 2
+
+
+# ---- noise ------------------------------------------------------------------
+
+BOLTZMANN = 1.380649e-23
+KELVIN    = 300.15
+
+
+def _rc_noise(tmp: Path, corner_hz: float) -> tuple[float, float]:
+    """The printed LP noise and the hand figure of an R into C over the bench's band."""
+    text = (CASES / "standin_flf3_rc.spice").read_text()
+    farads = 1e-12 + LOADS["lp"]
+    ohms = 1 / (2 * math.pi * corner_hz * farads)
+    text = re.sub(r"^\.param r_lp\s*=.*$", f".param r_lp      = {ohms!r}", text, flags=re.M)
+    f = _run("flf3_noise", text, tmp, ["lp_noise_uvrms", "lp_noise_uvrms_0v8", "lp_noise_uvrms_1v0"])
+    band = 2 / math.pi * (math.atan(10e6 / corner_hz) - math.atan(1e3 / corner_hz))
+    return f["lp_noise_uvrms"], math.sqrt(BOLTZMANN * KELVIN / farads * band) * 1e6
+
+
+def test_noise_of_an_rc_over_a_wide_band_is_kt_over_c(tmp_path: Path) -> None:
+    printed, by_hand = _rc_noise(tmp_path, 100e3)
+    farads = 1e-12 + LOADS["lp"]
+    assert printed == pytest.approx(math.sqrt(BOLTZMANN * KELVIN / farads) * 1e6, rel=0.02)
+    assert printed == pytest.approx(by_hand, rel=REL)
+
+
+def test_noise_of_a_band_ending_just_past_the_corner_is_the_arctangent(tmp_path: Path) -> None:
+    printed, by_hand = _rc_noise(tmp_path, 8e6)
+    assert printed == pytest.approx(by_hand, rel=REL)
+
+
+def test_noise_without_the_block_fails(tmp_path: Path) -> None:
+    with pytest.raises(ngspice.SimError):
+        _run("flf3_noise", "", tmp_path, ["lp_noise_uvrms"])
+
+
+# ---- thd --------------------------------------------------------------------
+
+THD = ["thd_db", "thd_db_0v8", "thd_db_0v9", "thd_db_1v0"]
+WIDE = 2 * math.pi * 1e-12 * 20e6           # g0 of a 20 MHz LP, flat at the tone
+
+
+@pytest.mark.parametrize("h2, h3, want", [(0.0, 0.01, -40.0), (0.005, 0.0, -46.02)])
+def test_thd_reads_a_known_harmonic(tmp_path: Path, h2: float, h3: float, want: float) -> None:
+    f = _run("flf3_thd", _stand_in(g0=WIDE, h2=h2, h3=h3), tmp_path, THD)
+    for tag in ("0v8", "0v9", "1v0"):
+        assert f[f"thd_db_{tag}"] == pytest.approx(want, abs=0.1)
+
+
+def test_thd_prints_the_worst_input(tmp_path: Path) -> None:
+    # a 2nd harmonic that grows with the DC input puts the worst at 1.0 V
+    text = _stand_in(g0=WIDE).replace("tone_v * (h2 *", "tone_v * ((v(in) - 0.75) / 10 *")
+    f = _run("flf3_thd", text, tmp_path, THD)
+    assert f["thd_db_0v8"] < f["thd_db_0v9"] < f["thd_db_1v0"]
+    assert f["thd_db"] == f["thd_db_1v0"]
+
+
+def test_thd_of_a_record_of_no_whole_number_of_periods_fails(tmp_path: Path) -> None:
+    title, body = bench("flf3_thd").split("\n", 1)
+    assert body.count("tran 2e-08 3e-05 1e-05 2e-08 uic") == 1
+    body = body.replace("tran 2e-08 3e-05 1e-05 2e-08 uic", "tran 2e-08 3.25e-05 1e-05 2e-08 uic")
+    with pytest.raises(ngspice.SimError):
+        ngspice.run(f"{title}\n.param vdd=1.8\n{_stand_in(g0=WIDE, h3=0.01)}\n{body}", tmp_path, THD)
+
+
+def test_thd_without_the_block_fails(tmp_path: Path) -> None:
+    with pytest.raises(ngspice.SimError):
+        _run("flf3_thd", "", tmp_path, THD)

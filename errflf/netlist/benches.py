@@ -42,6 +42,13 @@ STEP_ABOUT = (0.8, 1.0)   # inputs whose step from VCM is far above its 1 % band
 RELTOL    = 1e-4
 VNTOL     = 1e-7
 
+# the sine of the distortion testbench, 100 mVpp, and its record of whole periods
+THD_HZ        = 100e3
+THD_AMPLITUDE = 0.05
+THD_SETTLE    = 10e-6
+THD_PERIODS   = 2
+THD_STEP      = 20e-9
+
 # EN_FILT's delay in each operating-point transient, about 2 us to half VDD
 DELAY_R   = 1e6
 DELAY_C   = 2.9e-12
@@ -129,6 +136,12 @@ def _flf3_startup() -> str:
                  delay_cut=f"{DELAY_CUT:g}")
 
 
+def _flf3_thd() -> str:
+    return _flf3("flf3_thd.sp.j2", "flf3_thd", "Distortion of flf3 at three inputs",
+                 amplitude=f"{THD_AMPLITUDE:g}", frequency=f"{THD_HZ:g}", step=f"{THD_STEP:g}",
+                 start=f"{THD_SETTLE:g}", stop=f"{THD_SETTLE + THD_PERIODS / THD_HZ:g}")
+
+
 BENCHES = {"ota_se": "op_se", "ota_do": "op_do", "bias": "op_bias", "vcm": "op_vcm", "precharge": "op_precharge",
            "trim": "trim", "startup": "startup", "slow_enable": "slow_enable", "block": "block"}
 MAKERS  = {"op_se": lambda: _ota("ota_se"), "op_do": lambda: _ota("ota_do"), "op_bias": _bias, "op_vcm": _vcm,
@@ -136,7 +149,10 @@ MAKERS  = {"op_se": lambda: _ota("ota_se"), "op_do": lambda: _ota("ota_do"), "op
            "slow_enable": lambda: _startup(True), "block": _block,
            "flf3_ac": lambda: _flf3("flf3_ac.sp.j2", "flf3_ac", "AC response of flf3 at three inputs"),
            "flf3_supply": lambda: _flf3("flf3_supply.sp.j2", "flf3_supply", "Supply current of flf3 in each state"),
-           "flf3_startup": _flf3_startup}
+           "flf3_startup": _flf3_startup,
+           "flf3_noise": lambda: _flf3("flf3_noise.sp.j2", "flf3_noise", "Output noise of flf3 at three inputs",
+                                       points=100, low="1k", high="10meg"),
+           "flf3_thd": _flf3_thd}
 
 
 def bench(name: str) -> str:

@@ -15,7 +15,10 @@ from errflf.report.flf3 import ReportError, Run
 ROOT      = Path(__file__).resolve().parents[2]
 REPORT    = ROOT / "reports" / "flf3.md"
 SCHEMATIC = ROOT / "reports" / "flf3-schematic.md"
-BENCH_OF  = {"ac": "flf3_ac", "supply": "flf3_supply", "startup": "flf3_startup"}
+BENCH_OF  = {"ac": "flf3_ac", "supply": "flf3_supply", "startup": "flf3_startup", "thd": "flf3_thd",
+             "noise": "flf3_noise"}
+SIZING    = ROOT / "reports" / "sizing-flf3.md"
+GOAL      = 0.15
 
 PORTS = [
     ("VDD, VSS",   "1.8 V supply and ground"),
@@ -48,12 +51,35 @@ def schematic(text: str) -> dict[str, tuple[float, str]]:
     return out
 
 
+# ---- Noise prediction -----------------------------------------------------------
+
+def predicted_noise(text: str) -> float:
+    """The sizing report's LP output noise in uVrms, from its design table."""
+    found = re.search(r"^\| LP output noise, 1 kHz to 10 MHz \| ([\d.]+) uVrms", text, re.M)
+    if not found:
+        raise ReportError("the sizing report gives no LP output noise")
+    return float(found[1])
+
+
+def noise_lines(runs: list[Run], predicted: float) -> list[str]:
+    """Each corner's worst noise beside the one prediction, and its error."""
+    out = ["| At | lp_noise (uVrms) | Predicted | Error |", "|---|---|---|---|"]
+    for run in runs:
+        value = run.values["lp_noise_uvrms"]
+        error = value / predicted - 1
+        out.append(f"| {run.where} | {value:.4g} | {predicted:.4g} | {100 * error:+.1f} %"
+                   f"{'' if abs(error) <= GOAL else ', missed'} |")
+    return out
+
+
 # ---- Kit-tc figures -----------------------------------------------------------
 
 def kit_runs(folder: Path) -> dict[str, list[Run]]:
     """The kit-tc runs of each testbench, read as the sign-off's are."""
     out = {}
     for bench, name in BENCH_OF.items():
+        if name not in kit_tc.BENCHES:
+            continue
         base = folder / name
         if not base.is_dir():
             raise ReportError(f"{base} holds no kit-tc runs")
@@ -95,14 +121,14 @@ def row_lines(by_bench: dict[str, list[Run]], kit: dict[str, list[Run]] | None,
               sch: dict[str, tuple[float, str]], stretch: bool) -> list[str]:
     out = ["| Row | Limit | Worst | At | Input (V) | Margin | Schematic | Kit tc | Status |",
            "|---|---|---|---|---|---|---|---|---|"]
-    for row in flf3.rows():
+    for row in flf3.rows(benches=tuple(BENCH_OF)):
         if row.stretch != stretch:
             continue
         bench = row.figure.partition(".")[0]
         pool = [r for r in by_bench[bench] if (r.sample is not None) == bool(row.samples)]
         got = worst_row(row, pool)
         before = f"{sch[row.name][0]:.4g} ({sch[row.name][1]})" if row.name in sch else ""
-        tc = worst_row(row, kit[bench]) if kit and not row.samples else None
+        tc = worst_row(row, kit[bench]) if kit and bench in kit and not row.samples else None
         tc_text = f"{tc[0]:.4g} ({tc[1].where})" if tc else ""
         if got is None:
             missing = ", ".join(r.where for r in pool if row.figure.partition(".")[2] not in r.values)
@@ -160,20 +186,30 @@ def text(folder: Path, label: str, commit: str, kit_folder: Path | None, kit_lab
     temps = sorted({r.temp_c for r in corner_runs["ac"]})
     out += ["", "## 6. Predicted beside simulated", ""]
     out += flf3.beside(corner_runs, corners, temps, flf3.predictions(corners, temps))
+    out += ["", "## 7. Output noise", "",
+            "The table below gives the LP output noise from 1 kHz to 10 MHz at each corner and temperature, the "
+            "most of the three inputs, beside the sizing's prediction of run Z4 (reports/sizing-flf3.md), which "
+            "takes each OTA as three times 4kT/gm at its input at 27 C and no flicker noise. The density plot "
+            "of section 9 shows where the rest comes from.", ""]
+    out += noise_lines(corner_runs["noise"], predicted_noise(SIZING.read_text()))
     out += [""]
     if len(samples) >= 2:
         mean, sigma = spread(samples)
-        out += ["## 7. Mismatch", "",
+        out += ["## 8. Mismatch", "",
                 f"Over the {len(samples)} samples that gave a cut-off, lp_f3db has a mean of {mean:.4f} MHz and "
                 f"a standard deviation of {sigma * 1e3:.1f} kHz, and the trim code runs from {min(codes):.0f} to "
                 f"{max(codes):.0f}. The histogram below shows the worst of the three inputs of each sample.", "",
                 "![lp_f3db over the mismatch samples](flf3-histogram.png)", ""]
-    out += ["## 8. Plots", "",
-            f"The plots below come from run {plot_label}, `python3 -m errflf.report.plots`, which reruns the ac "
-            "and startup testbenches of the same extracted netlist at tt, ss_rhigh_chigh and ff_rlow_clow at "
-            "27 C and IN = 0.9 V with each corner's found code, and writes their responses.", "",
+    out += ["## 9. Plots", "",
+            f"The plots below come from run {plot_label}, `python3 -m errflf.report.plots`, which reruns the ac, "
+            "startup, noise and thd testbenches of the same extracted netlist at tt, ss_rhigh_chigh and "
+            "ff_rlow_clow at 27 C with each corner's found code, and writes their responses. The Bode plots and "
+            "the noise density are at IN = 0.9 V, and the spectrum is that of LP at tt and IN = 1.0 V over the "
+            "thd testbench's record of two periods of 100 kHz.", "",
             "![Bode plots of LP, BP and HP](flf3-bode.png)", "",
-            "![LP, BP, HP and EN_FILT after EN_BIAS rises](flf3-step.png)", ""]
+            "![LP, BP, HP and EN_FILT after EN_BIAS rises](flf3-step.png)", "",
+            "![LP spectrum with a 100 mVpp sine at 100 kHz](flf3-spectrum.png)", "",
+            "![LP output noise density](flf3-noise.png)", ""]
     return "\n".join(out)
 
 

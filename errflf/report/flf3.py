@@ -23,7 +23,8 @@ INPUTS  = {"0v8": 0.8, "0v9": 0.9, "1v0": 1.0}
 GOAL    = 0.15
 
 # each row's figure printed once for each input, where the testbench prints them
-PER_INPUT = {"lp_f3db_mhz": "lp_f3db_mhz_{}", "lp_dc_gain_db": "lp_dc_gain_db_{}", "t_settle_us": "t_settle_us_{}"}
+PER_INPUT = {"lp_f3db_mhz": "lp_f3db_mhz_{}", "lp_dc_gain_db": "lp_dc_gain_db_{}", "t_settle_us": "t_settle_us_{}",
+             "thd_db": "thd_db_{}", "lp_noise_uvrms": "lp_noise_uvrms_{}"}
 
 
 class ReportError(RuntimeError):
@@ -158,11 +159,11 @@ class Row:
     samples: int
 
 
-def rows(path: Path = LIMITS) -> list[Row]:
+def rows(path: Path = LIMITS, benches: tuple[str, ...] = ("ac", "supply", "startup")) -> list[Row]:
     out = []
     for r in tomllib.loads(path.read_text())["spec"]:
         bench, _, figure = r["figure"].partition(".")
-        if bench in ("ac", "supply", "startup"):
+        if bench in benches:
             out.append(Row(r["name"], r["figure"], r.get("min"), r.get("max"), r.get("unit", ""),
                            bool(r.get("stretch")), int(r.get("samples", 0))))
     return out

@@ -31,7 +31,11 @@ AFTER = {
     "flf3_ac":      ("  meas ac gain_1k find vdb(lp) at=1k\n", "  wrdata response_$level vdb(lp) vdb(bp) vdb(hp)\n"),
     "flf3_startup": ("  let final = v(lp)[length(v(lp)) - 1]\n",
                      "  wrdata response_$level v(lp) v(bp) v(hp) v(en_filt)\n"),
+    "flf3_noise":   ("  noise v(lp) vin dec 100 1k 10meg\n",
+                     "  setplot previous\n  wrdata response_$level onoise_spectrum\n  setplot next\n"),
+    "flf3_thd":     ("  linearize v(lp)\n", "  wrdata response_$level v(lp)\n"),
 }
+TONE_HZ = 100e3
 
 
 # ---- Runs -------------------------------------------------------------------
@@ -110,6 +114,47 @@ def step(folder: Path, out: Path) -> None:
     plt.close(fig)
 
 
+def harmonics(record: np.ndarray, periods: int, count: int = 5) -> np.ndarray:
+    """Each of the first `count` harmonics in dB below the fundamental, from a uniform record of
+    whole periods whose last point repeats its first (a rectangular window)."""
+    if len(record) < 4 * count * periods:
+        raise ReportError(f"a record of {len(record)} points is too short for {count} harmonics")
+    spectrum = np.abs(np.fft.rfft(record[:-1, 1] - record[:-1, 1].mean()))
+    levels = spectrum[[periods * k for k in range(1, count + 1)]]
+    return 20 * np.log10(levels / levels[0])
+
+
+def spectrum(folder: Path, out: Path) -> np.ndarray:
+    data = response(folder / "flf3_thd" / "tt" / "response_1.0", 1)
+    periods = round((data[-1, 0] - data[0, 0]) * TONE_HZ)
+    levels = harmonics(data, periods)
+    plt = _pyplot()
+    fig, ax = plt.subplots(figsize=(5, 3))
+    ax.bar(range(1, len(levels) + 1), levels - levels.min() + 10, bottom=levels.min() - 10)
+    ax.set_xlabel("harmonic of 100 kHz")
+    ax.set_ylabel("LP level (dBc)")
+    ax.grid(True, axis="y", linewidth=0.3)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+    plt.close(fig)
+    return levels
+
+
+def density(folder: Path, out: Path) -> None:
+    plt = _pyplot()
+    fig, ax = plt.subplots(figsize=(5, 3))
+    for corner in CORNERS:
+        data = response(folder / "flf3_noise" / corner / "response_0.9", 1)
+        ax.loglog(data[:, 0], data[:, 1] * 1e9, label=corner)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("LP noise (nV/rtHz)")
+    ax.grid(True, which="both", linewidth=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+    plt.close(fig)
+
+
 def histogram(signoff: Path, out: Path) -> int:
     values = [r.values["lp_f3db_mhz"] for r in flf3.runs(signoff, "ac")
               if r.sample is not None and "lp_f3db_mhz" in r.values]
@@ -144,6 +189,8 @@ def main(argv: list[str] | None = None) -> int:
         bode(args.folder, REPORTS / "flf3-bode.png")
         step(args.folder, REPORTS / "flf3-step.png")
         histogram(args.signoff, REPORTS / "flf3-histogram.png")
+        spectrum(args.folder, REPORTS / "flf3-spectrum.png")
+        density(args.folder, REPORTS / "flf3-noise.png")
     except (ReportError, ngspice.SimError, corners.CornerError) as error:
         print(f"errflf.report.plots: {error}", file=sys.stderr)
         return 1

@@ -7,11 +7,11 @@
 {% set optran_time = "100n 6u" %}
 {% set optran_again = "50n 8u" %}
 
-{% macro block(nominal, loads, en_bias, en_filt, delay_r, delay_c, edge) %}
+{% macro block(nominal, loads, en_bias, en_filt, delay_r, delay_c, edge, vin="dc {vdd/2} ac 1") %}
 * supplies, input and enables
 Vdd          vdd         0           {vdd}
 Vss          vss         0           0
-Vin          in          0           dc {vdd/2} ac 1
+Vin          in          0           {{ vin }}
 Ven_bias     en_bias     0           {{ en_bias }}
 Vfilt_source filt_source 0           {{ en_filt }}
 

@@ -1,0 +1,58 @@
+{#
+# -----------------------------------------------------------------------------
+# flf3_thd.sp.j2  Template of the flf3 distortion testbench
+# -----------------------------------------------------------------------------
+#}
+{% import "flf3.j2" as f %}
+thd testbench of flf3 with a sine around three inputs
+
+{{ f.block(nominal, loads, "{vdd}", "{vdd}", filt_delay_r, filt_delay_c, filt_edge,
+           "dc {level} ac 1 sin({level} " ~ amplitude ~ " " ~ frequency ~ ")") }}
+.param level = {vdd/2}
+.csparam frequency = {{ frequency }}
+
+.control
+set num_threads=1
+
+{{ f.search(f0_hz, search_c) }}
+
+* each input with the found code, from the precharge as the start-up testbench runs it
+* The record starts after the settling time and holds whole periods, on which each
+* harmonic's amplitude is the mean of LP times its cosine and sine (a rectangular
+* window). A record that is no whole number of periods prints no figure.
+setplot const
+let distortion = vector({{ inputs | length }}) * 0
+let i = 0
+foreach level {{ inputs | join(" ") }}
+  alterparam level = $level
+  reset
+  tran {{ step }} {{ stop }} {{ start }} {{ step }} uic
+  linearize v(lp)
+  let periods = (time[length(time) - 1] - time[0]) * frequency
+  if abs(periods - floor(periods + 0.5)) > 1e-3
+    echo "thd: the record holds $&periods periods"
+    quit 1
+  end
+  let record = v(lp)[0, length(time) - 2]
+  let phase = 2 * pi * frequency * (time[0, length(time) - 2] - time[0])
+  let power = vector(6) * 0
+  let k = 1
+  while k <= 5
+    let power[k] = mean(record * cos(k * phase)) ^ 2 + mean(record * sin(k * phase)) ^ 2
+    let k[0] = k + 1
+  end
+  let distortion[i] = 10 * log10((power[2] + power[3] + power[4] + power[5]) / power[1])
+  let i[0] = i + 1
+end
+setplot const
+
+* every input's figure
+{% for level in inputs %}
+{% set tag = ("%.1f" | format(level)).replace(".", "v") %}
+let thd_db_{{ tag }} = distortion[{{ loop.index0 }}]
+print thd_db_{{ tag }}
+{% endfor %}
+
+{{ f.worst("thd_db", "distortion", *bounds.thd) }}
+.endc
+.end

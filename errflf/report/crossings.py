@@ -1,0 +1,155 @@
+# -----------------------------------------------------------------------------
+# crossings.py  flf3 and its cells at the crossings
+# -----------------------------------------------------------------------------
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from errflf.netlist.benches import bench
+from errflf.report.flf3 import ReportError, margin
+from errflf.sim import corners, ngspice
+
+ROOT     = Path(__file__).resolve().parents[2]
+LIMITS   = ROOT / "signoff" / "flf3.limits.toml"
+CELLS    = ROOT / "signoff" / "cells.toml"
+BLOCK    = ROOT / "build" / "signoff" / "flf3" / "netlists" / "flf3.spice"
+CELL_DIR = ROOT / "build" / "signoff" / "cells" / "netlists"
+FOLDER   = ROOT / "build" / "crossings"
+REPORT   = ROOT / "reports" / "flf3-crossings.md"
+
+# process, temperature and supply of each crossing, every passive typical
+CROSSINGS = (("ss", -40.0, 1.8), ("ff", 85.0, 1.8), ("ff", 85.0, 1.62), ("ss", -40.0, 1.62))
+BLOCK_BENCHES = {"flf3_ac": "ac", "flf3_supply": "supply", "flf3_startup": "startup"}
+CELL_BENCHES  = ("op_se", "op_do", "op_bias", "op_vcm", "op_precharge")
+
+
+@dataclass(frozen=True)
+class Row:
+    bench:   str
+    name:    str
+    figure:  str
+    low:     float | None
+    high:    float | None
+    stretch: bool
+
+
+def rows() -> list[Row]:
+    """The block's corner rows and the cells' rows of the op testbenches, with their bounds."""
+    out = []
+    for path, benches in ((LIMITS, {v: k for k, v in BLOCK_BENCHES.items()}), (CELLS, {b: b for b in CELL_BENCHES})):
+        for r in tomllib.loads(path.read_text()).get("spec", []):
+            name, _, figure = r["figure"].partition(".")
+            if name in benches and not r.get("samples"):
+                out.append(Row(benches[name], r["name"], figure, r.get("min"), r.get("max"), bool(r.get("stretch"))))
+    return out
+
+
+def corner(process: str, vdd: float) -> corners.Corner:
+    return corners.Corner(f"{process}_{vdd:g}v", process, "typical", "typical", vdd)
+
+
+def deck(name: str, netlist: str, where: corners.Corner, temp_c: float, code: int | None = None) -> str:
+    title, rest = bench(name).split("\n", 1)
+    if code is not None:
+        rest, count = re.subn(r"^\.param code = \d+$", f".param code = {code}", rest, flags=re.M)
+        if count > 1:
+            raise ReportError(f"{name} has {count} .param code lines")
+    return f"{title}\n{corners.header(where, temp_c)}\n.param vdd={where.vdd:g}\n{netlist}\n{rest}"
+
+
+def _run(job: tuple[str, str, str, float, float, int | None, list[str]]) -> dict[str, float]:
+    name, netlist, process, temp_c, vdd, code, wanted = job
+    where = corner(process, vdd)
+    folder = FOLDER / f"{process}_{temp_c:g}C_{vdd:g}V" / name
+    return ngspice.run(deck(name, netlist, where, temp_c, code), folder, wanted)
+
+
+def run_all(workers: int) -> dict[tuple[str, float, float], dict[str, dict[str, float]]]:
+    for path in (BLOCK, CELL_DIR):
+        if not path.exists():
+            raise ReportError(f"{path} is missing; the flf3 and cells sign-offs extract it")
+    block = BLOCK.read_text()
+    cells = "\n".join(p.read_text() for p in sorted(CELL_DIR.glob("*.spice")))
+    wanted = {}
+    for row in rows():
+        wanted.setdefault(row.bench, ["trim_code"] if row.bench in BLOCK_BENCHES else []).append(row.figure)
+    out = {}
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        jobs = [(b, block, p, t, v, None, wanted[b]) for p, t, v in CROSSINGS for b in BLOCK_BENCHES]
+        for job, found in zip(jobs, pool.map(_run, jobs)):
+            out.setdefault(job[2:5], {})[job[0]] = found
+        jobs = [(b, cells, p, t, v, int(out[(p, t, v)]["flf3_ac"]["trim_code"]), wanted[b])
+                for p, t, v in CROSSINGS for b in CELL_BENCHES]
+        for job, found in zip(jobs, pool.map(_run, jobs)):
+            out[job[2:5]][job[0]] = found
+    return out
+
+
+def text(found: dict[tuple[str, float, float], dict[str, dict[str, float]]], commit: str, block_run: str,
+         cell_run: str) -> str:
+    out = ["# flf3 at the crossings", "",
+           "## 1. Runs", "",
+           "The crossings are corners beyond the locked ones, each run once outside CI. Processes ss and ff "
+           "run with typical resistors and capacitors at -40 and 85 C, at the specification's 1.8 V and at "
+           "1.62 V beyond it. ss_rlow_clow and ff_rhigh_chigh, where the passives cross the transistors, are "
+           f"locked corners and run at every temperature in the sign-off, run {block_run}.", "",
+           f"`python3 -m errflf.report.crossings` at commit {commit} ran them on the netlist that run {block_run} "
+           f"extracted from flf3, and on the cells' netlists that run {cell_run} extracted. The ac, supply and "
+           "startup testbenches of flf3 find their own trim code at 27 C. The op testbenches of ota_se, ota_do, "
+           "bias, vcm and precharge hold the code that flf3 found at the same crossing. A figure is judged by "
+           "its row of the specification or of signoff/cells.toml.", ""]
+    misses = []
+    for k, (process, temp, vdd) in enumerate(CROSSINGS, start=2):
+        got = found[(process, temp, vdd)]
+        code = got["flf3_ac"]["trim_code"]
+        out += [f"## {k}. {process}, {temp:g} C, {vdd:g} V", "",
+                f"flf3 found code {code:.0f}. The table below gives every figure.", "",
+                "| Testbench | Row | Value | Bound | Status |", "|---|---|---|---|---|"]
+        for row in rows():
+            value = got[row.bench][row.figure]
+            gap = margin(value, row.low, row.high)
+            bound = " to ".join(f"{b:g}" for b in (row.low, row.high) if b is not None)
+            bound = bound if row.low is not None and row.high is not None else \
+                (f"{row.low:g} or more" if row.low is not None else f"{row.high:g} or less")
+            status = ("met" if gap >= 0 else "missed") + (", stretch" if row.stretch else "")
+            if gap < 0 and not row.stretch:
+                misses.append((process, temp, vdd, row, value))
+            out.append(f"| {row.bench} | {row.name} | {value:.4g} | {bound} | {status} |")
+        out.append("")
+    out += [f"## {len(CROSSINGS) + 2}. Misses", ""]
+    if misses:
+        out += ["The table below gives every binding or cell row missed at a crossing. Each stands in "
+                "signoff/pending as errflf:crossing-PROCESS-TEMP-VDD-ROW.", "",
+                "| Crossing | Row | Value |", "|---|---|---|"]
+        out += [f"| {p}, {t:g} C, {v:g} V | {r.name} | {x:.4g} |" for p, t, v, r, x in misses]
+    else:
+        out.append("No binding or cell row is missed at a crossing.")
+    out.append("")
+    return "\n".join(out)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m errflf.report.crossings")
+    parser.add_argument("--commit", required=True)
+    parser.add_argument("--block-run", required=True)
+    parser.add_argument("--cell-run", required=True)
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+    try:
+        REPORT.write_text(text(run_all(args.workers), args.commit, args.block_run, args.cell_run))
+    except (ReportError, ngspice.SimError, corners.CornerError) as error:
+        print(f"errflf.report.crossings: {error}", file=sys.stderr)
+        return 1
+    print(REPORT.relative_to(ROOT))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
