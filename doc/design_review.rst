@@ -6,14 +6,14 @@ architecture. DR-1 to DR-9 are the first review, R2-1 to R2-4 the four cases of 
 second, R3-0 to R3-6 the third and R4-1 to R4-6 the fourth. S-1 to S-9 were found while
 sizing flf3 from the gm/ID tables, T-1 to T-3 are the three attempts at the tracking
 rule of R3-1, B-1 to B-5 were found while building the second set of central cells,
-B-6 to B-9 while simulating flf3 on its schematic, and B-10 to B-13 on its extracted
+B-6 to B-9 while simulating flf3 on its schematic, and B-10 to B-16 on its extracted
 block.
 Severity is high where a binding row of the specification would fail, medium where a
 check would pass or fail wrongly or a stretch row would fail, and low where a figure
 would be misread. A finding that no test or run covers yet stands in
 signoff/pending under the key given.
 
-Fifteen runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit 60904f2.
+Eighteen runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit 60904f2.
 Run C2 is the same command at commit 87e48a3, whose extracted capacitance
 errflf/sizing/extracted.toml holds. Run C4 is the same command on the second set of
 cells at commit a4d9c06, and run C5 the same at commit 802de45, whose figures stand in
@@ -26,10 +26,14 @@ flf3. Run L2 is the same command at commit 0a3b6a5, after the fix of B-10. Run L
 same command as ``.ci/run`` made it on a clean clone of commit 4ca9440. Run C6 is
 ``signoff run signoff/cells.toml`` at commit 95fe1be, after the fix of B-11, and run L4
 ``signoff run signoff/flf3.toml`` at commit 56177f3. Run L5 is the same command at
-commit b028f5d, after the fix of B-13, whose figures stand in reports/flf3-layout.md and
-reports/flf3.md. Run K1 is ``python3 -m errflf.report.kit_tc`` and run P1 ``python3 -m
-errflf.report.plots``, both on the netlist that run L5 extracted. The sizing report's
-sections are cited as sizing, the study's as study.
+commit b028f5d, after the fix of B-13, whose figures stand in reports/flf3-layout.md.
+Run K1 is ``python3 -m errflf.report.kit_tc`` and run P1 ``python3 -m
+errflf.report.plots``, both on the netlist that run L5 extracted. Run L6 is ``signoff
+run signoff/flf3.toml --only spec`` at commit c38db0d, with the thd and noise
+testbenches, whose figures stand in reports/flf3.md, and run P2 the plots of its
+netlist. Run X1 is ``python3 -m errflf.report.crossings`` at commit c38db0d, whose
+figures stand in reports/flf3-crossings.md. The sizing report's sections are cited as
+sizing, the study's as study.
 
 .. list-table::
    :header-rows: 1
@@ -102,8 +106,10 @@ sections are cited as sizing, the study's as study.
      - medium
      - The input pairs run at IC of 2 or more, gm/ID 16 or less at 27 C, and the current
        budget carries it.
-     - partly, tests/test_sizing.py and sizing section 8 of run Z4 (gm/ID at 27 C at every
-       trimmed corner), and errflf:DR-7 for the thd row at -40 C
+     - tests/test_sizing.py and sizing section 8 of run Z4 (gm/ID at 27 C at every
+       trimmed corner), the thd testbench of run L6 on the extracted block (-53.1 dB at
+       worst at -40 C, at ff_rhigh_chigh and IN = 1.0 V), and
+       tests/test_flf3_benches.py::test_thd_reads_a_known_harmonic
    * - DR-8
      - nfet_01v8 scales its Vth mismatch by (0.064/L + 0.992)(0.245/W + 0.965)
        (0.056/WL + 0.999), so a pair sized by bare Pelgrom for 4 mV (2.8/0.5 um) gives
@@ -506,3 +512,25 @@ sections are cited as sizing, the study's as study.
      - Where the first transient leaves the filter off its line, a second one at 50 ns
        steps to 8 us runs before ngspice's own sequence.
      - sample 33 of run L5
+   * - B-14
+     - At the crossing ss, -40 C, 1.62 V, beyond the specification's supply, flf3 trims
+       to code 26 at 27 C and its cut-off falls to 0.457 MHz at -40 C, and t_enable
+       reaches 6.38 us. ota_se keeps 0.907 of its gm at VCM + 100 mV there.
+     - medium
+     - None yet. The specification's supply is 1.8 V, where every corner holds.
+     - reports/flf3-crossings.md, and the errflf:crossing rows in signoff/pending
+   * - B-15
+     - The op_precharge testbench's operating point at the crossing ff, 85 C, 1.8 V
+       converges by gmin stepping to a false solution with C1 at 1.022 of VDD and
+       -19,190 uA of supply current, and its time is then read against that level.
+     - medium
+     - None yet. Its operating point should come from a transient, as flf3's does.
+     - reports/flf3-crossings.md, and the errflf:crossing-ff-85c-1v80 rows in
+       signoff/pending
+   * - B-16
+     - In run L6 the thd testbench reads -18.2 dB at ff_rhigh_chigh, 85 C, IN = 1.0 V,
+       while the other 44 figures of the corners and inputs lie at -52.4 dB or better.
+       The run was not examined further.
+     - medium
+     - None yet.
+     - errflf:flf3-stretch-thd in signoff/pending

@@ -90,6 +90,8 @@ def test_every_miss_of_the_datasheet_is_a_pending_row() -> None:
     text = datasheet.REPORT.read_text()
     misses = {(figure, corner) for figure, corner in
               re.findall(r"^\| (\w+) \| (\w+), -?\d+ C \| [+-][\d.]+ % \|$", text, re.M)}
+    misses |= {("lp_noise_uvrms", corner) for corner in
+               re.findall(r"^\| (\w+), -?\d+ C \| [\d.]+ \| [\d.]+ \| [+-][\d.]+ %, missed \|$", text, re.M)}
     assert misses, "the datasheet lists no miss; its section 6 has changed its form"
     rows = {tuple(k.split(":")[2:]) for k in read_pending(PENDING) if k.startswith("errflf:sizing:")
             and k.count(":") == 3}

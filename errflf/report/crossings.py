@@ -51,6 +51,12 @@ def rows() -> list[Row]:
     return out
 
 
+def key(process: str, temp_c: float, vdd: float, row: str) -> str:
+    """The pending key of a row missed at a crossing, as errflf:crossing-ss-m40c-1v62-se_gm_up."""
+    sign = "m" if temp_c < 0 else ""
+    return f"errflf:crossing-{process}-{sign}{abs(temp_c):g}c-{vdd:.2f}".replace(".", "v") + f"-{row}"
+
+
 def corner(process: str, vdd: float) -> corners.Corner:
     return corners.Corner(f"{process}_{vdd:g}v", process, "typical", "typical", vdd)
 
@@ -92,6 +98,18 @@ def run_all(workers: int) -> dict[tuple[str, float, float], dict[str, dict[str, 
     return out
 
 
+def read_all() -> dict[tuple[str, float, float], dict[str, dict[str, float]]]:
+    """The figures of runs already made, from each run's printed output."""
+    out = {}
+    for process, temp_c, vdd in CROSSINGS:
+        for name in (*BLOCK_BENCHES, *CELL_BENCHES):
+            log = FOLDER / f"{process}_{temp_c:g}C_{vdd:g}V" / name / "run.out"
+            if not log.is_file():
+                raise ReportError(f"{log} is missing")
+            out.setdefault((process, temp_c, vdd), {})[name] = ngspice.figures(log.read_text())
+    return out
+
+
 def text(found: dict[tuple[str, float, float], dict[str, dict[str, float]]], commit: str, block_run: str,
          cell_run: str) -> str:
     out = ["# flf3 at the crossings", "",
@@ -126,9 +144,10 @@ def text(found: dict[tuple[str, float, float], dict[str, dict[str, float]]], com
     out += [f"## {len(CROSSINGS) + 2}. Misses", ""]
     if misses:
         out += ["The table below gives every binding or cell row missed at a crossing. Each stands in "
-                "signoff/pending as errflf:crossing-PROCESS-TEMP-VDD-ROW.", "",
-                "| Crossing | Row | Value |", "|---|---|---|"]
-        out += [f"| {p}, {t:g} C, {v:g} V | {r.name} | {x:.4g} |" for p, t, v, r, x in misses]
+                "signoff/pending under its key.", "",
+                "| Crossing | Row | Value | Key |", "|---|---|---|---|"]
+        out += [f"| {p}, {t:g} C, {v:g} V | {r.name} | {x:.4g} | {key(p, t, v, r.name)} |"
+                for p, t, v, r, x in misses]
     else:
         out.append("No binding or cell row is missed at a crossing.")
     out.append("")
@@ -141,9 +160,11 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--block-run", required=True)
     parser.add_argument("--cell-run", required=True)
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--written", action="store_true", help="read the runs in build/crossings again")
     args = parser.parse_args(argv)
     try:
-        REPORT.write_text(text(run_all(args.workers), args.commit, args.block_run, args.cell_run))
+        found = read_all() if args.written else run_all(args.workers)
+        REPORT.write_text(text(found, args.commit, args.block_run, args.cell_run))
     except (ReportError, ngspice.SimError, corners.CornerError) as error:
         print(f"errflf.report.crossings: {error}", file=sys.stderr)
         return 1

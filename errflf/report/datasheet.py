@@ -145,7 +145,7 @@ def row_lines(by_bench: dict[str, list[Run]], kit: dict[str, list[Run]] | None,
 
 
 def text(folder: Path, label: str, commit: str, kit_folder: Path | None, kit_label: str,
-         plot_label: str) -> str:
+         plot_label: str, command: str = "signoff run signoff/flf3.toml") -> str:
     by_bench = {b: flf3.runs(folder, b) for b in BENCH_OF}
     kit = kit_runs(kit_folder) if kit_folder else None
     sch = schematic(SCHEMATIC.read_text()) if SCHEMATIC.is_file() else {}
@@ -162,7 +162,7 @@ def text(folder: Path, label: str, commit: str, kit_folder: Path | None, kit_lab
            "| Port | Function |", "|---|---|"]
     out += [f"| {p} | {f} |" for p, f in PORTS]
     out += ["", "## 3. Runs", "",
-            f"Every extracted figure comes from run {label}, `signoff run signoff/flf3.toml` at commit {commit}, "
+            f"Every extracted figure comes from run {label}, `{command}` at commit {commit}, "
             "on the netlist that Magic extracts from the layout. Each testbench finds its trim code at 27 C and "
             "IN = VCM with the taps loaded, holds it at the run's temperature, and prints the worst of "
             "IN = 0.8, 0.9 and 1.0 V. The schematic figures come from run S2 (reports/flf3-schematic.md), made "
@@ -177,7 +177,7 @@ def text(folder: Path, label: str, commit: str, kit_folder: Path | None, kit_lab
             "the 40 mismatch samples for a row that names them, with the margin to its nearer bound and the "
             "schematic and kit-tc figures beside it.", ""]
     out += row_lines(by_bench, kit, sch, stretch=False)
-    out += ["", "## 5. Stretch rows", "", "The table below gives the stretch rows that the ac testbench measures "
+    out += ["", "## 5. Stretch rows", "", "The table below gives the stretch rows, which the ac, thd and noise testbenches measure "
             "in the same way. They gate nothing.", ""]
     out += row_lines(by_bench, kit, sch, stretch=True)
 
@@ -221,9 +221,11 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--kit-folder", type=Path, default=kit_tc.FOLDER)
     parser.add_argument("--kit-run", required=True)
     parser.add_argument("--plot-run", required=True)
+    parser.add_argument("--command", default="signoff run signoff/flf3.toml", help="the sign-off run's command")
     args = parser.parse_args(argv)
     try:
-        REPORT.write_text(text(args.folder, args.run, args.commit, args.kit_folder, args.kit_run, args.plot_run))
+        REPORT.write_text(text(args.folder, args.run, args.commit, args.kit_folder, args.kit_run, args.plot_run,
+                               args.command))
     except ReportError as error:
         print(f"errflf.report.datasheet: {error}", file=sys.stderr)
         return 1

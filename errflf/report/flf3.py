@@ -18,7 +18,9 @@ LIMITS  = ROOT / "signoff" / "flf3.limits.toml"
 REPORT  = ROOT / "reports" / "flf3-schematic.md"
 PICKLE  = ROOT / "build" / "sizing" / "flf3.pickle"
 TABLES  = ROOT / "build" / "gmid"
-FOLDER  = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>-?\d+)$|^(?P<mc>\w+?)_sample_(?P<sample>\d+)$")
+FOLDER  = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>-?\d+)$|^(?P<mc>\w+?)_sample_(?P<sample>\d+)$"
+                     r"|^(?P<bare>[a-z]+(?:_[a-z]+)*)$")
+TEMP    = re.compile(r"^\.temp\s+(-?[\d.]+)\s*$", re.M)
 INPUTS  = {"0v8": 0.8, "0v9": 0.9, "1v0": 1.0}
 GOAL    = 0.15
 
@@ -72,7 +74,13 @@ def runs(folder: Path, bench: str) -> list[Run]:
         values = figures(log.read_text())
         if not values:
             raise ReportError(f"{log} prints no figure")
-        if m["corner"]:
+        if m["bare"]:
+            deck = sub / "run.sp"
+            temp = TEMP.search(deck.read_text()) if deck.is_file() else None
+            if not temp:
+                raise ReportError(f"{sub} names no temperature and its run.sp gives no .temp")
+            out.append(Run(bench, m["bare"], float(temp[1]), None, values))
+        elif m["corner"]:
             out.append(Run(bench, m["corner"], float(m["temp"]), None, values))
         else:
             out.append(Run(bench, m["mc"], None, int(m["sample"]), values))

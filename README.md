@@ -26,7 +26,8 @@ The table below lists the parts that exist and where they live.
 | flf3, the whole block from the synthesis graph, laid out from its own subcells | errflf/netlist/flf3.py, errflf/netlist/templates/flf3*.j2, errflf/layout/flf3.py, errflf/layout/floorplan.py | cells/flf3.spice, benches/flf3_ac.sp, flf3_supply.sp, flf3_startup.sp, build/layout/flf3.gds | `signoff run signoff/flf3.toml`, rows on the extracted block |
 | the schematic report of flf3 | errflf/report/flf3.py | reports/flf3-schematic.md | |
 | the layout datasheet of flf3 | errflf/report/flf3_layout.py | reports/flf3-layout.md, reports/flf3-layout.png | |
-| the datasheet of flf3, with its kit-tc run and plots | errflf/report/datasheet.py, errflf/report/kit_tc.py, errflf/report/plots.py | reports/flf3.md, reports/flf3-bode.png, flf3-step.png, flf3-histogram.png | pytest |
+| the datasheet of flf3, with its kit-tc run and plots | errflf/report/datasheet.py, errflf/report/kit_tc.py, errflf/report/plots.py | reports/flf3.md, reports/flf3-bode.png, flf3-step.png, flf3-histogram.png, flf3-spectrum.png, flf3-noise.png | pytest |
+| flf3 and its cells at the crossings | errflf/report/crossings.py | reports/flf3-crossings.md | pytest |
 | synthesis of the multi-output and universal structures | errflf/synthesis | build/synth/NAME/ideal.sp | pytest, and the faults of `signoff run signoff/flf3.toml` |
 | gm/ID tables of the kit's transistors, res_xhigh_po and the MiM unit | errflf/gmid, errflf/sim/corners.py | build/gmid | pytest |
 | sizing of flf3 and its predictions at every corner | errflf/sizing | errflf/sizing/sizes.toml, reports/sizing-flf3.md, reports/cutoff-study.md | pytest |
@@ -58,6 +59,7 @@ The make targets below run from the repository root.
 | `python3 -m errflf.report.kit_tc` | after a flf3 sign-off, its testbenches at -40 and 85 C on the extracted netlist with the kit's resistor tc |
 | `python3 -m errflf.report.plots build/signoff/flf3` | the Bode, enable and mismatch plots of reports/flf3.md, with matplotlib from `pip install -e ".[report]"` |
 | `python3 -m errflf.report.datasheet build/signoff/flf3 --run R --commit C --kit-run K --plot-run P` | reports/flf3.md from the sign-off, kit-tc and plot runs, with the predictions of `make size` |
+| `python3 -m errflf.report.crossings --commit C --block-run R --cell-run R` | after the flf3 and cells sign-offs, their testbenches at the crossings outside CI, into reports/flf3-crossings.md |
 
 The test command is `make test`. `bash .ci/run` runs it from a clean clone, as CI does.
 

@@ -19,7 +19,7 @@ The ports are given in the table below, in subcircuit order.
 
 ## 3. Runs
 
-Every extracted figure comes from run L5, `signoff run signoff/flf3.toml` at commit b028f5d, on the netlist that Magic extracts from the layout. Each testbench finds its trim code at 27 C and IN = VCM with the taps loaded, holds it at the run's temperature, and prints the worst of IN = 0.8, 0.9 and 1.0 V. The schematic figures come from run S2 (reports/flf3-schematic.md), made before the enable and precharge changes of design review B-10 and B-11.
+Every extracted figure comes from run L6, `signoff run signoff/flf3.toml --only spec --out build/signoff/flf3-l6` at commit c38db0d, on the netlist that Magic extracts from the layout. Each testbench finds its trim code at 27 C and IN = VCM with the taps loaded, holds it at the run's temperature, and prints the worst of IN = 0.8, 0.9 and 1.0 V. The schematic figures come from run S2 (reports/flf3-schematic.md), made before the enable and precharge changes of design review B-10 and B-11.
 
 The kit-tc figures come from run K1, `python3 -m errflf.report.kit_tc` on the same extracted netlist, where every res_xhigh_po body follows the kit's tc, which ngspice drops. The body scale is 1 during the trim search at 27 C and the kit's factor at the run's temperature over its factor at 27 C after it, at -40 and 85 C.
 
@@ -41,11 +41,13 @@ The table below gives each binding row's worst figure over the corners and tempe
 
 ## 5. Stretch rows
 
-The table below gives the stretch rows that the ac testbench measures in the same way. They gate nothing.
+The table below gives the stretch rows, which the ac, thd and noise testbenches measure in the same way. They gate nothing.
 
 | Row | Limit | Worst | At | Input (V) | Margin | Schematic | Kit tc | Status |
 |---|---|---|---|---|---|---|---|---|
 | lp_atten_3mhz | 25 or more dB | 24.94 | ff_rhigh_chigh, -40 C |  | -0.06431 | 19.43 (tt, -40 C) | 21.22 (ff_rhigh_chigh, 85 C) | missed |
+| thd | -40 or less dB | -18.21 | ff_rhigh_chigh, 85 C | 1 | -21.79 |  |  | missed |
+| out_noise | 200 or less uVrms | 777.3 | ss_rlow_clow, 27 C | 1 | -577.3 |  |  | missed |
 | hp_shape | 0.9 or more and 1.1 or less | 0.2697 | ss_rlow_clow, -40 C |  | -0.6303 | 0.4689 (ss_rlow_clow, -40 C) | 0.2397 (ss_rlow_clow, -40 C) | missed |
 | bp_shape | 0.85 or more and 0.93 or less | 0.6203 | ss_rlow_clow, 85 C |  | -0.2297 | 0.6839 (ss_rlow_clow, 85 C) | 0.6122 (ss_rlow_clow, 85 C) | missed |
 
@@ -109,16 +111,32 @@ The predictions that miss the 15 % goal are given in the table below. Each corne
 | idd_on_ua | tt, 85 C | -21.5 % |
 | t_settle_us | tt, 85 C | -98.9 % |
 
-## 7. Mismatch
+## 7. Output noise
+
+The table below gives the LP output noise from 1 kHz to 10 MHz at each corner and temperature, the most of the three inputs, beside the sizing's prediction of run Z4 (reports/sizing-flf3.md), which takes each OTA as three times 4kT/gm at its input at 27 C and no flicker noise. The density plot of section 9 shows where the rest comes from.
+
+| At | lp_noise (uVrms) | Predicted | Error |
+|---|---|---|---|
+| ff_rhigh_chigh, 27 C | 723 | 156 | +363.5 %, missed |
+| ff_rlow_clow, 27 C | 764 | 156 | +389.8 %, missed |
+| ss_rhigh_chigh, 27 C | 736.2 | 156 | +371.9 %, missed |
+| ss_rlow_clow, 27 C | 777.3 | 156 | +398.3 %, missed |
+| tt, 27 C | 753.2 | 156 | +382.8 %, missed |
+
+## 8. Mismatch
 
 Over the 40 samples that gave a cut-off, lp_f3db has a mean of 1.0324 MHz and a standard deviation of 10.0 kHz, and the trim code runs from 23 to 28. The histogram below shows the worst of the three inputs of each sample.
 
 ![lp_f3db over the mismatch samples](flf3-histogram.png)
 
-## 8. Plots
+## 9. Plots
 
-The plots below come from run P1, `python3 -m errflf.report.plots`, which reruns the ac and startup testbenches of the same extracted netlist at tt, ss_rhigh_chigh and ff_rlow_clow at 27 C and IN = 0.9 V with each corner's found code, and writes their responses.
+The plots below come from run P2, `python3 -m errflf.report.plots`, which reruns the ac, startup, noise and thd testbenches of the same extracted netlist at tt, ss_rhigh_chigh and ff_rlow_clow at 27 C with each corner's found code, and writes their responses. The Bode plots and the noise density are at IN = 0.9 V, and the spectrum is that of LP at tt and IN = 1.0 V over the thd testbench's record of two periods of 100 kHz.
 
 ![Bode plots of LP, BP and HP](flf3-bode.png)
 
 ![LP, BP, HP and EN_FILT after EN_BIAS rises](flf3-step.png)
+
+![LP spectrum with a 100 mVpp sine at 100 kHz](flf3-spectrum.png)
+
+![LP output noise density](flf3-noise.png)
