@@ -257,10 +257,11 @@ pytest.
 11. Tests
 ---------
 
-tests/test_rules.py draws small cases around one transistor, writes them with klayout
-under PYTHON_EXE into tests/cases/rules and checks that the stored cases are current.
-``PYTHONPATH=. python3 tests/test_rules.py`` writes them again. The table below gives
-the cases and their verdicts.
+tests/test_rules.py draws small cases around one transistor and writes their GDS with
+klayout under PYTHON_EXE into a temporary folder once a session, since no GDS is
+committed. Their ring declarations stand in tests/cases/rules, and a test checks that
+they are current. ``PYTHONPATH=. python3 tests/test_rules.py`` writes them again. The
+table below gives the cases and their verdicts.
 
 ==============  ======================================================  =========
 Case            Drawing                                                 Verdict

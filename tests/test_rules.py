@@ -3,10 +3,12 @@
 # -----------------------------------------------------------------------------
 from __future__ import annotations
 
+import functools
 import json
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -261,18 +263,26 @@ def write_cases(folder: Path) -> list[Path]:
     return made
 
 
+@functools.lru_cache(maxsize=1)
+def drawn() -> Path:
+    """The cases' GDS, written once a session outside the tree, since no GDS is committed."""
+    folder = Path(tempfile.mkdtemp(prefix="rules_cases_"))
+    write_cases(folder)
+    return folder
+
+
 def case(name: str) -> tuple[Path, Path | None]:
     declaration = CASES / f"{name}.rings.json"
-    return CASES / f"{name}.gds", declaration if declaration.is_file() else None
+    return drawn() / f"{name}.gds", declaration if declaration.is_file() else None
 
 
 # ---- Drawn cases ------------------------------------------------------------
 
-def test_cases_are_current(tmp_path):
-    made = write_cases(tmp_path)
+def test_declarations_are_current(tmp_path):
+    made = [p for p in write_cases(tmp_path) if p.name.endswith(".rings.json")]
     stale = [p.name for p in made if not (CASES / p.name).is_file()
              or (CASES / p.name).read_bytes() != p.read_bytes()]
-    extra = sorted({p.name for p in CASES.iterdir()} - {p.name for p in made})
+    extra = sorted({p.name for p in CASES.glob("*.rings.json")} - {p.name for p in made})
     assert (stale, extra) == ([], []), "PYTHONPATH=. python3 tests/test_rules.py writes tests/cases/rules again"
 
 
@@ -311,13 +321,13 @@ def test_missing_gds_fails(tmp_path):
 @pytest.mark.parametrize("cut", [0, 7, 300])
 def test_garbled_gds_fails(tmp_path, cut):
     path = tmp_path / "closed.gds"
-    path.write_bytes((CASES / "closed.gds").read_bytes()[:cut] + (b"\x00\x07garbled" if cut else b""))
+    path.write_bytes((drawn() / "closed.gds").read_bytes()[:cut] + (b"\x00\x07garbled" if cut else b""))
     code, out = rules.run(path, CASES / "closed.rings.json")
     assert code == rules.EXIT_NO_CHECK and "is not a readable GDS" in out, out
 
 
 def test_missing_declaration_fails(tmp_path):
-    code, out = rules.run(CASES / "closed.gds", tmp_path / "closed.rings.json")
+    code, out = rules.run(drawn() / "closed.gds", tmp_path / "closed.rings.json")
     assert code == rules.EXIT_NO_CHECK and "is missing" in out
 
 
@@ -335,7 +345,7 @@ def test_missing_declaration_fails(tmp_path):
 def test_garbled_declaration_fails(tmp_path, text, why):
     path = tmp_path / "closed.rings.json"
     path.write_text(text)
-    code, out = rules.run(CASES / "closed.gds", path)
+    code, out = rules.run(drawn() / "closed.gds", path)
     assert code == rules.EXIT_NO_CHECK and why in out, out
 
 
@@ -382,4 +392,5 @@ def test_built_cell_passes(name):
 
 if __name__ == "__main__":
     for path in write_cases(CASES):
-        print(path.relative_to(ROOT))
+        if path.name.endswith(".rings.json"):
+            print(path.relative_to(ROOT))
