@@ -2,35 +2,50 @@
 # Makefile  Build, sign-off and test targets of Errflf
 # -----------------------------------------------------------------------------
 
-PYTHON          ?= python3
+SYSTEM_PYTHON   ?= python3
+VENV            ?= .venv
+PYTHON          ?= $(VENV)/bin/python
+STAMP           := $(VENV)/.installed
 SIGNOFF_CONFIGS := cells flf3 strongarm channel
+
+# Every recipe, and every command that signoff runs from one, finds the environment's
+# python3 first, since a system Python that follows PEP 668 has none of the packages.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: install synth tables size report cells layout signoff test design
 
-# ---- Build ------------------------------------------------------------------
+# ---- Python environment -----------------------------------------------------
+
+$(STAMP): pyproject.toml
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -e ".[test,report]"
+	touch $@
 
 install:
-	$(PYTHON) -m pip install -e ".[test]"
+	rm -f $(STAMP)
+	$(MAKE) $(STAMP)
 
-synth:
+# ---- Build ------------------------------------------------------------------
+
+synth: $(STAMP)
 	$(PYTHON) -m errflf.cli synth specs/flf3.toml
 
-cells:
+cells: $(STAMP)
 	$(PYTHON) -m errflf.cli cells
 
 layout: cells
 	$(PYTHON) -m errflf.cli layout
 
-design: tables
+design: $(STAMP) tables
 	$(PYTHON) -m errflf.cli design specs/flf3.toml
 
-tables:
+tables: $(STAMP)
 	$(PYTHON) -m errflf.gmid.sweep
 
-size:
+size: $(STAMP)
 	$(PYTHON) -m errflf.cli size specs/flf3.toml
 
-report:
+report: $(STAMP)
 	$(PYTHON) -m errflf.cli report specs/flf3.toml
 
 # ---- Sign-off and tests -----------------------------------------------------
@@ -38,13 +53,14 @@ report:
 # Every configuration runs even after one has failed, so that CI shows them all. Only
 # the last line decides, and SIGNOFF OPEN passes here because signoff/pending holds
 # all that fails.
-signoff:
+signoff: $(STAMP)
 	@mkdir -p build
 	@status=0; \
 	for n in $(SIGNOFF_CONFIGS); do \
+	  start=$$(date +%s); \
 	  signoff run signoff/$$n.toml > build/signoff-$$n.out 2>&1; \
 	  last=$$(tail -n 1 build/signoff-$$n.out); \
-	  echo "$$n: $$last"; \
+	  echo "$$n: $$last ($$(( $$(date +%s) - start )) s)"; \
 	  if ! printf '%s\n' "$$last" | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; then \
 	    echo "$$n: no SIGNOFF PASS or SIGNOFF OPEN verdict; see build/signoff-$$n.out" >&2; \
 	    status=1; \
@@ -55,7 +71,7 @@ signoff:
 # The layout comes first because pytest simulates the extracted cells, and the gm/ID
 # tables because the sizing tests read them. The guard-ring check runs on the GDS of
 # every built cell.
-test: layout tables
+test: $(STAMP) layout tables
 	$(PYTHON) -m errflf.cli rules
 	$(PYTHON) -m pytest
 	$(MAKE) signoff
