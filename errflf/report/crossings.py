@@ -13,8 +13,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from errflf.netlist.benches import bench
+from errflf.report import command
 from errflf.report.flf3 import ReportError, margin
 from errflf.sim import corners, ngspice
+from errflf.sim.deck import compose
 
 ROOT     = Path(__file__).resolve().parents[2]
 LIMITS   = ROOT / "signoff" / "flf3.limits.toml"
@@ -62,12 +64,12 @@ def corner(process: str, vdd: float) -> corners.Corner:
 
 
 def deck(name: str, netlist: str, where: corners.Corner, temp_c: float, code: int | None = None) -> str:
-    title, rest = bench(name).split("\n", 1)
+    text = bench(name)
     if code is not None:
-        rest, count = re.subn(r"^\.param code = \d+$", f".param code = {code}", rest, flags=re.M)
+        text, count = re.subn(r"^\.param code = \d+$", f".param code = {code}", text, flags=re.M)
         if count > 1:
             raise ReportError(f"{name} has {count} .param code lines")
-    return f"{title}\n{corners.header(where, temp_c)}\n.param vdd={where.vdd:g}\n{netlist}\n{rest}"
+    return compose(text, netlist, where, temp_c)
 
 
 def _run(job: tuple[str, str, str, float, float, int | None, list[str]]) -> dict[str, float]:
@@ -154,22 +156,23 @@ def text(found: dict[tuple[str, float, float], dict[str, dict[str, float]]], com
     return "\n".join(out)
 
 
-def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m errflf.report.crossings")
+def _arguments(parser: argparse.ArgumentParser) -> None:
     parser.add_argument("--commit", required=True)
     parser.add_argument("--block-run", required=True)
     parser.add_argument("--cell-run", required=True)
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    command.add_workers(parser)
     parser.add_argument("--written", action="store_true", help="read the runs in build/crossings again")
-    args = parser.parse_args(argv)
-    try:
-        found = read_all() if args.written else run_all(args.workers)
-        REPORT.write_text(text(found, args.commit, args.block_run, args.cell_run))
-    except (ReportError, ngspice.SimError, corners.CornerError) as error:
-        print(f"errflf.report.crossings: {error}", file=sys.stderr)
-        return 1
-    print(REPORT.relative_to(ROOT))
-    return 0
+
+
+def _write(args: argparse.Namespace) -> str:
+    found = read_all() if args.written else run_all(args.workers)
+    REPORT.write_text(text(found, args.commit, args.block_run, args.cell_run))
+    return str(REPORT.relative_to(ROOT))
+
+
+def main(argv: list[str] | None = None) -> int:
+    return command.main("errflf.report.crossings", _arguments, _write,
+                        (ReportError, ngspice.SimError, corners.CornerError), argv)
 
 
 if __name__ == "__main__":

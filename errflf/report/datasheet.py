@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from errflf.report import flf3, kit_tc
+from errflf.report import command, flf3, kit_tc
 from errflf.report.flf3 import ReportError, Run
 
 ROOT      = Path(__file__).resolve().parents[2]
@@ -213,24 +213,22 @@ def text(folder: Path, label: str, commit: str, kit_folder: Path | None, kit_lab
     return "\n".join(out)
 
 
-def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m errflf.report.datasheet")
-    parser.add_argument("folder", type=Path, help="the sign-off folder, build/signoff/flf3")
-    parser.add_argument("--run", required=True)
-    parser.add_argument("--commit", required=True)
+def _arguments(parser: argparse.ArgumentParser) -> None:
+    command.add_run(parser)
     parser.add_argument("--kit-folder", type=Path, default=kit_tc.FOLDER)
     parser.add_argument("--kit-run", required=True)
     parser.add_argument("--plot-run", required=True)
     parser.add_argument("--command", default="signoff run signoff/flf3.toml", help="the sign-off run's command")
-    args = parser.parse_args(argv)
-    try:
-        REPORT.write_text(text(args.folder, args.run, args.commit, args.kit_folder, args.kit_run, args.plot_run,
-                               args.command))
-    except ReportError as error:
-        print(f"errflf.report.datasheet: {error}", file=sys.stderr)
-        return 1
-    print(REPORT.relative_to(ROOT))
-    return 0
+
+
+def _write(args: argparse.Namespace) -> str:
+    REPORT.write_text(text(args.folder, args.run, args.commit, args.kit_folder, args.kit_run, args.plot_run,
+                           args.command))
+    return str(REPORT.relative_to(ROOT))
+
+
+def main(argv: list[str] | None = None) -> int:
+    return command.main("errflf.report.datasheet", _arguments, _write, (ReportError,), argv)
 
 
 if __name__ == "__main__":

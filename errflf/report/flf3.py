@@ -11,6 +11,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from errflf.report import command
 from errflf.sim import ngspice
 
 ROOT    = Path(__file__).resolve().parents[2]
@@ -270,19 +271,13 @@ def beside(corner_runs: dict[str, list[Run]], corners: list[str], temps: list[fl
     return out
 
 
+def _write(args: argparse.Namespace) -> str:
+    REPORT.write_text(text(args.folder, args.run, args.commit))
+    return str(REPORT.relative_to(ROOT))
+
+
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m errflf.report.flf3")
-    parser.add_argument("folder", type=Path, help="the sign-off folder, build/signoff/flf3")
-    parser.add_argument("--run", required=True, help="the run's name in the report")
-    parser.add_argument("--commit", required=True)
-    args = parser.parse_args(argv)
-    try:
-        REPORT.write_text(text(args.folder, args.run, args.commit))
-    except ReportError as error:
-        print(f"errflf.report.flf3: {error}", file=sys.stderr)
-        return 1
-    print(REPORT.relative_to(ROOT))
-    return 0
+    return command.main("errflf.report.flf3", command.add_run, _write, (ReportError,), argv)
 
 
 if __name__ == "__main__":

@@ -13,6 +13,7 @@ from pathlib import Path
 
 from errflf.layout import flf3 as block
 from errflf.layout import floorplan as fl
+from errflf.report import command
 
 ROOT    = Path(__file__).resolve().parents[2]
 LAYOUT  = ROOT / "build" / "layout"
@@ -185,23 +186,17 @@ def text(fp: fl.Floorplan, items: dict[str, tuple[str, str]], figures: dict[str,
     return "\n".join(out)
 
 
+def _write(args: argparse.Namespace) -> str:
+    items, figures = signoff(args.folder)
+    fp, _, _ = block.floorplan(LAYOUT)
+    rings = rule_lines()
+    picture()
+    REPORT.write_text(text(fp, items, figures, rings, args.run, args.commit))
+    return str(REPORT.relative_to(ROOT))
+
+
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="errflf.report.flf3_layout")
-    parser.add_argument("folder", type=Path, help="the sign-off run's folder, build/signoff/flf3")
-    parser.add_argument("--run", required=True)
-    parser.add_argument("--commit", required=True)
-    args = parser.parse_args(argv)
-    try:
-        items, figures = signoff(args.folder)
-        fp, _, _ = block.floorplan(LAYOUT)
-        rings = rule_lines()
-        picture()
-        REPORT.write_text(text(fp, items, figures, rings, args.run, args.commit))
-    except (ReportError, fl.FloorplanError) as error:
-        print(f"errflf.report.flf3_layout: {error}", file=sys.stderr)
-        return 1
-    print(REPORT.relative_to(ROOT))
-    return 0
+    return command.main("errflf.report.flf3_layout", command.add_run, _write, (ReportError, fl.FloorplanError), argv)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from errflf.netlist.benches import bench
+from errflf.report import command
 from errflf.sim import corners, ngspice
+from errflf.sim.deck import compose
 from errflf.sizing.models import body_tc
 
 ROOT     = Path(__file__).resolve().parents[2]
@@ -71,9 +73,8 @@ def scale_at(corner: corners.Corner, temp_c: float) -> float:
 
 
 def deck(name: str, netlist: str, corner: corners.Corner, temp_c: float, scale: float) -> str:
-    title, rest = bench(name).split("\n", 1)
     body = scaled(netlist, body_tc(corner.res).length_cut)
-    return held(f"{title}\n{corners.header(corner, temp_c)}\n.param vdd={corner.vdd:g}\n{body}\n{rest}", scale)
+    return held(compose(bench(name), body, corner, temp_c), scale)
 
 
 # ---- Runs -------------------------------------------------------------------
@@ -121,20 +122,20 @@ def table(found: dict[Job, dict[str, float]]) -> list[str]:
     return out
 
 
-def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="errflf.report.kit_tc")
+def _arguments(parser: argparse.ArgumentParser) -> None:
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--folder", type=Path, default=FOLDER)
     parser.add_argument("--corners", nargs="+", default=[c.name for c in corners.read(LIMITS)])
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
-    args = parser.parse_args(argv)
-    try:
-        found = run_all(args.netlist, args.folder, args.corners, args.workers)
-    except (KitTcError, corners.CornerError, ngspice.SimError) as error:
-        print(f"errflf.report.kit_tc: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(table(found)))
-    return 0
+    command.add_workers(parser)
+
+
+def _write(args: argparse.Namespace) -> str:
+    return "\n".join(table(run_all(args.netlist, args.folder, args.corners, args.workers)))
+
+
+def main(argv: list[str] | None = None) -> int:
+    return command.main("errflf.report.kit_tc", _arguments, _write,
+                        (KitTcError, corners.CornerError, ngspice.SimError), argv)
 
 
 if __name__ == "__main__":

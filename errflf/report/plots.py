@@ -12,9 +12,10 @@ from pathlib import Path
 import numpy as np
 
 from errflf.netlist.benches import bench
-from errflf.report import flf3
+from errflf.report import command, flf3
 from errflf.report.flf3 import ReportError
 from errflf.sim import corners, ngspice
+from errflf.sim.deck import compose
 
 ROOT     = Path(__file__).resolve().parents[2]
 LIMITS   = ROOT / "signoff" / "flf3.limits.toml"
@@ -43,11 +44,10 @@ TONE_HZ = 100e3
 def deck(name: str, netlist: str, corner: corners.Corner) -> str:
     """The testbench with its response written for each input."""
     line, write = AFTER[name]
-    title, rest = bench(name).split("\n", 1)
-    if rest.count(line) != 1:
+    text = bench(name)
+    if text.count(line) != 1:
         raise ReportError(f"{name} has not one line {line.strip()!r} to write its response after")
-    rest = rest.replace(line, line + write)
-    return f"{title}\n{corners.header(corner, TEMP_C)}\n.param vdd={corner.vdd:g}\n{netlist}\n{rest}"
+    return compose(text.replace(line, line + write), netlist, corner, TEMP_C)
 
 
 def run(name: str, corner_name: str, netlist: str, folder: Path) -> Path:
@@ -171,30 +171,32 @@ def histogram(signoff: Path, out: Path) -> int:
     return len(values)
 
 
-def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m errflf.report.plots")
+def _arguments(parser: argparse.ArgumentParser) -> None:
     parser.add_argument("signoff", type=Path, help="the sign-off folder, build/signoff/flf3")
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--folder", type=Path, default=FOLDER)
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
-    args = parser.parse_args(argv)
-    try:
-        if not args.netlist.is_file():
-            raise ReportError(f"{args.netlist} is missing; `signoff run signoff/flf3.toml` extracts it")
-        text = args.netlist.read_text()
-        jobs = [(name, corner) for name in AFTER for corner in CORNERS]
-        with ProcessPoolExecutor(max_workers=args.workers) as pool:
-            list(pool.map(run, [j[0] for j in jobs], [j[1] for j in jobs], [text] * len(jobs),
-                          [args.folder] * len(jobs)))
-        bode(args.folder, REPORTS / "flf3-bode.png")
-        step(args.folder, REPORTS / "flf3-step.png")
-        histogram(args.signoff, REPORTS / "flf3-histogram.png")
-        spectrum(args.folder, REPORTS / "flf3-spectrum.png")
-        density(args.folder, REPORTS / "flf3-noise.png")
-    except (ReportError, ngspice.SimError, corners.CornerError) as error:
-        print(f"errflf.report.plots: {error}", file=sys.stderr)
-        return 1
-    return 0
+    command.add_workers(parser)
+
+
+def _write(args: argparse.Namespace) -> str:
+    if not args.netlist.is_file():
+        raise ReportError(f"{args.netlist} is missing; `signoff run signoff/flf3.toml` extracts it")
+    text = args.netlist.read_text()
+    jobs = [(name, corner) for name in AFTER for corner in CORNERS]
+    with ProcessPoolExecutor(max_workers=args.workers) as pool:
+        list(pool.map(run, [j[0] for j in jobs], [j[1] for j in jobs], [text] * len(jobs),
+                      [args.folder] * len(jobs)))
+    bode(args.folder, REPORTS / "flf3-bode.png")
+    step(args.folder, REPORTS / "flf3-step.png")
+    histogram(args.signoff, REPORTS / "flf3-histogram.png")
+    spectrum(args.folder, REPORTS / "flf3-spectrum.png")
+    density(args.folder, REPORTS / "flf3-noise.png")
+    return ""
+
+
+def main(argv: list[str] | None = None) -> int:
+    return command.main("errflf.report.plots", _arguments, _write,
+                        (ReportError, ngspice.SimError, corners.CornerError), argv)
 
 
 if __name__ == "__main__":
