@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import math
 import re
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,7 @@ from scipy.optimize import brentq
 
 from errflf.netlist.benches import bench
 from errflf.sim import corners, ngspice
+from errflf.sim.deck import compose
 from errflf.sizing import sizes
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -106,6 +108,28 @@ def test_search_ends_at_the_top_code_when_the_cutoff_stays_low(tmp_path: Path) -
     assert f["trim_code"] == 31
 
 
+def test_search_ends_at_the_bottom_code_when_the_cutoff_stays_high(tmp_path: Path) -> None:
+    g0 = 2 * math.pi * 1e-12 * 2e6
+    f = _run("flf3_ac", _stand_in(g0=g0, per_code=0.01), tmp_path, ["trim_code", "search_f3db_mhz"])
+    assert f["trim_code"] == 0
+    assert f["search_f3db_mhz"] == pytest.approx(2.0, rel=REL)
+
+
+# Each simulated code counts once in search_runs, and search_codes counts the codes that
+# hold a cut-off afterwards, so a code simulated twice leaves search_codes behind.
+@pytest.mark.parametrize("centre_hz, per_code", [
+    (0.75e6, 0.03), (0.9e6, 0.006), (0.6e6, 0.03), (0.4e6, 0.05), (0.3e6, 0.01), (2e6, 0.01)])
+def test_search_simulates_each_code_once(tmp_path: Path, centre_hz: float, per_code: float) -> None:
+    g0 = 2 * math.pi * 1e-12 * centre_hz
+    v = _values(g0=g0, per_code=per_code)
+    f = _run("flf3_ac", _stand_in(g0=g0, per_code=per_code), tmp_path,
+             ["trim_code", "search_runs", "search_codes"])
+    want = min(range(32), key=lambda c: (abs(math.log(_cutoff(v, 0.9, c) / F0_HZ)), c))
+    assert f["trim_code"] == want
+    assert f["search_runs"] == f["search_codes"]
+    assert 1 <= f["search_runs"] <= 8
+
+
 def test_ac_without_a_crossing_fails(tmp_path: Path) -> None:
     # a cut-off far above the sweep leaves no -3.01 dB point
     with pytest.raises(ngspice.SimError):
@@ -165,29 +189,99 @@ def test_supply_on_a_resistor(tmp_path: Path, ohms: float) -> None:
         assert f[name] == pytest.approx(1.8e6 / ohms, rel=REL)
 
 
-# ---- The trim search against a second simulation -----------------------------
+# ---- Shortcuts against their long forms on the block ------------------------
+# Each runs on the schematic at tt, 27 C, once a session.
 
 def _deck(body: str, corner: str = "tt", temp_c: float = 27) -> str:
     where = corners.corner(ROOT / "signoff" / "flf3.limits.toml", corner)
     cells = "\n".join(f".include {ROOT / 'cells' / f'{c}.spice'}" for c in CELLS)
-    title, rest = body.split("\n", 1)
-    return f"{title}\n{corners.header(where, temp_c)}\n.param vdd=1.8\n{cells}\n{rest}"
+    return compose(body, cells, where, temp_c)
 
 
-def test_found_code_gives_the_searched_cutoff_in_a_fresh_run(tmp_path: Path) -> None:
-    searched = ngspice.run(_deck(bench("flf3_ac")), tmp_path / "search",
-                           ["trim_code", "search_f3db_mhz", "search_lsb_mhz"])
+def _bits(code: int) -> list[str]:
+    return [f"alter vtrim{b} dc = {1.8 * ((code >> b) & 1):g}" for b in range(5)]
+
+
+@pytest.fixture(scope="module")
+def searched(tmp_path_factory: pytest.TempPathFactory) -> dict[str, float]:
+    return ngspice.run(_deck(bench("flf3_ac")), tmp_path_factory.mktemp("search"),
+                       ["trim_code", "search_f3db_mhz", "search_lsb_mhz", "search_runs", "search_codes",
+                        "lp_f3db_mhz_0v9"])
+
+
+def test_search_finds_the_code_of_the_long_form(tmp_path: Path, searched: dict[str, float]) -> None:
+    """The long form reads the cut-off at the found code and both its neighbours with the same
+    operating-point transient and sweep. The found code must be the nearer on a log scale of
+    the two adjacent codes around f0, with the cut-off that the search and the measurement
+    at IN = VCM read, and a sweep four times finer must agree within half a step."""
     code = int(searched["trim_code"])
+    near = [c for c in (code - 1, code, code + 1) if 0 <= c <= 31]
     head, control = bench("flf3_ac").split(".control", 1)
     optran = re.search(r"^\s*(optran 0 0 0 \S+ \S+ 0)$", control, re.M).group(1)
-    head = re.sub(r"^\.param code = \d+$", f".param code = {code}", head, flags=re.M)
-    fresh = head + "\n".join([
-        ".control", "set num_threads=1", optran, "ac dec 400 1k 30meg",
-        "meas ac gain_1k find vdb(lp) at=1k", "let level = gain_1k - 3.0103",
-        "meas ac fresh_f3db when vdb(lp)=$&level fall=1", "let fresh_f3db_mhz = fresh_f3db / 1e6",
-        "print fresh_f3db_mhz", ".endc", ".end", ""])
-    again = ngspice.run(_deck(fresh), tmp_path / "fresh", ["fresh_f3db_mhz"])
-    assert abs(again["fresh_f3db_mhz"] - searched["search_f3db_mhz"]) < searched["search_lsb_mhz"] / 2
+    lines = [".control", "set num_threads=1"]
+    for c in near:
+        lines += [*_bits(c), optran, "ac dec 100 1k 30meg", "meas ac gain_1k find vdb(lp) at=1k",
+                  "let level = gain_1k - 3.0103", f"meas ac cutoff_{c} when vdb(lp)=$&level fall=1",
+                  f"print cutoff_{c}"]
+    lines += [*_bits(code), optran, "ac dec 400 1k 30meg", "meas ac gain_1k find vdb(lp) at=1k",
+              "let level = gain_1k - 3.0103", "meas ac fine when vdb(lp)=$&level fall=1", "print fine",
+              ".endc", ".end", ""]
+    found = ngspice.run(_deck(head + "\n".join(lines)), tmp_path, [f"cutoff_{c}" for c in near] + ["fine"])
+    f = {c: found[f"cutoff_{c}"] for c in near}
+
+    below = [c for c in f if f[c] < F0_HZ]
+    above = [c for c in f if f[c] >= F0_HZ]
+    pair = [c for c in (max(below, default=None), min(above, default=None)) if c is not None]
+    assert code in pair
+    if len(pair) == 2:
+        assert pair[1] - pair[0] == 1
+        assert code == min(pair, key=lambda c: (abs(math.log(f[c] / F0_HZ)), c))
+    assert searched["search_f3db_mhz"] * 1e6 == pytest.approx(f[code], rel=1e-6)
+    assert searched["lp_f3db_mhz_0v9"] * 1e6 == pytest.approx(f[code], rel=1e-6)
+    assert abs(found["fine"] - f[code]) < searched["search_lsb_mhz"] * 1e6 / 2
+    assert searched["search_runs"] == searched["search_codes"]
+
+
+def _held_at(text: str, code: int) -> str:
+    """A testbench with its search cut out and the given code held, as the search leaves it."""
+    start, end = text.index("* trim search at"), text.index("* the found code at the run's temperature")
+    return (text[:start] + text[end:]).replace("alterparam code = $&trim_code", f"alterparam code = {code}")
+
+
+def _runs(decks: dict[str, str], folder: Path, wanted: list[str]) -> dict[str, dict[str, float]]:
+    with ProcessPoolExecutor(max_workers=len(decks)) as pool:
+        done = {name: pool.submit(ngspice.run, deck, folder / name, wanted) for name, deck in decks.items()}
+        return {name: job.result() for name, job in done.items()}
+
+
+@pytest.fixture(scope="module")
+def started(tmp_path_factory: pytest.TempPathFactory, searched: dict[str, float]) -> dict[str, dict[str, float]]:
+    """The startup testbench at its own step and at the long form's 10 ns, at the searched code."""
+    text = _held_at(bench("flf3_startup"), int(searched["trim_code"]))
+    step = re.search(r"^  tran (\S+) (\S+) 0 (\S+) uic$", text, re.M)
+    assert step and float(step[3]) > 10e-9
+    long = text.replace(step[0], f"  tran {step[1]} {step[2]} 0 1e-08 uic")
+    return _runs({"short": _deck(text), "long": _deck(long)}, tmp_path_factory.mktemp("started"), START)
+
+
+def test_startup_step_reads_the_long_forms_times(started: dict[str, dict[str, float]]) -> None:
+    """The coarser step reads every settling time within its own length of the long form's."""
+    step_us = float(re.search(r"^  tran \S+ \S+ 0 (\S+) uic$", bench("flf3_startup"), re.M)[1]) * 1e6
+    for name in START:
+        assert started["short"][name] == pytest.approx(started["long"][name], abs=step_us), name
+
+
+def test_thd_record_reads_the_long_forms_distortion(tmp_path: Path, searched: dict[str, float]) -> None:
+    """The long form records two periods from 10 us at 20 ns steps. At IN = 1.0 V, the input of
+    the latched run, the shorter record reads the distortion within 0.5 dB of it, a twentieth
+    of its margin to the -40 dB row. With one input the figure stands first, as thd_db_0v8."""
+    text = _held_at(bench("flf3_thd"), int(searched["trim_code"]))
+    assert text.count("foreach level 0.8 0.9 1.0") == 1
+    text = text.replace("foreach level 0.8 0.9 1.0", "foreach level 1.0")
+    (step, stop, start, most), = THD_RUN.findall(text)
+    long = text.replace(f"  tran {step} {stop} {start} {most} uic", "  tran 2e-08 3e-05 1e-05 2e-08 uic")
+    found = _runs({"short": _deck(text), "long": _deck(long)}, tmp_path, ["thd_db_0v8"])
+    assert found["short"]["thd_db_0v8"] == pytest.approx(found["long"]["thd_db_0v8"], abs=0.5)
 
 
 # ---- noise ------------------------------------------------------------------
@@ -245,12 +339,44 @@ def test_thd_prints_the_worst_input(tmp_path: Path) -> None:
     assert f["thd_db"] == f["thd_db_1v0"]
 
 
+THD_RUN = re.compile(r"^  tran (\S+) (\S+) (\S+) (\S+) uic$", re.M)
+
+
 def test_thd_of_a_record_of_no_whole_number_of_periods_fails(tmp_path: Path) -> None:
     title, body = bench("flf3_thd").split("\n", 1)
-    assert body.count("tran 2e-08 3e-05 1e-05 2e-08 uic") == 1
-    body = body.replace("tran 2e-08 3e-05 1e-05 2e-08 uic", "tran 2e-08 3.25e-05 1e-05 2e-08 uic")
-    with pytest.raises(ngspice.SimError):
+    run = THD_RUN.findall(body)
+    assert len(run) == 1
+    step, stop, start, most = run[0]
+    longer = float(stop) + 0.25 / 100e3
+    body = body.replace(f"  tran {step} {stop} {start} {most} uic", f"  tran {step} {longer:g} {start} {most} uic")
+    with pytest.raises(ngspice.SimError, match="periods"):
         ngspice.run(f"{title}\n.param vdd=1.8\n{_stand_in(g0=WIDE, h3=0.01)}\n{body}", tmp_path, THD)
+
+
+# A block in a wrong state: a fundamental that falls short of the tone, as the latched
+# block's 0.012 mV did against 50 mV, or LP off IN.
+@pytest.mark.parametrize("cut, passes", [(0.099, True), (0.101, False), (1 - 0.012 / 50, False)])
+def test_thd_refuses_a_fundamental_off_the_tone(tmp_path: Path, cut: float, passes: bool) -> None:
+    text = _stand_in(g0=WIDE, cut=cut)
+    if passes:
+        assert math.isfinite(_run("flf3_thd", text, tmp_path, THD)["thd_db"])
+    else:
+        with pytest.raises(ngspice.SimError, match="fundamental"):
+            _run("flf3_thd", text, tmp_path, THD)
+
+
+@pytest.mark.parametrize("name, wanted, g0", [
+    ("flf3_thd", THD, WIDE), ("flf3_startup", START, 5e-6), ("flf3_ac", AC, 5e-6),
+    ("flf3_supply", ["idd_on_ua", "idd_off_ua"], 5e-6), ("flf3_noise", ["lp_noise_uvrms"], 5e-6)])
+@pytest.mark.parametrize("offset, passes", [(0.0499, True), (0.0501, False), (-0.0501, False)])
+def test_lp_off_in_is_a_wrong_state(tmp_path: Path, name: str, wanted: list[str], g0: float, offset: float,
+                                    passes: bool) -> None:
+    text = _stand_in(g0=g0, lp_offset=offset)
+    if passes:
+        assert set(wanted) <= set(_run(name, text, tmp_path, wanted))
+    else:
+        with pytest.raises(ngspice.SimError, match="wrong state|off IN"):
+            _run(name, text, tmp_path, wanted)
 
 
 def test_thd_without_the_block_fails(tmp_path: Path) -> None:

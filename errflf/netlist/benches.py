@@ -16,15 +16,17 @@ from errflf.sizing.caps import unit_ff
 
 FAST_AT   = 100e-9
 FAST_RISE = 10e-9
-FAST_STOP = 4e-6
-STEP      = 2e-9
+FAST_STOP = 2e-6          # twice the 1 us row, so that a line that never settles reads past it
+STEP      = 2e-9          # a 10 ns step misses a late 20 ns excursion of the line at ff_rhigh_chigh, -40 C
 SLOW_AT   = 1e-6
 SLOW_RISE = 20e-6
 SLOW_STOP = 25e-6
 SLOW_STEP = 50e-9
 BAND      = 0.01          # settled within 1 % of the enabled line voltage
 FILL_STOP = 4e-6
-FILL_STEP = 1e-9
+FILL_STEP = 10e-9
+FILL_OP   = (20e-9, 4e-6) # the precharge window's operating-point transient
+OPTRAN_KIT = (100e-9, 10e-6) # ngspice's own operating-point transient, its last resort
 
 # the tap that each cap node drives in flf3
 TAP_OF    = {"c0": "lp", "c1": "bp", "c2": None}
@@ -38,16 +40,33 @@ FILT_WAIT = 2e-6          # EN_FILT rises after the bias and precharge shares
 RISE      = 10e-9
 RUN_STOP  = 7e-6
 RUN_PRINT = 10e-9
+RUN_STEP  = 50e-9         # largest step of the start-up transient, 1 % of the 5 us row
+MEAN_SPAN = 1e-6          # LP's mean over the last microsecond stands for its state
 STEP_ABOUT = (0.8, 1.0)   # inputs whose step from VCM is far above its 1 % band
 RELTOL    = 1e-4
 VNTOL     = 1e-7
 
-# the sine of the distortion testbench, 100 mVpp, and its record of whole periods
+# a block whose LP lies further off IN, or HP further off VCM, is in a wrong state (V)
+LP_BAND   = 0.05
+HP_BAND   = 0.1
+
+# Each operating point is the end of a transient of OPTRAN_STOP at steps of at most
+# OPTRAN_STEP, with EN_FILT about 2 us in. A transient of 5 us leaves a cap node 0.13 mV
+# off the end of this one at tt, and the precharge window cannot shrink below the bias
+# start at ss, -40 C. The second try runs with half the step for longer.
+OPTRAN_STEP  = 100e-9
+OPTRAN_STOP  = 6e-6
+OPTRAN_AGAIN = (50e-9, 8e-6)
+
+# The sine of the distortion testbench, 100 mVpp, and its record of whole periods. The
+# record starts 4 us after EN_FILT and holds one period at steps of 50 ns, 40 to a period
+# of the fifth harmonic; against two periods from 10 us at 20 ns it reads within 0.2 dB.
 THD_HZ        = 100e3
 THD_AMPLITUDE = 0.05
-THD_SETTLE    = 10e-6
-THD_PERIODS   = 2
-THD_STEP      = 20e-9
+THD_SETTLE    = 6e-6
+THD_PERIODS   = 1
+THD_STEP      = 50e-9
+THD_BAND      = 0.1       # share by which the fundamental may miss the tone's amplitude
 
 # EN_FILT's delay in each operating-point transient, about 2 us to half VDD
 DELAY_R   = 1e6
@@ -102,11 +121,22 @@ def _precharge() -> str:
     loads = [(node, f"{data['caps']['units'][node] * unit + taps[node]:.4g}") for node in NODES]
     high = max(float(v) for v in data["design"]["inputs_v"])
     return _deck("op_precharge.sp.j2", "op_precharge", "Precharge level, time and current",
-                 loads=loads, step=f"{FILL_STEP:g}", stop=f"{FILL_STOP:g}", band=f"{BAND:g}", input=f"{high:g}")
+                 loads=loads, step=f"{FILL_STEP:g}", stop=f"{FILL_STOP:g}", band=f"{BAND:g}", input=f"{high:g}",
+                 op_step=f"{FILL_OP[0]:g}", op_stop=f"{FILL_OP[1]:g}", fallback="{:g} {:g}".format(*OPTRAN_KIT))
 
 
 def _block() -> str:
     return _deck("block.sp.j2", "block", "Supply current of bias, vcm and five OTAs")
+
+
+def per_code() -> float:
+    """The relative step of 1/f per code at the nominal code, where the trim moves gm from
+    gm_low at code 0 to gm_high at code 31 with 1/gm linear in the code."""
+    data  = sizes.read()
+    ratio = float(data["trim"]["gm_high"]) / float(data["trim"]["gm_low"])
+    top   = 2 ** BITS - 1
+    code  = int(data["design"]["nominal_code"])
+    return (ratio - 1) / (top + (top - code) * (ratio - 1))
 
 
 def bounds(path: Path = LIMITS) -> dict[str, tuple[float | None, float | None]]:
@@ -120,8 +150,10 @@ def _flf3(template: str, name: str, about: str, **context: object) -> str:
     loads = [(tap, f"{float(data['loads'][tap]):.4g}") for tap in ("lp", "bp", "hp")]
     inputs = [float(v) for v in data["design"]["inputs_v"]]
     return _deck(template, name, about, loads=loads, inputs=inputs, bounds=bounds(),
-                 f0_hz=f"{float(data['design']['f0_hz']):g}", search_c=SEARCH_C,
+                 f0_hz=f"{float(data['design']['f0_hz']):g}", search_c=SEARCH_C, per_code=f"{per_code():.4g}",
                  filt_delay_r=f"{DELAY_R:g}", filt_delay_c=f"{DELAY_C:g}", filt_edge=f"{EDGE_V:g}",
+                 reltol=f"{RELTOL:g}", lp_band=f"{LP_BAND:g}", hp_band=f"{HP_BAND:g}",
+                 optran_time=f"{OPTRAN_STEP:g} {OPTRAN_STOP:g}", optran_again="{:g} {:g}".format(*OPTRAN_AGAIN),
                  **context)
 
 
@@ -131,15 +163,16 @@ def _flf3_startup() -> str:
     filt_at = BIAS_AT + FILT_WAIT
     return _flf3("flf3_startup.sp.j2", "flf3_startup", "Start-up of flf3 from 0 V at three inputs",
                  at=f"{BIAS_AT:g}", filt_at=f"{filt_at:g}", rise=f"{RISE:g}", edge=f"{BIAS_AT + RISE / 2:g}",
-                 stop=f"{RUN_STOP:g}", print_step=f"{RUN_PRINT:g}", max_step=f"{RUN_PRINT:g}",
-                 band=f"{BAND:g}", reltol=f"{RELTOL:g}", vntol=f"{VNTOL:g}", step_inputs=step_inputs,
-                 delay_cut=f"{DELAY_CUT:g}")
+                 stop=f"{RUN_STOP:g}", print_step=f"{RUN_PRINT:g}", max_step=f"{RUN_STEP:g}",
+                 mean_from=f"{RUN_STOP - MEAN_SPAN:g}", mean_window=f"{MEAN_SPAN * 1e6:g} us",
+                 band=f"{BAND:g}", vntol=f"{VNTOL:g}", step_inputs=step_inputs, delay_cut=f"{DELAY_CUT:g}")
 
 
 def _flf3_thd() -> str:
     return _flf3("flf3_thd.sp.j2", "flf3_thd", "Distortion of flf3 at three inputs",
                  amplitude=f"{THD_AMPLITUDE:g}", frequency=f"{THD_HZ:g}", step=f"{THD_STEP:g}",
-                 start=f"{THD_SETTLE:g}", stop=f"{THD_SETTLE + THD_PERIODS / THD_HZ:g}")
+                 start=f"{THD_SETTLE:g}", stop=f"{THD_SETTLE + THD_PERIODS / THD_HZ:g}",
+                 fundamental_band=f"{THD_BAND:g}")
 
 
 BENCHES = {"ota_se": "op_se", "ota_do": "op_do", "bias": "op_bias", "vcm": "op_vcm", "precharge": "op_precharge",

@@ -16,7 +16,8 @@ Rlp    in    lp   {r_lp}
 Clp    lp    vss  {c_lp}
 
 Chp    in    hp   {c_hp}
-Rhp    hp    vss  {r_hp}
+Rhp    hp    vcm  {r_hp}
+Vcm    vcm   vss  0.9
 Rbp    in    bp   {r_bp}
 Lbp    bp    vss  {l_bp}
 Cbp    bp    vss  {c_bp}

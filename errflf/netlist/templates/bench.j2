@@ -12,6 +12,31 @@
 {% endfor %}
 {%- endmacro %}
 
+{% macro code_bits(vector, indent="") %}
+{% for b in range(5) %}
+{{ indent }}let bit_level = vsup * (floor({{ vector }} / {{ 2 ** b }}) - 2 * floor({{ vector }} / {{ 2 ** (b + 1) }}))
+{{ indent }}alter vtrim{{ b }} dc = $&bit_level{{ "\n" if not loop.last }}
+{%- endfor %}
+{%- endmacro %}
+
+{#- The time after edge at which a deviation last exceeds its bound, found between the
+    last point outside the bound and the next on a straight line, so that the figure
+    resolves more finely than the transient's step. An empty result is the run's start. #}
+{% macro leaving(deviation, bound, result, edge, indent="") %}
+{{ indent }}let deviation = {{ deviation }}
+{{ indent }}let bound = {{ bound }}
+{{ indent }}let miss = deviation gt bound
+{{ indent }}let index = vector(length(time))
+{{ indent }}let k = vecmax(index * miss)
+{{ indent }}let leave = time[k]
+{{ indent }}if miss[k] gt 0 and k lt (length(time) - 1)
+{{ indent }}  let outside = deviation[k] - bound
+{{ indent }}  let inside = deviation[k + 1] - bound
+{{ indent }}  let leave = time[k] + (time[k + 1] - time[k]) * outside / (outside - inside)
+{{ indent }}end
+{{ indent }}let {{ result }} = (leave - {{ edge }}) * 1e6
+{%- endmacro %}
+
 {% macro solver() %}
 * Start each operating point at gmin stepping, since a plain first iteration can settle
 * the Rs ladders in a false state with their nodes above the supply.

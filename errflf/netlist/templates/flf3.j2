@@ -3,9 +3,7 @@
 # flf3.j2  Macros shared by the flf3 testbenches
 # -----------------------------------------------------------------------------
 #}
-
-{% set optran_time = "100n 6u" %}
-{% set optran_again = "50n 8u" %}
+{% import "bench.j2" as b %}
 
 {% macro block(nominal, loads, en_bias, en_filt, delay_r, delay_c, edge, vin="dc {vdd/2} ac 1") %}
 * supplies, input and enables
@@ -38,115 +36,177 @@ Xdut     vdd vss in lp bp hp en_bias en_filt trim4 trim3 trim2 trim1 trim0 flf3
 {% endfor %}
 
 * Find each operating point by a transient from the cap nodes and HP at VCM and EN_FILT
-* low (the .ic lines), set by optran. Where the transient leaves LP's gain at 1 kHz 3 dB
-* or more off 0 dB, or LP off IN or HP off VCM, a second one at half the step runs, since
-* at one mismatch sample the first alone latched at one code. Where that fails too,
-* ngspice's own sequence runs, a plain iteration and then gmin and source stepping,
-* which can settle the filter latched with LP below ground and HP near VDD. optran's
-* first three entries override noopiter, so the decks set none.
+* low (the .ic lines), set by optran. Where the transient leaves the block in a wrong
+* state, a second one at half the step runs, since at one mismatch sample the first alone
+* latched at one code. Where that fails too, ngspice's own sequence runs, a plain
+* iteration and then gmin and source stepping, and a state still wrong ends the run.
+* optran's first three entries override noopiter, so the decks set none.
 .csparam vsup = {vdd}
 .param hold = {vdd/2}
 
 * Integrate by Gear's method. With the trapezoidal rule the 100 ns steps of the
-* operating-point transient left the filter ringing after EN_FILT rose, where a 10 ns
-* transient settles.
-.option method=gear
+* operating-point transient left the filter ringing. keepopinfo keeps the operating point
+* of each ac analysis in a plot of its own, where its state is read.
+.option method=gear keepopinfo
 .ic v(lp)={hold} v(bp)={hold} v(hp)={hold} v(xdut.v2)={hold} v(filt_delay)=0
 {%- endmacro %}
 
-{% macro op_point() %}
+{% macro failed(what) %}
+echo "flf3 testbench: the block stays in a wrong state in {{ what }} after every operating-point method, with LP more than {{ lp_band }} V off IN, HP more than {{ hp_band }} V off VCM or LP's gain at 1 kHz 3 dB or more off 0 dB"
+quit 1
+{%- endmacro %}
+
+{% macro op_state() %}
+let state_miss[0] = (abs(v(lp) - v(in)) gt {{ lp_band }}) + (abs(v(hp) - vsup / 2) gt {{ hp_band }})
+{%- endmacro %}
+
+{% macro ac_state() %}
+meas ac state_gain find vdb(lp) at=1k
+setplot previous
+{{ op_state() }}
+setplot next
+let state_miss[0] = state_miss + (abs(state_gain) gt 3)
+{%- endmacro %}
+
+{% macro op_point(what) %}
 * operating point with LP at IN and HP at VCM
 optran 0 0 0 {{ optran_time }} 0
 op
-let op_miss = (abs(v(lp) - v(in)) gt 0.05) + (abs(v(hp) - vsup / 2) gt 0.1)
-if op_miss > 0
+{{ op_state() }}
+if state_miss > 0
   optran 0 0 0 {{ optran_again }} 0
   op
-  let op_miss = (abs(v(lp) - v(in)) gt 0.05) + (abs(v(hp) - vsup / 2) gt 0.1)
+{{ op_state() | indent(2, true) }}
 end
-if op_miss > 0
+if state_miss > 0
   optran 1 1 1 {{ optran_time }} 0
   op
+{{ op_state() | indent(2, true) }}
+end
+if state_miss > 0
+{{ failed(what) | indent(2, true) }}
 end
 {%- endmacro %}
 
-{% macro sweep() %}
+{% macro sweep(what) %}
 optran 0 0 0 {{ optran_time }} 0
 ac dec 100 1k 30meg
-meas ac state_gain find vdb(lp) at=1k
-if abs(state_gain) > 3
+{{ ac_state() }}
+if state_miss > 0
   optran 0 0 0 {{ optran_again }} 0
   ac dec 100 1k 30meg
-  meas ac state_gain find vdb(lp) at=1k
+{{ ac_state() | indent(2, true) }}
 end
-if abs(state_gain) > 3
+if state_miss > 0
   optran 1 1 1 {{ optran_time }} 0
   ac dec 100 1k 30meg
+{{ ac_state() | indent(2, true) }}
+end
+if state_miss > 0
+{{ failed(what) | indent(2, true) }}
 end
 {%- endmacro %}
 
-{% macro code(vector) %}
-{% for b in range(5) %}
-  let bit_level = vsup * (floor({{ vector }} / {{ 2 ** b }}) - 2 * floor({{ vector }} / {{ 2 ** (b + 1) }}))
-  alter vtrim{{ b }} dc = $&bit_level{{ "\n" if not loop.last }}
-{%- endfor %}
-{%- endmacro %}
-
-{% macro search(f0_hz, search_c, held=()) %}
+{% macro search(f0_hz, search_c, start, per_code, held=()) %}
 * trim search at {{ search_c }} C and IN = VCM
-* A bisection over the 32 codes, then the nearer of its two end codes on a log scale;
-* a tie goes to the lower code. The search sets the trim sources with alter, since each
-* reset reloads the models. The vectors live in the const plot, which outlasts the plot
-* of each analysis.
+* Each step simulates a code that no step has simulated before and that lies strictly
+* between the highest code known to fall short of f0 and the lowest known to reach it. It
+* takes the code where a line through 1/f meets 1/f0, since the trim resistor's segments
+* make the cut-off's reciprocal nearly linear in the code: through the two codes around
+* f0 once both are known, through the last two simulated codes before, and from the
+* sizing's relative step of 1/f per code after the first. The search ends on two adjacent
+* codes or at an end code and takes the nearer of the two on a log scale; a tie goes to
+* the lower code. It sets the trim sources with alter, since each reset reloads the
+* models. The vectors live in the const plot, which outlasts the plot of each analysis.
 setplot const
-let low = 0
-let high = 31
-let middle = 0
-let f_middle = 0
+let state_miss = 0
+let f_code = vector(32) * 0
+let low = -1
+let high = 32
+let probe = {{ start }}
+let last = -1
+let before = -1
+let search_runs = 0
 option temp = {{ search_c }}
 while high - low > 1
-  let middle[0] = floor((low + high) / 2)
-{{ code("middle") }}
-{{ sweep() | indent(2, true) }}
+{{ b.code_bits("probe", "  ") }}
+{{ sweep("the trim search") | indent(2, true) }}
   meas ac search_gain find vdb(lp) at=1k
   let search_level = search_gain - 3.0103
   meas ac search_f3db when vdb(lp)=$&search_level fall=1
-  let f_middle[0] = search_f3db
-  if f_middle < {{ f0_hz }}
-    let low[0] = middle
+  let f_code[probe] = search_f3db
+  setplot const
+  let search_runs[0] = search_runs + 1
+  let before[0] = last
+  let last[0] = probe
+  if f_code[probe] < {{ f0_hz }}
+    let low[0] = probe
   else
-    let high[0] = middle
+    let high[0] = probe
+  end
+  if high - low > 1
+    if low ge 0 and high le 31
+      let one = low
+      let two = high
+    else
+      let one = before
+      let two = last
+    end
+    if one lt 0
+      let aim = last + (1 - f_code[last] / {{ f0_hz }}) / {{ per_code }}
+    else
+      if f_code[two] eq f_code[one]
+        let aim = (low + high) / 2
+      else
+        let aim = one + (1 / {{ f0_hz }} - 1 / f_code[one]) * (two - one) / (1 / f_code[two] - 1 / f_code[one])
+      end
+    end
+    let probe[0] = floor(aim + 0.5)
+    if probe lt (low + 1)
+      let probe[0] = low + 1
+    end
+    if probe gt (high - 1)
+      let probe[0] = high - 1
+    end
+    if probe lt 0
+      let probe[0] = 0
+    end
+    if probe gt 31
+      let probe[0] = 31
+    end
   end
 end
-
-* both end codes of the bisection
 setplot const
-let f_ends = vector(2) * 0
-let ends = vector(2)
-let ends[0] = low
-let ends[1] = high
-let e = 0
-while e < 2
-  let middle[0] = ends[e]
-{{ code("middle") }}
-{{ sweep() | indent(2, true) }}
-  meas ac search_gain find vdb(lp) at=1k
-  let search_level = search_gain - 3.0103
-  meas ac search_f3db when vdb(lp)=$&search_level fall=1
-  let f_ends[e] = search_f3db
-  let e[0] = e + 1
+if high gt 31
+  let trim_code = 31
+else
+  if low lt 0
+    let trim_code = 0
+  else
+    let trim_code = low
+    if abs(log10(f_code[high] / {{ f0_hz }})) < abs(log10(f_code[low] / {{ f0_hz }}))
+      let trim_code[0] = high
+    end
+  end
 end
-setplot const
-let trim_code = low
-let search_f3db_mhz = f_ends[0] / 1e6
-if abs(log10(f_ends[1] / {{ f0_hz }})) < abs(log10(f_ends[0] / {{ f0_hz }}))
-  let trim_code[0] = high
-  let search_f3db_mhz[0] = f_ends[1] / 1e6
-end
-let search_lsb_mhz = abs(f_ends[1] - f_ends[0]) / 1e6
+let search_f3db_mhz = f_code[trim_code] / 1e6
+let search_codes = mean(f_code gt 0) * length(f_code)
 print trim_code
 print search_f3db_mhz
-print search_lsb_mhz
+print search_runs
+print search_codes
+
+* the cut-off's step per code, between the two adjacent codes around f0 where the search
+* ends there, or else between its last two simulated codes
+if low ge 0 and high le 31
+  let search_lsb_mhz = abs(f_code[high] - f_code[low]) / 1e6
+  print search_lsb_mhz
+else
+  if search_runs > 1
+    let search_lsb_mhz = abs(f_code[last] - f_code[before]) / abs(last - before) / 1e6
+    print search_lsb_mhz
+  end
+end
 
 * the found code at the run's temperature, which a reset restores
 alterparam code = $&trim_code

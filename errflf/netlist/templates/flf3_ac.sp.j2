@@ -3,7 +3,7 @@
 # flf3_ac.sp.j2  Template of the flf3 ac testbench
 # -----------------------------------------------------------------------------
 #}
-{% import "flf3.j2" as f %}
+{% import "flf3.j2" as f with context %}
 ac testbench of flf3 at three inputs with the trim search
 
 {{ f.block(nominal, loads, "{vdd}", "{vdd}", filt_delay_r, filt_delay_c, filt_edge) }}
@@ -11,7 +11,7 @@ ac testbench of flf3 at three inputs with the trim search
 .control
 set num_threads=1
 
-{{ f.search(f0_hz, search_c) }}
+{{ f.search(f0_hz, search_c, nominal, per_code) }}
 
 * each input with the found code
 setplot const
@@ -23,7 +23,7 @@ let bp_shape = vector({{ inputs | length }}) * 0
 let i = 0
 foreach level {{ inputs | join(" ") }}
   alter vin dc = $level
-{{ f.sweep() | indent(2, true) }}
+{{ f.sweep("the ac sweep at IN = $level V") | indent(2, true) }}
   meas ac gain_1k find vdb(lp) at=1k
   let level_lp = gain_1k - 3.0103
   meas ac lp_f3db when vdb(lp)=$&level_lp fall=1

@@ -3,7 +3,7 @@
 # flf3_noise.sp.j2  Template of the flf3 output-noise testbench
 # -----------------------------------------------------------------------------
 #}
-{% import "flf3.j2" as f %}
+{% import "flf3.j2" as f with context %}
 noise testbench of flf3 from IN to LP at three inputs
 
 {{ f.block(nominal, loads, "{vdd}", "{vdd}", filt_delay_r, filt_delay_c, filt_edge) }}
@@ -11,7 +11,7 @@ noise testbench of flf3 from IN to LP at three inputs
 .control
 set num_threads=1
 
-{{ f.search(f0_hz, search_c) }}
+{{ f.search(f0_hz, search_c, nominal, per_code) }}
 
 * each input with the found code
 * ngspice integrates the output noise over the analysis's own band into onoise_total,
@@ -21,7 +21,7 @@ let total = vector({{ inputs | length }}) * 0
 let i = 0
 foreach level {{ inputs | join(" ") }}
   alter vin dc = $level
-{{ f.op_point() | indent(2, true) }}
+{{ f.op_point("the noise operating point at IN = $level V") | indent(2, true) }}
   noise v(lp) vin dec {{ points }} {{ low }} {{ high }}
   let total[i] = onoise_total * 1e6
   let i[0] = i + 1

@@ -3,7 +3,8 @@
 # flf3_startup.sp.j2  Template of the flf3 start-up testbench
 # -----------------------------------------------------------------------------
 #}
-{% import "flf3.j2" as f %}
+{% import "flf3.j2" as f with context %}
+{% import "bench.j2" as b %}
 startup testbench of flf3 from 0 V at three inputs
 
 {{ f.block(nominal, loads, "dc {vdd} pulse({enable_low} {vdd} " ~ at ~ " " ~ rise ~ " " ~ rise ~ " 1 2)",
@@ -19,11 +20,12 @@ set num_threads=1
 
 * every cap node and HP from 0 V, both enables low until their times, and EN_FILT
 * without its delay
-{{ f.search(f0_hz, search_c, [("hold", 0), ("enable_low", 0), ("filt_delay_r", delay_cut)]) }}
+{{ f.search(f0_hz, search_c, nominal, per_code, [("hold", 0), ("enable_low", 0), ("filt_delay_r", delay_cut)]) }}
 
-* Resolve a 1 mV band on the step from VCM, which the default reltol of 1e-3 would not,
-* and integrate by the trapezoidal rule. On the stand-in Gear's method put the settling
-* time one 10 ns step past its formula.
+* Run each transient at reltol 1e-4, since at the default one a single step at the
+* EN_FILT edge can throw the block into a latched state, and resolve a 1 mV band on the
+* step from VCM with a tighter vntol. Integrate by the trapezoidal rule. On the stand-in
+* Gear's method put the settling time one 10 ns step past its formula.
 option reltol={{ reltol }} vntol={{ vntol }} method=trap
 
 * each input
@@ -34,11 +36,14 @@ let i = 0
 foreach level {{ inputs | join(" ") }}
   alter vin dc = $level
   tran {{ print_step }} {{ stop }} 0 {{ max_step }} uic
+  meas tran lp_mean avg v(lp) from={{ mean_from }} to={{ stop }}
+  if abs(lp_mean - $level) gt {{ lp_band }}
+    echo "flf3 testbench: LP's mean over the run's last {{ mean_window }} lies $&lp_mean V at IN = $level V, more than {{ lp_band }} V off IN"
+    quit 1
+  end
   let final = v(lp)[length(v(lp)) - 1]
-  let miss = abs(v(lp) - final) gt {{ band }} * abs(final)
-  let settle[i] = (vecmax(time * miss) - {{ edge }}) * 1e6
-  let miss = abs(v(lp) - final) gt {{ band }} * abs(final - vcm_level)
-  let step[i] = (vecmax(time * miss) - {{ edge }}) * 1e6
+{{ b.leaving("abs(v(lp) - final)", band ~ " * abs(final)", "settle[i]", edge, "  ") }}
+{{ b.leaving("abs(v(lp) - final)", band ~ " * abs(final - vcm_level)", "step[i]", edge, "  ") }}
   let i[0] = i + 1
 end
 setplot const
