@@ -7,8 +7,13 @@ from pathlib import Path
 
 import pytest
 
+from errflf.netlist.benches import bench
 from errflf.report import crossings
 from errflf.report.flf3 import ReportError
+from errflf.sim import agreement, ngspice
+from errflf.sim.deck import compose
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_keys_name_process_temperature_supply_and_row() -> None:
@@ -33,3 +38,16 @@ def test_runs_that_were_not_made_fail(tmp_path: Path, monkeypatch: pytest.Monkey
     monkeypatch.setattr(crossings, "FOLDER", tmp_path)
     with pytest.raises(ReportError):
         crossings.read_all()
+
+
+def test_precharge_window_holds_its_level_at_the_hot_fast_crossing(tmp_path: Path) -> None:
+    """At ff, 85 C and 1.8 V gmin stepping once settled the extracted precharge cell on a false
+    point with C1 above the supply and a negative supply current. The window's operating
+    point now comes from a transient, and the cell's rows hold there."""
+    netlist = agreement.extract("signoff/cells.toml", ["precharge"], ROOT)["precharge"]
+    deck = compose(bench("op_precharge"), netlist, crossings.corner("ff", 1.8), 85.0)
+    found = ngspice.run(deck, tmp_path, ["level_rel", "input_rel", "idd_ua", "precharge_us"])
+    assert 0.49 <= found["level_rel"] <= 0.51
+    assert found["input_rel"] == pytest.approx(1.0, abs=0.01)
+    assert 0 < found["idd_ua"] < 100
+    assert found["precharge_us"] < 1.0

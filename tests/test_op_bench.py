@@ -5,12 +5,14 @@ from __future__ import annotations
 
 import math
 import re
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from errflf.netlist.benches import bench
-from errflf.sim import ngspice
+from errflf.sim import corners, ngspice
+from errflf.sim.deck import compose
 from errflf.sizing import sizes
 
 CASES = Path(__file__).parent / "cases"
@@ -172,6 +174,47 @@ def test_slow_enable_reaches_the_line(tmp_path: Path) -> None:
     stand_ins = [_stand_in("standin_slow_bias.spice"), _stand_in("standin_coded_otas.spice")]
     f = _run("slow_enable", stand_ins, tmp_path, ["slow_line_rel"])
     assert f["slow_line_rel"] == pytest.approx(1.0, abs=1e-3)
+
+
+# ---- Shortcuts against their long forms on the schematic -----------------------
+
+ROOT   = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "flf3.limits.toml"
+BITS   = re.compile(r"(  let bit_level = .*\n  alter vtrim\d dc = \$&bit_level\n){5}")
+
+
+def _schematic(text: str, tmp: Path, wanted: list[str], corner: str = "tt", temp_c: float = 27) -> dict[str, float]:
+    cells = "\n".join(f".include {ROOT / 'cells' / f'{c}.spice'}" for c in ("bias", "ota_se", "ota_do"))
+    return ngspice.run(compose(text, cells, corners.corner(LIMITS, corner), temp_c), tmp, wanted)
+
+
+def test_trim_reads_every_code_as_the_long_form(tmp_path: Path) -> None:
+    """The long form sets each code by alterparam and a reset, which reloads the models; the
+    two agree within the solver's relative tolerance."""
+    text = bench("trim")
+    assert len(BITS.findall(text)) == 1
+    long = BITS.sub("  alterparam code = $&c\n  reset\n", text)
+    wanted = ["rho_low", "rho_high", "trim_range", "trim_step_pct", "trim_monotonic", "gm_low_us"]
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        short, again = pool.map(_schematic, (text, long), (tmp_path / "short", tmp_path / "long"), (wanted, wanted))
+    for name in wanted:
+        assert short[name] == pytest.approx(again[name], rel=2e-3), name
+
+
+def test_startup_reads_the_long_forms_times(tmp_path: Path) -> None:
+    """The long form runs twice as long, at the slowest corner and temperature of the cells' rows.
+    The start from 0 V alone runs, since the start from off takes the same transient."""
+    text = bench("startup")
+    runs = re.findall(r"^tran (\S+) (\S+)(?: uic)?$", text, re.M)
+    assert len(runs) == 2 and all(float(stop) == 2e-6 for _, stop in runs)
+    text = re.sub(r"(?s)\* start from the disabled state.*?print start_off_us\n", "", text)
+    long = re.sub(r"^tran (\S+) 2e-06", r"tran \1 4e-06", text, flags=re.M)
+    wanted = ["start_zero_us"]
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        short, again = pool.map(_schematic, (text, long), (tmp_path / "short", tmp_path / "long"), (wanted, wanted),
+                                ("ss_rlow_clow",) * 2, (-40,) * 2)
+    for name in wanted:
+        assert short[name] == pytest.approx(again[name], abs=1e-3), name
 
 
 # ---- Failures ---------------------------------------------------------------

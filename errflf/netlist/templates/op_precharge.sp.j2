@@ -26,6 +26,11 @@ Xdut    en_bias en_filt in c0 c1 c2 vdd vss precharge
 set num_threads=1
 
 * window open, steady levels and current
+* Take this operating point from a transient from 0 V, integrated by Gear's method, since
+* gmin stepping settled at ff, 85 C on a false point with C1 above the supply and a
+* negative supply current, and the trapezoidal rule rings in the transient.
+option method=gear
+optran 0 0 0 {{ op_step }} {{ op_stop }} 0
 op
 let idd_ua = -i(vdd) * 1e6
 let level_rel = v(c1) / v(vdd)
@@ -36,15 +41,26 @@ print idd_ua
 print level_rel
 print input_rel
 
-* every cap node from 0 V
+* every cap node from 0 V, the last of them into its band
 tran {{ step }} {{ stop }} uic
-let miss = (abs(v(c0) / $input - 1) gt {{ band }}) + (abs(v(c1) / $level - 1) gt {{ band }}) + (abs(v(c2) / $level - 1) gt {{ band }})
-let precharge_us = vecmax(time * (miss gt 0)) * 1e6
+{{ b.leaving("abs(v(c0) - $input)", band ~ " * $input", "time_c0", 0) }}
+{{ b.leaving("abs(v(c1) - $level)", band ~ " * $level", "time_c1", 0) }}
+{{ b.leaving("abs(v(c2) - $level)", band ~ " * $level", "time_c2", 0) }}
+let precharge_us = time_c0
+if time_c1 gt precharge_us
+  let precharge_us = time_c1
+end
+if time_c2 gt precharge_us
+  let precharge_us = time_c2
+end
 print precharge_us
 
 * window closed by EN_FILT, and everything off
 * Leakage is picoamperes at cold corners, so gmin and abstol go far below their defaults.
+* These points come from gmin stepping again, since a transient from 0 V leaves the
+* isolated nodes where it started and not at their leakage balance.
 option gmin=1e-15 abstol=1e-15
+optran 0 1 1 {{ fallback }} 0
 alter vfilt dc = {vdd}
 op
 let idd_filt_ua = -i(vdd) * 1e6

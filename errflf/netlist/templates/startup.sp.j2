@@ -40,14 +40,12 @@ print slow_line_rel
 
 * start from every node at 0 V
 tran {{ step }} {{ stop }} uic
-let miss = abs(v(nbias) / $line - 1) gt {{ band }}
-let start_zero_us = (vecmax(time * miss) - {{ mid }}) * 1e6
+{{ b.leaving("abs(v(nbias) - $line)", band ~ " * $line", "start_zero_us", mid) }}
 print start_zero_us
 
 * start from the disabled state
 tran {{ step }} {{ stop }}
-let miss = abs(v(nbias) / $line - 1) gt {{ band }}
-let start_off_us = (vecmax(time * miss) - {{ mid }}) * 1e6
+{{ b.leaving("abs(v(nbias) - $line)", band ~ " * $line", "start_off_us", mid) }}
 print start_off_us
 {% endif %}
 .endc

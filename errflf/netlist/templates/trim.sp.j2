@@ -25,23 +25,25 @@ Xse     in vcm out nbias en trim0 trim1 trim2 trim3 trim4 vdd vss ota_se
 Xdo     in vcm outp outn nbias en vdd vss ota_do
 
 {{ b.solver() }}
+.csparam vsup = {vdd}
 
 .control
 set num_threads=1
 
 * gm of both cells at every code
-* The vectors live in the const plot, which outlasts the plot of each analysis.
+* Set the trim sources with alter, since a reset for each code reloads the models. The
+* vectors live in the const plot, which outlasts the plot of each analysis.
 setplot const
 let gm_se = vector({{ codes }}) * 0
 let gm_do = vector({{ codes }}) * 0
 let c = 0
 while c < {{ codes }}
-  alterparam code = $&c
-  reset
+{{ b.code_bits("c", "  ") }}
   ac lin 1 1k 1k
   let gm_se[c] = real(i(vout))
   let gm_do[c] = real(i(voutp))
-  let c = c + 1
+  setplot const
+  let c[0] = c + 1
 end
 setplot const
 
