@@ -41,21 +41,47 @@ TRIM[4:0]   trim code of the bias resistor and of ota_se's Rs ladder
 ~~~~~~~~~~~~~~~~
 
 Each testbench loads LP, BP and HP with the largest load that the sizing states for
-each tap. Each finds its trim code first. It bisects the 32 codes at 27 C and
-IN = VCM, then takes the one of the two end codes whose cut-off lies nearer the design
-centre on a log scale, the lower one on a tie, and prints trim_code. It then holds that
-code at the run's own temperature. The search sets the trim sources with alter, since a
-reset reloads the models, and a single reset at its end restores the run's temperature.
+each tap. Each finds its trim code first, at 27 C and IN = VCM, and then holds that code
+at the run's own temperature. The search starts at the sizing's nominal code. Each step
+simulates a code that no step has simulated before, strictly between the highest code
+known to fall short of the design centre and the lowest known to reach it. It takes the
+code where a line through 1/f meets the centre, since the trim resistor's segments make
+the cut-off's reciprocal nearly linear in the code. The line runs through the two codes
+around the centre once both are known, through the last two simulated codes before
+that, and after the first step through the sizing's relative step of 1/f per code. The
+search ends on two adjacent codes on either side of the centre, or at an end code, and
+takes the nearer of the two on a log scale, the lower one on a tie. It prints
+trim_code, search_f3db_mhz, search_lsb_mhz, the number of simulated codes search_runs
+and the number of codes that hold a cut-off afterwards search_codes. The search sets
+the trim sources with alter, since a reset reloads the models, and a single reset at its
+end restores the run's temperature. The thd testbench keeps its tone off during the
+search, so that its operating points lie at VCM.
 
 The filter has more than one operating point. ngspice's own sequence, a plain iteration
 and then gmin and source stepping, can settle it latched, with LP below ground and HP
-near VDD. Each operating point is therefore found by a transient that follows the
-enable sequence. The cap nodes and HP start at VCM, and EN_FILT follows its source
-through an RC delay and a threshold, so that it rises 2 us into the transient, after the
-bias, the OTAs and the precharge have settled. Each ac analysis runs again by ngspice's
-sequence where the LP gain at 1 kHz lies 3 dB or more off 0 dB. The supply testbench
-takes the transient's operating point unless LP lies 50 mV or more off IN or HP 100 mV
-or more off VCM. The startup testbench cuts the delay to 29 ps for its own transient.
+near VDD. Each operating point is therefore found by a transient of 6 us at steps of at
+most 100 ns that follows the enable sequence, integrated by Gear's method. The cap
+nodes and HP start at VCM, and EN_FILT follows its source through an RC delay and a
+threshold, so that it rises 2 us into the transient, after the bias, the OTAs and the
+precharge have settled. A transient of 5 us leaves a cap node 0.13 mV off the end of
+this one at tt, so it is no longer than the state needs.
+
+Each operating point is checked before a figure is read from it. The block is in a
+wrong state where LP lies more than 50 mV off IN, HP more than 0.1 V off VCM, or, after
+an ac analysis, LP's gain at 1 kHz 3 dB or more off 0 dB. The ac analyses keep their
+operating point in a plot of their own (keepopinfo), where the check reads it. A wrong
+state runs a second transient at half the step for 8 us, and then ngspice's own
+sequence, and a state that is still wrong ends the run with a message and no figure.
+In the precharge window the supply testbench checks LP against IN alone, since HP
+follows no switch there. The startup testbench cuts the delay to 29 ps for its own
+transient.
+
+The startup and thd transients run at reltol 1e-4, since at the default of 1e-3 one
+5.6 ns step at the EN_FILT edge threw the block into a latched state in run L6 (design
+review B-16). Each checks the block's state before it measures: LP's mean over the
+startup run's last microsecond, or over the thd record, within 50 mV of IN, and in the
+thd testbench the fundamental within 10 % of the tone's 50 mV. The operating-point
+transients run at the default reltol (design review R5-C).
 
 3.2 Figures
 ~~~~~~~~~~~
@@ -82,28 +108,42 @@ thd        thd_db from the 2nd to the 5th harmonic of LP with a 100 mVpp sine at
 The worst of three is the value nearest a bound of its row, the farther from the
 window's centre for a row with both bounds. In the startup testbench EN_BIAS rises at
 100 ns and EN_FILT 2 us later, after the bias and precharge shares. The transients end
-at 7 us, where LP gives the final value. Since the precharge drives LP to IN, t_settle_us
-is the time that LP takes to reach IN through its switch, unless the end of the window
-moves LP by more than 1 %, as the OTAs' offsets can under mismatch.
+at 7 us, where LP gives the final value, and take steps of at most 50 ns. Each time is
+read where LP last leaves its band, on a straight line between the last point outside
+the band and the next, so that it resolves more finely than the step. Since the
+precharge drives LP to IN, t_settle_us is the time that LP takes to reach IN through its
+switch, unless the end of the window moves LP by more than 1 %, as the OTAs' offsets can
+under mismatch.
 
 The thd testbench runs from the precharge as the startup testbench does, with the sine
-on IN from the start. Its record starts at 10 us and holds two whole periods at 20 ns
-steps, and each harmonic's amplitude is the mean of LP times its cosine and sine over
-the record, a rectangular window. A record of no whole number of periods stops the
-run without a figure.
+on IN from the start. Its record starts at 6 us, 4 us after EN_FILT, and holds one whole
+period at 50 ns steps, 40 to a period of the fifth harmonic. Each harmonic's amplitude
+is the mean of LP times its cosine and sine over the record, a rectangular window. A
+record of no whole number of periods stops the run without a figure.
 
 3.3 Tests
 ~~~~~~~~~
 
 tests/test_flf3_benches.py runs each testbench on a stand-in whose figures follow from
 a formula. LP is a conductance into a capacitor, which the DC input and the trim code
-scale, HP a series C and shunt R, and BP a parallel LC behind a resistor. The tests
-hold the cut-off, the attenuation, both shapes, the worst of three in both orders, the
-search's code, RC settling times and a 1.1 % and a 0.9 % excursion on either side of
-the band. The supply testbench reads 1.8 uA and 1.8e-4 uA on 1 MOhm and 10 GOhm. A
-stand-in with no -3.01 dB point in the sweep, and a run without the block, fail. A
-second simulation of the block at tt, 27 C with the found code fixed gives the searched
-lp_f3db within half an LSB.
+scale, HP a series C and a shunt R to VCM, and BP a parallel LC behind a resistor. The
+tests hold the cut-off, the attenuation, both shapes, the worst of three in both orders,
+the search's code, RC settling times and a 1.1 % and a 0.9 % excursion on either side of
+the band. The search ends at the top and the bottom code where the cut-off stays on one
+side of the centre, and at six slopes it simulates each code once, with search_runs
+equal to search_codes. The supply testbench reads 1.8 uA and 1.8e-4 uA on 1 MOhm and
+10 GOhm. A stand-in with no -3.01 dB point in the sweep, and a run without the block,
+fail. The state checks pass LP 49.9 mV off IN and fail it 50.1 mV off in either sense,
+in every testbench, and the thd testbench passes a fundamental 9.9 % low and fails one
+10.1 % low and one of 0.012 mV.
+
+Each shortcut stands against its long form in a second simulation of the block's
+schematic at tt, 27 C. The long form of the search reads the cut-off at the found code
+and both its neighbours, and the found code must be the nearer of the two adjacent
+codes around the centre, with the cut-off that the search and the measurement at
+IN = VCM read. The startup transient at 50 ns steps reads every settling time within
+50 ns of one at 10 ns steps, and the thd record of one period from 6 us at 50 ns steps
+reads the distortion at IN = 1.0 V within 0.5 dB of two periods from 10 us at 20 ns.
 
 4. Figures
 ----------

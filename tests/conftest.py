@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 from __future__ import annotations
 
+from concurrent.futures import Future, ProcessPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -83,3 +84,40 @@ def pytest_collection_modifyitems(config: pytest.Config, items: list[pytest.Item
         if stem in whole_files:
             raise pytest.UsageError(
                 f"{PENDING}: {PREFIX}{tid} names no test in {stem}.py: mend the row or drop it")
+
+
+# ---- The fresh sizing, begun once the tests are collected ---------------------
+# The sizes-file test sizes the design afresh, minutes of one core in Python. The session
+# starts it in a process of its own as soon as the tests are collected, so that the tests
+# before it run on the other core meanwhile.
+
+SIZED_BY = "tests/test_sizing.py::"
+_sizing: dict[str, object] = {}
+
+
+def _size_afresh(root: Path) -> object:
+    from errflf.sizing import design, sizes
+    tracking = sizes.read()["design"]["tracking"]
+    rules = design.rules(root / "specs" / "flf3.toml", root / "signoff" / "flf3.limits.toml")
+    return design.size(rules, root / "build" / "gmid", tracking)
+
+
+def pytest_collection_finish(session: pytest.Session) -> None:
+    if any(item.nodeid.startswith(SIZED_BY) and "sized" in getattr(item, "fixturenames", ())
+           for item in session.items):
+        _sizing["pool"] = ProcessPoolExecutor(max_workers=1)
+        _sizing["job"] = _sizing["pool"].submit(_size_afresh, session.config.rootpath)
+
+
+def sized_afresh() -> object:
+    """The fresh sizing that the session began; an error in it is raised here."""
+    job = _sizing.get("job")
+    if not isinstance(job, Future):
+        raise RuntimeError("the session began no fresh sizing")
+    return job.result()
+
+
+def pytest_sessionfinish(session: pytest.Session) -> None:
+    pool = _sizing.pop("pool", None)
+    if isinstance(pool, ProcessPoolExecutor):
+        pool.shutdown(wait=False, cancel_futures=True)

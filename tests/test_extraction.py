@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import subprocess
 from collections import Counter
+from collections.abc import Callable
 from pathlib import Path
 
 import pytest
@@ -32,17 +33,32 @@ MAIN_FIGURES = {
 
 # ---- Cells ------------------------------------------------------------------
 
+Simulated = Callable[[str, bool], tuple[str, dict[str, dict[str, float]]]]
+
+
+@pytest.fixture(scope="session")
+def simulated() -> Simulated:
+    """Each testbench's `signoff sim` on the schematic or the extracted cells, run once a session."""
+    done: dict[tuple[str, bool], tuple[str, dict[str, dict[str, float]]]] = {}
+
+    def run(bench: str, schematic: bool) -> tuple[str, dict[str, dict[str, float]]]:
+        if (bench, schematic) not in done:
+            done[bench, schematic] = agreement.parse(agreement.simulate(CONFIG, bench, schematic, ROOT), bench)
+        return done[bench, schematic]
+    return run
+
+
 @pytest.mark.parametrize("bench", list(MAIN_FIGURES))
-def test_schematic_and_extracted_agree(bench: str) -> None:
-    mode_s, schematic = agreement.parse(agreement.simulate(CONFIG, bench, True, ROOT), bench)
-    mode_e, extracted = agreement.parse(agreement.simulate(CONFIG, bench, False, ROOT), bench)
+def test_schematic_and_extracted_agree(bench: str, simulated: Simulated) -> None:
+    mode_s, schematic = simulated(bench, True)
+    mode_e, extracted = simulated(bench, False)
     assert (mode_s, mode_e) == ("schematic", "extracted")
     assert agreement.misses(schematic, extracted, MAIN_FIGURES[bench], TOLERANCE) == []
 
 
-def test_trim_monotonic_on_the_schematic() -> None:
+def test_trim_monotonic_on_the_schematic(simulated: Simulated) -> None:
     """All 32 codes raise the gm of both OTAs, at every corner and temperature."""
-    mode, runs = agreement.parse(agreement.simulate(CONFIG, "trim", True, ROOT), "trim")
+    mode, runs = simulated("trim", True)
     assert mode == "schematic" and len(runs) == 15
     assert {name: run["trim_monotonic"] for name, run in runs.items() if run["trim_monotonic"] != 1} == {}
 

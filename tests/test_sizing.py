@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import PENDING, read_pending
+from conftest import PENDING, read_pending, sized_afresh
 from errflf.gmid import sweep, table
 from errflf.report import compare
 from errflf.gmid.table import TableError
@@ -415,9 +415,8 @@ def test_sizes_file_missing_or_garbled(tmp_path: Path) -> None:
 
 @pytest.fixture(scope="module")
 def sized(tables: Path) -> design.Sized:
-    # the sizes file names the tracking attempt that `errflf size` took as the best
-    tracking = sizes.read()["design"]["tracking"]
-    return design.size(design.rules(SPEC, LIMITS), tables, tracking)
+    # the tracking attempt that the sizes file names, sized as the session began
+    return sized_afresh()
 
 
 def test_sizes_file_is_current(sized: design.Sized) -> None:
