@@ -57,6 +57,16 @@ the trim sources with alter, since a reset reloads the models, and a single rese
 end restores the run's temperature. The thd testbench keeps its tone off during the
 search, so that its operating points lie at VCM.
 
+In the sign-off the search runs once for each chip, a corner or a mismatch sample.
+errflf.sim.signoff_bench runs as the command of each testbench. The first testbench of a
+chip runs benches/flf3_search.sp at 27 C under a lock and keeps its figures beside the
+runs. Every testbench of that chip then holds the kept code at its own temperature, in
+place of its own search, and prints the search's figures before its own. A chip is the
+run's header at 27 C, which holds the corner's models and the sample's seed, with the
+netlist's circuit lines and the search deck. A search that fails keeps nothing and
+fails the run. The generated benches/flf3_*.sp still search for themselves, for use
+outside the sign-off.
+
 The filter has more than one operating point. ngspice's own sequence, a plain iteration
 and then gmin and source stepping, can settle it latched, with LP below ground and HP
 near VDD. Each operating point is therefore found by a transient of 6 us at steps of at
@@ -141,7 +151,11 @@ Each shortcut stands against its long form in a second simulation of the block's
 schematic at tt, 27 C. The long form of the search reads the cut-off at the found code
 and both its neighbours, and the found code must be the nearer of the two adjacent
 codes around the centre, with the cut-off that the search and the measurement at
-IN = VCM read. The startup transient at 50 ns steps reads every settling time within
+IN = VCM read. A testbench that holds the found code reads the cut-offs of the one that
+searched, and the search alone finds the same code from a run at -40 C as at 27 C.
+tests/test_signoff_bench.py runs the command on stand-ins. One search serves two
+testbenches and two temperatures of a chip, another chip searches again, and a missing
+input, a garbled header or a failed search fails the run. The startup transient at 50 ns steps reads every settling time within
 50 ns of one at 10 ns steps, and the thd record of one period from 6 us at 50 ns steps
 reads the distortion at IN = 1.0 V within 0.5 dB of two periods from 10 us at 20 ns.
 

@@ -45,8 +45,12 @@ def _values(**changed: float) -> dict[str, float]:
     return {key: float(value) for key, value in PARAM.findall(_stand_in(**changed))}
 
 
-def _run(name: str, stand_in: str, tmp: Path, wanted: list[str]) -> dict[str, float]:
-    title, body = bench(name).split("\n", 1)
+def _run(name: str, stand_in: str, tmp: Path, wanted: list[str], code: int | None = None) -> dict[str, float]:
+    """A testbench on a stand-in, with its own search or holding the given code, which it
+    then does not print."""
+    title, body = bench(name, code).split("\n", 1)
+    if code is not None:
+        wanted = [w for w in wanted if w != "trim_code"]
     return ngspice.run(f"{title}\n.param vdd=1.8\n{stand_in}\n{body}", tmp, wanted)
 
 
@@ -206,7 +210,7 @@ def _bits(code: int) -> list[str]:
 def searched(tmp_path_factory: pytest.TempPathFactory) -> dict[str, float]:
     return ngspice.run(_deck(bench("flf3_ac")), tmp_path_factory.mktemp("search"),
                        ["trim_code", "search_f3db_mhz", "search_lsb_mhz", "search_runs", "search_codes",
-                        "lp_f3db_mhz_0v9"])
+                        "lp_f3db_mhz_0v8", "lp_f3db_mhz_0v9", "lp_f3db_mhz_1v0"])
 
 
 def test_search_finds_the_code_of_the_long_form(tmp_path: Path, searched: dict[str, float]) -> None:
@@ -242,10 +246,23 @@ def test_search_finds_the_code_of_the_long_form(tmp_path: Path, searched: dict[s
     assert searched["search_runs"] == searched["search_codes"]
 
 
-def _held_at(text: str, code: int) -> str:
-    """A testbench with its search cut out and the given code held, as the search leaves it."""
-    start, end = text.index("* trim search at"), text.index("* the found code at the run's temperature")
-    return (text[:start] + text[end:]).replace("alterparam code = $&trim_code", f"alterparam code = {code}")
+def test_held_code_reads_what_the_searching_testbench_read(tmp_path: Path, searched: dict[str, float]) -> None:
+    """signoff runs each testbench with its chip's code in place of its own search."""
+    names = ["lp_f3db_mhz_0v8", "lp_f3db_mhz_0v9", "lp_f3db_mhz_1v0"]
+    held = ngspice.run(_deck(bench("flf3_ac", int(searched["trim_code"]))), tmp_path, names)
+    for name in names:
+        assert held[name] == pytest.approx(searched[name], rel=1e-9), name
+
+
+def test_search_alone_finds_the_same_code_from_any_run_temperature(tmp_path: Path,
+                                                                   searched: dict[str, float]) -> None:
+    """The search sets 27 C itself, so a run at -40 C finds what one at 27 C finds, and what
+    the testbench's own search found. signoff_bench keeps one search a chip on that."""
+    wanted = ["trim_code", "search_f3db_mhz", "search_runs"]
+    found = _runs({"cold": _deck(bench("flf3_search"), temp_c=-40), "room": _deck(bench("flf3_search"))},
+                  tmp_path, wanted)
+    for name in wanted:
+        assert found["cold"][name] == found["room"][name] == pytest.approx(searched[name], rel=1e-9), name
 
 
 def _runs(decks: dict[str, str], folder: Path, wanted: list[str]) -> dict[str, dict[str, float]]:
@@ -257,7 +274,7 @@ def _runs(decks: dict[str, str], folder: Path, wanted: list[str]) -> dict[str, d
 @pytest.fixture(scope="module")
 def started(tmp_path_factory: pytest.TempPathFactory, searched: dict[str, float]) -> dict[str, dict[str, float]]:
     """The startup testbench at its own step and at the long form's 10 ns, at the searched code."""
-    text = _held_at(bench("flf3_startup"), int(searched["trim_code"]))
+    text = bench("flf3_startup", int(searched["trim_code"]))
     step = re.search(r"^  tran (\S+) (\S+) 0 (\S+) uic$", text, re.M)
     assert step and float(step[3]) > 10e-9
     long = text.replace(step[0], f"  tran {step[1]} {step[2]} 0 1e-08 uic")
@@ -275,7 +292,7 @@ def test_thd_record_reads_the_long_forms_distortion(tmp_path: Path, searched: di
     """The long form records two periods from 10 us at 20 ns steps. At IN = 1.0 V, the input of
     the latched run, the shorter record reads the distortion within 0.5 dB of it, a twentieth
     of its margin to the -40 dB row. With one input the figure stands first, as thd_db_0v8."""
-    text = _held_at(bench("flf3_thd"), int(searched["trim_code"]))
+    text = bench("flf3_thd", int(searched["trim_code"]))
     assert text.count("foreach level 0.8 0.9 1.0") == 1
     text = text.replace("foreach level 0.8 0.9 1.0", "foreach level 1.0")
     (step, stop, start, most), = THD_RUN.findall(text)
@@ -369,14 +386,15 @@ def test_thd_refuses_a_fundamental_off_the_tone(tmp_path: Path, cut: float, pass
     ("flf3_thd", THD, WIDE), ("flf3_startup", START, 5e-6), ("flf3_ac", AC, 5e-6),
     ("flf3_supply", ["idd_on_ua", "idd_off_ua"], 5e-6), ("flf3_noise", ["lp_noise_uvrms"], 5e-6)])
 @pytest.mark.parametrize("offset, passes", [(0.0499, True), (0.0501, False), (-0.0501, False)])
+@pytest.mark.parametrize("code", [None, 12])
 def test_lp_off_in_is_a_wrong_state(tmp_path: Path, name: str, wanted: list[str], g0: float, offset: float,
-                                    passes: bool) -> None:
+                                    passes: bool, code: int | None) -> None:
     text = _stand_in(g0=g0, lp_offset=offset)
     if passes:
-        assert set(wanted) <= set(_run(name, text, tmp_path, wanted))
+        assert set(wanted) - {"trim_code"} <= set(_run(name, text, tmp_path, wanted, code))
     else:
         with pytest.raises(ngspice.SimError, match="wrong state|off IN"):
-            _run(name, text, tmp_path, wanted)
+            _run(name, text, tmp_path, wanted, code)
 
 
 def test_thd_without_the_block_fails(tmp_path: Path) -> None:

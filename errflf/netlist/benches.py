@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 from __future__ import annotations
 
+import functools
 import tomllib
 from pathlib import Path
 
@@ -145,7 +146,8 @@ def bounds(path: Path = LIMITS) -> dict[str, tuple[float | None, float | None]]:
     return {row["name"]: (row.get("min"), row.get("max")) for row in rows}
 
 
-def _flf3(template: str, name: str, about: str, **context: object) -> str:
+def _flf3(template: str, name: str, about: str, code: int | None = None, **context: object) -> str:
+    """A flf3 testbench that finds its own trim code, or holds the given one."""
     data = sizes.read()
     loads = [(tap, f"{float(data['loads'][tap]):.4g}") for tap in ("lp", "bp", "hp")]
     inputs = [float(v) for v in data["design"]["inputs_v"]]
@@ -154,22 +156,22 @@ def _flf3(template: str, name: str, about: str, **context: object) -> str:
                  filt_delay_r=f"{DELAY_R:g}", filt_delay_c=f"{DELAY_C:g}", filt_edge=f"{EDGE_V:g}",
                  reltol=f"{RELTOL:g}", lp_band=f"{LP_BAND:g}", hp_band=f"{HP_BAND:g}",
                  optran_time=f"{OPTRAN_STEP:g} {OPTRAN_STOP:g}", optran_again="{:g} {:g}".format(*OPTRAN_AGAIN),
-                 **context)
+                 code=code, **context)
 
 
-def _flf3_startup() -> str:
+def _flf3_startup(code: int | None = None) -> str:
     inputs = [float(v) for v in sizes.read()["design"]["inputs_v"]]
     step_inputs = [inputs.index(v) for v in STEP_ABOUT]
     filt_at = BIAS_AT + FILT_WAIT
-    return _flf3("flf3_startup.sp.j2", "flf3_startup", "Start-up of flf3 from 0 V at three inputs",
+    return _flf3("flf3_startup.sp.j2", "flf3_startup", "Start-up of flf3 from 0 V at three inputs", code,
                  at=f"{BIAS_AT:g}", filt_at=f"{filt_at:g}", rise=f"{RISE:g}", edge=f"{BIAS_AT + RISE / 2:g}",
                  stop=f"{RUN_STOP:g}", print_step=f"{RUN_PRINT:g}", max_step=f"{RUN_STEP:g}",
                  mean_from=f"{RUN_STOP - MEAN_SPAN:g}", mean_window=f"{MEAN_SPAN * 1e6:g} us",
                  band=f"{BAND:g}", vntol=f"{VNTOL:g}", step_inputs=step_inputs, delay_cut=f"{DELAY_CUT:g}")
 
 
-def _flf3_thd() -> str:
-    return _flf3("flf3_thd.sp.j2", "flf3_thd", "Distortion of flf3 at three inputs",
+def _flf3_thd(code: int | None = None) -> str:
+    return _flf3("flf3_thd.sp.j2", "flf3_thd", "Distortion of flf3 at three inputs", code,
                  amplitude=f"{THD_AMPLITUDE:g}", frequency=f"{THD_HZ:g}", step=f"{THD_STEP:g}",
                  start=f"{THD_SETTLE:g}", stop=f"{THD_SETTLE + THD_PERIODS / THD_HZ:g}",
                  fundamental_band=f"{THD_BAND:g}")
@@ -180,16 +182,26 @@ BENCHES = {"ota_se": "op_se", "ota_do": "op_do", "bias": "op_bias", "vcm": "op_v
 MAKERS  = {"op_se": lambda: _ota("ota_se"), "op_do": lambda: _ota("ota_do"), "op_bias": _bias, "op_vcm": _vcm,
            "op_precharge": _precharge, "trim": _trim, "startup": lambda: _startup(False),
            "slow_enable": lambda: _startup(True), "block": _block,
-           "flf3_ac": lambda: _flf3("flf3_ac.sp.j2", "flf3_ac", "AC response of flf3 at three inputs"),
-           "flf3_supply": lambda: _flf3("flf3_supply.sp.j2", "flf3_supply", "Supply current of flf3 in each state"),
-           "flf3_startup": _flf3_startup,
-           "flf3_noise": lambda: _flf3("flf3_noise.sp.j2", "flf3_noise", "Output noise of flf3 at three inputs",
-                                       points=100, low="1k", high="10meg"),
-           "flf3_thd": _flf3_thd}
+           "flf3_search": lambda: _flf3("flf3_search.sp.j2", "flf3_search", "Trim search of flf3 alone")}
+
+# the flf3 testbenches, each of which finds its own trim code or holds a given one
+HELD = {"flf3_ac": lambda code: _flf3("flf3_ac.sp.j2", "flf3_ac", "AC response of flf3 at three inputs", code),
+        "flf3_supply": lambda code: _flf3("flf3_supply.sp.j2", "flf3_supply", "Supply current of flf3 in each state",
+                                          code),
+        "flf3_startup": _flf3_startup,
+        "flf3_noise": lambda code: _flf3("flf3_noise.sp.j2", "flf3_noise", "Output noise of flf3 at three inputs",
+                                         code, points=100, low="1k", high="10meg"),
+        "flf3_thd": _flf3_thd}
+MAKERS |= {name: functools.partial(maker, None) for name, maker in HELD.items()}
 
 
-def bench(name: str) -> str:
-    return MAKERS[name]()
+def bench(name: str, code: int | None = None) -> str:
+    """A testbench; a flf3 testbench holds the given trim code in place of its search."""
+    if code is None:
+        return MAKERS[name]()
+    if name not in HELD:
+        raise KeyError(f"{name} holds no trim code")
+    return HELD[name](code)
 
 
 def write_all(root: Path) -> list[Path]:

@@ -13,7 +13,8 @@ import numpy as np
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 ERROR  = re.compile(r"^(Error|error)\b|could not find a valid modelname|singular matrix|no such vector|"
-                    r"Unknown subckt|unknown subckt|timestep too small|too many args", re.M)
+                    r"Unknown subckt|unknown subckt|timestep too small|too many args|"
+                    r"is not available or has zero length", re.M)
 
 
 class SimError(RuntimeError):

@@ -107,7 +107,30 @@ if state_miss > 0
 end
 {%- endmacro %}
 
-{% macro search(f0_hz, search_c, start, per_code, held=()) %}
+{% macro hold(code, held) %}
+alterparam code = {{ code }}
+{% for name, value in held %}
+alterparam {{ name }} = {{ value }}
+{% endfor %}
+reset
+{%- endmacro %}
+
+{% macro search(f0_hz, search_c, start, per_code, held=(), code=none) %}
+{% if code is not none %}
+* the code that this chip's trim search found at {{ search_c }} C and IN = VCM, held at
+* the run's temperature, which a reset restores
+setplot const
+let state_miss = 0
+{{ hold(code, held) }}
+{%- else %}
+{{ find(f0_hz, search_c, start, per_code) }}
+
+* the found code at the run's temperature, which a reset restores
+{{ hold("$&trim_code", held) }}
+{%- endif %}
+{%- endmacro %}
+
+{% macro find(f0_hz, search_c, start, per_code) %}
 * trim search at {{ search_c }} C and IN = VCM
 * Each step simulates a code that no step has simulated before and that lies strictly
 * between the highest code known to fall short of f0 and the lowest known to reach it. It
@@ -207,13 +230,6 @@ else
     print search_lsb_mhz
   end
 end
-
-* the found code at the run's temperature, which a reset restores
-alterparam code = $&trim_code
-{% for name, value in held %}
-alterparam {{ name }} = {{ value }}
-{% endfor %}
-reset
 {%- endmacro %}
 
 {% macro worst(name, values, low, high) %}

@@ -1,0 +1,106 @@
+# -----------------------------------------------------------------------------
+# signoff_bench.py  A flf3 testbench for signoff, one trim search a chip
+# -----------------------------------------------------------------------------
+from __future__ import annotations
+
+import fcntl
+import hashlib
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+from errflf.netlist.benches import HELD, SEARCH_C, bench
+from errflf.sim import ngspice
+
+SEARCH  = "flf3_search"
+FOUND   = ("trim_code", "search_f3db_mhz", "search_runs", "search_codes")
+NEEDED  = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+TEMP    = re.compile(r"^\.temp\s+\S+[ \t]*$", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def deck(body: str, header: str, netlist: Path) -> str:
+    """A testbench with signoff's header and netlist in place of its title's line, as signoff
+    writes a deck."""
+    title, newline, rest = body.partition("\n")
+    if not newline or not title.strip():
+        raise BenchError("the testbench has no title line before its body")
+    return f"{title}\n{header}.include {netlist}\n{rest}"
+
+
+def at_search(header: str) -> str:
+    """The header at the search's temperature, without the line that names the run."""
+    lines = header.splitlines(keepends=True)
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError("the header does not begin with the comment that names its run")
+    body, count = TEMP.subn(f".temp {SEARCH_C:g}", "".join(lines[1:]))
+    if count != 1:
+        raise BenchError(f"the header holds {count} .temp lines, not one")
+    return body
+
+
+def circuit(netlist: str) -> str:
+    """The netlist without its comment lines. signoff heads each testbench's copy of the
+    same cells with a comment that names the testbench."""
+    return "\n".join(line for line in netlist.splitlines() if not line.lstrip().startswith("*"))
+
+
+def searched(header: str, netlist: Path, folder: Path) -> dict[str, float]:
+    """The chip's trim search, run once in a sign-off for all its testbenches and temperatures.
+
+    The search runs at 27 C, so a chip is its header at that temperature, which holds the
+    corner's models and the sample's seed, its netlist and the search itself. The first
+    testbench of a chip runs the search under a lock and keeps its figures beside the
+    testbenches' folders, where signoff empties them with every run.
+    """
+    body = at_search(header)
+    search = bench(SEARCH)
+    key = hashlib.sha256("\n".join([body, circuit(netlist.read_text()), search]).encode()).hexdigest()[:20]
+    store = folder.parent.parent / "searches"
+    store.mkdir(parents=True, exist_ok=True)
+    kept = store / f"{key}.json"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not kept.is_file():
+            found = ngspice.figures(ngspice.execute(deck(search, body, netlist), store / key))
+            missing = [name for name in FOUND if name not in found]
+            if missing:
+                raise BenchError(f"the trim search in {store / key} printed no {', '.join(missing)}")
+            kept.write_text(json.dumps(found))
+        return json.loads(kept.read_text())
+
+
+def run(name: str) -> str:
+    """The testbench's printed text at the chip's code, with the search's figures before it."""
+    if name not in HELD:
+        raise BenchError(f"{name!r} is no flf3 testbench; one of {', '.join(HELD)}")
+    missing = [variable for variable in NEEDED if not os.environ.get(variable)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} unset; signoff sets them for a [[bench]] command")
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    found = searched(header, netlist, folder)
+    text = ngspice.execute(deck(bench(name, int(found["trim_code"])), header, netlist), folder / "bench")
+    return "\n".join(f"{key} = {value:.10g}" for key, value in found.items()) + "\n" + text
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = sys.argv[1:] if argv is None else argv
+    try:
+        if len(args) != 1:
+            raise BenchError("give one testbench, such as flf3_ac")
+        print(run(args[0]))
+    except (BenchError, ngspice.SimError, OSError) as error:
+        print(f"errflf.sim.signoff_bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,106 @@
+# -----------------------------------------------------------------------------
+# test_signoff_bench.py  flf3 testbenches as signoff commands with one search
+# -----------------------------------------------------------------------------
+from __future__ import annotations
+
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from errflf.sim import ngspice, signoff_bench
+
+CASES  = Path(__file__).parent / "cases"
+HEADER = "* tt temp={temp}\n.option seed=1\n.temp {temp}\n.param vdd=1.8\n"
+
+
+def _chip(tmp: Path, temp: float = 27, **changed: float) -> tuple[Path, Path]:
+    """A header and a stand-in netlist as signoff hands them to a command."""
+    text = (CASES / "standin_flf3.spice").read_text()
+    for key, value in changed.items():
+        text, count = re.subn(rf"^\.param\s+{key}\s*=.*$", f".param {key} = {value!r}", text, flags=re.M)
+        assert count == 1, key
+    netlist = tmp / f"cells_{len(changed)}_{'_'.join(map(str, changed.values()))}.spice"
+    netlist.write_text(text)
+    header = tmp / f"header_{temp:g}.spice"
+    header.write_text(HEADER.format(temp=f"{temp:g}"))
+    return header, netlist
+
+
+def _run(monkeypatch: pytest.MonkeyPatch, tmp: Path, name: str, header: Path, netlist: Path,
+         point: str = "tt_temp_27") -> dict[str, float]:
+    folder = tmp / "spec" / name / point
+    folder.mkdir(parents=True, exist_ok=True)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return ngspice.figures(signoff_bench.run(name))
+
+
+def _searches(tmp: Path) -> list[Path]:
+    return sorted((tmp / "spec" / "searches").glob("*.json"))
+
+
+def test_one_search_serves_every_testbench_and_temperature_of_a_chip(tmp_path: Path,
+                                                                     monkeypatch: pytest.MonkeyPatch) -> None:
+    g0 = 2 * 3.141592653589793 * 1e-12 * 0.75e6
+    header, netlist = _chip(tmp_path, g0=g0, per_code=0.03)
+    ac = _run(monkeypatch, tmp_path, "flf3_ac", header, netlist)
+    assert len(_searches(tmp_path)) == 1
+    kept = json.loads(_searches(tmp_path)[0].read_text())
+    assert ac["trim_code"] == kept["trim_code"] == 12
+    assert ac["search_runs"] == ac["search_codes"]
+    assert "lp_f3db_mhz" in ac
+
+    # another testbench and another temperature of the same chip find the kept search, with
+    # the netlist's copy headed by that testbench's name as signoff writes it
+    hot, _ = _chip(tmp_path, temp=85, g0=g0, per_code=0.03)
+    copy = tmp_path / "supply_cells.spice"
+    copy.write_text("* The cells of bench supply\n" + netlist.read_text())
+    supply = _run(monkeypatch, tmp_path, "flf3_supply", hot, copy, "tt_temp_85")
+    assert len(_searches(tmp_path)) == 1
+    assert supply["trim_code"] == 12 and "idd_on_ua" in supply
+
+
+def test_another_chip_searches_again(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    g0 = 2 * 3.141592653589793 * 1e-12 * 0.75e6
+    header, netlist = _chip(tmp_path, g0=g0, per_code=0.03)
+    _run(monkeypatch, tmp_path, "flf3_ac", header, netlist)
+    _, other = _chip(tmp_path, g0=g0, per_code=0.02)
+    found = _run(monkeypatch, tmp_path, "flf3_ac", header, other, "tt_sample_1")
+    assert len(_searches(tmp_path)) == 2
+    assert found["trim_code"] != 12
+
+
+@pytest.mark.parametrize("unset", signoff_bench.NEEDED)
+def test_a_missing_input_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch, unset: str) -> None:
+    header, netlist = _chip(tmp_path)
+    folder = tmp_path / "spec" / "flf3_ac" / "tt"
+    folder.mkdir(parents=True)
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", folder)):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.delenv(unset)
+    assert signoff_bench.main(["flf3_ac"]) == 1
+
+
+@pytest.mark.parametrize("args", [[], ["op_se"], ["flf3_ac", "flf3_supply"]])
+def test_a_wrong_testbench_fails(args: list[str]) -> None:
+    assert signoff_bench.main(args) == 1
+
+
+@pytest.mark.parametrize("header, says", [
+    (".temp 27\n.param vdd=1.8\n", "comment"),
+    ("* tt\n.param vdd=1.8\n", "0 .temp"),
+    ("* tt\n.temp 27\n.temp 85\n", "2 .temp")])
+def test_a_garbled_header_fails(header: str, says: str) -> None:
+    with pytest.raises(signoff_bench.BenchError, match=says):
+        signoff_bench.at_search(header)
+
+
+def test_a_failing_search_keeps_nothing(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    # a cut-off far above the sweep leaves the search no -3.01 dB point
+    header, netlist = _chip(tmp_path, g0=1.0)
+    with pytest.raises(ngspice.SimError):
+        _run(monkeypatch, tmp_path, "flf3_ac", header, netlist)
+    assert _searches(tmp_path) == []
