@@ -13,11 +13,11 @@ from errflf.report import datasheet, flf3
 from errflf.report.flf3 import ReportError, Run
 
 
-def _folder(tmp: Path, logs: dict[str, str], bench: str = "ac") -> Path:
+def _folder(tmp: Path, logs: dict[str, str], bench: str = "ac", log: str = "run.log") -> Path:
     for name, text in logs.items():
         sub = tmp / "spec" / bench / name
         sub.mkdir(parents=True)
-        (sub / "run.log").write_text(text)
+        (sub / log).write_text(text)
     return tmp
 
 
@@ -57,10 +57,20 @@ def test_worst_input_names_the_input_that_printed_it() -> None:
 
 # ---- Reading runs -------------------------------------------------------------
 
-def test_runs_reads_corners_and_samples(tmp_path: Path) -> None:
-    folder = _folder(tmp_path, {"tt_temp_-40": "lp_f3db_mhz = 1.0\n", "tt_sample_3": "lp_f3db_mhz = 9.9e-01\n"})
+@pytest.mark.parametrize("log", ["run.log", "command.log"])
+def test_runs_reads_corners_and_samples(tmp_path: Path, log: str) -> None:
+    folder = _folder(tmp_path, {"tt_temp_-40": "lp_f3db_mhz = 1.0\n", "tt_sample_3": "lp_f3db_mhz = 9.9e-01\n"},
+                     log=log)
     got = {(r.corner, r.temp_c, r.sample): r.values["lp_f3db_mhz"] for r in flf3.runs(folder, "ac")}
     assert got == {("tt", -40.0, None): 1.0, ("tt", None, 3): 0.99}
+
+
+@pytest.mark.parametrize("log, deck", [("run.log", "run.sp"), ("command.log", "header.spice")])
+def test_a_run_without_a_corner_in_its_name_reads_its_temperature(tmp_path: Path, log: str, deck: str) -> None:
+    folder = _folder(tmp_path, {"tt": "lp_f3db_mhz = 1.0\n"}, log=log)
+    (folder / "spec" / "ac" / "tt" / deck).write_text("* tt\n.temp 85\n")
+    found, = flf3.runs(folder, "ac")
+    assert (found.corner, found.temp_c) == ("tt", 85.0)
 
 
 @pytest.mark.parametrize("logs", [

@@ -22,6 +22,7 @@ TABLES  = ROOT / "build" / "gmid"
 FOLDER  = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>-?\d+)$|^(?P<mc>\w+?)_sample_(?P<sample>\d+)$"
                      r"|^(?P<bare>[a-z]+(?:_[a-z]+)*)$")
 TEMP    = re.compile(r"^\.temp\s+(-?[\d.]+)\s*$", re.M)
+RUN_FILES = (("run.log", "run.sp"), ("command.log", "header.spice"))
 INPUTS  = {"0v8": 0.8, "0v9": 0.9, "1v0": 1.0}
 GOAL    = 0.15
 
@@ -69,17 +70,18 @@ def runs(folder: Path, bench: str) -> list[Run]:
         m = FOLDER.match(sub.name)
         if not m:
             raise ReportError(f"{sub} is no corner or sample folder")
-        log = sub / "run.log"
+        # a deck's run leaves run.log and run.sp, a command's command.log and header.spice
+        log, deck = next(((sub / log, sub / deck) for log, deck in RUN_FILES if (sub / log).is_file()),
+                         (sub / RUN_FILES[0][0], sub / RUN_FILES[0][1]))
         if not log.is_file():
             raise ReportError(f"{log} is missing")
         values = figures(log.read_text())
         if not values:
             raise ReportError(f"{log} prints no figure")
         if m["bare"]:
-            deck = sub / "run.sp"
             temp = TEMP.search(deck.read_text()) if deck.is_file() else None
             if not temp:
-                raise ReportError(f"{sub} names no temperature and its run.sp gives no .temp")
+                raise ReportError(f"{sub} names no temperature and its {deck.name} gives no .temp")
             out.append(Run(bench, m["bare"], float(temp[1]), None, values))
         elif m["corner"]:
             out.append(Run(bench, m["corner"], float(m["temp"]), None, values))
