@@ -1,9 +1,12 @@
 # -----------------------------------------------------------------------------
-# conftest.py  Tests listed in signoff/pending run as expected failures
+# conftest.py  Pending test rows, and the sizing begun early
 # -----------------------------------------------------------------------------
 from __future__ import annotations
 
-from concurrent.futures import Future, ProcessPoolExecutor
+import pickle
+import subprocess
+import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -89,35 +92,46 @@ def pytest_collection_modifyitems(config: pytest.Config, items: list[pytest.Item
 # ---- The fresh sizing, begun once the tests are collected ---------------------
 # The sizes-file test sizes the design afresh, minutes of one core in Python. The session
 # starts it in a process of its own as soon as the tests are collected, so that the tests
-# before it run on the other core meanwhile.
+# before it run on the other core meanwhile. A subprocess, not a fork of this one, so that
+# no thread of this process outlives a later fork.
 
 SIZED_BY = "tests/test_sizing.py::"
+SIZE_IT  = """
+import pickle, sys
+from pathlib import Path
+from errflf.sizing import design, sizes
+root = Path(sys.argv[1])
+rules = design.rules(root / "specs" / "flf3.toml", root / "signoff" / "flf3.limits.toml")
+sized = design.size(rules, root / "build" / "gmid", sizes.read()["design"]["tracking"])
+Path(sys.argv[2]).write_bytes(pickle.dumps(sized))
+"""
 _sizing: dict[str, object] = {}
-
-
-def _size_afresh(root: Path) -> object:
-    from errflf.sizing import design, sizes
-    tracking = sizes.read()["design"]["tracking"]
-    rules = design.rules(root / "specs" / "flf3.toml", root / "signoff" / "flf3.limits.toml")
-    return design.size(rules, root / "build" / "gmid", tracking)
 
 
 def pytest_collection_finish(session: pytest.Session) -> None:
     if any(item.nodeid.startswith(SIZED_BY) and "sized" in getattr(item, "fixturenames", ())
            for item in session.items):
-        _sizing["pool"] = ProcessPoolExecutor(max_workers=1)
-        _sizing["job"] = _sizing["pool"].submit(_size_afresh, session.config.rootpath)
+        folder = Path(tempfile.mkdtemp(prefix="errflf-sizing-"))
+        _sizing["out"] = folder / "sized.pickle"
+        _sizing["log"] = (folder / "sizing.log").open("w")
+        _sizing["process"] = subprocess.Popen(
+            [sys.executable, "-c", SIZE_IT, str(session.config.rootpath), str(_sizing["out"])],
+            cwd=session.config.rootpath, stdout=_sizing["log"], stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
 
 
 def sized_afresh() -> object:
-    """The fresh sizing that the session began; an error in it is raised here."""
-    job = _sizing.get("job")
-    if not isinstance(job, Future):
+    """The fresh sizing that the session began; a failure of it is raised here."""
+    process = _sizing.get("process")
+    if not isinstance(process, subprocess.Popen):
         raise RuntimeError("the session began no fresh sizing")
-    return job.result()
+    if process.wait() != 0:
+        log = Path(_sizing["log"].name).read_text()
+        raise RuntimeError(f"the fresh sizing exited {process.returncode}: {log[-1500:]}")
+    return pickle.loads(Path(_sizing["out"]).read_bytes())
 
 
 def pytest_sessionfinish(session: pytest.Session) -> None:
-    pool = _sizing.pop("pool", None)
-    if isinstance(pool, ProcessPoolExecutor):
-        pool.shutdown(wait=False, cancel_futures=True)
+    process = _sizing.pop("process", None)
+    if isinstance(process, subprocess.Popen) and process.poll() is None:
+        process.kill()
+        process.wait()
