@@ -1,19 +1,19 @@
 Design review
 =============
 
-The table below holds every finding of the four design reviews of the Errflf
+The table below holds every finding of the five design reviews of the Errflf
 architecture. DR-1 to DR-9 are the first review, R2-1 to R2-4 the four cases of the
-second, R3-0 to R3-6 the third and R4-1 to R4-6 the fourth. S-1 to S-9 were found while
-sizing flf3 from the gm/ID tables, T-1 to T-3 are the three attempts at the tracking
-rule of R3-1, B-1 to B-5 were found while building the second set of central cells,
-B-6 to B-9 while simulating flf3 on its schematic, and B-10 to B-16 on its extracted
-block.
+second, R3-0 to R3-6 the third, R4-1 to R4-6 the fourth, and R5-A to R5-D with R5-1 to
+R5-5 the fifth. S-1 to S-9 were found while sizing flf3 from the gm/ID tables, T-1 to T-3
+are the three attempts at the tracking rule of R3-1, B-1 to B-5 were found while
+building the second set of central cells, B-6 to B-9 while simulating flf3 on its
+schematic, and B-10 to B-18 on its extracted block.
 Severity is high where a binding row of the specification would fail, medium where a
 check would pass or fail wrongly or a stretch row would fail, and low where a figure
 would be misread. A finding that no test or run covers yet stands in
 signoff/pending under the key given.
 
-Eighteen runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit 60904f2.
+Twenty-one runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit 60904f2.
 Run C2 is the same command at commit 87e48a3, whose extracted capacitance
 errflf/sizing/extracted.toml holds. Run C4 is the same command on the second set of
 cells at commit a4d9c06, and run C5 the same at commit 802de45, whose figures stand in
@@ -31,9 +31,14 @@ Run K1 is ``python3 -m errflf.report.kit_tc`` and run P1 ``python3 -m
 errflf.report.plots``, both on the netlist that run L5 extracted. Run L6 is ``signoff
 run signoff/flf3.toml --only spec`` at commit c38db0d, with the thd and noise
 testbenches, whose figures stand in reports/flf3.md, and run P2 the plots of its
-netlist. Run X1 is ``python3 -m errflf.report.crossings`` at commit c38db0d, whose
-figures stand in reports/flf3-crossings.md. The sizing report's sections are cited as
-sizing, the study's as study.
+netlist. Run X1 is ``python3 -m errflf.report.crossings`` at commit c38db0d. Run B0 is
+``.ci/run`` on a clean clone of commit ee88d67 with an empty HOME, pinned to two cores
+by taskset, and run B1 the same on the commit that brought one trim search a chip. A
+row below that cites run B1 means the cells or flf3 sign-off inside it, and
+reports/ci-budget.md gives the time of both runs. Run X2 is ``.venv/bin/python -m
+errflf.report.crossings`` on the netlists that run B1 extracted, whose figures stand in
+reports/flf3-crossings.md. The sizing report's sections are cited as sizing,
+the study's as study.
 
 .. list-table::
    :header-rows: 1
@@ -358,6 +363,83 @@ sizing, the study's as study.
        largest load on each tap (1.297, 2.862 and 0.074 pF on LP, BP and HP).
      - tests/test_losses.py, sizing sections 4 and 5 of run Z4, and the flf3 testbenches
        of run S2, which load all three taps (B-8)
+   * - R5-A
+     - At tt, 27 C, code 26, the extracted LP tap peaks by 3.8 dB at 557 kHz with the
+       testbenches' tap loads and by 1.4 dB unloaded, since each tap carries its largest
+       single-tap load at once and BP's 2.862 pF adds 91 % to C1.
+     - high
+     - None yet. Rated loads, a lp_peak_db row and a compensated block come with the
+       block's shape.
+     - not covered yet, errflf:R5-A
+   * - R5-B
+     - A third-order Chebyshev and a fourth-order band-pass target each build the
+       Butterworth flf3 again and rewrite 16 tracked files, and 0.5 and 2 MHz
+       Butterworth targets are refused after minutes with messages that name neither.
+     - high
+     - None yet.
+     - not covered yet, errflf:R5-B
+   * - R5-C
+     - In run L6 the thd testbench reads -18.21 dB at ff_rhigh_chigh, 85 C, IN = 1.0 V.
+       At the default reltol the EN_FILT edge throws BP and v2 from 0.9 V to about -1 V
+       in one 5.6 ns step, and the block stays latched with LP at 0 V (B-16).
+     - medium
+     - The startup and thd transients run at reltol 1e-4. Every operating point and
+       transient is checked before a figure is read. LP must lie within 50 mV of IN, HP
+       within 0.1 V of VCM and LP's gain at 1 kHz within 3 dB of 0 dB, and in a
+       transient LP's mean within 50 mV of IN and the fundamental within 10 % of the
+       tone. A wrong state ends the run with exit status 1. The operating-point
+       transients keep the default reltol, since 1e-4 there nearly doubles each ac run
+       and CI would not fit two cores. A wrong state there reruns the transient at half
+       the step and then by ngspice's own sequence.
+     - tests/test_flf3_benches.py::test_thd_refuses_a_fundamental_off_the_tone,
+       ::test_lp_off_in_is_a_wrong_state with the search and with a held code, and
+       ::test_thd_record_reads_the_long_forms_distortion, the thd row of run B1, and
+       errflf:R5-C for the operating-point transients
+   * - R5-D
+     - A clean-clone CI at ee88d67 pinned to two cores takes 112 min 53 s, of which
+       flf3's spec check is 78 minutes, against the specification's 60 minutes.
+     - high
+     - Each chip's trim search runs once for all its testbenches and temperatures, and
+       visits each code once on a line through 1/f. The thd record is one period at
+       50 ns steps, the flf3 start-up steps at 50 ns and the bias start-up runs 2 us,
+       each read between steps. pytest simulates each cell testbench once a session
+       and sizes flf3 in a process of its own from the start.
+     - reports/ci-budget.md with runs B0 and B1, tests/test_signoff_bench.py, and the
+       long-form tests of tests/test_flf3_benches.py and tests/test_op_bench.py
+   * - R5-1
+     - A block model within 15 % lands near the kit-tc run's 74.19 uA at
+       ss_rhigh_chigh, 85 C, over the current rule's 70 uA, so the sizing of
+       specs/flf3.toml would be refused.
+     - high
+     - None yet.
+     - not covered yet, errflf:R5-1
+   * - R5-2
+     - LP sits in its band 0.047 us after EN_BIAS at every corner, so a sequencer that
+       strobes at EN_FILT still decides right there, and only the mismatch samples
+       settle late.
+     - high
+     - None yet. The channel's strobe_margin row over the 40 samples judges fault 5.
+     - not covered yet, errflf:R5-2
+   * - R5-3
+     - Fault 2 patches errflf/sizing/sizes.toml, so once the sizes move beside the target
+       the patch no longer applies, or leaves the committed sizes unchanged.
+     - medium
+     - None yet.
+     - not covered yet, errflf:R5-3
+   * - R5-4
+     - With integrators of finite gm ro = A, the ideal graph's BP tap at 1 kHz is off by
+       14.1 dB and 79 degrees at A = 100, against the Verilog-A model's 0.5 dB and 5
+       degrees, while LP stays within 0.1 dB.
+     - medium
+     - None yet.
+     - not covered yet, errflf:R5-4
+   * - R5-5
+     - The guard-ring check would stop at its KLayout import under a new virtual
+       environment.
+     - low
+     - None needed. The check runs in a subprocess under $PYTHON_EXE, and
+       errflf/layout/rules.py imports only the standard library and KLayout.
+     - `make test` in run B1, which runs the check from .venv
    * - T-1
      - ends. The Rs ladder has its own unit and fixed part, set so that the least and
        greatest rho at each end code lie equally far from 1. rho departs up to 4.20 % in
@@ -524,13 +606,37 @@ sizing, the study's as study.
        converges by gmin stepping to a false solution with C1 at 1.022 of VDD and
        -19,190 uA of supply current, and its time is then read against that level.
      - medium
-     - None yet. Its operating point should come from a transient, as flf3's does.
-     - reports/flf3-crossings.md, and the errflf:crossing-ff-85c-1v80 rows in
-       signoff/pending
+     - The window's operating point comes from a transient from 0 V of 4 us, integrated
+       by Gear's method (B-18). At every locked corner it gives the levels and current
+       of gmin stepping within 1e-5. The disabled points keep gmin stepping.
+     - tests/test_crossings.py::test_precharge_window_holds_its_level_at_the_hot_fast_crossing,
+       the precharge rows of the cells sign-off in run B1, and run X2
    * - B-16
      - In run L6 the thd testbench reads -18.2 dB at ff_rhigh_chigh, 85 C, IN = 1.0 V,
        while the other 44 figures of the corners and inputs lie at -52.4 dB or better.
-       The run was not examined further.
+       At the EN_FILT edge one 5.6 ns step throws BP and v2 from 0.9 V to about -1 V,
+       and the block stays latched with LP at 0 V, so the fundamental is 0.012 mV.
      - medium
-     - None yet.
-     - errflf:flf3-stretch-thd in signoff/pending
+     - The startup and thd transients run at reltol 1e-4, and each checks LP's mean
+       against IN, and the thd testbench its fundamental against the tone, before it
+       reads a figure. The same deck then reads -61.8 dB.
+     - tests/test_flf3_benches.py::test_thd_refuses_a_fundamental_off_the_tone and
+       ::test_lp_off_in_is_a_wrong_state, and the thd row of run B1
+   * - B-17
+     - The thd testbench's trim search ran with its tone on, so each operating-point
+       transient ended wherever the sine stood at 6 us, 29 mV below VCM at IN = VCM,
+       and the code was found off VCM.
+     - low
+     - The tone's amplitude is a parameter, 0 during the testbench's own search and
+       50 mV after it. In the sign-off the thd testbench holds its chip's code from
+       benches/flf3_search.sp, which has no tone.
+     - the thd runs of run B1, which hold the code of the ac runs at the same corners
+   * - B-18
+     - optran's transient of the precharge cell alone, integrated by the trapezoidal
+       rule, ends with the supply current off its steady value by up to 41 %, 44.1
+       against 31.3 uA at ff_rhigh_chigh, 85 C, and by a different share at every
+       length.
+     - low
+     - The cell's operating-point transient is integrated by Gear's method, as flf3's
+       are, and gives 31.33 uA at 4 and at 40 us.
+     - the precharge_idd row of the cells sign-off in run B1

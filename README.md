@@ -23,7 +23,7 @@ The table below lists the parts that exist and where they live.
 | vcm, the steady common-mode divider | errflf/netlist/vcm.py, errflf/layout/vcm.py | cells/vcm.spice, benches/op_vcm.sp | `signoff run signoff/cells.toml` |
 | precharge, the cap node precharge of the EN_BIAS-only window | errflf/netlist/precharge.py, errflf/layout/precharge.py | cells/precharge.spice, benches/op_precharge.sp | `signoff run signoff/cells.toml` |
 | mim_cc, the 4 : 2 : 1 MiM array | errflf/sizing/caps.py, errflf/netlist/mim.py, errflf/layout/mim_array.py, benches/cap.sp | cells/mim_cc.spice | `signoff run signoff/cells.toml` |
-| flf3, the whole block from the synthesis graph, laid out from its own subcells | errflf/netlist/flf3.py, errflf/netlist/templates/flf3*.j2, errflf/layout/flf3.py, errflf/layout/floorplan.py | cells/flf3.spice, benches/flf3_ac.sp, flf3_supply.sp, flf3_startup.sp, build/layout/flf3.gds | `signoff run signoff/flf3.toml`, rows on the extracted block |
+| flf3, the whole block from the synthesis graph, laid out from its own subcells | errflf/netlist/flf3.py, errflf/netlist/templates/flf3*.j2, errflf/layout/flf3.py, errflf/layout/floorplan.py, errflf/sim/signoff_bench.py | cells/flf3.spice, benches/flf3_ac.sp, flf3_supply.sp, flf3_startup.sp, flf3_noise.sp, flf3_thd.sp, flf3_search.sp, build/layout/flf3.gds | `signoff run signoff/flf3.toml`, rows on the extracted block |
 | the schematic report of flf3 | errflf/report/flf3.py | reports/flf3-schematic.md | |
 | the layout datasheet of flf3 | errflf/report/flf3_layout.py | reports/flf3-layout.md, reports/flf3-layout.png | |
 | the datasheet of flf3, with its kit-tc run and plots | errflf/report/datasheet.py, errflf/report/kit_tc.py, errflf/report/plots.py | reports/flf3.md, reports/flf3-bode.png, flf3-step.png, flf3-histogram.png, flf3-spectrum.png, flf3-noise.png | pytest |
@@ -46,7 +46,7 @@ The make targets below run from the repository root.
 
 | Command | Does |
 |---|---|
-| `make install` | installs the package with its test extra, `pip install -e ".[test]"` |
+| `make install` | creates the virtual environment .venv with `python3 -m venv` and installs the package there with its test and report extras |
 | `make synth` | prints the element table of specs/flf3.toml, proved by sympy and by ngspice, and writes its ideal deck |
 | `make tables` | builds the gm/ID tables in build/gmid, about a minute on two cores |
 | `make size` | sizes specs/flf3.toml into errflf/sizing/sizes.toml and renders the cells again |
@@ -56,12 +56,21 @@ The make targets below run from the repository root.
 | `make design` | the main job on the target response specs/flf3.toml |
 | `make signoff` | every sign-off, each output kept in build/signoff-NAME.out |
 | `make test` | the layout and the tables, then the guard-ring check, pytest and every sign-off |
-| `python3 -m errflf.report.kit_tc` | after a flf3 sign-off, its testbenches at -40 and 85 C on the extracted netlist with the kit's resistor tc |
-| `python3 -m errflf.report.plots build/signoff/flf3` | the Bode, enable and mismatch plots of reports/flf3.md, with matplotlib from `pip install -e ".[report]"` |
-| `python3 -m errflf.report.datasheet build/signoff/flf3 --run R --commit C --kit-run K --plot-run P` | reports/flf3.md from the sign-off, kit-tc and plot runs, with the predictions of `make size` |
-| `python3 -m errflf.report.crossings --commit C --block-run R --cell-run R` | after the flf3 and cells sign-offs, their testbenches at the crossings outside CI, into reports/flf3-crossings.md |
+| `.venv/bin/python -m errflf.report.kit_tc` | after a flf3 sign-off, its testbenches at -40 and 85 C on the extracted netlist with the kit's resistor tc |
+| `.venv/bin/python -m errflf.report.plots build/signoff/flf3` | the Bode, enable and mismatch plots of reports/flf3.md, with the report extra's matplotlib |
+| `.venv/bin/python -m errflf.report.datasheet build/signoff/flf3 --run R --commit C --kit-run K --plot-run P` | reports/flf3.md from the sign-off, kit-tc and plot runs, with the predictions of `make size` |
+| `.venv/bin/python -m errflf.report.crossings --commit C --block-run R --cell-run R` | after the flf3 and cells sign-offs, their testbenches at the crossings outside CI, into reports/flf3-crossings.md |
+| `.venv/bin/python -m errflf.report.budget --run NAME COMMIT CORES CLONE LOG SECONDS ...` | the time of each step of `.ci/run` and of each testbench, from the run folders of clean clones, into reports/ci-budget.md |
 
-The test command is `make test`. `bash .ci/run` runs it from a clean clone, as CI does.
+Every target runs the interpreter of .venv, and `make design` and `make test` create the
+environment first where it is missing, since a system Python that follows PEP 668
+refuses a system-wide install. The guard-ring check and the layout picture run under
+$PYTHON_EXE, which has KLayout. The report writers share one command line,
+`.venv/bin/python -m errflf.report.NAME`, with the sign-off folder first where one is
+read and `--run`, `--commit` and `--workers` where they apply.
+
+The test command is `make test`. `bash .ci/run` runs it from a clean clone, as CI does,
+and reports/ci-budget.md gives its time on two cores.
 
 ## 4. Sign-off
 
@@ -70,6 +79,10 @@ beside magic, netgen, ngspice and klayout. `signoff run signoff/NAME.toml` judge
 design (cells, flf3, strongarm or channel), and its last line is the verdict. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in
 signoff/pending. `make signoff` accepts PASS or OPEN and fails on any other last line.
+
+flf3's testbenches run as commands of errflf.sim.signoff_bench. For each corner and
+mismatch sample it runs the trim search once, in benches/flf3_search.sp, and each
+testbench then holds the code found at every temperature.
 
 ## 5. Open items
 
