@@ -50,28 +50,34 @@ report: $(STAMP)
 
 # ---- Sign-off and tests -----------------------------------------------------
 
+SIGNOFFS := $(addprefix signoff-,$(SIGNOFF_CONFIGS))
+
+.PHONY: pytest $(SIGNOFFS)
+
 # Every configuration runs even after one has failed, so that CI shows them all. Only
 # the last line decides, and SIGNOFF OPEN passes here because signoff/pending holds
 # all that fails.
 signoff: $(STAMP)
+	@$(MAKE) --no-print-directory -k -j --output-sync=target $(SIGNOFFS)
+
+$(SIGNOFFS): signoff-%: $(STAMP)
 	@mkdir -p build
-	@status=0; \
-	for n in $(SIGNOFF_CONFIGS); do \
-	  start=$$(date +%s); \
-	  signoff run signoff/$$n.toml > build/signoff-$$n.out 2>&1; \
-	  last=$$(tail -n 1 build/signoff-$$n.out); \
-	  echo "$$n: $$last ($$(( $$(date +%s) - start )) s)"; \
-	  if ! printf '%s\n' "$$last" | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; then \
-	    echo "$$n: no SIGNOFF PASS or SIGNOFF OPEN verdict; see build/signoff-$$n.out" >&2; \
-	    status=1; \
-	  fi; \
-	done; \
-	exit $$status
+	@start=$$(date +%s); \
+	signoff run signoff/$*.toml > build/signoff-$*.out 2>&1; \
+	last=$$(tail -n 1 build/signoff-$*.out); \
+	echo "$*: $$last ($$(( $$(date +%s) - start )) s)"; \
+	if ! printf '%s\n' "$$last" | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; then \
+	  echo "$*: no SIGNOFF PASS or SIGNOFF OPEN verdict; see build/signoff-$*.out" >&2; \
+	  exit 1; \
+	fi
+
+pytest: $(STAMP)
+	$(PYTHON) -m pytest
 
 # The layout comes first because pytest simulates the extracted cells, and the gm/ID
 # tables because the sizing tests read them. The guard-ring check runs on the GDS of
-# every built cell.
+# every built cell. pytest and the sign-offs then run side by side, so that each fills
+# the cores that another leaves idle.
 test: $(STAMP) layout tables
 	$(PYTHON) -m errflf.cli rules
-	$(PYTHON) -m pytest
-	$(MAKE) signoff
+	@$(MAKE) --no-print-directory -k -j --output-sync=target pytest $(SIGNOFFS)

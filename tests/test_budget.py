@@ -109,20 +109,22 @@ def test_a_log_without_one_pytest_summary_fails(tmp_path: Path, text: str, count
         budget.pytest_seconds(tmp_path / "ci.out")
 
 
-def test_steps_add_up_to_the_whole(tmp_path: Path) -> None:
+def test_steps_read_their_own_files(tmp_path: Path) -> None:
     clone = _clone(tmp_path, {"op_se": [10.0, 20.0]}, {"ac": [100.0]}, pytest_s=60.0)
-    run = budget.Run("B9", "abc1234", 2, clone, clone / "ci.out", 400.0)
-    found = budget.steps(run)
-    assert found["pytest"] == pytest.approx(60.0)
-    assert found["signoff run of cells"] == pytest.approx(30.0)
-    assert found["signoff run of flf3"] == pytest.approx(100.0)
-    assert sum(v for k, v in found.items() if k != "whole") == pytest.approx(400.0)
+    found = budget.steps(budget.Run("B9", "abc1234", 2, clone, clone / "ci.out", 400.0))
+    assert found == {"pytest": pytest.approx(60.0), "signoff run of cells": pytest.approx(30.0),
+                     "signoff run of flf3": pytest.approx(100.0), "whole": 400.0}
 
 
-def test_a_whole_shorter_than_its_steps_fails(tmp_path: Path) -> None:
+@pytest.mark.parametrize("whole, passes", [(100.0, True), (99.0, False)])
+def test_a_step_longer_than_the_whole_fails(tmp_path: Path, whole: float, passes: bool) -> None:
     clone = _clone(tmp_path, {"op_se": [10.0]}, {"ac": [100.0]}, pytest_s=60.0)
-    with pytest.raises(budget.BudgetError, match="longer"):
-        budget.steps(budget.Run("B9", "abc1234", 2, clone, clone / "ci.out", 169.0))
+    run = budget.Run("B9", "abc1234", 2, clone, clone / "ci.out", whole)
+    if passes:
+        assert budget.steps(run)["whole"] == whole
+    else:
+        with pytest.raises(budget.BudgetError, match="longer than its whole"):
+            budget.steps(run)
 
 
 def test_a_sign_off_without_its_report_fails(tmp_path: Path) -> None:

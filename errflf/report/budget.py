@@ -95,14 +95,14 @@ def pytest_seconds(log: Path) -> float:
 
 
 def steps(run: Run) -> dict[str, float]:
-    """The seconds of each step of one .ci/run."""
-    test = pytest_seconds(run.log)
-    signed = {c: config_seconds(run.clone / "build" / "signoff" / c) for c in CONFIGS}
-    rest = run.wall - test - sum(signed.values())
-    if rest < 0:
-        raise BudgetError(f"run {run.name}'s steps take longer than its {run.wall:.0f} s")
-    return ({"pytest": test} | {f"signoff run of {c}": s for c, s in signed.items()}
-            | {"install, layout, tables, rule check and the other configurations": rest, "whole": run.wall})
+    """The seconds of each long step of one .ci/run, and of the whole. Steps that run side by
+    side overlap, so they need not add up to the whole, but none may outlast it."""
+    found = {"pytest": pytest_seconds(run.log)}
+    found |= {f"signoff run of {c}": config_seconds(run.clone / "build" / "signoff" / c) for c in CONFIGS}
+    for step, seconds in found.items():
+        if seconds > run.wall:
+            raise BudgetError(f"run {run.name}'s step {step} takes {seconds:.0f} s, longer than its whole {run.wall:.0f} s")
+    return found | {"whole": run.wall}
 
 
 # ---- Report -----------------------------------------------------------------
@@ -151,7 +151,9 @@ around `.ci/run`. The specification ends CI within 60 minutes, on two cores.
 
 ## 2. Steps of .ci/run
 
-The table below gives the minutes of each step.
+The table below gives the minutes of the long steps and of the whole. Where pytest and the
+sign-offs run side by side their minutes overlap, and the whole also holds the set-up, the
+layout, the tables and the rule check.
 
 {wall_table(runs)}
 

@@ -9,6 +9,7 @@ import re
 import sys
 from pathlib import Path
 
+from errflf.netlist import benches
 from errflf.report import command, flf3, kit_tc
 from errflf.report.flf3 import ReportError, Run
 
@@ -205,12 +206,16 @@ def text(folder: Path, label: str, commit: str, kit_folder: Path | None, kit_lab
             "startup, noise and thd testbenches of the same extracted netlist at tt, ss_rhigh_chigh and "
             "ff_rlow_clow at 27 C with each corner's found code, and writes their responses. The Bode plots and "
             "the noise density are at IN = 0.9 V, and the spectrum is that of LP at tt and IN = 1.0 V over the "
-            "thd testbench's record of two periods of 100 kHz.", "",
+            f"thd testbench's record of {_periods(benches.THD_PERIODS)} of {benches.THD_HZ / 1e3:g} kHz.", "",
             "![Bode plots of LP, BP and HP](flf3-bode.png)", "",
             "![LP, BP, HP and EN_FILT after EN_BIAS rises](flf3-step.png)", "",
             "![LP spectrum with a 100 mVpp sine at 100 kHz](flf3-spectrum.png)", "",
             "![LP output noise density](flf3-noise.png)", ""]
     return "\n".join(out)
+
+
+def _periods(count: int) -> str:
+    return {1: "one period", 2: "two periods"}.get(count, f"{count} periods")
 
 
 def _arguments(parser: argparse.ArgumentParser) -> None:

@@ -54,8 +54,8 @@ The make targets below run from the repository root.
 | `make cells` | writes cells/*.spice, the generated testbenches and build/layout/*.tcl |
 | `make layout` | runs Magic on the Tcl scripts and leaves build/layout/*.mag and *.gds |
 | `make design` | the main job on the target response specs/flf3.toml |
-| `make signoff` | every sign-off, each output kept in build/signoff-NAME.out |
-| `make test` | the layout and the tables, then the guard-ring check, pytest and every sign-off |
+| `make signoff` | every sign-off side by side, each output kept in build/signoff-NAME.out, and `make signoff-NAME` one of them |
+| `make test` | the layout and the tables, then the guard-ring check, and then pytest beside every sign-off |
 | `.venv/bin/python -m errflf.report.kit_tc` | after a flf3 sign-off, its testbenches at -40 and 85 C on the extracted netlist with the kit's resistor tc |
 | `.venv/bin/python -m errflf.report.plots build/signoff/flf3` | the Bode, enable and mismatch plots of reports/flf3.md, with the report extra's matplotlib |
 | `.venv/bin/python -m errflf.report.datasheet build/signoff/flf3 --run R --commit C --kit-run K --plot-run P` | reports/flf3.md from the sign-off, kit-tc and plot runs, with the predictions of `make size` |
