@@ -403,7 +403,8 @@ the study's as study.
        visits each code once on a line through 1/f. The thd record is one period at
        50 ns steps, the flf3 start-up steps at 50 ns and the bias start-up runs 2 us,
        each read between steps. pytest simulates each cell testbench once a session
-       and sizes flf3 in a process of its own from the start.
+       and sizes flf3 in a process of its own from the start, and runs beside the
+       sign-offs.
      - reports/ci-budget.md with runs B0 and B1, tests/test_signoff_bench.py, and the
        long-form tests of tests/test_flf3_benches.py and tests/test_op_bench.py
    * - R5-1
@@ -610,7 +611,9 @@ the study's as study.
        by Gear's method (B-18). At every locked corner it gives the levels and current
        of gmin stepping within 1e-5. The disabled points keep gmin stepping.
      - tests/test_crossings.py::test_precharge_window_holds_its_level_at_the_hot_fast_crossing,
-       the precharge rows of the cells sign-off in run B1, and run X2
+       the precharge rows of the cells sign-off in run B1, and run X2, where the level
+       reads 0.5001 of VDD, the time 0.437 us and the current 35.99 uA at ff, 85 C,
+       1.8 V
    * - B-16
      - In run L6 the thd testbench reads -18.2 dB at ff_rhigh_chigh, 85 C, IN = 1.0 V,
        while the other 44 figures of the corners and inputs lie at -52.4 dB or better.

@@ -2,9 +2,9 @@
 
 ## 1. Runs
 
-The crossings are corners beyond the locked ones, each run once outside CI. Processes ss and ff run with typical resistors and capacitors at -40 and 85 C, at the specification's 1.8 V and at 1.62 V beyond it. ss_rlow_clow and ff_rhigh_chigh, where the passives cross the transistors, are locked corners and run at every temperature in the sign-off, run L5.
+The crossings are corners beyond the locked ones, each run once outside CI. Processes ss and ff run with typical resistors and capacitors at -40 and 85 C, at the specification's 1.8 V and at 1.62 V beyond it. ss_rlow_clow and ff_rhigh_chigh, where the passives cross the transistors, are locked corners and run at every temperature in the sign-off, run B1.
 
-`python3 -m errflf.report.crossings` at commit c38db0d ran them on the netlist that run L5 extracted from flf3, and on the cells' netlists that run C6 extracted. The ac, supply and startup testbenches of flf3 find their own trim code at 27 C. The op testbenches of ota_se, ota_do, bias, vcm and precharge hold the code that flf3 found at the same crossing. A figure is judged by its row of the specification or of signoff/cells.toml.
+`python3 -m errflf.report.crossings` at commit 898063c ran them on the netlist that run B1 extracted from flf3, and on the cells' netlists that run B1 extracted. The ac, supply and startup testbenches of flf3 find their own trim code at 27 C. The op testbenches of ota_se, ota_do, bias, vcm and precharge hold the code that flf3 found at the same crossing. A figure is judged by its row of the specification or of signoff/cells.toml.
 
 ## 2. ss, -40 C, 1.8 V
 
@@ -16,7 +16,7 @@ flf3 found code 26. The table below gives every figure.
 | flf3_ac | lp_dc_gain | -0.02027 | -1 to 1 | met |
 | flf3_supply | idd_enabled | 37.75 | 80 or less | met |
 | flf3_supply | idd_disabled | 0.003865 | 0.5 or less | met |
-| flf3_startup | t_enable | 0.03862 | 5 or less | met |
+| flf3_startup | t_enable | 0.04272 | 5 or less | met |
 | flf3_ac | lp_atten_3mhz | 26.15 | 25 or more | met, stretch |
 | flf3_ac | hp_shape | 0.2948 | 0.9 to 1.1 | missed, stretch |
 | flf3_ac | bp_shape | 0.6297 | 0.85 to 0.93 | missed, stretch |
@@ -40,7 +40,7 @@ flf3 found code 26. The table below gives every figure.
 | op_vcm | vcm_idd_off | 2.298e-06 | 0.05 or less | met |
 | op_precharge | precharge_level | 0.4994 | 0.49 to 0.51 | met |
 | op_precharge | precharge_input | 1 | 0.99 to 1.01 | met |
-| op_precharge | precharge_time | 0.4406 | 1 or less | met |
+| op_precharge | precharge_time | 0.4354 | 1 or less | met |
 | op_precharge | precharge_idd | 36 | 45 or less | met |
 | op_precharge | precharge_idd_filt | 4.607e-06 | 0.05 or less | met |
 | op_precharge | precharge_idd_off | 1.092e-07 | 0.05 or less | met |
@@ -55,7 +55,7 @@ flf3 found code 26. The table below gives every figure.
 | flf3_ac | lp_dc_gain | -0.02105 | -1 to 1 | met |
 | flf3_supply | idd_enabled | 54.54 | 80 or less | met |
 | flf3_supply | idd_disabled | 0.01126 | 0.5 or less | met |
-| flf3_startup | t_enable | 0.0247 | 5 or less | met |
+| flf3_startup | t_enable | 0.03015 | 5 or less | met |
 | flf3_ac | lp_atten_3mhz | 25.19 | 25 or more | met, stretch |
 | flf3_ac | hp_shape | 0.3181 | 0.9 to 1.1 | missed, stretch |
 | flf3_ac | bp_shape | 0.6367 | 0.85 to 0.93 | missed, stretch |
@@ -77,10 +77,10 @@ flf3 found code 26. The table below gives every figure.
 | op_vcm | vcm_level | 0.4981 | 0.49 to 0.51 | met |
 | op_vcm | vcm_idd | 1.351 | 1 to 2 | met |
 | op_vcm | vcm_idd_off | 0.003144 | 0.05 or less | met |
-| op_precharge | precharge_level | 1.022 | 0.49 to 0.51 | missed |
+| op_precharge | precharge_level | 0.5001 | 0.49 to 0.51 | met |
 | op_precharge | precharge_input | 1 | 0.99 to 1.01 | met |
-| op_precharge | precharge_time | 4 | 1 or less | missed |
-| op_precharge | precharge_idd | -1.919e+04 | 45 or less | met |
+| op_precharge | precharge_time | 0.4367 | 1 or less | met |
+| op_precharge | precharge_idd | 35.99 | 45 or less | met |
 | op_precharge | precharge_idd_filt | 0.006298 | 0.05 or less | met |
 | op_precharge | precharge_idd_off | 0.002395 | 0.05 or less | met |
 
@@ -94,7 +94,7 @@ flf3 found code 26. The table below gives every figure.
 | flf3_ac | lp_dc_gain | -0.09181 | -1 to 1 | met |
 | flf3_supply | idd_enabled | 52.15 | 80 or less | met |
 | flf3_supply | idd_disabled | 0.01047 | 0.5 or less | met |
-| flf3_startup | t_enable | 0.5121 | 5 or less | met |
+| flf3_startup | t_enable | 0.5215 | 5 or less | met |
 | flf3_ac | lp_atten_3mhz | 26.38 | 25 or more | met, stretch |
 | flf3_ac | hp_shape | 0.3209 | 0.9 to 1.1 | missed, stretch |
 | flf3_ac | bp_shape | 0.6328 | 0.85 to 0.93 | missed, stretch |
@@ -118,7 +118,7 @@ flf3 found code 26. The table below gives every figure.
 | op_vcm | vcm_idd_off | 0.002673 | 0.05 or less | met |
 | op_precharge | precharge_level | 0.4998 | 0.49 to 0.51 | met |
 | op_precharge | precharge_input | 1 | 0.99 to 1.01 | met |
-| op_precharge | precharge_time | 0.4441 | 1 or less | met |
+| op_precharge | precharge_time | 0.441 | 1 or less | met |
 | op_precharge | precharge_idd | 32.34 | 45 or less | met |
 | op_precharge | precharge_idd_filt | 0.005354 | 0.05 or less | met |
 | op_precharge | precharge_idd_off | 0.002066 | 0.05 or less | met |
@@ -133,7 +133,7 @@ flf3 found code 26. The table below gives every figure.
 | flf3_ac | lp_dc_gain | -0.09751 | -1 to 1 | met |
 | flf3_supply | idd_enabled | 35.39 | 80 or less | met |
 | flf3_supply | idd_disabled | 0.003877 | 0.5 or less | met |
-| flf3_startup | t_enable | 6.379 | 5 or less | missed |
+| flf3_startup | t_enable | 6.381 | 5 or less | missed |
 | flf3_ac | lp_atten_3mhz | 27.99 | 25 or more | met, stretch |
 | flf3_ac | hp_shape | 0.3002 | 0.9 to 1.1 | missed, stretch |
 | flf3_ac | bp_shape | 0.6229 | 0.85 to 0.93 | missed, stretch |
@@ -156,8 +156,8 @@ flf3 found code 26. The table below gives every figure.
 | op_vcm | vcm_idd | 1.208 | 1 to 2 | met |
 | op_vcm | vcm_idd_off | 6.247e-07 | 0.05 or less | met |
 | op_precharge | precharge_level | 0.4989 | 0.49 to 0.51 | met |
-| op_precharge | precharge_input | 1 | 0.99 to 1.01 | met |
-| op_precharge | precharge_time | 1.681 | 1 or less | missed |
+| op_precharge | precharge_input | 0.9985 | 0.99 to 1.01 | met |
+| op_precharge | precharge_time | 1.65 | 1 or less | missed |
 | op_precharge | precharge_idd | 32.35 | 45 or less | met |
 | op_precharge | precharge_idd_filt | 1.258e-06 | 0.05 or less | met |
 | op_precharge | precharge_idd_off | 3.78e-08 | 0.05 or less | met |
@@ -170,10 +170,8 @@ The table below gives every binding or cell row missed at a crossing. Each stand
 |---|---|---|---|
 | ss, -40 C, 1.8 V | se_gm | 5.628 | errflf:crossing-ss-m40c-1v80-se_gm |
 | ff, 85 C, 1.8 V | se_gm | 5.668 | errflf:crossing-ff-85c-1v80-se_gm |
-| ff, 85 C, 1.8 V | precharge_level | 1.022 | errflf:crossing-ff-85c-1v80-precharge_level |
-| ff, 85 C, 1.8 V | precharge_time | 4 | errflf:crossing-ff-85c-1v80-precharge_time |
 | ff, 85 C, 1.62 V | se_gm | 5.625 | errflf:crossing-ff-85c-1v62-se_gm |
 | ss, -40 C, 1.62 V | lp_f3db | 0.4565 | errflf:crossing-ss-m40c-1v62-lp_f3db |
-| ss, -40 C, 1.62 V | t_enable | 6.379 | errflf:crossing-ss-m40c-1v62-t_enable |
+| ss, -40 C, 1.62 V | t_enable | 6.381 | errflf:crossing-ss-m40c-1v62-t_enable |
 | ss, -40 C, 1.62 V | se_gm_up | 0.9069 | errflf:crossing-ss-m40c-1v62-se_gm_up |
-| ss, -40 C, 1.62 V | precharge_time | 1.681 | errflf:crossing-ss-m40c-1v62-precharge_time |
+| ss, -40 C, 1.62 V | precharge_time | 1.65 | errflf:crossing-ss-m40c-1v62-precharge_time |
