@@ -10,8 +10,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy import signal
-from scipy.optimize import brentq, minimize_scalar
 
 from errflf.gmid import table
 from errflf.sim import corners
@@ -116,6 +114,20 @@ class Devices:
 
     def capacitance(self, w: float, l: float) -> float:
         return table.capacitance(self.folder, self.corner, self.temp_c, w, l)
+
+
+# ---- Solvers ----------------------------------------------------------------
+# scipy takes most of a second to import, and each flf3 testbench that signoff runs as a
+# command loads this module through the netlist writer, so the solvers import it on use.
+
+def brentq(*args: object, **kwargs: object) -> float:
+    from scipy.optimize import brentq as solve
+    return solve(*args, **kwargs)
+
+
+def minimize_scalar(*args: object, **kwargs: object) -> object:
+    from scipy.optimize import minimize_scalar as solve
+    return solve(*args, **kwargs)
 
 
 # ---- Current mirrors --------------------------------------------------------
@@ -277,6 +289,8 @@ def tap_shapes(gm: float, rho: float, k: float, c0: float, c1: float, c2: float,
 
 def settling(rho: float, band: float = 0.01) -> float:
     """Time, in units of 1/(2 pi f0), until the step response stays within `band`."""
+    from scipy import signal
+
     system = signal.lti([rho], [1.0, 2.0, 2.0, rho])
     t = [i * 0.002 for i in range(20001)]
     _, y = signal.step(system, T=t)

@@ -9,7 +9,6 @@ from fractions import Fraction
 from numbers import Real
 
 import numpy as np
-from scipy import signal
 
 KINDS     = ("butterworth", "chebyshev1", "bessel")
 MAX_ORDER = 8
@@ -148,6 +147,9 @@ def prototype(kind: str, order: int, ripple_db: float | None = None) -> Target:
         raise SynthesisError(f"order {order}; a prototype has order 1 to {MAX_ORDER}")
     if (kind == "chebyshev1") != (ripple_db is not None):
         raise SynthesisError("chebyshev1 needs ripple_db and the other kinds take none")
+
+    # imported here, since every flf3 testbench command loads this module but none needs it
+    from scipy import signal
 
     if kind == "butterworth":
         zeros, poles, gain = signal.buttap(order)
