@@ -13,8 +13,8 @@ check would pass or fail wrongly or a stretch row would fail, and low where a fi
 would be misread. A finding that no test or run covers yet stands in
 signoff/pending under the key given.
 
-Twenty-one runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit 60904f2.
-Run C2 is the same command at commit 87e48a3, whose extracted capacitance
+Twenty-four runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit
+60904f2. Run C2 is the same command at commit 87e48a3, whose extracted capacitance
 errflf/sizing/extracted.toml holds. Run C4 is the same command on the second set of
 cells at commit a4d9c06, and run C5 the same at commit 802de45, whose figures stand in
 reports/cells.md. Run Z2 is the sizing run at commit 98f5721, and run Z4 the sizing run
@@ -30,15 +30,17 @@ commit b028f5d, after the fix of B-13, whose figures stand in reports/flf3-layou
 Run K1 is ``python3 -m errflf.report.kit_tc`` and run P1 ``python3 -m
 errflf.report.plots``, both on the netlist that run L5 extracted. Run L6 is ``signoff
 run signoff/flf3.toml --only spec`` at commit c38db0d, with the thd and noise
-testbenches, whose figures stand in reports/flf3.md, and run P2 the plots of its
-netlist. Run X1 is ``python3 -m errflf.report.crossings`` at commit c38db0d. Run B0 is
-``.ci/run`` on a clean clone of commit ee88d67 with an empty HOME, pinned to two cores
-by taskset, and run B1 the same on the commit that brought one trim search a chip. A
-row below that cites run B1 means the cells or flf3 sign-off inside it, and
-reports/ci-budget.md gives the time of both runs. Run X2 is ``.venv/bin/python -m
-errflf.report.crossings`` on the netlists that run B1 extracted, whose figures stand in
-reports/flf3-crossings.md. The sizing report's sections are cited as sizing,
-the study's as study.
+testbenches, and run P2 the plots of its netlist. Run X1 is ``python3 -m
+errflf.report.crossings`` at commit c38db0d. Run B0 is ``.ci/run`` on a clean clone of
+commit ee88d67 with an empty HOME, pinned to two cores by taskset. Run B1 is the same at
+commit 898063c, which brought one trim search a chip, and run B2 the same at commit
+e010f71, with pytest beside the sign-offs. A row below that cites run B1 means the cells
+or flf3 sign-off inside it, and reports/ci-budget.md gives the time of runs B0 to B2.
+Run X2 is ``.venv/bin/python -m errflf.report.crossings`` on the netlists that run B1
+extracted, whose figures stand in reports/flf3-crossings.md. Runs K2 and P3 are the
+kit-tc and plot runs on the same netlist of flf3, and reports/flf3.md gives their
+figures with those of run B1. The sizing report's sections are cited as sizing, the
+study's as study.
 
 .. list-table::
    :header-rows: 1
@@ -393,8 +395,9 @@ the study's as study.
        the step and then by ngspice's own sequence.
      - tests/test_flf3_benches.py::test_thd_refuses_a_fundamental_off_the_tone,
        ::test_lp_off_in_is_a_wrong_state with the search and with a held code, and
-       ::test_thd_record_reads_the_long_forms_distortion, the thd row of run B1, and
-       errflf:R5-C for the operating-point transients
+       ::test_thd_record_reads_the_long_forms_distortion, the thd row of run B1, met at
+       -52.38 dB at worst (ss_rhigh_chigh, 85 C, IN = 0.8 V), and errflf:R5-C for the
+       operating-point transients
    * - R5-D
      - A clean-clone CI at ee88d67 pinned to two cores takes 112 min 53 s, of which
        flf3's spec check is 78 minutes, against the specification's 60 minutes.
@@ -405,7 +408,7 @@ the study's as study.
        each read between steps. pytest simulates each cell testbench once a session
        and sizes flf3 in a process of its own from the start, and runs beside the
        sign-offs.
-     - reports/ci-budget.md with runs B0 and B1, tests/test_signoff_bench.py, and the
+     - reports/ci-budget.md with runs B0 to B2, tests/test_signoff_bench.py, and the
        long-form tests of tests/test_flf3_benches.py and tests/test_op_bench.py
    * - R5-1
      - A block model within 15 % lands near the kit-tc run's 74.19 uA at
@@ -622,9 +625,10 @@ the study's as study.
      - medium
      - The startup and thd transients run at reltol 1e-4, and each checks LP's mean
        against IN, and the thd testbench its fundamental against the tone, before it
-       reads a figure. The same deck then reads -61.8 dB.
+       reads a figure.
      - tests/test_flf3_benches.py::test_thd_refuses_a_fundamental_off_the_tone and
-       ::test_lp_off_in_is_a_wrong_state, and the thd row of run B1
+       ::test_lp_off_in_is_a_wrong_state, and the thd row of run B1, which reads
+       -61.78 dB there
    * - B-17
      - The thd testbench's trim search ran with its tone on, so each operating-point
        transient ended wherever the sine stood at 6 us, 29 mV below VCM at IN = VCM,
