@@ -151,8 +151,9 @@ Each shortcut stands against its long form in a second simulation of the block's
 schematic at tt, 27 C. The long form of the search reads the cut-off at the found code
 and both its neighbours, and the found code must be the nearer of the two adjacent
 codes around the centre, with the cut-off that the search and the measurement at
-IN = VCM read. A testbench that holds the found code reads the cut-offs of the one that
-searched, and the search alone finds the same code from a run at -40 C as at 27 C.
+IN = VCM read. The operating-point transient leaves every cap node and HP within 0.1 mV
+of where one twice as long leaves them. A testbench that holds the found code reads the
+cut-offs of the one that searched, and the search alone finds the same code from a run at -40 C as at 27 C.
 tests/test_signoff_bench.py runs the command on stand-ins. One search serves two
 testbenches and two temperatures of a chip, another chip searches again, and a missing
 input, a garbled header or a failed search fails the run. The startup transient at 50 ns steps reads every settling time within

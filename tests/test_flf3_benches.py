@@ -265,6 +265,25 @@ def test_search_alone_finds_the_same_code_from_any_run_temperature(tmp_path: Pat
         assert found["cold"][name] == found["room"][name] == pytest.approx(searched[name], rel=1e-9), name
 
 
+def test_operating_point_transient_ends_where_a_longer_one_does(tmp_path: Path, searched: dict[str, float]) -> None:
+    """The operating-point transient leaves every cap node and HP within 0.1 mV of where one
+    twice as long leaves them, at the found code and IN = VCM."""
+    head, control = bench("flf3_ac", int(searched["trim_code"])).split(".control", 1)
+    step, stop = re.search(r"^\s*optran 0 0 0 (\S+) (\S+) 0$", control, re.M).groups()
+    nodes = ["lp", "bp", "xdut.v2", "hp"]
+    decks = {}
+    for name, length in (("short", float(stop)), ("long", 2 * float(stop))):
+        lines = [".control", "set num_threads=1", *_bits(int(searched["trim_code"])),
+                 f"optran 0 0 0 {step} {length:g} 0", "op"]
+        lines += [f"let node_{n.replace('.', '_')} = v({n})" for n in nodes]
+        lines += [f"print node_{n.replace('.', '_')}" for n in nodes] + [".endc", ".end", ""]
+        decks[name] = _deck(head + "\n".join(lines))
+    wanted = [f"node_{n.replace('.', '_')}" for n in nodes]
+    found = _runs(decks, tmp_path, wanted)
+    for name in wanted:
+        assert abs(found["short"][name] - found["long"][name]) < 0.1e-3, name
+
+
 def _runs(decks: dict[str, str], folder: Path, wanted: list[str]) -> dict[str, dict[str, float]]:
     with ProcessPoolExecutor(max_workers=len(decks)) as pool:
         done = {name: pool.submit(ngspice.run, deck, folder / name, wanted) for name, deck in decks.items()}
