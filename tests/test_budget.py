@@ -140,8 +140,9 @@ def test_the_report_names_both_runs_and_every_testbench(tmp_path: Path) -> None:
     out = tmp_path / "ci-budget.md"
     assert budget.main(["--run", "B8", "abc1234", "2", str(before), str(before / "ci.out"), "400",
                         "--run", "B9", "def5678", "2", str(after), str(after / "ci.out"), "200",
-                        "--out", str(out)]) == 0
+                        "--conditions", "Both ran side by side.", "--out", str(out)]) == 0
     text = out.read_text()
+    assert "on two cores. Both ran side by side." in text
     assert "| ac | 2 | 180 | 90.0 | 1 | 50 | 50.0 |" in text
     assert "| searches | 0 | 0 |  | 1 | 20 | 20.0 |" in text
     assert "| all |  | 180 |  |  | 50 |  |" in text
