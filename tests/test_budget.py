@@ -154,3 +154,24 @@ def test_a_run_of_other_than_two_cores_first_fails(tmp_path: Path) -> None:
     args = [str(clone), str(clone / "ci.out"), "400"]
     assert budget.main(["--run", "B8", "a", "8", *args, "--run", "B9", "b", "2", *args,
                         "--out", str(tmp_path / "x.md")]) == 1
+
+
+def test_a_run_reads_its_testbenches_from_its_spans_run(tmp_path: Path) -> None:
+    before = _clone(tmp_path / "before", {"op_se": [10.0]}, {"ac": [100.0]}, pytest_s=60.0)
+    after = _clone(tmp_path / "after", {"op_se": [30.0]}, {"ac": [90.0]}, pytest_s=50.0)
+    alone = _clone(tmp_path / "alone", {"op_se": [8.0]}, {"ac": [40.0]}, pytest_s=50.0)
+    out = tmp_path / "ci-budget.md"
+    assert budget.main(["--run", "B8", "abc1234", "2", str(before), str(before / "ci.out"), "400",
+                        "--run", "B9", "def5678", "2", str(after), str(after / "ci.out"), "200",
+                        "--spans", "B9", "S9", str(alone), "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "The testbenches of run B9 come from run S9" in text
+    assert "| ac | 1 | 100 | 100.0 | 1 | 40 | 40.0 |" in text
+    assert "| op_se | 1 | 10 | 10.0 | 1 | 8 | 8.0 |" in text
+
+
+def test_spans_of_an_unnamed_run_fail(tmp_path: Path) -> None:
+    clone = _clone(tmp_path, {"op_se": [10.0]}, {"ac": [100.0]}, pytest_s=60.0)
+    args = [str(clone), str(clone / "ci.out"), "400"]
+    assert budget.main(["--run", "B8", "a", "2", *args, "--run", "B9", "b", "2", *args,
+                        "--spans", "B7", "S7", str(clone), "--out", str(tmp_path / "x.md")]) == 1

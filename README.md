@@ -60,7 +60,7 @@ The make targets below run from the repository root.
 | `.venv/bin/python -m errflf.report.plots build/signoff/flf3` | the Bode, enable and mismatch plots of reports/flf3.md, with the report extra's matplotlib |
 | `.venv/bin/python -m errflf.report.datasheet build/signoff/flf3 --run R --commit C --kit-run K --plot-run P` | reports/flf3.md from the sign-off, kit-tc and plot runs, with the predictions of `make size` |
 | `.venv/bin/python -m errflf.report.crossings --commit C --block-run R --cell-run R` | after the flf3 and cells sign-offs, their testbenches at the crossings outside CI, into reports/flf3-crossings.md |
-| `.venv/bin/python -m errflf.report.budget --run NAME COMMIT CORES CLONE LOG SECONDS ...` | the time of each step of `.ci/run` and of each testbench, from the run folders of clean clones, into reports/ci-budget.md |
+| `.venv/bin/python -m errflf.report.budget --run NAME COMMIT CORES CLONE LOG SECONDS ... [--spans RUN NAME CLONE]` | the time of each step of `.ci/run` and of each testbench, from the run folders of clean clones, into reports/ci-budget.md |
 
 Every target runs the interpreter of .venv, and `make design` and `make test` create the
 environment first where it is missing, since a system Python that follows PEP 668
