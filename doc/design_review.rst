@@ -34,8 +34,8 @@ testbenches, and run P2 the plots of its netlist. Run X1 is ``python3 -m
 errflf.report.crossings`` at commit c38db0d. Run B0 is ``.ci/run`` on a clean clone of
 commit ee88d67 with an empty HOME, pinned to two cores by taskset. Run B1 is the same at
 commit 898063c, which brought one trim search a chip, and run B2 the same at commit
-e010f71, with pytest beside the sign-offs. A row below that cites run B1 means the cells
-or flf3 sign-off inside it, and reports/ci-budget.md gives the time of runs B0 to B2.
+7c52900, with pytest beside the sign-offs. A row below that cites run B1 means the cells
+or flf3 sign-off inside it, and reports/ci-budget.md gives the time of runs B0 and B2.
 Run X2 is ``.venv/bin/python -m errflf.report.crossings`` on the netlists that run B1
 extracted, whose figures stand in reports/flf3-crossings.md. Runs K2 and P3 are the
 kit-tc and plot runs on the same netlist of flf3, and reports/flf3.md gives their
@@ -404,11 +404,12 @@ study's as study.
      - high
      - Each chip's trim search runs once for all its testbenches and temperatures, and
        visits each code once on a line through 1/f. The thd record is one period at
-       50 ns steps, the flf3 start-up steps at 50 ns and the bias start-up runs 2 us,
-       each read between steps. pytest simulates each cell testbench once a session
+       50 ns steps, the flf3 start-up steps at 50 ns, the bias start-up runs 1.25 us
+       and the slow enable steps at 200 ns, each read between steps or at the end.
+       pytest simulates each cell testbench once a session
        and sizes flf3 in a process of its own from the start, and runs beside the
        sign-offs.
-     - reports/ci-budget.md with runs B0 to B2, tests/test_signoff_bench.py, and the
+     - reports/ci-budget.md with runs B0 and B2, tests/test_signoff_bench.py, and the
        long-form tests of tests/test_flf3_benches.py and tests/test_op_bench.py
    * - R5-1
      - A block model within 15 % lands near the kit-tc run's 74.19 uA at

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from errflf.netlist.benches import bench
+from errflf.netlist.benches import FAST_STOP, SLOW_STEP, SLOW_STOP, bench
 from errflf.sim import corners, ngspice
 from errflf.sim.deck import compose
 from errflf.sizing import sizes
@@ -202,19 +202,31 @@ def test_trim_reads_every_code_as_the_long_form(tmp_path: Path) -> None:
 
 
 def test_startup_reads_the_long_forms_times(tmp_path: Path) -> None:
-    """The long form runs twice as long, at the slowest corner and temperature of the cells' rows.
+    """The long form runs to 4 us, at the slowest corner and temperature of the cells' rows.
     The start from 0 V alone runs, since the start from off takes the same transient."""
     text = bench("startup")
     runs = re.findall(r"^tran (\S+) (\S+)(?: uic)?$", text, re.M)
-    assert len(runs) == 2 and all(float(stop) == 2e-6 for _, stop in runs)
+    assert len(runs) == 2 and all(float(stop) == FAST_STOP for _, stop in runs)
     text = re.sub(r"(?s)\* start from the disabled state.*?print start_off_us\n", "", text)
-    long = re.sub(r"^tran (\S+) 2e-06", r"tran \1 4e-06", text, flags=re.M)
+    long = re.sub(rf"^tran (\S+) {FAST_STOP:g}", r"tran \1 4e-06", text, flags=re.M)
     wanted = ["start_zero_us"]
     with ProcessPoolExecutor(max_workers=2) as pool:
         short, again = pool.map(_schematic, (text, long), (tmp_path / "short", tmp_path / "long"), (wanted, wanted),
                                 ("ss_rlow_clow",) * 2, (-40,) * 2)
     for name in wanted:
         assert short[name] == pytest.approx(again[name], abs=1e-3), name
+
+
+def test_slow_enable_reads_the_long_forms_line(tmp_path: Path) -> None:
+    """The long form takes steps of at most 50 ns, at the slowest corner and temperature."""
+    text = bench("slow_enable")
+    assert re.findall(r"^tran (\S+) (\S+)$", text, re.M) == [(f"{SLOW_STEP:g}", f"{SLOW_STOP:g}")]
+    long = text.replace(f"tran {SLOW_STEP:g} ", "tran 5e-08 ")
+    wanted = ["slow_line_rel"]
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        short, again = pool.map(_schematic, (text, long), (tmp_path / "short", tmp_path / "long"), (wanted, wanted),
+                                ("ss_rlow_clow",) * 2, (-40,) * 2)
+    assert short["slow_line_rel"] == pytest.approx(again["slow_line_rel"], rel=1e-4)
 
 
 # ---- Failures ---------------------------------------------------------------

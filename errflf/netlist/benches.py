@@ -17,12 +17,12 @@ from errflf.sizing.caps import unit_ff
 
 FAST_AT   = 100e-9
 FAST_RISE = 10e-9
-FAST_STOP = 2e-6          # twice the 1 us row, so that a line that never settles reads past it
+FAST_STOP = 1.25e-6       # a quarter past the 1 us row, so that a line that never settles reads past it
 STEP      = 2e-9          # a 10 ns step misses a late 20 ns excursion of the line at ff_rhigh_chigh, -40 C
 SLOW_AT   = 1e-6
 SLOW_RISE = 20e-6
 SLOW_STOP = 25e-6
-SLOW_STEP = 50e-9
+SLOW_STEP = 200e-9        # the slow bench reads the line at its end alone
 BAND      = 0.01          # settled within 1 % of the enabled line voltage
 FILL_STOP = 4e-6
 FILL_STEP = 10e-9
