@@ -134,14 +134,18 @@ def test_a_sign_off_without_its_report_fails(tmp_path: Path) -> None:
         budget.steps(budget.Run("B9", "abc1234", 2, clone, clone / "ci.out", 400.0))
 
 
-def test_the_report_names_both_runs_and_every_testbench(tmp_path: Path) -> None:
-    before = _clone(tmp_path / "before", {"op_se": [10.0]}, {"ac": [100.0, 80.0]}, pytest_s=60.0)
-    after = _clone(tmp_path / "after", {"op_se": [8.0]}, {"ac": [50.0], "searches": [20.0]}, pytest_s=50.0)
+def _report(tmp_path: Path, before: Path, after: Path, *more: str) -> str:
     out = tmp_path / "ci-budget.md"
     assert budget.main(["--run", "B8", "abc1234", "2", str(before), str(before / "ci.out"), "400",
                         "--run", "B9", "def5678", "2", str(after), str(after / "ci.out"), "200",
-                        "--conditions", "Both ran side by side.", "--out", str(out)]) == 0
-    text = out.read_text()
+                        *more, "--out", str(out)]) == 0
+    return out.read_text()
+
+
+def test_the_report_names_both_runs_and_every_testbench(tmp_path: Path) -> None:
+    before = _clone(tmp_path / "before", {"op_se": [10.0]}, {"ac": [100.0, 80.0]}, pytest_s=60.0)
+    after = _clone(tmp_path / "after", {"op_se": [8.0]}, {"ac": [50.0], "searches": [20.0]}, pytest_s=50.0)
+    text = _report(tmp_path, before, after, "--conditions", "Both ran side by side.")
     assert "on two cores. Both ran side by side." in text
     assert "| ac | 2 | 180 | 90.0 | 1 | 50 | 50.0 |" in text
     assert "| searches | 0 | 0 |  | 1 | 20 | 20.0 |" in text
@@ -149,29 +153,20 @@ def test_the_report_names_both_runs_and_every_testbench(tmp_path: Path) -> None:
     assert "| whole | 6.7 | 3.3 |" in text
 
 
-def test_a_run_of_other_than_two_cores_first_fails(tmp_path: Path) -> None:
-    clone = _clone(tmp_path, {"op_se": [10.0]}, {"ac": [100.0]}, pytest_s=60.0)
-    args = [str(clone), str(clone / "ci.out"), "400"]
-    assert budget.main(["--run", "B8", "a", "8", *args, "--run", "B9", "b", "2", *args,
-                        "--out", str(tmp_path / "x.md")]) == 1
-
-
 def test_a_run_reads_its_testbenches_from_its_spans_run(tmp_path: Path) -> None:
     before = _clone(tmp_path / "before", {"op_se": [10.0]}, {"ac": [100.0]}, pytest_s=60.0)
     after = _clone(tmp_path / "after", {"op_se": [30.0]}, {"ac": [90.0]}, pytest_s=50.0)
     alone = _clone(tmp_path / "alone", {"op_se": [8.0]}, {"ac": [40.0]}, pytest_s=50.0)
-    out = tmp_path / "ci-budget.md"
-    assert budget.main(["--run", "B8", "abc1234", "2", str(before), str(before / "ci.out"), "400",
-                        "--run", "B9", "def5678", "2", str(after), str(after / "ci.out"), "200",
-                        "--spans", "B9", "S9", str(alone), "--out", str(out)]) == 0
-    text = out.read_text()
+    text = _report(tmp_path, before, after, "--spans", "B9", "S9", str(alone))
     assert "The testbenches of run B9 come from run S9" in text
     assert "| ac | 1 | 100 | 100.0 | 1 | 40 | 40.0 |" in text
     assert "| op_se | 1 | 10 | 10.0 | 1 | 8 | 8.0 |" in text
 
 
-def test_spans_of_an_unnamed_run_fail(tmp_path: Path) -> None:
+@pytest.mark.parametrize("cores, more", [("8", []), ("2", ["--spans", "B7", "S7", "."])],
+                         ids=["eight cores first", "spans of no run"])
+def test_a_refused_list_of_runs_fails(tmp_path: Path, cores: str, more: list[str]) -> None:
     clone = _clone(tmp_path, {"op_se": [10.0]}, {"ac": [100.0]}, pytest_s=60.0)
     args = [str(clone), str(clone / "ci.out"), "400"]
-    assert budget.main(["--run", "B8", "a", "2", *args, "--run", "B9", "b", "2", *args,
-                        "--spans", "B7", "S7", str(clone), "--out", str(tmp_path / "x.md")]) == 1
+    assert budget.main(["--run", "B8", "a", cores, *args, "--run", "B9", "b", "2", *args, *more,
+                        "--out", str(tmp_path / "x.md")]) == 1
