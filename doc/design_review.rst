@@ -13,7 +13,7 @@ check would pass or fail wrongly or a stretch row would fail, and low where a fi
 would be misread. A finding that no test or run covers yet stands in
 signoff/pending under the key given.
 
-Twenty-four runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit
+Twenty-five runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit
 60904f2. Run C2 is the same command at commit 87e48a3, whose extracted capacitance
 errflf/sizing/extracted.toml holds. Run C4 is the same command on the second set of
 cells at commit a4d9c06, and run C5 the same at commit 802de45, whose figures stand in
@@ -34,8 +34,10 @@ testbenches, and run P2 the plots of its netlist. Run X1 is ``python3 -m
 errflf.report.crossings`` at commit c38db0d. Run B0 is ``.ci/run`` on a clean clone of
 commit ee88d67 with an empty HOME, pinned to two cores by taskset. Run B1 is the same at
 commit 898063c, which brought one trim search a chip, and run B2 the same at commit
-7c52900, with pytest beside the sign-offs. A row below that cites run B1 means the cells
-or flf3 sign-off inside it, and reports/ci-budget.md gives the time of runs B0 and B2.
+24bbb26, with pytest beside the sign-offs. Run A2 is ``signoff run`` of the cells at
+commit 24bbb26 and of flf3 at commit d322ff7, whose flf3 testbenches are the same, each
+alone on two cores. A row below that cites run B1 means the cells or flf3 sign-off inside
+it, and reports/ci-budget.md gives the time of runs B0, B2 and A2.
 Run X2 is ``.venv/bin/python -m errflf.report.crossings`` on the netlists that run B1
 extracted, whose figures stand in reports/flf3-crossings.md. Runs K2 and P3 are the
 kit-tc and plot runs on the same netlist of flf3, and reports/flf3.md gives their
@@ -406,11 +408,11 @@ study's as study.
        visits each code once on a line through 1/f. The thd record is one period at
        50 ns steps, the flf3 start-up steps at 50 ns, the bias start-up runs 1.25 us
        and the slow enable steps at 200 ns, each read between steps or at the end.
-       pytest simulates each cell testbench once a session
-       and sizes flf3 in a process of its own from the start, and runs beside the
-       sign-offs.
-     - reports/ci-budget.md with runs B0 and B2, tests/test_signoff_bench.py, and the
-       long-form tests of tests/test_flf3_benches.py and tests/test_op_bench.py
+       pytest simulates each cell testbench once a session and sizes flf3 in a
+       process of its own from the start, and runs beside the sign-offs.
+     - reports/ci-budget.md with runs B0, B2 and A2, tests/test_signoff_bench.py, the
+       long-form tests of tests/test_flf3_benches.py and tests/test_op_bench.py, and
+       errflf:ci-two-cores while run B2 takes longer than 60 minutes
    * - R5-1
      - A block model within 15 % lands near the kit-tc run's 74.19 uA at
        ss_rhigh_chigh, 85 C, over the current rule's 70 uA, so the sizing of
