@@ -49,7 +49,7 @@ class Run:
     spans:  tuple[str, Path] | None = None
 
     @property
-    def benches(self) -> Path:
+    def bench_clone(self) -> Path:
         """The clone whose sign-off folders give this run's testbenches."""
         return self.spans[1] if self.spans else self.clone
 
@@ -126,7 +126,7 @@ def wall_table(runs: list[Run]) -> str:
 
 
 def bench_table(config: str, before: Run, after: Run) -> str:
-    found = [{b.name: b for b in benches(r.benches / "build" / "signoff" / config / "spec")} for r in (before, after)]
+    found = [{b.name: b for b in benches(r.bench_clone / "build" / "signoff" / config / "spec")} for r in (before, after)]
     names = list(dict.fromkeys([*found[0], *found[1]]))
     lines = [_row(["Testbench"] + [f"{r.name} {what}" for r in (before, after) for what in ("runs", "core-s", "s a run")]),
              _row(["---"] + ["---:"] * 6)]
@@ -144,7 +144,7 @@ def bench_table(config: str, before: Run, after: Run) -> str:
 def text(runs: list[Run], conditions: str = "") -> str:
     before, after = runs[:2]
     named = " ".join(f"Run {r.name} is `.ci/run` on a clean clone of commit {r.commit} with an empty HOME, "
-                     f"{'pinned to ' + str(r.cores) + ' cores by taskset' if r.cores == 2 else 'on all ' + str(r.cores) + ' cores'}."
+                     f"pinned to {r.cores} cores by taskset."
                      for r in runs)
     named += "".join(f" The testbenches of run {r.name} come from run {r.spans[0]}, its two sign-offs run one after "
                      f"the other alone on {r.cores} cores, since inside its `.ci/run` pytest and both sign-offs share "
