@@ -169,7 +169,8 @@ EN_BIAS     EN_FILT     State
 0           0           off, cap nodes isolated
 1           0           precharge, C0 driven to IN, C1 and C2 to half the supply
 1           1           filter running, cap nodes isolated
-0           1           off, cap nodes isolated
+0           1           off, cap nodes isolated. Must not precede a start, since
+                        EN_BIAS rising with EN_FILT high skips the precharge.
 ==========  ==========  ==============================================================
 
 The ports are EN_BIAS, EN_FILT, IN, C0, C1, C2, VDD and VSS, in that order.

@@ -369,8 +369,9 @@ study's as study.
        of run S2, which load all three taps (B-8)
    * - R5-A
      - At tt, 27 C, code 26, the extracted LP tap peaks by 3.8 dB at 557 kHz with the
-       testbenches' tap loads and by 1.4 dB unloaded, since each tap carries its largest
-       single-tap load at once and BP's 2.862 pF adds 91 % to C1.
+       testbenches' tap loads, and by 4.1 dB unloaded at code 0, which the unloaded block
+       takes (run P1). The mirrors of the OTAs and the pole of the HP node add phase in
+       the loop.
      - high
      - None yet. Rated loads, a lp_peak_db row and a compensated block come with the
        block's shape.

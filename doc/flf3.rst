@@ -30,7 +30,8 @@ VDD, VSS    1.8 V supply and ground
 IN          signal input, 0.9 V +/- 0.1 V at DC
 LP, BP, HP  the taps, V0, V1 and V3 of the graph
 EN_BIAS     enables bias, vcm and the five OTAs, and with EN_FILT low opens the precharge
-EN_FILT     ends the precharge and lets the filter run
+EN_FILT     ends the precharge and lets the filter run. Must be low when
+            EN_BIAS rises. A start with EN_FILT high does not settle.
 TRIM[4:0]   trim code of the bias resistor and of ota_se's Rs ladder
 ==========  ================================================================
 

@@ -20,13 +20,17 @@ BENCH_OF  = {"ac": "flf3_ac", "supply": "flf3_supply", "startup": "flf3_startup"
              "noise": "flf3_noise"}
 SIZING    = ROOT / "reports" / "sizing-flf3.md"
 GOAL      = 0.15
+PEAKING   = ("The LP response of the built block peaks by 3.8 dB at tt, 27 C with the testbench loads, and by "
+             "4.1 dB unloaded at code 0, the code that the unloaded block takes (run P1). So it does not yet "
+             "have the Butterworth shape.")
 
 PORTS = [
     ("VDD, VSS",   "1.8 V supply and ground"),
     ("IN",         "signal input, 0.9 V +/- 0.1 V at DC"),
     ("LP, BP, HP", "low-pass, band-pass and high-pass taps"),
     ("EN_BIAS",    "enables bias, vcm and the five OTAs, and with EN_FILT low opens the precharge"),
-    ("EN_FILT",    "ends the precharge and lets the filter run"),
+    ("EN_FILT",    "ends the precharge and lets the filter run. Must be low when EN_BIAS rises. A start with "
+                   "EN_FILT high does not settle."),
     ("TRIM[4:0]",  "trim code, found at 27 C and held"),
 ]
 
@@ -159,6 +163,7 @@ def text(folder: Path, label: str, commit: str, kit_folder: Path | None, kit_lab
            "dual-output OTAs and three grounded MiM capacitors. A constant-gm bias with a 5-bit trim sets every "
            "OTA's transconductance, and a precharge window starts LP at IN and the inner nodes at half the "
            "supply. Its design is described in doc/flf3.rst and its layout in reports/flf3-layout.md.", "",
+           PEAKING, "",
            "## 2. Ports", "", "The ports are given in the table below, in subcircuit order.", "",
            "| Port | Function |", "|---|---|"]
     out += [f"| {p} | {f} |" for p, f in PORTS]

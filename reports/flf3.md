@@ -4,6 +4,8 @@
 
 flf3 is the third-order Butterworth low-pass filter of the sensor channel, with LP, BP and HP taps, built as a multi-output follow-the-leader-feedback structure of two single-ended OTAs, three dual-output OTAs and three grounded MiM capacitors. A constant-gm bias with a 5-bit trim sets every OTA's transconductance, and a precharge window starts LP at IN and the inner nodes at half the supply. Its design is described in doc/flf3.rst and its layout in reports/flf3-layout.md.
 
+The LP response of the built block peaks by 3.8 dB at tt, 27 C with the testbench loads, and by 4.1 dB unloaded at code 0, the code that the unloaded block takes (run P1). So it does not yet have the Butterworth shape.
+
 ## 2. Ports
 
 The ports are given in the table below, in subcircuit order.
@@ -14,7 +16,7 @@ The ports are given in the table below, in subcircuit order.
 | IN | signal input, 0.9 V +/- 0.1 V at DC |
 | LP, BP, HP | low-pass, band-pass and high-pass taps |
 | EN_BIAS | enables bias, vcm and the five OTAs, and with EN_FILT low opens the precharge |
-| EN_FILT | ends the precharge and lets the filter run |
+| EN_FILT | ends the precharge and lets the filter run. Must be low when EN_BIAS rises. A start with EN_FILT high does not settle. |
 | TRIM[4:0] | trim code, found at 27 C and held |
 
 ## 3. Runs
