@@ -109,11 +109,16 @@ supply     idd_on_ua enabled at IN = VCM, idd_precharge_ua in the precharge wind
            idd_off_ua with both enables low, at gmin and abstol of 1e-15
 startup    t_settle_us from the EN_BIAS edge until LP stays within 1 % of its final
            value, every cap node and HP from 0 V, at each input, and t_step_us to 1 %
-           of the step from VCM at IN = 0.8 and 1.0 V, with reltol 1e-4 and vntol 1e-7
+           of the step from VCM at IN = 0.8 and 1.0 V, with reltol 1e-4 and vntol 1e-7,
+           and t_settle_source_us until LP stays within 1 % of IN = 1.0 V through
+           200 kOhm
 noise      lp_noise_uvrms, the LP output noise from 1 kHz to 10 MHz that ngspice's noise
            analysis integrates, at each input and the most of the three
 thd        thd_db from the 2nd to the 5th harmonic of LP with a 100 mVpp sine at
            100 kHz around each input, at each input and the worst of the three
+step       t_recover_us_up and t_recover_us_down from each 1 ns edge of IN, from 0.8 to
+           1.0 V at 6 us and back at 12 us, until LP stays within 1 % of IN, and
+           t_recover_us, the slower of the two
 =========  ==========================================================================
 
 The worst of three is the value nearest a bound of its row, the farther from the
@@ -125,6 +130,11 @@ the band and the next, so that it resolves more finely than the step. Since the
 precharge drives LP to IN, t_settle_us is the time that LP takes to reach IN through its
 switch, unless the end of the window moves LP by more than 1 %, as the OTAs' offsets can
 under mismatch.
+
+The start through 200 kOhm and the step testbench read LP against IN itself and not
+against its final value, so that a block that stays away from IN reads the whole window,
+6.9 us for the start and 6 us for each step. The step testbench starts as the startup
+testbench does, and its single transient runs to 18 us at reltol 1e-4.
 
 The thd testbench runs from the precharge as the startup testbench does, with the sine
 on IN from the start. Its record starts at 6 us, 4 us after EN_FILT, and holds one whole
@@ -146,7 +156,11 @@ equal to search_codes. The supply testbench reads 1.8 uA and 1.8e-4 uA on 1 MOhm
 10 GOhm. A stand-in with no -3.01 dB point in the sweep, and a run without the block,
 fail. The state checks pass LP 49.9 mV off IN and fail it 50.1 mV off in either sense,
 in every testbench, and the thd testbench passes a fundamental 9.9 % low and fails one
-10.1 % low and one of 0.012 mV.
+10.1 % low and one of 0.012 mV. The start through the source settles in C (R + 1/g)
+ln 100, and LP settled 2 % off IN reads the whole run. The step testbench reads tau
+ln 20 up and tau ln 25 down, prints the slower in both orders, counts a 1.1 % excursion
+3 us after the edge and not a 0.9 % one, reads each whole window where LP stays 2 % off
+IN, and fails without the block.
 
 Each shortcut stands against its long form in a second simulation of the block's
 schematic at tt, 27 C. The long form of the search reads the cut-off at the found code

@@ -12,7 +12,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from errflf.netlist.benches import bench
+from errflf.netlist.benches import (BIAS_AT, RISE, RUN_STOP, SOURCE_R, STEP_DOWN, STEP_STOP, STEP_UP,
+                                    bench)
 from errflf.sim import corners, ngspice
 from errflf.sim.deck import compose
 from errflf.sizing import sizes
@@ -180,6 +181,64 @@ def test_startup_prints_the_slowest_input(tmp_path: Path, slope: float, worst: s
     f = _run("flf3_startup", _stand_in(slope=slope), tmp_path, START)
     assert f["t_settle_us"] == f[f"t_settle_us_{worst}"]
     assert f["t_settle_us"] > min(f["t_settle_us_0v8"], f["t_settle_us_1v0"])
+
+
+def test_start_through_the_source_adds_rc(tmp_path: Path) -> None:
+    """LP's conductance draws from IN through the source, so LP settles with C (R + 1 / g)."""
+    v = _values()
+    tau = v["c_lp"] * (SOURCE_R + 1 / v["g0"])
+    f = _run("flf3_startup", _stand_in(), tmp_path, ["t_settle_source_us"])
+    assert f["t_settle_source_us"] * 1e-6 == pytest.approx(tau * math.log(100), abs=STEP_S)
+
+
+def test_start_through_the_source_away_from_in_reads_the_whole_run(tmp_path: Path) -> None:
+    """LP settled 2 % off IN never comes within 1 % of it."""
+    f = _run("flf3_startup", _stand_in(lp_offset=0.02), tmp_path, ["t_settle_source_us"])
+    assert f["t_settle_source_us"] * 1e-6 == pytest.approx(RUN_STOP - BIAS_AT - RISE / 2, abs=STEP_S)
+
+
+# ---- step -------------------------------------------------------------------
+
+STEP = ["t_recover_us", "t_recover_us_up", "t_recover_us_down"]
+
+
+def test_step_recovers_in_rc_times_the_log_of_step_over_band(tmp_path: Path) -> None:
+    """From 0.8 to 1.0 V LP comes within 1 % of 1.0 V after tau ln 20, and back after tau ln 25."""
+    v = _values()
+    tau = v["c_lp"] / v["g0"]
+    f = _run("flf3_step", _stand_in(), tmp_path, STEP)
+    assert f["t_recover_us_up"] * 1e-6 == pytest.approx(tau * math.log(20), abs=STEP_S)
+    assert f["t_recover_us_down"] * 1e-6 == pytest.approx(tau * math.log(25), abs=STEP_S)
+    assert f["t_recover_us"] == f["t_recover_us_down"]
+
+
+@pytest.mark.parametrize("slope, worst", [(2.0, "down"), (-2.0, "up")])
+def test_step_prints_the_slower_step(tmp_path: Path, slope: float, worst: str) -> None:
+    f = _run("flf3_step", _stand_in(slope=slope), tmp_path, STEP)
+    assert f["t_recover_us"] == f[f"t_recover_us_{worst}"]
+    assert f["t_recover_us"] > min(f["t_recover_us_up"], f["t_recover_us_down"])
+
+
+@pytest.mark.parametrize("fraction, late", [(0.011, True), (0.009, False)])
+def test_step_counts_an_excursion_just_past_the_band(tmp_path: Path, fraction: float, late: bool) -> None:
+    """A 100 ns step of 1.1 % of IN 3 us after the upward edge ends the recovery there; one of
+    0.9 % does not."""
+    v = _values()
+    tau = v["c_lp"] / v["g0"]
+    f = _run("flf3_step", _stand_in(bump_v=fraction, bump_at=STEP_UP + 3e-6), tmp_path, STEP)
+    want = 3e-6 + 1e-7 if late else tau * math.log(20)
+    assert f["t_recover_us_up"] * 1e-6 == pytest.approx(want, abs=2 * STEP_S)
+
+
+def test_step_that_never_reaches_in_reads_each_window(tmp_path: Path) -> None:
+    f = _run("flf3_step", _stand_in(lp_offset=0.02), tmp_path, STEP)
+    assert f["t_recover_us_up"] * 1e-6 == pytest.approx(STEP_DOWN - STEP_UP, abs=STEP_S)
+    assert f["t_recover_us_down"] * 1e-6 == pytest.approx(STEP_STOP - STEP_DOWN, abs=STEP_S)
+
+
+def test_step_without_the_block_fails(tmp_path: Path) -> None:
+    with pytest.raises(ngspice.SimError):
+        _run("flf3_step", "", tmp_path, STEP)
 
 
 # ---- supply -----------------------------------------------------------------

@@ -35,6 +35,7 @@ TAP_OF    = {"c0": "lp", "c1": "bp", "c2": None}
 # ---- flf3 testbenches -------------------------------------------------------
 
 LIMITS    = Path(__file__).resolve().parents[2] / "signoff" / "flf3.limits.toml"
+CONFIG    = LIMITS.with_name("flf3.toml")
 SEARCH_C  = 27            # the trim code is found here and held at the run's temperature
 BIAS_AT   = 100e-9        # EN_BIAS rises here
 FILT_WAIT = 2e-6          # EN_FILT rises after the bias and precharge shares
@@ -44,6 +45,12 @@ RUN_PRINT = 10e-9
 RUN_STEP  = 50e-9         # largest step of the start-up transient, 1 % of the 5 us row
 MEAN_SPAN = 1e-6          # LP's mean over the last microsecond stands for its state
 STEP_ABOUT = (0.8, 1.0)   # inputs whose step from VCM is far above its 1 % band
+SOURCE_R  = 200e3         # the largest source resistance on IN that the datasheet states
+IDEAL_R   = 1             # IN's source in every other start-up transient
+STEP_UP   = 6e-6          # IN steps from the lowest input to the highest, 4 us after EN_FILT
+STEP_DOWN = 12e-6         # and back
+STEP_EDGE = 1e-9
+STEP_STOP = 18e-6
 RELTOL    = 1e-4
 VNTOL     = 1e-7
 
@@ -140,9 +147,10 @@ def per_code() -> float:
     return (ratio - 1) / (top + (top - code) * (ratio - 1))
 
 
-def bounds(path: Path = LIMITS) -> dict[str, tuple[float | None, float | None]]:
-    """Each row's min and max as the limits file gives them, None where it gives none."""
-    rows = tomllib.loads(path.read_text())["spec"]
+def bounds(paths: tuple[Path, ...] = (LIMITS, CONFIG)) -> dict[str, tuple[float | None, float | None]]:
+    """Each row's min and max as the limits file and the sign-off's own rows give them, None
+    where they give none."""
+    rows = [row for path in paths for row in tomllib.loads(path.read_text()).get("spec", [])]
     return {row["name"]: (row.get("min"), row.get("max")) for row in rows}
 
 
@@ -167,7 +175,20 @@ def _flf3_startup(code: int | None = None) -> str:
                  at=f"{BIAS_AT:g}", filt_at=f"{filt_at:g}", rise=f"{RISE:g}", edge=f"{BIAS_AT + RISE / 2:g}",
                  stop=f"{RUN_STOP:g}", print_step=f"{RUN_PRINT:g}", max_step=f"{RUN_STEP:g}",
                  mean_from=f"{RUN_STOP - MEAN_SPAN:g}", mean_window=f"{MEAN_SPAN * 1e6:g} us",
-                 band=f"{BAND:g}", vntol=f"{VNTOL:g}", step_inputs=step_inputs, delay_cut=f"{DELAY_CUT:g}")
+                 band=f"{BAND:g}", vntol=f"{VNTOL:g}", step_inputs=step_inputs, delay_cut=f"{DELAY_CUT:g}",
+                 source_r=f"{SOURCE_R:g}", ideal_r=f"{IDEAL_R:g}")
+
+
+def _flf3_step(code: int | None = None) -> str:
+    inputs = [float(v) for v in sizes.read()["design"]["inputs_v"]]
+    low, high = min(inputs), max(inputs)
+    return _flf3("flf3_step.sp.j2", "flf3_step", "Input step of flf3 while it runs", code,
+                 at=f"{BIAS_AT:g}", filt_at=f"{BIAS_AT + FILT_WAIT:g}", rise=f"{RISE:g}",
+                 up=f"{STEP_UP:g}", up_end=f"{STEP_UP + STEP_EDGE:g}", down=f"{STEP_DOWN:g}",
+                 down_end=f"{STEP_DOWN + STEP_EDGE:g}", low=f"{low:g}", high=f"{high:g}",
+                 jump=f"{high - low:.6g}", stop=f"{STEP_STOP:g}",
+                 print_step=f"{RUN_PRINT:g}", max_step=f"{RUN_STEP:g}", band=BAND, vntol=f"{VNTOL:g}",
+                 delay_cut=f"{DELAY_CUT:g}")
 
 
 def _flf3_thd(code: int | None = None) -> str:
@@ -189,6 +210,7 @@ HELD = {"flf3_ac": lambda code: _flf3("flf3_ac.sp.j2", "flf3_ac", "AC response o
         "flf3_supply": lambda code: _flf3("flf3_supply.sp.j2", "flf3_supply", "Supply current of flf3 in each state",
                                           code),
         "flf3_startup": _flf3_startup,
+        "flf3_step": _flf3_step,
         "flf3_noise": lambda code: _flf3("flf3_noise.sp.j2", "flf3_noise", "Output noise of flf3 at three inputs",
                                          code, points=100, low="1k", high="10meg"),
         "flf3_thd": _flf3_thd}

@@ -38,11 +38,12 @@ Vbump  bump  vss  pwl(0 0 {bump_at} 0 {bump_at + 1e-9} {bump_v} {bump_at + 1e-7}
 Blp    lp    vss  v = v(x) + v(bump) + lp_offset + tone_v * (h2 * sin(4 * pi * tone_hz * time)
 +                  + h3 * sin(6 * pi * tone_hz * time) - cut * cos(phase) * sin(2 * pi * tone_hz * time - phase))
 
-* HP and BP
-Chp    in    hp   {c_hp}
+* HP and BP from a copy of IN, so that only LP's conductance loads IN's source
+Bin    copy  vss  v = v(in)
+Chp    copy  hp   {c_hp}
 Rhp    hp    vcm  {r_hp}
 Vcm    vcm   vss  0.9
-Rbp    in    bp   {r_bp}
+Rbp    copy  bp   {r_bp}
 Lbp    bp    vss  {l_bp}
 Cbp    bp    vss  {c_bp}
 

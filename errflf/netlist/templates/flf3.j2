@@ -5,11 +5,16 @@
 #}
 {% import "bench.j2" as b %}
 
-{% macro block(nominal, loads, en_bias, en_filt, delay_r, delay_c, edge, vin="dc {vdd/2} ac 1") %}
+{% macro block(nominal, loads, en_bias, en_filt, delay_r, delay_c, edge, vin="dc {vdd/2} ac 1", source=none) %}
 * supplies, input and enables
 Vdd          vdd         0           {vdd}
 Vss          vss         0           0
+{% if source is none %}
 Vin          in          0           {{ vin }}
+{% else %}
+Vin          in_source   0           {{ vin }}
+Rsource      in_source   in          {{ source }}
+{% endif %}
 Ven_bias     en_bias     0           {{ en_bias }}
 Vfilt_source filt_source 0           {{ en_filt }}
 
@@ -232,8 +237,8 @@ else
 end
 {%- endmacro %}
 
-{% macro worst(name, values, low, high) %}
-* {{ name }}, the least margin to its bounds over the inputs
+{% macro worst(name, values, low, high, over="the inputs") %}
+* {{ name }}, the least margin to its bounds over {{ over }}
 let {{ name }} = {{ values }}[0]
 let w = 1
 while w < length({{ values }})

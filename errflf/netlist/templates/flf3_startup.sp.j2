@@ -9,7 +9,7 @@ startup testbench of flf3 from 0 V at three inputs
 
 {{ f.block(nominal, loads, "dc {vdd} pulse({enable_low} {vdd} " ~ at ~ " " ~ rise ~ " " ~ rise ~ " 1 2)",
            "dc {vdd} pulse({enable_low} {vdd} " ~ filt_at ~ " " ~ rise ~ " " ~ rise ~ " 1 2)",
-           filt_delay_r, filt_delay_c, filt_edge) }}
+           filt_delay_r, filt_delay_c, filt_edge, source=ideal_r) }}
 
 * Both enables stay high while the search runs, and rise at their times once it is done.
 .param enable_low = {vdd}
@@ -46,6 +46,15 @@ foreach level {{ inputs | join(" ") }}
 {{ b.leaving("abs(v(lp) - final)", band ~ " * abs(final - vcm_level)", "step[i]", edge, "  ") }}
   let i[0] = i + 1
 end
+
+* The highest input through the largest source resistance that the datasheet states. LP
+* is held to IN itself, so that a block that stays away from IN reads the whole run.
+alter rsource = {{ source_r }}
+alter vin dc = {{ inputs | max }}
+setplot const
+let t_settle_source_us = 0
+tran {{ print_step }} {{ stop }} 0 {{ max_step }} uic
+{{ b.leaving("abs(v(lp) - " ~ (inputs | max) ~ ")", band ~ " * " ~ (inputs | max), "t_settle_source_us[0]", edge) }}
 setplot const
 
 * every input's figures
@@ -60,6 +69,7 @@ print t_step_us_{{ tag }}
 {% endfor %}
 
 {{ f.worst("t_settle_us", "settle", *bounds.t_enable) }}
+print t_settle_source_us
 
 * the step from VCM only where it is far above the band
 let step_ends = vector({{ step_inputs | length }})
