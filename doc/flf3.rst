@@ -8,11 +8,17 @@ flf3 is the third-order Butterworth low-pass filter of the channel in the multi-
 follow-the-leader-feedback structure, with LP, BP and HP taps. errflf.netlist.flf3
 draws it from the graph that errflf.synthesis builds for specs/flf3.toml with every
 current into the HP node times k. OTA_in and OTA_0 are ota_se, OTA_1 to OTA_3 are
-ota_do, and mim_cc holds C0, C1 and C2 on LP, BP and the inner node v2. One bias cell
+ota_do, and mim_cc holds C0, C1 and C2, each behind a series resistor of the cell zeros
+that joins it to LP, BP or the inner node v2. One bias cell
 feeds every OTA from NBIAS, vcm gives the OTAs' reference input, and precharge drives
 LP to IN and BP and v2 to half the supply before the filter runs. The OTAs are enabled
 with the bias, so that they settle while the precharge holds the cap nodes. The HP node
 has no capacitor. OTA_3's second output is its load.
+
+Each series resistor puts a zero in its integrator at 1.7 f0. The zeros' lead cancels
+most of the excess phase of the OTAs' mirrors and the HP node's pole. Without them the
+loop was stable only while the integrators kept most of their gain, and a 0.2 V step of
+IN drove them far enough to lock it into a limit cycle.
 
 The netlist cells/flf3.spice is generated. A test reads it back into a graph, each
 OTA's input node, output nodes and signs and each capacitor's node and units, and
@@ -111,7 +117,7 @@ startup    t_settle_us from the EN_BIAS edge until LP stays within 1 % of its fi
            value, every cap node and HP from 0 V, at each input, and t_step_us to 1 %
            of the step from VCM at IN = 0.8 and 1.0 V, with reltol 1e-4 and vntol 1e-7,
            and t_settle_source_us until LP stays within 1 % of IN = 1.0 V through
-           200 kOhm
+           150 kOhm
 noise      lp_noise_uvrms, the LP output noise from 1 kHz to 10 MHz that ngspice's noise
            analysis integrates, at each input and the most of the three
 thd        thd_db from the 2nd to the 5th harmonic of LP with a 100 mVpp sine at
@@ -131,7 +137,7 @@ precharge drives LP to IN, t_settle_us is the time that LP takes to reach IN thr
 switch, unless the end of the window moves LP by more than 1 %, as the OTAs' offsets can
 under mismatch.
 
-The start through 200 kOhm and the step testbench read LP against IN itself and not
+The start through 150 kOhm and the step testbench read LP against IN itself and not
 against its final value, so that a block that stays away from IN reads the whole window,
 6.9 us for the start and 6 us for each step. The step testbench starts as the startup
 testbench does, and its single transient runs to 18 us at reltol 1e-4.

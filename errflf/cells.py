@@ -34,5 +34,6 @@ CELLS = {
     "vcm":       Cell("vcm", "errflf.netlist.vcm:vcm", "errflf.layout.vcm:vcm"),
     "precharge": Cell("precharge", "errflf.netlist.precharge:precharge", "errflf.layout.precharge:precharge"),
     "mim_cc":    Cell("mim_cc", "errflf.netlist.mim:mim_cc", "errflf.layout.mim_array:mim_cc"),
+    "zeros":     Cell("zeros", "errflf.netlist.zeros:zeros", "errflf.layout.zeros:zeros"),
     "flf3":      Cell("flf3", "errflf.netlist.flf3:flf3", "errflf.layout.flf3:flf3", composed=True),
 }

@@ -64,7 +64,7 @@ def test_trim_monotonic_on_the_schematic(simulated: Simulated) -> None:
 
 
 def test_resistors_netlisted_as_extracted() -> None:
-    cells = ["ota_se", "ota_do", "bias", "vcm", "precharge", "mim_cc"]
+    cells = ["ota_se", "ota_do", "bias", "vcm", "precharge", "mim_cc", "zeros"]
     extracted = agreement.extract(CONFIG, cells, ROOT)
     for cell in cells:
         drawn = agreement.resistors((ROOT / "cells" / f"{cell}.spice").read_text())

@@ -21,7 +21,7 @@ from errflf.sizing import sizes
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = Path(__file__).parent / "cases"
 PARAM  = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.M)
-CELLS  = ("ota_se", "ota_do", "bias", "vcm", "precharge", "mim_cc", "flf3")
+CELLS  = ("ota_se", "ota_do", "bias", "vcm", "precharge", "mim_cc", "zeros", "flf3")
 F0_HZ  = float(sizes.read()["design"]["f0_hz"])
 LOADS  = {tap: float(farads) for tap, farads in sizes.read()["loads"].items()}
 

@@ -94,8 +94,25 @@ def test_swapped_second_output_fails(realised) -> None:
 
 
 def test_swapped_capacitors_fail(realised) -> None:
-    text = _swap(NETLIST.read_text(), "Xcaps", "lp", "bp")
+    text = _swap(NETLIST.read_text(), "Xcaps", "t0", "t1")
     assert any("cap units" in d for d in flf3.compare(text, realised))
+
+
+def test_swapped_series_resistors_fail(realised) -> None:
+    text = _swap(NETLIST.read_text(), "Xzeros", "t0", "t1")
+    assert any("cap units" in d for d in flf3.compare(text, realised))
+
+
+def test_capacitors_behind_no_resistor_fail(realised) -> None:
+    """Without the strings the capacitors sit on their plates, which no OTA drives."""
+    text = re.sub(r"^Xzeros .*\n", "", NETLIST.read_text(), flags=re.M)
+    assert any("cap units" in d for d in flf3.compare(text, realised))
+
+
+def test_a_short_zeros_line_fails(realised) -> None:
+    text = _edit(NETLIST.read_text(), "Xzeros", "vss", "")
+    with pytest.raises(flf3.NetlistError, match="zeros has 7"):
+        flf3.compare(text, realised)
 
 
 def test_a_missing_ota_fails(realised) -> None:

@@ -83,7 +83,7 @@ def test_one_resistor_at_85_c_is_its_27_c_value_times_the_kit_factor(tmp_path: P
 # ---- The ac testbench against the sizing ------------------------------------------
 
 STUDY = ROOT / "reports" / "cutoff-study.md"
-CELLS = ("ota_se", "ota_do", "bias", "vcm", "precharge", "mim_cc", "flf3")
+CELLS = ("ota_se", "ota_do", "bias", "vcm", "precharge", "mim_cc", "zeros", "flf3")
 
 
 def _study(temp_c: float) -> float:

@@ -82,6 +82,44 @@ def figures_of(integrator: ota.IntegratorState, single: ota.SingleState, vcm_ua:
                    {VCM: 1.0}, VCM)
 
 
+# ---- Pair source ------------------------------------------------------------
+
+def test_pair_source_settles_below_a_top_in_deep_triode(tables: Path) -> None:
+    """At the top of its range the source leaves the pair 50 mV of VDS, where no VGS of the
+    table carries 2.69 uA, so the source settles lower, where one does."""
+    devices = Devices(tables, "ss_rlow_clow", 85.0)
+    found = models.source(devices, PAIR, 1, 2.69e-6, VCM, 0.5638)
+    assert found.point.vgs + found.vsb == pytest.approx(VCM, abs=1e-3)
+    assert 0.05 < found.vsb < 0.2
+    with pytest.raises(SizingError, match="falls below ground"):
+        models.source(devices, PAIR, 1, 8e-6, VCM, 0.5638)
+
+
+# ---- Zeros ------------------------------------------------------------------
+
+def test_zero_of_each_integrating_capacitor_at_its_multiple_of_f0(typical: Devices) -> None:
+    """Each string of units with its capacitor puts the zero at ZERO_OVER_F0 times f0, within
+    the resistor's grid and the capacitance's rounding."""
+    rules = design.rules(SPEC, LIMITS)
+    array = caps.size(rules.c1_f)
+    ratios = {rules.typical: {n: rules.extracted.ratio(n, rules.cap_levels[rules.typical]) for n in caps.NETS}}
+    unit, counts = design.zeros_for(rules, typical, array, ratios)
+    assert counts == {"c0": 1, "c1": 2, "c2": 4}
+    for name, units in array.units.items():
+        farads = units * typical.capacitance(array.side_um, array.side_um) * ratios[rules.typical][name]
+        ohms = counts[name] * typical.resistance(unit.w, unit.l)
+        zero = 1 / (2 * math.pi * ohms * farads)
+        assert zero == pytest.approx(design.ZERO_OVER_F0 * rules.f0_hz, rel=0.01), name
+
+
+def test_capacitors_that_do_not_divide_c0_have_no_strings(typical: Devices) -> None:
+    rules = design.rules(SPEC, LIMITS)
+    array = replace(caps.size(rules.c1_f), units={"c0": 8, "c1": 3, "c2": 2})
+    ratios = {rules.typical: {n: 1.0 for n in caps.NETS}}
+    with pytest.raises(SizingError, match="do not divide"):
+        design.zeros_for(rules, typical, array, ratios)
+
+
 # ---- gm and branch currents -------------------------------------------------
 
 def pair_finger(folder: Path, drain: float, source: float, current: float) -> dict[str, float]:

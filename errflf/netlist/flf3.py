@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
+from errflf.netlist import zeros
 from errflf.netlist.device import TRIM
 from errflf.netlist.render import columns, render
 from errflf.sizing import sizes
@@ -96,9 +97,11 @@ def instances(realised: flf.Realisation, data: dict | None = None) -> list[tuple
         raise NetlistError(f"the graph has capacitors {sorted(caps)}; mim_cc holds {list(CAPS)}")
     _check_units(graph, data)
     nodes = [caps[c] for c in CAPS]
-    rows.append(("capacitor array and precharge", ["Xcaps", *nodes, "vss", "mim_cc"]))
-    rows.append(("capacitor array and precharge", ["Xprecharge", "en_bias", "en_filt", "in", *nodes, "vdd", "vss",
-                                                   "precharge"]))
+    plates = [zeros.plate(c) for c in CAPS]
+    title = "capacitor array behind its series resistors, and precharge"
+    rows.append((title, ["Xzeros", *nodes, *plates, "vss", "zeros"]))
+    rows.append((title, ["Xcaps", *plates, "vss", "mim_cc"]))
+    rows.append((title, ["Xprecharge", "en_bias", "en_filt", "in", *nodes, "vdd", "vss", "precharge"]))
     titles = list(dict.fromkeys(t for t, _ in rows))
     return [(t, line) for t in titles for line in columns([r for title, r in rows if title == t])]
 
@@ -164,6 +167,8 @@ def drawn(text: str, units: dict[str, int], k: Fraction) -> Drawn:
     """The OTAs and cap nodes of the flf3 subcircuit, every instance accounted for."""
     body = _subckt(text, CELL)
     otas, caps = [], {}
+    plates: dict[str, int] = {}
+    through: dict[str, str] = {}
     for words in body[1:]:
         name, cell = words[0], words[-1]
         nets = words[1:-1]
@@ -186,9 +191,18 @@ def drawn(text: str, units: dict[str, int], k: Fraction) -> Drawn:
             if len(nets) != len(CAPS) + 1:
                 raise NetlistError(f"{name} has {len(nets)} pins; mim_cc has {len(CAPS) + 1}")
             for c, node in zip(CAPS, nets):
-                caps[node] = caps.get(node, 0) + units[c]
+                plates[node] = plates.get(node, 0) + units[c]
+        elif cell == "zeros":
+            if len(nets) != len(zeros.PORTS):
+                raise NetlistError(f"{name} has {len(nets)} pins; zeros has {len(zeros.PORTS)}")
+            pins = dict(zip(zeros.PORTS, nets))
+            through.update({pins[zeros.plate(c)]: pins[c] for c in zeros.CAPS})
         elif cell not in ("bias", "vcm", "precharge"):
             raise NetlistError(f"{name} is an unknown cell {cell}")
+    # a capacitor behind its series resistor counts on the node that the resistor joins
+    for plate, count in plates.items():
+        node = through.get(plate, plate)
+        caps[node] = caps.get(node, 0) + count
     return Drawn(tuple(sorted(otas)), caps)
 
 

@@ -66,6 +66,11 @@ VCM_UA           = 1.5
 # ss_rhigh_chigh, 85 C.
 PRECHARGE_UNIT_L = 3.4
 PRECHARGE_UA     = 35.0
+# Each integrating capacitor has a resistor in series, whose zero at this multiple of f0
+# cancels most of the excess phase of the OTAs' mirrors and the HP node's pole. Without it
+# the extracted loop was stable only while its integrators kept most of their gain, and a
+# 0.2 V step of IN drove them far enough to lock it into a limit cycle.
+ZERO_OVER_F0     = 1.7
 BIAS_START_TAUS  = 3.0          # line charged by its own current, settled in three of its times
 LINE_RATIO       = 2            # bias line current over a core branch's
 RS_RANGE         = (1e3, 1e6)   # Ohm
@@ -330,6 +335,7 @@ def _size_at(rules: Rules, folder: Path, typical: Devices, array: caps.CapSizes,
     nominal = bias.resistance_for(probe, typical, current)
     core_node = _volts_up(bias.lift(probe, typical, current) + current * nominal)
 
+    notes["zero_unit"], notes["zero_units"] = zeros_for(rules, typical, array, ratios)
     vcm_divider = switches.divider_for(typical, Unit(RES, RES_W_UM, VCM_UNIT_L_UM), VCM_UA * 1e-6)
     precharge = switches.divider_for(typical, Unit(RES, RES_W_UM, PRECHARGE_UNIT_L), PRECHARGE_UA * 1e-6)
     plain = [d for d in every if d.body is None]
@@ -387,6 +393,20 @@ def _size_at(rules: Rules, folder: Path, typical: Devices, array: caps.CapSizes,
             raise _Scale(str(why)) from why
     _rules_hold(rules, design, prediction, folder)
     return Sized(design, prediction, silicon, notes)
+
+
+def zeros_for(rules: Rules, typical: Devices, array: caps.CapSizes,
+              ratios: dict[str, dict[str, float]]) -> tuple[Unit, dict[str, int]]:
+    """The resistor unit whose time constant with C0 puts the zero at ZERO_OVER_F0 times f0,
+    and each capacitor's string of units, longer in the ratio by which it is smaller."""
+    tau = 1 / (2 * math.pi * ZERO_OVER_F0 * rules.f0_hz)
+    c0 = array.units["c0"] * typical.capacitance(array.side_um, array.side_um) * ratios[rules.typical]["c0"]
+    counts = {}
+    for name, units in array.units.items():
+        if array.units["c0"] % units:
+            raise SizingError(f"{name} has {units} units, which do not divide C0's {array.units['c0']}")
+        counts[name] = array.units["c0"] // units
+    return Unit(RES, RES_W_UM, bias.length_for(typical, RES_W_UM, tau / c0)), counts
 
 
 def _trim_ladder(span: tuple[float, float], typical: Devices, probe: Core, nominal: float,
@@ -821,6 +841,11 @@ def tables(sized: Sized) -> dict[str, dict]:
             "side_um":       d.caps.side_um,
             "units":         dict(d.caps.units),
             "extracted_run": sized.notes["extracted_run"],
+        },
+        "zeros": {
+            "over_f0":       ZERO_OVER_F0,
+            "unit":          _unit(sized.notes["zero_unit"]),
+            "units":         dict(sized.notes["zero_units"]),
         },
         "loads": {tap: sized.notes["loads_f"][tap] for tap in TAPS},
         "vcm": {

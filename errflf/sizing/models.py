@@ -146,13 +146,24 @@ def source(devices: Devices, unit: Unit, fingers: int, current: float, gate: flo
     def excess(vs: float) -> float:
         return gate - devices.at(unit, fingers, current, drain - vs, vs).vgs - vs
 
+    def excess_at_top(vs: float) -> float:
+        # At the top of the range the pair may sit so far in triode that no VGS of the
+        # table carries its current, and then its source settles lower.
+        try:
+            return excess(vs)
+        except table.TableError:
+            curve = devices.curve(unit, vs, drain - vs)
+            if curve.values["id"][-1] / curve.w < current / (fingers * unit.w):
+                return -math.inf
+            raise
+
     low, high = 0.0, min(gate, VSB_TOP, drain - VDS_MIN)
     if excess(low) < 0:
         raise SizingError(f"{unit.model}: the source at gate {gate:.3f} V falls below ground; the pair has "
                           "no headroom")
-    if excess(high) > 0:
+    if excess_at_top(high) > 0:
         raise SizingError(f"{unit.model}: the source at gate {gate:.3f} V rises beyond {high:.3f} V")
-    vs = brentq(excess, low, high, xtol=SETTLED, maxiter=200)
+    vs = brentq(excess_at_top, low, high, xtol=SETTLED, maxiter=200)
     return devices.at(unit, fingers, current, drain - vs, vs)
 
 
