@@ -70,7 +70,7 @@ PRECHARGE_UA     = 35.0
 # cancels most of the excess phase of the OTAs' mirrors and the HP node's pole. Without it
 # the extracted loop was stable only while its integrators kept most of their gain, and a
 # 0.2 V step of IN drove them far enough to lock it into a limit cycle.
-ZERO_OVER_F0     = 1.7
+ZERO_OVER_F0     = 2.5
 BIAS_START_TAUS  = 3.0          # line charged by its own current, settled in three of its times
 LINE_RATIO       = 2            # bias line current over a core branch's
 RS_RANGE         = (1e3, 1e6)   # Ohm
