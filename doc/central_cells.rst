@@ -4,13 +4,14 @@ Central cells of flf3
 1. Overview
 -----------
 
-The third-order filter flf3 is built from six cells. The integrators are ota_do, a
+The third-order filter flf3 is built from seven cells. The integrators are ota_do, a
 symmetrical OTA with a second output at k = 1/4. OTA_in and OTA_0, the two OTAs whose
 input sits away from VCM at DC, are ota_se, a single-output OTA with a degenerated split
 tail, drawn at k. The bias cell is a constant-gm beta multiplier whose resistor TRIM[4:0]
 sets, and every OTA mirrors its tails from the one bias line it gives. vcm holds the
 filter's common mode, precharge brings the cap nodes to half the supply before the filter
-runs, and mim_cc is the capacitor array.
+runs, mim_cc is the capacitor array, and zeros joins each capacitor to its cap node
+through a series resistor.
 
 Every size stands in errflf/sizing/sizes.toml, which ``errflf size`` writes, and netlist,
 testbench and layout all read it there. The figures of the last sign-off are in
@@ -222,7 +223,27 @@ therefore laid out for equal wiring per unit, not for the least wiring in all. M
 extraction also puts about 33 fF between the top and bottom plate of every unit, the
 same in each, which leaves the ratios alone and raises the extracted values by 4.4 %.
 
-7. Cell targets
+7. zeros
+--------
+
+Each capacitor of mim_cc joins its cap node through a string of equal res_xhigh_po units
+of 0.35 x 1.36 um, about 10 kOhm at tt. C0 takes one unit, C1 two and C2 four, so that
+each string with its capacitor puts the zero of its integrator at 2.5 f0. The unit comes
+from the sizing, whose ZERO_OVER_F0 sets the multiple. Every unit's body is on VSS. The
+ports are given in the table below.
+
+==========  ==============================================================
+Port        Function
+==========  ==============================================================
+C0, C1, C2  cap nodes LP, BP and v2, where the OTAs and the precharge meet
+T0, T1, T2  top plates of C0, C1 and C2 in mim_cc
+VSS         resistor bodies and guard ring
+==========  ==============================================================
+
+No row of signoff/cells.toml measures the strings. The flf3 sign-off holds them through
+the block's rows, and the cells sign-off checks their layout.
+
+8. Cell targets
 ---------------
 
 No locked limits file covers the central cells, so signoff/cells.toml holds targets of

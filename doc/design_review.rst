@@ -7,13 +7,13 @@ second, R3-0 to R3-6 the third, R4-1 to R4-6 the fourth, and R5-A to R5-D with R
 R5-5 the fifth. S-1 to S-9 were found while sizing flf3 from the gm/ID tables, T-1 to T-3
 are the three attempts at the tracking rule of R3-1, B-1 to B-5 were found while
 building the second set of central cells, B-6 to B-9 while simulating flf3 on its
-schematic, and B-10 to B-18 on its extracted block.
+schematic, and B-10 to B-19 on its extracted block.
 Severity is high where a binding row of the specification would fail, medium where a
 check would pass or fail wrongly or a stretch row would fail, and low where a figure
 would be misread. A finding that no test or run covers yet stands in
 signoff/pending under the key given.
 
-Twenty-five runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit
+Thirty-five runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit
 60904f2. Run C2 is the same command at commit 87e48a3, whose extracted capacitance
 errflf/sizing/extracted.toml holds. Run C4 is the same command on the second set of
 cells at commit a4d9c06, and run C5 the same at commit 802de45, whose figures stand in
@@ -41,8 +41,17 @@ it, and reports/ci-budget.md gives the time of runs B0, B2 and A2.
 Run X2 is ``.venv/bin/python -m errflf.report.crossings`` on the netlists that run B1
 extracted, whose figures stand in reports/flf3-crossings.md. Runs K2 and P3 are the
 kit-tc and plot runs on the same netlist of flf3, and reports/flf3.md gives their
-figures with those of run B1. The sizing report's sections are cited as sizing, the
-study's as study.
+figures with those of run B1.
+Run V1 is an ac analysis of the netlist that signoff extracts from the layout of commit
+84a2a33, through the ac testbench's operating-point transient at tt, 27 C, and run V2
+the same on the layout of commit b521822. Run F1 is benches/flf3_step.sp and
+benches/flf3_startup.sp of commit 90fc50c, each with its own trim search, on the netlist
+of run V1 at every corner and at -40, 27 and 85 C, and runs Q1 and Q2 the same on the
+netlists extracted at commits 1327112 and b521822. Run L7 is ``signoff run
+signoff/flf3.toml`` and run C7 ``signoff run signoff/cells.toml``, both at commit
+b521822. Runs K3 and P4 are the kit-tc and plot runs, and run X3 the crossings, on the
+netlists that runs L7 and C7 extracted. The sizing report's sections are cited as sizing,
+the study's as study.
 
 .. list-table::
    :header-rows: 1
@@ -368,13 +377,13 @@ study's as study.
      - tests/test_losses.py, sizing sections 4 and 5 of run Z4, and the flf3 testbenches
        of run S2, which load all three taps (B-8)
    * - R5-A
-     - At tt, 27 C, code 26, the extracted LP tap peaks by 3.8 dB at 557 kHz with the
+     - At tt, 27 C, code 26, the extracted LP tap peaked by 3.8 dB at 557 kHz with the
        testbenches' tap loads, and by 4.1 dB unloaded at code 0, which the unloaded block
-       takes (run P1). The mirrors of the OTAs and the pole of the HP node add phase in
+       takes (run V1). The mirrors of the OTAs and the pole of the HP node add phase in
        the loop.
      - high
-     - None yet. Rated loads, a lp_peak_db row and a compensated block come with the
-       block's shape.
+     - The zeros of B-19 leave 1.1 dB with the loads and none unloaded (run V2). Rated
+       loads, a lp_peak_db row and the block's shape are not built yet.
      - not covered yet, errflf:R5-A
    * - R5-B
      - A third-order Chebyshev and a fourth-order band-pass target each build the
@@ -651,3 +660,9 @@ study's as study.
      - The cell's operating-point transient is integrated by Gear's method, as flf3's
        are, and gives 31.33 uA at 4 and at 40 us.
      - the precharge_idd row of the cells sign-off in run B1
+   * - B-19
+     - A 0.2 V step of IN, or a precharge short of IN, locked the extracted loop into
+       a limit cycle (run F1).
+     - high
+     - A series resistor with each capacitor puts a zero at 2.5 f0.
+     - t_recover, t_enable_source, run L7

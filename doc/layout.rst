@@ -561,7 +561,7 @@ table below names in signal order from left to right.
    * - lower row
      - XOTA_in, XOTA_0, XOTA_1
    * - upper row
-     - XOTA_2, XOTA_3, Xbias, Xvcm, Xprecharge
+     - XOTA_2, XOTA_3, Xbias, Xvcm, Xprecharge, Xzeros
    * - array column, at the right
      - Xcaps
 

@@ -154,6 +154,16 @@ mirror unit, which the bias core shares, starts at 2 um (doc/central_cells.rst,
 section 2.3). The sizing report gives the array's area and the LP output noise of the
 synthesised graph at the chosen k, each OTA taken as 3 x 4kT/gm at its input.
 
+3.6 Zeros
+~~~~~~~~~
+
+Each capacitor joins its cap node through a string of res_xhigh_po units, the cell zeros.
+The unit is 0.35 um wide and as long as makes its resistance with C0 at tt, 27 C put a
+zero at ZERO_OVER_F0 = 2.5 times f0. C1 and C2 take strings of as many units as C0 has
+units per unit of theirs, two and four, so that all three zeros coincide. The zeros'
+lead cancels most of the excess phase of the OTAs' mirrors and the HP node's pole, which
+the predictions leave out, and so the predictions of section 4 leave out the zeros too.
+
 4. Predictions
 --------------
 

@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -73,10 +74,22 @@ def deck(name: str, netlist: str, where: corners.Corner, temp_c: float, code: in
 
 
 def _run(job: tuple[str, str, str, float, float, int | None, list[str]]) -> dict[str, float]:
+    """A testbench's figures, none where it fails to simulate or has no code to hold."""
     name, netlist, process, temp_c, vdd, code, wanted = job
     where = corner(process, vdd)
     folder = FOLDER / f"{process}_{temp_c:g}C_{vdd:g}V" / name
-    return ngspice.run(deck(name, netlist, where, temp_c, code), folder, wanted)
+    if code is None and name in CELL_BENCHES:
+        return {}
+    try:
+        return ngspice.run(deck(name, netlist, where, temp_c, code), folder, wanted)
+    except ngspice.SimError:
+        return {}
+
+
+def found_code(benches: dict[str, dict[str, float]]) -> int | None:
+    """The trim code that the first of flf3's testbenches to print one found."""
+    codes = [b["trim_code"] for name, b in benches.items() if name in BLOCK_BENCHES and "trim_code" in b]
+    return int(codes[0]) if codes else None
 
 
 def run_all(workers: int) -> dict[tuple[str, float, float], dict[str, dict[str, float]]]:
@@ -93,7 +106,7 @@ def run_all(workers: int) -> dict[tuple[str, float, float], dict[str, dict[str, 
         jobs = [(b, block, p, t, v, None, wanted[b]) for p, t, v in CROSSINGS for b in BLOCK_BENCHES]
         for job, found in zip(jobs, pool.map(_run, jobs)):
             out.setdefault(job[2:5], {})[job[0]] = found
-        jobs = [(b, cells, p, t, v, int(out[(p, t, v)]["flf3_ac"]["trim_code"]), wanted[b])
+        jobs = [(b, cells, p, t, v, found_code(out[(p, t, v)]), wanted[b])
                 for p, t, v in CROSSINGS for b in CELL_BENCHES]
         for job, found in zip(jobs, pool.map(_run, jobs)):
             out[job[2:5]][job[0]] = found
@@ -108,7 +121,9 @@ def read_all() -> dict[tuple[str, float, float], dict[str, dict[str, float]]]:
             log = FOLDER / f"{process}_{temp_c:g}C_{vdd:g}V" / name / "run.out"
             if not log.is_file():
                 raise ReportError(f"{log} is missing")
-            out.setdefault((process, temp_c, vdd), {})[name] = ngspice.figures(log.read_text())
+            text = log.read_text()
+            failed = ngspice.ERROR.search(text)
+            out.setdefault((process, temp_c, vdd), {})[name] = {} if failed else ngspice.figures(text)
     return out
 
 
@@ -124,32 +139,38 @@ def text(found: dict[tuple[str, float, float], dict[str, dict[str, float]]], com
            f"extracted from flf3, and on the cells' netlists that run {cell_run} extracted. The ac, supply and "
            "startup testbenches of flf3 find their own trim code at 27 C. The op testbenches of ota_se, ota_do, "
            "bias, vcm and precharge hold the code that flf3 found at the same crossing. A figure is judged by "
-           "its row of the specification or of signoff/cells.toml.", ""]
+           "its row of the specification or of signoff/cells.toml. A testbench that fails to simulate leaves "
+           "no figure, and each of its rows counts as missed there.", ""]
     misses = []
     for k, (process, temp, vdd) in enumerate(CROSSINGS, start=2):
         got = found[(process, temp, vdd)]
-        code = got["flf3_ac"]["trim_code"]
+        code = found_code(got)
+        heading = f"flf3 found code {code}." if code is not None else "No testbench of flf3 found a code."
         out += [f"## {k}. {process}, {temp:g} C, {vdd:g} V", "",
-                f"flf3 found code {code:.0f}. The table below gives every figure.", "",
+                f"{heading} The table below gives every figure.", "",
                 "| Testbench | Row | Value | Bound | Status |", "|---|---|---|---|---|"]
         for row in rows():
-            value = got[row.bench][row.figure]
-            gap = margin(value, row.low, row.high)
+            value = got.get(row.bench, {}).get(row.figure)
             bound = " to ".join(f"{b:g}" for b in (row.low, row.high) if b is not None)
             bound = bound if row.low is not None and row.high is not None else \
                 (f"{row.low:g} or more" if row.low is not None else f"{row.high:g} or less")
-            status = ("met" if gap >= 0 else "missed") + (", stretch" if row.stretch else "")
+            if value is None:
+                status, shown, gap = "missed, the run failed", "none", -math.inf
+            else:
+                gap = margin(value, row.low, row.high)
+                status, shown = "met" if gap >= 0 else "missed", f"{value:.4g}"
+            status += ", stretch" if row.stretch else ""
             if gap < 0 and not row.stretch:
                 misses.append((process, temp, vdd, row, value))
-            out.append(f"| {row.bench} | {row.name} | {value:.4g} | {bound} | {status} |")
+            out.append(f"| {row.bench} | {row.name} | {shown} | {bound} | {status} |")
         out.append("")
     out += [f"## {len(CROSSINGS) + 2}. Misses", ""]
     if misses:
         out += ["The table below gives every binding or cell row missed at a crossing. Each stands in "
                 "signoff/pending under its key.", "",
                 "| Crossing | Row | Value | Key |", "|---|---|---|---|"]
-        out += [f"| {p}, {t:g} C, {v:g} V | {r.name} | {x:.4g} | {key(p, t, v, r.name)} |"
-                for p, t, v, r, x in misses]
+        out += [f"| {p}, {t:g} C, {v:g} V | {r.name} | {'none' if x is None else f'{x:.4g}'} | "
+                f"{key(p, t, v, r.name)} |" for p, t, v, r, x in misses]
     else:
         out.append("No binding or cell row is missed at a crossing.")
     out.append("")

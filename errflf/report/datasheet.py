@@ -17,16 +17,17 @@ ROOT      = Path(__file__).resolve().parents[2]
 REPORT    = ROOT / "reports" / "flf3.md"
 SCHEMATIC = ROOT / "reports" / "flf3-schematic.md"
 BENCH_OF  = {"ac": "flf3_ac", "supply": "flf3_supply", "startup": "flf3_startup", "thd": "flf3_thd",
-             "noise": "flf3_noise"}
+             "noise": "flf3_noise", "step": "flf3_step"}
+CONFIG    = ROOT / "signoff" / "flf3.toml"
 SIZING    = ROOT / "reports" / "sizing-flf3.md"
 GOAL      = 0.15
-PEAKING   = ("The LP response of the built block peaks by 3.8 dB at tt, 27 C with the testbench loads, and by "
-             "4.1 dB unloaded at code 0, the code that the unloaded block takes (run P1). So it does not yet "
-             "have the Butterworth shape.")
+PEAKING   = ("The LP response of the built block peaks by 1.1 dB at tt, 27 C with the testbench loads (run V2), "
+             "so it does not yet have the Butterworth shape there. Unloaded it does not peak.")
 
 PORTS = [
     ("VDD, VSS",   "1.8 V supply and ground"),
-    ("IN",         "signal input, 0.9 V +/- 0.1 V at DC"),
+    ("IN",         f"signal input, 0.9 V +/- 0.1 V at DC, from a source of {benches.SOURCE_R / 1e3:g} kOhm or less, "
+                   "the largest for which t_enable holds"),
     ("LP, BP, HP", "low-pass, band-pass and high-pass taps"),
     ("EN_BIAS",    "enables bias, vcm and the five OTAs, and with EN_FILT low opens the precharge"),
     ("EN_FILT",    "ends the precharge and lets the filter run. Must be low when EN_BIAS rises. A start with "
@@ -126,7 +127,8 @@ def row_lines(by_bench: dict[str, list[Run]], kit: dict[str, list[Run]] | None,
               sch: dict[str, tuple[float, str]], stretch: bool) -> list[str]:
     out = ["| Row | Limit | Worst | At | Input (V) | Margin | Schematic | Kit tc | Status |",
            "|---|---|---|---|---|---|---|---|---|"]
-    for row in flf3.rows(benches=tuple(BENCH_OF)):
+    every = flf3.rows(benches=tuple(BENCH_OF)) + flf3.rows(CONFIG, benches=tuple(BENCH_OF))
+    for row in every:
         if row.stretch != stretch:
             continue
         bench = row.figure.partition(".")[0]
@@ -172,7 +174,7 @@ def text(folder: Path, label: str, commit: str, kit_folder: Path | None, kit_lab
             "on the netlist that Magic extracts from the layout. Each testbench finds its trim code at 27 C and "
             "IN = VCM with the taps loaded, holds it at the run's temperature, and prints the worst of "
             "IN = 0.8, 0.9 and 1.0 V. The schematic figures come from run S2 (reports/flf3-schematic.md), made "
-            "before the enable and precharge changes of design review B-10 and B-11."]
+            "before the enable and precharge changes of design review B-10 and B-11 and the zeros of B-19."]
     if kit:
         out += ["", f"The kit-tc figures come from run {kit_label}, `python3 -m errflf.report.kit_tc` on the "
                 "same extracted netlist, where every res_xhigh_po body follows the kit's tc, which ngspice drops. "
@@ -181,7 +183,8 @@ def text(folder: Path, label: str, commit: str, kit_folder: Path | None, kit_lab
     out += ["", "## 4. Binding rows", "",
             "The table below gives each binding row's worst figure over the corners and temperatures, or over "
             "the 40 mismatch samples for a row that names them, with the margin to its nearer bound and the "
-            "schematic and kit-tc figures beside it.", ""]
+            "schematic and kit-tc figures beside it. t_recover and t_enable_source are the project's own rows "
+            "of signoff/flf3.toml.", ""]
     out += row_lines(by_bench, kit, sch, stretch=False)
     out += ["", "## 5. Stretch rows", "", "The table below gives the stretch rows, which the ac, thd and noise testbenches measure "
             "in the same way. They gate nothing.", ""]

@@ -10,11 +10,16 @@ as out of reach. The run ended SIGNOFF FAIL, since the start-up rows, which it p
 were still listed there, so the configuration is not signed off. The rows were simulated
 on the netlists that Magic extracted from the layouts, with capacitance only.
 
+Run C7, the same command at commit b521822, adds the seventh cell, zeros, and its
+figures do not replace those above, since the other six cells are drawn as before.
+drc, lvs and pex passed for all seven cells, 40 of 42 spec rows passed, the two rho rows
+failed as listed, and the run ended SIGNOFF OPEN.
+
 The corners are the five of flf3 at 1.8 V, each at -40, 27 and 85 C. Every corner
 carries the trim code that the sizing finds for it at 27 C and IN = VCM (tt 19,
 ss_rhigh_chigh 29, ss_rlow_clow 4, ff_rlow_clow 3, ff_rhigh_chigh 29), and every
 testbench but trim holds it at each temperature. Every OTA is biased by the bias cell.
-The targets and their basis are in doc/central_cells.rst, section 7. A prediction is the
+The targets and their basis are in doc/central_cells.rst, section 8. A prediction is the
 sizing's figure of run Z4, and the goal is 15 %.
 
 ## 2. ota_se and ota_do

@@ -2,38 +2,38 @@
 
 ## 1. Runs
 
-The crossings are corners beyond the locked ones, each run once outside CI. Processes ss and ff run with typical resistors and capacitors at -40 and 85 C, at the specification's 1.8 V and at 1.62 V beyond it. ss_rlow_clow and ff_rhigh_chigh, where the passives cross the transistors, are locked corners and run at every temperature in the sign-off, run B1.
+The crossings are corners beyond the locked ones, each run once outside CI. Processes ss and ff run with typical resistors and capacitors at -40 and 85 C, at the specification's 1.8 V and at 1.62 V beyond it. ss_rlow_clow and ff_rhigh_chigh, where the passives cross the transistors, are locked corners and run at every temperature in the sign-off, run L7.
 
-`python3 -m errflf.report.crossings` at commit 898063c ran them on the netlist that run B1 extracted from flf3, and on the cells' netlists that run B1 extracted. The ac, supply and startup testbenches of flf3 find their own trim code at 27 C. The op testbenches of ota_se, ota_do, bias, vcm and precharge hold the code that flf3 found at the same crossing. A figure is judged by its row of the specification or of signoff/cells.toml.
+`python3 -m errflf.report.crossings` at commit b521822 ran them on the netlist that run L7 extracted from flf3, and on the cells' netlists that run C7 extracted. The ac, supply and startup testbenches of flf3 find their own trim code at 27 C. The op testbenches of ota_se, ota_do, bias, vcm and precharge hold the code that flf3 found at the same crossing. A figure is judged by its row of the specification or of signoff/cells.toml. A testbench that fails to simulate leaves no figure, and each of its rows counts as missed there.
 
 ## 2. ss, -40 C, 1.8 V
 
-flf3 found code 26. The table below gives every figure.
+flf3 found code 31. The table below gives every figure.
 
 | Testbench | Row | Value | Bound | Status |
 |---|---|---|---|---|
-| flf3_ac | lp_f3db | 1.036 | 0.7 to 1.3 | met |
-| flf3_ac | lp_dc_gain | -0.02027 | -1 to 1 | met |
-| flf3_supply | idd_enabled | 37.75 | 80 or less | met |
-| flf3_supply | idd_disabled | 0.003865 | 0.5 or less | met |
-| flf3_startup | t_enable | 0.04272 | 5 or less | met |
-| flf3_ac | lp_atten_3mhz | 26.15 | 25 or more | met, stretch |
-| flf3_ac | hp_shape | 0.2948 | 0.9 to 1.1 | missed, stretch |
-| flf3_ac | bp_shape | 0.6297 | 0.85 to 0.93 | missed, stretch |
-| op_se | se_gm | 5.628 | 3.74 to 5.61 | missed |
-| op_se | se_gm_up | 0.9935 | 0.95 or more | met |
-| op_se | se_gm_down | 0.9951 | 0.95 or more | met |
-| op_se | se_gm_over_gout | 123.3 | 100 or more | met |
-| op_se | se_idd | 5.534 | 12 or less | met |
-| op_se | se_idd_off | 1.916e-07 | 0.05 or less | met |
-| op_do | do_gmp | 21.34 | 14.96 to 22.44 | met |
-| op_do | do_gmn | -5.335 | -5.61 to -3.74 | met |
+| flf3_ac | lp_f3db | 0.958 | 0.7 to 1.3 | met |
+| flf3_ac | lp_dc_gain | -0.02102 | -1 to 1 | met |
+| flf3_supply | idd_enabled | 47.97 | 80 or less | met |
+| flf3_supply | idd_disabled | 0.001877 | 0.5 or less | met |
+| flf3_startup | t_enable | 0.2022 | 5 or less | met |
+| flf3_ac | lp_atten_3mhz | 13.26 | 25 or more | missed, stretch |
+| flf3_ac | hp_shape | 0.4372 | 0.9 to 1.1 | missed, stretch |
+| flf3_ac | bp_shape | 0.7369 | 0.85 to 0.93 | missed, stretch |
+| op_se | se_gm | 6.564 | 3.74 to 5.61 | missed |
+| op_se | se_gm_up | 0.9899 | 0.95 or more | met |
+| op_se | se_gm_down | 1.004 | 0.95 or more | met |
+| op_se | se_gm_over_gout | 121.3 | 100 or more | met |
+| op_se | se_idd | 7.113 | 12 or less | met |
+| op_se | se_idd_off | 1.912e-07 | 0.05 or less | met |
+| op_do | do_gmp | 24.94 | 14.96 to 22.44 | missed |
+| op_do | do_gmn | -6.236 | -5.61 to -3.74 | missed |
 | op_do | do_gm_second | 1 | 0.98 to 1.02 | met |
-| op_do | do_gmp_over_gout | 485.7 | 100 or more | met |
-| op_do | do_gmn_over_gout | 485.7 | 100 or more | met |
-| op_do | do_idd | 6.223 | 13.5 or less | met |
+| op_do | do_gmp_over_gout | 471.2 | 100 or more | met |
+| op_do | do_gmn_over_gout | 471.2 | 100 or more | met |
+| op_do | do_idd | 7.998 | 13.5 or less | met |
 | op_do | do_idd_off | 1.904e-06 | 0.05 or less | met |
-| op_bias | bias_idd | 6.701 | 10 or less | met |
+| op_bias | bias_idd | 8.454 | 10 or less | met |
 | op_bias | bias_idd_off | 6.935e-07 | 0.05 or less | met |
 | op_vcm | vcm_level | 0.497 | 0.49 to 0.51 | met |
 | op_vcm | vcm_idd | 1.345 | 1 to 2 | met |
@@ -47,32 +47,32 @@ flf3 found code 26. The table below gives every figure.
 
 ## 3. ff, 85 C, 1.8 V
 
-flf3 found code 26. The table below gives every figure.
+flf3 found code 31. The table below gives every figure.
 
 | Testbench | Row | Value | Bound | Status |
 |---|---|---|---|---|
-| flf3_ac | lp_f3db | 1.042 | 0.7 to 1.3 | met |
-| flf3_ac | lp_dc_gain | -0.02105 | -1 to 1 | met |
-| flf3_supply | idd_enabled | 54.54 | 80 or less | met |
-| flf3_supply | idd_disabled | 0.01126 | 0.5 or less | met |
-| flf3_startup | t_enable | 0.03015 | 5 or less | met |
-| flf3_ac | lp_atten_3mhz | 25.19 | 25 or more | met, stretch |
-| flf3_ac | hp_shape | 0.3181 | 0.9 to 1.1 | missed, stretch |
-| flf3_ac | bp_shape | 0.6367 | 0.85 to 0.93 | missed, stretch |
-| op_se | se_gm | 5.668 | 3.74 to 5.61 | missed |
-| op_se | se_gm_up | 0.9962 | 0.95 or more | met |
-| op_se | se_gm_down | 1 | 0.95 or more | met |
-| op_se | se_gm_over_gout | 117.2 | 100 or more | met |
-| op_se | se_idd | 8.176 | 12 or less | met |
+| flf3_ac | lp_f3db | 0.9592 | 0.7 to 1.3 | met |
+| flf3_ac | lp_dc_gain | -0.02289 | -1 to 1 | met |
+| flf3_supply | idd_enabled | 70.31 | 80 or less | met |
+| flf3_supply | idd_disabled | 0.00868 | 0.5 or less | met |
+| flf3_startup | t_enable | 0.1521 | 5 or less | met |
+| flf3_ac | lp_atten_3mhz | 13.4 | 25 or more | missed, stretch |
+| flf3_ac | hp_shape | 0.4663 | 0.9 to 1.1 | missed, stretch |
+| flf3_ac | bp_shape | 0.7426 | 0.85 to 0.93 | missed, stretch |
+| op_se | se_gm | 6.594 | 3.74 to 5.61 | missed |
+| op_se | se_gm_up | 0.9918 | 0.95 or more | met |
+| op_se | se_gm_down | 1.008 | 0.95 or more | met |
+| op_se | se_gm_over_gout | 110.4 | 100 or more | met |
+| op_se | se_idd | 10.63 | 12 or less | met |
 | op_se | se_idd_off | 0.0001268 | 0.05 or less | met |
-| op_do | do_gmp | 21.89 | 14.96 to 22.44 | met |
-| op_do | do_gmn | -5.472 | -5.61 to -3.74 | met |
+| op_do | do_gmp | 25.33 | 14.96 to 22.44 | missed |
+| op_do | do_gmn | -6.331 | -5.61 to -3.74 | missed |
 | op_do | do_gm_second | 1 | 0.98 to 1.02 | met |
-| op_do | do_gmp_over_gout | 486.8 | 100 or more | met |
-| op_do | do_gmn_over_gout | 486.8 | 100 or more | met |
-| op_do | do_idd | 9.199 | 13.5 or less | met |
+| op_do | do_gmp_over_gout | 444 | 100 or more | met |
+| op_do | do_gmn_over_gout | 444 | 100 or more | met |
+| op_do | do_idd | 11.96 | 13.5 or less | met |
 | op_do | do_idd_off | 9.177e-05 | 0.05 or less | met |
-| op_bias | bias_idd | 9.255 | 10 or less | met |
+| op_bias | bias_idd | 11.86 | 10 or less | missed |
 | op_bias | bias_idd_off | 0.0001305 | 0.05 or less | met |
 | op_vcm | vcm_level | 0.4981 | 0.49 to 0.51 | met |
 | op_vcm | vcm_idd | 1.351 | 1 to 2 | met |
@@ -86,32 +86,32 @@ flf3 found code 26. The table below gives every figure.
 
 ## 4. ff, 85 C, 1.62 V
 
-flf3 found code 26. The table below gives every figure.
+flf3 found code 31. The table below gives every figure.
 
 | Testbench | Row | Value | Bound | Status |
 |---|---|---|---|---|
-| flf3_ac | lp_f3db | 0.7926 | 0.7 to 1.3 | met |
-| flf3_ac | lp_dc_gain | -0.09181 | -1 to 1 | met |
-| flf3_supply | idd_enabled | 52.15 | 80 or less | met |
-| flf3_supply | idd_disabled | 0.01047 | 0.5 or less | met |
-| flf3_startup | t_enable | 0.5215 | 5 or less | met |
-| flf3_ac | lp_atten_3mhz | 26.38 | 25 or more | met, stretch |
-| flf3_ac | hp_shape | 0.3209 | 0.9 to 1.1 | missed, stretch |
-| flf3_ac | bp_shape | 0.6328 | 0.85 to 0.93 | missed, stretch |
-| op_se | se_gm | 5.625 | 3.74 to 5.61 | missed |
-| op_se | se_gm_up | 0.9674 | 0.95 or more | met |
-| op_se | se_gm_down | 1.024 | 0.95 or more | met |
-| op_se | se_gm_over_gout | 112.3 | 100 or more | met |
-| op_se | se_idd | 7.843 | 12 or less | met |
+| flf3_ac | lp_f3db | 0.6557 | 0.7 to 1.3 | missed |
+| flf3_ac | lp_dc_gain | -0.03598 | -1 to 1 | met |
+| flf3_supply | idd_enabled | 67.23 | 80 or less | met |
+| flf3_supply | idd_disabled | 0.007896 | 0.5 or less | met |
+| flf3_startup | t_enable | 0.271 | 5 or less | met |
+| flf3_ac | lp_atten_3mhz | 14.02 | 25 or more | missed, stretch |
+| flf3_ac | hp_shape | 0.4638 | 0.9 to 1.1 | missed, stretch |
+| flf3_ac | bp_shape | 0.7365 | 0.85 to 0.93 | missed, stretch |
+| op_se | se_gm | 6.561 | 3.74 to 5.61 | missed |
+| op_se | se_gm_up | 0.9344 | 0.95 or more | missed |
+| op_se | se_gm_down | 1.062 | 0.95 or more | met |
+| op_se | se_gm_over_gout | 105 | 100 or more | met |
+| op_se | se_idd | 10.18 | 12 or less | met |
 | op_se | se_idd_off | 0.0001244 | 0.05 or less | met |
-| op_do | do_gmp | 21.23 | 14.96 to 22.44 | met |
-| op_do | do_gmn | -5.308 | -5.61 to -3.74 | met |
+| op_do | do_gmp | 24.54 | 14.96 to 22.44 | missed |
+| op_do | do_gmn | -6.135 | -5.61 to -3.74 | missed |
 | op_do | do_gm_second | 0.9999 | 0.98 to 1.02 | met |
-| op_do | do_gmp_over_gout | 447.9 | 100 or more | met |
-| op_do | do_gmn_over_gout | 447.9 | 100 or more | met |
-| op_do | do_idd | 8.822 | 13.5 or less | met |
+| op_do | do_gmp_over_gout | 403.7 | 100 or more | met |
+| op_do | do_gmn_over_gout | 403.7 | 100 or more | met |
+| op_do | do_idd | 11.45 | 13.5 or less | met |
 | op_do | do_idd_off | 8.813e-05 | 0.05 or less | met |
-| op_bias | bias_idd | 8.808 | 10 or less | met |
+| op_bias | bias_idd | 11.35 | 10 or less | missed |
 | op_bias | bias_idd_off | 0.0001248 | 0.05 or less | met |
 | op_vcm | vcm_level | 0.4978 | 0.49 to 0.51 | met |
 | op_vcm | vcm_idd | 1.215 | 1 to 2 | met |
@@ -125,42 +125,42 @@ flf3 found code 26. The table below gives every figure.
 
 ## 5. ss, -40 C, 1.62 V
 
-flf3 found code 26. The table below gives every figure.
+No testbench of flf3 found a code. The table below gives every figure.
 
 | Testbench | Row | Value | Bound | Status |
 |---|---|---|---|---|
-| flf3_ac | lp_f3db | 0.4565 | 0.7 to 1.3 | missed |
-| flf3_ac | lp_dc_gain | -0.09751 | -1 to 1 | met |
-| flf3_supply | idd_enabled | 35.39 | 80 or less | met |
-| flf3_supply | idd_disabled | 0.003877 | 0.5 or less | met |
-| flf3_startup | t_enable | 6.381 | 5 or less | missed |
-| flf3_ac | lp_atten_3mhz | 27.99 | 25 or more | met, stretch |
-| flf3_ac | hp_shape | 0.3002 | 0.9 to 1.1 | missed, stretch |
-| flf3_ac | bp_shape | 0.6229 | 0.85 to 0.93 | missed, stretch |
-| op_se | se_gm | 5.554 | 3.74 to 5.61 | met |
-| op_se | se_gm_up | 0.9069 | 0.95 or more | missed |
-| op_se | se_gm_down | 1.049 | 0.95 or more | met |
-| op_se | se_gm_over_gout | 122.7 | 100 or more | met |
-| op_se | se_idd | 5.209 | 12 or less | met |
-| op_se | se_idd_off | 6.845e-08 | 0.05 or less | met |
-| op_do | do_gmp | 20.35 | 14.96 to 22.44 | met |
-| op_do | do_gmn | -5.086 | -5.61 to -3.74 | met |
-| op_do | do_gm_second | 0.9999 | 0.98 to 1.02 | met |
-| op_do | do_gmp_over_gout | 461.4 | 100 or more | met |
-| op_do | do_gmn_over_gout | 461.3 | 100 or more | met |
-| op_do | do_idd | 5.857 | 13.5 or less | met |
-| op_do | do_idd_off | 5.382e-07 | 0.05 or less | met |
-| op_bias | bias_idd | 6.242 | 10 or less | met |
-| op_bias | bias_idd_off | 1.922e-07 | 0.05 or less | met |
-| op_vcm | vcm_level | 0.4965 | 0.49 to 0.51 | met |
-| op_vcm | vcm_idd | 1.208 | 1 to 2 | met |
-| op_vcm | vcm_idd_off | 6.247e-07 | 0.05 or less | met |
-| op_precharge | precharge_level | 0.4989 | 0.49 to 0.51 | met |
-| op_precharge | precharge_input | 0.9985 | 0.99 to 1.01 | met |
-| op_precharge | precharge_time | 1.65 | 1 or less | missed |
-| op_precharge | precharge_idd | 32.35 | 45 or less | met |
-| op_precharge | precharge_idd_filt | 1.258e-06 | 0.05 or less | met |
-| op_precharge | precharge_idd_off | 3.78e-08 | 0.05 or less | met |
+| flf3_ac | lp_f3db | none | 0.7 to 1.3 | missed, the run failed |
+| flf3_ac | lp_dc_gain | none | -1 to 1 | missed, the run failed |
+| flf3_supply | idd_enabled | none | 80 or less | missed, the run failed |
+| flf3_supply | idd_disabled | none | 0.5 or less | missed, the run failed |
+| flf3_startup | t_enable | none | 5 or less | missed, the run failed |
+| flf3_ac | lp_atten_3mhz | none | 25 or more | missed, the run failed, stretch |
+| flf3_ac | hp_shape | none | 0.9 to 1.1 | missed, the run failed, stretch |
+| flf3_ac | bp_shape | none | 0.85 to 0.93 | missed, the run failed, stretch |
+| op_se | se_gm | none | 3.74 to 5.61 | missed, the run failed |
+| op_se | se_gm_up | none | 0.95 or more | missed, the run failed |
+| op_se | se_gm_down | none | 0.95 or more | missed, the run failed |
+| op_se | se_gm_over_gout | none | 100 or more | missed, the run failed |
+| op_se | se_idd | none | 12 or less | missed, the run failed |
+| op_se | se_idd_off | none | 0.05 or less | missed, the run failed |
+| op_do | do_gmp | none | 14.96 to 22.44 | missed, the run failed |
+| op_do | do_gmn | none | -5.61 to -3.74 | missed, the run failed |
+| op_do | do_gm_second | none | 0.98 to 1.02 | missed, the run failed |
+| op_do | do_gmp_over_gout | none | 100 or more | missed, the run failed |
+| op_do | do_gmn_over_gout | none | 100 or more | missed, the run failed |
+| op_do | do_idd | none | 13.5 or less | missed, the run failed |
+| op_do | do_idd_off | none | 0.05 or less | missed, the run failed |
+| op_bias | bias_idd | none | 10 or less | missed, the run failed |
+| op_bias | bias_idd_off | none | 0.05 or less | missed, the run failed |
+| op_vcm | vcm_level | none | 0.49 to 0.51 | missed, the run failed |
+| op_vcm | vcm_idd | none | 1 to 2 | missed, the run failed |
+| op_vcm | vcm_idd_off | none | 0.05 or less | missed, the run failed |
+| op_precharge | precharge_level | none | 0.49 to 0.51 | missed, the run failed |
+| op_precharge | precharge_input | none | 0.99 to 1.01 | missed, the run failed |
+| op_precharge | precharge_time | none | 1 or less | missed, the run failed |
+| op_precharge | precharge_idd | none | 45 or less | missed, the run failed |
+| op_precharge | precharge_idd_filt | none | 0.05 or less | missed, the run failed |
+| op_precharge | precharge_idd_off | none | 0.05 or less | missed, the run failed |
 
 ## 6. Misses
 
@@ -168,10 +168,45 @@ The table below gives every binding or cell row missed at a crossing. Each stand
 
 | Crossing | Row | Value | Key |
 |---|---|---|---|
-| ss, -40 C, 1.8 V | se_gm | 5.628 | errflf:crossing-ss-m40c-1v80-se_gm |
-| ff, 85 C, 1.8 V | se_gm | 5.668 | errflf:crossing-ff-85c-1v80-se_gm |
-| ff, 85 C, 1.62 V | se_gm | 5.625 | errflf:crossing-ff-85c-1v62-se_gm |
-| ss, -40 C, 1.62 V | lp_f3db | 0.4565 | errflf:crossing-ss-m40c-1v62-lp_f3db |
-| ss, -40 C, 1.62 V | t_enable | 6.381 | errflf:crossing-ss-m40c-1v62-t_enable |
-| ss, -40 C, 1.62 V | se_gm_up | 0.9069 | errflf:crossing-ss-m40c-1v62-se_gm_up |
-| ss, -40 C, 1.62 V | precharge_time | 1.65 | errflf:crossing-ss-m40c-1v62-precharge_time |
+| ss, -40 C, 1.8 V | se_gm | 6.564 | errflf:crossing-ss-m40c-1v80-se_gm |
+| ss, -40 C, 1.8 V | do_gmp | 24.94 | errflf:crossing-ss-m40c-1v80-do_gmp |
+| ss, -40 C, 1.8 V | do_gmn | -6.236 | errflf:crossing-ss-m40c-1v80-do_gmn |
+| ff, 85 C, 1.8 V | se_gm | 6.594 | errflf:crossing-ff-85c-1v80-se_gm |
+| ff, 85 C, 1.8 V | do_gmp | 25.33 | errflf:crossing-ff-85c-1v80-do_gmp |
+| ff, 85 C, 1.8 V | do_gmn | -6.331 | errflf:crossing-ff-85c-1v80-do_gmn |
+| ff, 85 C, 1.8 V | bias_idd | 11.86 | errflf:crossing-ff-85c-1v80-bias_idd |
+| ff, 85 C, 1.62 V | lp_f3db | 0.6557 | errflf:crossing-ff-85c-1v62-lp_f3db |
+| ff, 85 C, 1.62 V | se_gm | 6.561 | errflf:crossing-ff-85c-1v62-se_gm |
+| ff, 85 C, 1.62 V | se_gm_up | 0.9344 | errflf:crossing-ff-85c-1v62-se_gm_up |
+| ff, 85 C, 1.62 V | do_gmp | 24.54 | errflf:crossing-ff-85c-1v62-do_gmp |
+| ff, 85 C, 1.62 V | do_gmn | -6.135 | errflf:crossing-ff-85c-1v62-do_gmn |
+| ff, 85 C, 1.62 V | bias_idd | 11.35 | errflf:crossing-ff-85c-1v62-bias_idd |
+| ss, -40 C, 1.62 V | lp_f3db | none | errflf:crossing-ss-m40c-1v62-lp_f3db |
+| ss, -40 C, 1.62 V | lp_dc_gain | none | errflf:crossing-ss-m40c-1v62-lp_dc_gain |
+| ss, -40 C, 1.62 V | idd_enabled | none | errflf:crossing-ss-m40c-1v62-idd_enabled |
+| ss, -40 C, 1.62 V | idd_disabled | none | errflf:crossing-ss-m40c-1v62-idd_disabled |
+| ss, -40 C, 1.62 V | t_enable | none | errflf:crossing-ss-m40c-1v62-t_enable |
+| ss, -40 C, 1.62 V | se_gm | none | errflf:crossing-ss-m40c-1v62-se_gm |
+| ss, -40 C, 1.62 V | se_gm_up | none | errflf:crossing-ss-m40c-1v62-se_gm_up |
+| ss, -40 C, 1.62 V | se_gm_down | none | errflf:crossing-ss-m40c-1v62-se_gm_down |
+| ss, -40 C, 1.62 V | se_gm_over_gout | none | errflf:crossing-ss-m40c-1v62-se_gm_over_gout |
+| ss, -40 C, 1.62 V | se_idd | none | errflf:crossing-ss-m40c-1v62-se_idd |
+| ss, -40 C, 1.62 V | se_idd_off | none | errflf:crossing-ss-m40c-1v62-se_idd_off |
+| ss, -40 C, 1.62 V | do_gmp | none | errflf:crossing-ss-m40c-1v62-do_gmp |
+| ss, -40 C, 1.62 V | do_gmn | none | errflf:crossing-ss-m40c-1v62-do_gmn |
+| ss, -40 C, 1.62 V | do_gm_second | none | errflf:crossing-ss-m40c-1v62-do_gm_second |
+| ss, -40 C, 1.62 V | do_gmp_over_gout | none | errflf:crossing-ss-m40c-1v62-do_gmp_over_gout |
+| ss, -40 C, 1.62 V | do_gmn_over_gout | none | errflf:crossing-ss-m40c-1v62-do_gmn_over_gout |
+| ss, -40 C, 1.62 V | do_idd | none | errflf:crossing-ss-m40c-1v62-do_idd |
+| ss, -40 C, 1.62 V | do_idd_off | none | errflf:crossing-ss-m40c-1v62-do_idd_off |
+| ss, -40 C, 1.62 V | bias_idd | none | errflf:crossing-ss-m40c-1v62-bias_idd |
+| ss, -40 C, 1.62 V | bias_idd_off | none | errflf:crossing-ss-m40c-1v62-bias_idd_off |
+| ss, -40 C, 1.62 V | vcm_level | none | errflf:crossing-ss-m40c-1v62-vcm_level |
+| ss, -40 C, 1.62 V | vcm_idd | none | errflf:crossing-ss-m40c-1v62-vcm_idd |
+| ss, -40 C, 1.62 V | vcm_idd_off | none | errflf:crossing-ss-m40c-1v62-vcm_idd_off |
+| ss, -40 C, 1.62 V | precharge_level | none | errflf:crossing-ss-m40c-1v62-precharge_level |
+| ss, -40 C, 1.62 V | precharge_input | none | errflf:crossing-ss-m40c-1v62-precharge_input |
+| ss, -40 C, 1.62 V | precharge_time | none | errflf:crossing-ss-m40c-1v62-precharge_time |
+| ss, -40 C, 1.62 V | precharge_idd | none | errflf:crossing-ss-m40c-1v62-precharge_idd |
+| ss, -40 C, 1.62 V | precharge_idd_filt | none | errflf:crossing-ss-m40c-1v62-precharge_idd_filt |
+| ss, -40 C, 1.62 V | precharge_idd_off | none | errflf:crossing-ss-m40c-1v62-precharge_idd_off |

@@ -1,10 +1,10 @@
 # flf3 layout
 
-This datasheet describes the layout of flf3 that `make layout` draws. Every figure below comes from run L5, `signoff run signoff/flf3.toml` at commit b028f5d, and from the floorplan and rule check of the same build. `python3 -m errflf.report.flf3_layout build/signoff/flf3 --run L5 --commit b028f5d` writes this file and its picture from that run.
+This datasheet describes the layout of flf3 that `make layout` draws. Every figure below comes from run L7, `signoff run signoff/flf3.toml` at commit b521822, and from the floorplan and rule check of the same build. `python3 -m errflf.report.flf3_layout build/signoff/flf3 --run L7 --commit b521822` writes this file and its picture from that run.
 
 ## 1. Design
 
-The top cell places its own subcells, three ota_do, two ota_se, bias, vcm, precharge and the MiM array mim_cc, each with its own guard rings. The lower row faces one routing channel with its top edge, and the upper row is mirrored to face it with its bottom edge. Every port of a subcell lies on that edge. Signals run as metal1 tracks along the channel and drop to the ports on metal2. The array stands at the right with its plates routed inside it, and its three ports reach the channel around its top and bottom edges. A supply ring of metal4 (VSS) under metal5 (VDD) encloses the block, with a strap of each along the channel and beside the array. IN, LP, BP and HP are pinned on the left edge, EN_BIAS, EN_FILT and TRIM[4:0] on the bottom edge, VDD and VSS on the ring.
+The top cell places its own subcells, three ota_do, two ota_se, bias, vcm, precharge, the series resistors zeros and the MiM array mim_cc, each with its own guard rings. The lower row faces one routing channel with its top edge, and the upper row is mirrored to face it with its bottom edge. Every port of a subcell lies on that edge. Signals run as metal1 tracks along the channel and drop to the ports on metal2. The array stands at the right with its plates routed inside it, and its three ports reach the channel around its top and bottom edges. A supply ring of metal4 (VSS) under metal5 (VDD) encloses the block, with a strap of each along the channel and beside the array. IN, LP, BP and HP are pinned on the left edge, EN_BIAS, EN_FILT and TRIM[4:0] on the bottom edge, VDD and VSS on the ring.
 
 ![flf3 layout](flf3-layout.png)
 
@@ -17,12 +17,13 @@ The floorplanner computes the box from the built subcells' sizes before Magic ru
 | XOTA_in | ota_se | 11.90 | 3.50 | no |
 | XOTA_0 | ota_se | 122.12 | 3.50 | no |
 | XOTA_1 | ota_do | 232.34 | 3.50 | no |
-| XOTA_2 | ota_do | 11.90 | 62.23 | yes |
-| XOTA_3 | ota_do | 123.56 | 62.23 | yes |
-| Xbias | bias | 249.92 | 62.23 | yes |
-| Xvcm | vcm | 337.08 | 62.23 | yes |
-| Xprecharge | precharge | 345.18 | 62.23 | yes |
-| Xcaps | mim_cc | 372.04 | 8.00 | no |
+| XOTA_2 | ota_do | 11.90 | 64.33 | yes |
+| XOTA_3 | ota_do | 123.56 | 64.33 | yes |
+| Xbias | bias | 249.92 | 64.33 | yes |
+| Xvcm | vcm | 337.08 | 64.33 | yes |
+| Xprecharge | precharge | 345.18 | 64.33 | yes |
+| Xzeros | zeros | 364.14 | 64.33 | yes |
+| Xcaps | mim_cc | 380.49 | 8.00 | no |
 
 ## 3. Subcells
 
@@ -35,9 +36,10 @@ The table below gives each subcell's box as built, and how many the block holds.
 | bias | 85.16 | 40.34 | 3,435 | 1 |
 | vcm | 6.10 | 49.15 | 300 | 1 |
 | precharge | 16.96 | 42.63 | 723 | 1 |
+| zeros | 6.45 | 9.44 | 61 | 1 |
 | mim_cc | 157.56 | 107.60 | 16,953 | 1 |
 
-The subcells' boxes sum to 40,393 um2, 61% of the block's box.
+The subcells' boxes sum to 40,454 um2, 60% of the block's box.
 
 ## 4. Area
 
@@ -45,23 +47,23 @@ The table below sets the block's area against the plan and against the specifica
 
 | Figure | Value (um2) | Bound (um2) | Margin |
 |---|---:|---:|---:|
-| box of the floorplan, 533.10 x 123.60 um | 65,891 | 70,000 | 5.9% |
-| flf3.area_um2 of the run | 65,891 | 80,000 | 17.6% |
+| box of the floorplan, 541.55 x 123.60 um | 66,936 | 70,000 | 4.4% |
+| flf3.area_um2 of the run | 66,936 | 80,000 | 16.3% |
 
 ## 5. Sign-off items
 
-The table below gives the layout items of run L5.
+The table below gives the layout items of run L7.
 
 | Item | Verdict | Detail |
 |---|---|---|
 | drc | pass | no violation |
-| lvs | pass | 571 devices and 13 ports match |
-| pex | pass | 3703 fF and 0 resistors of wiring in build/signoff/flf3/netlists/flf3.spice |
+| lvs | pass | 578 devices and 13 ports match |
+| pex | pass | 3725 fF and 0 resistors of wiring in build/signoff/flf3/netlists/flf3.spice |
 
-The extracted wiring capacitance of the block is 3,703 fF.
+The extracted wiring capacitance of the block is 3,725 fF.
 
 ## 6. Guard rings
 
-The guard-ring rule check ran on the GDS of the same build, as the document Guard-ring rule check describes in section 1. It found 28 rings enclosing 364 MOS gates, every ring one closed and contacted loop tied to its rail and declared by its cell's writer, and it passed.
+The guard-ring rule check ran on the GDS of the same build, as the document Guard-ring rule check describes in section 1. It found 29 rings enclosing 364 MOS gates, every ring one closed and contacted loop tied to its rail and declared by its cell's writer, and it passed.
 
-The fault ring_gap of signoff/flf3.toml opens a 1 um gap in the top side of the first guard ring of ota_do, so that each of the three ota_do of flf3 has an open ring, and rebuilds the layout. In run L5 the fault was caught, the command exited with 1 and printed 'FAIL not one closed loop'.
+The fault ring_gap of signoff/flf3.toml opens a 1 um gap in the top side of the first guard ring of ota_do, so that each of the three ota_do of flf3 has an open ring, and rebuilds the layout. In run L7 the fault was caught, the command exited with 1 and printed 'FAIL not one closed loop'.
