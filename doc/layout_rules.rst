@@ -158,6 +158,10 @@ A cell without MOS gates needs no declaration, and mim_cc has none. Without a
 declaration the check passes only a cell that holds no gate and no ring. A cell with
 gates and no declaration fails.
 
+A cell of resistors alone may still draw a guard ring, as zeros does. Its declaration
+then holds ``"mos": false``, and its rings are checked as any other cell's. A gate in
+such a cell fails it. A declaration without ``mos`` declares a cell with gates.
+
 7. Failures
 -----------
 
@@ -184,6 +188,8 @@ ring drawn, not declared                ``not declared``
 ring declared, not drawn                ``declared, not drawn``
 kind or width other than declared       ``declared KIND``, ``declared width W``
 gates and no declaration                ``N MOS gates and no declaration of rings``
+gates in a cell declared without them   ``N MOS gates in a cell declared without
+                                        them``
 ======================================  ==========================================
 
 8. Inputs that cannot be checked
@@ -202,7 +208,8 @@ declaration field that does not parse   the field and what is wrong with it
 cell of the declaration not in the GDS  ``holds no cell``
 no declaration and several top cells    ``top cells and no declaration names one``
 empty cell                              ``is empty``
-rings declared and no gate in the GDS   ``holds no MOS gate``
+rings declared, no gate in the GDS and  ``holds no MOS gate``
+no ``"mos": false``
 no klayout module                       ``the klayout module is missing``
 ======================================  ==========================================
 
@@ -287,6 +294,9 @@ mirror_missed   the mirrored instance declared at its unmirrored box    fail
 no_mos          metal3 only, no declaration                             pass
 undeclared      closed without its declaration                          fail
 no_gates        a declared ring and no gate                             no check
+resistors       a ring and no gate, declared without MOS gates          pass
+resistors_open  the same with a slot across the ring                    fail
+mos_undeclared  closed, declared without MOS gates                      fail
 ==============  ======================================================  =========
 
 Further tests give the check a missing or garbled GDS, a missing or garbled

@@ -243,6 +243,15 @@ CASES_DRAWN = {
     "no_gates":      ({"no_gates": cell(ring("p") + tie(), label("vss"))},
                       declared("no_gates", ("p", "vss", BOX)), 2,
                       ("cannot check", "the declaration lists 1 ring and the GDS holds no MOS gate")),
+    "resistors":     ({"resistors": cell(ring("p") + tie(), label("vss"))},
+                      declared("resistors", ("p", "vss", BOX)) | {"mos": False}, 0,
+                      ("resistors: 1 ring, 0 gates, pass",)),
+    "resistors_open": ({"resistors_open": cell(ring("p", slot=True) + tie(), label("vss"))},
+                       declared("resistors_open", ("p", "vss", BOX)) | {"mos": False}, 1,
+                       ("FAIL not one closed loop",)),
+    "mos_undeclared": ({"mos_undeclared": cell(NMOS, label("vss"))},
+                       declared("mos_undeclared", ("p", "vss", BOX)) | {"mos": False}, 1,
+                       ("FAIL 1 MOS gate in a cell declared without them",)),
 }
 
 
@@ -341,6 +350,7 @@ def test_missing_declaration_fails(tmp_path):
      "is not a finite number"),
     ('{"cell": "closed", "rings": [], "pitch": 1}', "expected an object of cell and rings"),
     ('{"cell": "other", "rings": []}', "holds no cell other"),
+    ('{"cell": "closed", "rings": [], "mos": "no"}', "mos 'no' is neither true nor false"),
 ])
 def test_garbled_declaration_fails(tmp_path, text, why):
     path = tmp_path / "closed.rings.json"

@@ -159,14 +159,16 @@ def layout(cell: str, devs: list[Device], ports: list[str], bands: tuple[Band, .
         x, _, y2 = plan.spines[p]
         use = {"vdd": "power", "vss": "ground"}.get(p, "signal")
         s.port(p, "metal3", round(x - 0.2, 3), round(y2 - 0.8, 3), round(x + 0.2, 3), y2, use)
-    declare(cell, plan, folder)
+    declare(cell, plan, folder, any(d.g for d in devs))
     return s.write(folder / f"{cell}.tcl")
 
 
-def declare(cell: str, plan: Plan, folder: Path) -> Path:
-    """The guard rings drawn, for the rule check: tap kind, box in um, rail."""
+def declare(cell: str, plan: Plan, folder: Path, mos: bool = True) -> Path:
+    """The guard rings drawn, for the rule check: tap kind, box in um, rail, and for a cell
+    of resistors alone that it draws no MOS gate."""
     rings = [{"kind": "p" if kind == "n" else "n", "rail": rail, "box": list(box), "width": RING_W}
              for kind, box, rail in plan.rings]
+    data = {"cell": cell, "rings": rings} | ({} if mos else {"mos": False})
     path = folder / f"{cell}.rings.json"
-    path.write_text(json.dumps({"cell": cell, "rings": rings}, indent=1) + "\n")
+    path.write_text(json.dumps(data, indent=1) + "\n")
     return path

@@ -97,8 +97,9 @@ def _number(value: object, where: str) -> float:
     return float(value)
 
 
-def read_declaration(path: Path) -> tuple[str, list[Declared]]:
-    """Cell name and rings of a CELL.rings.json, refused unless every field parses."""
+def read_declaration(path: Path) -> tuple[str, list[Declared], bool]:
+    """Cell name, rings and whether the cell draws MOS gates, from a CELL.rings.json, refused
+    unless every field parses. A declaration without mos declares a cell with gates."""
     if not path.is_file():
         raise CheckError(f"{path} is missing")
     try:
@@ -106,8 +107,11 @@ def read_declaration(path: Path) -> tuple[str, list[Declared]]:
     except (UnicodeDecodeError, json.JSONDecodeError) as error:
         raise CheckError(f"{path} is not JSON: {error}") from error
 
-    if not isinstance(data, dict) or set(data) != {"cell", "rings"}:
-        raise CheckError(f"{path}: expected an object of cell and rings")
+    if not isinstance(data, dict) or set(data) not in ({"cell", "rings"}, {"cell", "rings", "mos"}):
+        raise CheckError(f"{path}: expected an object of cell and rings, and mos where it is given")
+    mos = data.get("mos", True)
+    if not isinstance(mos, bool):
+        raise CheckError(f"{path}: mos {mos!r} is neither true nor false")
     cell = data["cell"]
     if not isinstance(cell, str) or not _NAME.match(cell):
         raise CheckError(f"{path}: cell {cell!r} is not a plain name")
@@ -130,7 +134,7 @@ def read_declaration(path: Path) -> tuple[str, list[Declared]]:
         if not (x2 > x1 and y2 > y1) or width <= 0 or 2 * width >= min(x2 - x1, y2 - y1):
             raise CheckError(f"{where}: box {ring['box']} and width {width} make no ring")
         rings.append(Declared(ring["kind"], ring["rail"], (x1, y1, x2, y2), width))
-    return cell, rings
+    return cell, rings, mos
 
 
 # ---- Drawing ----------------------------------------------------------------
@@ -435,13 +439,13 @@ def check(gds: Path, rings_path: Path | None) -> tuple[list[str], bool]:
     """Report lines and whether every ring and gate passes; CheckError if it cannot run."""
     if db is None:
         raise CheckError(f"the klayout module is missing under {sys.executable}")
-    cell, declared = read_declaration(rings_path) if rings_path is not None else (None, [])
+    cell, declared, mos = read_declaration(rings_path) if rings_path is not None else (None, [], True)
     d = read_gds(gds, cell)
     cell = d.cell
 
     rings = find_rings(d)
     gates = find_gates(d, rings)
-    if declared and not gates:
+    if declared and not gates and mos:
         raise CheckError(f"{gds}: the declaration lists {count(len(declared), 'ring')} and the GDS holds no MOS gate")
     missing = compare(d, rings, declared)
 
@@ -456,8 +460,11 @@ def check(gds: Path, rings_path: Path | None) -> tuple[list[str], bool]:
         lines.append(f"{cell:<10} gate {gate.kind:<4} {_box_text(d.box_um(gate.box))}  FAIL {where}")
     if rings_path is None and gates:
         lines.append(f"{cell:<10} FAIL {count(len(gates), 'MOS gate')} and no declaration of rings")
+    if not mos and gates:
+        lines.append(f"{cell:<10} FAIL {count(len(gates), 'MOS gate')} in a cell declared without them")
 
-    faults = sum(1 for g in rings if g.faults) + len(missing) + len(bad_gates) + (rings_path is None and bool(gates))
+    faults = sum(1 for g in rings if g.faults) + len(missing) + len(bad_gates) + (rings_path is None and bool(gates)) \
+        + (not mos and bool(gates))
     verdict = f"FAIL, {count(faults, 'fault')}" if faults else "pass"
     lines.append(f"{cell}: {count(len(rings), 'ring')}, {count(len(gates), 'gate')}, {verdict}")
     return lines, not faults
