@@ -47,8 +47,9 @@ TRIM[4:0]   trim code of the bias resistor and of ota_se's Rs ladder
 3.1 Common parts
 ~~~~~~~~~~~~~~~~
 
-Each testbench loads LP, BP and HP with the largest load that the sizing states for
-each tap. Each finds its trim code first, at 27 C and IN = VCM, and then holds that code
+Each testbench but one loads LP, BP and HP with the largest load that the sizing states
+for each tap. The unloaded testbench is the ac testbench with no tap load, and it holds
+the code of a search with no tap load. Each finds its trim code first, at 27 C and IN = VCM, and then holds that code
 at the run's own temperature. The search starts at the sizing's nominal code. Each step
 simulates a code that no step has simulated before, strictly between the highest code
 known to fall short of the design centre and the lowest known to reach it. It takes the
@@ -70,8 +71,9 @@ chip runs benches/flf3_search.sp at 27 C under a lock and keeps its figures besi
 runs. Every testbench of that chip then holds the kept code at its own temperature, in
 place of its own search, and prints the search's figures before its own. A chip is the
 run's header at 27 C, which holds the corner's models and the sample's seed, with the
-netlist's circuit lines and the search deck. A search that fails keeps nothing and
-fails the run. The generated benches/flf3_*.sp still search for themselves, for use
+netlist's circuit lines and the search deck. The unloaded testbench holds the code of
+benches/flf3_search_unloaded.sp, the same search with no tap load, kept in the same way.
+A search that fails keeps nothing and fails the run. The generated benches/flf3_*.sp still search for themselves, for use
 outside the sign-off.
 
 The filter has more than one operating point. ngspice's own sequence, a plain iteration
@@ -125,6 +127,7 @@ thd        thd_db from the 2nd to the 5th harmonic of LP with a 100 mVpp sine at
 step       t_recover_us_up and t_recover_us_down from each 1 ns edge of IN, from 0.8 to
            1.0 V at 6 us and back at 12 us, until LP stays within 1 % of IN, and
            t_recover_us, the slower of the two
+unloaded   the figures of ac with every tap unloaded
 =========  ==========================================================================
 
 The worst of three is the value nearest a bound of its row, the farther from the
@@ -166,7 +169,8 @@ in every testbench, and the thd testbench passes a fundamental 9.9 % low and fai
 ln 100, and LP settled 2 % off IN reads the whole run. The step testbench reads tau
 ln 20 up and tau ln 25 down, prints the slower in both orders, counts a 1.1 % excursion
 3 us after the edge and not a 0.9 % one, reads each whole window where LP stays 2 % off
-IN, and fails without the block.
+IN, and fails without the block. The unloaded testbench reads the stand-in's HP and BP
+without their loads.
 
 Each shortcut stands against its long form in a second simulation of the block's
 schematic at tt, 27 C. The long form of the search reads the cut-off at the found code
@@ -176,7 +180,8 @@ IN = VCM read. The operating-point transient leaves every cap node and HP within
 of where one twice as long leaves them. A testbench that holds the found code reads the
 cut-offs of the one that searched, and the search alone finds the same code from a run at -40 C as at 27 C.
 tests/test_signoff_bench.py runs the command on stand-ins. One search serves two
-testbenches and two temperatures of a chip, another chip searches again, and a missing
+testbenches and two temperatures of a chip, the unloaded testbench keeps a search of its
+own, another chip searches again, and a missing
 input, a garbled header or a failed search fails the run. The startup transient at 50 ns steps reads every settling time within
 50 ns of one at 10 ns steps, and the thd record of one period from 6 us at 50 ns steps
 reads the distortion at IN = 1.0 V within 0.5 dB of two periods from 10 us at 20 ns.

@@ -83,6 +83,20 @@ def test_ac_reads_a_first_order_low_pass(tmp_path: Path) -> None:
     assert f["bp_peak_over_lp_f3db"] == pytest.approx(peak / fc, rel=2 * REL)
 
 
+def test_unloaded_ac_reads_each_tap_without_its_load(tmp_path: Path) -> None:
+    """The same stand-in as the loaded testbench reads, its HP and BP with no tap load."""
+    v = _values()
+    f = _run("flf3_unloaded", _stand_in(), tmp_path, AC)
+    fc = _cutoff(v, 0.9)
+    assert f["lp_f3db_mhz"] == pytest.approx(fc / 1e6, rel=REL)
+    fh = 1 / (2 * math.pi * v["r_hp"] * v["c_hp"])
+    gain = lambda x: 20 * math.log10(x / math.hypot(x, fh))
+    hp = brentq(lambda x: gain(x) - gain(20e6) + 10 * math.log10(2), 1e4, 2e7)
+    peak = 1 / (2 * math.pi * math.sqrt(v["l_bp"] * v["c_bp"]))
+    assert f["hp_over_lp_f3db"] == pytest.approx(hp / fc, rel=REL)
+    assert f["bp_peak_over_lp_f3db"] == pytest.approx(peak / fc, rel=2 * REL)
+
+
 @pytest.mark.parametrize("centre_hz, slope, worst_at", [
     (1.2e6, 0.5, 1.0), (1.2e6, -0.5, 0.8), (0.8e6, 0.5, 0.8), (0.8e6, -0.5, 1.0)])
 def test_ac_prints_the_input_nearest_a_bound(tmp_path: Path, centre_hz: float, slope: float,

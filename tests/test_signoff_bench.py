@@ -63,6 +63,18 @@ def test_one_search_serves_every_testbench_and_temperature_of_a_chip(tmp_path: P
     assert supply["trim_code"] == 12 and "idd_on_ua" in supply
 
 
+def test_the_unloaded_testbench_holds_a_search_of_its_own(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    g0 = 2 * 3.141592653589793 * 1e-12 * 0.75e6
+    header, netlist = _chip(tmp_path, g0=g0, per_code=0.03)
+    _run(monkeypatch, tmp_path, "flf3_ac", header, netlist)
+    unloaded = _run(monkeypatch, tmp_path, "flf3_unloaded", header, netlist, "tt_temp_27_unloaded")
+    assert len(_searches(tmp_path)) == 2
+    hot, _ = _chip(tmp_path, temp=85, g0=g0, per_code=0.03)
+    again = _run(monkeypatch, tmp_path, "flf3_unloaded", hot, netlist, "tt_temp_85_unloaded")
+    assert len(_searches(tmp_path)) == 2
+    assert unloaded["trim_code"] == again["trim_code"] == 12
+
+
 def test_another_chip_searches_again(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
     g0 = 2 * 3.141592653589793 * 1e-12 * 0.75e6
     header, netlist = _chip(tmp_path, g0=g0, per_code=0.03)

@@ -154,10 +154,12 @@ def bounds(paths: tuple[Path, ...] = (LIMITS, CONFIG)) -> dict[str, tuple[float 
     return {row["name"]: (row.get("min"), row.get("max")) for row in rows}
 
 
-def _flf3(template: str, name: str, about: str, code: int | None = None, **context: object) -> str:
-    """A flf3 testbench that finds its own trim code, or holds the given one."""
+def _flf3(template: str, name: str, about: str, code: int | None = None, loaded: bool = True,
+          **context: object) -> str:
+    """A flf3 testbench that finds its own trim code, or holds the given one, with each tap's
+    largest load or with none."""
     data = sizes.read()
-    loads = [(tap, f"{float(data['loads'][tap]):.4g}") for tap in ("lp", "bp", "hp")]
+    loads = [(tap, f"{float(data['loads'][tap]):.4g}") for tap in ("lp", "bp", "hp")] if loaded else []
     inputs = [float(v) for v in data["design"]["inputs_v"]]
     return _deck(template, name, about, loads=loads, inputs=inputs, bounds=bounds(),
                  f0_hz=f"{float(data['design']['f0_hz']):g}", search_c=SEARCH_C, per_code=f"{per_code():.4g}",
@@ -203,10 +205,15 @@ BENCHES = {"ota_se": "op_se", "ota_do": "op_do", "bias": "op_bias", "vcm": "op_v
 MAKERS  = {"op_se": lambda: _ota("ota_se"), "op_do": lambda: _ota("ota_do"), "op_bias": _bias, "op_vcm": _vcm,
            "op_precharge": _precharge, "trim": _trim, "startup": lambda: _startup(False),
            "slow_enable": lambda: _startup(True), "block": _block,
-           "flf3_search": lambda: _flf3("flf3_search.sp.j2", "flf3_search", "Trim search of flf3 alone")}
+           "flf3_search": lambda: _flf3("flf3_search.sp.j2", "flf3_search", "Trim search of flf3 alone"),
+           "flf3_search_unloaded": lambda: _flf3("flf3_search.sp.j2", "flf3_search_unloaded",
+                                                 "Trim search of flf3 alone with its taps unloaded", loaded=False)}
 
-# the flf3 testbenches, each of which finds its own trim code or holds a given one
+# the flf3 testbenches, each of which finds its own trim code or holds a given one, and
+# the search whose code each holds in the sign-off
 HELD = {"flf3_ac": lambda code: _flf3("flf3_ac.sp.j2", "flf3_ac", "AC response of flf3 at three inputs", code),
+        "flf3_unloaded": lambda code: _flf3("flf3_ac.sp.j2", "flf3_unloaded",
+                                            "AC response of flf3 with its taps unloaded", code, loaded=False),
         "flf3_supply": lambda code: _flf3("flf3_supply.sp.j2", "flf3_supply", "Supply current of flf3 in each state",
                                           code),
         "flf3_startup": _flf3_startup,
@@ -215,6 +222,7 @@ HELD = {"flf3_ac": lambda code: _flf3("flf3_ac.sp.j2", "flf3_ac", "AC response o
                                          code, points=100, low="1k", high="10meg"),
         "flf3_thd": _flf3_thd}
 MAKERS |= {name: functools.partial(maker, None) for name, maker in HELD.items()}
+SEARCH_OF = {name: "flf3_search_unloaded" if name == "flf3_unloaded" else "flf3_search" for name in HELD}
 
 
 def bench(name: str, code: int | None = None) -> str:

@@ -17,7 +17,7 @@ ROOT      = Path(__file__).resolve().parents[2]
 REPORT    = ROOT / "reports" / "flf3.md"
 SCHEMATIC = ROOT / "reports" / "flf3-schematic.md"
 BENCH_OF  = {"ac": "flf3_ac", "supply": "flf3_supply", "startup": "flf3_startup", "thd": "flf3_thd",
-             "noise": "flf3_noise", "step": "flf3_step"}
+             "noise": "flf3_noise", "step": "flf3_step", "unloaded": "flf3_unloaded"}
 CONFIG    = ROOT / "signoff" / "flf3.toml"
 SIZING    = ROOT / "reports" / "sizing-flf3.md"
 GOAL      = 0.15
@@ -183,8 +183,8 @@ def text(folder: Path, label: str, commit: str, kit_folder: Path | None, kit_lab
     out += ["", "## 4. Binding rows", "",
             "The table below gives each binding row's worst figure over the corners and temperatures, or over "
             "the 40 mismatch samples for a row that names them, with the margin to its nearer bound and the "
-            "schematic and kit-tc figures beside it. t_recover and t_enable_source are the project's own rows "
-            "of signoff/flf3.toml.", ""]
+            "schematic and kit-tc figures beside it. t_recover, t_enable_source and the two unloaded rows are the "
+            "project's own rows of signoff/flf3.toml.", ""]
     out += row_lines(by_bench, kit, sch, stretch=False)
     out += ["", "## 5. Stretch rows", "", "The table below gives the stretch rows, which the ac, thd and noise testbenches measure "
             "in the same way. They gate nothing.", ""]

@@ -11,7 +11,7 @@ import re
 import sys
 from pathlib import Path
 
-from errflf.netlist.benches import HELD, SEARCH_C, bench
+from errflf.netlist.benches import HELD, SEARCH_C, SEARCH_OF, bench
 from errflf.sim import ngspice
 
 SEARCH  = "flf3_search"
@@ -50,16 +50,17 @@ def circuit(netlist: str) -> str:
     return "\n".join(line for line in netlist.splitlines() if not line.lstrip().startswith("*"))
 
 
-def searched(header: str, netlist: Path, folder: Path) -> dict[str, float]:
+def searched(header: str, netlist: Path, folder: Path, name: str = SEARCH) -> dict[str, float]:
     """The chip's trim search, run once in a sign-off for all its testbenches and temperatures.
 
     The search runs at 27 C, so a chip is its header at that temperature, which holds the
     corner's models and the sample's seed, its netlist and the search itself. The first
     testbench of a chip runs the search under a lock and keeps its figures beside the
-    testbenches' folders, where signoff empties them with every run.
+    testbenches' folders, where signoff empties them with every run. The testbench with
+    its taps unloaded holds the code of a search of its own, also unloaded.
     """
     body = at_search(header)
-    search = bench(SEARCH)
+    search = bench(name)
     key = hashlib.sha256("\n".join([body, circuit(netlist.read_text()), search]).encode()).hexdigest()[:20]
     store = folder.parent.parent / "searches"
     store.mkdir(parents=True, exist_ok=True)
@@ -85,7 +86,7 @@ def run(name: str) -> str:
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     folder = Path(os.environ["SIGNOFF_DIR"])
-    found = searched(header, netlist, folder)
+    found = searched(header, netlist, folder, SEARCH_OF[name])
     text = ngspice.execute(deck(bench(name, int(found["trim_code"])), header, netlist), folder / "bench")
     return "\n".join(f"{key} = {value:.10g}" for key, value in found.items()) + "\n" + text
 
