@@ -7,13 +7,13 @@ second, R3-0 to R3-6 the third, R4-1 to R4-6 the fourth, and R5-A to R5-D with R
 R5-5 the fifth. S-1 to S-9 were found while sizing flf3 from the gm/ID tables, T-1 to T-3
 are the three attempts at the tracking rule of R3-1, B-1 to B-5 were found while
 building the second set of central cells, B-6 to B-9 while simulating flf3 on its
-schematic, and B-10 to B-19 on its extracted block.
+schematic, and B-10 to B-20 on its extracted block.
 Severity is high where a binding row of the specification would fail, medium where a
 check would pass or fail wrongly or a stretch row would fail, and low where a figure
 would be misread. A finding that no test or run covers yet stands in
 signoff/pending under the key given.
 
-Thirty-five runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit
+Thirty-eight runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit
 60904f2. Run C2 is the same command at commit 87e48a3, whose extracted capacitance
 errflf/sizing/extracted.toml holds. Run C4 is the same command on the second set of
 cells at commit a4d9c06, and run C5 the same at commit 802de45, whose figures stand in
@@ -50,7 +50,11 @@ of run V1 at every corner and at -40, 27 and 85 C, and runs Q1 and Q2 the same o
 netlists extracted at commits 1327112 and b521822. Run L7 is ``signoff run
 signoff/flf3.toml`` and run C7 ``signoff run signoff/cells.toml``, both at commit
 b521822. Runs K3 and P4 are the kit-tc and plot runs, and run X3 the crossings, on the
-netlists that runs L7 and C7 extracted. The sizing report's sections are cited as sizing,
+netlists that runs L7 and C7 extracted. Run F2 is benches/flf3_unloaded.sp of commit
+4f9160a with its own search on the netlist of run V1 at every corner and temperature,
+run W1 the ac testbench with a quarter, a half and three quarters of each tap load on
+the netlist of run Q2, and run L8 ``signoff run signoff/flf3.toml`` at commit 4f9160a,
+whose extracted netlist is that of run L7. The sizing report's sections are cited as sizing,
 the study's as study.
 
 .. list-table::
@@ -666,3 +670,9 @@ the study's as study.
      - high
      - A series resistor with each capacitor puts a zero at 2.5 f0.
      - t_recover, t_enable_source, run L7
+   * - B-20
+     - Unloaded, both rlow_clow corners trimmed to code 0 at 1.43 to 1.50 MHz, above
+       the 1.3 MHz bound (run F2).
+     - high
+     - The zeros of B-19 take the unloaded peaking that raised the cut-off.
+     - lp_f3db_unloaded, runs L8 and W1

@@ -198,10 +198,18 @@ rho = 1, so that the trim is left to absorb only the spread.
 4.3 Tap loads
 ~~~~~~~~~~~~~
 
-The sizing states the largest capacitance on each tap alone for which lp_f3db stays
-inside its row at every corner, temperature and input, each corner trimmed at 27 C with
-the load on, in both views. It is found by bisection up to 20 pF and stands in
-sizes.toml under [loads], which the flf3 testbenches read.
+The sizing finds, in its own model, the largest capacitance on each tap alone for which
+lp_f3db stays inside its row at every corner, temperature and input, each corner
+trimmed at 27 C with the load on, in both views. It is found by bisection up to 20 pF
+and stands in sizes.toml under [loads], which the flf3 testbenches put on all three taps
+at once. The model leaves out the OTAs' excess phase and the zeros, so these loads are
+not checked figures of the block.
+
+The extracted block holds every binding row with any load from none up to all three of
+these at once, LP 1.297 pF, BP 2.862 pF and HP 73.5 fF, each trimmed at 27 C with its
+load on. The sign-off holds both ends at every corner and temperature (run L8), and run
+W1 holds a quarter, a half and three quarters of each at ss_rlow_clow, ff_rlow_clow and
+tt at -40 and 85 C.
 
 4.4 Tap shapes and fault 2
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

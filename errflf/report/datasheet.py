@@ -12,6 +12,7 @@ from pathlib import Path
 from errflf.netlist import benches
 from errflf.report import command, flf3, kit_tc
 from errflf.report.flf3 import ReportError, Run
+from errflf.sizing import sizes
 
 ROOT      = Path(__file__).resolve().parents[2]
 REPORT    = ROOT / "reports" / "flf3.md"
@@ -28,7 +29,8 @@ PORTS = [
     ("VDD, VSS",   "1.8 V supply and ground"),
     ("IN",         f"signal input, 0.9 V +/- 0.1 V at DC, from a source of {benches.SOURCE_R / 1e3:g} kOhm or less, "
                    "the largest for which t_enable holds"),
-    ("LP, BP, HP", "low-pass, band-pass and high-pass taps"),
+    ("LP, BP, HP", "low-pass, band-pass and high-pass taps, each loaded with anything from none up to LP "
+                   "{lp}, BP {bp} and HP {hp} at once"),
     ("EN_BIAS",    "enables bias, vcm and the five OTAs, and with EN_FILT low opens the precharge"),
     ("EN_FILT",    "ends the precharge and lets the filter run. Must be low when EN_BIAS rises. A start with "
                    "EN_FILT high does not settle."),
@@ -168,11 +170,15 @@ def text(folder: Path, label: str, commit: str, kit_folder: Path | None, kit_lab
            PEAKING, "",
            "## 2. Ports", "", "The ports are given in the table below, in subcircuit order.", "",
            "| Port | Function |", "|---|---|"]
-    out += [f"| {p} | {f} |" for p, f in PORTS]
+    loads = sizes.read()["loads"]
+    farads = {tap: f"{float(loads[tap]) * 1e12:.4g} pF" if float(loads[tap]) >= 1e-12
+              else f"{float(loads[tap]) * 1e15:.3g} fF" for tap in ("lp", "bp", "hp")}
+    out += [f"| {p} | {f.format(**farads)} |" for p, f in PORTS]
     out += ["", "## 3. Runs", "",
             f"Every extracted figure comes from run {label}, `{command}` at commit {commit}, "
             "on the netlist that Magic extracts from the layout. Each testbench finds its trim code at 27 C and "
-            "IN = VCM with the taps loaded, holds it at the run's temperature, and prints the worst of "
+            "IN = VCM with the taps loaded, or unloaded for the unloaded rows, holds it at the run's temperature, "
+            "and prints the worst of "
             "IN = 0.8, 0.9 and 1.0 V. The schematic figures come from run S2 (reports/flf3-schematic.md), made "
             "before the enable and precharge changes of design review B-10 and B-11 and the zeros of B-19."]
     if kit:

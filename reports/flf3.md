@@ -14,20 +14,20 @@ The ports are given in the table below, in subcircuit order.
 |---|---|
 | VDD, VSS | 1.8 V supply and ground |
 | IN | signal input, 0.9 V +/- 0.1 V at DC, from a source of 150 kOhm or less, the largest for which t_enable holds |
-| LP, BP, HP | low-pass, band-pass and high-pass taps |
+| LP, BP, HP | low-pass, band-pass and high-pass taps, each loaded with anything from none up to LP 1.297 pF, BP 2.862 pF and HP 73.5 fF at once |
 | EN_BIAS | enables bias, vcm and the five OTAs, and with EN_FILT low opens the precharge |
 | EN_FILT | ends the precharge and lets the filter run. Must be low when EN_BIAS rises. A start with EN_FILT high does not settle. |
 | TRIM[4:0] | trim code, found at 27 C and held |
 
 ## 3. Runs
 
-Every extracted figure comes from run L7, `signoff run signoff/flf3.toml` at commit b521822, on the netlist that Magic extracts from the layout. Each testbench finds its trim code at 27 C and IN = VCM with the taps loaded, holds it at the run's temperature, and prints the worst of IN = 0.8, 0.9 and 1.0 V. The schematic figures come from run S2 (reports/flf3-schematic.md), made before the enable and precharge changes of design review B-10 and B-11 and the zeros of B-19.
+Every extracted figure comes from run L8, `signoff run signoff/flf3.toml` at commit 4f9160a, on the netlist that Magic extracts from the layout. Each testbench finds its trim code at 27 C and IN = VCM with the taps loaded, or unloaded for the unloaded rows, holds it at the run's temperature, and prints the worst of IN = 0.8, 0.9 and 1.0 V. The schematic figures come from run S2 (reports/flf3-schematic.md), made before the enable and precharge changes of design review B-10 and B-11 and the zeros of B-19.
 
 The kit-tc figures come from run K3, `python3 -m errflf.report.kit_tc` on the same extracted netlist, where every res_xhigh_po body follows the kit's tc, which ngspice drops. The body scale is 1 during the trim search at 27 C and the kit's factor at the run's temperature over its factor at 27 C after it, at -40 and 85 C.
 
 ## 4. Binding rows
 
-The table below gives each binding row's worst figure over the corners and temperatures, or over the 40 mismatch samples for a row that names them, with the margin to its nearer bound and the schematic and kit-tc figures beside it. t_recover and t_enable_source are the project's own rows of signoff/flf3.toml.
+The table below gives each binding row's worst figure over the corners and temperatures, or over the 40 mismatch samples for a row that names them, with the margin to its nearer bound and the schematic and kit-tc figures beside it. t_recover, t_enable_source and the two unloaded rows are the project's own rows of signoff/flf3.toml.
 
 | Row | Limit | Worst | At | Input (V) | Margin | Schematic | Kit tc | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -42,6 +42,8 @@ The table below gives each binding row's worst figure over the corners and tempe
 | t_enable_mc | 5 or less us | 2.636 | tt, sample 39 | 0.8 | +2.364 | 6.875 (tt, sample 19) |  | met |
 | t_recover | 4 or less us | 2.943 | ff_rlow_clow, -40 C |  | +1.057 |  |  | met |
 | t_enable_source | 5 or less us | 4.599 | ff_rhigh_chigh, -40 C |  | +0.4011 |  | 5.311 (ff_rhigh_chigh, -40 C) | met |
+| lp_f3db_unloaded | 0.7 or more and 1.3 or less MHz | 0.7837 | ff_rhigh_chigh, -40 C | 1 | +0.08371 |  |  | met |
+| lp_dc_gain_unloaded | -1 or more and 1 or less dB | -0.02483 | ss_rhigh_chigh, 85 C | 0.8 | +0.9752 |  |  | met |
 
 ## 5. Stretch rows
 
