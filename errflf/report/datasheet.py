@@ -19,7 +19,6 @@ REPORT    = ROOT / "reports" / "flf3.md"
 SCHEMATIC = ROOT / "reports" / "flf3-schematic.md"
 BENCH_OF  = {"ac": "flf3_ac", "supply": "flf3_supply", "startup": "flf3_startup", "thd": "flf3_thd",
              "noise": "flf3_noise", "step": "flf3_step", "unloaded": "flf3_unloaded"}
-CONFIG    = ROOT / "signoff" / "flf3.toml"
 SIZING    = ROOT / "reports" / "sizing-flf3.md"
 GOAL      = 0.15
 PEAKING   = ("The LP response of the built block peaks by 1.1 dB at tt, 27 C with the testbench loads (run V2), "
@@ -129,7 +128,7 @@ def row_lines(by_bench: dict[str, list[Run]], kit: dict[str, list[Run]] | None,
               sch: dict[str, tuple[float, str]], stretch: bool) -> list[str]:
     out = ["| Row | Limit | Worst | At | Input (V) | Margin | Schematic | Kit tc | Status |",
            "|---|---|---|---|---|---|---|---|---|"]
-    every = flf3.rows(benches=tuple(BENCH_OF)) + flf3.rows(CONFIG, benches=tuple(BENCH_OF))
+    every = flf3.rows(benches=tuple(BENCH_OF)) + flf3.rows(benches.CONFIG, benches=tuple(BENCH_OF))
     for row in every:
         if row.stretch != stretch:
             continue

@@ -111,7 +111,8 @@ def text(fp: fl.Floorplan, items: dict[str, tuple[str, str]], figures: dict[str,
         "## 1. Design",
         "",
         "The top cell places its own subcells, three ota_do, two ota_se, bias, vcm, precharge, the series "
-        "resistors zeros and the MiM array mim_cc, each with its own guard rings. The lower row faces one routing channel with its top edge, and the "
+        "resistors zeros and the MiM array mim_cc, each with its own guard rings. The lower row faces one "
+        "routing channel with its top edge, and the "
         "upper row is mirrored to face it with its bottom edge. Every port of a subcell lies on that edge. Signals "
         "run as metal1 tracks along the channel and drop to the ports on metal2. The array stands at the right with "
         "its plates routed inside it, and its three ports reach the channel around its top and bottom edges. "

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from errflf.gmid import table
+from errflf.gmid.sweep import VGS_STOP
 from errflf.sim import corners
 
 VDD      = 1.8
@@ -148,13 +149,14 @@ def source(devices: Devices, unit: Unit, fingers: int, current: float, gate: flo
 
     def excess_at_top(vs: float) -> float:
         # At the top of the range the pair may sit so far in triode that no VGS of the
-        # table carries its current, and then its source settles lower.
+        # table carries its current. It would need more than the table's top VGS, so the
+        # excess lies below the one that VGS gives, and the source settles lower.
         try:
             return excess(vs)
         except table.TableError:
             curve = devices.curve(unit, vs, drain - vs)
             if curve.values["id"][-1] / curve.w < current / (fingers * unit.w):
-                return -math.inf
+                return gate - VGS_STOP - vs
             raise
 
     low, high = 0.0, min(gate, VSB_TOP, drain - VDS_MIN)
