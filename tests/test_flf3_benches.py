@@ -66,33 +66,26 @@ AC = ["lp_f3db_mhz", "lp_f3db_mhz_0v8", "lp_f3db_mhz_1v0", "lp_dc_gain_db", "lp_
       "hp_over_lp_f3db", "bp_peak_over_lp_f3db", "trim_code"]
 
 
-def test_ac_reads_a_first_order_low_pass(tmp_path: Path) -> None:
+def _shapes(v: dict[str, float], hp_load: float, bp_load: float) -> tuple[float, float]:
+    """HP's -3.01 dB point against its own gain at 20 MHz, and BP's LC resonance, each with
+    the tap's load."""
+    fh = 1 / (2 * math.pi * v["r_hp"] * (v["c_hp"] + hp_load))
+    gain = lambda x: 20 * math.log10(x / math.hypot(x, fh))
+    hp = brentq(lambda x: gain(x) - gain(20e6) + 10 * math.log10(2), 1e4, 2e7)
+    return hp, 1 / (2 * math.pi * math.sqrt(v["l_bp"] * (v["c_bp"] + bp_load)))
+
+
+@pytest.mark.parametrize("name, loaded", [("flf3_ac", True), ("flf3_unloaded", False)])
+def test_ac_reads_a_first_order_low_pass(tmp_path: Path, name: str, loaded: bool) -> None:
+    """The loaded and the unloaded testbench read the same LP, and HP and BP with their
+    loads or without."""
     v = _values()
-    f = _run("flf3_ac", _stand_in(), tmp_path, AC)
+    f = _run(name, _stand_in(), tmp_path, AC)
     fc = _cutoff(v, 0.9)
     assert f["lp_f3db_mhz"] == pytest.approx(fc / 1e6, rel=REL)
     assert f["lp_dc_gain_db"] == pytest.approx(0.0, abs=1e-3)
     assert f["lp_atten_3mhz_db"] == pytest.approx(10 * math.log10(1 + (3e6 / fc) ** 2), rel=REL)
-
-    # HP against its own gain at 20 MHz, BP at the LC resonance, each with the tap's load
-    fh = 1 / (2 * math.pi * v["r_hp"] * (v["c_hp"] + LOADS["hp"]))
-    gain = lambda x: 20 * math.log10(x / math.hypot(x, fh))
-    hp = brentq(lambda x: gain(x) - gain(20e6) + 10 * math.log10(2), 1e4, 2e7)
-    peak = 1 / (2 * math.pi * math.sqrt(v["l_bp"] * (v["c_bp"] + LOADS["bp"])))
-    assert f["hp_over_lp_f3db"] == pytest.approx(hp / fc, rel=REL)
-    assert f["bp_peak_over_lp_f3db"] == pytest.approx(peak / fc, rel=2 * REL)
-
-
-def test_unloaded_ac_reads_each_tap_without_its_load(tmp_path: Path) -> None:
-    """The same stand-in as the loaded testbench reads, its HP and BP with no tap load."""
-    v = _values()
-    f = _run("flf3_unloaded", _stand_in(), tmp_path, AC)
-    fc = _cutoff(v, 0.9)
-    assert f["lp_f3db_mhz"] == pytest.approx(fc / 1e6, rel=REL)
-    fh = 1 / (2 * math.pi * v["r_hp"] * v["c_hp"])
-    gain = lambda x: 20 * math.log10(x / math.hypot(x, fh))
-    hp = brentq(lambda x: gain(x) - gain(20e6) + 10 * math.log10(2), 1e4, 2e7)
-    peak = 1 / (2 * math.pi * math.sqrt(v["l_bp"] * v["c_bp"]))
+    hp, peak = _shapes(v, LOADS["hp"] * loaded, LOADS["bp"] * loaded)
     assert f["hp_over_lp_f3db"] == pytest.approx(hp / fc, rel=REL)
     assert f["bp_peak_over_lp_f3db"] == pytest.approx(peak / fc, rel=2 * REL)
 
