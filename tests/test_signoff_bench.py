@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from errflf.sim import ngspice, signoff_bench
+from errflf.sizing.models import body_tc
 
 CASES  = Path(__file__).parent / "cases"
 HEADER = "* tt temp={temp}\n.option seed=1\n.temp {temp}\n.param vdd=1.8\n"
@@ -116,3 +117,74 @@ def test_a_failing_search_keeps_nothing(tmp_path: Path, monkeypatch: pytest.Monk
     with pytest.raises(ngspice.SimError):
         _run(monkeypatch, tmp_path, "flf3_ac", header, netlist)
     assert _searches(tmp_path) == []
+
+
+# ---- Kit's resistor tc -------------------------------------------------------
+
+def _kit_header(tmp: Path, temp: float, level: str = "high") -> Path:
+    header = tmp / f"kit_header_{level}_{temp:g}.spice"
+    header.write_text(HEADER.format(temp=f"{temp:g}")
+                      + f".include /pdk/combined/rescap/res_{level}__cap_{level}.spice\n")
+    return header
+
+
+@pytest.mark.parametrize("temp, above", [(-40, True), (85, False)])
+def test_the_kit_factor_is_the_bodys_own_over_its_factor_at_27_c(tmp_path: Path, temp: float, above: bool) -> None:
+    level, scale = signoff_bench.kit_scale(_kit_header(tmp_path, temp).read_text())
+    tc = body_tc("high")
+    assert level == "high"
+    assert scale == pytest.approx(tc.factor(temp) / tc.factor(27))
+    # the body's negative tc lengthens it when cold
+    assert (scale > 1) == above
+
+
+@pytest.mark.parametrize("header, says", [
+    ("* tt\n.temp 27\n", "0 res levels"),
+    ("* tt\n.temp 27\n.include /a/rescap/res_high__cap_high.spice\n.include /a/rescap/res_low__cap_low.spice\n",
+     "2 res levels"),
+    ("* tt\n.include /a/rescap/res_high__cap_high.spice\n", "0 temperatures"),
+    ("* tt\n.temp hot\n.include /a/rescap/res_high__cap_high.spice\n", "no kit factor"),
+    ("* tt\n.temp 27\n.include /a/rescap/res_odd__cap_odd.spice\n", "no kit factor")])
+def test_a_header_without_one_res_level_and_temperature_fails(header: str, says: str) -> None:
+    with pytest.raises(signoff_bench.BenchError, match=says):
+        signoff_bench.kit_scale(header)
+
+
+def test_the_kit_run_scales_every_body_after_the_search(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    g0 = 2 * 3.141592653589793 * 1e-12 * 0.75e6
+    _, netlist = _chip(tmp_path, g0=g0, per_code=0.03)
+    text, count = re.subn(r"^\.ends\b", "Xbody hp vss vss sky130_fd_pr__res_xhigh_po_0p35 l=9\n.ends",
+                          netlist.read_text(), count=1, flags=re.M)
+    assert count == 1
+    netlist.write_text(text)
+    hot = _kit_header(tmp_path, 85)
+    monkeypatch.setattr(signoff_bench, "deck", lambda body, header, path: f"{body}\n* netlist {path}\n")
+    seen = {}
+    monkeypatch.setattr(signoff_bench, "searched", lambda *args: {"trim_code": 12.0})
+    monkeypatch.setattr(signoff_bench.ngspice, "execute", lambda deck, folder: seen.setdefault("deck", deck))
+    folder = tmp_path / "spec" / "ac_kit_tc" / "tt_temp_85"
+    for name, value in (("SIGNOFF_HEADER", hot), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", folder)):
+        monkeypatch.setenv(name, str(value))
+    signoff_bench.run("flf3_ac", kit=True)
+
+    tc = body_tc("high")
+    scale = float(re.search(r"^\.param body_scale = (\S+)$", seen["deck"], re.M)[1])
+    assert scale == pytest.approx(tc.factor(85) / tc.factor(27), rel=1e-5)
+    copy = (folder / "kit_tc.spice").read_text()
+    assert f"l={{{tc.length_cut:g}+{9 - tc.length_cut:g}*body_scale}}" in copy
+    assert f"* netlist {folder / 'kit_tc.spice'}" in seen["deck"]
+
+
+def test_a_kit_run_on_a_netlist_without_a_body_fails(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    _, netlist = _chip(tmp_path)
+    folder = tmp_path / "spec" / "ac_kit_tc" / "tt_temp_85"
+    for name, value in (("SIGNOFF_HEADER", _kit_header(tmp_path, 85)), ("SIGNOFF_NETLIST", netlist),
+                        ("SIGNOFF_DIR", folder)):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(signoff_bench, "searched", lambda *args: {"trim_code": 12.0})
+    assert signoff_bench.main(["flf3_ac", "--kit"]) == 1
+
+
+@pytest.mark.parametrize("args", [["flf3_ac", "--kt"], ["flf3_ac", "--kit", "--kit"]])
+def test_a_wrong_kit_switch_fails(args: list[str]) -> None:
+    assert signoff_bench.main(args) == 1

@@ -154,14 +154,28 @@ def bounds(paths: tuple[Path, ...] = (LIMITS, CONFIG)) -> dict[str, tuple[float 
     return {row["name"]: (row.get("min"), row.get("max")) for row in rows}
 
 
-def _flf3(template: str, name: str, about: str, code: int | None = None, loaded: bool = True,
+# Each load set names the taps that carry their largest load, the rest unloaded, and the
+# words that name it in its testbenches' titles.
+LOAD_SETS = {"all":      (("lp", "bp", "hp"), ""),
+             "unloaded": ((),                 "every tap unloaded"),
+             "lp_alone": (("lp",),            "LP alone loaded"),
+             "bp_alone": (("bp",),            "BP alone loaded"),
+             "hp_alone": (("hp",),            "HP alone loaded")}
+
+
+def _about(about: str, loads: str, short: str) -> str:
+    return about if loads == "all" else f"{short} with {LOAD_SETS[loads][1]}"
+
+
+def _flf3(template: str, name: str, about: str, code: int | None = None, loads: str = "all",
           **context: object) -> str:
-    """A flf3 testbench that finds its own trim code, or holds the given one, with each tap's
-    largest load or with none."""
+    """A flf3 testbench that finds its own trim code, or holds the given one, with the taps of
+    its load set at their largest loads."""
     data = sizes.read()
-    loads = [(tap, f"{float(data['loads'][tap]):.4g}") for tap in ("lp", "bp", "hp")] if loaded else []
+    taps, title = LOAD_SETS[loads]
     inputs = [float(v) for v in data["design"]["inputs_v"]]
-    return _deck(template, name, about, loads=loads, inputs=inputs, bounds=bounds(),
+    return _deck(template, name, about, loads=[(tap, f"{float(data['loads'][tap]):.4g}") for tap in taps],
+                 title_loads=f", {title}" if title else "", inputs=inputs, bounds=bounds(),
                  f0_hz=f"{float(data['design']['f0_hz']):g}", search_c=SEARCH_C, per_code=f"{per_code():.4g}",
                  filt_delay_r=f"{DELAY_R:g}", filt_delay_c=f"{DELAY_C:g}", filt_edge=f"{EDGE_V:g}",
                  reltol=f"{RELTOL:g}", lp_band=f"{LP_BAND:g}", hp_band=f"{HP_BAND:g}",
@@ -181,10 +195,12 @@ def _flf3_startup(code: int | None = None) -> str:
                  source_r=f"{SOURCE_R:g}", ideal_r=f"{IDEAL_R:g}")
 
 
-def _flf3_step(code: int | None = None) -> str:
+def _flf3_step(code: int | None = None, loads: str = "all") -> str:
     inputs = [float(v) for v in sizes.read()["design"]["inputs_v"]]
     low, high = min(inputs), max(inputs)
-    return _flf3("flf3_step.sp.j2", "flf3_step", "Input step of flf3 while it runs", code,
+    name = "flf3_step" if loads == "all" else f"flf3_step_{loads}"
+    return _flf3("flf3_step.sp.j2", name, _about("Input step of flf3 while it runs", loads, "Input step of flf3"),
+                 code, loads,
                  at=f"{BIAS_AT:g}", filt_at=f"{BIAS_AT + FILT_WAIT:g}", rise=f"{RISE:g}",
                  up=f"{STEP_UP:g}", up_end=f"{STEP_UP + STEP_EDGE:g}", down=f"{STEP_DOWN:g}",
                  down_end=f"{STEP_DOWN + STEP_EDGE:g}", low=f"{low:g}", high=f"{high:g}",
@@ -204,25 +220,41 @@ BENCHES = {"ota_se": "op_se", "ota_do": "op_do", "bias": "op_bias", "vcm": "op_v
            "trim": "trim", "startup": "startup", "slow_enable": "slow_enable", "block": "block"}
 MAKERS  = {"op_se": lambda: _ota("ota_se"), "op_do": lambda: _ota("ota_do"), "op_bias": _bias, "op_vcm": _vcm,
            "op_precharge": _precharge, "trim": _trim, "startup": lambda: _startup(False),
-           "slow_enable": lambda: _startup(True), "block": _block,
-           "flf3_search": lambda: _flf3("flf3_search.sp.j2", "flf3_search", "Trim search of flf3 alone"),
-           "flf3_search_unloaded": lambda: _flf3("flf3_search.sp.j2", "flf3_search_unloaded",
-                                                 "Trim search of flf3 alone with its taps unloaded", loaded=False)}
+           "slow_enable": lambda: _startup(True), "block": _block}
+
+
+def _search(loads: str) -> str:
+    name = "flf3_search" if loads == "all" else f"flf3_search_{loads}"
+    return _flf3("flf3_search.sp.j2", name, _about("Trim search of flf3 alone", loads, "Trim search of flf3"),
+                 loads=loads)
+
+
+def _ac(loads: str, code: int | None) -> str:
+    name = {"all": "flf3_ac", "unloaded": "flf3_unloaded"}.get(loads, f"flf3_{loads}")
+    return _flf3("flf3_ac.sp.j2", name, _about("AC response of flf3 at three inputs", loads, "AC response of flf3"),
+                 code, loads)
+
 
 # the flf3 testbenches, each of which finds its own trim code or holds a given one, and
 # the search whose code each holds in the sign-off
-HELD = {"flf3_ac": lambda code: _flf3("flf3_ac.sp.j2", "flf3_ac", "AC response of flf3 at three inputs", code),
-        "flf3_unloaded": lambda code: _flf3("flf3_ac.sp.j2", "flf3_unloaded",
-                                            "AC response of flf3 with its taps unloaded", code, loaded=False),
+HELD = {"flf3_ac": functools.partial(_ac, "all"),
+        "flf3_unloaded": functools.partial(_ac, "unloaded"),
+        "flf3_lp_alone": functools.partial(_ac, "lp_alone"),
+        "flf3_bp_alone": functools.partial(_ac, "bp_alone"),
+        "flf3_hp_alone": functools.partial(_ac, "hp_alone"),
         "flf3_supply": lambda code: _flf3("flf3_supply.sp.j2", "flf3_supply", "Supply current of flf3 in each state",
                                           code),
         "flf3_startup": _flf3_startup,
         "flf3_step": _flf3_step,
+        "flf3_step_unloaded": lambda code: _flf3_step(code, "unloaded"),
+        "flf3_step_hp_alone": lambda code: _flf3_step(code, "hp_alone"),
         "flf3_noise": lambda code: _flf3("flf3_noise.sp.j2", "flf3_noise", "Output noise of flf3 at three inputs",
                                          code, points=100, low="1k", high="10meg"),
         "flf3_thd": _flf3_thd}
-MAKERS |= {name: functools.partial(maker, None) for name, maker in HELD.items()}
-SEARCH_OF = {name: "flf3_search_unloaded" if name == "flf3_unloaded" else "flf3_search" for name in HELD}
+LOADS_OF = {name: next((s for s in LOAD_SETS if s != "all" and name.endswith(s)), "all") for name in HELD}
+SEARCHES = {("flf3_search" if s == "all" else f"flf3_search_{s}"): functools.partial(_search, s) for s in LOAD_SETS}
+SEARCH_OF = {name: "flf3_search" if LOADS_OF[name] == "all" else f"flf3_search_{LOADS_OF[name]}" for name in HELD}
+MAKERS |= SEARCHES | {name: functools.partial(maker, None) for name, maker in HELD.items()}
 
 
 def bench(name: str, code: int | None = None) -> str:

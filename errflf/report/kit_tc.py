@@ -66,6 +66,13 @@ def held(deck: str, scale: float) -> str:
     return deck.replace("\n.control\n", f"\n.param {PARAM} = 1\n.control\n")
 
 
+def fixed(deck: str, scale: float) -> str:
+    """A deck that holds its trim code, with body_scale at `scale` throughout."""
+    if deck.count("\n.control\n") != 1:
+        raise KitTcError("the deck has not one control section")
+    return deck.replace("\n.control\n", f"\n.param {PARAM} = {scale:.6g}\n.control\n")
+
+
 def scale_at(corner: corners.Corner, temp_c: float) -> float:
     """The kit's body factor at the run's temperature over its factor at the search's."""
     tc = body_tc(corner.res)

@@ -12,12 +12,17 @@ import sys
 from pathlib import Path
 
 from errflf.netlist.benches import HELD, SEARCH_C, SEARCH_OF, bench
+from errflf.report import kit_tc
 from errflf.sim import ngspice
+from errflf.sizing.models import SizingError, body_tc
 
 SEARCH  = "flf3_search"
 FOUND   = ("trim_code", "search_f3db_mhz", "search_runs", "search_codes")
 NEEDED  = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 TEMP    = re.compile(r"^\.temp\s+\S+[ \t]*$", re.M)
+TEMP_AT = re.compile(r"^\.temp\s+(\S+)[ \t]*$", re.M)
+LEVEL   = re.compile(r"/rescap/res_(\w+?)__cap_\w+?\.spice[ \t]*$", re.M)
+KIT     = "--kit"
 
 
 class BenchError(RuntimeError):
@@ -76,8 +81,27 @@ def searched(header: str, netlist: Path, folder: Path, name: str = SEARCH) -> di
         return json.loads(kept.read_text())
 
 
-def run(name: str) -> str:
-    """The testbench's printed text at the chip's code, with the search's figures before it."""
+def kit_scale(header: str) -> tuple[str, float]:
+    """The header's res level and the kit's body factor at its temperature over the factor at
+    the search's."""
+    levels, temps = set(LEVEL.findall(header)), TEMP_AT.findall(header)
+    if len(levels) != 1 or len(temps) != 1:
+        raise BenchError(f"the header names {len(levels)} res levels and {len(temps)} temperatures, not one each")
+    level = levels.pop()
+    try:
+        tc = body_tc(level)
+        return level, tc.factor(float(temps[0])) / tc.factor(SEARCH_C)
+    except (SizingError, ValueError) as error:
+        raise BenchError(f"no kit factor for res level {level!r} at {temps[0]}: {error}") from error
+
+
+def run(name: str, kit: bool = False) -> str:
+    """The testbench's printed text at the chip's code, with the search's figures before it.
+
+    With kit, the testbench runs on a copy of the netlist whose res_xhigh_po bodies follow the
+    kit's tc, which ngspice drops, from the search's temperature to the run's. The search
+    itself runs on the netlist as extracted.
+    """
     if name not in HELD:
         raise BenchError(f"{name!r} is no flf3 testbench; one of {', '.join(HELD)}")
     missing = [variable for variable in NEEDED if not os.environ.get(variable)]
@@ -87,16 +111,27 @@ def run(name: str) -> str:
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     folder = Path(os.environ["SIGNOFF_DIR"])
     found = searched(header, netlist, folder, SEARCH_OF[name])
-    text = ngspice.execute(deck(bench(name, int(found["trim_code"])), header, netlist), folder / "bench")
+    body = bench(name, int(found["trim_code"]))
+    if kit:
+        level, scale = kit_scale(header)
+        folder.mkdir(parents=True, exist_ok=True)
+        copy = folder / "kit_tc.spice"
+        try:
+            copy.write_text(kit_tc.scaled(netlist.read_text(), body_tc(level).length_cut))
+            body = kit_tc.fixed(body, scale)
+        except kit_tc.KitTcError as error:
+            raise BenchError(str(error)) from error
+        netlist = copy
+    text = ngspice.execute(deck(body, header, netlist), folder / "bench")
     return "\n".join(f"{key} = {value:.10g}" for key, value in found.items()) + "\n" + text
 
 
 def main(argv: list[str] | None = None) -> int:
     args = sys.argv[1:] if argv is None else argv
     try:
-        if len(args) != 1:
-            raise BenchError("give one testbench, such as flf3_ac")
-        print(run(args[0]))
+        if len(args) not in (1, 2) or (len(args) == 2 and args[1] != KIT):
+            raise BenchError(f"give one testbench, such as flf3_ac, and {KIT} for the kit's resistor tc")
+        print(run(args[0], len(args) == 2))
     except (BenchError, ngspice.SimError, OSError) as error:
         print(f"errflf.sim.signoff_bench: {error}", file=sys.stderr)
         return 1

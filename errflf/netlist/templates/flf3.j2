@@ -36,7 +36,7 @@ Bfilt        en_filt     0           v = {vdd}/2 * (1 + tanh((v(filt_delay) - {v
 Xdut     vdd vss in lp bp hp en_bias en_filt trim4 trim3 trim2 trim1 trim0 flf3
 
 {% if loads %}
-* the largest external load of each tap
+* the largest external load of each loaded tap
 {% for tap, farads in loads %}
 {{ "%-8s %-8s %-3s %s" | format("Cload_" ~ tap, tap, "0", farads) }}
 {% endfor %}

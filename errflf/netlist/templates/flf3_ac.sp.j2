@@ -4,7 +4,7 @@
 # -----------------------------------------------------------------------------
 #}
 {% import "flf3.j2" as f with context %}
-ac testbench of flf3 at three inputs with the trim search{{ ", every tap unloaded" if not loads }}
+ac testbench of flf3 at three inputs with the trim search{{ title_loads }}
 
 {{ f.block(nominal, loads, "{vdd}", "{vdd}", filt_delay_r, filt_delay_c, filt_edge) }}
 

@@ -4,7 +4,7 @@
 # -----------------------------------------------------------------------------
 #}
 {% import "flf3.j2" as f with context %}
-trim search of flf3 at 27 C and IN = VCM
+trim search of flf3 at 27 C and IN = VCM{{ title_loads }}
 
 {{ f.block(nominal, loads, "{vdd}", "{vdd}", filt_delay_r, filt_delay_c, filt_edge) }}
 

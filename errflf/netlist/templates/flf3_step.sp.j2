@@ -5,7 +5,7 @@
 #}
 {% import "flf3.j2" as f with context %}
 {% import "bench.j2" as b %}
-step testbench of flf3 from the lowest input to the highest and back
+step testbench of flf3 from the lowest input to the highest and back{{ title_loads }}
 
 {{ f.block(nominal, loads, "dc {vdd} pulse({enable_low} {vdd} " ~ at ~ " " ~ rise ~ " " ~ rise ~ " 1 2)",
            "dc {vdd} pulse({enable_low} {vdd} " ~ filt_at ~ " " ~ rise ~ " " ~ rise ~ " 1 2)",
