@@ -226,21 +226,27 @@ same in each, which leaves the ratios alone and raises the extracted values by 4
 7. zeros
 --------
 
-Each capacitor of mim_cc joins its cap node through a string of equal res_xhigh_po units
-of 0.35 x 1.36 um, about 10 kOhm at tt. C0 takes one unit, C1 two and C2 four, so that
-each string with its capacitor puts the zero of its integrator at 2.5 f0. The unit comes
-from the sizing, whose ZERO_OVER_F0 sets the multiple. Every unit's body is on VSS. The
-ports are given in the table below.
+Each capacitor of mim_cc joins its cap node through a short ladder of res_xhigh_po. A
+fixed segment leads, and a segment for each of TRIM[4:2] follows, each with an NMOS
+switch across it whose gate is that trim bit. The bit segments hold the bias ladder's LSB
+counts of their bits, 16, 8 and 4, and the fixed segment the bias ladder's fixed LSB and
+the two lower bits' at their midpoint. So each ladder falls with the code as the bias
+ladder does, within 9 %, and the zero of each integrator stays near ZERO_OVER_F0 times
+f0 at every code, where a fixed resistor would leave it at one code alone. Each segment
+is one resistor, or a few in parallel, of the narrowest width that is at least 2 um
+long. C1's and C2's segments are two and four times C0's, so that the three zeros
+coincide. Every body is on VSS. The ports are given in the table below.
 
-==========  ==============================================================
-Port        Function
-==========  ==============================================================
-C0, C1, C2  cap nodes LP, BP and v2, where the OTAs and the precharge meet
-T0, T1, T2  top plates of C0, C1 and C2 in mim_cc
-VSS         resistor bodies and guard ring
-==========  ==============================================================
+============  ============================================================
+Port          Function
+============  ============================================================
+C0, C1, C2    cap nodes LP, BP and v2, where the OTAs and the precharge meet
+T0, T1, T2    top plates of C0, C1 and C2 in mim_cc
+TRIM2..TRIM4  trim bits, each closing the switches across its segments
+VSS           resistor bodies, switch bodies and guard ring
+============  ============================================================
 
-No row of signoff/cells.toml measures the strings. The flf3 sign-off holds them through
+No row of signoff/cells.toml measures the ladders. The flf3 sign-off holds them through
 the block's rows, and the cells sign-off checks their layout.
 
 8. Cell targets

@@ -15,10 +15,11 @@ LP to IN and BP and v2 to half the supply before the filter runs. The OTAs are e
 with the bias, so that they settle while the precharge holds the cap nodes. The HP node
 has no capacitor. OTA_3's second output is its load.
 
-Each series resistor puts a zero in its integrator at 2.5 f0. The zeros' lead cancels
+Each series resistor puts a zero in its integrator near 2.2 f0. The zeros' lead cancels
 most of the excess phase of the OTAs' mirrors and the HP node's pole. Without them the
 loop was stable only while the integrators kept most of their gain, and a 0.2 V step of
-IN drove them far enough to lock it into a limit cycle.
+IN drove them far enough to lock it into a limit cycle. Each resistor is a ladder on
+TRIM[4:2] that follows the bias ladder, so that the zero follows gm from code to code.
 
 The netlist cells/flf3.spice is generated. A test reads it back into a graph, each
 OTA's input node, output nodes and signs and each capacitor's node and units, and

@@ -157,12 +157,16 @@ synthesised graph at the chosen k, each OTA taken as 3 x 4kT/gm at its input.
 3.6 Zeros
 ~~~~~~~~~
 
-Each capacitor joins its cap node through a string of res_xhigh_po units, the cell zeros.
-The unit is 0.35 um wide and as long as makes its resistance with C0 at tt, 27 C put a
-zero at ZERO_OVER_F0 = 2.5 times f0. C1 and C2 take strings of as many units as C0 has
-units per unit of theirs, two and four, so that all three zeros coincide. The zeros'
-lead cancels most of the excess phase of the OTAs' mirrors and the HP node's pole, which
-the predictions leave out, and so the predictions of section 4 leave out the zeros too.
+Each capacitor joins its cap node through a ladder of res_xhigh_po in the cell zeros, a
+fixed segment and one segment for each of ZERO_BITS = (4, 3, 2), each bit segment with
+its switch. The bit segments take the bias ladder's LSB counts of their bits, and the
+fixed segment its fixed LSB and the lower bits' at their midpoint, so that the ladder
+follows the bias ladder, and the zero follows gm, within 9 % over the codes. The LSB is
+such that each ladder with its capacitor at tt, 27 C and the nominal code puts a zero at
+ZERO_OVER_F0 = 2.2 times f0. Each segment is drawn as the fewest resistors in parallel of
+the narrowest width, 0.35 or 1.41 um, that is at least 2 um long. The zeros' lead
+cancels most of the excess phase of the OTAs' mirrors and the HP node's pole, which the
+predictions leave out, and so the predictions of section 4 leave out the zeros too.
 
 4. Predictions
 --------------
@@ -198,18 +202,12 @@ rho = 1, so that the trim is left to absorb only the spread.
 4.3 Tap loads
 ~~~~~~~~~~~~~
 
-The sizing finds, in its own model, the largest capacitance on each tap alone for which
-lp_f3db stays inside its row at every corner, temperature and input, each corner
-trimmed at 27 C with the load on, in both views. It is found by bisection up to 20 pF
-and stands in sizes.toml under [loads], which the flf3 testbenches put on all three taps
-at once. The model leaves out the OTAs' excess phase and the zeros, so these loads are
-not checked figures of the block.
-
-The extracted block holds every binding row with any load from none up to all three of
-these at once, LP 1.297 pF, BP 2.862 pF and HP 73.5 fF, each trimmed at 27 C with its
-load on. The sign-off holds both ends at every corner and temperature (run L8), and run
-W1 holds a quarter, a half and three quarters of each at ss_rlow_clow, ff_rlow_clow and
-tt at -40 and 85 C.
+The target file states the largest capacitance on each tap, under [loads]. The sizing
+writes them to sizes.toml, and the flf3 testbenches put each on its tap alone and all
+three at once. The sizing also reports whether its model holds lp_f3db with each load
+alone and with all three, at every corner, temperature and input, each corner trimmed at
+27 C with the load on. The model leaves out the OTAs' excess phase and the zeros, so the
+sign-off's rows decide.
 
 4.4 Tap shapes and fault 2
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

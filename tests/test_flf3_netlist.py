@@ -111,7 +111,7 @@ def test_capacitors_behind_no_resistor_fail(realised) -> None:
 
 def test_a_short_zeros_line_fails(realised) -> None:
     text = _edit(NETLIST.read_text(), "Xzeros", "vss", "")
-    with pytest.raises(flf3.NetlistError, match="zeros has 7"):
+    with pytest.raises(flf3.NetlistError, match="zeros has 10"):
         flf3.compare(text, realised)
 
 

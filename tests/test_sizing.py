@@ -97,27 +97,70 @@ def test_pair_source_settles_below_a_top_in_deep_triode(tables: Path) -> None:
 
 # ---- Zeros ------------------------------------------------------------------
 
-def test_zero_of_each_integrating_capacitor_at_its_multiple_of_f0(typical: Devices) -> None:
-    """Each string of units with its capacitor puts the zero at ZERO_OVER_F0 times f0, within
-    the resistor's grid and the capacitance's rounding."""
+def _zeros(typical: Devices):
     rules = design.rules(SPEC, LIMITS)
     array = caps.size(rules.c1_f)
     ratios = {rules.typical: {n: rules.extracted.ratio(n, rules.cap_levels[rules.typical]) for n in caps.NETS}}
-    unit, counts = design.zeros_for(rules, typical, array, ratios)
-    assert counts == {"c0": 1, "c1": 2, "c2": 4}
+    ladder = bias.Ladder(models.Unit(design.RES, 1.41, 3.64), 25)
+    return rules, array, ratios, ladder
+
+
+def _ladder_ohms(typical: Devices, ladder: dict, code: int) -> float:
+    """The open segments of a zeros ladder at a code, the fixed one always open."""
+    ohms = 0.0
+    for segment, (unit, parallel) in ladder.items():
+        if segment == "fixed" or not code >> int(segment[3:]) & 1:
+            ohms += typical.resistance(unit.w, unit.l) / parallel
+    return ohms
+
+
+def test_zero_of_each_integrating_capacitor_at_its_multiple_of_f0(typical: Devices) -> None:
+    """Each ladder at the nominal code with its capacitor puts the zero at ZERO_OVER_F0
+    times f0, within the resistor's grid and the capacitance's rounding."""
+    rules, array, ratios, ladder = _zeros(typical)
+    found = design.zeros_for(rules, typical, array, ratios, ladder, 19)
+    assert sorted(found) == sorted(array.units)
     for name, units in array.units.items():
+        assert sorted(found[name]) == ["bit2", "bit3", "bit4", "fixed"]
         farads = units * typical.capacitance(array.side_um, array.side_um) * ratios[rules.typical][name]
-        ohms = counts[name] * typical.resistance(unit.w, unit.l)
-        zero = 1 / (2 * math.pi * ohms * farads)
-        assert zero == pytest.approx(design.ZERO_OVER_F0 * rules.f0_hz, rel=0.01), name
+        zero = 1 / (2 * math.pi * _ladder_ohms(typical, found[name], 19) * farads)
+        assert zero == pytest.approx(design.ZERO_OVER_F0 * rules.f0_hz, rel=0.015), name
 
 
-def test_capacitors_that_do_not_divide_c0_have_no_strings(typical: Devices) -> None:
-    rules = design.rules(SPEC, LIMITS)
-    array = replace(caps.size(rules.c1_f), units={"c0": 8, "c1": 3, "c2": 2})
-    ratios = {rules.typical: {n: 1.0 for n in caps.NETS}}
-    with pytest.raises(SizingError, match="do not divide"):
-        design.zeros_for(rules, typical, array, ratios)
+@pytest.mark.parametrize("code", [0, 7, 8, 24, 31])
+def test_zeros_follow_the_bias_ladder_over_the_codes(typical: Devices, code: int) -> None:
+    """The ladder's resistance at a code over its value at the nominal code follows the bias
+    ladder's LSB count within the 9 % that the untrimmed lower bits leave."""
+    rules, array, ratios, ladder = _zeros(typical)
+    found = design.zeros_for(rules, typical, array, ratios, ladder, 19)
+    exact = ladder.lsb_count(code) / ladder.lsb_count(19)
+    for name in array.units:
+        ratio = _ladder_ohms(typical, found[name], code) / _ladder_ohms(typical, found[name], 19)
+        assert ratio == pytest.approx(exact, rel=0.1), (name, code)
+    # at the top code the zeros move up by nearly the bias ladder's own ratio, not by none
+    if code == 31:
+        assert ratio < 0.75
+
+
+def test_each_segment_is_drawn_at_least_the_shortest_unit_long(typical: Devices) -> None:
+    rules, array, ratios, ladder = _zeros(typical)
+    found = design.zeros_for(rules, typical, array, ratios, ladder, 19)
+    for segments in found.values():
+        for unit, parallel in segments.values():
+            assert unit.l >= design.LADDER_L_MIN_UM and unit.w in design.ZERO_WIDTHS_UM and parallel >= 1
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_a_code_outside_the_trim_has_no_ladders(typical: Devices, code: int) -> None:
+    rules, array, ratios, ladder = _zeros(typical)
+    with pytest.raises(SizingError, match="outside 0 to 31"):
+        design.zeros_for(rules, typical, array, ratios, ladder, code)
+
+
+def test_a_segment_that_needs_too_many_resistors_in_parallel_fails(typical: Devices) -> None:
+    """A few ohms would take more 1.41 um units of 2 um than ZERO_PARALLEL_MAX."""
+    with pytest.raises(SizingError, match="more than 8"):
+        design._drawn(typical, 50.0)
 
 
 # ---- gm and branch currents -------------------------------------------------

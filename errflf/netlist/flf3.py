@@ -99,7 +99,7 @@ def instances(realised: flf.Realisation, data: dict | None = None) -> list[tuple
     nodes = [caps[c] for c in CAPS]
     plates = [zeros.plate(c) for c in CAPS]
     title = "capacitor array behind its series resistors, and precharge"
-    rows.append((title, ["Xzeros", *nodes, *plates, "vss", "zeros"]))
+    rows.append((title, ["Xzeros", *nodes, *zeros.ports(data)[len(CAPS):], "zeros"]))
     rows.append((title, ["Xcaps", *plates, "vss", "mim_cc"]))
     rows.append((title, ["Xprecharge", "en_bias", "en_filt", "in", *nodes, "vdd", "vss", "precharge"]))
     titles = list(dict.fromkeys(t for t, _ in rows))
@@ -193,9 +193,10 @@ def drawn(text: str, units: dict[str, int], k: Fraction) -> Drawn:
             for c, node in zip(CAPS, nets):
                 plates[node] = plates.get(node, 0) + units[c]
         elif cell == "zeros":
-            if len(nets) != len(zeros.PORTS):
-                raise NetlistError(f"{name} has {len(nets)} pins; zeros has {len(zeros.PORTS)}")
-            pins = dict(zip(zeros.PORTS, nets))
+            order = zeros.ports()
+            if len(nets) != len(order):
+                raise NetlistError(f"{name} has {len(nets)} pins; zeros has {len(order)}")
+            pins = dict(zip(order, nets))
             through.update({pins[zeros.plate(c)]: pins[c] for c in zeros.CAPS})
         elif cell not in ("bias", "vcm", "precharge"):
             raise NetlistError(f"{name} is an unknown cell {cell}")

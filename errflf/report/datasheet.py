@@ -18,7 +18,11 @@ ROOT      = Path(__file__).resolve().parents[2]
 REPORT    = ROOT / "reports" / "flf3.md"
 SCHEMATIC = ROOT / "reports" / "flf3-schematic.md"
 BENCH_OF  = {"ac": "flf3_ac", "supply": "flf3_supply", "startup": "flf3_startup", "thd": "flf3_thd",
-             "noise": "flf3_noise", "step": "flf3_step", "unloaded": "flf3_unloaded"}
+             "noise": "flf3_noise", "step": "flf3_step", "unloaded": "flf3_unloaded", "lp_alone": "flf3_lp_alone",
+             "bp_alone": "flf3_bp_alone", "hp_alone": "flf3_hp_alone", "step_unloaded": "flf3_step_unloaded",
+             "step_hp_alone": "flf3_step_hp_alone", "ac_kit_tc": "flf3_ac", "supply_kit_tc": "flf3_supply",
+             "startup_kit_tc": "flf3_startup"}
+KIT_BENCHES = ("ac", "supply", "startup")
 SIZING    = ROOT / "reports" / "sizing-flf3.md"
 GOAL      = 0.15
 PEAKING   = ("The LP response of the built block peaks by 1.1 dB at tt, 27 C with the testbench loads (run V2), "
@@ -29,7 +33,7 @@ PORTS = [
     ("IN",         f"signal input, 0.9 V +/- 0.1 V at DC, from a source of {benches.SOURCE_R / 1e3:g} kOhm or less, "
                    "the largest for which t_enable holds"),
     ("LP, BP, HP", "low-pass, band-pass and high-pass taps, each loaded with anything from none up to LP "
-                   "{lp}, BP {bp} and HP {hp} at once"),
+                   "{lp}, BP {bp} and HP {hp}, alone or together"),
     ("EN_BIAS",    "enables bias, vcm and the five OTAs, and with EN_FILT low opens the precharge"),
     ("EN_FILT",    "ends the precharge and lets the filter run. Must be low when EN_BIAS rises. A start with "
                    "EN_FILT high does not settle."),
@@ -84,9 +88,8 @@ def noise_lines(runs: list[Run], predicted: float) -> list[str]:
 def kit_runs(folder: Path) -> dict[str, list[Run]]:
     """The kit-tc runs of each testbench, read as the sign-off's are."""
     out = {}
-    for bench, name in BENCH_OF.items():
-        if name not in kit_tc.BENCHES:
-            continue
+    for bench in KIT_BENCHES:
+        name = BENCH_OF[bench]
         base = folder / name
         if not base.is_dir():
             raise ReportError(f"{base} holds no kit-tc runs")
@@ -176,7 +179,7 @@ def text(folder: Path, label: str, commit: str, kit_folder: Path | None, kit_lab
     out += ["", "## 3. Runs", "",
             f"Every extracted figure comes from run {label}, `{command}` at commit {commit}, "
             "on the netlist that Magic extracts from the layout. Each testbench finds its trim code at 27 C and "
-            "IN = VCM with the taps loaded, or unloaded for the unloaded rows, holds it at the run's temperature, "
+            "IN = VCM with its own tap loads, holds it at the run's temperature, "
             "and prints the worst of "
             "IN = 0.8, 0.9 and 1.0 V. The schematic figures come from run S2 (reports/flf3-schematic.md), made "
             "before the enable and precharge changes of design review B-10 and B-11 and the zeros of B-19."]
@@ -188,8 +191,9 @@ def text(folder: Path, label: str, commit: str, kit_folder: Path | None, kit_lab
     out += ["", "## 4. Binding rows", "",
             "The table below gives each binding row's worst figure over the corners and temperatures, or over "
             "the 40 mismatch samples for a row that names them, with the margin to its nearer bound and the "
-            "schematic and kit-tc figures beside it. t_recover, t_enable_source and the two unloaded rows are the "
-            "project's own rows of signoff/flf3.toml.", ""]
+            "schematic and kit-tc figures beside it. The rows from t_recover on are the project's own rows of "
+            "signoff/flf3.toml, and those named kit_tc run in the sign-off itself on a copy of the netlist whose "
+            "res_xhigh_po bodies follow the kit's tc.", ""]
     out += row_lines(by_bench, kit, sch, stretch=False)
     out += ["", "## 5. Stretch rows", "", "The table below gives the stretch rows, which the ac, thd and noise testbenches measure "
             "in the same way. They gate nothing.", ""]

@@ -182,15 +182,18 @@ def sizing_report(sized: Sized, rows: list[compare.Row], run: str, rules: sizing
             f"instead of {sized.notes['gm_bare_s'] * 1e6:.3f} uS and every corner trims what is left.", ""]
 
     # tap loads
-    loads = sized.notes["loads_f"]
+    loads, held = sized.notes["loads_f"], sized.notes["loads_hold"]
     out += ["## 5. Largest load on each tap", "",
-            "The table below gives the largest capacitance on one tap for which lp_f3db stays inside "
-            f"{rules.cutoff_hz[0] / 1e6:g} to {rules.cutoff_hz[1] / 1e6:g} MHz at every corner, temperature and input, "
-            "each corner trimmed at 27 C with the load on, as simulated and with the kit's tc. The flf3 testbenches "
-            "load each tap with it.", "",
-            _table(["Tap", "Node", "Largest load (pF)"],
-                   [[tap, node, f"{loads[tap] * 1e12:.3f}" + (" or more" if loads[tap] >= sizing.LOAD_TOP_F else "")]
-                    for tap, node in TAPS.items()]), ""]
+            "The target file states the largest capacitance on each tap, which the flf3 testbenches put on "
+            "each tap alone and on all three at once. The table below gives each load and whether the model "
+            f"keeps lp_f3db inside {rules.cutoff_hz[0] / 1e6:g} to {rules.cutoff_hz[1] / 1e6:g} MHz with that tap "
+            "alone loaded at every corner, temperature and input, each corner trimmed at 27 C with the load on, "
+            "as simulated and with the kit's tc. The model leaves out the OTAs' excess phase and the zeros, so "
+            "the sign-off's rows decide.", "",
+            _table(["Tap", "Node", "Largest load (pF)", "Model holds it alone"],
+                   [[tap, node, f"{loads[tap] * 1e12:.3f}", "yes" if held[tap] else "no"]
+                    for tap, node in TAPS.items()]), "",
+            f"With all three at once the model {'holds' if held['all'] else 'does not hold'} the row.", ""]
 
     # current rule
     out += ["## 6. Supply current", "",

@@ -69,8 +69,17 @@ PRECHARGE_UA     = 35.0
 # Each integrating capacitor has a resistor in series, whose zero at this multiple of f0
 # cancels most of the excess phase of the OTAs' mirrors and the HP node's pole. Without it
 # the extracted loop was stable only while its integrators kept most of their gain, and a
-# 0.2 V step of IN drove them far enough to lock it into a limit cycle.
-ZERO_OVER_F0     = 2.5
+# 0.2 V step of IN drove them far enough to lock it into a limit cycle. A fixed resistor put
+# the zero at 3.3 f0 at the rlow_clow corners' low codes, too little to hold them, and under
+# 2 f0 at the top code, where it cost a fifth of the cut-off. So each resistor is a short
+# ladder on the three upper TRIM bits, whose zero follows gm over the codes within 9 %. A
+# full copy of the bias ladder tracked exactly but drew 5,000 um2, over the area plan.
+ZERO_OVER_F0     = 2.2
+ZERO_BITS        = (4, 3, 2)
+ZERO_SWITCH      = Unit(NFET, 4.0, 0.15)
+ZERO_SWITCH_FINGERS = 2
+ZERO_PARALLEL_MAX = 8
+ZERO_WIDTHS_UM   = (0.35, 1.41)                  # the widths whose layout generators errflf uses
 BIAS_START_TAUS  = 3.0          # line charged by its own current, settled in three of its times
 LINE_RATIO       = 2            # bias line current over a core branch's
 RS_RANGE         = (1e3, 1e6)   # Ohm
@@ -130,6 +139,7 @@ class Rules:
     cutoff_hz:     tuple[float, float]  # the lp_f3db row
     idd_max_ua:    float                # the idd_enabled row
     extracted:     extracted.Extracted
+    loads_f:       dict[str, float]     # tap -> the largest external load that the datasheet states
 
 
 @dataclass
@@ -252,7 +262,8 @@ def size(rules: Rules, folder: Path, tracking: str = TRACKING) -> Sized:
             except _Retry as why:
                 last = str(why)
                 continue
-            sized.notes["loads_f"] = largest_loads(sized.design, rules, folder)
+            sized.notes["loads_f"] = dict(rules.loads_f)
+            sized.notes["loads_hold"] = loads_hold(sized.design, rules, folder)
             return sized
     raise SizingError(f"no choice meets every rule; the last try: {last}")
 
@@ -335,7 +346,6 @@ def _size_at(rules: Rules, folder: Path, typical: Devices, array: caps.CapSizes,
     nominal = bias.resistance_for(probe, typical, current)
     core_node = _volts_up(bias.lift(probe, typical, current) + current * nominal)
 
-    notes["zero_unit"], notes["zero_units"] = zeros_for(rules, typical, array, ratios)
     vcm_divider = switches.divider_for(typical, Unit(RES, RES_W_UM, VCM_UNIT_L_UM), VCM_UA * 1e-6)
     precharge = switches.divider_for(typical, Unit(RES, RES_W_UM, PRECHARGE_UNIT_L), PRECHARGE_UA * 1e-6)
     plain = [d for d in every if d.body is None]
@@ -381,6 +391,7 @@ def _size_at(rules: Rules, folder: Path, typical: Devices, array: caps.CapSizes,
     else:
         raise SizingError(f"the trim span stops short after {SPAN_TRIES} widenings: {_ends(tries[-1][1:])}")
     steps_pct = max(steps)
+    notes["zeros"] = zeros_for(rules, typical, array, ratios, ladder, code)
     notes.update(nominal_ohm=nominal, nominal_code=code, trim_low=gms[0] / gms[code], trim_high=gms[-1] / gms[code],
                  trim_step=steps_pct, span=span, spans=[(s, p.totals(), q.totals()) for s, p, q in tries],
                  core_node_v=core_node)
@@ -395,18 +406,34 @@ def _size_at(rules: Rules, folder: Path, typical: Devices, array: caps.CapSizes,
     return Sized(design, prediction, silicon, notes)
 
 
-def zeros_for(rules: Rules, typical: Devices, array: caps.CapSizes,
-              ratios: dict[str, dict[str, float]]) -> tuple[Unit, dict[str, int]]:
-    """The resistor unit whose time constant with C0 puts the zero at ZERO_OVER_F0 times f0,
-    and each capacitor's string of units, longer in the ratio by which it is smaller."""
+def zeros_for(rules: Rules, typical: Devices, array: caps.CapSizes, ratios: dict[str, dict[str, float]],
+              ladder: Ladder, code: int) -> dict[str, dict[str, tuple[Unit, int]]]:
+    """Each capacitor's ladder, a fixed segment and one for each of ZERO_BITS, whose time
+    constant with the capacitor at the nominal code puts the zero at ZERO_OVER_F0 times f0.
+    The bit segments hold the bias ladder's LSB counts of those bits, and the fixed one its
+    fixed LSB and the lower bits' at their midpoint."""
+    if not 0 <= code < CODES:
+        raise SizingError(f"trim code {code} lies outside 0 to {CODES - 1}")
     tau = 1 / (2 * math.pi * ZERO_OVER_F0 * rules.f0_hz)
-    c0 = array.units["c0"] * typical.capacitance(array.side_um, array.side_um) * ratios[rules.typical]["c0"]
-    counts = {}
+    lower = sum(2 ** b for b in range(bias.BITS) if b not in ZERO_BITS) / 2
+    lsbs = {"fixed": ladder.fixed + lower} | {f"bit{b}": 2 ** b for b in ZERO_BITS}
+    nominal = lsbs["fixed"] + sum(2 ** b for b in ZERO_BITS if not code >> b & 1)
+    out = {}
     for name, units in array.units.items():
-        if array.units["c0"] % units:
-            raise SizingError(f"{name} has {units} units, which do not divide C0's {array.units['c0']}")
-        counts[name] = array.units["c0"] // units
-    return Unit(RES, RES_W_UM, bias.length_for(typical, RES_W_UM, tau / c0)), counts
+        c = units * typical.capacitance(array.side_um, array.side_um) * ratios[rules.typical][name]
+        out[name] = {segment: _drawn(typical, tau / c / nominal * count) for segment, count in lsbs.items()}
+    return out
+
+
+def _drawn(typical: Devices, ohms: float) -> tuple[Unit, int]:
+    """The fewest res_xhigh_po in parallel, each of the narrowest width that is at least
+    LADDER_L_MIN_UM long, that give `ohms`."""
+    for parallel in range(1, ZERO_PARALLEL_MAX + 1):
+        for width in ZERO_WIDTHS_UM:
+            length = bias.length_for(typical, width, ohms * parallel)
+            if length >= LADDER_L_MIN_UM:
+                return Unit(RES, width, length), parallel
+    raise SizingError(f"{ohms:.4g} Ohm needs more than {ZERO_PARALLEL_MAX} res_xhigh_po in parallel")
 
 
 def _trim_ladder(span: tuple[float, float], typical: Devices, probe: Core, nominal: float,
@@ -610,10 +637,6 @@ def headroom(design: Design, folder: Path, rules: Rules) -> list[tuple[str, floa
 
 # ---- Tracking attempts and tap loads -----------------------------------------
 
-LOAD_TOP_F   = 20e-12               # the largest tap load sought
-LOAD_STEPS   = 16                   # halvings, to about 0.3 fF
-
-
 def best(attempts: dict[str, Sized], rules: Rules, folder: Path) -> str:
     """The attempt whose rho at the end codes departs least from 1; a tie keeps the first."""
     if not attempts:
@@ -654,22 +677,13 @@ def holds_with(blocks: list[Block], rules: Rules, loads: dict[str, float]) -> bo
     return True
 
 
-def largest_loads(design: Design, rules: Rules, folder: Path) -> dict[str, float]:
-    """The largest capacitance on each tap alone for which lp_f3db holds, as simulated and with the kit's tc."""
+def loads_hold(design: Design, rules: Rules, folder: Path) -> dict[str, bool]:
+    """Whether the model holds lp_f3db with each tap alone at its stated largest load and
+    with all three at once, as simulated and with the kit's tc. The model leaves out the
+    OTAs' excess phase and the zeros, so the sign-off's rows decide."""
     blocks = [Block(design, folder), Block(design, folder, rules.levels)]
-    if not holds_with(blocks, rules, {}):
-        raise SizingError("lp_f3db misses its row with no load on any tap")
-    out = {}
-    for tap in TAPS:
-        low, high = 0.0, LOAD_TOP_F
-        if holds_with(blocks, rules, {tap: high}):
-            out[tap] = high
-            continue
-        for _ in range(LOAD_STEPS):
-            middle = (low + high) / 2
-            low, high = (middle, high) if holds_with(blocks, rules, {tap: middle}) else (low, middle)
-        out[tap] = low
-    return out
+    cases = {tap: {tap: rules.loads_f[tap]} for tap in TAPS} | {"all": dict(rules.loads_f)}
+    return {name: holds_with(blocks, rules, loads) for name, loads in cases.items()}
 
 
 # ---- Rules from the target file and the limits ------------------------------
@@ -700,10 +714,15 @@ def rules(spec: Path, limits: Path, extracted_file: Path = extracted.PATH) -> Ru
         data = spec_file.load(spec)
     except SynthesisError as error:
         raise SizingError(str(error)) from error
-    for section in ("bias_point", "budget", "trim"):
+    for section in ("bias_point", "budget", "trim", "loads"):
         if not isinstance(data.get(section), dict):
             raise SizingError(f"{spec}: the [{section}] section is missing")
-    point, budget, trim = data["bias_point"], data["budget"], data["trim"]
+    point, budget, trim, loads = data["bias_point"], data["budget"], data["trim"], data["loads"]
+    if set(loads) != set(TAPS):
+        raise SizingError(f"{spec} [loads]: taps {sorted(loads)}, not {sorted(TAPS)}")
+    largest = {tap: _number(loads, tap, f"{spec} [loads]") * 1e-12 for tap in TAPS}
+    if any(farads < 0 for farads in largest.values()):
+        raise SizingError(f"{spec} [loads]: a load is negative")
 
     try:
         found = corner_file.read(limits)
@@ -745,6 +764,7 @@ def rules(spec: Path, limits: Path, extracted_file: Path = extracted.PATH) -> Ru
         cutoff_hz  = (cutoff["min"] * 1e6, cutoff["max"] * 1e6),
         idd_max_ua = idd["max"],
         extracted  = extracted.read(extracted_file),
+        loads_f    = largest,
     )
 
 
@@ -844,8 +864,11 @@ def tables(sized: Sized) -> dict[str, dict]:
         },
         "zeros": {
             "over_f0":       ZERO_OVER_F0,
-            "unit":          _unit(sized.notes["zero_unit"]),
-            "units":         dict(sized.notes["zero_units"]),
+            "bits":          list(ZERO_BITS),
+            "switch":        _unit(ZERO_SWITCH),
+            "switch_fingers": ZERO_SWITCH_FINGERS,
+            **{cap: {segment: _unit(u) | {"parallel": p} for segment, (u, p) in ladder.items()}
+               for cap, ladder in sized.notes["zeros"].items()},
         },
         "loads": {tap: sized.notes["loads_f"][tap] for tap in TAPS},
         "vcm": {

@@ -10,7 +10,7 @@ from pathlib import Path
 from errflf.synthesis import flf
 from errflf.synthesis.prototypes import KINDS, Polynomial, SynthesisError, Target, prototype
 
-SECTIONS   = ("target", "bias_point", "budget", "trim")
+SECTIONS   = ("target", "bias_point", "budget", "loads", "trim")
 STRUCTURES = ("multi-output", "universal")
 
 # key -> required
