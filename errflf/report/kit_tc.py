@@ -30,7 +30,7 @@ HELD     = "alterparam code = $&trim_code\n"
 BENCHES = {
     "flf3_ac":      ["trim_code", "lp_f3db_mhz", "lp_dc_gain_db"],
     "flf3_supply":  ["trim_code", "idd_on_ua", "idd_off_ua"],
-    "flf3_startup": ["trim_code", "t_settle_us"],
+    "flf3_startup": ["trim_code", "t_settle_us", "t_settle_source_us"],
 }
 
 RESISTOR = re.compile(r"^(X\S*[ \t][^\n]*?\bsky130_fd_pr__res_xhigh_po\w*[ \t][^\n]*?\bl=)([-+0-9.eE]+)(?=\s|$)",
