@@ -42,7 +42,8 @@ FILT_WAIT = 2e-6          # EN_FILT rises after the bias and precharge shares
 RISE      = 10e-9
 RUN_STOP  = 7e-6
 RUN_PRINT = 10e-9
-RUN_STEP  = 50e-9         # largest step of the start-up transient, 1 % of the 5 us row
+RUN_STEP  = 50e-9         # largest step of the step transient
+START_MAX = 25e-9         # and of the start-up transient, whose 1.0 V step a 50 ns step read 57 ns late
 MEAN_SPAN = 1e-6          # LP's mean over the last microsecond stands for its state
 STEP_ABOUT = (0.8, 1.0)   # inputs whose step from VCM is far above its 1 % band
 SOURCE_R  = 150e3         # the largest source resistance on IN that the datasheet states
@@ -61,10 +62,11 @@ HP_BAND   = 0.1
 # Each operating point is the end of a transient of OPTRAN_STOP at steps of at most
 # OPTRAN_STEP, with EN_FILT about 2 us in. A transient of 5 us leaves a cap node 0.13 mV
 # off the end of this one at tt, and the precharge window cannot shrink below the bias
-# start at ss, -40 C. The second try runs with half the step for longer.
-OPTRAN_STEP  = 100e-9
+# start at ss, -40 C. At 100 ns steps the transient failed through EN_FILT's edge at
+# ff_rhigh_chigh, 85 C with the kit's tc. The second try runs with half the step for longer.
+OPTRAN_STEP  = 50e-9
 OPTRAN_STOP  = 6e-6
-OPTRAN_AGAIN = (50e-9, 8e-6)
+OPTRAN_AGAIN = (25e-9, 8e-6)
 
 # The sine of the distortion testbench, 100 mVpp, and its record of whole periods. The
 # record starts 4 us after EN_FILT and holds one period at steps of 50 ns, 40 to a period
@@ -189,7 +191,7 @@ def _flf3_startup(code: int | None = None) -> str:
     filt_at = BIAS_AT + FILT_WAIT
     return _flf3("flf3_startup.sp.j2", "flf3_startup", "Start-up of flf3 from 0 V at three inputs", code,
                  at=f"{BIAS_AT:g}", filt_at=f"{filt_at:g}", rise=f"{RISE:g}", edge=f"{BIAS_AT + RISE / 2:g}",
-                 stop=f"{RUN_STOP:g}", print_step=f"{RUN_PRINT:g}", max_step=f"{RUN_STEP:g}",
+                 stop=f"{RUN_STOP:g}", print_step=f"{RUN_PRINT:g}", max_step=f"{START_MAX:g}",
                  mean_from=f"{RUN_STOP - MEAN_SPAN:g}", mean_window=f"{MEAN_SPAN * 1e6:g} us",
                  band=f"{BAND:g}", vntol=f"{VNTOL:g}", step_inputs=step_inputs, delay_cut=f"{DELAY_CUT:g}",
                  source_r=f"{SOURCE_R:g}", ideal_r=f"{IDEAL_R:g}")

@@ -25,8 +25,8 @@ BENCH_OF  = {"ac": "flf3_ac", "supply": "flf3_supply", "startup": "flf3_startup"
 KIT_BENCHES = ("ac", "supply", "startup")
 SIZING    = ROOT / "reports" / "sizing-flf3.md"
 GOAL      = 0.15
-PEAKING   = ("The LP response of the built block peaks by 1.1 dB at tt, 27 C with the testbench loads (run V2), "
-             "so it does not yet have the Butterworth shape there. Unloaded it does not peak.")
+PEAKING   = ("The LP response of the built block does not peak at tt, 27 C, with the testbench loads or with "
+             "every tap unloaded (run V3).")
 
 PORTS = [
     ("VDD, VSS",   "1.8 V supply and ground"),

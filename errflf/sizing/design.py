@@ -66,20 +66,16 @@ VCM_UA           = 1.5
 # ss_rhigh_chigh, 85 C.
 PRECHARGE_UNIT_L = 3.4
 PRECHARGE_UA     = 35.0
-# Each integrating capacitor has a resistor in series, whose zero at this multiple of f0
-# cancels most of the excess phase of the OTAs' mirrors and the HP node's pole. Without it
-# the extracted loop was stable only while its integrators kept most of their gain, and a
-# 0.2 V step of IN drove them far enough to lock it into a limit cycle. A fixed resistor put
-# the zero at 3.3 f0 at the rlow_clow corners' low codes, too little to hold them, and under
-# 2 f0 at the top code, where it cost a fifth of the cut-off. So each resistor is a short
-# ladder on the three upper TRIM bits, whose zero follows gm over the codes within 9 %. A
-# full copy of the bias ladder tracked exactly but drew 5,000 um2, over the area plan.
-ZERO_OVER_F0     = 2.2
-ZERO_BITS        = (4, 3, 2)
-ZERO_SWITCH      = Unit(NFET, 4.0, 0.15)
+# Each integrating capacitor has a resistor ladder in series, whose zero at this multiple
+# of f0 cancels most of the excess phase of the OTAs' mirrors and the HP node's pole. The
+# ladder switches with the upper TRIM bits, since a fixed resistor left the low codes too
+# little lead to recover from a 0.2 V step and cost the top code a fifth of its cut-off.
+ZERO_OVER_F0        = 2.2
+ZERO_BITS           = (4, 3, 2)
+ZERO_SWITCH         = Unit(NFET, 4.0, 0.15)
 ZERO_SWITCH_FINGERS = 2
-ZERO_PARALLEL_MAX = 8
-ZERO_WIDTHS_UM   = (0.35, 1.41)                  # the widths whose layout generators errflf uses
+ZERO_PARALLEL_MAX   = 8
+ZERO_WIDTHS_UM      = (0.35, 1.41)               # the widths whose layout generators errflf uses
 BIAS_START_TAUS  = 3.0          # line charged by its own current, settled in three of its times
 LINE_RATIO       = 2            # bias line current over a core branch's
 RS_RANGE         = (1e3, 1e6)   # Ohm

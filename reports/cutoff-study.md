@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-Every figure here comes from run Z4 of reports/sizing-flf3.md at commit 802de45. "Tables" are the gm/ID predictions as the simulator sees the kit, "kit tc" the same with the kit's body tc of res_xhigh_po put back, and "simulated" the ngspice runs of the sized OTAs, whose gm and rho give the cut-off over the predicted capacitance of each cap node and of the HP node. The cap nodes carry the extracted MiM array of sign-off run C2 at 87e48a3. The trim switches are drawn in every run. Each corner is trimmed at 27 C for each DC input of 0.8, 0.9, 1 V. The simulator cannot show the kit tc.
+Every figure here comes from run Z4 of reports/sizing-flf3.md at commit dc9263d with uncommitted changes. "Tables" are the gm/ID predictions as the simulator sees the kit, "kit tc" the same with the kit's body tc of res_xhigh_po put back, and "simulated" the ngspice runs of the sized OTAs, whose gm and rho give the cut-off over the predicted capacitance of each cap node and of the HP node. The cap nodes carry the extracted MiM array of sign-off run C2 at 87e48a3. The trim switches are drawn in every run. Each corner is trimmed at 27 C for each DC input of 0.8, 0.9, 1 V. The simulator cannot show the kit tc.
 
 ## 2. Trim
 

@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-Every figure here comes from run Z4: `python3 -m errflf.gmid.sweep`, then `errflf size specs/flf3.toml` and `errflf report specs/flf3.toml`, at commit 802de45. The predictions come from the gm/ID tables and from the extracted MiM array and OTA output wiring of sign-off run C2 at 87e48a3. The simulated figures are ngspice runs of the sized OTAs on the schematic, each at the corner, temperature and trim code of its row, its bias line fed with the bias current that the sizing predicts. The bias core is predicted here, and reports/cells.md gives the figures of the bias cell.
+Every figure here comes from run Z4: `python3 -m errflf.gmid.sweep`, then `errflf size specs/flf3.toml` and `errflf report specs/flf3.toml`, at commit dc9263d with uncommitted changes. The predictions come from the gm/ID tables and from the extracted MiM array and OTA output wiring of sign-off run C2 at 87e48a3. The simulated figures are ngspice runs of the sized OTAs on the schematic, each at the corner, temperature and trim code of its row, its bias line fed with the bias current that the sizing predicts. The bias core is predicted here, and reports/cells.md gives the figures of the bias cell.
 
 ngspice 45 drops the .model temperature coefficient of a resistor whose value depends on node voltages. The body of res_xhigh_po is such a resistor, so every simulation here and in signoff sees it flat over temperature. The sizing therefore predicts twice, as simulated and with the kit's body tc put back (tc1 = -1.47e-3 - 5e-7 x the sheet resistance, -2.47e-3 at the typical level), and the current rule holds for both.
 
@@ -54,13 +54,15 @@ Over every corner and temperature it spans 179 to 183 fF. At rho = 1 the first e
 
 ## 5. Largest load on each tap
 
-The table below gives the largest capacitance on one tap for which lp_f3db stays inside 0.7 to 1.3 MHz at every corner, temperature and input, each corner trimmed at 27 C with the load on, as simulated and with the kit's tc. The flf3 testbenches load each tap with it.
+The target file states the largest capacitance on each tap, which the flf3 testbenches put on each tap alone and on all three at once. The table below gives each load and whether the model keeps lp_f3db inside 0.7 to 1.3 MHz with that tap alone loaded at every corner, temperature and input, each corner trimmed at 27 C with the load on, as simulated and with the kit's tc. The model leaves out the OTAs' excess phase and the zeros, so the sign-off's rows decide.
 
-| Tap | Node | Largest load (pF) |
-|---|---|---|
-| lp | c0 | 1.297 |
-| bp | c1 | 2.862 |
-| hp | hp | 0.074 |
+| Tap | Node | Largest load (pF) | Model holds it alone |
+|---|---|---|---|
+| lp | c0 | 0.250 | yes |
+| bp | c1 | 0.250 | yes |
+| hp | hp | 0.020 | yes |
+
+With all three at once the model holds the row.
 
 ## 6. Supply current
 
