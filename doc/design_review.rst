@@ -7,13 +7,13 @@ second, R3-0 to R3-6 the third, R4-1 to R4-6 the fourth, and R5-A to R5-D with R
 R5-5 the fifth. S-1 to S-9 were found while sizing flf3 from the gm/ID tables, T-1 to T-3
 are the three attempts at the tracking rule of R3-1, B-1 to B-5 were found while
 building the second set of central cells, B-6 to B-9 while simulating flf3 on its
-schematic, and B-10 to B-20 on its extracted block.
+schematic, and B-10 to B-22 on its extracted block.
 Severity is high where a binding row of the specification would fail, medium where a
 check would pass or fail wrongly or a stretch row would fail, and low where a figure
 would be misread. A finding that no test or run covers yet stands in
 signoff/pending under the key given.
 
-Thirty-eight runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit
+Forty-seven runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit
 60904f2. Run C2 is the same command at commit 87e48a3, whose extracted capacitance
 errflf/sizing/extracted.toml holds. Run C4 is the same command on the second set of
 cells at commit a4d9c06, and run C5 the same at commit 802de45, whose figures stand in
@@ -54,8 +54,17 @@ netlists that runs L7 and C7 extracted. Run F2 is benches/flf3_unloaded.sp of co
 4f9160a with its own search on the netlist of run V1 at every corner and temperature,
 run W1 the ac testbench with a quarter, a half and three quarters of each tap load on
 the netlist of run Q2, and run L8 ``signoff run signoff/flf3.toml`` at commit 4f9160a,
-whose extracted netlist is that of run L7. The sizing report's sections are cited as sizing,
-the study's as study.
+whose extracted netlist is that of run L7. Run F3 is the testbenches of commit 7343b9f
+through errflf.sim.signoff_bench on the netlist extracted from the layout of 61293cd, at
+the corners that the commit names. Run E1 is the ac search and the step testbench on
+copies of that netlist edited as each attempt in the message of commit c9376bb gives.
+Run L9 is ``signoff run signoff/flf3.toml`` at commit 4f6a97a, and run C8 ``signoff run
+signoff/cells.toml`` at commit dc9263d, whose cells are the same. Run E2 is the step
+testbench with LP or BP alone loaded and the ac and supply testbenches with the kit's tc
+and each tap alone or none loaded, on the netlist that run L9 extracted. Runs K4, P5 and
+X4 are the kit-tc, plot and crossings runs on the netlists of runs L9 and C8, and run V3
+is run V1 on the netlist of run L9.
+The sizing report's sections are cited as sizing, the study's as study.
 
 .. list-table::
    :header-rows: 1
@@ -361,7 +370,8 @@ the study's as study.
        HP node, with its margin recorded, and finally on the extracted block.
      - study section 7 of run Z4, and the fault tail_mirror_halved of signoff/flf3.toml
        in run L5, caught by lp_f3db at 0.69992 MHz at ss_rhigh_chigh, -40 C,
-       IN = 0.8 V, code 31, 0.01 % under its bound
+       IN = 0.8 V, code 31, 0.01 % under its bound. In run L9 it survives at
+       0.807 MHz, listed in signoff/pending.
    * - R4-5
      - The guard-ring check sees only declared rings, so an undrawn, undeclared ring
        passes.
@@ -386,8 +396,8 @@ the study's as study.
        takes (run V1). The mirrors of the OTAs and the pole of the HP node add phase in
        the loop.
      - high
-     - The zeros of B-19 leave 1.1 dB with the loads and none unloaded (run V2). Rated
-       loads, a lp_peak_db row and the block's shape are not built yet.
+     - The zero ladders of B-21 leave no peak with the loads or unloaded (run V3).
+       Rated loads, a lp_peak_db row and the block's shape are not built yet.
      - not covered yet, errflf:R5-A
    * - R5-B
      - A third-order Chebyshev and a fourth-order band-pass target each build the
@@ -676,3 +686,15 @@ the study's as study.
      - high
      - The zeros of B-19 take the unloaded peaking that raised the cut-off.
      - lp_f3db_unloaded, runs L8 and W1
+   * - B-21
+     - Unloaded or with HP alone loaded, a 0.2 V step locked the rlow_clow corners at
+       code 0 into a limit cycle (run F3).
+     - high
+     - Zero ladders on TRIM[4:2] hold the zeros at 2.2 f0 at every code.
+     - t_recover_unloaded, t_recover_hp_alone, run L9
+   * - B-22
+     - A tap loaded alone, or the kit's tc, pushed lp_f3db, idd_enabled and
+       t_enable_source past their rows (run F3).
+     - high
+     - B-21's zeros re-centre the trim, and the stated tap loads are smaller.
+     - the alone and kit_tc rows, run L9

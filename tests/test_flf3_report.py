@@ -84,6 +84,16 @@ def test_garbled_runs_fail(tmp_path: Path, logs: dict[str, str]) -> None:
         flf3.runs(_folder(tmp_path, logs), "ac")
 
 
+def test_a_run_whose_testbench_names_a_wrong_state_reads_no_figure(tmp_path: Path) -> None:
+    """A testbench that stops on a wrong state keeps its run, with no figure, beside one that
+    printed; a log with neither a figure nor that word fails above."""
+    says = "flf3 testbench: LP's mean over the record lies 1.36 V at IN = 0.9 V\nngspice-45 done\n"
+    found = flf3.runs(_folder(tmp_path, {"tt_temp_27": "thd_db = -52\n", "tt_temp_-40": says}), "ac")
+    assert {r.temp_c: r.values for r in found} == {27.0: {"thd_db": -52.0}, -40.0: {}}
+    with pytest.raises(ReportError, match="prints no figure"):
+        flf3.runs(_folder(tmp_path / "other", {"tt_temp_-40": "ngspice-45 done\n"}), "ac")
+
+
 def test_missing_runs_fail(tmp_path: Path) -> None:
     with pytest.raises(ReportError):
         flf3.runs(tmp_path, "ac")

@@ -22,6 +22,7 @@ TABLES  = ROOT / "build" / "gmid"
 FOLDER  = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>-?\d+)$|^(?P<mc>\w+?)_sample_(?P<sample>\d+)$"
                      r"|^(?P<bare>[a-z]+(?:_[a-z]+)*)$")
 TEMP    = re.compile(r"^\.temp\s+(-?[\d.]+)\s*$", re.M)
+SAYS    = re.compile(r"^flf3 testbench: ", re.M)      # a testbench's own word on a wrong state
 RUN_FILES = (("run.log", "run.sp"), ("command.log", "header.spice"))
 INPUTS  = {"0v8": 0.8, "0v9": 0.9, "1v0": 1.0}
 GOAL    = 0.15
@@ -75,8 +76,11 @@ def runs(folder: Path, bench: str) -> list[Run]:
                          (sub / RUN_FILES[0][0], sub / RUN_FILES[0][1]))
         if not log.is_file():
             raise ReportError(f"{log} is missing")
-        values = figures(log.read_text())
-        if not values:
+        text = log.read_text()
+        values = figures(text)
+        # A testbench that found its block in a wrong state says so and prints nothing, and
+        # its rows then read as not measured. Any other log without a figure fails.
+        if not values and not SAYS.search(text):
             raise ReportError(f"{log} prints no figure")
         if m["bare"]:
             temp = TEMP.search(deck.read_text()) if deck.is_file() else None

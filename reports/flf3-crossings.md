@@ -2,123 +2,123 @@
 
 ## 1. Runs
 
-The crossings are corners beyond the locked ones, each run once outside CI. Processes ss and ff run with typical resistors and capacitors at -40 and 85 C, at the specification's 1.8 V and at 1.62 V beyond it. ss_rlow_clow and ff_rhigh_chigh, where the passives cross the transistors, are locked corners and run at every temperature in the sign-off, run L7.
+The crossings are corners beyond the locked ones, each run once outside CI. Processes ss and ff run with typical resistors and capacitors at -40 and 85 C, at the specification's 1.8 V and at 1.62 V beyond it. ss_rlow_clow and ff_rhigh_chigh, where the passives cross the transistors, are locked corners and run at every temperature in the sign-off, run L9.
 
-`python3 -m errflf.report.crossings` at commit b521822 ran them on the netlist that run L7 extracted from flf3, and on the cells' netlists that run C7 extracted. The ac, supply and startup testbenches of flf3 find their own trim code at 27 C. The op testbenches of ota_se, ota_do, bias, vcm and precharge hold the code that flf3 found at the same crossing. A figure is judged by its row of the specification or of signoff/cells.toml. A testbench that fails to simulate leaves no figure, and each of its rows counts as missed there.
+`python3 -m errflf.report.crossings` at commit 4f6a97a ran them on the netlist that run L9 extracted from flf3, and on the cells' netlists that run C8 extracted. The ac, supply and startup testbenches of flf3 find their own trim code at 27 C. The op testbenches of ota_se, ota_do, bias, vcm and precharge hold the code that flf3 found at the same crossing. A figure is judged by its row of the specification or of signoff/cells.toml. A testbench that fails to simulate leaves no figure, and each of its rows counts as missed there.
 
 ## 2. ss, -40 C, 1.8 V
 
-flf3 found code 31. The table below gives every figure.
+flf3 found code 27. The table below gives every figure.
 
 | Testbench | Row | Value | Bound | Status |
 |---|---|---|---|---|
-| flf3_ac | lp_f3db | 0.958 | 0.7 to 1.3 | met |
-| flf3_ac | lp_dc_gain | -0.02102 | -1 to 1 | met |
-| flf3_supply | idd_enabled | 47.97 | 80 or less | met |
-| flf3_supply | idd_disabled | 0.001877 | 0.5 or less | met |
-| flf3_startup | t_enable | 0.2022 | 5 or less | met |
-| flf3_ac | lp_atten_3mhz | 13.26 | 25 or more | missed, stretch |
-| flf3_ac | hp_shape | 0.4372 | 0.9 to 1.1 | missed, stretch |
-| flf3_ac | bp_shape | 0.7369 | 0.85 to 0.93 | missed, stretch |
-| op_se | se_gm | 6.564 | 3.74 to 5.61 | missed |
-| op_se | se_gm_up | 0.9899 | 0.95 or more | met |
-| op_se | se_gm_down | 1.004 | 0.95 or more | met |
-| op_se | se_gm_over_gout | 121.3 | 100 or more | met |
-| op_se | se_idd | 7.113 | 12 or less | met |
-| op_se | se_idd_off | 1.912e-07 | 0.05 or less | met |
-| op_do | do_gmp | 24.94 | 14.96 to 22.44 | missed |
-| op_do | do_gmn | -6.236 | -5.61 to -3.74 | missed |
+| flf3_ac | lp_f3db | 0.963 | 0.7 to 1.3 | met |
+| flf3_ac | lp_dc_gain | -0.02029 | -1 to 1 | met |
+| flf3_supply | idd_enabled | 39.41 | 80 or less | met |
+| flf3_supply | idd_disabled | 0.001856 | 0.5 or less | met |
+| flf3_startup | t_enable | 2.001 | 5 or less | met |
+| flf3_ac | lp_atten_3mhz | 6.361 | 25 or more | missed, stretch |
+| flf3_ac | hp_shape | 0.4463 | 0.9 to 1.1 | missed, stretch |
+| flf3_ac | bp_shape | 1.077 | 0.85 to 0.93 | missed, stretch |
+| op_se | se_gm | 5.791 | 3.74 to 5.61 | missed |
+| op_se | se_gm_up | 0.993 | 0.95 or more | met |
+| op_se | se_gm_down | 0.9964 | 0.95 or more | met |
+| op_se | se_gm_over_gout | 123.1 | 100 or more | met |
+| op_se | se_idd | 5.79 | 12 or less | met |
+| op_se | se_idd_off | 1.915e-07 | 0.05 or less | met |
+| op_do | do_gmp | 21.96 | 14.96 to 22.44 | met |
+| op_do | do_gmn | -5.491 | -5.61 to -3.74 | met |
 | op_do | do_gm_second | 1 | 0.98 to 1.02 | met |
-| op_do | do_gmp_over_gout | 471.2 | 100 or more | met |
-| op_do | do_gmn_over_gout | 471.2 | 100 or more | met |
-| op_do | do_idd | 7.998 | 13.5 or less | met |
+| op_do | do_gmp_over_gout | 483.5 | 100 or more | met |
+| op_do | do_gmn_over_gout | 483.5 | 100 or more | met |
+| op_do | do_idd | 6.511 | 13.5 or less | met |
 | op_do | do_idd_off | 1.904e-06 | 0.05 or less | met |
-| op_bias | bias_idd | 8.454 | 10 or less | met |
+| op_bias | bias_idd | 6.985 | 10 or less | met |
 | op_bias | bias_idd_off | 6.935e-07 | 0.05 or less | met |
 | op_vcm | vcm_level | 0.497 | 0.49 to 0.51 | met |
 | op_vcm | vcm_idd | 1.345 | 1 to 2 | met |
 | op_vcm | vcm_idd_off | 2.298e-06 | 0.05 or less | met |
 | op_precharge | precharge_level | 0.4994 | 0.49 to 0.51 | met |
 | op_precharge | precharge_input | 1 | 0.99 to 1.01 | met |
-| op_precharge | precharge_time | 0.4354 | 1 or less | met |
+| op_precharge | precharge_time | 0.2794 | 1 or less | met |
 | op_precharge | precharge_idd | 36 | 45 or less | met |
 | op_precharge | precharge_idd_filt | 4.607e-06 | 0.05 or less | met |
 | op_precharge | precharge_idd_off | 1.092e-07 | 0.05 or less | met |
 
 ## 3. ff, 85 C, 1.8 V
 
-flf3 found code 31. The table below gives every figure.
+flf3 found code 27. The table below gives every figure.
 
 | Testbench | Row | Value | Bound | Status |
 |---|---|---|---|---|
-| flf3_ac | lp_f3db | 0.9592 | 0.7 to 1.3 | met |
-| flf3_ac | lp_dc_gain | -0.02289 | -1 to 1 | met |
-| flf3_supply | idd_enabled | 70.31 | 80 or less | met |
-| flf3_supply | idd_disabled | 0.00868 | 0.5 or less | met |
-| flf3_startup | t_enable | 0.1521 | 5 or less | met |
-| flf3_ac | lp_atten_3mhz | 13.4 | 25 or more | missed, stretch |
-| flf3_ac | hp_shape | 0.4663 | 0.9 to 1.1 | missed, stretch |
-| flf3_ac | bp_shape | 0.7426 | 0.85 to 0.93 | missed, stretch |
-| op_se | se_gm | 6.594 | 3.74 to 5.61 | missed |
-| op_se | se_gm_up | 0.9918 | 0.95 or more | met |
-| op_se | se_gm_down | 1.008 | 0.95 or more | met |
-| op_se | se_gm_over_gout | 110.4 | 100 or more | met |
-| op_se | se_idd | 10.63 | 12 or less | met |
+| flf3_ac | lp_f3db | 1.055 | 0.7 to 1.3 | met |
+| flf3_ac | lp_dc_gain | -0.02124 | -1 to 1 | met |
+| flf3_supply | idd_enabled | 57.06 | 80 or less | met |
+| flf3_supply | idd_disabled | 0.008456 | 0.5 or less | met |
+| flf3_startup | t_enable | 2.001 | 5 or less | met |
+| flf3_ac | lp_atten_3mhz | 9.279 | 25 or more | missed, stretch |
+| flf3_ac | hp_shape | 0.4665 | 0.9 to 1.1 | missed, stretch |
+| flf3_ac | bp_shape | 0.9812 | 0.85 to 0.93 | missed, stretch |
+| op_se | se_gm | 5.829 | 3.74 to 5.61 | missed |
+| op_se | se_gm_up | 0.9956 | 0.95 or more | met |
+| op_se | se_gm_down | 1.001 | 0.95 or more | met |
+| op_se | se_gm_over_gout | 116.1 | 100 or more | met |
+| op_se | se_idd | 8.568 | 12 or less | met |
 | op_se | se_idd_off | 0.0001268 | 0.05 or less | met |
-| op_do | do_gmp | 25.33 | 14.96 to 22.44 | missed |
-| op_do | do_gmn | -6.331 | -5.61 to -3.74 | missed |
+| op_do | do_gmp | 22.48 | 14.96 to 22.44 | missed |
+| op_do | do_gmn | -5.621 | -5.61 to -3.74 | missed |
 | op_do | do_gm_second | 1 | 0.98 to 1.02 | met |
-| op_do | do_gmp_over_gout | 444 | 100 or more | met |
-| op_do | do_gmn_over_gout | 444 | 100 or more | met |
-| op_do | do_idd | 11.96 | 13.5 or less | met |
+| op_do | do_gmp_over_gout | 479.6 | 100 or more | met |
+| op_do | do_gmn_over_gout | 479.6 | 100 or more | met |
+| op_do | do_idd | 9.64 | 13.5 or less | met |
 | op_do | do_idd_off | 9.177e-05 | 0.05 or less | met |
-| op_bias | bias_idd | 11.86 | 10 or less | missed |
+| op_bias | bias_idd | 9.672 | 10 or less | met |
 | op_bias | bias_idd_off | 0.0001305 | 0.05 or less | met |
 | op_vcm | vcm_level | 0.4981 | 0.49 to 0.51 | met |
 | op_vcm | vcm_idd | 1.351 | 1 to 2 | met |
 | op_vcm | vcm_idd_off | 0.003144 | 0.05 or less | met |
 | op_precharge | precharge_level | 0.5001 | 0.49 to 0.51 | met |
 | op_precharge | precharge_input | 1 | 0.99 to 1.01 | met |
-| op_precharge | precharge_time | 0.4367 | 1 or less | met |
+| op_precharge | precharge_time | 0.2801 | 1 or less | met |
 | op_precharge | precharge_idd | 35.99 | 45 or less | met |
 | op_precharge | precharge_idd_filt | 0.006298 | 0.05 or less | met |
 | op_precharge | precharge_idd_off | 0.002395 | 0.05 or less | met |
 
 ## 4. ff, 85 C, 1.62 V
 
-flf3 found code 31. The table below gives every figure.
+flf3 found code 27. The table below gives every figure.
 
 | Testbench | Row | Value | Bound | Status |
 |---|---|---|---|---|
-| flf3_ac | lp_f3db | 0.6557 | 0.7 to 1.3 | missed |
-| flf3_ac | lp_dc_gain | -0.03598 | -1 to 1 | met |
-| flf3_supply | idd_enabled | 67.23 | 80 or less | met |
-| flf3_supply | idd_disabled | 0.007896 | 0.5 or less | met |
-| flf3_startup | t_enable | 0.271 | 5 or less | met |
-| flf3_ac | lp_atten_3mhz | 14.02 | 25 or more | missed, stretch |
-| flf3_ac | hp_shape | 0.4638 | 0.9 to 1.1 | missed, stretch |
-| flf3_ac | bp_shape | 0.7365 | 0.85 to 0.93 | missed, stretch |
-| op_se | se_gm | 6.561 | 3.74 to 5.61 | missed |
-| op_se | se_gm_up | 0.9344 | 0.95 or more | missed |
-| op_se | se_gm_down | 1.062 | 0.95 or more | met |
-| op_se | se_gm_over_gout | 105 | 100 or more | met |
-| op_se | se_idd | 10.18 | 12 or less | met |
+| flf3_ac | lp_f3db | 0.6676 | 0.7 to 1.3 | missed |
+| flf3_ac | lp_dc_gain | -0.08681 | -1 to 1 | met |
+| flf3_supply | idd_enabled | 54.57 | 80 or less | met |
+| flf3_supply | idd_disabled | 0.007648 | 0.5 or less | met |
+| flf3_startup | t_enable | 2.002 | 5 or less | met |
+| flf3_ac | lp_atten_3mhz | 8.718 | 25 or more | missed, stretch |
+| flf3_ac | hp_shape | 0.4784 | 0.9 to 1.1 | missed, stretch |
+| flf3_ac | bp_shape | 1.349 | 0.85 to 0.93 | missed, stretch |
+| op_se | se_gm | 5.786 | 3.74 to 5.61 | missed |
+| op_se | se_gm_up | 0.963 | 0.95 or more | met |
+| op_se | se_gm_down | 1.029 | 0.95 or more | met |
+| op_se | se_gm_over_gout | 111.1 | 100 or more | met |
+| op_se | se_idd | 8.218 | 12 or less | met |
 | op_se | se_idd_off | 0.0001244 | 0.05 or less | met |
-| op_do | do_gmp | 24.54 | 14.96 to 22.44 | missed |
-| op_do | do_gmn | -6.135 | -5.61 to -3.74 | missed |
+| op_do | do_gmp | 21.81 | 14.96 to 22.44 | met |
+| op_do | do_gmn | -5.452 | -5.61 to -3.74 | met |
 | op_do | do_gm_second | 0.9999 | 0.98 to 1.02 | met |
-| op_do | do_gmp_over_gout | 403.7 | 100 or more | met |
-| op_do | do_gmn_over_gout | 403.7 | 100 or more | met |
-| op_do | do_idd | 11.45 | 13.5 or less | met |
+| op_do | do_gmp_over_gout | 440.5 | 100 or more | met |
+| op_do | do_gmn_over_gout | 440.5 | 100 or more | met |
+| op_do | do_idd | 9.243 | 13.5 or less | met |
 | op_do | do_idd_off | 8.813e-05 | 0.05 or less | met |
-| op_bias | bias_idd | 11.35 | 10 or less | missed |
+| op_bias | bias_idd | 9.214 | 10 or less | met |
 | op_bias | bias_idd_off | 0.0001248 | 0.05 or less | met |
 | op_vcm | vcm_level | 0.4978 | 0.49 to 0.51 | met |
 | op_vcm | vcm_idd | 1.215 | 1 to 2 | met |
 | op_vcm | vcm_idd_off | 0.002673 | 0.05 or less | met |
 | op_precharge | precharge_level | 0.4998 | 0.49 to 0.51 | met |
 | op_precharge | precharge_input | 1 | 0.99 to 1.01 | met |
-| op_precharge | precharge_time | 0.441 | 1 or less | met |
+| op_precharge | precharge_time | 0.2825 | 1 or less | met |
 | op_precharge | precharge_idd | 32.34 | 45 or less | met |
 | op_precharge | precharge_idd_filt | 0.005354 | 0.05 or less | met |
 | op_precharge | precharge_idd_off | 0.002066 | 0.05 or less | met |
@@ -168,19 +168,12 @@ The table below gives every binding or cell row missed at a crossing. Each stand
 
 | Crossing | Row | Value | Key |
 |---|---|---|---|
-| ss, -40 C, 1.8 V | se_gm | 6.564 | errflf:crossing-ss-m40c-1v80-se_gm |
-| ss, -40 C, 1.8 V | do_gmp | 24.94 | errflf:crossing-ss-m40c-1v80-do_gmp |
-| ss, -40 C, 1.8 V | do_gmn | -6.236 | errflf:crossing-ss-m40c-1v80-do_gmn |
-| ff, 85 C, 1.8 V | se_gm | 6.594 | errflf:crossing-ff-85c-1v80-se_gm |
-| ff, 85 C, 1.8 V | do_gmp | 25.33 | errflf:crossing-ff-85c-1v80-do_gmp |
-| ff, 85 C, 1.8 V | do_gmn | -6.331 | errflf:crossing-ff-85c-1v80-do_gmn |
-| ff, 85 C, 1.8 V | bias_idd | 11.86 | errflf:crossing-ff-85c-1v80-bias_idd |
-| ff, 85 C, 1.62 V | lp_f3db | 0.6557 | errflf:crossing-ff-85c-1v62-lp_f3db |
-| ff, 85 C, 1.62 V | se_gm | 6.561 | errflf:crossing-ff-85c-1v62-se_gm |
-| ff, 85 C, 1.62 V | se_gm_up | 0.9344 | errflf:crossing-ff-85c-1v62-se_gm_up |
-| ff, 85 C, 1.62 V | do_gmp | 24.54 | errflf:crossing-ff-85c-1v62-do_gmp |
-| ff, 85 C, 1.62 V | do_gmn | -6.135 | errflf:crossing-ff-85c-1v62-do_gmn |
-| ff, 85 C, 1.62 V | bias_idd | 11.35 | errflf:crossing-ff-85c-1v62-bias_idd |
+| ss, -40 C, 1.8 V | se_gm | 5.791 | errflf:crossing-ss-m40c-1v80-se_gm |
+| ff, 85 C, 1.8 V | se_gm | 5.829 | errflf:crossing-ff-85c-1v80-se_gm |
+| ff, 85 C, 1.8 V | do_gmp | 22.48 | errflf:crossing-ff-85c-1v80-do_gmp |
+| ff, 85 C, 1.8 V | do_gmn | -5.621 | errflf:crossing-ff-85c-1v80-do_gmn |
+| ff, 85 C, 1.62 V | lp_f3db | 0.6676 | errflf:crossing-ff-85c-1v62-lp_f3db |
+| ff, 85 C, 1.62 V | se_gm | 5.786 | errflf:crossing-ff-85c-1v62-se_gm |
 | ss, -40 C, 1.62 V | lp_f3db | none | errflf:crossing-ss-m40c-1v62-lp_f3db |
 | ss, -40 C, 1.62 V | lp_dc_gain | none | errflf:crossing-ss-m40c-1v62-lp_dc_gain |
 | ss, -40 C, 1.62 V | idd_enabled | none | errflf:crossing-ss-m40c-1v62-idd_enabled |

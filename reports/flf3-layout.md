@@ -1,6 +1,6 @@
 # flf3 layout
 
-This datasheet describes the layout of flf3 that `make layout` draws. Every figure below comes from run L7, `signoff run signoff/flf3.toml` at commit b521822, and from the floorplan and rule check of the same build. `python3 -m errflf.report.flf3_layout build/signoff/flf3 --run L7 --commit b521822` writes this file and its picture from that run.
+This datasheet describes the layout of flf3 that `make layout` draws. Every figure below comes from run L9, `signoff run signoff/flf3.toml` at commit 4f6a97a, and from the floorplan and rule check of the same build. `python3 -m errflf.report.flf3_layout build/signoff/flf3 --run L9 --commit 4f6a97a` writes this file and its picture from that run.
 
 ## 1. Design
 
@@ -23,7 +23,7 @@ The floorplanner computes the box from the built subcells' sizes before Magic ru
 | Xvcm | vcm | 337.08 | 64.33 | yes |
 | Xprecharge | precharge | 345.18 | 64.33 | yes |
 | Xzeros | zeros | 364.14 | 64.33 | yes |
-| Xcaps | mim_cc | 380.49 | 8.00 | no |
+| Xcaps | mim_cc | 403.62 | 8.00 | no |
 
 ## 3. Subcells
 
@@ -36,10 +36,10 @@ The table below gives each subcell's box as built, and how many the block holds.
 | bias | 85.16 | 40.34 | 3,435 | 1 |
 | vcm | 6.10 | 49.15 | 300 | 1 |
 | precharge | 16.96 | 42.63 | 723 | 1 |
-| zeros | 6.45 | 9.44 | 61 | 1 |
+| zeros | 29.58 | 25.87 | 765 | 1 |
 | mim_cc | 157.56 | 107.60 | 16,953 | 1 |
 
-The subcells' boxes sum to 40,454 um2, 60% of the block's box.
+The subcells' boxes sum to 41,158 um2, 59% of the block's box.
 
 ## 4. Area
 
@@ -47,23 +47,23 @@ The table below sets the block's area against the plan and against the specifica
 
 | Figure | Value (um2) | Bound (um2) | Margin |
 |---|---:|---:|---:|
-| box of the floorplan, 541.55 x 123.60 um | 66,936 | 70,000 | 4.4% |
-| flf3.area_um2 of the run | 66,936 | 80,000 | 16.3% |
+| box of the floorplan, 564.68 x 123.60 um | 69,794 | 70,000 | 0.3% |
+| flf3.area_um2 of the run | 69,794 | 80,000 | 12.8% |
 
 ## 5. Sign-off items
 
-The table below gives the layout items of run L7.
+The table below gives the layout items of run L9.
 
 | Item | Verdict | Detail |
 |---|---|---|
 | drc | pass | no violation |
-| lvs | pass | 578 devices and 13 ports match |
-| pex | pass | 3725 fF and 0 resistors of wiring in build/signoff/flf3/netlists/flf3.spice |
+| lvs | pass | 605 devices and 13 ports match |
+| pex | pass | 3852 fF and 0 resistors of wiring in build/signoff/flf3/netlists/flf3.spice |
 
-The extracted wiring capacitance of the block is 3,725 fF.
+The extracted wiring capacitance of the block is 3,852 fF.
 
 ## 6. Guard rings
 
-The guard-ring rule check ran on the GDS of the same build, as the document Guard-ring rule check describes in section 1. It found 29 rings enclosing 364 MOS gates, every ring one closed and contacted loop tied to its rail and declared by its cell's writer, and it passed.
+The guard-ring rule check ran on the GDS of the same build, as the document Guard-ring rule check describes in section 1. It found 30 rings enclosing 382 MOS gates, every ring one closed and contacted loop tied to its rail and declared by its cell's writer, and it passed.
 
-The fault ring_gap of signoff/flf3.toml opens a 1 um gap in the top side of the first guard ring of ota_do, so that each of the three ota_do of flf3 has an open ring, and rebuilds the layout. In run L7 the fault was caught, the command exited with 1 and printed 'FAIL not one closed loop'.
+The fault ring_gap of signoff/flf3.toml opens a 1 um gap in the top side of the first guard ring of ota_do, so that each of the three ota_do of flf3 has an open ring, and rebuilds the layout. In run L9 the fault was caught, the command exited with 1 and printed 'FAIL not one closed loop'.
