@@ -225,10 +225,13 @@ MAKERS  = {"op_se": lambda: _ota("ota_se"), "op_do": lambda: _ota("ota_do"), "op
            "slow_enable": lambda: _startup(True), "block": _block}
 
 
+def _search_name(loads: str) -> str:
+    return "flf3_search" if loads == "all" else f"flf3_search_{loads}"
+
+
 def _search(loads: str) -> str:
-    name = "flf3_search" if loads == "all" else f"flf3_search_{loads}"
-    return _flf3("flf3_search.sp.j2", name, _about("Trim search of flf3 alone", loads, "Trim search of flf3"),
-                 loads=loads)
+    return _flf3("flf3_search.sp.j2", _search_name(loads),
+                 _about("Trim search of flf3 alone", loads, "Trim search of flf3"), loads=loads)
 
 
 def _ac(loads: str, code: int | None) -> str:
@@ -237,26 +240,27 @@ def _ac(loads: str, code: int | None) -> str:
                  code, loads)
 
 
-# the flf3 testbenches, each of which finds its own trim code or holds a given one, and
-# the search whose code each holds in the sign-off
-HELD = {"flf3_ac": functools.partial(_ac, "all"),
-        "flf3_unloaded": functools.partial(_ac, "unloaded"),
-        "flf3_lp_alone": functools.partial(_ac, "lp_alone"),
-        "flf3_bp_alone": functools.partial(_ac, "bp_alone"),
-        "flf3_hp_alone": functools.partial(_ac, "hp_alone"),
-        "flf3_supply": lambda code: _flf3("flf3_supply.sp.j2", "flf3_supply", "Supply current of flf3 in each state",
-                                          code),
-        "flf3_startup": _flf3_startup,
-        "flf3_step": _flf3_step,
-        "flf3_step_unloaded": lambda code: _flf3_step(code, "unloaded"),
-        "flf3_step_hp_alone": lambda code: _flf3_step(code, "hp_alone"),
-        "flf3_noise": lambda code: _flf3("flf3_noise.sp.j2", "flf3_noise", "Output noise of flf3 at three inputs",
-                                         code, points=100, low="1k", high="10meg"),
-        "flf3_thd": _flf3_thd}
-LOADS_OF = {name: next((s for s in LOAD_SETS if s != "all" and name.endswith(s)), "all") for name in HELD}
-SEARCHES = {("flf3_search" if s == "all" else f"flf3_search_{s}"): functools.partial(_search, s) for s in LOAD_SETS}
-SEARCH_OF = {name: "flf3_search" if LOADS_OF[name] == "all" else f"flf3_search_{LOADS_OF[name]}" for name in HELD}
-MAKERS |= SEARCHES | {name: functools.partial(maker, None) for name, maker in HELD.items()}
+# the flf3 testbenches, each of which finds its own trim code or holds a given one, with
+# the load set of the search whose code each holds in the sign-off
+LOADED = {"flf3_ac":            (functools.partial(_ac, "all"), "all"),
+          "flf3_unloaded":      (functools.partial(_ac, "unloaded"), "unloaded"),
+          "flf3_lp_alone":      (functools.partial(_ac, "lp_alone"), "lp_alone"),
+          "flf3_bp_alone":      (functools.partial(_ac, "bp_alone"), "bp_alone"),
+          "flf3_hp_alone":      (functools.partial(_ac, "hp_alone"), "hp_alone"),
+          "flf3_supply":        (lambda code: _flf3("flf3_supply.sp.j2", "flf3_supply",
+                                                    "Supply current of flf3 in each state", code), "all"),
+          "flf3_startup":       (_flf3_startup, "all"),
+          "flf3_step":          (_flf3_step, "all"),
+          "flf3_step_unloaded": (lambda code: _flf3_step(code, "unloaded"), "unloaded"),
+          "flf3_step_hp_alone": (lambda code: _flf3_step(code, "hp_alone"), "hp_alone"),
+          "flf3_noise":         (lambda code: _flf3("flf3_noise.sp.j2", "flf3_noise",
+                                                    "Output noise of flf3 at three inputs", code, points=100,
+                                                    low="1k", high="10meg"), "all"),
+          "flf3_thd":           (_flf3_thd, "all")}
+HELD      = {name: maker for name, (maker, _) in LOADED.items()}
+SEARCH_OF = {name: _search_name(loads) for name, (_, loads) in LOADED.items()}
+MAKERS |= {_search_name(s): functools.partial(_search, s) for s in LOAD_SETS}
+MAKERS |= {name: functools.partial(maker, None) for name, maker in HELD.items()}
 
 
 def bench(name: str, code: int | None = None) -> str:

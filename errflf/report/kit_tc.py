@@ -75,7 +75,12 @@ def fixed(deck: str, scale: float) -> str:
 
 def scale_at(corner: corners.Corner, temp_c: float) -> float:
     """The kit's body factor at the run's temperature over its factor at the search's."""
-    tc = body_tc(corner.res)
+    return level_scale(corner.res, temp_c)
+
+
+def level_scale(level: str, temp_c: float) -> float:
+    """scale_at for a res level, typical, high or low."""
+    tc = body_tc(level)
     return tc.factor(temp_c) / tc.factor(SEARCH_C)
 
 

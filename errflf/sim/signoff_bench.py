@@ -19,8 +19,7 @@ from errflf.sizing.models import SizingError, body_tc
 SEARCH  = "flf3_search"
 FOUND   = ("trim_code", "search_f3db_mhz", "search_runs", "search_codes")
 NEEDED  = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-TEMP    = re.compile(r"^\.temp\s+\S+[ \t]*$", re.M)
-TEMP_AT = re.compile(r"^\.temp\s+(\S+)[ \t]*$", re.M)
+TEMP    = re.compile(r"^\.temp\s+(\S+)[ \t]*$", re.M)
 LEVEL   = re.compile(r"/rescap/res_(\w+?)__cap_\w+?\.spice[ \t]*$", re.M)
 KIT     = "--kit"
 
@@ -84,13 +83,12 @@ def searched(header: str, netlist: Path, folder: Path, name: str = SEARCH) -> di
 def kit_scale(header: str) -> tuple[str, float]:
     """The header's res level and the kit's body factor at its temperature over the factor at
     the search's."""
-    levels, temps = set(LEVEL.findall(header)), TEMP_AT.findall(header)
+    levels, temps = set(LEVEL.findall(header)), TEMP.findall(header)
     if len(levels) != 1 or len(temps) != 1:
         raise BenchError(f"the header names {len(levels)} res levels and {len(temps)} temperatures, not one each")
     level = levels.pop()
     try:
-        tc = body_tc(level)
-        return level, tc.factor(float(temps[0])) / tc.factor(SEARCH_C)
+        return level, kit_tc.level_scale(level, float(temps[0]))
     except (SizingError, ValueError) as error:
         raise BenchError(f"no kit factor for res level {level!r} at {temps[0]}: {error}") from error
 
