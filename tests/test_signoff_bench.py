@@ -188,3 +188,44 @@ def test_a_kit_run_on_a_netlist_without_a_body_fails(tmp_path: Path, monkeypatch
 @pytest.mark.parametrize("args", [["flf3_ac", "--kt"], ["flf3_ac", "--kit", "--kit"]])
 def test_a_wrong_kit_switch_fails(args: list[str]) -> None:
     assert signoff_bench.main(args) == 1
+
+
+# ---- Codes either side of the found one ----------------------------------------
+
+@pytest.mark.parametrize("found, sides, expected", [
+    (13, True, [12, 13, 14]), (0, True, [0, 1]), (31, True, [30, 31]), (13, False, [13])])
+def test_the_codes_either_side_stay_inside_the_trim(found: int, sides: bool, expected: list[int]) -> None:
+    assert signoff_bench.codes(found, sides) == expected
+
+
+@pytest.mark.parametrize("found", [-1, 32])
+def test_a_found_code_outside_the_trim_fails(found: int) -> None:
+    with pytest.raises(signoff_bench.BenchError, match="outside 0 to 31"):
+        signoff_bench.codes(found, True)
+
+
+@pytest.mark.parametrize("values, slowest", [((2.0, 3.5, 2.5), 13), ((3.5, 2.0, 2.5), 12), ((2.0, 2.5, 3.5), 14)])
+def test_the_slowest_recovery_of_the_three_codes_is_reported(values: tuple[float, ...], slowest: int) -> None:
+    texts = {code: f"t_recover_us_up = 1\nt_recover_us = {value}\n" for code, value in zip((12, 13, 14), values)}
+    figures = ngspice.figures(signoff_bench.worst(texts, 13))
+    assert figures["t_recover_us"] == max(values)
+    assert figures["t_recover_us_worst_code"] == slowest
+    assert [figures[f"t_recover_us_at_code_{c}"] for c in (12, 13, 14)] == list(values)
+
+
+def test_a_code_that_prints_no_recovery_fails() -> None:
+    texts = {12: "t_recover_us = 2\n", 13: "t_recover_us = 2.5\n", 14: "trim_code = 14\n"}
+    with pytest.raises(signoff_bench.BenchError, match="code 14 printed no t_recover_us"):
+        signoff_bench.worst(texts, 13)
+
+
+def test_a_garbled_recovery_fails() -> None:
+    texts = {12: "t_recover_us = 2\n", 13: "t_recover_us = soon\n"}
+    with pytest.raises(ngspice.SimError, match="unreadable"):
+        signoff_bench.worst(texts, 13)
+
+
+@pytest.mark.parametrize("args", [["flf3_step", "--either-side", "--either-side"], ["flf3_step", "--sides"],
+                                  ["--kit"]])
+def test_a_wrong_flag_fails(args: list[str]) -> None:
+    assert signoff_bench.main(args) == 1

@@ -11,7 +11,7 @@ import re
 import sys
 from pathlib import Path
 
-from errflf.netlist.benches import HELD, SEARCH_C, SEARCH_OF, bench
+from errflf.netlist.benches import HELD, SEARCH_C, SEARCH_OF, bench, bounds
 from errflf.report import kit_tc
 from errflf.sim import ngspice
 from errflf.sizing.models import SizingError, body_tc
@@ -22,6 +22,11 @@ NEEDED  = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 TEMP    = re.compile(r"^\.temp\s+(\S+)[ \t]*$", re.M)
 LEVEL   = re.compile(r"/rescap/res_(\w+?)__cap_\w+?\.spice[ \t]*$", re.M)
 KIT     = "--kit"
+SIDES   = "--either-side"
+TOP     = 31                # the highest trim code
+# the figures that a run at the codes either side reports as the worst of the three, each
+# with the row whose bound says which side is worse
+SPREAD  = {"t_recover_us": "t_recover"}
 
 
 class BenchError(RuntimeError):
@@ -93,12 +98,42 @@ def kit_scale(header: str) -> tuple[str, float]:
         raise BenchError(f"no kit factor for res level {level!r} at {temps[0]}: {error}") from error
 
 
-def run(name: str, kit: bool = False) -> str:
+def codes(found: int, sides: bool) -> list[int]:
+    """The found code, and with sides the codes on either side of it within the trim."""
+    if not 0 <= found <= TOP:
+        raise BenchError(f"the search found code {found}, outside 0 to {TOP}")
+    return [c for c in (found - 1, found, found + 1) if 0 <= c <= TOP] if sides else [found]
+
+
+def worst(texts: dict[int, str], found: int) -> str:
+    """The found code's printed text with each SPREAD figure as the worst over every code run,
+    the figure at each code beside it as NAME_at_code_N."""
+    figures = {code: ngspice.figures(text) for code, text in texts.items()}
+    lines = []
+    for figure, row in SPREAD.items():
+        low, high = bounds()[row]
+        if (low is None) == (high is None):
+            raise BenchError(f"row {row} has not one bound, so no side of {figure} is the worse")
+        missing = [code for code, found_figures in figures.items() if figure not in found_figures]
+        if missing:
+            raise BenchError(f"the run at code {missing[0]} printed no {figure}")
+        values = {code: figures[code][figure] for code in sorted(figures)}
+        pick = max if high is not None else min
+        lines += [f"{figure}_at_code_{code} = {value:.10g}" for code, value in values.items()]
+        lines.append(f"{figure}_worst_code = {pick(values, key=values.get)}")
+        lines.append(f"{figure} = {pick(values.values()):.10g}")
+    kept = [line for line in texts[found].splitlines()
+            if not any(line.strip().startswith(f"{figure} =") for figure in SPREAD)]
+    return "\n".join(kept + lines)
+
+
+def run(name: str, kit: bool = False, sides: bool = False) -> str:
     """The testbench's printed text at the chip's code, with the search's figures before it.
 
     With kit, the testbench runs on a copy of the netlist whose res_xhigh_po bodies follow the
     kit's tc, which ngspice drops, from the search's temperature to the run's. The search
-    itself runs on the netlist as extracted.
+    itself runs on the netlist as extracted. With sides it runs at the codes either side of
+    the found one too, since a production trim may land there.
     """
     if name not in HELD:
         raise BenchError(f"{name!r} is no flf3 testbench; one of {', '.join(HELD)}")
@@ -109,27 +144,39 @@ def run(name: str, kit: bool = False) -> str:
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     folder = Path(os.environ["SIGNOFF_DIR"])
     found = searched(header, netlist, folder, SEARCH_OF[name])
-    body = bench(name, int(found["trim_code"]))
+    code = int(found["trim_code"])
+    scale = None
     if kit:
         level, scale = kit_scale(header)
         folder.mkdir(parents=True, exist_ok=True)
         copy = folder / "kit_tc.spice"
         try:
             copy.write_text(kit_tc.scaled(netlist.read_text(), body_tc(level).length_cut))
-            body = kit_tc.fixed(body, scale)
         except kit_tc.KitTcError as error:
             raise BenchError(str(error)) from error
         netlist = copy
-    text = ngspice.execute(deck(body, header, netlist), folder / "bench")
+    texts = {}
+    for held in codes(code, sides):
+        body = bench(name, held)
+        if scale is not None:
+            try:
+                body = kit_tc.fixed(body, scale)
+            except kit_tc.KitTcError as error:
+                raise BenchError(str(error)) from error
+        where = folder / ("bench" if held == code else f"bench_code_{held}")
+        texts[held] = ngspice.execute(deck(body, header, netlist), where)
+    text = worst(texts, code) if sides else texts[code]
     return "\n".join(f"{key} = {value:.10g}" for key, value in found.items()) + "\n" + text
 
 
 def main(argv: list[str] | None = None) -> int:
     args = sys.argv[1:] if argv is None else argv
     try:
-        if len(args) not in (1, 2) or (len(args) == 2 and args[1] != KIT):
-            raise BenchError(f"give one testbench, such as flf3_ac, and {KIT} for the kit's resistor tc")
-        print(run(args[0], len(args) == 2))
+        flags = args[1:]
+        if not args or len(set(flags)) != len(flags) or not set(flags) <= {KIT, SIDES}:
+            raise BenchError(f"give one testbench, such as flf3_ac, {KIT} for the kit's resistor tc and "
+                             f"{SIDES} for the codes either side of the found one")
+        print(run(args[0], KIT in flags, SIDES in flags))
     except (BenchError, ngspice.SimError, OSError) as error:
         print(f"errflf.sim.signoff_bench: {error}", file=sys.stderr)
         return 1
