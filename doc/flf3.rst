@@ -19,7 +19,9 @@ Each series resistor puts a zero in its integrator near 2.2 f0. The zeros' lead 
 most of the excess phase of the OTAs' mirrors and the HP node's pole. Without them the
 loop was stable only while the integrators kept most of their gain, and a 0.2 V step of
 IN drove them far enough to lock it into a limit cycle. Each resistor is a ladder on
-TRIM[4:2] that follows the bias ladder, so that the zero follows gm from code to code.
+TRIM[4:2] that falls with the code a little faster than the bias ladder, so that the
+zero sits near 2.2 f0 at the top codes and near 1.95 f0 at the low codes, where the
+low-passive corners trim and their smaller tails slew longer after a step.
 
 The netlist cells/flf3.spice is generated. A test reads it back into a graph, each
 OTA's input node, output nodes and signs and each capacitor's node and units, and
@@ -48,9 +50,10 @@ TRIM[4:0]   trim code of the bias resistor and of ota_se's Rs ladder
 3.1 Common parts
 ~~~~~~~~~~~~~~~~
 
-Each testbench but one loads LP, BP and HP with the largest load that the sizing states
-for each tap. The unloaded testbench is the ac testbench with no tap load, and it holds
-the code of a search with no tap load. Each finds its trim code first, at 27 C and IN = VCM, and then holds that code
+Each testbench loads LP, BP and HP with the largest load that the target file states
+for each tap, or is drawn for another load set: every tap unloaded, or one tap alone at
+its largest load. The ac and step testbenches are drawn for every load set, and each
+holds the code of a search with its own loads. Each finds its trim code first, at 27 C and IN = VCM, and then holds that code
 at the run's own temperature. The search starts at the sizing's nominal code. Each step
 simulates a code that no step has simulated before, strictly between the highest code
 known to fall short of the design centre and the lowest known to reach it. It takes the
@@ -183,7 +186,11 @@ cut-offs of the one that searched, and the search alone finds the same code from
 tests/test_signoff_bench.py runs the command on stand-ins. One search serves two
 testbenches and two temperatures of a chip, the unloaded testbench keeps a search of its
 own, another chip searches again, and a missing
-input, a garbled header or a failed search fails the run. The startup transient at 50 ns steps reads every settling time within
+input, a garbled header or a failed search fails the run. With --either-side the command
+runs the testbench at the found code and at the codes on either side of it within the
+trim, and reports the slowest t_recover_us and its code. Its tests pick the slowest of
+three unequal times wherever it lies, keep to codes 0 and 31 at the ends, and fail a
+code that prints no time, a garbled time and a repeated or unknown flag. The startup transient at 50 ns steps reads every settling time within
 50 ns of one at 10 ns steps, and the thd record of one period from 6 us at 50 ns steps
 reads the distortion at IN = 1.0 V within 0.5 dB of two periods from 10 us at 20 ns.
 

@@ -159,11 +159,13 @@ synthesised graph at the chosen k, each OTA taken as 3 x 4kT/gm at its input.
 
 Each capacitor joins its cap node through a ladder of res_xhigh_po in the cell zeros, a
 fixed segment and one segment for each of ZERO_BITS = (4, 3, 2), each bit segment with
-its switch. The bit segments take the bias ladder's LSB counts of their bits, and the
-fixed segment its fixed LSB and the lower bits' at their midpoint, so that the ladder
-follows the bias ladder, and the zero follows gm, within 9 % over the codes. The LSB is
-such that each ladder with its capacitor at tt, 27 C and the nominal code puts a zero at
-ZERO_OVER_F0 = 2.2 times f0. Each segment is drawn as the fewest resistors in parallel of
+its switch. The fixed segment takes the bias ladder's fixed LSB and the lower bits' at
+their midpoint, and each bit segment ZERO_BIT_GAIN = 1.4 times its bit's LSB count. The
+LSB is the one with which a ladder that followed the bias ladder exactly would put the
+zero at ZERO_OVER_F0 = 2.2 times f0 at tt, 27 C and the nominal code. The gain leaves the
+top codes' zero there and lowers it towards the low codes, about 1.95 f0 where the
+low-passive corners trim, since their smaller tails slew longer after a 0.2 V step of
+IN. Each segment is drawn as the fewest resistors in parallel of
 the narrowest width, 0.35 or 1.41 um, that is at least 2 um long. The zeros' lead
 cancels most of the excess phase of the OTAs' mirrors and the HP node's pole, which the
 predictions leave out, and so the predictions of section 4 leave out the zeros too.

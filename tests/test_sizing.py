@@ -114,32 +114,46 @@ def _ladder_ohms(typical: Devices, ladder: dict, code: int) -> float:
     return ohms
 
 
+def _open_lsbs(ladder, code: int, gain: float) -> float:
+    """The zeros ladder's LSB count at a code: the bias ladder's fixed count and the two
+    lower bits' midpoint, and each open bit segment's count times gain."""
+    lower = sum(2 ** b for b in range(5) if b not in design.ZERO_BITS) / 2
+    return ladder.fixed + lower + gain * sum(2 ** b for b in design.ZERO_BITS if not code >> b & 1)
+
+
 def test_zero_of_each_integrating_capacitor_at_its_multiple_of_f0(typical: Devices) -> None:
-    """Each ladder at the nominal code with its capacitor puts the zero at ZERO_OVER_F0
-    times f0, within the resistor's grid and the capacitance's rounding."""
+    """Each ladder's LSB is the one that would put the zero at ZERO_OVER_F0 times f0 at the
+    nominal code without the bit gain, within the resistor's grid and the capacitance's
+    rounding."""
     rules, array, ratios, ladder = _zeros(typical)
     found = design.zeros_for(rules, typical, array, ratios, ladder, 19)
+    plain = _open_lsbs(ladder, 19, 1.0) / _open_lsbs(ladder, 19, design.ZERO_BIT_GAIN)
     assert sorted(found) == sorted(array.units)
     for name, units in array.units.items():
         assert sorted(found[name]) == ["bit2", "bit3", "bit4", "fixed"]
         farads = units * typical.capacitance(array.side_um, array.side_um) * ratios[rules.typical][name]
         zero = 1 / (2 * math.pi * _ladder_ohms(typical, found[name], 19) * farads)
-        assert zero == pytest.approx(design.ZERO_OVER_F0 * rules.f0_hz, rel=0.015), name
+        assert zero == pytest.approx(design.ZERO_OVER_F0 * rules.f0_hz * plain, rel=0.015), name
 
 
 @pytest.mark.parametrize("code", [0, 7, 8, 24, 31])
 def test_zeros_follow_the_bias_ladder_over_the_codes(typical: Devices, code: int) -> None:
-    """The ladder's resistance at a code over its value at the nominal code follows the bias
-    ladder's LSB count within the 9 % that the untrimmed lower bits leave."""
+    """The zero over gm, the bias ladder's LSB count over the zeros ladder's resistance, at a
+    code over its value at the top code follows the segments' LSB counts within 2 %."""
     rules, array, ratios, ladder = _zeros(typical)
     found = design.zeros_for(rules, typical, array, ratios, ladder, 19)
-    exact = ladder.lsb_count(code) / ladder.lsb_count(19)
+    gain = design.ZERO_BIT_GAIN
+    exact = (ladder.lsb_count(code) / _open_lsbs(ladder, code, gain)) / (ladder.lsb_count(31) / _open_lsbs(ladder, 31, gain))
     for name in array.units:
-        ratio = _ladder_ohms(typical, found[name], code) / _ladder_ohms(typical, found[name], 19)
-        assert ratio == pytest.approx(exact, rel=0.1), (name, code)
+        top = ladder.lsb_count(31) / _ladder_ohms(typical, found[name], 31)
+        ratio = ladder.lsb_count(code) / _ladder_ohms(typical, found[name], code) / top
+        assert ratio == pytest.approx(exact, rel=0.02), (name, code)
+        # the low codes take the zero lower, the top codes keep it
+        if code == 0:
+            assert ratio < 0.92, name
     # at the top code the zeros move up by nearly the bias ladder's own ratio, not by none
-    if code == 31:
-        assert ratio < 0.75
+    for name in array.units:
+        assert _ladder_ohms(typical, found[name], 31) / _ladder_ohms(typical, found[name], 19) < 0.75
 
 
 def test_each_segment_is_drawn_at_least_the_shortest_unit_long(typical: Devices) -> None:

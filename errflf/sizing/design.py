@@ -72,6 +72,11 @@ PRECHARGE_UA     = 35.0
 # little lead to recover from a 0.2 V step and cost the top code a fifth of its cut-off.
 ZERO_OVER_F0        = 2.2
 ZERO_BITS           = (4, 3, 2)
+# The bit segments hold this many times the bias ladder's LSB counts, so that the zero sits
+# lower at the low codes where the low-passive corners trim, near 1.95 f0, and the top codes
+# keep it. Their smaller tails slew longer after a 0.2 V step of IN, and with the kit's tc
+# at -40 C a zero that followed gm exactly left them in a limit cycle.
+ZERO_BIT_GAIN       = 1.4
 ZERO_SWITCH         = Unit(NFET, 4.0, 0.15)
 ZERO_SWITCH_FINGERS = 2
 ZERO_PARALLEL_MAX   = 8
@@ -404,10 +409,11 @@ def _size_at(rules: Rules, folder: Path, typical: Devices, array: caps.CapSizes,
 
 def zeros_for(rules: Rules, typical: Devices, array: caps.CapSizes, ratios: dict[str, dict[str, float]],
               ladder: Ladder, code: int) -> dict[str, dict[str, tuple[Unit, int]]]:
-    """Each capacitor's ladder, a fixed segment and one for each of ZERO_BITS, whose time
-    constant with the capacitor at the nominal code puts the zero at ZERO_OVER_F0 times f0.
-    The bit segments hold the bias ladder's LSB counts of those bits, and the fixed one its
-    fixed LSB and the lower bits' at their midpoint."""
+    """Each capacitor's ladder, a fixed segment and one for each of ZERO_BITS. Its LSB is the
+    one that would put the zero at ZERO_OVER_F0 times f0 at the nominal code if the ladder
+    followed the bias ladder exactly. The fixed segment holds the bias ladder's fixed LSB
+    and the lower bits' at their midpoint, and each bit segment ZERO_BIT_GAIN times its
+    bit's LSB count."""
     if not 0 <= code < CODES:
         raise SizingError(f"trim code {code} lies outside 0 to {CODES - 1}")
     tau = 1 / (2 * math.pi * ZERO_OVER_F0 * rules.f0_hz)
@@ -417,7 +423,9 @@ def zeros_for(rules: Rules, typical: Devices, array: caps.CapSizes, ratios: dict
     out = {}
     for name, units in array.units.items():
         c = units * typical.capacitance(array.side_um, array.side_um) * ratios[rules.typical][name]
-        out[name] = {segment: _drawn(typical, tau / c / nominal * count) for segment, count in lsbs.items()}
+        gains = {segment: 1.0 if segment == "fixed" else ZERO_BIT_GAIN for segment in lsbs}
+        out[name] = {segment: _drawn(typical, tau / c / nominal * count * gains[segment])
+                     for segment, count in lsbs.items()}
     return out
 
 
@@ -860,6 +868,7 @@ def tables(sized: Sized) -> dict[str, dict]:
         },
         "zeros": {
             "over_f0":       ZERO_OVER_F0,
+            "bit_gain":      ZERO_BIT_GAIN,
             "bits":          list(ZERO_BITS),
             "switch":        _unit(ZERO_SWITCH),
             "switch_fingers": ZERO_SWITCH_FINGERS,
