@@ -62,11 +62,13 @@ HP_BAND   = 0.1
 # Each operating point is the end of a transient of OPTRAN_STOP at steps of at most
 # OPTRAN_STEP, with EN_FILT about 2 us in. A transient of 5 us leaves a cap node 0.13 mV
 # off the end of this one at tt, and the precharge window cannot shrink below the bias
-# start at ss, -40 C. At 100 ns steps the transient failed through EN_FILT's edge at
-# ff_rhigh_chigh, 85 C with the kit's tc. The second try runs with half the step for longer.
-OPTRAN_STEP  = 50e-9
+# start at ss, -40 C. At 50 ns steps the transient stopped on too small a timestep at
+# ff_rhigh_chigh, 85 C and IN = 1.0 V with the top code, and an analysis that fails
+# leaves an error that no second try clears. The second try runs with half the step for
+# longer.
+OPTRAN_STEP  = 25e-9
 OPTRAN_STOP  = 6e-6
-OPTRAN_AGAIN = (25e-9, 8e-6)
+OPTRAN_AGAIN = (12.5e-9, 8e-6)
 
 # The sine of the distortion testbench, 100 mVpp, and its record of whole periods. The
 # record starts 4 us after EN_FILT and holds one period at steps of 50 ns, 40 to a period

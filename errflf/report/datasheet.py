@@ -20,8 +20,13 @@ SCHEMATIC = ROOT / "reports" / "flf3-schematic.md"
 BENCH_OF  = {"ac": "flf3_ac", "supply": "flf3_supply", "startup": "flf3_startup", "thd": "flf3_thd",
              "noise": "flf3_noise", "step": "flf3_step", "unloaded": "flf3_unloaded", "lp_alone": "flf3_lp_alone",
              "bp_alone": "flf3_bp_alone", "hp_alone": "flf3_hp_alone", "step_unloaded": "flf3_step_unloaded",
+             "step_lp_alone": "flf3_step_lp_alone", "step_bp_alone": "flf3_step_bp_alone",
              "step_hp_alone": "flf3_step_hp_alone", "ac_kit_tc": "flf3_ac", "supply_kit_tc": "flf3_supply",
-             "startup_kit_tc": "flf3_startup"}
+             "startup_kit_tc": "flf3_startup", "unloaded_kit_tc": "flf3_unloaded",
+             "lp_alone_kit_tc": "flf3_lp_alone", "bp_alone_kit_tc": "flf3_bp_alone",
+             "hp_alone_kit_tc": "flf3_hp_alone", "step_kit_tc": "flf3_step",
+             "step_unloaded_kit_tc": "flf3_step_unloaded", "step_lp_alone_kit_tc": "flf3_step_lp_alone",
+             "step_bp_alone_kit_tc": "flf3_step_bp_alone", "step_hp_alone_kit_tc": "flf3_step_hp_alone"}
 KIT_BENCHES = ("ac", "supply", "startup")
 SIZING    = ROOT / "reports" / "sizing-flf3.md"
 GOAL      = 0.15
