@@ -7,13 +7,13 @@ second, R3-0 to R3-6 the third, R4-1 to R4-6 the fourth, and R5-A to R5-D with R
 R5-5 the fifth. S-1 to S-9 were found while sizing flf3 from the gm/ID tables, T-1 to T-3
 are the three attempts at the tracking rule of R3-1, B-1 to B-5 were found while
 building the second set of central cells, B-6 to B-9 while simulating flf3 on its
-schematic, and B-10 to B-22 on its extracted block.
+schematic, and B-10 to B-24 on its extracted block.
 Severity is high where a binding row of the specification would fail, medium where a
 check would pass or fail wrongly or a stretch row would fail, and low where a figure
 would be misread. A finding that no test or run covers yet stands in
 signoff/pending under the key given.
 
-Forty-seven runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit
+Sixty-one runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit
 60904f2. Run C2 is the same command at commit 87e48a3, whose extracted capacitance
 errflf/sizing/extracted.toml holds. Run C4 is the same command on the second set of
 cells at commit a4d9c06, and run C5 the same at commit 802de45, whose figures stand in
@@ -64,6 +64,19 @@ testbench with LP or BP alone loaded and the ac and supply testbenches with the 
 and each tap alone or none loaded, on the netlist that run L9 extracted. Runs K4, P5 and
 X4 are the kit-tc, plot and crossings runs on the netlists of runs L9 and C8, and run V3
 is run V1 on the netlist of run L9.
+Run M1 is the step testbench with the kit's tc through a copy of errflf.sim.signoff_bench
+on the netlist of run L9 at ff_rlow_clow, -40 C, codes 12 to 14. Run M2 is the same
+testbench and the trim searches on copies of that netlist whose zeros bodies are scaled
+as the message of commit 90e7c4e gives, and run M3 the searches and step testbenches
+with the kit's tc on the netlist extracted at 90e7c4e, at ss, ff and tt with rlow_clow,
+-40 C, every load set, each at its found code and both neighbours. Run M4 is the same at
+tt_rlow_clow, tt_rhigh_chigh, ss and ff at -40 and 85 C. Runs N1, N2, N3 and N4 are the
+attempts and the current sweep that the message of commit 6684211 gives. Run L10 is
+``signoff run signoff/flf3.toml`` at commit 90e7c4e, stopped before its faults, and run
+L11 the flf3 sign-off inside ``.ci/run`` on a clean clone of the commit that adds this
+paragraph. Run C9 is ``signoff run signoff/cells.toml`` at commit bb31d02, whose cells
+are the same. Runs K5, P6 and X5 are the kit-tc, plot and crossings runs on the
+netlists of runs L11 and C9.
 The sizing report's sections are cited as sizing, the study's as study.
 
 .. list-table::
@@ -698,3 +711,17 @@ The sizing report's sections are cited as sizing, the study's as study.
      - high
      - B-21's zeros re-centre the trim, and the stated tap loads are smaller.
      - the alone and kit_tc rows, run L9
+   * - B-23
+     - With the kit's tc at -40 C a 0.2 V step locked the rlow_clow corners at codes 12
+       and 13 into a limit cycle (run M1).
+     - high
+     - Each zeros bit segment holds 1.4 times its LSB count, which lowers the zero at
+       the low codes.
+     - the step kit_tc rows at three codes, runs M3 and L10
+   * - B-24
+     - With the kit's tc lp_f3db falls below 0.7 MHz at the rhigh_chigh corners at
+       -40 C, which hold the top code at 27 C (run L9).
+     - high
+     - None. Three attempts (commit message) left it out of reach, since idd_enabled
+       bounds the top code's gm.
+     - the lp_f3db kit_tc rows, run L10

@@ -53,7 +53,10 @@ TRIM[4:0]   trim code of the bias resistor and of ota_se's Rs ladder
 Each testbench loads LP, BP and HP with the largest load that the target file states
 for each tap, or is drawn for another load set: every tap unloaded, or one tap alone at
 its largest load. The ac and step testbenches are drawn for every load set, and each
-holds the code of a search with its own loads. Each finds its trim code first, at 27 C and IN = VCM, and then holds that code
+holds the code of a search with its own loads. In the sign-off the ac, supply, startup
+and step testbenches also run with the kit's resistor tc at -40 and 85 C, and there each
+step testbench runs at the found code and at the codes on either side of it, where a
+production trim may land. Each finds its trim code first, at 27 C and IN = VCM, and then holds that code
 at the run's own temperature. The search starts at the sizing's nominal code. Each step
 simulates a code that no step has simulated before, strictly between the highest code
 known to fall short of the design centre and the lowest known to reach it. It takes the
@@ -83,7 +86,7 @@ outside the sign-off.
 The filter has more than one operating point. ngspice's own sequence, a plain iteration
 and then gmin and source stepping, can settle it latched, with LP below ground and HP
 near VDD. Each operating point is therefore found by a transient of 6 us at steps of at
-most 100 ns that follows the enable sequence, integrated by Gear's method. The cap
+most 25 ns that follows the enable sequence, integrated by Gear's method. The cap
 nodes and HP start at VCM, and EN_FILT follows its source through an RC delay and a
 threshold, so that it rises 2 us into the transient, after the bias, the OTAs and the
 precharge have settled. A transient of 5 us leaves a cap node 0.13 mV off the end of
