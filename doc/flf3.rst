@@ -86,7 +86,7 @@ outside the sign-off.
 The filter has more than one operating point. ngspice's own sequence, a plain iteration
 and then gmin and source stepping, can settle it latched, with LP below ground and HP
 near VDD. Each operating point is therefore found by a transient of 6 us at steps of at
-most 25 ns that follows the enable sequence, integrated by Gear's method. The cap
+most 50 ns that follows the enable sequence, integrated by Gear's method. The cap
 nodes and HP start at VCM, and EN_FILT follows its source through an RC delay and a
 threshold, so that it rises 2 us into the transient, after the bias, the OTAs and the
 precharge have settled. A transient of 5 us leaves a cap node 0.13 mV off the end of

@@ -62,13 +62,11 @@ HP_BAND   = 0.1
 # Each operating point is the end of a transient of OPTRAN_STOP at steps of at most
 # OPTRAN_STEP, with EN_FILT about 2 us in. A transient of 5 us leaves a cap node 0.13 mV
 # off the end of this one at tt, and the precharge window cannot shrink below the bias
-# start at ss, -40 C. At 50 ns steps the transient stopped on too small a timestep at
-# ff_rhigh_chigh, 85 C and IN = 1.0 V with the top code, and an analysis that fails
-# leaves an error that no second try clears. The second try runs with half the step for
-# longer.
-OPTRAN_STEP  = 25e-9
+# start at ss, -40 C. At 100 ns steps the transient failed through EN_FILT's edge at
+# ff_rhigh_chigh, 85 C with the kit's tc. The second try runs with half the step for longer.
+OPTRAN_STEP  = 50e-9
 OPTRAN_STOP  = 6e-6
-OPTRAN_AGAIN = (12.5e-9, 8e-6)
+OPTRAN_AGAIN = (25e-9, 8e-6)
 
 # The sine of the distortion testbench, 100 mVpp, and its record of whole periods. The
 # record starts 4 us after EN_FILT and holds one period at steps of 50 ns, 40 to a period
@@ -84,7 +82,12 @@ THD_BAND      = 0.1       # share by which the fundamental may miss the tone's a
 DELAY_R   = 1e6
 DELAY_C   = 2.9e-12
 DELAY_CUT = 10            # the start-up transient's delay resistor, 29 ps
-EDGE_V    = 0.02          # the width of EN_FILT's threshold
+# The width of EN_FILT's threshold. At 20 mV the operating-point transient stopped on too
+# small a timestep at ff_rhigh_chigh with the top code, at 50 and at 25 ns steps, and a
+# failed analysis leaves an error that no second try clears. The startup and step
+# testbenches, whose transients read times from EN_FILT's edge, keep 20 mV.
+EDGE_V    = 0.1
+TIMED_EDGE_V = 0.02
 
 
 def _deck(template: str, name: str, about: str, **context: object) -> str:
@@ -172,7 +175,7 @@ def _about(about: str, loads: str, short: str) -> str:
 
 
 def _flf3(template: str, name: str, about: str, code: int | None = None, loads: str = "all",
-          **context: object) -> str:
+          threshold: float = EDGE_V, **context: object) -> str:
     """A flf3 testbench that finds its own trim code, or holds the given one, with the taps of
     its load set at their largest loads."""
     data = sizes.read()
@@ -181,7 +184,7 @@ def _flf3(template: str, name: str, about: str, code: int | None = None, loads: 
     return _deck(template, name, about, loads=[(tap, f"{float(data['loads'][tap]):.4g}") for tap in taps],
                  title_loads=f", {title}" if title else "", inputs=inputs, bounds=bounds(),
                  f0_hz=f"{float(data['design']['f0_hz']):g}", search_c=SEARCH_C, per_code=f"{per_code():.4g}",
-                 filt_delay_r=f"{DELAY_R:g}", filt_delay_c=f"{DELAY_C:g}", filt_edge=f"{EDGE_V:g}",
+                 filt_delay_r=f"{DELAY_R:g}", filt_delay_c=f"{DELAY_C:g}", filt_edge=f"{threshold:g}",
                  reltol=f"{RELTOL:g}", lp_band=f"{LP_BAND:g}", hp_band=f"{HP_BAND:g}",
                  optran_time=f"{OPTRAN_STEP:g} {OPTRAN_STOP:g}", optran_again="{:g} {:g}".format(*OPTRAN_AGAIN),
                  code=code, **context)
@@ -192,7 +195,7 @@ def _flf3_startup(code: int | None = None) -> str:
     step_inputs = [inputs.index(v) for v in STEP_ABOUT]
     filt_at = BIAS_AT + FILT_WAIT
     return _flf3("flf3_startup.sp.j2", "flf3_startup", "Start-up of flf3 from 0 V at three inputs", code,
-                 at=f"{BIAS_AT:g}", filt_at=f"{filt_at:g}", rise=f"{RISE:g}", edge=f"{BIAS_AT + RISE / 2:g}",
+                 threshold=TIMED_EDGE_V, at=f"{BIAS_AT:g}", filt_at=f"{filt_at:g}", rise=f"{RISE:g}", edge=f"{BIAS_AT + RISE / 2:g}",
                  stop=f"{RUN_STOP:g}", print_step=f"{RUN_PRINT:g}", max_step=f"{START_MAX:g}",
                  mean_from=f"{RUN_STOP - MEAN_SPAN:g}", mean_window=f"{MEAN_SPAN * 1e6:g} us",
                  band=f"{BAND:g}", vntol=f"{VNTOL:g}", step_inputs=step_inputs, delay_cut=f"{DELAY_CUT:g}",
@@ -204,7 +207,7 @@ def _flf3_step(code: int | None = None, loads: str = "all") -> str:
     low, high = min(inputs), max(inputs)
     name = "flf3_step" if loads == "all" else f"flf3_step_{loads}"
     return _flf3("flf3_step.sp.j2", name, _about("Input step of flf3 while it runs", loads, "Input step of flf3"),
-                 code, loads,
+                 code, loads, TIMED_EDGE_V,
                  at=f"{BIAS_AT:g}", filt_at=f"{BIAS_AT + FILT_WAIT:g}", rise=f"{RISE:g}",
                  up=f"{STEP_UP:g}", up_end=f"{STEP_UP + STEP_EDGE:g}", down=f"{STEP_DOWN:g}",
                  down_end=f"{STEP_DOWN + STEP_EDGE:g}", low=f"{low:g}", high=f"{high:g}",
