@@ -73,10 +73,11 @@ with the kit's tc on the netlist extracted at 90e7c4e, at ss, ff and tt with rlo
 tt_rlow_clow, tt_rhigh_chigh, ss and ff at -40 and 85 C. Runs N1, N2, N3 and N4 are the
 attempts and the current sweep that the message of commit 6684211 gives. Run L10 is
 ``signoff run signoff/flf3.toml`` at commit 90e7c4e, stopped before its faults, and run
-L11 the flf3 sign-off inside ``.ci/run`` on a clean clone of the commit that adds this
-paragraph. Run C9 is ``signoff run signoff/cells.toml`` at commit bb31d02, whose cells
-are the same. Runs K5, P6 and X5 are the kit-tc, plot and crossings runs on the
-netlists of runs L11 and C9.
+L11 the flf3 sign-off inside ``.ci/run`` on a clean clone of commit c4a14f1, whose
+testbenches at ff_rhigh_chigh all stopped on a failed search. Run C9 is ``signoff run
+signoff/cells.toml`` at commit bb31d02, whose cells are the same. Runs K5 and X5 are the
+kit-tc and crossings runs on the netlists of runs L11 and C9, and run M5 the run that
+the message of commit cb966d7 gives.
 The sizing report's sections are cited as sizing, the study's as study.
 
 .. list-table::

@@ -38,9 +38,10 @@ PORTS = [
     ("IN",         f"signal input, 0.9 V +/- 0.1 V at DC, from a source of {benches.SOURCE_R / 1e3:g} kOhm or less, "
                    "for which t_enable holds with the flat resistor body and with the kit's tc"),
     ("LP, BP, HP", "low-pass, band-pass and high-pass taps, each loaded with anything from none up to LP "
-                   "{lp}, BP {bp} and HP {hp}, alone or together. With the kit's tc, idd_enabled and lp_dc_gain hold with "
-                   "each load alone and with none, and lp_f3db misses at the rhigh_chigh corners at -40 C with any "
-                   "of them (run E2)"),
+                   "{lp}, BP {bp} and HP {hp}, alone or together. t_recover holds with every load set, and with "
+                   "the kit's tc also at the codes on either side of the found one. With the kit's tc lp_f3db misses "
+                   "at ss_rhigh_chigh, -40 C with every load set, and at 85 C with LP alone at tt and with HP alone "
+                   "at ss_rlow_clow"),
     ("EN_BIAS",    "enables bias, vcm and the five OTAs, and with EN_FILT low opens the precharge"),
     ("EN_FILT",    "ends the precharge and lets the filter run. Must be low when EN_BIAS rises. A start with "
                    "EN_FILT high does not settle."),

@@ -2,9 +2,9 @@
 
 ## 1. Runs
 
-The crossings are corners beyond the locked ones, each run once outside CI. Processes ss and ff run with typical resistors and capacitors at -40 and 85 C, at the specification's 1.8 V and at 1.62 V beyond it. ss_rlow_clow and ff_rhigh_chigh, where the passives cross the transistors, are locked corners and run at every temperature in the sign-off, run L9.
+The crossings are corners beyond the locked ones, each run once outside CI. Processes ss and ff run with typical resistors and capacitors at -40 and 85 C, at the specification's 1.8 V and at 1.62 V beyond it. ss_rlow_clow and ff_rhigh_chigh, where the passives cross the transistors, are locked corners and run at every temperature in the sign-off, run L11.
 
-`python3 -m errflf.report.crossings` at commit 4f6a97a ran them on the netlist that run L9 extracted from flf3, and on the cells' netlists that run C8 extracted. The ac, supply and startup testbenches of flf3 find their own trim code at 27 C. The op testbenches of ota_se, ota_do, bias, vcm and precharge hold the code that flf3 found at the same crossing. A figure is judged by its row of the specification or of signoff/cells.toml. A testbench that fails to simulate leaves no figure, and each of its rows counts as missed there.
+`python3 -m errflf.report.crossings` at commit c4a14f1 ran them on the netlist that run L11 extracted from flf3, and on the cells' netlists that run C9 extracted. The ac, supply and startup testbenches of flf3 find their own trim code at 27 C. The op testbenches of ota_se, ota_do, bias, vcm and precharge hold the code that flf3 found at the same crossing. A figure is judged by its row of the specification or of signoff/cells.toml. A testbench that fails to simulate leaves no figure, and each of its rows counts as missed there.
 
 ## 2. ss, -40 C, 1.8 V
 
@@ -12,14 +12,14 @@ flf3 found code 27. The table below gives every figure.
 
 | Testbench | Row | Value | Bound | Status |
 |---|---|---|---|---|
-| flf3_ac | lp_f3db | 0.963 | 0.7 to 1.3 | met |
+| flf3_ac | lp_f3db | 0.9291 | 0.7 to 1.3 | met |
 | flf3_ac | lp_dc_gain | -0.02029 | -1 to 1 | met |
 | flf3_supply | idd_enabled | 39.41 | 80 or less | met |
-| flf3_supply | idd_disabled | 0.001856 | 0.5 or less | met |
+| flf3_supply | idd_disabled | 0.001862 | 0.5 or less | met |
 | flf3_startup | t_enable | 2.001 | 5 or less | met |
-| flf3_ac | lp_atten_3mhz | 6.361 | 25 or more | missed, stretch |
-| flf3_ac | hp_shape | 0.4463 | 0.9 to 1.1 | missed, stretch |
-| flf3_ac | bp_shape | 1.077 | 0.85 to 0.93 | missed, stretch |
+| flf3_ac | lp_atten_3mhz | 4.77 | 25 or more | missed, stretch |
+| flf3_ac | hp_shape | 0.46 | 0.9 to 1.1 | missed, stretch |
+| flf3_ac | bp_shape | 1.164 | 0.85 to 0.93 | missed, stretch |
 | op_se | se_gm | 5.791 | 3.74 to 5.61 | missed |
 | op_se | se_gm_up | 0.993 | 0.95 or more | met |
 | op_se | se_gm_down | 0.9964 | 0.95 or more | met |
@@ -51,14 +51,14 @@ flf3 found code 27. The table below gives every figure.
 
 | Testbench | Row | Value | Bound | Status |
 |---|---|---|---|---|
-| flf3_ac | lp_f3db | 1.055 | 0.7 to 1.3 | met |
+| flf3_ac | lp_f3db | 1.028 | 0.7 to 1.3 | met |
 | flf3_ac | lp_dc_gain | -0.02124 | -1 to 1 | met |
 | flf3_supply | idd_enabled | 57.06 | 80 or less | met |
-| flf3_supply | idd_disabled | 0.008456 | 0.5 or less | met |
+| flf3_supply | idd_disabled | 0.008466 | 0.5 or less | met |
 | flf3_startup | t_enable | 2.001 | 5 or less | met |
-| flf3_ac | lp_atten_3mhz | 9.279 | 25 or more | missed, stretch |
-| flf3_ac | hp_shape | 0.4665 | 0.9 to 1.1 | missed, stretch |
-| flf3_ac | bp_shape | 0.9812 | 0.85 to 0.93 | missed, stretch |
+| flf3_ac | lp_atten_3mhz | 8.862 | 25 or more | missed, stretch |
+| flf3_ac | hp_shape | 0.479 | 0.9 to 1.1 | missed, stretch |
+| flf3_ac | bp_shape | 1.001 | 0.85 to 0.93 | missed, stretch |
 | op_se | se_gm | 5.829 | 3.74 to 5.61 | missed |
 | op_se | se_gm_up | 0.9956 | 0.95 or more | met |
 | op_se | se_gm_down | 1.001 | 0.95 or more | met |
@@ -86,32 +86,32 @@ flf3 found code 27. The table below gives every figure.
 
 ## 4. ff, 85 C, 1.62 V
 
-flf3 found code 27. The table below gives every figure.
+flf3 found code 28. The table below gives every figure.
 
 | Testbench | Row | Value | Bound | Status |
 |---|---|---|---|---|
-| flf3_ac | lp_f3db | 0.6676 | 0.7 to 1.3 | missed |
-| flf3_ac | lp_dc_gain | -0.08681 | -1 to 1 | met |
-| flf3_supply | idd_enabled | 54.57 | 80 or less | met |
-| flf3_supply | idd_disabled | 0.007648 | 0.5 or less | met |
+| flf3_ac | lp_f3db | 0.6549 | 0.7 to 1.3 | missed |
+| flf3_ac | lp_dc_gain | -0.07506 | -1 to 1 | met |
+| flf3_supply | idd_enabled | 57.38 | 80 or less | met |
+| flf3_supply | idd_disabled | 0.007607 | 0.5 or less | met |
 | flf3_startup | t_enable | 2.002 | 5 or less | met |
-| flf3_ac | lp_atten_3mhz | 8.718 | 25 or more | missed, stretch |
-| flf3_ac | hp_shape | 0.4784 | 0.9 to 1.1 | missed, stretch |
-| flf3_ac | bp_shape | 1.349 | 0.85 to 0.93 | missed, stretch |
-| op_se | se_gm | 5.786 | 3.74 to 5.61 | missed |
-| op_se | se_gm_up | 0.963 | 0.95 or more | met |
-| op_se | se_gm_down | 1.029 | 0.95 or more | met |
-| op_se | se_gm_over_gout | 111.1 | 100 or more | met |
-| op_se | se_idd | 8.218 | 12 or less | met |
+| flf3_ac | lp_atten_3mhz | 7.82 | 25 or more | missed, stretch |
+| flf3_ac | hp_shape | 0.457 | 0.9 to 1.1 | missed, stretch |
+| flf3_ac | bp_shape | 1.577 | 0.85 to 0.93 | missed, stretch |
+| op_se | se_gm | 5.966 | 3.74 to 5.61 | missed |
+| op_se | se_gm_up | 0.9577 | 0.95 or more | met |
+| op_se | se_gm_down | 1.035 | 0.95 or more | met |
+| op_se | se_gm_over_gout | 109.8 | 100 or more | met |
+| op_se | se_idd | 8.653 | 12 or less | met |
 | op_se | se_idd_off | 0.0001244 | 0.05 or less | met |
-| op_do | do_gmp | 21.81 | 14.96 to 22.44 | met |
-| op_do | do_gmn | -5.452 | -5.61 to -3.74 | met |
+| op_do | do_gmp | 22.45 | 14.96 to 22.44 | missed |
+| op_do | do_gmn | -5.613 | -5.61 to -3.74 | missed |
 | op_do | do_gm_second | 0.9999 | 0.98 to 1.02 | met |
-| op_do | do_gmp_over_gout | 440.5 | 100 or more | met |
-| op_do | do_gmn_over_gout | 440.5 | 100 or more | met |
-| op_do | do_idd | 9.243 | 13.5 or less | met |
+| op_do | do_gmp_over_gout | 432 | 100 or more | met |
+| op_do | do_gmn_over_gout | 432 | 100 or more | met |
+| op_do | do_idd | 9.732 | 13.5 or less | met |
 | op_do | do_idd_off | 8.813e-05 | 0.05 or less | met |
-| op_bias | bias_idd | 9.214 | 10 or less | met |
+| op_bias | bias_idd | 9.687 | 10 or less | met |
 | op_bias | bias_idd_off | 0.0001248 | 0.05 or less | met |
 | op_vcm | vcm_level | 0.4978 | 0.49 to 0.51 | met |
 | op_vcm | vcm_idd | 1.215 | 1 to 2 | met |
@@ -172,8 +172,10 @@ The table below gives every binding or cell row missed at a crossing. Each stand
 | ff, 85 C, 1.8 V | se_gm | 5.829 | errflf:crossing-ff-85c-1v80-se_gm |
 | ff, 85 C, 1.8 V | do_gmp | 22.48 | errflf:crossing-ff-85c-1v80-do_gmp |
 | ff, 85 C, 1.8 V | do_gmn | -5.621 | errflf:crossing-ff-85c-1v80-do_gmn |
-| ff, 85 C, 1.62 V | lp_f3db | 0.6676 | errflf:crossing-ff-85c-1v62-lp_f3db |
-| ff, 85 C, 1.62 V | se_gm | 5.786 | errflf:crossing-ff-85c-1v62-se_gm |
+| ff, 85 C, 1.62 V | lp_f3db | 0.6549 | errflf:crossing-ff-85c-1v62-lp_f3db |
+| ff, 85 C, 1.62 V | se_gm | 5.966 | errflf:crossing-ff-85c-1v62-se_gm |
+| ff, 85 C, 1.62 V | do_gmp | 22.45 | errflf:crossing-ff-85c-1v62-do_gmp |
+| ff, 85 C, 1.62 V | do_gmn | -5.613 | errflf:crossing-ff-85c-1v62-do_gmn |
 | ss, -40 C, 1.62 V | lp_f3db | none | errflf:crossing-ss-m40c-1v62-lp_f3db |
 | ss, -40 C, 1.62 V | lp_dc_gain | none | errflf:crossing-ss-m40c-1v62-lp_dc_gain |
 | ss, -40 C, 1.62 V | idd_enabled | none | errflf:crossing-ss-m40c-1v62-idd_enabled |
