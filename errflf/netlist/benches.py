@@ -86,7 +86,7 @@ DELAY_CUT = 10            # the start-up transient's delay resistor, 29 ps
 # small a timestep at ff_rhigh_chigh with the top code, at 50 and at 25 ns steps, and a
 # failed analysis leaves an error that no second try clears. The startup and step
 # testbenches, whose transients read times from EN_FILT's edge, keep 20 mV.
-EDGE_V    = 0.1
+EDGE_V       = 0.1
 TIMED_EDGE_V = 0.02
 
 
@@ -195,7 +195,8 @@ def _flf3_startup(code: int | None = None) -> str:
     step_inputs = [inputs.index(v) for v in STEP_ABOUT]
     filt_at = BIAS_AT + FILT_WAIT
     return _flf3("flf3_startup.sp.j2", "flf3_startup", "Start-up of flf3 from 0 V at three inputs", code,
-                 threshold=TIMED_EDGE_V, at=f"{BIAS_AT:g}", filt_at=f"{filt_at:g}", rise=f"{RISE:g}", edge=f"{BIAS_AT + RISE / 2:g}",
+                 threshold=TIMED_EDGE_V, at=f"{BIAS_AT:g}", filt_at=f"{filt_at:g}", rise=f"{RISE:g}",
+                 edge=f"{BIAS_AT + RISE / 2:g}",
                  stop=f"{RUN_STOP:g}", print_step=f"{RUN_PRINT:g}", max_step=f"{START_MAX:g}",
                  mean_from=f"{RUN_STOP - MEAN_SPAN:g}", mean_window=f"{MEAN_SPAN * 1e6:g} us",
                  band=f"{BAND:g}", vntol=f"{VNTOL:g}", step_inputs=step_inputs, delay_cut=f"{DELAY_CUT:g}",

@@ -157,12 +157,10 @@ def run(name: str, kit: bool = False, sides: bool = False) -> str:
         netlist = copy
     texts = {}
     for held in codes(code, sides):
-        body = bench(name, held)
-        if scale is not None:
-            try:
-                body = kit_tc.fixed(body, scale)
-            except kit_tc.KitTcError as error:
-                raise BenchError(str(error)) from error
+        try:
+            body = bench(name, held) if scale is None else kit_tc.fixed(bench(name, held), scale)
+        except kit_tc.KitTcError as error:
+            raise BenchError(str(error)) from error
         where = folder / ("bench" if held == code else f"bench_code_{held}")
         texts[held] = ngspice.execute(deck(body, header, netlist), where)
     text = worst(texts, code) if sides else texts[code]

@@ -420,10 +420,10 @@ def zeros_for(rules: Rules, typical: Devices, array: caps.CapSizes, ratios: dict
     lower = sum(2 ** b for b in range(bias.BITS) if b not in ZERO_BITS) / 2
     lsbs = {"fixed": ladder.fixed + lower} | {f"bit{b}": 2 ** b for b in ZERO_BITS}
     nominal = lsbs["fixed"] + sum(2 ** b for b in ZERO_BITS if not code >> b & 1)
+    gains = {segment: 1.0 if segment == "fixed" else ZERO_BIT_GAIN for segment in lsbs}
     out = {}
     for name, units in array.units.items():
         c = units * typical.capacitance(array.side_um, array.side_um) * ratios[rules.typical][name]
-        gains = {segment: 1.0 if segment == "fixed" else ZERO_BIT_GAIN for segment in lsbs}
         out[name] = {segment: _drawn(typical, tau / c / nominal * count * gains[segment])
                      for segment, count in lsbs.items()}
     return out
