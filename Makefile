@@ -6,7 +6,7 @@ SYSTEM_PYTHON   ?= python3
 VENV            ?= .venv
 PYTHON          ?= $(VENV)/bin/python
 STAMP           := $(VENV)/.installed
-SIGNOFF_CONFIGS := cells flf3 strongarm channel
+SIGNOFF_CONFIGS := cells flf3 flf3_passives strongarm channel
 
 # Every recipe, and every command that signoff runs from one, finds the environment's
 # python3 first, since a system Python that follows PEP 668 has none of the packages.

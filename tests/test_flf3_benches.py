@@ -62,7 +62,7 @@ def _cutoff(v: dict[str, float], vin: float, code: float = 0) -> float:
 
 # ---- ac ---------------------------------------------------------------------
 
-AC = ["lp_f3db_mhz", "lp_f3db_mhz_0v8", "lp_f3db_mhz_1v0", "lp_dc_gain_db", "lp_atten_3mhz_db",
+AC = ["lp_f3db_mhz", "lp_f3db_mhz_0v8", "lp_f3db_mhz_1v0", "lp_f3db_high_mhz", "lp_dc_gain_db", "lp_atten_3mhz_db",
       "hp_over_lp_f3db", "bp_peak_over_lp_f3db", "trim_code"]
 
 
@@ -100,6 +100,7 @@ def test_ac_prints_the_input_nearest_a_bound(tmp_path: Path, centre_hz: float, s
     assert f["lp_f3db_mhz_0v8"] == pytest.approx(_cutoff(v, 0.8) / 1e6, rel=REL)
     assert f["lp_f3db_mhz_1v0"] == pytest.approx(_cutoff(v, 1.0) / 1e6, rel=REL)
     assert f["lp_f3db_mhz"] == pytest.approx(_cutoff(v, worst_at) / 1e6, rel=REL)
+    assert f["lp_f3db_high_mhz"] == pytest.approx(max(_cutoff(v, 0.8), _cutoff(v, 1.0)) / 1e6, rel=REL)
 
 
 def test_search_takes_the_code_nearest_the_centre(tmp_path: Path) -> None:

@@ -53,6 +53,8 @@ print lp_dc_gain_db_{{ tag }}
 
 {{ f.worst("lp_f3db_mhz", "f3db", *bounds.lp_f3db) }}
 
+{{ f.worst("lp_f3db_high_mhz", "f3db", none, bounds.lp_f3db[1]) }}
+
 {{ f.worst("lp_dc_gain_db", "dc_gain", *bounds.lp_dc_gain) }}
 
 {{ f.worst("lp_atten_3mhz_db", "atten", *bounds.lp_atten_3mhz) }}
