@@ -19,7 +19,7 @@ Each series resistor puts a zero in its integrator near 2.2 f0. The zeros' lead 
 most of the excess phase of the OTAs' mirrors and the HP node's pole. Without them the
 loop was stable only while the integrators kept most of their gain, and a 0.2 V step of
 IN drove them far enough to lock it into a limit cycle. Each resistor is a ladder on
-TRIM[4:2] that falls with the code a little faster than the bias ladder, so that the
+TRIM[4:0] that falls with the code a little faster than the bias ladder, so that the
 zero sits near 2.2 f0 at the top codes and near 1.95 f0 at the low codes, where the
 low-passive corners trim and their smaller tails slew longer after a step.
 
@@ -59,7 +59,9 @@ step testbench runs at the found code and at the codes on either side of it, whe
 production trim may land. Each finds its trim code first, at 27 C and IN = VCM, and then holds that code
 at the run's own temperature. The search starts at the sizing's nominal code. Each step
 simulates a code that no step has simulated before, strictly between the highest code
-known to fall short of the design centre and the lowest known to reach it. It takes the
+known to fall short of the trim centre and the lowest known to reach it. The trim centre
+is centre_mhz of the target file, 0.96 MHz, lower than f0, so that the kit's resistor tc
+leaves the cut-off inside its row at both -40 and 85 C. The search takes the
 code where a line through 1/f meets the centre, since the trim resistor's segments make
 the cut-off's reciprocal nearly linear in the code. The line runs through the two codes
 around the centre once both are known, through the last two simulated codes before

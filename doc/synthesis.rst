@@ -186,7 +186,7 @@ Run S1 is ``python3 -m pytest -q -s -k "published_f0 or 3db" tests/test_ideal.py
 commit 4670ac5. Run S2 is ``errflf synth specs/flf3.toml`` at the same commit. The
 published examples and flf3 have the element values in the table below. Every OTA output
 of each has the gm given. Run S2 read flf3 at its first centre of 0.95 MHz. At the
-present centre of 1.03 MHz every OTA of the same table has 19.42 uS.
+present f0 of 1.03 MHz every OTA of the same table has 19.42 uS.
 
 ======================  ==========  ==========  ==========  ==========  ===========
 Filter                  gm (uS)     C0 (pF)     C1 (pF)     C2 (pF)     f0 (kHz)

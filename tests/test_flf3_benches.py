@@ -22,7 +22,7 @@ ROOT   = Path(__file__).resolve().parents[1]
 CASES  = Path(__file__).parent / "cases"
 PARAM  = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.M)
 CELLS  = ("ota_se", "ota_do", "bias", "vcm", "precharge", "mim_cc", "zeros", "flf3")
-F0_HZ  = float(sizes.read()["design"]["f0_hz"])
+CENTRE = float(sizes.read()["design"]["centre_hz"])
 LOADS  = {tap: float(farads) for tap, farads in sizes.read()["loads"].items()}
 
 # Allow 0.5 % where the figure is read between sweep points, and one print step of the
@@ -110,7 +110,7 @@ def test_search_takes_the_code_nearest_the_centre(tmp_path: Path) -> None:
     v = _values(g0=g0, per_code=per_code)
     f = _run("flf3_ac", _stand_in(g0=g0, per_code=per_code), tmp_path,
              ["trim_code", "search_f3db_mhz", "search_lsb_mhz"])
-    want = min(range(32), key=lambda c: (abs(math.log(_cutoff(v, 0.9, c) / F0_HZ)), c))
+    want = min(range(32), key=lambda c: (abs(math.log(_cutoff(v, 0.9, c) / CENTRE)), c))
     assert f["trim_code"] == want
     assert f["search_f3db_mhz"] == pytest.approx(_cutoff(v, 0.9, want) / 1e6, rel=REL)
 
@@ -137,7 +137,7 @@ def test_search_simulates_each_code_once(tmp_path: Path, centre_hz: float, per_c
     v = _values(g0=g0, per_code=per_code)
     f = _run("flf3_ac", _stand_in(g0=g0, per_code=per_code), tmp_path,
              ["trim_code", "search_runs", "search_codes"])
-    want = min(range(32), key=lambda c: (abs(math.log(_cutoff(v, 0.9, c) / F0_HZ)), c))
+    want = min(range(32), key=lambda c: (abs(math.log(_cutoff(v, 0.9, c) / CENTRE)), c))
     assert f["trim_code"] == want
     assert f["search_runs"] == f["search_codes"]
     assert 1 <= f["search_runs"] <= 8
@@ -300,13 +300,13 @@ def test_search_finds_the_code_of_the_long_form(tmp_path: Path, searched: dict[s
     found = ngspice.run(_deck(head + "\n".join(lines)), tmp_path, [f"cutoff_{c}" for c in near] + ["fine"])
     f = {c: found[f"cutoff_{c}"] for c in near}
 
-    below = [c for c in f if f[c] < F0_HZ]
-    above = [c for c in f if f[c] >= F0_HZ]
+    below = [c for c in f if f[c] < CENTRE]
+    above = [c for c in f if f[c] >= CENTRE]
     pair = [c for c in (max(below, default=None), min(above, default=None)) if c is not None]
     assert code in pair
     if len(pair) == 2:
         assert pair[1] - pair[0] == 1
-        assert code == min(pair, key=lambda c: (abs(math.log(f[c] / F0_HZ)), c))
+        assert code == min(pair, key=lambda c: (abs(math.log(f[c] / CENTRE)), c))
     assert searched["search_f3db_mhz"] * 1e6 == pytest.approx(f[code], rel=1e-6)
     assert searched["lp_f3db_mhz_0v9"] * 1e6 == pytest.approx(f[code], rel=1e-6)
     assert abs(found["fine"] - f[code]) < searched["search_lsb_mhz"] * 1e6 / 2

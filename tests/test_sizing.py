@@ -497,6 +497,22 @@ def test_spec_missing_budget_or_key(tmp_path: Path) -> None:
             design.rules(spec, LIMITS)
 
 
+def test_trim_centre_read_checked_or_f0(tmp_path: Path) -> None:
+    text = SPEC.read_text()
+    line = next(row for row in text.splitlines() if row.startswith("centre_mhz"))
+    spec = tmp_path / "spec.toml"
+    spec.write_text(text.replace(line, "centre_mhz = 1.29"))
+    assert design.rules(spec, LIMITS).centre_hz == pytest.approx(1.29e6)
+    spec.write_text(text.replace(line, ""))
+    assert design.rules(spec, LIMITS).centre_hz == design.rules(spec, LIMITS).f0_hz
+    cases = {"1.31": "lies outside the lp_f3db row", "0.69": "lies outside the lp_f3db row",
+             '"fast"': "centre_mhz is 'fast', not a number"}
+    for value, message in cases.items():
+        spec.write_text(text.replace(line, f"centre_mhz = {value}"))
+        with pytest.raises(SizingError, match=message):
+            design.rules(spec, LIMITS)
+
+
 def test_sizes_file_missing_or_garbled(tmp_path: Path) -> None:
     with pytest.raises(SizesError, match="is missing"):
         sizes.read(tmp_path / "none.toml")

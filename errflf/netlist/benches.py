@@ -183,7 +183,7 @@ def _flf3(template: str, name: str, about: str, code: int | None = None, loads: 
     inputs = [float(v) for v in data["design"]["inputs_v"]]
     return _deck(template, name, about, loads=[(tap, f"{float(data['loads'][tap]):.4g}") for tap in taps],
                  title_loads=f", {title}" if title else "", inputs=inputs, bounds=bounds(),
-                 f0_hz=f"{float(data['design']['f0_hz']):g}", search_c=SEARCH_C, per_code=f"{per_code():.4g}",
+                 centre_hz=f"{float(data['design']['centre_hz']):g}", search_c=SEARCH_C, per_code=f"{per_code():.4g}",
                  filt_delay_r=f"{DELAY_R:g}", filt_delay_c=f"{DELAY_C:g}", filt_edge=f"{threshold:g}",
                  reltol=f"{RELTOL:g}", lp_band=f"{LP_BAND:g}", hp_band=f"{HP_BAND:g}",
                  optran_time=f"{OPTRAN_STEP:g} {OPTRAN_STOP:g}", optran_again="{:g} {:g}".format(*OPTRAN_AGAIN),

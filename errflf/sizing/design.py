@@ -68,10 +68,11 @@ PRECHARGE_UNIT_L = 3.4
 PRECHARGE_UA     = 35.0
 # Each integrating capacitor has a resistor ladder in series, whose zero at this multiple
 # of f0 cancels most of the excess phase of the OTAs' mirrors and the HP node's pole. The
-# ladder switches with the upper TRIM bits, since a fixed resistor left the low codes too
-# little lead to recover from a 0.2 V step and cost the top code a fifth of its cut-off.
+# ladder switches with every TRIM bit, since a fixed resistor left the low codes too little
+# lead to recover from a 0.2 V step, and a ladder on TRIM[4:2] made the cut-off step 10 to
+# 13 % at each carry into them.
 ZERO_OVER_F0        = 2.2
-ZERO_BITS           = (4, 3, 2)
+ZERO_BITS           = (4, 3, 2, 1, 0)
 # The bit segments hold this many times the bias ladder's LSB counts, so that the zero sits
 # lower at the low codes where the low-passive corners trim, near 1.95 f0, and the top codes
 # keep it. Their smaller tails slew longer after a 0.2 V step of IN, and with the kit's tc
@@ -123,6 +124,7 @@ PULLUP_WIDTH      = 4
 @dataclass(frozen=True)
 class Rules:
     f0_hz:         float
+    centre_hz:     float                # the trim search's 27 C centre
     c1_f:          float
     vcm:           float
     gm_id_max:     float
@@ -392,6 +394,7 @@ def _size_at(rules: Rules, folder: Path, typical: Devices, array: caps.CapSizes,
     else:
         raise SizingError(f"the trim span stops short after {SPAN_TRIES} widenings: {_ends(tries[-1][1:])}")
     steps_pct = max(steps)
+    notes["centre_hz"] = rules.centre_hz
     notes["zeros"] = zeros_for(rules, typical, array, ratios, ladder, code)
     notes.update(nominal_ohm=nominal, nominal_code=code, trim_low=gms[0] / gms[code], trim_high=gms[-1] / gms[code],
                  trim_step=steps_pct, span=span, spans=[(s, p.totals(), q.totals()) for s, p, q in tries],
@@ -746,10 +749,15 @@ def rules(spec: Path, limits: Path, extracted_file: Path = extracted.PATH) -> Ru
             and all(isinstance(v, (int, float)) and not isinstance(v, bool) and 0 < v < 1.8 for v in inputs)):
         raise SizingError(f"{spec} [bias_point]: in_v is {inputs!r}, not a list of DC inputs that holds VCM")
     cutoff = spec_row(limits, "lp_f3db", ("min", "max"))
+    centre = _number(trim, "centre_mhz", f"{spec} [trim]") if "centre_mhz" in trim else job.scale.f0_hz / 1e6
+    if not cutoff["min"] < centre < cutoff["max"]:
+        raise SizingError(f"{spec} [trim]: centre_mhz {centre:g} lies outside the lp_f3db row, "
+                          f"{cutoff['min']:g} to {cutoff['max']:g} MHz")
     idd = spec_row(limits, "idd_enabled", ("max",))
 
     return Rules(
         f0_hz      = job.scale.f0_hz,
+        centre_hz  = float(centre) * 1e6,
         c1_f       = job.scale.c_unit_f,
         vcm        = vcm,
         gm_id_max  = _number(budget, "gm_over_id_max", f"{spec} [budget]"),
@@ -794,6 +802,7 @@ def tables(sized: Sized) -> dict[str, dict]:
     out = {
         "design": {
             "f0_hz":          d.f0_hz,
+            "centre_hz":      sized.notes["centre_hz"],
             "c1_f":           sized.notes["c1_f"],
             "gm_s":           sized.notes["gm_s"],
             "vcm_v":          d.vcm,

@@ -25,7 +25,7 @@ TAPS  = {"lp": "c0", "bp": "c1", "hp": "hp"}     # the node each tap's external 
 @dataclass(frozen=True)
 class Design:
     """Every size of flf3; the ota_se here is the cell at k = 1."""
-    f0_hz:       float              # 27 C centre after trim
+    f0_hz:       float              # 27 C centre of the sizing's own trim
     vcm:         float
     k:           float              # lever 1, every current into the HP node
     integrator:  ota.Integrator

@@ -124,7 +124,7 @@ alterparam {{ name }} = {{ value }}
 reset
 {%- endmacro %}
 
-{% macro search(f0_hz, search_c, start, per_code, held=(), code=none) %}
+{% macro search(centre_hz, search_c, start, per_code, held=(), code=none) %}
 {% if code is not none %}
 * the code that this chip's trim search found at {{ search_c }} C and IN = VCM, held at
 * the run's temperature, which a reset restores
@@ -132,14 +132,14 @@ setplot const
 let state_miss = 0
 {{ hold(code, held) }}
 {%- else %}
-{{ find(f0_hz, search_c, start, per_code) }}
+{{ find(centre_hz, search_c, start, per_code) }}
 
 * the found code at the run's temperature, which a reset restores
 {{ hold("$&trim_code", held) }}
 {%- endif %}
 {%- endmacro %}
 
-{% macro find(f0_hz, search_c, start, per_code) %}
+{% macro find(centre_hz, search_c, start, per_code) %}
 * trim search at {{ search_c }} C and IN = VCM
 * Each step simulates a code that no step has simulated before and that lies strictly
 * between the highest code known to fall short of f0 and the lowest known to reach it. It
@@ -171,7 +171,7 @@ while high - low > 1
   let search_runs[0] = search_runs + 1
   let before[0] = last
   let last[0] = probe
-  if f_code[probe] < {{ f0_hz }}
+  if f_code[probe] < {{ centre_hz }}
     let low[0] = probe
   else
     let high[0] = probe
@@ -185,12 +185,12 @@ while high - low > 1
       let two = last
     end
     if one lt 0
-      let aim = last + (1 - f_code[last] / {{ f0_hz }}) / {{ per_code }}
+      let aim = last + (1 - f_code[last] / {{ centre_hz }}) / {{ per_code }}
     else
       if f_code[two] eq f_code[one]
         let aim = (low + high) / 2
       else
-        let aim = one + (1 / {{ f0_hz }} - 1 / f_code[one]) * (two - one) / (1 / f_code[two] - 1 / f_code[one])
+        let aim = one + (1 / {{ centre_hz }} - 1 / f_code[one]) * (two - one) / (1 / f_code[two] - 1 / f_code[one])
       end
     end
     let probe[0] = floor(aim + 0.5)
@@ -216,7 +216,7 @@ else
     let trim_code = 0
   else
     let trim_code = low
-    if abs(log10(f_code[high] / {{ f0_hz }})) < abs(log10(f_code[low] / {{ f0_hz }}))
+    if abs(log10(f_code[high] / {{ centre_hz }})) < abs(log10(f_code[low] / {{ centre_hz }}))
       let trim_code[0] = high
     end
   end

@@ -11,7 +11,7 @@ ac testbench of flf3 at three inputs with the trim search{{ title_loads }}
 .control
 set num_threads=1
 
-{{ f.search(f0_hz, search_c, nominal, per_code, [], code) }}
+{{ f.search(centre_hz, search_c, nominal, per_code, [], code) }}
 
 * each input with the found code
 setplot const

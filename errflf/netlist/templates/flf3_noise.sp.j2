@@ -11,7 +11,7 @@ noise testbench of flf3 from IN to LP at three inputs
 .control
 set num_threads=1
 
-{{ f.search(f0_hz, search_c, nominal, per_code, [], code) }}
+{{ f.search(centre_hz, search_c, nominal, per_code, [], code) }}
 
 * each input with the found code
 * ngspice integrates the output noise over the analysis's own band into onoise_total,

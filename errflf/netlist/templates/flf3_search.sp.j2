@@ -11,6 +11,6 @@ trim search of flf3 at 27 C and IN = VCM{{ title_loads }}
 .control
 set num_threads=1
 
-{{ f.find(f0_hz, search_c, nominal, per_code) }}
+{{ f.find(centre_hz, search_c, nominal, per_code) }}
 .endc
 .end

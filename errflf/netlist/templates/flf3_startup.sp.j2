@@ -20,7 +20,7 @@ set num_threads=1
 
 * every cap node and HP from 0 V, both enables low until their times, and EN_FILT
 * without its delay
-{{ f.search(f0_hz, search_c, nominal, per_code, [("hold", 0), ("enable_low", 0), ("filt_delay_r", delay_cut)], code) }}
+{{ f.search(centre_hz, search_c, nominal, per_code, [("hold", 0), ("enable_low", 0), ("filt_delay_r", delay_cut)], code) }}
 
 * Run each transient at reltol 1e-4, since at the default one a single step at the
 * EN_FILT edge can throw the block into a latched state, and resolve a 1 mV band on the

@@ -25,7 +25,7 @@ set num_threads=1
 
 * every cap node and HP from 0 V, both enables low until their times, EN_FILT without its
 * delay, and IN from {{ low }} V to {{ high }} V and back
-{{ f.search(f0_hz, search_c, nominal, per_code,
+{{ f.search(centre_hz, search_c, nominal, per_code,
             [("hold", 0), ("enable_low", 0), ("filt_delay_r", delay_cut), ("base", low), ("jump", jump)],
             code) }}
 

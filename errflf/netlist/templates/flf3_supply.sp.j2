@@ -11,7 +11,7 @@ supply testbench of flf3 enabled, in precharge and disabled
 .control
 set num_threads=1
 
-{{ f.search(f0_hz, search_c, nominal, per_code, [], code) }}
+{{ f.search(centre_hz, search_c, nominal, per_code, [], code) }}
 
 * enabled, IN at mid-supply
 {{ f.op_point("the enabled operating point") }}

@@ -18,7 +18,7 @@ thd testbench of flf3 with a sine around three inputs
 .control
 set num_threads=1
 
-{{ f.search(f0_hz, search_c, nominal, per_code, [("tone", amplitude)], code) }}
+{{ f.search(centre_hz, search_c, nominal, per_code, [("tone", amplitude)], code) }}
 
 * each input with the found code, from the precharge as the start-up testbench runs it
 * Each transient runs at reltol 1e-4, which the reset before it would restore to the
