@@ -227,23 +227,23 @@ same in each, which leaves the ratios alone and raises the extracted values by 4
 --------
 
 Each capacitor of mim_cc joins its cap node through a short ladder of res_xhigh_po. A
-fixed segment leads, and a segment for each of TRIM[4:0] follows, each with an NMOS
+fixed segment leads, and a segment for each of TRIM[4:2] follows, each with an NMOS
 switch across it whose gate is that trim bit. The fixed segment holds the bias ladder's
-fixed LSB count, and each bit segment 1.4 times its bit's LSB count, 16, 8, 4, 2 or 1. So
-each ladder falls with the code a little faster than the bias ladder does, by a small
-step at every code. The zero of each integrator sits near 2.2 f0
-at the top codes, where the high-passive corners trim, and near 1.95 f0 at the low codes,
-where the low-passive corners trim and their smaller tails slew longer after a step of
-IN. Each segment is one resistor, or a few in parallel, of the narrowest width that is at
-least 2 um long. C1's and C2's segments are two and four times C0's, so that the three
-zeros coincide. Every body is on VSS. The ports are given in the table below.
+fixed LSB and the two lower bits' at their midpoint, and each bit segment 1.4 times its
+bit's LSB count, 16, 8 or 4. So each ladder falls with the code a little faster than the
+bias ladder does. The zero of each integrator sits near 2.2 f0 at the top codes, where the
+high-passive corners trim, and near 1.95 f0 at the low codes, where the low-passive
+corners trim and their smaller tails slew longer after a step of IN. Each segment
+is one resistor, or a few in parallel, of the narrowest width that is at least 2 um
+long. C1's and C2's segments are two and four times C0's, so that the three zeros
+coincide. Every body is on VSS. The ports are given in the table below.
 
 ============  ============================================================
 Port          Function
 ============  ============================================================
 C0, C1, C2    cap nodes LP, BP and v2, where the OTAs and the precharge meet
 T0, T1, T2    top plates of C0, C1 and C2 in mim_cc
-TRIM0..TRIM4  trim bits, each closing the switches across its segments
+TRIM2..TRIM4  trim bits, each closing the switches across its segments
 VSS           resistor bodies, switch bodies and guard ring
 ============  ============================================================
 

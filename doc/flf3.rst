@@ -19,7 +19,7 @@ Each series resistor puts a zero in its integrator near 2.2 f0. The zeros' lead 
 most of the excess phase of the OTAs' mirrors and the HP node's pole. Without them the
 loop was stable only while the integrators kept most of their gain, and a 0.2 V step of
 IN drove them far enough to lock it into a limit cycle. Each resistor is a ladder on
-TRIM[4:0] that falls with the code a little faster than the bias ladder, so that the
+TRIM[4:2] that falls with the code a little faster than the bias ladder, so that the
 zero sits near 2.2 f0 at the top codes and near 1.95 f0 at the low codes, where the
 low-passive corners trim and their smaller tails slew longer after a step.
 

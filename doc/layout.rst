@@ -150,15 +150,12 @@ with their groups from left to right.
    * - precharge
      - nfet (switch, pulldown, nlogic) folded into two rows, ladder, pfet
        (pullup, plogic)
-   * - zeros
-     - ladder folded into two rows, trim
 
 The widest matched group sets the width of a cell. ota_do's nmirror row sets the
 width of both OTAs, and ota_se's ladder folds to it. The bias core takes a row of
 its own. precharge folds its nfet row to stay near the height of vcm, which stands
 beside it in flf3. Its pfet row stays whole, since the spines of fourteen nets do
-not fit over a folded one. zeros folds its ladder to stay under the height of ota_se,
-beside which it stands in flf3.
+not fit over a folded one.
 
 Each row stacks from bottom to top as follows. Above the lower side of the guard
 ring lies a channel of horizontal metal2 tracks for the source and drain nets of
@@ -562,9 +559,9 @@ table below names in signal order from left to right.
    * - Place
      - Instances
    * - lower row
-     - XOTA_in, XOTA_0, XOTA_1, Xzeros
+     - XOTA_in, XOTA_0, XOTA_1
    * - upper row
-     - XOTA_2, XOTA_3, Xbias, Xvcm, Xprecharge
+     - XOTA_2, XOTA_3, Xbias, Xvcm, Xprecharge, Xzeros
    * - array column, at the right
      - Xcaps
 

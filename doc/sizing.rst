@@ -158,9 +158,9 @@ synthesised graph at the chosen k, each OTA taken as 3 x 4kT/gm at its input.
 ~~~~~~~~~
 
 Each capacitor joins its cap node through a ladder of res_xhigh_po in the cell zeros, a
-fixed segment and one segment for each of ZERO_BITS = (4, 3, 2, 1, 0), each bit segment
-with its switch. The fixed segment takes the bias ladder's fixed LSB count, and each bit
-segment ZERO_BIT_GAIN = 1.4 times its bit's LSB count. The
+fixed segment and one segment for each of ZERO_BITS = (4, 3, 2), each bit segment with
+its switch. The fixed segment takes the bias ladder's fixed LSB and the lower bits' at
+their midpoint, and each bit segment ZERO_BIT_GAIN = 1.4 times its bit's LSB count. The
 LSB is the one with which a ladder that followed the bias ladder exactly would put the
 zero at ZERO_OVER_F0 = 2.2 times f0 at tt, 27 C and the nominal code. The gain leaves the
 top codes' zero there and lowers it towards the low codes, about 1.95 f0 where the
@@ -181,7 +181,9 @@ bias line at the tail's own VDS, and its output mirrors at their own VDS. The ou
 is the pair's gm times the mean gain of the two mirror paths. ota_se's gm at IN = 0.8
 and 1.0 V is its gm at VCM times its large-signal gm there over its gm at VCM, with its
 sides held. The trim code of each corner and input is the one whose lp_f3db lies
-nearest the 27 C centre, found by bisection, and it is held at every other temperature.
+nearest f0 at 27 C, found by bisection, and it is held at every other temperature. The
+testbenches' trim search aims at the lower centre_mhz of the target file, so a
+simulated corner takes a few codes below the sizing's.
 
 4.2 Cut-off
 ~~~~~~~~~~~

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from errflf.netlist import flf3, precharge
+from errflf.netlist import flf3, precharge, zeros
 
 ROOT    = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "cells" / "flf3.spice"
@@ -111,7 +111,7 @@ def test_capacitors_behind_no_resistor_fail(realised) -> None:
 
 def test_a_short_zeros_line_fails(realised) -> None:
     text = _edit(NETLIST.read_text(), "Xzeros", "vss", "")
-    with pytest.raises(flf3.NetlistError, match="zeros has 10"):
+    with pytest.raises(flf3.NetlistError, match=f"zeros has {len(zeros.ports())}"):
         flf3.compare(text, realised)
 
 

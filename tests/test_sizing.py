@@ -115,8 +115,8 @@ def _ladder_ohms(typical: Devices, ladder: dict, code: int) -> float:
 
 
 def _open_lsbs(ladder, code: int, gain: float) -> float:
-    """The zeros ladder's LSB count at a code: the bias ladder's fixed count and the two
-    lower bits' midpoint, and each open bit segment's count times gain."""
+    """The zeros ladder's LSB count at a code: the bias ladder's fixed count, the midpoint of
+    any bits that the ladder leaves out, and each open bit segment's count times gain."""
     lower = sum(2 ** b for b in range(5) if b not in design.ZERO_BITS) / 2
     return ladder.fixed + lower + gain * sum(2 ** b for b in design.ZERO_BITS if not code >> b & 1)
 
@@ -130,7 +130,7 @@ def test_zero_of_each_integrating_capacitor_at_its_multiple_of_f0(typical: Devic
     plain = _open_lsbs(ladder, 19, 1.0) / _open_lsbs(ladder, 19, design.ZERO_BIT_GAIN)
     assert sorted(found) == sorted(array.units)
     for name, units in array.units.items():
-        assert sorted(found[name]) == ["bit2", "bit3", "bit4", "fixed"]
+        assert sorted(found[name]) == sorted(["fixed", *(f"bit{b}" for b in design.ZERO_BITS)])
         farads = units * typical.capacitance(array.side_um, array.side_um) * ratios[rules.typical][name]
         zero = 1 / (2 * math.pi * _ladder_ohms(typical, found[name], 19) * farads)
         assert zero == pytest.approx(design.ZERO_OVER_F0 * rules.f0_hz * plain, rel=0.015), name

@@ -16,8 +16,8 @@ CELL   = "flf3"
 ARRAY  = "Xcaps"
 
 # signal order, the integrators last in the lower row and first in the upper
-LOWER  = ("XOTA_in", "XOTA_0", "XOTA_1", "Xzeros")
-UPPER  = ("XOTA_2", "XOTA_3", "Xbias", "Xvcm", "Xprecharge")
+LOWER  = ("XOTA_in", "XOTA_0", "XOTA_1")
+UPPER  = ("XOTA_2", "XOTA_3", "Xbias", "Xvcm", "Xprecharge", "Xzeros")
 
 SIDE_PINS   = ("in", "lp", "bp", "hp")
 BOTTOM_PINS = ("en_bias", "en_filt", "trim4", "trim3", "trim2", "trim1", "trim0")

@@ -9,7 +9,7 @@ from errflf.layout.cell import Band, layout
 from errflf.netlist.zeros import devices, ports
 
 BANDS = (
-    Band("ladder", "n", "vss", ("ladder",), fold=2),
+    Band("ladder", "n", "vss", ("ladder",)),
     Band("trim",   "n", "vss", ("trim",)),
 )
 

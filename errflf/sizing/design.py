@@ -68,11 +68,10 @@ PRECHARGE_UNIT_L = 3.4
 PRECHARGE_UA     = 35.0
 # Each integrating capacitor has a resistor ladder in series, whose zero at this multiple
 # of f0 cancels most of the excess phase of the OTAs' mirrors and the HP node's pole. The
-# ladder switches with every TRIM bit, since a fixed resistor left the low codes too little
-# lead to recover from a 0.2 V step, and a ladder on TRIM[4:2] made the cut-off step 10 to
-# 13 % at each carry into them.
+# ladder switches with the upper TRIM bits, since a fixed resistor left the low codes too
+# little lead to recover from a 0.2 V step and cost the top code a fifth of its cut-off.
 ZERO_OVER_F0        = 2.2
-ZERO_BITS           = (4, 3, 2, 1, 0)
+ZERO_BITS           = (4, 3, 2)
 # The bit segments hold this many times the bias ladder's LSB counts, so that the zero sits
 # lower at the low codes where the low-passive corners trim, near 1.95 f0, and the top codes
 # keep it. Their smaller tails slew longer after a 0.2 V step of IN, and with the kit's tc

@@ -23,7 +23,7 @@ The table below lists the parts that exist and where they live.
 | vcm, the steady common-mode divider | errflf/netlist/vcm.py, errflf/layout/vcm.py | cells/vcm.spice, benches/op_vcm.sp | `signoff run signoff/cells.toml` |
 | precharge, the cap node precharge of the EN_BIAS-only window | errflf/netlist/precharge.py, errflf/layout/precharge.py | cells/precharge.spice, benches/op_precharge.sp | `signoff run signoff/cells.toml` |
 | mim_cc, the 4 : 2 : 1 MiM array | errflf/sizing/caps.py, errflf/netlist/mim.py, errflf/layout/mim_array.py, benches/cap.sp | cells/mim_cc.spice | `signoff run signoff/cells.toml` |
-| zeros, a series resistor ladder on TRIM[4:0] for each capacitor of mim_cc | errflf/sizing/design.py, errflf/netlist/zeros.py, errflf/layout/zeros.py | cells/zeros.spice | `signoff run signoff/cells.toml` |
+| zeros, a series resistor ladder on TRIM[4:2] for each capacitor of mim_cc | errflf/sizing/design.py, errflf/netlist/zeros.py, errflf/layout/zeros.py | cells/zeros.spice | `signoff run signoff/cells.toml` |
 | flf3, the whole block from the synthesis graph, laid out from its own subcells | errflf/netlist/flf3.py, errflf/netlist/templates/flf3*.j2, errflf/layout/flf3.py, errflf/layout/floorplan.py, errflf/sim/signoff_bench.py | cells/flf3.spice, benches/flf3_ac.sp, flf3_supply.sp, flf3_startup.sp, flf3_noise.sp, flf3_thd.sp, flf3_step.sp, flf3_search.sp, their variants with the taps unloaded or one tap loaded, build/layout/flf3.gds | `signoff run signoff/flf3.toml`, rows on the extracted block, and `signoff run signoff/flf3_passives.toml` for the cut-off at 85 C at every passive corner |
 | the schematic report of flf3 | errflf/report/flf3.py | reports/flf3-schematic.md | |
 | the layout datasheet of flf3 | errflf/report/flf3_layout.py | reports/flf3-layout.md, reports/flf3-layout.png | |
