@@ -7,13 +7,13 @@ second, R3-0 to R3-6 the third, R4-1 to R4-6 the fourth, and R5-A to R5-D with R
 R5-5 the fifth. S-1 to S-9 were found while sizing flf3 from the gm/ID tables, T-1 to T-3
 are the three attempts at the tracking rule of R3-1, B-1 to B-5 were found while
 building the second set of central cells, B-6 to B-9 while simulating flf3 on its
-schematic, and B-10 to B-24 on its extracted block.
+schematic, and B-10 to B-25 on its extracted block.
 Severity is high where a binding row of the specification would fail, medium where a
 check would pass or fail wrongly or a stretch row would fail, and low where a figure
 would be misread. A finding that no test or run covers yet stands in
 signoff/pending under the key given.
 
-Sixty-one runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit
+Seventy-one runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit
 60904f2. Run C2 is the same command at commit 87e48a3, whose extracted capacitance
 errflf/sizing/extracted.toml holds. Run C4 is the same command on the second set of
 cells at commit a4d9c06, and run C5 the same at commit 802de45, whose figures stand in
@@ -78,6 +78,14 @@ testbenches at ff_rhigh_chigh all stopped on a failed search. Run C9 is ``signof
 signoff/cells.toml`` at commit bb31d02, whose cells are the same. Runs K5 and X5 are the
 kit-tc and crossings runs on the netlists of runs L11 and C9, and run M5 the run that
 the message of commit cb966d7 gives.
+Run T1 is ``signoff run signoff/flf3_passives.toml`` at commit 3975a36, and run U1 its
+ac testbenches with the kit's tc rerun at -40 C on its searches and netlist. Runs T2, L13
+and V4 are that command, ``signoff run signoff/flf3.toml`` stopped after its ac, supply
+and startup testbenches, and ``signoff run`` of a copy of the first, not kept, that holds
+lp_f3db flat at -40, 27 and 85 C and with the kit's tc at -40 C at tt, tt_rhigh_chigh,
+tt_rlow_clow, ss and ff, all three at commit 20d990c. Runs T3, L14 and V5 are the same
+three at commit 90161aa, L14 in full. Runs K6 and P6 are the kit-tc and plot runs on the
+netlist of run L14.
 The sizing report's sections are cited as sizing, the study's as study.
 
 .. list-table::
@@ -726,3 +734,9 @@ The sizing report's sections are cited as sizing, the study's as study.
      - None. Three attempts (commit message) left it out of reach, since idd_enabled
        bounds the top code's gm.
      - the lp_f3db kit_tc rows, run L10
+   * - B-25
+     - With the kit's tc lp_f3db passed 1.3 MHz at 85 C, from the zeros' steps at
+       TRIM[2]'s carries and a high centre (run T1).
+     - high
+     - The trim centred at 0.96 MHz.
+     - flf3_passives rows, runs T3 and L14

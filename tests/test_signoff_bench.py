@@ -50,7 +50,7 @@ def test_one_search_serves_every_testbench_and_temperature_of_a_chip(tmp_path: P
     ac = _run(monkeypatch, tmp_path, "flf3_ac", header, netlist)
     assert len(_searches(tmp_path)) == 1
     kept = json.loads(_searches(tmp_path)[0].read_text())
-    assert ac["trim_code"] == kept["trim_code"] == 12
+    assert ac["trim_code"] == kept["trim_code"] == 9
     assert ac["search_runs"] == ac["search_codes"]
     assert "lp_f3db_mhz" in ac
 
@@ -61,7 +61,7 @@ def test_one_search_serves_every_testbench_and_temperature_of_a_chip(tmp_path: P
     copy.write_text("* The cells of bench supply\n" + netlist.read_text())
     supply = _run(monkeypatch, tmp_path, "flf3_supply", hot, copy, "tt_temp_85")
     assert len(_searches(tmp_path)) == 1
-    assert supply["trim_code"] == 12 and "idd_on_ua" in supply
+    assert supply["trim_code"] == 9 and "idd_on_ua" in supply
 
 
 def test_the_unloaded_testbench_holds_a_search_of_its_own(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
@@ -73,7 +73,7 @@ def test_the_unloaded_testbench_holds_a_search_of_its_own(tmp_path: Path, monkey
     hot, _ = _chip(tmp_path, temp=85, g0=g0, per_code=0.03)
     again = _run(monkeypatch, tmp_path, "flf3_unloaded", hot, netlist, "tt_temp_85_unloaded")
     assert len(_searches(tmp_path)) == 2
-    assert unloaded["trim_code"] == again["trim_code"] == 12
+    assert unloaded["trim_code"] == again["trim_code"] == 9
 
 
 def test_another_chip_searches_again(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:

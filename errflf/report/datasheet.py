@@ -40,8 +40,8 @@ PORTS = [
     ("LP, BP, HP", "low-pass, band-pass and high-pass taps, each loaded with anything from none up to LP "
                    "{lp}, BP {bp} and HP {hp}, alone or together. t_recover holds with every load set, and with "
                    "the kit's tc also at the codes on either side of the found one. With the kit's tc lp_f3db misses "
-                   "at ss_rhigh_chigh, -40 C with every load set, and at 85 C with LP alone at tt and with HP alone "
-                   "at ss_rlow_clow"),
+                   "at the rhigh_chigh corners at -40 C with every load set, and holds 1.3 MHz at 85 C at every "
+                   "process and passive corner with the trim at its centre"),
     ("EN_BIAS",    "enables bias, vcm and the five OTAs, and with EN_FILT low opens the precharge"),
     ("EN_FILT",    "ends the precharge and lets the filter run. Must be low when EN_BIAS rises. A start with "
                    "EN_FILT high does not settle."),
