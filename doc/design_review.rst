@@ -13,7 +13,7 @@ check would pass or fail wrongly or a stretch row would fail, and low where a fi
 would be misread. A finding that no test or run covers yet stands in
 signoff/pending under the key given.
 
-Seventy-one runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit
+Sixty-nine runs are named. Run C1 is ``signoff run signoff/cells.toml`` at commit
 60904f2. Run C2 is the same command at commit 87e48a3, whose extracted capacitance
 errflf/sizing/extracted.toml holds. Run C4 is the same command on the second set of
 cells at commit a4d9c06, and run C5 the same at commit 802de45, whose figures stand in
@@ -84,8 +84,7 @@ and V4 are that command, ``signoff run signoff/flf3.toml`` stopped after its ac,
 and startup testbenches, and ``signoff run`` of a copy of the first, not kept, that holds
 lp_f3db flat at -40, 27 and 85 C and with the kit's tc at -40 C at tt, tt_rhigh_chigh,
 tt_rlow_clow, ss and ff, all three at commit 20d990c. Runs T3, L14 and V5 are the same
-three at commit 90161aa, L14 in full. Runs K6 and P6 are the kit-tc and plot runs on the
-netlist of run L14.
+three at commit 90161aa, L14 in full.
 The sizing report's sections are cited as sizing, the study's as study.
 
 .. list-table::
