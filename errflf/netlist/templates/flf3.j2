@@ -142,14 +142,15 @@ let state_miss = 0
 {% macro find(centre_hz, search_c, start, per_code) %}
 * trim search at {{ search_c }} C and IN = VCM
 * Each step simulates a code that no step has simulated before and that lies strictly
-* between the highest code known to fall short of f0 and the lowest known to reach it. It
-* takes the code where a line through 1/f meets 1/f0, since the trim resistor's segments
-* make the cut-off's reciprocal nearly linear in the code: through the two codes around
-* f0 once both are known, through the last two simulated codes before, and from the
-* sizing's relative step of 1/f per code after the first. The search ends on two adjacent
-* codes or at an end code and takes the nearer of the two on a log scale; a tie goes to
-* the lower code. It sets the trim sources with alter, since each reset reloads the
-* models. The vectors live in the const plot, which outlasts the plot of each analysis.
+* between the highest code known to fall short of the centre and the lowest known to
+* reach it. It takes the code where a line through 1/f meets the centre, since the trim
+* resistor's segments make the cut-off's reciprocal nearly linear in the code: through
+* the two codes around the centre once both are known, through the last two simulated
+* codes before, and from the sizing's relative step of 1/f per code after the first. The
+* search ends on two adjacent codes or at an end code and takes the nearer of the two on
+* a log scale; a tie goes to the lower code. It sets the trim sources with alter, since
+* each reset reloads the models. The vectors live in the const plot, which outlasts the
+* plot of each analysis.
 setplot const
 let state_miss = 0
 let f_code = vector(32) * 0
@@ -228,8 +229,8 @@ print search_f3db_mhz
 print search_runs
 print search_codes
 
-* the cut-off's step per code, between the two adjacent codes around f0 where the search
-* ends there, or else between its last two simulated codes
+* the cut-off's step per code, between the two adjacent codes around the centre where the
+* search ends there, or else between its last two simulated codes
 if low ge 0 and high le 31
   let search_lsb_mhz = abs(f_code[high] - f_code[low]) / 1e6
   print search_lsb_mhz
