@@ -62,8 +62,8 @@ def _cutoff(v: dict[str, float], vin: float, code: float = 0) -> float:
 
 # ---- ac ---------------------------------------------------------------------
 
-AC = ["lp_f3db_mhz", "lp_f3db_mhz_0v8", "lp_f3db_mhz_1v0", "lp_f3db_high_mhz", "lp_dc_gain_db", "lp_atten_3mhz_db",
-      "hp_over_lp_f3db", "bp_peak_over_lp_f3db", "trim_code"]
+AC = ["lp_f3db_mhz", "lp_f3db_mhz_0v8", "lp_f3db_mhz_1v0", "lp_f3db_high_mhz", "lp_dc_gain_db",
+      "lp_atten_3mhz_db", "hp_over_lp_f3db", "bp_peak_over_lp_f3db", "trim_code"]
 
 
 def _shapes(v: dict[str, float], hp_load: float, bp_load: float) -> tuple[float, float]:
